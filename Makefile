@@ -1,0 +1,105 @@
+SHELL := bash
+.SHELLFLAGS := -eu -o pipefail -c
+.DELETE_ON_ERROR:
+.SECONDEXPANSION:
+MAKEFLAGS += --no-builtin-rules -j$(shell nproc)
+
+TCLSH ?= tclsh
+SIM_PREFIX ?=
+export SIM_PREFIX
+
+KITS := hd hdll
+TWINS := inv_1 inv_2 inv_4 inv_8 buf_1 nand2_1 nor2_1 nand3_1 o22ai_1 a21oi_1 mux2i_1 xnor2_1
+CELLS := inv_1 nand2_1 a21oi_1
+CORNERS_plain := tt_025C_1v80
+FLAVOURS := plain
+
+PACKAGE := $(wildcard sutau/*.tcl)
+BUILD := build
+
+# CELLS OF EACH KIT
+
+# The twins step writes which cells each kit has; make reads it back.
+$(BUILD)/twins.mk: scripts/twins.tcl $(PACKAGE) signoff/pending
+	$(TCLSH) scripts/twins.tcl $(BUILD)/twins.txt $@ $(TWINS)
+
+include $(BUILD)/twins.mk
+
+cells_of = $(filter $(CELLS),$(TWINS_$(1)))
+
+# NAMES
+
+# Stems are FLAVOUR/KIT/CORNER/CELL
+word_of = $(word $(1),$(subst /, ,$(2)))
+netlist_of = $(BUILD)/netlists/$(call word_of,1,$(1))/$(call word_of,2,$(1))/$(call word_of,4,$(1)).spice
+header_of = $(BUILD)/headers/$(call word_of,2,$(1)).tcl
+library_of = $(BUILD)/lib/$(1)/$(2)/sutau_$(if $(filter extracted,$(1)),,$(1)_)sky130_fd_sc_$(2)__$(3).lib
+
+stems = $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),$(foreach cell,$(call cells_of,$(kit)),$(flavour)/$(kit)/$(corner)/$(cell)))))
+libraries = $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),$(call library_of,$(flavour),$(kit),$(corner)))))
+
+# STEPS
+
+.PHONY: all twins headers netlists decks simulate liberty merge grids check test signoff clean
+all: merge
+
+twins: $(BUILD)/twins.mk
+headers: $(foreach kit,$(KITS),$(BUILD)/headers/$(kit).tcl)
+netlists: $(sort $(foreach stem,$(stems),$(call netlist_of,$(stem))))
+decks: $(foreach stem,$(stems),$(BUILD)/decks/$(stem).sp)
+simulate: $(foreach stem,$(stems),$(BUILD)/meas/$(stem).meas)
+liberty: $(foreach stem,$(stems),$(BUILD)/lib/$(stem).lib)
+merge: $(libraries)
+
+$(BUILD)/headers/%.tcl: scripts/header.tcl $(PACKAGE)
+	$(TCLSH) scripts/header.tcl $* $@
+
+$(BUILD)/netlists/plain/%.spice: scripts/netlist.tcl $(PACKAGE)
+	$(TCLSH) scripts/netlist.tcl plain $(subst /, ,$*) $@
+
+$(BUILD)/decks/%.sp: $$(call netlist_of,$$*) $$(call header_of,$$*) templates/arc.sp templates/grids.tcl scripts/deck.tcl $(PACKAGE)
+	$(TCLSH) scripts/deck.tcl $(subst /, ,$*) $(call netlist_of,$*) $(call header_of,$*) $@
+
+# A deck whose key has a cache entry is not simulated again
+$(BUILD)/meas/%.meas: $(BUILD)/decks/%.sp scripts/simulate.tcl sutau/spice.tcl
+	$(TCLSH) scripts/simulate.tcl $< $(BUILD)/run/$* $(BUILD)/cache $@
+
+$(BUILD)/lib/%.lib: $(BUILD)/meas/%.meas $$(call header_of,$$*) templates/grids.tcl scripts/liberty.tcl $(PACKAGE)
+	$(TCLSH) scripts/liberty.tcl $(subst /, ,$*) $< $(call header_of,$*) $@
+
+define merged
+$(call library_of,$(1),$(2),$(3)): $(foreach cell,$(call cells_of,$(2)),$(BUILD)/lib/$(1)/$(2)/$(3)/$(cell).lib) $(BUILD)/headers/$(2).tcl scripts/merge.tcl $(PACKAGE)
+	$(TCLSH) scripts/merge.tcl $(1) $(2) $(3) $(BUILD)/headers/$(2).tcl $$@ $(foreach cell,$(call cells_of,$(2)),$(BUILD)/lib/$(1)/$(2)/$(3)/$(cell).lib)
+endef
+$(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),$(eval $(call merged,$(flavour),$(kit),$(corner))))))
+
+# GRID STUDY (not part of CI; writes committed files)
+
+grid_rows = $(foreach stem,$(stems),$(BUILD)/grids/$(stem).row)
+grids: $(grid_rows)
+	$(TCLSH) scripts/grids.tcl $^
+
+$(BUILD)/grids/%.row: $$(call netlist_of,$$*) $$(call header_of,$$*) templates/arc.sp scripts/largest_load.tcl $(PACKAGE)
+	$(TCLSH) scripts/largest_load.tcl $(subst /, ,$*) $(call netlist_of,$*) $(call header_of,$*) $@
+
+# CHECKS
+
+SIGNOFF_CONFIGS := $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),signoff/$(kit)$(if $(filter plain,$(flavour)),_plain).toml))
+
+test: all
+	$(TCLSH) tests/all.tcl
+
+signoff: all
+	status=0; for config in $(SIGNOFF_CONFIGS); do \
+	  signoff run $$config > $(BUILD)/signoff-$$(basename $$config .toml).txt 2>&1 || status=1; \
+	  tail -n 1 $(BUILD)/signoff-$$(basename $$config .toml).txt; \
+	done; exit $$status
+
+check:
+	$(MAKE) all
+	$(MAKE) test
+	$(MAKE) signoff
+	@echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending || true
+
+clean:
+	rm -rf $(BUILD)

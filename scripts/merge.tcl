@@ -1,0 +1,17 @@
+lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
+package require sutau
+
+sutau::util::main {
+    lassign $argv flavour kit corner header output
+    set files [lrange $argv 5 end]
+    if {[llength $files] == 0} {
+        error "usage: merge.tcl flavour kit corner header output cell.lib..."
+    }
+    set pairs {}
+    foreach path $files {
+        lappend pairs [file rootname [file tail $path]] $path
+    }
+    set name [sutau::liberty::library_name $flavour $kit $corner]
+    set generator "Written by scripts/merge.tcl (make merge) from Sutau's per-cell Liberty; do not edit."
+    sutau::util::write_atomic $output [sutau::liberty::merge $name [sutau::header::load $header] $corner $generator $pairs]
+}

@@ -1,0 +1,236 @@
+namespace eval sutau::liberty {
+    variable settle_fraction 0.02   ;# of the supply, for an output counted as settled
+}
+
+proc sutau::liberty::library_name {flavour kit corner} {
+    set prefix [expr {$flavour eq "extracted" ? "sutau" : "sutau_$flavour"}]
+    return ${prefix}_[sutau::kits::library $kit]__$corner
+}
+
+proc sutau::liberty::number {value} {
+    return [format %.6g $value]
+}
+
+# MEASURED TABLES
+
+proc sutau::liberty::measured {values name source} {
+    if {![dict exists $values $name]} {
+        error "$source: measurement $name is missing"
+    }
+    return [dict get $values $name]
+}
+
+# Tables of one run: cell_rise, cell_fall, rise_transition, fall_transition,
+# in ns, after checking that the output settled at both rails.
+proc sutau::liberty::run_tables {values run sense grid header vdd source} {
+    variable settle_fraction
+    set derate [dict get $header slew_derate_from_library]
+    set first_rail [expr {$sense eq "negative_unate" ? 0.0 : $vdd}]
+    set second_rail [expr {$vdd - $first_rail}]
+    set tables {cell_rise {} cell_fall {} rise_transition {} fall_transition {}}
+    set slew_index 0
+    foreach slew [dict get $grid slews] {
+        set rows {cell_rise {} cell_fall {} rise_transition {} fall_transition {}}
+        set load_index 0
+        foreach load [dict get $grid loads] {
+            set tag ${run}_${slew_index}_$load_index
+            set where "run $run at slew $slew ns and load $load pF"
+            foreach {name rail} [list sa_$tag $first_rail sb_$tag $second_rail] {
+                set level [measured $values $name $source]
+                if {abs($level - $rail) > $settle_fraction * $vdd} {
+                    error "$source: output at $level V, not settled at $rail V, $where"
+                }
+            }
+            dict lappend rows cell_rise [expr {[measured $values cr_$tag $source] * 1e9}]
+            dict lappend rows cell_fall [expr {[measured $values cf_$tag $source] * 1e9}]
+            foreach {table code} {rise_transition rt fall_transition ft} {
+                set time [measured $values ${code}_$tag $source]
+                if {$time <= 0} {
+                    error "$source: $table of $time s is not positive, $where"
+                }
+                dict lappend rows $table [sutau::header::table_slew $header [expr {$time * 1e9}]]
+            }
+            incr load_index
+        }
+        foreach table [dict keys $tables] {
+            dict lappend tables $table [dict get $rows $table]
+        }
+        incr slew_index
+    }
+    return $tables
+}
+
+# Arcs of a cell with the worst side state's tables at every point
+proc sutau::liberty::arcs {cell values grid header vdd source} {
+    set runs [sutau::cells::runs $cell]
+    set arcs {}
+    set index 0
+    foreach arc [sutau::cells::arcs $cell] {
+        set found {cell_rise {} cell_fall {} rise_transition {} fall_transition {}}
+        set run_index 0
+        foreach run $runs {
+            if {[lindex $run 3] == $index} {
+                dict for {table rows} [run_tables $values $run_index [dict get $arc sense] $grid $header $vdd $source] {
+                    dict lappend found $table $rows
+                }
+            }
+            incr run_index
+        }
+        foreach table [dict keys $found] {
+            dict set arc $table [sutau::table::worst [dict get $found $table]]
+        }
+        lappend arcs $arc
+        incr index
+    }
+    return $arcs
+}
+
+# Pin capacitance in pF from the charge runs, the larger over side states
+proc sutau::liberty::capacitances {cell values vdd source} {
+    set found {}
+    set index 0
+    foreach run [sutau::cells::runs $cell] {
+        set pin [lindex $run 0]
+        # The source delivers the rising edge's charge, so its current is negative then.
+        set rise [expr {-[measured $values qr_$index $source] / $vdd * 1e12}]
+        set fall [expr {[measured $values qf_$index $source] / $vdd * 1e12}]
+        foreach {edge value} [list rise $rise fall $fall] {
+            if {$value <= 0} {
+                error "$source: $edge charge of $pin in charge run $index gives $value pF, not positive"
+            }
+            if {![dict exists $found $pin $edge] || $value > [dict get $found $pin $edge]} {
+                dict set found $pin $edge $value
+            }
+        }
+        incr index
+    }
+    return $found
+}
+
+# TEXT
+
+proc sutau::liberty::table_text {indent name template grid rows} {
+    set lines [list "$indent$name (\"$template\") \{"]
+    lappend lines "$indent    index_1 (\"[join [lmap value [dict get $grid slews] {number $value}] {, }]\");"
+    lappend lines "$indent    index_2 (\"[join [lmap value [dict get $grid loads] {number $value}] {, }]\");"
+    set quoted [lmap row $rows {format {"%s"} [join [lmap value $row {number $value}] {, }]}]
+    lappend lines "$indent    values ([join $quoted ", \\\n$indent            "]);"
+    lappend lines "$indent\}"
+    return [join $lines \n]
+}
+
+proc sutau::liberty::template_name {cell} {
+    return sutau_$cell
+}
+
+proc sutau::liberty::template_text {cell grid} {
+    set slews [join [lmap value [dict get $grid slews] {number $value}] {, }]
+    set loads [join [lmap value [dict get $grid loads] {number $value}] {, }]
+    return [join [list \
+        "  lu_table_template (\"[template_name $cell]\") \{" \
+        "    variable_1 : input_net_transition;" \
+        "    variable_2 : total_output_net_capacitance;" \
+        "    index_1 (\"$slews\");" \
+        "    index_2 (\"$loads\");" \
+        "  \}"] \n]
+}
+
+proc sutau::liberty::cell_text {kit cell area grid arcs capacitances} {
+    set template [template_name $cell]
+    set lines [list "  cell (\"[sutau::kits::cell $kit $cell]\") \{" "    area : [number $area];"]
+    foreach {pin type} {VGND primary_ground VNB pwell VPB nwell VPWR primary_power} {
+        lappend lines "    pg_pin (\"$pin\") \{" "      pg_type : $type;" "      voltage_name : \"$pin\";"
+        if {$type in {pwell nwell}} {
+            lappend lines "      physical_connection : device_layer;"
+        }
+        lappend lines "    \}"
+    }
+    foreach pin [sutau::cells::inputs $cell] {
+        set rise [dict get $capacitances $pin rise]
+        set fall [dict get $capacitances $pin fall]
+        lappend lines "    pin (\"$pin\") \{" \
+            "      direction : input;" \
+            "      capacitance : [number [expr {max($rise, $fall)}]];" \
+            "      rise_capacitance : [number $rise];" \
+            "      fall_capacitance : [number $fall];" \
+            "      related_power_pin : \"VPWR\";" \
+            "      related_ground_pin : \"VGND\";" \
+            "    \}"
+    }
+    lappend lines "    pin (\"[sutau::cells::output $cell]\") \{" \
+        "      direction : output;" \
+        "      function : \"[sutau::cells::function $cell]\";" \
+        "      max_capacitance : [number [lindex [dict get $grid loads] end]];" \
+        "      related_power_pin : \"VPWR\";" \
+        "      related_ground_pin : \"VGND\";"
+    foreach arc $arcs {
+        lappend lines "      timing () \{" \
+            "        related_pin : \"[dict get $arc pin]\";" \
+            "        timing_sense : [dict get $arc sense];" \
+            "        timing_type : combinational;"
+        if {[dict get $arc when] ne ""} {
+            lappend lines "        when : \"[dict get $arc when]\";"
+        }
+        foreach table {cell_rise rise_transition cell_fall fall_transition} {
+            lappend lines [table_text "        " $table $template $grid [dict get $arc $table]]
+        }
+        lappend lines "      \}"
+    }
+    lappend lines "    \}" "  \}"
+    return [join $lines \n]
+}
+
+proc sutau::liberty::header_text {name header corner generator} {
+    set conditions [sutau::kits::corner $corner]
+    set vdd [dict get $conditions vdd]
+    set temperature [dict get $conditions temperature]
+    lassign [dict get $header capacitive_load_unit] scale unit
+    set lines [list "/* $generator */" "library (\"$name\") \{" \
+        "  technology (cmos);" \
+        "  delay_model : table_lookup;"]
+    foreach attribute {time_unit voltage_unit current_unit leakage_power_unit pulling_resistance_unit} {
+        lappend lines "  $attribute : \"[dict get $header $attribute]\";"
+    }
+    lappend lines "  capacitive_load_unit ($scale, $unit);"
+    foreach attribute {input_threshold_pct_rise input_threshold_pct_fall output_threshold_pct_rise output_threshold_pct_fall
+            slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
+            slew_derate_from_library} {
+        lappend lines "  $attribute : [number [dict get $header $attribute]];"
+    }
+    lappend lines "  nom_process : 1;" "  nom_temperature : [number $temperature];" "  nom_voltage : [number $vdd];" \
+        "  operating_conditions (\"$corner\") \{" \
+        "    process : 1;" "    temperature : [number $temperature];" "    voltage : [number $vdd];" \
+        "  \}" \
+        "  default_operating_conditions : \"$corner\";"
+    foreach {supply level} [list VPWR $vdd VGND 0 VPB $vdd VNB 0] {
+        lappend lines "  voltage_map (\"$supply\", [number $level]);"
+    }
+    return [join $lines \n]
+}
+
+# Text between these markers is what merge takes from a cell's file
+proc sutau::liberty::markers {cell} {
+    return [list "  /* begin $cell */" "  /* end $cell */"]
+}
+
+proc sutau::liberty::cell_library {name header corner generator kit cell area grid arcs capacitances} {
+    lassign [markers $cell] begin end
+    return [join [list [header_text $name $header $corner $generator] $begin [template_text $cell $grid] \
+        [cell_text $kit $cell $area $grid $arcs $capacitances] $end "\}"] \n]\n
+}
+
+proc sutau::liberty::merge {name header corner generator cells_and_files} {
+    set parts [list [header_text $name $header $corner $generator]]
+    foreach {cell path} $cells_and_files {
+        set text [sutau::util::read_file $path]
+        lassign [markers $cell] begin end
+        set first [string first $begin $text]
+        set last [string first $end $text]
+        if {$first < 0 || $last < $first} {
+            error "$path: no cell group of $cell between its markers"
+        }
+        lappend parts [string range $text $first [expr {$last + [string length $end] - 1}]]
+    }
+    lappend parts "\}"
+    return [join $parts \n]\n
+}

@@ -1,0 +1,193 @@
+namespace eval sutau::spice {
+    variable init_lines {
+        "set num_threads=1"
+        "set ngbehavior=hsa"
+        "set ng_nomodcheck"
+    }
+}
+
+# CACHE KEY
+
+# Deck text with every included file's contents in place of its name
+proc sutau::spice::expand {text folder {depth 0}} {
+    if {$depth > 8} {
+        error "includes nest deeper than 8 files below $folder"
+    }
+    set expanded {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.(include|lib)\s+("?)([^"\s]+)\2(\s+(\S+))?} $line -> card quote path -> section]} {
+            if {[string tolower $card] eq "lib" && $section eq ""} {
+                lappend expanded $line
+                continue
+            }
+            set path [file join $folder $path]
+            lappend expanded "* $line" [expand [sutau::util::read_file $path] [file dirname $path] [expr {$depth + 1}]]
+        } else {
+            lappend expanded $line
+        }
+    }
+    return [join $expanded \n]
+}
+
+proc sutau::spice::version {} {
+    set text [exec ngspice -v]
+    if {![regexp -line {^\*+\s*(ngspice-\S+.*)$} $text -> line]} {
+        error "cannot read the ngspice version from: $text"
+    }
+    return [string trim $line]
+}
+
+proc sutau::spice::key {deck} {
+    set text [expand [sutau::util::read_file $deck] [file dirname [file normalize $deck]]]
+    append text \n[version]\n
+    set channel [file tempfile temporary]
+    fconfigure $channel -translation binary -encoding utf-8
+    puts -nonewline $channel $text
+    close $channel
+    set digest [lindex [exec sha256sum $temporary] 0]
+    file delete $temporary
+    return $digest
+}
+
+# MEASUREMENTS
+
+proc sutau::spice::expected {deck_text} {
+    return [regexp -all -inline -line -nocase {^\s*meas\s+tran\s+(\w+)} $deck_text]
+}
+
+proc sutau::spice::expected_names {deck_text} {
+    set names {}
+    foreach {line name} [expected $deck_text] {
+        lappend names [string tolower $name]
+    }
+    return $names
+}
+
+# Lines of a log that make a run worthless
+proc sutau::spice::errors {log} {
+    set found {}
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such command|unable to open|undefined parameter|too (few|many) parameters} $line]} {
+            lappend found [string trim $line]
+        }
+    }
+    return $found
+}
+
+# Measured values by name. Every expected name must be printed once with a
+# number; a failed or absent measure fails the whole deck.
+proc sutau::spice::parse {log names source} {
+    set values {}
+    foreach line [split $log \n] {
+        if {[regexp {^\s*(\w+)\s+=\s+(\S+)} $line -> name value]} {
+            set name [string tolower $name]
+            if {[dict exists $values $name]} {
+                error "$source: $name printed twice"
+            }
+            dict set values $name $value
+        }
+    }
+    set failed {}
+    set result {}
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            lappend failed "$name (absent)"
+        } elseif {![sutau::util::is_number [dict get $values $name]]} {
+            lappend failed "$name ([dict get $values $name])"
+        } else {
+            dict set result $name [dict get $values $name]
+        }
+    }
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*(\w+)\s*=\s*failed|measure\s+(\w+)\s+failed|meas\w*\s+\w+\s+(\w+).*failed} $line -> first second third]} {
+            lappend failed "[string tolower $first$second$third] (failed)"
+        }
+    }
+    if {[llength $failed]} {
+        set shown [lrange [lsort -unique $failed] 0 9]
+        error "$source: [llength [lsort -unique $failed]] measurements failed: [join $shown {, }]"
+    }
+    return $result
+}
+
+# RUNS
+
+proc sutau::spice::prefix {} {
+    if {[info exists ::env(SIM_PREFIX)] && [string trim $::env(SIM_PREFIX)] ne ""} {
+        return $::env(SIM_PREFIX)
+    }
+    return {}
+}
+
+proc sutau::spice::run {deck folder} {
+    variable init_lines
+    file mkdir $folder
+    sutau::util::write_atomic [file join $folder .spiceinit] [join $init_lines \n]\n
+    set log [file join $folder [file rootname [file tail $deck]].log]
+    set command [concat [prefix] [list ngspice -b [file normalize $deck]]]
+    set status [catch {
+        exec -ignorestderr {*}[list sh -c {cd "$1" && shift && exec "$@" > "$0" 2>&1} [file normalize $log] $folder {*}$command]
+    } message]
+    set text [expr {[file exists $log] ? [sutau::util::read_file $log] : ""}]
+    if {$status} {
+        error "$deck: ngspice failed ($message); see $log"
+    }
+    set found [errors $text]
+    if {[llength $found]} {
+        error "$deck: ngspice reported [join [lrange $found 0 2] {; }]; see $log"
+    }
+    return $text
+}
+
+# A cache entry holds "name value" lines and a closing count, so a
+# truncated entry is recognised.
+proc sutau::spice::read_cache {path names} {
+    set lines [split [string trimright [sutau::util::read_file $path] \n] \n]
+    set last [lindex $lines end]
+    if {![regexp {^end (\d+)$} $last -> count] || $count != [llength $lines] - 1} {
+        error "$path: cache entry is truncated"
+    }
+    set values {}
+    foreach line [lrange $lines 0 end-1] {
+        if {[llength $line] != 2 || ![sutau::util::is_number [lindex $line 1]]} {
+            error "$path: garbled cache line '$line'"
+        }
+        dict set values [lindex $line 0] [lindex $line 1]
+    }
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "$path: cache entry lacks $name"
+        }
+    }
+    return $values
+}
+
+proc sutau::spice::write_cache {path values} {
+    set text ""
+    dict for {name value} $values {
+        append text "$name $value\n"
+    }
+    append text "end [dict size $values]\n"
+    sutau::util::write_atomic $path $text
+}
+
+# Measurements of a deck, from the cache when its key has an entry.
+# Returns {values dict source cache|ngspice}.
+proc sutau::spice::simulate {deck folder cache} {
+    set names [expected_names [sutau::util::read_file $deck]]
+    if {[llength $names] == 0} {
+        error "$deck: the deck measures nothing"
+    }
+    set entry [file join $cache [key $deck].meas]
+    if {[file exists $entry]} {
+        if {![catch {read_cache $entry $names} values]} {
+            return [list $values cache]
+        }
+        puts stderr "$values; simulating again"
+        file delete $entry
+    }
+    set log [run $deck $folder]
+    set values [parse $log $names $deck]
+    write_cache $entry $values
+    return [list $values ngspice]
+}

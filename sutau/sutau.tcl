@@ -1,0 +1,11 @@
+namespace eval sutau {
+    variable home [file dirname [file normalize [info script]]]
+    variable root [file dirname $home]
+}
+
+foreach part {util kits cells header netlist deck spice table liberty} {
+    source [file join $sutau::home $part.tcl]
+}
+unset part
+
+package provide sutau 0.1

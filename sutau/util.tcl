@@ -1,0 +1,69 @@
+namespace eval sutau::util {}
+
+proc sutau::util::read_file {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    if {[string match *.gz $path]} {
+        return [exec gzip -dc $path]
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Write under a temporary name in the same folder and rename, so that an
+# interrupted run never leaves a half-written file behind.
+proc sutau::util::write_atomic {path text} {
+    file mkdir [file dirname $path]
+    set temporary $path.[pid].tmp
+    set channel [open $temporary w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $temporary $path
+}
+
+proc sutau::util::geometric {first last count} {
+    if {$count < 2 || $first <= 0 || $last <= $first} {
+        error "a geometric axis needs 0 < first < last and two points or more (got $first, $last, $count)"
+    }
+    set ratio [expr {pow(double($last) / $first, 1.0 / ($count - 1))}]
+    set axis {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend axis [expr {$index == $count - 1 ? double($last) : $first * pow($ratio, $index)}]
+    }
+    return $axis
+}
+
+proc sutau::util::is_number {text} {
+    return [string is double -strict $text]
+}
+
+proc sutau::util::median {values} {
+    set sorted [lsort -real $values]
+    set count [llength $sorted]
+    if {$count == 0} {
+        error "median of no values"
+    }
+    set middle [expr {$count / 2}]
+    if {$count % 2} {
+        return [lindex $sorted $middle]
+    }
+    return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
+}
+
+# Entry points stop with the message and exit status 1, never a Tcl trace
+proc sutau::util::main {body} {
+    if {[catch {uplevel #0 $body} message]} {
+        puts stderr "[file tail $::argv0]: $message"
+        exit 1
+    }
+}
+
+proc sutau::util::arguments {names} {
+    if {[llength $::argv] != [llength $names]} {
+        error "usage: [file tail $::argv0] [join $names]"
+    }
+    uplevel 1 [list lassign $::argv {*}$names]
+}

@@ -1,0 +1,3 @@
+MACRO case_inv
+  SIZE 1.380 BY two ;
+END case_inv
