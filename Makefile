@@ -95,11 +95,23 @@ signoff: all
 	  tail -n 1 $(BUILD)/signoff-$$(basename $$config .toml).txt; \
 	done; exit $$status
 
+# Each step is timed, so the CI budget is measured on every run. The tests
+# and the sign-off runs go on after a failure of the other, so both report.
+FLOW_STEPS := twins headers netlists decks simulate liberty merge
+
 check:
-	$(MAKE) all
-	$(MAKE) test
-	$(MAKE) signoff
-	@echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending || true
+	@for step in $(FLOW_STEPS); do \
+	  started=$$(date +%s); \
+	  $(MAKE) --no-print-directory $$step || { echo "make $$step failed"; exit 1; }; \
+	  echo "make $$step: $$(( $$(date +%s) - started )) s"; \
+	done
+	@status=0; for step in test signoff; do \
+	  started=$$(date +%s); \
+	  $(MAKE) --no-print-directory $$step || { echo "make $$step failed"; status=1; }; \
+	  echo "make $$step: $$(( $$(date +%s) - started )) s"; \
+	done; \
+	$(TCLSH) scripts/pending.tcl signoff/pending || status=1; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -21,7 +21,8 @@ proc sutau::spice::expand {text folder {depth 0}} {
                 continue
             }
             set path [file join $folder $path]
-            lappend expanded "* $line" [expand [sutau::util::read_file $path] [file dirname $path] [expr {$depth + 1}]]
+            # The file's name stays out of the key, so a moved tree keeps its cache.
+            lappend expanded [expand [sutau::util::read_file $path] [file dirname $path] [expr {$depth + 1}]]
         } else {
             lappend expanded $line
         }

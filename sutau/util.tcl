@@ -67,3 +67,17 @@ proc sutau::util::arguments {names} {
     }
     uplevel 1 [list lassign $::argv {*}$names]
 }
+
+# Accuracy gates: the kit median, the arcs on and between grid points, and
+# the path and stage bounds, which are spec rows. None may be pending.
+proc sutau::util::accuracy_gate {key} {
+    set parts [split $key :]
+    if {[llength $parts] < 2} {
+        return 0
+    }
+    set check [lindex $parts 1]
+    if {$check in {arcs reference spec}} {
+        return 1
+    }
+    return [regexp -nocase {median|path_error|stage_error} $key]
+}

@@ -1,0 +1,180 @@
+Design review
+=============
+
+We keep here the eleven findings of the design review of the plan (*Design
+review of the architecture*), each with the fix it led to in *Sutau
+architecture* and the test or run that now covers it. The first issue builds
+the plain flavour at 25 C for inv_1, nand2_1 and a21oi_1 in both kits, so a
+finding whose test belongs to a later part is marked open with the issue that
+will build it. The second table holds four cases from a second review of the
+plan and what we did about each.
+
+.. list-table:: Findings of the design review
+   :header-rows: 1
+   :widths: 5 8 29 29 29
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Test or run
+   * - R1
+     - high
+     - The worked example in the plan put the hdll input ramp at s/0.48, which
+       is 1.67 times the 1.25 s that the header gives. With it, hdll a21oi_1
+       A1 fell in 125.7 ps at 0.1 ns instead of 107.3 ps.
+     - The ramp is computed from the header thresholds and derate and never
+       typed in (hd s/0.6, hdll 1.25 s).
+     - ``tests/header.test`` holds the hand calculation (a 0.3 ns table slew
+       is a 0.5 ns ramp in hd and 0.375 ns in hdll), and ``tests/deck.test``
+       checks the ramp written into the decks of both kits. The arcs check of
+       ``signoff run signoff/hdll_plain.toml`` runs every arc, the 1.5 ns
+       slews included.
+   * - R2
+     - high
+     - The path export ramps its sources over slew/0.6 and ignores the 0.75
+       derate of hdll. A 0.1 ns transition became a 167 ps ramp instead of
+       125 ps, and the first stage of every hdll path was 8 to 19% slow
+       against ``report_dcalc``.
+     - Every ramp in an exported path deck is rescaled to slew x derate /
+       (upper - lower) about its 50% crossing.
+     - Open, with the path export in the issue *Correlate STA with
+       transistor-level runs*.
+   * - R3
+     - high
+     - Comparing the kits by grid index pairs unlike points, because each load
+       axis ends at the kit's own 1.5 ns load and equal table slews are edges
+       25% apart. inv_1 rise read as different, although hdll is slower at
+       every equal physical point.
+     - The delay ratio is taken at common loads in pF inside both ranges and
+       at the same 20-80% input time, interpolated in both tables.
+     - Open, in the issue *Predict the paths with the effort model and write
+       the correlation report*.
+   * - R4
+     - high
+     - Converting the hdll CDL with only w, l and m dropped sa, sb and sd,
+       which the stress terms of the models use. hdll inv_1 at 5 fF moved by
+       4 ps on the fall and 9 ps on the rise, enough to fail the plain arcs.
+     - The converter keeps m, w, l, mult, sa, sb and sd and drops only
+       topography, area and perim.
+     - ``tests/netlist.test`` converts a CDL case and keeps sa, sb and sd.
+       The arcs check of ``signoff run signoff/hdll_plain.toml``.
+   * - R5
+     - medium
+     - Yosys removed the inverter staging as a double inversion and mapped the
+       mux tree onto four small cells, so no path reached inv_2 to inv_8,
+       mux2i_1, o22ai_1 or nand3_1. The path export then wrote an empty deck
+       without an error.
+     - Staging and mux2i stages are kit-neutral cells with ``keep``, mapped
+       per kit by techmap, and ABC maps only the decode. An empty path deck or
+       one without a stage fails.
+     - Open, with the mapping in the issue *Model the boundary logic*.
+   * - R6
+     - medium
+     - The planned check of input capacitance used a delay-matched capacitor,
+       which is not the charge the ramp method measures. On hd inv_1 it gave
+       1.60 and 1.85 fF against 2.056 fF, so agreement within 3% could not
+       hold.
+     - The second simulation measures the same charge with another stimulus,
+       an inv_1 of the same kit driving the pin through a 0 V source.
+     - Open, with the second capacitance method in the issue *Characterise
+       all twelve cells*.
+   * - R7
+     - high
+     - A step cap tied to the input ramp is far too coarse where a slow input
+       drives a light load. a21oi_1 at 1.5 ns and 0.5 fF fell in 13.6 ps
+       against 43.3 ps with a settled step.
+     - The step is capped at one fortieth of the faster of the input ramp and
+       the expected output edge.
+     - Partly. ``tests/deck.test`` checks that the decks cap the step at one
+       fortieth of the faster of the input ramp and a lower bound on the
+       expected output edge. ``make stepcheck`` is open, in the issue
+       *Extract the cells from GDS*.
+   * - R8
+     - high
+     - LVS compared extracted netlists with our plain ones, so the planted
+       doubling of the inv_1 pull-down length broke LVS as well. The fault's
+       build stopped, and the sign-off command counts a failed build as no
+       catch.
+     - LVS compares with the kit's own schematic, the plain flow does not
+       depend on LVS, and the fault's build remakes only the plain hd
+       targets.
+     - Partly. The plain flow does not depend on LVS, since there is no LVS
+       step yet. The planted inv_1 pull-down fault rebuilds only plain hd
+       targets and is a ``[[fault]]`` of ``signoff/hd_plain.toml``. The LVS
+       comparison with the kit schematic is open, in the issue *Extract the
+       cells from GDS*.
+   * - R9
+     - medium
+     - Library names and map and place paths had no flavour, so the plain and
+       extracted hd libraries at 25 C wrote the same mapped netlist under the
+       same library name. The plain libraries were never mapped.
+     - The flavour is part of every library name and every map and place
+       path, and every merged library is mapped.
+     - Partly. Library names and build paths carry the flavour
+       (``sutau_plain_sky130_fd_sc_hd__tt_025C_1v80``). Map and place are
+       open, with the mapping in the issue *Model the boundary logic*.
+   * - R10
+     - high
+     - The CI budget did not hold. About 420 ngspice processes each spent
+       5.7 s loading the whole ``tt`` section, which with the midpoint checks
+       came to about 120 CPU minutes, or 60 to 75 minutes on 2 cores.
+     - Decks include only the FET part of the combined models, with one deck
+       per cell, kit, corner and flavour and one chain deck and one path deck
+       per kit and corner. The grid study runs outside CI, and ``.ci/run``
+       prints the time of each target.
+     - Partly. ``tests/models.test`` compares one inv_1 deck per kit with the
+       whole ``tt`` section to the last printed digit, and there is one deck
+       per cell, kit, corner and flavour. The 2-core time is measured by
+       ``.ci/run`` on each run, and the figure is given in the closing note of
+       the issue that measured it.
+   * - R11
+     - high
+     - The path export tied the a21oi_1 side inputs of a B1 path to
+       A1 = A2 = 0, the fastest of three states, while the Liberty holds the
+       slowest. ``report_dcalc`` gave 184 ps against 138 ps in ngspice, and
+       the edge was right, so an edge check alone would not catch it.
+     - Every stage's side inputs are set to the slowest state its ``when``
+       allows at the stage's slew and load, each override is counted, and the
+       edge is checked afterwards.
+     - Open, with the path export in the issue *Correlate STA with
+       transistor-level runs*.
+
+.. list-table:: Cases from the second review
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - No.
+     - Case
+     - What we did
+   * - S1
+     - The pin capacitance we write is the full-swing charge over a
+       rail-to-rail ramp divided by the supply. It includes Miller charge
+       after the 50% point, which does not move the delay, so STA stage
+       delays can read long against ngspice. This can only show at path
+       correlation.
+     - Not built yet, and on ``signoff/pending`` with path correlation. The
+       stage comparison must find whether the written capacitance or the
+       delay-equivalent one explains a stage error. A delay-equivalent check,
+       which replaces the driven pin with the written capacitor and compares
+       the driver delay, is planned with the second capacitance method.
+   * - S2
+     - The effort prediction must add the ``set_load`` of each output port in
+       the SDC to Cout, or the last stage of a loaded output is predicted with
+       too small a load.
+     - Not built yet, and on ``signoff/pending``. The predict step will read
+       the SDC, and a test will compare one loaded output with a hand
+       calculation.
+   * - S3
+     - Effort chains fitted in another side state than the path decks use
+       would give parameters for a different arc from the one simulated.
+     - Not built yet, and on ``signoff/pending``. Chains will be fitted in the
+       slowest side state the arc's ``when`` allows, chosen by the same rule
+       as the path decks, and the parameter table records that state.
+   * - S4
+     - If CI ever characterises only a sample of the cells, a cell outside the
+       sample could ship without a sign-off run.
+     - Rule adopted. No cell ships until a full sign-off run over every
+       shipped cell has passed, and until then it stays out of the library
+       and on ``signoff/pending``. Today CI characterises and signs off every
+       built cell, so nothing is sampled.

@@ -1,0 +1,234 @@
+package require tcltest
+namespace import ::tcltest::*
+package require sutau
+
+set cases [file join [file dirname [file normalize [info script]]] cases]
+set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] sutau.deck.[pid]]
+configure -tmpdir $scratch
+file mkdir $scratch
+
+set grid {slews {0.3 1.5} loads {0.001 0.01}}
+set drive 150.0   ;# ns/pF, 1.5 ns over the largest load of 0.01 pF
+
+customMatch close {apply {{expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach want $expected got $actual {
+        if {abs($got - $want) > 1e-9 * abs($want)} {
+            return 0
+        }
+    }
+    return 1
+}}}
+
+foreach kit {hd hdll} {
+    set headers($kit) [sutau::header::read $kit]
+    set netlists($kit) [file join $scratch $kit inv_1.spice]
+    sutau::netlist::write $kit inv_1 $netlists($kit)
+    set decks($kit) [sutau::deck::text inv_1 $kit tt_025C_1v80 plain $netlists($kit) $headers($kit) $grid]
+}
+
+# Settings of every transient in a deck, in order: {ramp t1 t2 load step stop}
+proc points {text} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp {^alterparam (ramp|t1|t2|cload) = (\S+)$} $line -> name value]} {
+            dict set point $name $value
+        } elseif {[regexp {^tran (\S+) (\S+) 0 (\S+)$} $line -> step stop cap]} {
+            if {$step ne $cap} {
+                error "step $step and cap $cap differ"
+            }
+            lappend found [list [dict get $point ramp] [dict get $point t1] [dict get $point t2] \
+                [dict get $point cload] $step $stop]
+        }
+    }
+    return $found
+}
+
+# CORNERS
+
+test deck-1.1 {the hd deck sets 25 C} {
+    regexp -all -line {^\.temp 25$} $decks(hd)
+} 1
+
+test deck-1.2 {the hdll deck sets 25 C} {
+    regexp -all -line {^\.temp 25$} $decks(hdll)
+} 1
+
+test deck-1.3 {a deck at tt_060C_1v80 sets 60 C} {
+    set text [sutau::deck::text inv_1 hd tt_060C_1v80 plain $netlists(hd) $headers(hd) $grid]
+    list [regexp -all -line {^\.temp 60$} $text] [regexp -all -line {^\.temp} $text]
+} {1 1}
+
+test deck-1.4 {a corner not on this machine fails} -body {
+    sutau::deck::text inv_1 hd tt_100C_1v80 plain $netlists(hd) $headers(hd) $grid
+} -returnCodes error -match glob -result {no corner tt_100C_1v80 *}
+
+test deck-1.5 {nokit fails} -body {
+    sutau::deck::text inv_1 nokit tt_025C_1v80 plain $netlists(hd) $headers(hd) $grid
+} -returnCodes error -result {no kit nokit on this machine (kits: hd hdll)}
+
+# RAMPS
+
+test deck-2.1 {hd: a table slew of 0.3 ns is a 0.5 ns ramp} -body {
+    lmap point [lrange [points $decks(hd)] 0 1] {lindex $point 0}
+} -match close -result {5e-10 5e-10}
+
+test deck-2.2 {hdll: a table slew of 0.3 ns is a 0.375 ns ramp} -body {
+    lmap point [lrange [points $decks(hdll)] 0 1] {lindex $point 0}
+} -match close -result {3.75e-10 3.75e-10}
+
+test deck-2.3 {the 1.5 ns points: 2.5 ns in hd, 1.875 ns in hdll} -body {
+    concat [lmap point [lrange [points $decks(hd)] 2 3] {lindex $point 0}] \
+        [lmap point [lrange [points $decks(hdll)] 2 3] {lindex $point 0}]
+} -match close -result {2.5e-9 2.5e-9 1.875e-9 1.875e-9}
+
+test deck-2.4 {loads in farads, load index fastest} -body {
+    lmap point [lrange [points $decks(hd)] 0 3] {lindex $point 3}
+} -match close -result {1e-15 1e-14 1e-15 1e-14}
+
+# TIMING
+
+test deck-3.1 {hd, 0.3 ns and 1 fF: ramp 0.5 ns, edge 0.25 ns, so the step is 0.25 ns / 40} -body {
+    dict values [sutau::deck::timing $headers(hd) 0.3 0.001 $drive]
+} -match close -result {5e-10 2.3e-9 6.25e-12}
+
+test deck-3.2 {hd, 0.3 ns and 10 fF: edge 2.5 ns, so the ramp sets the step} -body {
+    dict values [sutau::deck::timing $headers(hd) 0.3 0.01 $drive]
+} -match close -result {5e-10 1.13e-8 1.25e-11}
+
+test deck-3.3 {hd, 1.5 ns and 1 fF: the edge sets the step} -body {
+    dict values [sutau::deck::timing $headers(hd) 1.5 0.001 $drive]
+} -match close -result {2.5e-9 6.3e-9 6.25e-12}
+
+test deck-3.4 {hdll, 0.3 ns and 1 fF: ramp 0.375 ns, edge 0.1875 ns} -body {
+    dict values [sutau::deck::timing $headers(hdll) 0.3 0.001 $drive]
+} -match close -result {3.75e-10 1.8e-9 4.6875e-12}
+
+test deck-3.5 {no drive: the ramp alone sets the step, 10 ns of settling} -body {
+    dict values [sutau::deck::timing $headers(hd) 0.3 0.001 ""]
+} -match close -result {5e-10 1.1e-8 1.25e-11}
+
+test deck-3.6 {the step cap of every hd point is the one timing gives} {
+    set wrong {}
+    foreach point [lrange [points $decks(hd)] 0 3] slew {0.3 0.3 1.5 1.5} load {0.001 0.01 0.001 0.01} {
+        set step [format %.4g [dict get [sutau::deck::timing $headers(hd) $slew $load $drive] step]]
+        if {[lindex $point 4] ne $step} {
+            lappend wrong "$slew $load: [lindex $point 4] for $step"
+        }
+    }
+    set wrong
+} {}
+
+test deck-3.7 {the step cap of every hdll point is the one timing gives} {
+    set wrong {}
+    foreach point [lrange [points $decks(hdll)] 0 3] slew {0.3 0.3 1.5 1.5} load {0.001 0.01 0.001 0.01} {
+        set step [format %.4g [dict get [sutau::deck::timing $headers(hdll) $slew $load $drive] step]]
+        if {[lindex $point 4] ne $step} {
+            lappend wrong "$slew $load: [lindex $point 4] for $step"
+        }
+    }
+    set wrong
+} {}
+
+test deck-3.8 {hd step caps by hand} -body {
+    lmap point [lrange [points $decks(hd)] 0 3] {lindex $point 4}
+} -match close -result {6.25e-12 1.25e-11 6.25e-12 6.25e-11}
+
+test deck-3.9 {the stop time covers two windows after t1} {
+    set wrong {}
+    foreach kit {hd hdll} {
+        foreach point [lrange [points $decks($kit)] 0 3] slew {0.3 0.3 1.5 1.5} load {0.001 0.01 0.001 0.01} {
+            lassign $point ramp t1 t2 cload step stop
+            set window [dict get [sutau::deck::timing $headers($kit) $slew $load $drive] window]
+            if {abs($t2 - $t1 - $window) > 1e-6 * $window || abs($stop - $t1 - 2 * $window) > 1e-5 * $window} {
+                lappend wrong "$kit $slew $load: t1 $t1 t2 $t2 stop $stop window $window"
+            }
+        }
+    }
+    set wrong
+} {}
+
+test deck-3.10 {the charge run sits at the middle point of the grid} {
+    lassign [lindex [points $decks(hd)] 4] ramp t1 t2 cload
+    list [sutau::deck::charge_point $grid] [expr {$ramp == 2.5e-9}] [expr {$cload == 1e-14}] [llength [points $decks(hd)]]
+} {{1.5 0.01} 1 1 5}
+
+test deck-3.11 {every point measures both delays, both slews and both levels} {
+    sutau::spice::expected_names $decks(hd)
+} {cf_0_0_0 ft_0_0_0 cr_0_0_0 rt_0_0_0 sa_0_0_0 sb_0_0_0 cf_0_0_1 ft_0_0_1 cr_0_0_1 rt_0_0_1 sa_0_0_1 sb_0_0_1 cf_0_1_0 ft_0_1_0 cr_0_1_0 rt_0_1_0 sa_0_1_0 sb_0_1_0 cf_0_1_1 ft_0_1_1 cr_0_1_1 rt_0_1_1 sa_0_1_1 sb_0_1_1 qr_0 qf_0}
+
+# SUBSTITUTE
+
+test deck-4.1 {every name is replaced} {
+    sutau::deck::substitute {.temp ${temperature} ${vdd}} {temperature 25 vdd 1.8}
+} {.temp 25 1.8}
+
+test deck-4.2 {a name left in the template fails} -body {
+    sutau::deck::substitute {.temp ${temperature} ${vdd}} {temperature 25}
+} -returnCodes error -result {template leaves ${vdd} unset}
+
+test deck-4.3 {a name with a digit left in the template fails} -body {
+    sutau::deck::substitute {.param t1=${t1}} {temperature 25}
+} -returnCodes error -result {template leaves ${t1} unset}
+
+# GRIDS
+
+test deck-5.1 {the grid of a cell} {
+    sutau::deck::grid plain hd tt_025C_1v80 inv_1 [file join $cases grids.tcl]
+} {slews {0.3 1.5} loads {0.001 0.01}}
+
+test deck-5.2 {a cell without a grid fails} -body {
+    sutau::deck::grid plain hd tt_025C_1v80 nand3_1 [file join $cases grids.tcl]
+} -returnCodes error -match glob -result {*grids.tcl: no grid for nand3_1 in plain hd tt_025C_1v80 (make grids writes it)}
+
+test deck-5.3 {a grid of another corner is not taken} -body {
+    sutau::deck::grid plain hd tt_060C_1v80 inv_1 [file join $cases grids.tcl]
+} -returnCodes error -match glob -result {*grids.tcl: no grid for inv_1 in plain hd tt_060C_1v80 *}
+
+test deck-5.4 {a falling axis fails} -body {
+    sutau::deck::grid plain hd tt_025C_1v80 inv_2 [file join $cases grids.tcl]
+} -returnCodes error -match glob -result {*grids.tcl: inv_2 slews of plain hd tt_025C_1v80 must rise and be positive (1.5 0.3)}
+
+test deck-5.5 {an axis with a repeated point fails} -body {
+    sutau::deck::grid plain hd tt_025C_1v80 inv_4 [file join $cases grids.tcl]
+} -returnCodes error -match glob -result {*grids.tcl: inv_4 loads of plain hd tt_025C_1v80 must rise and be positive (0.01 0.01)}
+
+test deck-5.6 {an axis of one point fails} -body {
+    sutau::deck::grid plain hd tt_025C_1v80 inv_8 [file join $cases grids.tcl]
+} -returnCodes error -match glob -result {*grids.tcl: inv_8 loads of plain hd tt_025C_1v80 has fewer than two points}
+
+test deck-5.7 {a slew of zero fails} -body {
+    sutau::deck::grid plain hd tt_025C_1v80 buf_1 [file join $cases grids.tcl]
+} -returnCodes error -match glob -result {*grids.tcl: buf_1 slews of plain hd tt_025C_1v80 must rise and be positive (0 1.5)}
+
+test deck-5.8 {a garbled number fails} -body {
+    sutau::deck::grid plain hd tt_025C_1v80 nand2_1 [file join $cases grids.tcl]
+} -returnCodes error -match glob -result {*grids.tcl: nand2_1 slews of plain hd tt_025C_1v80 must rise and be positive (0.3 1.5x)}
+
+test deck-5.9 {a row without loads fails} -body {
+    sutau::deck::grid plain hd tt_025C_1v80 inv_1 [file join $cases grids_short_row.tcl]
+} -returnCodes error -match glob -result {*grids_short_row.tcl: grid row 'plain hd tt_025C_1v80 inv_1 {0.3 1.5}' needs flavour, kit, corner, cell, slews and loads}
+
+test deck-5.10 {a missing grid file fails} -body {
+    sutau::deck::grid plain hd tt_025C_1v80 inv_1 [file join $cases absent_grids.tcl]
+} -returnCodes error -match glob -result {cannot read *absent_grids.tcl}
+
+# MODELS
+
+test deck-6.1 {the FET load includes five files of the combined library} {
+    set lines [split [sutau::deck::models tt] \n]
+    list [llength $lines] [lmap line $lines {file rootname [file tail [lindex $line 1]]}]
+} {5 {parameters_fet_tt parameters_res_nom parameters_cap_nom models_global models_fet}}
+
+test deck-6.2 {the section load names the tt section} {
+    string map [list [sutau::deck::model_folder] FOLDER] [sutau::deck::models tt section]
+} {.lib FOLDER/sky130.lib.spice tt}
+
+test deck-6.3 {an unknown model load fails} -body {
+    sutau::deck::models tt all
+} -returnCodes error -result {unknown model load all (fet or section)}
+
+file delete -force $scratch
+cleanupTests

@@ -1,0 +1,231 @@
+package require tcltest
+namespace import ::tcltest::*
+package require sutau
+
+set cases [file join [file dirname [file normalize [info script]]] cases]
+set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] sutau.spice.[pid]]
+configure -tmpdir $scratch
+file mkdir $scratch
+
+set log [sutau::util::read_file [file join $cases measured.log]]
+set logged {cf_0_0_0 ft_0_0_0 cr_0_0_0 rt_0_0_0 sa_0_0_0 sb_0_0_0 qr_0 qf_0}
+
+proc edited {text from to} {
+    set edited [string map [list $from $to] $text]
+    if {$edited eq $text} {
+        error "edit '$from' found nothing"
+    }
+    return $edited
+}
+
+# Small inverter deck in its own folder
+set grid {slews {0.3 1.5} loads {0.001 0.01}}
+set header [sutau::header::read hd]
+set netlist [file join $scratch netlist inv_1.spice]
+sutau::netlist::write hd inv_1 $netlist
+set deck [file join $scratch deck inv_1.sp]
+sutau::util::write_atomic $deck [sutau::deck::text inv_1 hd tt_025C_1v80 plain $netlist $header $grid]
+set cache [file join $scratch cache]
+set run [file join $scratch run]
+
+# PARSE
+
+test spice-1.1 {a log with every expected name} {
+    sutau::spice::parse $log $logged case
+} {cf_0_0_0 2.968890e-11 ft_0_0_0 4.373891e-11 cr_0_0_0 1.025467e-10 rt_0_0_0 5.913969e-11 sa_0_0_0 3.900716e-10 sb_0_0_0 1.800000e+00 qr_0 -3.71955e-15 qf_0 3.71464e-15}
+
+test spice-1.2 {only the expected names come back} {
+    sutau::spice::parse $log {qf_0 cf_0_0_0} case
+} {qf_0 3.71464e-15 cf_0_0_0 2.968890e-11}
+
+test spice-1.3 {an absent name fails and is named} -body {
+    sutau::spice::parse [edited $log "rt_0_0_0            =  5.913969e-11" ""] $logged case
+} -returnCodes error -result {case: 1 measurements failed: rt_0_0_0 (absent)}
+
+test spice-1.4 {a measure ngspice could not meet fails, in ngspice's own words} -body {
+    set folder [file join $scratch unmet]
+    catch {sutau::spice::run [file join $cases unmet.sp] $folder}
+    set text [sutau::util::read_file [file join $folder unmet.log]]
+    list [regexp -line {^Error: measure\s+cf_0_0_0\M} $text] [regexp -line {cf_0_0_0 .*failed!$} $text] \
+        [catch {sutau::spice::parse $text {cf_0_0_0 sa_0_0_0} unmet.sp} message] $message
+} -match glob -result {1 1 1 {unmet.sp: * measurements failed: cf_0_0_0 (absent), cf_0_0_0 (failed)}}
+
+test spice-1.5 {run stops on the unmet measure} -body {
+    sutau::spice::run [file join $cases unmet.sp] [file join $scratch unmet_run]
+} -returnCodes error -match glob -result {*unmet.sp: ngspice reported Error: measure  cf_0_0_0  *; see *unmet.log}
+
+test spice-1.6 {a value printed as failed fails} -body {
+    sutau::spice::parse [edited $log "cf_0_0_0            =  2.968890e-11" "cf_0_0_0 = failed"] $logged case
+} -returnCodes error -result {case: 1 measurements failed: cf_0_0_0 (failed)}
+
+test spice-1.7 {a value that is not a number fails} -body {
+    sutau::spice::parse [edited $log "=  1.800000e+00" "=  1.8e+00x"] $logged case
+} -returnCodes error -result {case: 1 measurements failed: sb_0_0_0 (1.8e+00x)}
+
+test spice-1.8 {nan and inf are not measurements} -body {
+    list [catch {sutau::spice::parse [edited $log "=  1.800000e+00" "=  nan"] $logged case} message] $message \
+        [catch {sutau::spice::parse [edited $log "=  1.025467e-10" "=  inf"] $logged case} message] $message
+} -match glob -result {1 {case: 1 measurements failed: sb_0_0_0 (nan)} 1 {case: 1 measurements failed: cr_0_0_0 (inf)}}
+
+test spice-1.9 {a name printed twice fails} -body {
+    sutau::spice::parse "$log\nqf_0 = 1e-15\n" $logged case
+} -returnCodes error -result {case: qf_0 printed twice}
+
+test spice-1.10 {expected names come from the meas lines in lower case} {
+    sutau::spice::expected_names "tran 1p 1n\nmeas tran CF_0 trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=1\n  meas tran sa_0 find v(y) at=1n\n* meas tran old_0 find v(y) at=1n\n"
+} {cf_0 sa_0}
+
+# CACHE ENTRIES
+
+test spice-2.1 {an entry written and read back} {
+    set entry [file join $scratch entries whole.meas]
+    sutau::spice::write_cache $entry {cf_0 1.5e-11 qr_0 -3.7e-15}
+    list [sutau::util::read_file $entry] [sutau::spice::read_cache $entry {cf_0 qr_0}]
+} {{cf_0 1.5e-11
+qr_0 -3.7e-15
+end 2
+} {cf_0 1.5e-11 qr_0 -3.7e-15}}
+
+test spice-2.2 {an entry without its end line fails} -body {
+    set entry [makeFile "cf_0 1.5e-11\nqr_0 -3.7e-15" no_end.meas]
+    sutau::spice::read_cache $entry {cf_0 qr_0}
+} -returnCodes error -match glob -result {*no_end.meas: cache entry is truncated}
+
+test spice-2.3 {an entry one line short of its count fails} -body {
+    set entry [makeFile "cf_0 1.5e-11\nend 2" short.meas]
+    sutau::spice::read_cache $entry {cf_0}
+} -returnCodes error -match glob -result {*short.meas: cache entry is truncated}
+
+test spice-2.4 {an entry one line over its count fails} -body {
+    set entry [makeFile "cf_0 1.5e-11\nqr_0 -3.7e-15\nend 1" over.meas]
+    sutau::spice::read_cache $entry {cf_0}
+} -returnCodes error -match glob -result {*over.meas: cache entry is truncated}
+
+test spice-2.5 {an empty entry fails} -body {
+    set entry [makeFile "" empty.meas]
+    sutau::spice::read_cache $entry {cf_0}
+} -returnCodes error -match glob -result {*empty.meas: cache entry is truncated}
+
+test spice-2.6 {a line with a garbled value fails} -body {
+    set entry [makeFile "cf_0 1.5e-1l\nqr_0 -3.7e-15\nend 2" garbled.meas]
+    sutau::spice::read_cache $entry {cf_0 qr_0}
+} -returnCodes error -match glob -result {*garbled.meas: garbled cache line 'cf_0 1.5e-1l'}
+
+test spice-2.7 {a line with three words fails} -body {
+    set entry [makeFile "cf_0 1.5e-11 2\nqr_0 -3.7e-15\nend 2" three.meas]
+    sutau::spice::read_cache $entry {cf_0 qr_0}
+} -returnCodes error -match glob -result {*three.meas: garbled cache line 'cf_0 1.5e-11 2'}
+
+test spice-2.8 {an entry without an expected name fails} -body {
+    set entry [makeFile "cf_0 1.5e-11\nend 1" partial.meas]
+    sutau::spice::read_cache $entry {cf_0 qr_0}
+} -returnCodes error -match glob -result {*partial.meas: cache entry lacks qr_0}
+
+test spice-2.9 {a missing entry fails} -body {
+    sutau::spice::read_cache [file join $scratch entries absent.meas] {cf_0}
+} -returnCodes error -match glob -result {cannot read *absent.meas}
+
+# SIMULATE
+
+test spice-3.1 {the first run simulates and leaves a cache entry} {
+    lassign [sutau::spice::simulate $deck $run $cache] values source
+    set entries [glob -nocomplain -directory $cache *.meas]
+    set first $values
+    list $source [dict size $values] [llength $entries] \
+        [expr {[file tail [lindex $entries 0]] eq "[sutau::spice::key $deck].meas"}] \
+        [expr {[sutau::spice::read_cache [lindex $entries 0] [dict keys $values]] eq $values}]
+} {ngspice 26 1 1 1}
+
+test spice-3.2 {the second run comes from the cache and starts no ngspice} {
+    set log [file join $run inv_1.log]
+    file delete $log
+    lassign [sutau::spice::simulate $deck $run $cache] values source
+    list $source [expr {$values eq $first}] [file exists $log]
+} {cache 1 0}
+
+test spice-3.3 {a garbled entry is deleted and the deck simulated again} -body {
+    set entry [file join $cache [sutau::spice::key $deck].meas]
+    sutau::util::write_atomic $entry [edited [sutau::util::read_file $entry] "sa_0_0_0 " "sa_0_0_0 x"]
+    lassign [sutau::spice::simulate $deck $run $cache] values source
+    list $source [expr {$values eq $first}] [expr {[sutau::spice::read_cache $entry [dict keys $first]] eq $first}] \
+        [file exists [file join $run inv_1.log]]
+} -match glob -errorOutput {*garbled cache line 'sa_0_0_0 x*; simulating again*} -result {ngspice 1 1 1}
+
+test spice-3.4 {a truncated entry is simulated again} -body {
+    set entry [file join $cache [sutau::spice::key $deck].meas]
+    set lines [split [string trim [sutau::util::read_file $entry]] \n]
+    sutau::util::write_atomic $entry [join [lrange $lines 0 end-1] \n]\n
+    lindex [sutau::spice::simulate $deck $run $cache] 1
+} -match glob -errorOutput {*cache entry is truncated; simulating again*} -result ngspice
+
+test spice-3.5 {a deck that measures nothing fails} -body {
+    set empty [makeFile "* nothing measured\nv1 a 0 1\nr1 a 0 1k\n.end" nothing.sp]
+    sutau::spice::simulate $empty [file join $scratch run_nothing] $cache
+} -returnCodes error -match glob -result {*nothing.sp: the deck measures nothing}
+
+# KEY
+
+test spice-4.1 {a key is a SHA-256 and stays the same for the same files} {
+    set key [sutau::spice::key $deck]
+    list [regexp {^[0-9a-f]{64}$} $key] [expr {[sutau::spice::key $deck] eq $key}]
+} {1 1}
+
+test spice-4.2 {one character changed in the included netlist changes the key} -body {
+    set before [sutau::spice::key $deck]
+    set saved [sutau::util::read_file $netlist]
+    sutau::util::write_atomic $netlist [edited $saved w=650000u w=650001u]
+    set after [sutau::spice::key $deck]
+    expr {$after ne $before}
+} -cleanup {
+    sutau::util::write_atomic $netlist $saved
+} -result 1
+
+test spice-4.3 {the key comes back when the netlist does} {
+    expr {[sutau::spice::key $deck] eq $key}
+} 1
+
+test spice-4.4 {decks at 25 C and 60 C have different keys} {
+    set warm [file join $scratch deck inv_1_060C.sp]
+    sutau::util::write_atomic $warm [sutau::deck::text inv_1 hd tt_060C_1v80 plain $netlist $header $grid]
+    expr {[sutau::spice::key $warm] ne $key}
+} 1
+
+test spice-4.5 {an include relative to the deck folder is read} -body {
+    set folder [file join $scratch relative]
+    sutau::util::write_atomic [file join $folder part.spice] "r1 a 0 1k\n"
+    sutau::util::write_atomic [file join $folder top.sp] "* top\n.include part.spice\n.end\n"
+    set before [sutau::spice::key [file join $folder top.sp]]
+    sutau::util::write_atomic [file join $folder part.spice] "r1 a 0 2k\n"
+    expr {[sutau::spice::key [file join $folder top.sp]] ne $before}
+} -result 1
+
+test spice-4.6 {a missing include fails} -body {
+    set folder [file join $scratch dangling]
+    sutau::util::write_atomic [file join $folder top.sp] "* top\n.include absent.spice\n.end\n"
+    sutau::spice::key [file join $folder top.sp]
+} -returnCodes error -match glob -result {cannot read *dangling/absent.spice}
+
+# LOG ERRORS
+
+test spice-5.1 {a log with Timestep too small is an error} {
+    sutau::spice::errors "No. of Data Rows : 12\ndoAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-21: cause unrecorded.\n\ntran simulation(s) aborted\n"
+} {{doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-21: cause unrecorded.} {tran simulation(s) aborted}}
+
+test spice-5.2 {the measured log has no error} {
+    sutau::spice::errors $log
+} {}
+
+test spice-5.3 {an undefined parameter is an error} {
+    llength [sutau::spice::errors "Error: undefined parameter \[ramp2\]\n"]
+} 1
+
+test spice-5.4 {a line that ngspice starts with Error is an error} {
+    sutau::spice::errors "No. of Data Rows : 211\n\nError: no such vector v(z)\n"
+} {{Error: no such vector v(z)}}
+
+test spice-5.5 {a fatal line is an error} {
+    sutau::spice::errors "Fatal error: circuit not parsed\n"
+} {{Fatal error: circuit not parsed}}
+
+file delete -force $scratch
+cleanupTests
