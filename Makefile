@@ -33,6 +33,7 @@ cells_of = $(filter $(CELLS),$(TWINS_$(1)))
 word_of = $(word $(1),$(subst /, ,$(2)))
 netlist_of = $(BUILD)/netlists/$(call word_of,1,$(1))/$(call word_of,2,$(1))/$(call word_of,4,$(1)).spice
 header_of = $(BUILD)/headers/$(call word_of,2,$(1)).tcl
+driver_of = $(BUILD)/netlists/$(call word_of,1,$(1))/$(call word_of,2,$(1))/inv_1.spice
 library_of = $(BUILD)/lib/$(1)/$(2)/sutau_$(if $(filter extracted,$(1)),,$(1)_)sky130_fd_sc_$(2)__$(3).lib
 
 stems = $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),$(foreach cell,$(call cells_of,$(kit)),$(flavour)/$(kit)/$(corner)/$(cell)))))
@@ -46,8 +47,8 @@ all: merge
 twins: $(BUILD)/twins.mk
 headers: $(foreach kit,$(KITS),$(BUILD)/headers/$(kit).tcl)
 netlists: $(sort $(foreach stem,$(stems),$(call netlist_of,$(stem))))
-decks: $(foreach stem,$(stems),$(BUILD)/decks/$(stem).sp)
-simulate: $(foreach stem,$(stems),$(BUILD)/meas/$(stem).meas)
+decks: $(foreach stem,$(stems),$(BUILD)/decks/$(stem).sp $(BUILD)/decks/$(stem).capacitance.sp)
+simulate: $(foreach stem,$(stems),$(BUILD)/meas/$(stem).meas $(BUILD)/meas/$(stem).capacitance.meas)
 liberty: $(foreach stem,$(stems),$(BUILD)/lib/$(stem).lib)
 merge: $(libraries)
 
@@ -58,14 +59,18 @@ $(BUILD)/netlists/plain/%.spice: scripts/netlist.tcl $(PACKAGE)
 	$(TCLSH) scripts/netlist.tcl plain $(subst /, ,$*) $@
 
 $(BUILD)/decks/%.sp: $$(call netlist_of,$$*) $$(call header_of,$$*) templates/arc.sp templates/grids.tcl scripts/deck.tcl $(PACKAGE)
-	$(TCLSH) scripts/deck.tcl $(subst /, ,$*) $(call netlist_of,$*) $(call header_of,$*) $@
+	$(TCLSH) scripts/deck.tcl arc $(subst /, ,$*) $(call netlist_of,$*) $(call header_of,$*) $@
+
+# Pin capacitance has its own deck, with an inv_1 of the same kit as driver
+$(BUILD)/decks/%.capacitance.sp: $$(call netlist_of,$$*) $$(call driver_of,$$*) $$(call header_of,$$*) templates/capacitance.sp templates/grids.tcl scripts/deck.tcl $(PACKAGE)
+	$(TCLSH) scripts/deck.tcl capacitance $(subst /, ,$*) $(call netlist_of,$*) $(call driver_of,$*) $(call header_of,$*) $@
 
 # A deck whose key has a cache entry is not simulated again
 $(BUILD)/meas/%.meas: $(BUILD)/decks/%.sp scripts/simulate.tcl sutau/spice.tcl
 	$(TCLSH) scripts/simulate.tcl $< $(BUILD)/run/$* $(BUILD)/cache $@
 
-$(BUILD)/lib/%.lib: $(BUILD)/meas/%.meas $$(call header_of,$$*) templates/grids.tcl scripts/liberty.tcl $(PACKAGE)
-	$(TCLSH) scripts/liberty.tcl $(subst /, ,$*) $< $(call header_of,$*) $@
+$(BUILD)/lib/%.lib: $(BUILD)/meas/%.meas $(BUILD)/meas/%.capacitance.meas $$(call header_of,$$*) templates/grids.tcl scripts/liberty.tcl $(PACKAGE)
+	$(TCLSH) scripts/liberty.tcl $(subst /, ,$*) $< $(BUILD)/meas/$*.capacitance.meas $(call header_of,$*) $@
 
 define merged
 $(call library_of,$(1),$(2),$(3)): $(foreach cell,$(call cells_of,$(2)),$(BUILD)/lib/$(1)/$(2)/$(3)/$(cell).lib) $(BUILD)/headers/$(2).tcl scripts/merge.tcl $(PACKAGE)

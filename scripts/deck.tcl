@@ -2,8 +2,22 @@ lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require sutau
 
 sutau::util::main {
-    sutau::util::arguments {flavour kit corner cell netlist header output}
-    set grid [sutau::deck::grid $flavour $kit $corner $cell]
-    set text [sutau::deck::text $cell $kit $corner $flavour $netlist [sutau::header::load $header] $grid]
+    set kind [lindex $argv 0]
+    set argv [lrange $argv 1 end]
+    switch -- $kind {
+        arc {
+            sutau::util::arguments {flavour kit corner cell netlist header output}
+            set grid [sutau::deck::grid $flavour $kit $corner $cell]
+            set text [sutau::deck::text $cell $kit $corner $flavour $netlist [sutau::header::load $header] $grid]
+        }
+        capacitance {
+            sutau::util::arguments {flavour kit corner cell netlist driver header output}
+            set grid [sutau::deck::grid $flavour $kit $corner $cell]
+            set text [sutau::deck::capacitance_text $cell $kit $corner $flavour $netlist $driver [sutau::header::load $header] $grid]
+        }
+        default {
+            error "usage: deck.tcl arc|capacitance ..."
+        }
+    }
     sutau::util::write_atomic $output $text
 }

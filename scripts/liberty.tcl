@@ -2,15 +2,16 @@ lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require sutau
 
 sutau::util::main {
-    sutau::util::arguments {flavour kit corner cell measurements header output}
+    sutau::util::arguments {flavour kit corner cell measurements capacitance_measurements header output}
     set header [sutau::header::load $header]
     set grid [sutau::deck::grid $flavour $kit $corner $cell]
     set vdd [dict get [sutau::kits::corner $corner] vdd]
     set values [sutau::spice::read_cache $measurements {}]
     set arcs [sutau::liberty::arcs $cell $values $grid $header $vdd $measurements]
-    set capacitances [sutau::liberty::capacitances $cell $values $vdd $measurements]
+    set capacitances [sutau::liberty::capacitances $cell [sutau::spice::read_cache $capacitance_measurements {}] $vdd $capacitance_measurements]
     set area [sutau::kits::area $kit $cell]
     set name [sutau::liberty::library_name $flavour $kit $corner]
     set generator "Written by scripts/liberty.tcl (make liberty) from Sutau's own ngspice runs; do not edit."
+    sutau::util::write_atomic [file rootname $output].capacitance.csv [sutau::liberty::capacitance_csv $kit $cell $capacitances]
     sutau::util::write_atomic $output [sutau::liberty::cell_library $name $header $corner $generator $kit $cell $area $grid $arcs $capacitances]
 }

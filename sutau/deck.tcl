@@ -116,73 +116,53 @@ proc sutau::deck::node {pin} {
     return [string tolower $pin]
 }
 
-# One transient: the pin rises at t1 and falls at t2, the other inputs hold
-# their levels, and the output's delays, slews and settled levels are measured.
+# Two transients, one for each input edge, each starting from the DC state
+# before its edge. A transient that carried both edges would start the
+# second from the charge the first left on inner nodes (a21oi_1's pull-up
+# node after A1 falls), which is not the slowest way there.
 proc sutau::deck::point_lines {header vdd cell pin sense levels tag slew load drive} {
     set timing [timing $header $slew $load $drive]
     set ramp [dict get $timing ramp]
     set window [dict get $timing window]
     set t1 2e-11
-    set t2 [expr {$t1 + $window}]
-    set stop [expr {$t2 + $window}]
+    set stop [expr {$t1 + $window}]
+    set t2 [expr {$stop + $ramp + 1e-9}]
+    set settled [expr {$stop - 0.01 * $window}]
     set output [node [sutau::cells::output $cell]]
     set input [node $pin]
 
     set lines {}
     foreach other [sutau::cells::inputs $cell] {
-        set net [node $other]
-        if {$other eq $pin} {
-            lappend lines "alterparam base_$net = 0" "alterparam top_$net = $vdd"
-        } else {
+        if {$other ne $pin} {
+            set net [node $other]
             set level [expr {[dict get $levels $other] * $vdd}]
             lappend lines "alterparam base_$net = $level" "alterparam top_$net = $level"
         }
     }
     lappend lines "alterparam ramp = $ramp" "alterparam t1 = $t1" "alterparam t2 = $t2" "alterparam cload = [expr {$load * 1e-12}]"
-    lappend lines reset
-    lappend lines [format "tran %.4g %.6g 0 %.4g" [dict get $timing step] $stop [dict get $timing step]]
 
-    # Input rise first: a negative unate output falls on it
-    if {$sense eq "negative_unate"} {
-        set first fall
-        set second rise
-    } else {
-        set first rise
-        set second fall
-    }
-    foreach edge [list $first $second] input_edge {rise fall} {
+    # A negative unate output falls as the input rises
+    foreach input_edge {rise fall} base [list 0 $vdd] top [list $vdd 0] settle {sa sb} {
+        set edge [expr {($input_edge eq "rise") == ($sense eq "positive_unate") ? "rise" : "fall"}]
         set input_level [expr {[dict get $header input_threshold_pct_$input_edge] / 100.0 * $vdd}]
         set output_level [expr {[dict get $header output_threshold_pct_$edge] / 100.0 * $vdd}]
         set lower [expr {[dict get $header slew_lower_threshold_pct_$edge] / 100.0 * $vdd}]
         set upper [expr {[dict get $header slew_upper_threshold_pct_$edge] / 100.0 * $vdd}]
         set code [string index $edge 0]
-        lappend lines "meas tran c${code}_$tag trig v($input) val=$input_level $input_edge=1 targ v($output) val=$output_level $edge=1"
+        lappend lines "alterparam base_$input = $base" "alterparam top_$input = $top" reset \
+            [format "tran %.4g %.6g 0 %.4g" [dict get $timing step] $stop [dict get $timing step]] \
+            "meas tran c${code}_$tag trig v($input) val=$input_level $input_edge=1 targ v($output) val=$output_level $edge=1"
         if {$edge eq "rise"} {
             lappend lines "meas tran ${code}t_$tag trig v($output) val=$lower rise=1 targ v($output) val=$upper rise=1"
         } else {
             lappend lines "meas tran ${code}t_$tag trig v($output) val=$upper fall=1 targ v($output) val=$lower fall=1"
         }
+        lappend lines "meas tran ${settle}_$tag find v($output) at=$settled"
     }
-    lappend lines "meas tran sa_$tag find v($output) at=$t2" "meas tran sb_$tag find v($output) at=[expr {$stop - 0.01 * $window}]"
     return $lines
 }
 
-# Input capacitance: the charge of the pin's source over a whole ramp and
-# the settling after it, with the output loaded.
-proc sutau::deck::charge_lines {header vdd cell pin levels tag slew load drive} {
-    set lines [point_lines $header $vdd $cell $pin negative_unate $levels $tag $slew $load $drive]
-    set lines [lsearch -all -inline -not -glob $lines "meas *"]
-    set window [dict get [timing $header $slew $load $drive] window]
-    set t1 2e-11
-    set t2 [expr {$t1 + $window}]
-    set stop [expr {$t2 + $window}]
-    set source v[node $pin]
-    lappend lines "meas tran qr_$tag integ i($source) from=$t1 to=$t2" "meas tran qf_$tag integ i($source) from=$t2 to=$stop"
-    return $lines
-}
-
-# Deck of one cell: every side-state run over the whole grid, then one
-# charge run per side state at the grid's middle point.
+# Deck of one cell: every side-state run over the whole grid
 proc sutau::deck::text {cell kit corner flavour netlist header grid args} {
     set options [dict merge {drive auto load fet} $args]
     set conditions [sutau::kits::corner $corner]
@@ -191,8 +171,7 @@ proc sutau::deck::text {cell kit corner flavour netlist header grid args} {
     set loads [dict get $grid loads]
     set drive [dict get $options drive]
     if {$drive eq "auto"} {
-        variable table_slew_limit
-        set drive [expr {$table_slew_limit / [lindex $loads end]}]
+        set drive [drive $grid]
     }
 
     set sources {}
@@ -202,19 +181,7 @@ proc sutau::deck::text {cell kit corner flavour netlist header grid args} {
         lappend sources "v$net $net 0 pwl(0 'base_$net' 't1' 'base_$net' 't1+ramp' 'top_$net' 't2' 'top_$net' 't2+ramp' 'base_$net')"
     }
 
-    set ports {}
-    foreach port [sutau::netlist::ports [sutau::util::read_file $netlist]] {
-        switch -- $port {
-            VPWR - VPB { lappend ports vpwr }
-            VGND - VNB { lappend ports vgnd }
-            default {
-                if {$port ni [concat [sutau::cells::inputs $cell] [sutau::cells::output $cell]]} {
-                    error "$netlist: port $port of $cell is neither a supply nor a pin of the cell table"
-                }
-                lappend ports [node $port]
-            }
-        }
-    }
+    set ports [instance_ports $netlist $cell {}]
 
     set runs {}
     set index 0
@@ -229,14 +196,6 @@ proc sutau::deck::text {cell kit corner flavour netlist header grid args} {
         incr index
     }
 
-    lassign [charge_point $grid] slew load
-    set index 0
-    foreach run [sutau::cells::runs $cell] {
-        lassign $run pin sense levels
-        lappend runs "* charge $index: $pin, [expr {[dict size $levels] ? [sutau::cells::condition $levels] : {no side input}}]"
-        lappend runs {*}[charge_lines $header $vdd $cell $pin $levels $index $slew $load $drive]
-        incr index
-    }
 
     set template [sutau::util::read_file [file join $sutau::root templates arc.sp]]
     return [substitute $template [dict create \
@@ -245,6 +204,148 @@ proc sutau::deck::text {cell kit corner flavour netlist header grid args} {
         netlist [file normalize $netlist] temperature [dict get $conditions temperature] vdd $vdd \
         sources [join $sources \n] ports [join $ports] subckt [sutau::kits::cell $kit $cell] \
         output [node [sutau::cells::output $cell]] runs [join $runs \n]]]
+}
+
+# Table slew per load (ns/pF) at the cell's largest load
+proc sutau::deck::drive {grid} {
+    variable table_slew_limit
+    return [expr {$table_slew_limit / [lindex [dict get $grid loads] end]}]
+}
+
+# Nets of a subcircuit instance in the order of its ports. Supplies go to
+# the rails, and each pin to its own net unless NETS names another.
+proc sutau::deck::instance_ports {netlist cell nets} {
+    set ports {}
+    foreach port [sutau::netlist::ports [sutau::util::read_file $netlist]] {
+        switch -- $port {
+            VPWR - VPB { lappend ports vpwr }
+            VGND - VNB { lappend ports vgnd }
+            default {
+                if {$port ni [concat [sutau::cells::inputs $cell] [sutau::cells::output $cell]]} {
+                    error "$netlist: port $port of $cell is neither a supply nor a pin of the cell table"
+                }
+                lappend ports [expr {[dict exists $nets $port] ? [dict get $nets $port] : [node $port]}]
+            }
+        }
+    }
+    return $ports
+}
+
+# CAPACITANCE DECK
+
+# Every pin is driven three ways at the grid's middle slew and load: by an
+# ideal ramp, whose charge over the whole edge gives the full-swing
+# capacitance; by an inv_1 of the same kit through a 0 V source, whose
+# charge is the same quantity by another stimulus; and the same inv_1 into
+# capacitors, from which the delay-equivalent capacitance is interpolated
+# and then checked by one more run at that value. Liberty gets the
+# delay-equivalent values, because the Miller charge that follows the 50%
+# point does not move the driver's delay.
+proc sutau::deck::capacitance_text {cell kit corner flavour netlist driver_netlist header grid args} {
+    set options [dict merge {load fet} $args]
+    set conditions [sutau::kits::corner $corner]
+    set vdd [dict get $conditions vdd]
+    set inputs [sutau::cells::inputs $cell]
+    set output [node [sutau::cells::output $cell]]
+    set driver [sutau::kits::cell $kit inv_1]
+    set subckt [sutau::kits::cell $kit $cell]
+    set half [expr {$vdd / 2.0}]
+
+    set sources {}
+    set driven {}
+    foreach pin $inputs {
+        set net [node $pin]
+        lappend sources ".param base_$net=0 top_$net=0 level_$net=0"
+        lappend sources "v$net $net 0 pwl(0 'base_$net' 't1' 'base_$net' 't1+ramp' 'top_$net' 't2' 'top_$net' 't2+ramp' 'base_$net')"
+        set nets [dict create $pin driven_$net [sutau::cells::output $cell] out_$net]
+        lappend driven "xdriver_$net din vgnd vgnd vpwr vpwr pin_$net $driver" "vsense_$net pin_$net driven_$net 0"
+        foreach other $inputs {
+            if {$other ne $pin} {
+                set other_net [node $other]
+                dict set nets $other side_${net}_$other_net
+                lappend driven "vside_${net}_$other_net side_${net}_$other_net 0 'level_$other_net'"
+            }
+        }
+        lappend driven "xdriven_$net [instance_ports $netlist $cell $nets] $subckt" "cdriven_$net out_$net 0 'cload'"
+    }
+
+    lassign [charge_point $grid] slew load
+    set timing [timing $header $slew $load [drive $grid]]
+    set ramp [dict get $timing ramp]
+    # The inv_1 driver's own edge into the pin sets a floor on the window
+    set window [expr {max([dict get $timing window], 2 * $ramp + 2e-9)}]
+    set step [expr {min([dict get $timing step], $ramp / 40.0)}]
+    set t1 2e-11
+    set t2 [expr {$t1 + $window}]
+    set stop [expr {$t2 + $window}]
+    set settled [expr {$stop - 0.01 * $window}]
+    set transient [format "tran %.4g %.6g 0 %.4g" $step $stop $step]
+
+    set runs {}
+    set index 0
+    foreach run [sutau::cells::runs $cell] {
+        lassign $run pin sense levels
+        set net [node $pin]
+        set tag $index
+        lappend runs "* charge $index: $pin, [expr {[dict size $levels] ? [sutau::cells::condition $levels] : {no side input}}]"
+        foreach other $inputs {
+            set other_net [node $other]
+            if {$other eq $pin} {
+                lappend runs "alterparam base_$other_net = 0" "alterparam top_$other_net = $vdd"
+            } else {
+                set level [expr {[dict get $levels $other] * $vdd}]
+                lappend runs "alterparam base_$other_net = $level" "alterparam top_$other_net = $level" "alterparam level_$other_net = $level"
+            }
+        }
+        lappend runs "alterparam ramp = $ramp" "alterparam t1 = $t1" "alterparam t2 = $t2" \
+            "alterparam cload = [expr {$load * 1e-12}]" "alterparam ccap = 1e-15" reset $transient
+
+        # Charges and the driver's delays into the pin; the driver falls first
+        lappend runs "meas tran qr_$tag integ i(v$net) from=$t1 to=$t2" \
+            "meas tran qf_$tag integ i(v$net) from=$t2 to=$stop" \
+            "meas tran gf_$tag integ i(vsense_$net) from=$t1 to=$t2" \
+            "meas tran gr_$tag integ i(vsense_$net) from=$t2 to=$stop" \
+            "meas tran df_$tag trig v(din) val=$half rise=1 targ v(pin_$net) val=$half fall=1" \
+            "meas tran dr_$tag trig v(din) val=$half fall=1 targ v(pin_$net) val=$half rise=1" \
+            "meas tran sa_$tag find v(pin_$net) at=$t2" \
+            "meas tran sb_$tag find v(pin_$net) at=$settled" \
+            "let full_$tag = gr_$tag / $vdd" \
+            "set full_$tag = \"\$&full_$tag\"" \
+            "set dr_$tag = \"\$&dr_$tag\"" \
+            "set df_$tag = \"\$&df_$tag\""
+
+        # The same driver into the full-swing value and 0.7 of it
+        foreach step_name {one two} factor {1 0.7} {
+            lappend runs "let cap_$tag = $factor * \$full_$tag" "set cap${step_name}_$tag = \"\$&cap_$tag\"" \
+                "alterparam ccap = \$cap${step_name}_$tag" reset $transient \
+                "meas tran er${step_name}_$tag trig v(din) val=$half fall=1 targ v(reference) val=$half rise=1" \
+                "meas tran ef${step_name}_$tag trig v(din) val=$half rise=1 targ v(reference) val=$half fall=1" \
+                "set er${step_name}_$tag = \"\$&er${step_name}_$tag\"" \
+                "set ef${step_name}_$tag = \"\$&ef${step_name}_$tag\""
+        }
+
+        # Delay-equivalent values by linear interpolation, then checked
+        foreach edge {r f} first {fall rise} second {rise fall} {
+            lappend runs "let eq${edge}_$tag = \$capone_$tag + (\$d${edge}_$tag - \$e${edge}one_$tag) * (\$captwo_$tag - \$capone_$tag) / (\$e${edge}two_$tag - \$e${edge}one_$tag)" \
+                "print eq${edge}_$tag" \
+                "set eq${edge}_$tag = \"\$&eq${edge}_$tag\"" \
+                "alterparam ccap = \$eq${edge}_$tag" reset $transient \
+                "meas tran x${edge}_$tag trig v(din) val=$half $first=1 targ v(reference) val=$half $second=1"
+        }
+        incr index
+    }
+
+    set includes [list ".include [file normalize $netlist]"]
+    if {$cell ne "inv_1"} {
+        lappend includes ".include [file normalize $driver_netlist]"
+    }
+    set template [sutau::util::read_file [file join $sutau::root templates capacitance.sp]]
+    return [substitute $template [dict create \
+        cell $cell flavour $flavour kit $kit corner $corner \
+        models [models [dict get $conditions process] [dict get $options load]] \
+        netlists [join $includes \n] temperature [dict get $conditions temperature] vdd $vdd \
+        sources [join $sources \n] ramp_ports [join [instance_ports $netlist $cell {}]] subckt $subckt \
+        output $output driven [join $driven \n] driver $driver runs [join $runs \n]]]
 }
 
 # Charge runs use the middle slew and the middle load of the grid

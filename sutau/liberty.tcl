@@ -1,5 +1,7 @@
 namespace eval sutau::liberty {
-    variable settle_fraction 0.02   ;# of the supply, for an output counted as settled
+    variable settle_fraction 0.02        ;# of the supply, for an output counted as settled
+    variable second_method_limit 0.03    ;# inv_1-driven charge against the ramp's
+    variable replacement_limit 0.01      ;# inv_1 delay into the equivalent capacitor against into the pin
 }
 
 proc sutau::liberty::library_name {flavour kit corner} {
@@ -85,26 +87,69 @@ proc sutau::liberty::arcs {cell values grid header vdd source} {
     return $arcs
 }
 
-# Pin capacitance in pF from the charge runs, the larger over side states
+# Pin capacitance in pF from the capacitance deck, the larger over side
+# states. rise and fall are the delay-equivalent values that Liberty gets;
+# full_rise and full_fall are the charge of the ideal ramp over the swing,
+# and driven_rise and driven_fall the same charge delivered by the inv_1.
 proc sutau::liberty::capacitances {cell values vdd source} {
+    variable second_method_limit
+    variable replacement_limit
     set found {}
     set index 0
     foreach run [sutau::cells::runs $cell] {
         set pin [lindex $run 0]
-        # The source delivers the rising edge's charge, so its current is negative then.
-        set rise [expr {-[measured $values qr_$index $source] / $vdd * 1e12}]
-        set fall [expr {[measured $values qf_$index $source] / $vdd * 1e12}]
-        foreach {edge value} [list rise $rise fall $fall] {
-            if {$value <= 0} {
-                error "$source: $edge charge of $pin in charge run $index gives $value pF, not positive"
+        set where "$pin in charge run $index"
+        foreach {name rail} [list sa_$index 0.0 sb_$index $vdd] {
+            set level [measured $values $name $source]
+            if {abs($level - $rail) > $sutau::liberty::settle_fraction * $vdd} {
+                error "$source: driven $pin at $level V, not settled at $rail V, charge run $index"
             }
-            if {![dict exists $found $pin $edge] || $value > [dict get $found $pin $edge]} {
-                dict set found $pin $edge $value
+        }
+        # Sources deliver a rising edge's charge, so their current is negative then
+        set figures [dict create \
+            full_rise [expr {-[measured $values qr_$index $source] / $vdd * 1e12}] \
+            full_fall [expr {[measured $values qf_$index $source] / $vdd * 1e12}] \
+            driven_rise [expr {[measured $values gr_$index $source] / $vdd * 1e12}] \
+            driven_fall [expr {-[measured $values gf_$index $source] / $vdd * 1e12}] \
+            rise [expr {[measured $values eqr_$index $source] * 1e12}] \
+            fall [expr {[measured $values eqf_$index $source] * 1e12}]]
+        dict for {name value} $figures {
+            if {$value <= 0} {
+                error "$source: $name capacitance of [number $value] pF is not positive, $where"
+            }
+        }
+        foreach edge {rise fall} {
+            set error [expr {[dict get $figures driven_$edge] / [dict get $figures full_$edge] - 1}]
+            if {abs($error) > $second_method_limit} {
+                error "$source: $edge charge through the inv_1 differs from the ramp's by [format %+.2f [expr {100 * $error}]]%, $where"
+            }
+            set code [string index $edge 0]
+            set driver_delay [measured $values d${code}_$index $source]
+            set error [expr {[measured $values x${code}_$index $source] / $driver_delay - 1}]
+            if {abs($error) > $replacement_limit} {
+                error "$source: the $edge delay-equivalent capacitance gives the inv_1 a delay [format %+.2f [expr {100 * $error}]]% off its delay into the pin, $where"
+            }
+        }
+        dict for {name value} $figures {
+            if {![dict exists $found $pin $name] || $value > [dict get $found $pin $name]} {
+                dict set found $pin $name $value
             }
         }
         incr index
     }
     return $found
+}
+
+proc sutau::liberty::capacitance_csv {kit cell capacitances} {
+    set lines [list "kit,cell,pin,rise_pf,fall_pf,full_rise_pf,full_fall_pf,driven_rise_pf,driven_fall_pf"]
+    dict for {pin figures} $capacitances {
+        set row [list $kit $cell $pin]
+        foreach name {rise fall full_rise full_fall driven_rise driven_fall} {
+            lappend row [number [dict get $figures $name]]
+        }
+        lappend lines [join $row ,]
+    }
+    return [join $lines \n]\n
 }
 
 # TEXT

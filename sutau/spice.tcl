@@ -56,10 +56,16 @@ proc sutau::spice::expected {deck_text} {
     return [regexp -all -inline -line -nocase {^\s*meas\s+tran\s+(\w+)} $deck_text]
 }
 
+# Names of every meas and print line of a deck
 proc sutau::spice::expected_names {deck_text} {
     set names {}
     foreach {line name} [expected $deck_text] {
         lappend names [string tolower $name]
+    }
+    foreach {line printed} [regexp -all -inline -line -nocase {^\s*print\s+(.+)$} $deck_text] {
+        foreach name $printed {
+            lappend names [string tolower $name]
+        }
     }
     return $names
 }

@@ -137,10 +137,10 @@ test spice-3.1 {the first run simulates and leaves a cache entry} {
 } {ngspice 26 1 1 1}
 
 test spice-3.2 {the second run comes from the cache and starts no ngspice} {
-    set log [file join $run inv_1.log]
-    file delete $log
+    set run_log [file join $run inv_1.log]
+    file delete $run_log
     lassign [sutau::spice::simulate $deck $run $cache] values source
-    list $source [expr {$values eq $first}] [file exists $log]
+    list $source [expr {$values eq $first}] [file exists $run_log]
 } {cache 1 0}
 
 test spice-3.3 {a garbled entry is deleted and the deck simulated again} -body {
@@ -158,7 +158,13 @@ test spice-3.4 {a truncated entry is simulated again} -body {
     lindex [sutau::spice::simulate $deck $run $cache] 1
 } -match glob -errorOutput {*cache entry is truncated; simulating again*} -result ngspice
 
-test spice-3.5 {a deck that measures nothing fails} -body {
+test spice-3.5 {a deck whose measure fails leaves no cache entry} -body {
+    set entries [file join $scratch unmet_cache]
+    list [catch {sutau::spice::simulate [file join $cases unmet.sp] [file join $scratch unmet_simulate] $entries} message] \
+        [glob -nocomplain -directory $entries *]
+} -match glob -result {1 {}}
+
+test spice-3.6 {a deck that measures nothing fails} -body {
     set empty [makeFile "* nothing measured\nv1 a 0 1\nr1 a 0 1k\n.end" nothing.sp]
     sutau::spice::simulate $empty [file join $scratch run_nothing] $cache
 } -returnCodes error -match glob -result {*nothing.sp: the deck measures nothing}

@@ -1,0 +1,276 @@
+package require tcltest
+namespace import ::tcltest::*
+package require sutau
+
+set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] sutau.liberty.[pid]]
+configure -tmpdir $scratch
+file mkdir $scratch
+
+set grid {slews {0.3 1.5} loads {0.001 0.01}}
+set vdd 1.8
+foreach kit {hd hdll} {
+    set headers($kit) [sutau::header::read $kit]
+}
+
+proc flat {value} {
+    if {[llength $value] == 1 && [lindex $value 0] eq $value} {
+        return [list $value]
+    }
+    return [concat {*}[lmap item $value {flat $item}]]
+}
+
+customMatch close {apply {{expected actual} {
+    set expected [flat $expected]
+    set actual [flat $actual]
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach want $expected got $actual {
+        if {abs($got - $want) > 1e-9 * abs($want) + 1e-15} {
+            return 0
+        }
+    }
+    return 1
+}}}
+
+# Measurements of one run on the 2x2 grid, times in ps, as {row0 row1} per name
+proc run_values {run times {first 0.001} {second 1.799}} {
+    set values {}
+    foreach {code rows} $times {
+        foreach row $rows slew_index {0 1} {
+            foreach value $row load_index {0 1} {
+                dict set values ${code}_${run}_${slew_index}_$load_index [expr {$value * 1e-12}]
+            }
+        }
+    }
+    foreach slew_index {0 1} {
+        foreach load_index {0 1} {
+            dict set values sa_${run}_${slew_index}_$load_index $first
+            dict set values sb_${run}_${slew_index}_$load_index $second
+        }
+    }
+    return $values
+}
+
+set inv_times {
+    cr {{100 120} {140 170}}
+    cf {{50 65} {80 99}}
+    rt {{60 90} {75 130}}
+    ft {{30 48} {42 66}}
+}
+set inv [run_values 0 $inv_times]
+
+proc tables_of {result} {
+    lmap name {cell_rise cell_fall rise_transition fall_transition} {dict get $result $name}
+}
+
+# RUN TABLES
+
+test liberty-1.1 {hd: tables in ns, slews as measured} -body {
+    tables_of [sutau::liberty::run_tables $inv 0 negative_unate $grid $headers(hd) $vdd case]
+} -match close -result {
+    {{0.1 0.12} {0.14 0.17}}
+    {{0.05 0.065} {0.08 0.099}}
+    {{0.06 0.09} {0.075 0.13}}
+    {{0.03 0.048} {0.042 0.066}}
+}
+
+test liberty-1.2 {hdll: slews scaled back by the 0.75 derate, delays not} -body {
+    tables_of [sutau::liberty::run_tables $inv 0 negative_unate $grid $headers(hdll) $vdd case]
+} -match close -result {
+    {{0.1 0.12} {0.14 0.17}}
+    {{0.05 0.065} {0.08 0.099}}
+    {{0.08 0.12} {0.1 0.17333333333333334}}
+    {{0.04 0.064} {0.056 0.088}}
+}
+
+test liberty-1.3 {a 60 ps 20-80 time: 0.06 ns in hd, 0.08 ns in hdll} -body {
+    list [lindex [dict get [sutau::liberty::run_tables $inv 0 negative_unate $grid $headers(hd) $vdd case] rise_transition] 0 0] \
+        [lindex [dict get [sutau::liberty::run_tables $inv 0 negative_unate $grid $headers(hdll) $vdd case] rise_transition] 0 0]
+} -match close -result {0.06 0.08}
+
+test liberty-1.4 {an output 2% of the supply off its low rail is settled} -body {
+    set values [dict replace $inv sa_0_1_0 0.0359]
+    llength [sutau::liberty::run_tables $values 0 negative_unate $grid $headers(hd) $vdd case]
+} -result 8
+
+test liberty-1.5 {just past 2% of the supply off the low rail fails} -body {
+    set values [dict replace $inv sa_0_1_0 0.0361]
+    sutau::liberty::run_tables $values 0 negative_unate $grid $headers(hd) $vdd case
+} -returnCodes error -result {case: output at 0.0361 V, not settled at 0.0 V, run 0 at slew 1.5 ns and load 0.001 pF}
+
+test liberty-1.6 {just inside 2% below the high rail is settled} -body {
+    set values [dict replace $inv sb_0_0_1 1.7641]
+    llength [sutau::liberty::run_tables $values 0 negative_unate $grid $headers(hd) $vdd case]
+} -result 8
+
+test liberty-1.7 {just past 2% below the high rail fails} -body {
+    set values [dict replace $inv sb_0_0_1 1.7639]
+    sutau::liberty::run_tables $values 0 negative_unate $grid $headers(hd) $vdd case
+} -returnCodes error -result {case: output at 1.7639 V, not settled at 1.8 V, run 0 at slew 0.3 ns and load 0.01 pF}
+
+test liberty-1.8 {an output above the supply by just over 2% fails} -body {
+    set values [dict replace $inv sb_0_1_1 1.8361]
+    sutau::liberty::run_tables $values 0 negative_unate $grid $headers(hd) $vdd case
+} -returnCodes error -result {case: output at 1.8361 V, not settled at 1.8 V, run 0 at slew 1.5 ns and load 0.01 pF}
+
+test liberty-1.9 {a positive unate run settles high first} -body {
+    set values [run_values 0 $inv_times 1.799 0.001]
+    list [llength [sutau::liberty::run_tables $values 0 positive_unate $grid $headers(hd) $vdd case]] \
+        [catch {sutau::liberty::run_tables $inv 0 positive_unate $grid $headers(hd) $vdd case} message] $message
+} -result {8 1 {case: output at 0.001 V, not settled at 1.8 V, run 0 at slew 0.3 ns and load 0.001 pF}}
+
+test liberty-1.10 {a transition of zero fails} -body {
+    set values [dict replace $inv rt_0_1_1 0.0]
+    sutau::liberty::run_tables $values 0 negative_unate $grid $headers(hd) $vdd case
+} -returnCodes error -result {case: rise_transition of 0.0 s is not positive, run 0 at slew 1.5 ns and load 0.01 pF}
+
+test liberty-1.11 {a negative transition fails} -body {
+    set values [dict replace $inv ft_0_0_1 -1e-12]
+    sutau::liberty::run_tables $values 0 negative_unate $grid $headers(hd) $vdd case
+} -returnCodes error -result {case: fall_transition of -1e-12 s is not positive, run 0 at slew 0.3 ns and load 0.01 pF}
+
+test liberty-1.12 {a missing measurement fails} -body {
+    sutau::liberty::run_tables [dict remove $inv cf_0_1_1] 0 negative_unate $grid $headers(hd) $vdd case
+} -returnCodes error -result {case: measurement cf_0_1_1 is missing}
+
+# ARCS
+
+# a21oi_1: runs 0 (A1) and 1 (A2), then B1 under A1A2 = 00, 01, 10
+set b1_times {
+    {cr {{100 120} {140 170}} cf {{50 60} {70 80}} rt {{60 90} {75 130}} ft {{30 48} {42 66}}}
+    {cr {{105 118} {140 160}} cf {{55 58} {70 85}} rt {{59 95} {75 120}} ft {{31 47} {40 70}}}
+    {cr {{99 121} {150 165}} cf {{40 61} {75 79}} rt {{58 91} {80 125}} ft {{29 49} {45 60}}}
+}
+set b1_worst {
+    {{0.105 0.121} {0.15 0.17}}
+    {{0.055 0.061} {0.075 0.085}}
+    {{0.06 0.095} {0.08 0.13}}
+    {{0.031 0.049} {0.045 0.07}}
+}
+
+proc a21oi_values {b1_order} {
+    set values [dict merge [run_values 0 $::inv_times] [run_values 1 $::inv_times]]
+    foreach run {2 3 4} times $b1_order {
+        set values [dict merge $values [run_values $run $times]]
+    }
+    return $values
+}
+
+test liberty-2.1 {a21oi_1: the slowest B1 state at every point} -body {
+    set arcs [sutau::liberty::arcs a21oi_1 [a21oi_values $b1_times] $grid $headers(hd) $vdd case]
+    tables_of [lindex $arcs 2]
+} -match close -result $b1_worst
+
+test liberty-2.2 {the same B1 states in the other order} -body {
+    set arcs [sutau::liberty::arcs a21oi_1 [a21oi_values [lreverse $b1_times]] $grid $headers(hd) $vdd case]
+    tables_of [lindex $arcs 2]
+} -match close -result $b1_worst
+
+test liberty-2.3 {arcs keep pin, sense and when, one run each for A1 and A2} -body {
+    set arcs [sutau::liberty::arcs a21oi_1 [a21oi_values $b1_times] $grid $headers(hd) $vdd case]
+    list [lmap arc $arcs {list [dict get $arc pin] [dict get $arc sense] [dict get $arc when]}] \
+        [tables_of [lindex $arcs 0]]
+} -match glob -result {{{A1 negative_unate {}} {A2 negative_unate {}} {B1 negative_unate {}}} {{{0.1 0.12} {0.14 0.17}} *}}
+
+test liberty-2.4 {an unsettled B1 state fails the cell} -body {
+    set values [a21oi_values $b1_times]
+    dict set values sa_3_0_0 0.5
+    sutau::liberty::arcs a21oi_1 $values $grid $headers(hd) $vdd case
+} -returnCodes error -result {case: output at 0.5 V, not settled at 0.0 V, run 3 at slew 0.3 ns and load 0.001 pF}
+
+# CAPACITANCES
+
+test liberty-3.1 {a rising charge of -3.6 fC at 1.8 V is 0.002 pF} -body {
+    dict values [dict get [sutau::liberty::capacitances inv_1 {qr_0 -3.6e-15 qf_0 5.4e-15} $vdd case] A]
+} -match close -result {0.002 0.003}
+
+test liberty-3.2 {a rising charge of zero fails} -body {
+    sutau::liberty::capacitances inv_1 {qr_0 0.0 qf_0 3.6e-15} $vdd case
+} -returnCodes error -match glob -result {case: rise charge of A in charge run 0 gives * pF, not positive}
+
+test liberty-3.3 {a rising charge of the wrong sign fails} -body {
+    sutau::liberty::capacitances inv_1 {qr_0 3.6e-15 qf_0 3.6e-15} $vdd case
+} -returnCodes error -result {case: rise charge of A in charge run 0 gives -0.002 pF, not positive}
+
+test liberty-3.4 {a falling charge of zero fails} -body {
+    sutau::liberty::capacitances inv_1 {qr_0 -3.6e-15 qf_0 0.0} $vdd case
+} -returnCodes error -result {case: fall charge of A in charge run 0 gives 0.0 pF, not positive}
+
+test liberty-3.5 {a falling charge of the wrong sign fails} -body {
+    sutau::liberty::capacitances inv_1 {qr_0 -3.6e-15 qf_0 -1.8e-15} $vdd case
+} -returnCodes error -match glob -result {case: fall charge of A in charge run 0 gives -0.001* pF, not positive}
+
+test liberty-3.6 {a missing charge fails} -body {
+    sutau::liberty::capacitances inv_1 {qr_0 -3.6e-15} $vdd case
+} -returnCodes error -result {case: measurement qf_0 is missing}
+
+set a21oi_charges {qr_0 -1.8e-15 qf_0 1.8e-15 qr_1 -1.8e-15 qf_1 1.8e-15}
+
+test liberty-3.7 {B1 takes the larger charge over its states} -body {
+    set values [dict merge $a21oi_charges {qr_2 -3.6e-15 qf_2 1.8e-15 qr_3 -5.4e-15 qf_3 3.6e-15 qr_4 -1.8e-15 qf_4 7.2e-15}]
+    dict values [dict get [sutau::liberty::capacitances a21oi_1 $values $vdd case] B1]
+} -match close -result {0.003 0.004}
+
+test liberty-3.8 {the same B1 states in the other order} -body {
+    set values [dict merge $a21oi_charges {qr_2 -1.8e-15 qf_2 7.2e-15 qr_3 -5.4e-15 qf_3 3.6e-15 qr_4 -3.6e-15 qf_4 1.8e-15}]
+    dict values [dict get [sutau::liberty::capacitances a21oi_1 $values $vdd case] B1]
+} -match close -result {0.003 0.004}
+
+test liberty-3.9 {a bad charge in one B1 state fails even when another is larger} -body {
+    set values [dict merge $a21oi_charges {qr_2 -3.6e-15 qf_2 1.8e-15 qr_3 -5.4e-15 qf_3 3.6e-15 qr_4 1.8e-15 qf_4 7.2e-15}]
+    sutau::liberty::capacitances a21oi_1 $values $vdd case
+} -returnCodes error -result {case: rise charge of B1 in charge run 4 gives -0.001 pF, not positive}
+
+# NAMES
+
+test liberty-4.1 {plain hd at 25 C} {
+    sutau::liberty::library_name plain hd tt_025C_1v80
+} sutau_plain_sky130_fd_sc_hd__tt_025C_1v80
+
+test liberty-4.2 {extracted hdll at 60 C} {
+    sutau::liberty::library_name extracted hdll tt_060C_1v80
+} sutau_sky130_fd_sc_hdll__tt_060C_1v80
+
+test liberty-4.3 {nokit fails} -body {
+    sutau::liberty::library_name plain nokit tt_025C_1v80
+} -returnCodes error -result {no kit nokit on this machine (kits: hd hdll)}
+
+# WRITING AND MERGING
+
+set inv_arcs [sutau::liberty::arcs inv_1 $inv $grid $headers(hd) $vdd case]
+set inv_capacitances [sutau::liberty::capacitances inv_1 {qr_0 -3.6e-15 qf_0 5.4e-15} $vdd case]
+set name [sutau::liberty::library_name plain hd tt_025C_1v80]
+set inv_file [file join $scratch inv_1.lib]
+sutau::util::write_atomic $inv_file \
+    [sutau::liberty::cell_library $name $headers(hd) tt_025C_1v80 test hd inv_1 1.2512 $grid $inv_arcs $inv_capacitances]
+
+test liberty-5.1 {the cell file carries the tables and capacitances} {
+    set text [sutau::util::read_file $inv_file]
+    list [regexp {capacitance : 0.003;\s+rise_capacitance : 0.002;\s+fall_capacitance : 0.003;} $text] \
+        [regexp {rise_transition \("sutau_inv_1"\) \{\s+index_1 \("0.3, 1.5"\);\s+index_2 \("0.001, 0.01"\);\s+values \("0.06, 0.09", \\\n\s+"0.075, 0.13"\);} $text] \
+        [regexp {max_capacitance : 0.01;} $text] [regexp {library \("sutau_plain_sky130_fd_sc_hd__tt_025C_1v80"\)} $text]
+} {1 1 1 1}
+
+test liberty-5.2 {merge takes the cell group between its markers} {
+    set merged [sutau::liberty::merge $name $headers(hd) tt_025C_1v80 test [list inv_1 $inv_file]]
+    list [regexp -all {cell \("sky130_fd_sc_hd__inv_1"\)} $merged] [regexp -all {library \(} $merged] \
+        [regexp -all {/\* begin inv_1 \*/} $merged] [regexp -all {/\* end inv_1 \*/} $merged]
+} {1 1 1 1}
+
+test liberty-5.3 {a file without the cell's markers fails} -body {
+    sutau::liberty::merge $name $headers(hd) tt_025C_1v80 test [list a21oi_1 $inv_file]
+} -returnCodes error -match glob -result {*inv_1.lib: no cell group of a21oi_1 between its markers}
+
+test liberty-5.4 {a file cut before its end marker fails} -body {
+    set text [sutau::util::read_file $inv_file]
+    set path [makeFile [string range $text 0 [string first "/* end inv_1 */" $text]-1] cut.lib]
+    sutau::liberty::merge $name $headers(hd) tt_025C_1v80 test [list inv_1 $path]
+} -returnCodes error -match glob -result {*cut.lib: no cell group of inv_1 between its markers}
+
+test liberty-5.5 {a missing file fails} -body {
+    sutau::liberty::merge $name $headers(hd) tt_025C_1v80 test [list inv_1 [file join $scratch absent.lib]]
+} -returnCodes error -match glob -result {cannot read *absent.lib}
+
+file delete -force $scratch
+cleanupTests
