@@ -28,8 +28,8 @@ plan and what we did about each.
      - ``tests/header.test`` holds the hand calculation (a 0.3 ns table slew
        is a 0.5 ns ramp in hd and 0.375 ns in hdll), and ``tests/deck.test``
        checks the ramp written into the decks of both kits. The arcs check of
-       ``signoff run signoff/hdll_plain.toml`` runs every arc, the 1.5 ns
-       slews included.
+       ``signoff run signoff/hdll_plain.toml`` simulates every arc and edge
+       of hdll at one grid point and one point between, with hdll's derate.
    * - R2
      - high
      - The path export ramps its sources over slew/0.6 and ignores the 0.75
@@ -77,8 +77,11 @@ plan and what we did about each.
        hold.
      - The second simulation measures the same charge with another stimulus,
        an inv_1 of the same kit driving the pin through a 0 V source.
-     - Open, with the second capacitance method in the issue *Characterise
-       all twelve cells*.
+     - Every capacitance deck runs it for every pin in every side state: an
+       inv_1 of the same kit drives the pin through a 0 V source, and its
+       charge over each edge must lie within 3% of the ideal ramp's, or the
+       cell gets no Liberty. ``tests/capacitance.test`` holds the cases just
+       past 3% both ways and one edge's charge doubled.
    * - R7
      - high
      - A step cap tied to the input ramp is far too coarse where a slow input
@@ -148,16 +151,18 @@ plan and what we did about each.
      - Case
      - What we did
    * - S1
-     - The pin capacitance we write is the full-swing charge over a
+     - The pin capacitance we first wrote was the full-swing charge over a
        rail-to-rail ramp divided by the supply. It includes Miller charge
        after the 50% point, which does not move the delay, so STA stage
-       delays can read long against ngspice. This can only show at path
-       correlation.
-     - Not built yet, and on ``signoff/pending`` with path correlation. The
-       stage comparison must find whether the written capacitance or the
-       delay-equivalent one explains a stage error. A delay-equivalent check,
-       which replaces the driven pin with the written capacitor and compares
-       the driver delay, is planned with the second capacitance method.
+       delays read long against ngspice, and only path correlation would
+       have shown it.
+     - Fixed. A hd nand2_1 driving four inv_1 inputs was 13.0% slow on its
+       fall with a capacitor of the full-swing value (``tests/capacitance.test``,
+       case 3.2). Liberty now gets delay-equivalent rise and fall values,
+       taken with an inv_1 driver and checked by one more run at that value
+       (within 1%). The same nand2_1 is then within 0.6% on both edges
+       (case 3.1). The full-swing charge stays in a CSV beside each cell's
+       Liberty.
    * - S2
      - The effort prediction must add the ``set_load`` of each output port in
        the SDC to Cout, or the last stage of a loaded output is predicted with
@@ -178,3 +183,22 @@ plan and what we did about each.
        shipped cell has passed, and until then it stays out of the library
        and on ``signoff/pending``. Today CI characterises and signs off every
        built cell, so nothing is sampled.
+
+.. list-table:: Found while building
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - No.
+     - Case
+     - What we did
+   * - B1
+     - A transient that carried both input edges started the second edge
+       from the charge that the first left on inner nodes. hdll a21oi_1 A1
+       rise at 282 ps and 1.09 fF read 124.9 ps, while ``signoff run
+       signoff/hdll_plain.toml`` simulated 129.6 ps from the DC state.
+     - Fixed. Every output edge has a transient of its own that starts from
+       the DC state before it. Our table then reads 129.7 ps at that point.
+       ``tests/deck.test`` checks that the input rises in the first transient
+       of a point and falls in the second (case 2.5), and that every
+       transient stops before the pin's other edge (case 3.9).
+

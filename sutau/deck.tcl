@@ -51,6 +51,7 @@ proc sutau::deck::grid {flavour kit corner cell {path ""}} {
     $reader eval [sutau::util::read_file $path]
     set rows [$reader eval {set found}]
     interp delete $reader
+    set found {}
     foreach row $rows {
         if {[llength $row] != 6} {
             error "$path: grid row '$row' needs flavour, kit, corner, cell, slews and loads"
@@ -72,9 +73,15 @@ proc sutau::deck::grid {flavour kit corner cell {path ""}} {
                 set previous $value
             }
         }
-        return [dict create slews $slews loads $loads]
+        if {[llength $found]} {
+            error "$path: two grids for $cell in $flavour $kit $corner"
+        }
+        set found [dict create slews $slews loads $loads]
     }
-    error "$path: no grid for $cell in $flavour $kit $corner (make grids writes it)"
+    if {[llength $found] == 0} {
+        error "$path: no grid for $cell in $flavour $kit $corner (make grids writes it)"
+    }
+    return $found
 }
 
 # TIMING OF ONE POINT
@@ -84,6 +91,10 @@ proc sutau::deck::grid {flavour kit corner cell {path ""}} {
 # drive (table slew per load, ns/pF); it ignores the intrinsic part, so it is
 # a lower bound and the step cap errs short.
 proc sutau::deck::timing {header slew load drive} {
+    # One ramp parameter serves both input edges
+    if {[sutau::header::ramp $header 1.0 rise] != [sutau::header::ramp $header 1.0 fall]} {
+        error "rise and fall slew thresholds differ; a deck has one ramp for both input edges"
+    }
     set ramp [expr {[sutau::header::ramp $header $slew rise] * 1e-9}]
     set swing [expr {([dict get $header slew_upper_threshold_pct_rise] - [dict get $header slew_lower_threshold_pct_rise]) / 100.0}]
     set derate [dict get $header slew_derate_from_library]
@@ -106,7 +117,7 @@ proc sutau::deck::substitute {template values} {
         lappend mapping "\${$name}" $value
     }
     set text [string map $mapping $template]
-    if {[regexp {\$\{([A-Za-z_]+)\}} $text -> missing]} {
+    if {[regexp {\$\{([A-Za-z_][A-Za-z0-9_]*)\}} $text -> missing]} {
         error "template leaves \${$missing} unset"
     }
     return $text

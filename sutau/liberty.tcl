@@ -5,6 +5,9 @@ namespace eval sutau::liberty {
 }
 
 proc sutau::liberty::library_name {flavour kit corner} {
+    if {$flavour ni {plain extracted}} {
+        error "no flavour $flavour (plain or extracted)"
+    }
     set prefix [expr {$flavour eq "extracted" ? "sutau" : "sutau_$flavour"}]
     return ${prefix}_[sutau::kits::library $kit]__$corner
 }

@@ -40,7 +40,8 @@ proc sutau::spice::version {} {
 
 proc sutau::spice::key {deck} {
     set text [expand [sutau::util::read_file $deck] [file dirname [file normalize $deck]]]
-    append text \n[version]\n
+    variable init_lines
+    append text \n[join $init_lines \n]\n[version]\n
     set channel [file tempfile temporary]
     fconfigure $channel -translation binary -encoding utf-8
     puts -nonewline $channel $text
@@ -74,7 +75,7 @@ proc sutau::spice::expected_names {deck_text} {
 proc sutau::spice::errors {log} {
     set found {}
     foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such command|unable to open|undefined parameter|too (few|many) parameters} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\y|timestep too small|simulation\(s\) aborted|no such command|unable to open|undefined parameter|too (few|many) parameters} $line]} {
             lappend found [string trim $line]
         }
     }
@@ -88,6 +89,9 @@ proc sutau::spice::parse {log names source} {
     foreach line [split $log \n] {
         if {[regexp {^\s*(\w+)\s+=\s+(\S+)} $line -> name value]} {
             set name [string tolower $name]
+            if {$name ni $names} {
+                continue
+            }
             if {[dict exists $values $name]} {
                 error "$source: $name printed twice"
             }
@@ -96,18 +100,21 @@ proc sutau::spice::parse {log names source} {
     }
     set failed {}
     set result {}
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*(\w+)\s*=\s*failed|measure\s+(\w+)\s+failed|meas\w*\s+\w+\s+(\w+).*failed} $line -> first second third]} {
+            lappend failed "[string tolower $first$second$third] (failed)"
+        }
+    }
     foreach name $names {
+        if {[lsearch -glob $failed "$name (*"] >= 0} {
+            continue
+        }
         if {![dict exists $values $name]} {
             lappend failed "$name (absent)"
         } elseif {![sutau::util::is_number [dict get $values $name]]} {
             lappend failed "$name ([dict get $values $name])"
         } else {
             dict set result $name [dict get $values $name]
-        }
-    }
-    foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*(\w+)\s*=\s*failed|measure\s+(\w+)\s+failed|meas\w*\s+\w+\s+(\w+).*failed} $line -> first second third]} {
-            lappend failed "[string tolower $first$second$third] (failed)"
         }
     }
     if {[llength $failed]} {

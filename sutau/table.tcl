@@ -9,6 +9,16 @@ proc sutau::table::worst {tables} {
     set result [lindex $tables 0]
     set rows [llength $result]
     set columns [llength [lindex $result 0]]
+    foreach row $result {
+        if {[llength $row] != $columns} {
+            error "a table with rows of $columns and [llength $row] values"
+        }
+        foreach value $row {
+            if {![sutau::util::is_number $value]} {
+                error "table entry '$value' is not a number"
+            }
+        }
+    }
     foreach table [lrange $tables 1 end] {
         if {[llength $table] != $rows} {
             error "tables of $rows and [llength $table] rows cannot be combined"

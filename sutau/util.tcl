@@ -36,8 +36,9 @@ proc sutau::util::geometric {first last count} {
     return $axis
 }
 
+# A finite number; Tcl's double check also takes nan and inf
 proc sutau::util::is_number {text} {
-    return [string is double -strict $text]
+    return [regexp {^\s*[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?\s*$} $text]
 }
 
 proc sutau::util::median {values} {

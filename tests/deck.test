@@ -29,18 +29,18 @@ foreach kit {hd hdll} {
     set decks($kit) [sutau::deck::text inv_1 $kit tt_025C_1v80 plain $netlists($kit) $headers($kit) $grid]
 }
 
-# Settings of every transient in a deck, in order: {ramp t1 t2 load step stop}
+# Settings of every transient in a deck, in order: {ramp t1 t2 load step stop base top}
 proc points {text} {
     set found {}
     foreach line [split $text \n] {
-        if {[regexp {^alterparam (ramp|t1|t2|cload) = (\S+)$} $line -> name value]} {
+        if {[regexp {^alterparam (ramp|t1|t2|cload|base_a|top_a) = (\S+)$} $line -> name value]} {
             dict set point $name $value
         } elseif {[regexp {^tran (\S+) (\S+) 0 (\S+)$} $line -> step stop cap]} {
             if {$step ne $cap} {
                 error "step $step and cap $cap differ"
             }
             lappend found [list [dict get $point ramp] [dict get $point t1] [dict get $point t2] \
-                [dict get $point cload] $step $stop]
+                [dict get $point cload] $step $stop [dict get $point base_a] [dict get $point top_a]]
         }
     }
     return $found
@@ -71,22 +71,41 @@ test deck-1.5 {nokit fails} -body {
 
 # RAMPS
 
+# Two transients a point, one for each input edge
+set slew_order {0.3 0.3 0.3 0.3 1.5 1.5 1.5 1.5}
+set load_order {0.001 0.001 0.01 0.01 0.001 0.001 0.01 0.01}
+
 test deck-2.1 {hd: a table slew of 0.3 ns is a 0.5 ns ramp} -body {
-    lmap point [lrange [points $decks(hd)] 0 1] {lindex $point 0}
-} -match close -result {5e-10 5e-10}
+    lmap point [lrange [points $decks(hd)] 0 3] {lindex $point 0}
+} -match close -result {5e-10 5e-10 5e-10 5e-10}
 
 test deck-2.2 {hdll: a table slew of 0.3 ns is a 0.375 ns ramp} -body {
-    lmap point [lrange [points $decks(hdll)] 0 1] {lindex $point 0}
-} -match close -result {3.75e-10 3.75e-10}
+    lmap point [lrange [points $decks(hdll)] 0 3] {lindex $point 0}
+} -match close -result {3.75e-10 3.75e-10 3.75e-10 3.75e-10}
 
 test deck-2.3 {the 1.5 ns points: 2.5 ns in hd, 1.875 ns in hdll} -body {
-    concat [lmap point [lrange [points $decks(hd)] 2 3] {lindex $point 0}] \
-        [lmap point [lrange [points $decks(hdll)] 2 3] {lindex $point 0}]
-} -match close -result {2.5e-9 2.5e-9 1.875e-9 1.875e-9}
+    concat [lmap point [lrange [points $decks(hd)] 4 7] {lindex $point 0}] \
+        [lmap point [lrange [points $decks(hdll)] 4 7] {lindex $point 0}]
+} -match close -result {2.5e-9 2.5e-9 2.5e-9 2.5e-9 1.875e-9 1.875e-9 1.875e-9 1.875e-9}
 
 test deck-2.4 {loads in farads, load index fastest} -body {
-    lmap point [lrange [points $decks(hd)] 0 3] {lindex $point 3}
-} -match close -result {1e-15 1e-14 1e-15 1e-14}
+    lmap point [points $decks(hd)] {lindex $point 3}
+} -match close -result {1e-15 1e-15 1e-14 1e-14 1e-15 1e-15 1e-14 1e-14}
+
+test deck-2.5 {the input rises in the first transient of a point and falls in the second} {
+    lmap point [lrange [points $decks(hd)] 0 1] {lrange $point 6 7}
+} {{0 1.8} {1.8 0}}
+
+test deck-2.6 {buf_1: a rising input measures the rising output and settles high} {
+    set netlist [file join $scratch hd buf_1.spice]
+    sutau::netlist::write hd buf_1 $netlist
+    set text [sutau::deck::text buf_1 hd tt_025C_1v80 plain $netlist $headers(hd) $grid]
+    set lines [split $text \n]
+    set start [lsearch $lines "tran *"]
+    set end [lsearch -start $start $lines reset]
+    list [lmap line [lsearch -all -inline [lrange $lines $start $end] "meas *"] {lindex $line 2}] \
+        [regexp -line {^meas tran cr_0_0_0 trig v\(a\) val=0.9 rise=1 targ v\(x\) val=0.9 rise=1$} $text]
+} {{cr_0_0_0 rt_0_0_0 sa_0_0_0} 1}
 
 # TIMING
 
@@ -110,9 +129,9 @@ test deck-3.5 {no drive: the ramp alone sets the step, 10 ns of settling} -body 
     dict values [sutau::deck::timing $headers(hd) 0.3 0.001 ""]
 } -match close -result {5e-10 1.1e-8 1.25e-11}
 
-test deck-3.6 {the step cap of every hd point is the one timing gives} {
+test deck-3.6 {the step cap of every hd transient is the one timing gives} {
     set wrong {}
-    foreach point [lrange [points $decks(hd)] 0 3] slew {0.3 0.3 1.5 1.5} load {0.001 0.01 0.001 0.01} {
+    foreach point [points $decks(hd)] slew $slew_order load $load_order {
         set step [format %.4g [dict get [sutau::deck::timing $headers(hd) $slew $load $drive] step]]
         if {[lindex $point 4] ne $step} {
             lappend wrong "$slew $load: [lindex $point 4] for $step"
@@ -121,9 +140,9 @@ test deck-3.6 {the step cap of every hd point is the one timing gives} {
     set wrong
 } {}
 
-test deck-3.7 {the step cap of every hdll point is the one timing gives} {
+test deck-3.7 {the step cap of every hdll transient is the one timing gives} {
     set wrong {}
-    foreach point [lrange [points $decks(hdll)] 0 3] slew {0.3 0.3 1.5 1.5} load {0.001 0.01 0.001 0.01} {
+    foreach point [points $decks(hdll)] slew $slew_order load $load_order {
         set step [format %.4g [dict get [sutau::deck::timing $headers(hdll) $slew $load $drive] step]]
         if {[lindex $point 4] ne $step} {
             lappend wrong "$slew $load: [lindex $point 4] for $step"
@@ -133,16 +152,16 @@ test deck-3.7 {the step cap of every hdll point is the one timing gives} {
 } {}
 
 test deck-3.8 {hd step caps by hand} -body {
-    lmap point [lrange [points $decks(hd)] 0 3] {lindex $point 4}
-} -match close -result {6.25e-12 1.25e-11 6.25e-12 6.25e-11}
+    lmap point [points $decks(hd)] {lindex $point 4}
+} -match close -result {6.25e-12 6.25e-12 1.25e-11 1.25e-11 6.25e-12 6.25e-12 6.25e-11 6.25e-11}
 
-test deck-3.9 {the stop time covers two windows after t1} {
+test deck-3.9 {each transient stops one window after t1, before the unused second edge} {
     set wrong {}
     foreach kit {hd hdll} {
-        foreach point [lrange [points $decks($kit)] 0 3] slew {0.3 0.3 1.5 1.5} load {0.001 0.01 0.001 0.01} {
+        foreach point [points $decks($kit)] slew $slew_order load $load_order {
             lassign $point ramp t1 t2 cload step stop
             set window [dict get [sutau::deck::timing $headers($kit) $slew $load $drive] window]
-            if {abs($t2 - $t1 - $window) > 1e-6 * $window || abs($stop - $t1 - 2 * $window) > 1e-5 * $window} {
+            if {abs($stop - $t1 - $window) > 1e-5 * $window || $t2 <= $stop} {
                 lappend wrong "$kit $slew $load: t1 $t1 t2 $t2 stop $stop window $window"
             }
         }
@@ -150,14 +169,21 @@ test deck-3.9 {the stop time covers two windows after t1} {
     set wrong
 } {}
 
-test deck-3.10 {the charge run sits at the middle point of the grid} {
-    lassign [lindex [points $decks(hd)] 4] ramp t1 t2 cload
-    list [sutau::deck::charge_point $grid] [expr {$ramp == 2.5e-9}] [expr {$cload == 1e-14}] [llength [points $decks(hd)]]
-} {{1.5 0.01} 1 1 5}
+test deck-3.10 {hd stop times by hand: 0.02 ns plus one window} -body {
+    lmap point [points $decks(hd)] {lindex $point 5}
+} -match close -result {2.32e-9 2.32e-9 1.132e-8 1.132e-8 6.32e-9 6.32e-9 1.532e-8 1.532e-8}
 
-test deck-3.11 {every point measures both delays, both slews and both levels} {
+test deck-3.11 {the output levels are taken in the last 1% of the window} -body {
+    regexp -all -inline -line {^meas tran s[ab]_0_0_0 find v\(y\) at=(\S+)$} $decks(hd)
+} -result {{meas tran sa_0_0_0 find v(y) at=2.297e-9} 2.297e-9 {meas tran sb_0_0_0 find v(y) at=2.297e-9} 2.297e-9}
+
+test deck-3.12 {every point measures both delays, both slews and both levels} {
     sutau::spice::expected_names $decks(hd)
-} {cf_0_0_0 ft_0_0_0 cr_0_0_0 rt_0_0_0 sa_0_0_0 sb_0_0_0 cf_0_0_1 ft_0_0_1 cr_0_0_1 rt_0_0_1 sa_0_0_1 sb_0_0_1 cf_0_1_0 ft_0_1_0 cr_0_1_0 rt_0_1_0 sa_0_1_0 sb_0_1_0 cf_0_1_1 ft_0_1_1 cr_0_1_1 rt_0_1_1 sa_0_1_1 sb_0_1_1 qr_0 qf_0}
+} {cf_0_0_0 ft_0_0_0 sa_0_0_0 cr_0_0_0 rt_0_0_0 sb_0_0_0 cf_0_0_1 ft_0_0_1 sa_0_0_1 cr_0_0_1 rt_0_0_1 sb_0_0_1 cf_0_1_0 ft_0_1_0 sa_0_1_0 cr_0_1_0 rt_0_1_0 sb_0_1_0 cf_0_1_1 ft_0_1_1 sa_0_1_1 cr_0_1_1 rt_0_1_1 sb_0_1_1}
+
+test deck-3.13 {charge runs take the grid's middle point} {
+    list [sutau::deck::charge_point $grid] [sutau::deck::charge_point {slews {0.01 0.1 1.5} loads {0.001 0.01 0.1}}]
+} {{1.5 0.01} {0.1 0.01}}
 
 # SUBSTITUTE
 
@@ -214,6 +240,14 @@ test deck-5.9 {a row without loads fails} -body {
 test deck-5.10 {a missing grid file fails} -body {
     sutau::deck::grid plain hd tt_025C_1v80 inv_1 [file join $cases absent_grids.tcl]
 } -returnCodes error -match glob -result {cannot read *absent_grids.tcl}
+
+test deck-5.11 {two grids for one cell fail} -body {
+    sutau::deck::grid plain hd tt_025C_1v80 inv_1 [file join $cases grids_twice.tcl]
+} -returnCodes error -match glob -result {*grids_twice.tcl: two grids for inv_1 in plain hd tt_025C_1v80}
+
+test deck-5.12 {rise and fall slew thresholds that differ fail} -body {
+    sutau::deck::timing [dict set headers(hd) slew_lower_threshold_pct_fall 10] 0.3 0.001 $drive
+} -returnCodes error -result {rise and fall slew thresholds differ; a deck has one ramp for both input edges}
 
 # MODELS
 

@@ -181,46 +181,85 @@ test liberty-2.4 {an unsettled B1 state fails the cell} -body {
 
 # CAPACITANCES
 
+# One charge run at 1.8 V: 2 fF rising and 3 fF falling on the ramp and
+# through the inv_1, delay-equivalent 1.9 fF and 2.5 fF, replacement delays
+# equal to the driver's.
+proc charge_run {index args} {
+    set values [dict create \
+        qr_$index -3.6e-15 qf_$index 5.4e-15 gr_$index 3.6e-15 gf_$index -5.4e-15 \
+        eqr_$index 1.9e-15 eqf_$index 2.5e-15 dr_$index 7.0e-11 df_$index 3.5e-11 \
+        xr_$index 7.0e-11 xf_$index 3.5e-11 sa_$index 0.0 sb_$index 1.8]
+    return [dict merge $values $args]
+}
+
+proc figures {found pin} {
+    lmap name {full_rise full_fall driven_rise driven_fall rise fall} {dict get $found $pin $name}
+}
+
 test liberty-3.1 {a rising charge of -3.6 fC at 1.8 V is 0.002 pF} -body {
-    dict values [dict get [sutau::liberty::capacitances inv_1 {qr_0 -3.6e-15 qf_0 5.4e-15} $vdd case] A]
-} -match close -result {0.002 0.003}
+    figures [sutau::liberty::capacitances inv_1 [charge_run 0] $vdd case] A
+} -match close -result {0.002 0.003 0.002 0.003 0.0019 0.0025}
 
 test liberty-3.2 {a rising charge of zero fails} -body {
-    sutau::liberty::capacitances inv_1 {qr_0 0.0 qf_0 3.6e-15} $vdd case
-} -returnCodes error -match glob -result {case: rise charge of A in charge run 0 gives * pF, not positive}
+    sutau::liberty::capacitances inv_1 [charge_run 0 qr_0 0.0] $vdd case
+} -returnCodes error -match glob -result {case: full_rise capacitance of * pF is not positive, A in charge run 0}
 
 test liberty-3.3 {a rising charge of the wrong sign fails} -body {
-    sutau::liberty::capacitances inv_1 {qr_0 3.6e-15 qf_0 3.6e-15} $vdd case
-} -returnCodes error -result {case: rise charge of A in charge run 0 gives -0.002 pF, not positive}
+    sutau::liberty::capacitances inv_1 [charge_run 0 qr_0 3.6e-15] $vdd case
+} -returnCodes error -result {case: full_rise capacitance of -0.002 pF is not positive, A in charge run 0}
 
 test liberty-3.4 {a falling charge of zero fails} -body {
-    sutau::liberty::capacitances inv_1 {qr_0 -3.6e-15 qf_0 0.0} $vdd case
-} -returnCodes error -result {case: fall charge of A in charge run 0 gives 0.0 pF, not positive}
+    sutau::liberty::capacitances inv_1 [charge_run 0 qf_0 0.0] $vdd case
+} -returnCodes error -result {case: full_fall capacitance of 0 pF is not positive, A in charge run 0}
 
-test liberty-3.5 {a falling charge of the wrong sign fails} -body {
-    sutau::liberty::capacitances inv_1 {qr_0 -3.6e-15 qf_0 -1.8e-15} $vdd case
-} -returnCodes error -match glob -result {case: fall charge of A in charge run 0 gives -0.001* pF, not positive}
+test liberty-3.5 {a falling charge through the inv_1 of the wrong sign fails} -body {
+    sutau::liberty::capacitances inv_1 [charge_run 0 gf_0 5.4e-15] $vdd case
+} -returnCodes error -result {case: driven_fall capacitance of -0.003 pF is not positive, A in charge run 0}
 
 test liberty-3.6 {a missing charge fails} -body {
-    sutau::liberty::capacitances inv_1 {qr_0 -3.6e-15} $vdd case
+    sutau::liberty::capacitances inv_1 [dict remove [charge_run 0] qf_0] $vdd case
 } -returnCodes error -result {case: measurement qf_0 is missing}
 
-set a21oi_charges {qr_0 -1.8e-15 qf_0 1.8e-15 qr_1 -1.8e-15 qf_1 1.8e-15}
+# a21oi_1 charge runs 0 (A1), 1 (A2), then B1 under A1A2 = 00, 01, 10
+proc a21oi_charges {second third} {
+    set values {}
+    foreach index {0 1 2} {
+        set values [dict merge $values [charge_run $index]]
+    }
+    return [dict merge $values [charge_run 3 {*}$second] [charge_run 4 {*}$third]]
+}
 
-test liberty-3.7 {B1 takes the larger charge over its states} -body {
-    set values [dict merge $a21oi_charges {qr_2 -3.6e-15 qf_2 1.8e-15 qr_3 -5.4e-15 qf_3 3.6e-15 qr_4 -1.8e-15 qf_4 7.2e-15}]
-    dict values [dict get [sutau::liberty::capacitances a21oi_1 $values $vdd case] B1]
-} -match close -result {0.003 0.004}
+set larger {qr_3 -5.4e-15 gr_3 5.4e-15 eqr_3 2.8e-15}
+set smaller {qf_4 3.6e-15 gf_4 -3.6e-15 eqf_4 1.5e-15}
 
-test liberty-3.8 {the same B1 states in the other order} -body {
-    set values [dict merge $a21oi_charges {qr_2 -1.8e-15 qf_2 7.2e-15 qr_3 -5.4e-15 qf_3 3.6e-15 qr_4 -3.6e-15 qf_4 1.8e-15}]
-    dict values [dict get [sutau::liberty::capacitances a21oi_1 $values $vdd case] B1]
-} -match close -result {0.003 0.004}
+test liberty-3.7 {B1 takes the larger state, rise larger in the second run} -body {
+    figures [sutau::liberty::capacitances a21oi_1 [a21oi_charges $larger {}] $vdd case] B1
+} -match close -result {0.003 0.003 0.003 0.003 0.0028 0.0025}
 
-test liberty-3.9 {a bad charge in one B1 state fails even when another is larger} -body {
-    set values [dict merge $a21oi_charges {qr_2 -3.6e-15 qf_2 1.8e-15 qr_3 -5.4e-15 qf_3 3.6e-15 qr_4 1.8e-15 qf_4 7.2e-15}]
-    sutau::liberty::capacitances a21oi_1 $values $vdd case
-} -returnCodes error -result {case: rise charge of B1 in charge run 4 gives -0.001 pF, not positive}
+test liberty-3.8 {B1 takes the larger state, rise larger in the third run} -body {
+    figures [sutau::liberty::capacitances a21oi_1 [a21oi_charges {} [string map {_3 _4} $larger]] $vdd case] B1
+} -match close -result {0.003 0.003 0.003 0.003 0.0028 0.0025}
+
+test liberty-3.9 {B1 keeps the larger fall when a later state is smaller} -body {
+    figures [sutau::liberty::capacitances a21oi_1 [a21oi_charges {} $smaller] $vdd case] B1
+} -match close -result {0.002 0.003 0.002 0.003 0.0019 0.0025}
+
+test liberty-3.10 {B1 takes a smaller fall first and the larger after it} -body {
+    set values [dict merge [a21oi_charges {} {}] [charge_run 2 {*}[string map {_4 _2} $smaller]]]
+    figures [sutau::liberty::capacitances a21oi_1 $values $vdd case] B1
+} -match close -result {0.002 0.003 0.002 0.003 0.0019 0.0025}
+
+test liberty-3.11 {A1 and A2 keep their own runs} -body {
+    set found [sutau::liberty::capacitances a21oi_1 [a21oi_charges $larger {}] $vdd case]
+    if {[dict keys $found] ne {A1 A2 B1}} {
+        error "pins [dict keys $found]"
+    }
+    concat [figures $found A1] [figures $found A2]
+} -match close -result {0.002 0.003 0.002 0.003 0.0019 0.0025 0.002 0.003 0.002 0.003 0.0019 0.0025}
+
+test liberty-3.12 {a bad charge in one B1 state fails even when another is larger} -body {
+    sutau::liberty::capacitances a21oi_1 [a21oi_charges $larger {qr_4 1.8e-15}] $vdd case
+} -returnCodes error -result {case: full_rise capacitance of -0.001 pF is not positive, B1 in charge run 4}
 
 # NAMES
 
@@ -236,10 +275,14 @@ test liberty-4.3 {nokit fails} -body {
     sutau::liberty::library_name plain nokit tt_025C_1v80
 } -returnCodes error -result {no kit nokit on this machine (kits: hd hdll)}
 
+test liberty-4.4 {an unknown flavour fails} -body {
+    sutau::liberty::library_name layout hd tt_025C_1v80
+} -returnCodes error -result {no flavour layout (plain or extracted)}
+
 # WRITING AND MERGING
 
 set inv_arcs [sutau::liberty::arcs inv_1 $inv $grid $headers(hd) $vdd case]
-set inv_capacitances [sutau::liberty::capacitances inv_1 {qr_0 -3.6e-15 qf_0 5.4e-15} $vdd case]
+set inv_capacitances [sutau::liberty::capacitances inv_1 [charge_run 0 eqf_0 3e-15] $vdd case]
 set name [sutau::liberty::library_name plain hd tt_025C_1v80]
 set inv_file [file join $scratch inv_1.lib]
 sutau::util::write_atomic $inv_file \
@@ -247,7 +290,7 @@ sutau::util::write_atomic $inv_file \
 
 test liberty-5.1 {the cell file carries the tables and capacitances} {
     set text [sutau::util::read_file $inv_file]
-    list [regexp {capacitance : 0.003;\s+rise_capacitance : 0.002;\s+fall_capacitance : 0.003;} $text] \
+    list [regexp {capacitance : 0.003;\s+rise_capacitance : 0.0019;\s+fall_capacitance : 0.003;} $text] \
         [regexp {rise_transition \("sutau_inv_1"\) \{\s+index_1 \("0.3, 1.5"\);\s+index_2 \("0.001, 0.01"\);\s+values \("0.06, 0.09", \\\n\s+"0.075, 0.13"\);} $text] \
         [regexp {max_capacitance : 0.01;} $text] [regexp {library \("sutau_plain_sky130_fd_sc_hd__tt_025C_1v80"\)} $text]
 } {1 1 1 1}

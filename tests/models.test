@@ -47,11 +47,11 @@ test models-1.0 {the two decks differ only in their model lines} {
 
 test models-1.1 {hd inv_1: the FET files give the whole tt section's figures} {
     differences hd
-} {26 26 {}}
+} {24 24 {}}
 
 test models-1.2 {hdll inv_1: the FET files give the whole tt section's figures} {
     differences hdll
-} {26 26 {}}
+} {24 24 {}}
 
 file delete -force $scratch
 cleanupTests

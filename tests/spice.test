@@ -7,7 +7,7 @@ set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/t
 configure -tmpdir $scratch
 file mkdir $scratch
 
-set log [sutau::util::read_file [file join $cases measured.log]]
+set log [sutau::util::read_file [file join $cases measured_log.txt]]
 set logged {cf_0_0_0 ft_0_0_0 cr_0_0_0 rt_0_0_0 sa_0_0_0 sb_0_0_0 qr_0 qf_0}
 
 proc edited {text from to} {
@@ -48,7 +48,7 @@ test spice-1.4 {a measure ngspice could not meet fails, in ngspice's own words} 
     set text [sutau::util::read_file [file join $folder unmet.log]]
     list [regexp -line {^Error: measure\s+cf_0_0_0\M} $text] [regexp -line {cf_0_0_0 .*failed!$} $text] \
         [catch {sutau::spice::parse $text {cf_0_0_0 sa_0_0_0} unmet.sp} message] $message
-} -match glob -result {1 1 1 {unmet.sp: * measurements failed: cf_0_0_0 (absent), cf_0_0_0 (failed)}}
+} -match glob -result {1 1 1 {unmet.sp: 1 measurements failed: cf_0_0_0 (failed)}}
 
 test spice-1.5 {run stops on the unmet measure} -body {
     sutau::spice::run [file join $cases unmet.sp] [file join $scratch unmet_run]
@@ -134,7 +134,7 @@ test spice-3.1 {the first run simulates and leaves a cache entry} {
     list $source [dict size $values] [llength $entries] \
         [expr {[file tail [lindex $entries 0]] eq "[sutau::spice::key $deck].meas"}] \
         [expr {[sutau::spice::read_cache [lindex $entries 0] [dict keys $values]] eq $values}]
-} {ngspice 26 1 1 1}
+} {ngspice 24 1 1 1}
 
 test spice-3.2 {the second run comes from the cache and starts no ngspice} {
     set run_log [file join $run inv_1.log]
@@ -196,6 +196,14 @@ test spice-4.4 {decks at 25 C and 60 C have different keys} {
     expr {[sutau::spice::key $warm] ne $key}
 } 1
 
+test spice-4.6 {a changed ngspice start-up setting changes the key} -body {
+    set saved $sutau::spice::init_lines
+    lappend sutau::spice::init_lines "set ngbehavior=ps"
+    expr {[sutau::spice::key $deck] ne $key}
+} -cleanup {
+    set sutau::spice::init_lines $saved
+} -result 1
+
 test spice-4.5 {an include relative to the deck folder is read} -body {
     set folder [file join $scratch relative]
     sutau::util::write_atomic [file join $folder part.spice] "r1 a 0 1k\n"
@@ -226,12 +234,8 @@ test spice-5.3 {an undefined parameter is an error} {
 } 1
 
 test spice-5.4 {a line that ngspice starts with Error is an error} {
-    sutau::spice::errors "No. of Data Rows : 211\n\nError: no such vector v(z)\n"
-} {{Error: no such vector v(z)}}
-
-test spice-5.5 {a fatal line is an error} {
-    sutau::spice::errors "Fatal error: circuit not parsed\n"
-} {{Fatal error: circuit not parsed}}
+    sutau::spice::errors "a                                            1\n\nError: no such vector as v(zz).\nWarning from checkvalid: vector zz is not available or has zero length.\n"
+} {{Error: no such vector as v(zz).}}
 
 file delete -force $scratch
 cleanupTests

@@ -42,7 +42,7 @@ test table-1.9 {a non-numeric entry in the second table fails} -body {
 
 test table-1.10 {a non-numeric entry in the first table fails} -body {
     sutau::table::worst {{{1 2} {failed 4}} {{1 2} {3 4}}}
-} -returnCodes error -match glob -result {*"failed"*}
+} -returnCodes error -match glob -result {*'failed'*}
 
 test table-1.11 {no tables fail} -body {
     sutau::table::worst {}

@@ -27,9 +27,11 @@ make check    # the flow, the tests and every sign-off run, then the pending lis
 
 ## Method
 
-We run one deck per cell, kit, corner and flavour. Each input has its own source, and the deck's `.control` section sets levels, ramp and load with `alterparam` and `reset`, so the models are read once. One transient carries a rising and a falling input edge and gives both output edges. Input ramps run from rail to rail in the table slew times the derate over the slew threshold span (hd: s/0.6, hdll: 1.25 s), and measured 20-80% output times are written divided by the derate. The internal step is capped at one fortieth of the faster of the input ramp and the expected output edge.
+We run one deck per cell, kit, corner and flavour. Each input has its own source, and the deck's `.control` section sets levels, ramp and load with `alterparam` and `reset`, so the models are read once. Every output edge gets a transient of its own that starts from the DC state before the edge. Inner nodes then hold the charge of a long stay in that state, which is the slowest way there (hdll a21oi_1 A1 rise at 282 ps and 1.09 fF read 3.6% fast when the edge followed another in the same transient). Input ramps run from rail to rail in the table slew times the derate over the slew threshold span (hd: s/0.6, hdll: 1.25 s), and measured 20-80% output times are written divided by the derate. The internal step is capped at one fortieth of the faster of the input ramp and the expected output edge.
 
-Each pin is run in every side state under which the output follows it, and the written arc holds the slowest state at every grid point. Pin capacitance is the charge that the pin's source delivers over a whole ramp, divided by the supply, taken as the larger over side states. A measurement that fails stops its deck, and that cell gets no Liberty.
+Each pin is run in every side state under which the output follows it, and the written arc holds the slowest state at every grid point. A measurement that fails stops its deck, and that cell gets no Liberty.
+
+Pin capacitance has a deck of its own, at the grid's middle slew and load, in every side state. An inv_1 of the same kit drives the pin through a 0 V source, and `rise_capacitance` and `fall_capacitance` are the delay-equivalent values: the capacitors that give that inv_1 the same 50% delay as the pin, interpolated from two capacitor runs and then run once more, which must reproduce the delay within 1%. The full-swing charge over the supply is measured too, once from an ideal ramp and once through the 0 V source, and the two must agree within 3%. It is written to `build/lib/FLAVOUR/KIT/CORNER/CELL.capacitance.csv` but not to Liberty, because the Miller charge that follows the 50% point does not move a driver's delay. A nand2_1 driving four hd inv_1 is 13% slow on its fall with the full-swing value and within 0.6% with the written one (`tests/capacitance.test`).
 
 Grids have seven input slews from 10 ps to 1.5 ns and seven loads from 0.5 fF to the cell's largest load, where its slowest output transition reaches 1.5 ns with a 10 ps input. `make grids` finds those loads in ngspice and writes `templates/grids.tcl` and `reports/grids.md`, which are committed. CI does not run it.
 
