@@ -110,6 +110,8 @@ check:
 	  $(MAKE) --no-print-directory $$step || { echo "make $$step failed"; exit 1; }; \
 	  echo "make $$step: $$(( $$(date +%s) - started )) s"; \
 	done
+	@$(MAKE) --no-print-directory --question all || { echo "a second make would run steps again"; exit 1; }
+	@echo "make all again: nothing to run"
 	@status=0; for step in test signoff; do \
 	  started=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$step || { echo "make $$step failed"; status=1; }; \

@@ -1,0 +1,40 @@
+package require tcltest
+namespace import ::tcltest::*
+package require sutau
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+
+proc pending_check {path} {
+    exec [info nameofexecutable] [file join $::root scripts pending.tcl] $path
+}
+
+# ACCURACY GATES
+
+test pending-1.1 {arcs, the kit median and spec rows are accuracy gates} {
+    lmap key {hd_plain:arcs hd:reference:tt_025C_1v80 hd:spec:path_error sutau:paths:stage_error_pct} {sutau::util::accuracy_gate $key}
+} {1 1 1 1}
+
+test pending-1.2 {parts not built yet and leaving a cell out are not} {
+    lmap key {sutau:effort:model hd_plain:liberty:sky130_fd_sc_hd__inv_2/tt_025C_1v80/present sutau:later:tt_125C single} {sutau::util::accuracy_gate $key}
+} {0 0 0 0}
+
+# THE LIST
+
+test pending-2.1 {the project's list holds no accuracy gate} -body {
+    pending_check [file join $root signoff pending]
+} -match glob -result {signoff/pending, * rows:*}
+
+test pending-2.2 {a list with an arcs row fails} -body {
+    pending_check [file join $cases pending_gates]
+} -returnCodes error -match glob -result {*accuracy gates stand on the pending list: hd_plain:arcs:sky130_fd_sc_hd__inv_1*}
+
+test pending-2.3 {a row without a reason fails} -body {
+    pending_check [file join $cases pending_garbled]
+} -returnCodes error -match glob -result {*pending row without a reason*}
+
+test pending-2.4 {a missing list fails} -body {
+    pending_check [file join $cases absent_pending]
+} -returnCodes error -match glob -result {*cannot read*absent_pending*}
+
+cleanupTests
