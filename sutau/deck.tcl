@@ -217,6 +217,39 @@ proc sutau::deck::text {cell kit corner flavour netlist header grid args} {
         output [node [sutau::cells::output $cell]] runs [join $runs \n]]]
 }
 
+# LARGEST LOAD
+
+# The largest load of a cell is where its slowest output edge, driven by the
+# fastest slew of the grid, reaches the table slew limit. Transition time is
+# close to linear in load, so a secant search from 10 and 50 fF settles in a
+# few runs. TRANSITION is a command that takes a load in pF and returns the
+# slowest table slew in ns. Returns {load transition runs}.
+proc sutau::deck::largest_load {transition limit {tolerance 0.002} {most 12}} {
+    set low 0.01
+    set high 0.05
+    set low_value [uplevel 1 [list $transition $low]]
+    set high_value [uplevel 1 [list $transition $high]]
+    set runs 2
+    while {abs($high_value - $limit) > $tolerance * $limit} {
+        if {$runs >= $most} {
+            error "the largest load did not settle in $most runs (last $high pF, $high_value ns)"
+        }
+        if {$high_value == $low_value} {
+            error "the transition does not change with load ($high_value ns at $low and $high pF)"
+        }
+        set next [expr {$high + ($limit - $high_value) * ($high - $low) / ($high_value - $low_value)}]
+        if {$next <= 0} {
+            set next [expr {$high / 2}]
+        }
+        set low $high
+        set low_value $high_value
+        set high $next
+        set high_value [uplevel 1 [list $transition $high]]
+        incr runs
+    }
+    return [list $high $high_value $runs]
+}
+
 # Table slew per load (ns/pF) at the cell's largest load
 proc sutau::deck::drive {grid} {
     variable table_slew_limit

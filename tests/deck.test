@@ -249,6 +249,46 @@ test deck-5.12 {rise and fall slew thresholds that differ fail} -body {
     sutau::deck::timing [dict set headers(hd) slew_lower_threshold_pct_fall 10] 0.3 0.001 $drive
 } -returnCodes error -result {rise and fall slew thresholds differ; a deck has one ramp for both input edges}
 
+# LARGEST LOAD
+
+proc linear {load} {
+    expr {0.02 + 20.0 * $load}
+}
+
+proc flat {load} {
+    return 0.7
+}
+
+proc curved {load} {
+    expr {0.02 + 300.0 * $load * $load}
+}
+
+test deck-7.1 {a linear transition settles on its third run} {
+    lmap value [sutau::deck::largest_load linear 1.5] {format %.6g $value}
+} {0.074 1.5 3}
+
+test deck-7.2 {0.19% off the limit on the second run stops there} {
+    proc near {load} {expr {$load == 0.05 ? 1.5 * 1.0019 : 0.5}}
+    lindex [sutau::deck::largest_load near 1.5] 2
+} 2
+
+test deck-7.3 {0.21% off the limit on the second run goes on} {
+    proc near {load} {expr {$load == 0.05 ? 1.5 * 1.0021 : 0.02 + 20.0 * $load}}
+    expr {[lindex [sutau::deck::largest_load near 1.5] 2] > 2}
+} 1
+
+test deck-7.4 {a transition that does not change with load fails} -body {
+    sutau::deck::largest_load flat 1.5
+} -returnCodes error -result {the transition does not change with load (0.7 ns at 0.01 and 0.05 pF)}
+
+test deck-7.5 {a search that has not settled by its last run fails} -body {
+    sutau::deck::largest_load curved 1.5 0.002 3
+} -returnCodes error -match glob -result {the largest load did not settle in 3 runs *}
+
+test deck-7.6 {a transition command that fails stops the search} -body {
+    sutau::deck::largest_load nocommand 1.5
+} -returnCodes error -match glob -result {invalid command name*}
+
 # MODELS
 
 test deck-6.1 {the FET load includes five files of the combined library} {
