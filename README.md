@@ -21,7 +21,8 @@ make check    # the flow, the tests and every sign-off run, then the pending lis
 |---|---|
 | `build/lib/plain/KIT/sutau_plain_sky130_fd_sc_KIT__tt_025C_1v80.lib` | merged library of one kit, corner and flavour |
 | `build/lib/plain/KIT/CORNER/CELL.lib` | one cell's library, as characterised |
-| `build/decks/FLAVOUR/KIT/CORNER/CELL.sp` | the ngspice deck of one cell |
+| `build/lib/plain/KIT/CORNER/CELL.capacitance.csv` | each pin's delay-equivalent and full-swing capacitance |
+| `build/decks/FLAVOUR/KIT/CORNER/CELL.sp`, `CELL.capacitance.sp` | the ngspice decks of one cell |
 | `build/twins.txt` | which views of every planned cell each kit has |
 | `build/signoff/NAME/report.json` | the verdict of each sign-off configuration |
 
