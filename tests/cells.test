@@ -2,7 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 package require sutau
 
-# Side states by hand: cell, then pin and its {sense levels} states
+# Side states written out from each function: cell, then pin and its {sense levels} states
 set hand_states {
     inv_1   {A {{negative_unate {}}}}
     inv_2   {A {{negative_unate {}}}}

@@ -151,7 +151,7 @@ test deck-3.7 {the step cap of every hdll transient is the one timing gives} {
     set wrong
 } {}
 
-test deck-3.8 {hd step caps by hand} -body {
+test deck-3.8 {hd step caps against a hand calculation} -body {
     lmap point [points $decks(hd)] {lindex $point 4}
 } -match close -result {6.25e-12 6.25e-12 1.25e-11 1.25e-11 6.25e-12 6.25e-12 6.25e-11 6.25e-11}
 
@@ -169,7 +169,7 @@ test deck-3.9 {each transient stops one window after t1, before the unused secon
     set wrong
 } {}
 
-test deck-3.10 {hd stop times by hand: 0.02 ns plus one window} -body {
+test deck-3.10 {hd stop times against a hand calculation: 0.02 ns plus one window} -body {
     lmap point [points $decks(hd)] {lindex $point 5}
 } -match close -result {2.32e-9 2.32e-9 1.132e-8 1.132e-8 6.32e-9 6.32e-9 1.532e-8 1.532e-8}
 
