@@ -127,6 +127,15 @@ proc sutau::deck::node {pin} {
     return [string tolower $pin]
 }
 
+# Source of one input: base level, then top from t1, then base again from t2
+proc sutau::deck::pin_source {net} {
+    return "v$net $net 0 pwl(0 'base_$net' 't1' 'base_$net' 't1+ramp' 'top_$net' 't2' 'top_$net' 't2+ramp' 'base_$net')"
+}
+
+proc sutau::deck::state_text {levels} {
+    return [expr {[dict size $levels] ? [sutau::cells::condition $levels] : {no side input}}]
+}
+
 # Two transients, one for each input edge, each starting from the DC state
 # before its edge. A transient that carried both edges would start the
 # second from the charge the first left on inner nodes (a21oi_1's pull-up
@@ -189,7 +198,7 @@ proc sutau::deck::text {cell kit corner flavour netlist header grid args} {
     foreach pin [sutau::cells::inputs $cell] {
         set net [node $pin]
         lappend sources ".param base_$net=0 top_$net=0"
-        lappend sources "v$net $net 0 pwl(0 'base_$net' 't1' 'base_$net' 't1+ramp' 'top_$net' 't2' 'top_$net' 't2+ramp' 'base_$net')"
+        lappend sources [pin_source $net]
     }
 
     set ports [instance_ports $netlist $cell {}]
@@ -198,7 +207,7 @@ proc sutau::deck::text {cell kit corner flavour netlist header grid args} {
     set index 0
     foreach run [sutau::cells::runs $cell] {
         lassign $run pin sense levels
-        lappend runs "* run $index: $pin $sense, [expr {[dict size $levels] ? [sutau::cells::condition $levels] : {no side input}}]"
+        lappend runs "* run $index: $pin $sense, [state_text $levels]"
         foreach slew $slews slew_index [range [llength $slews]] {
             foreach load $loads load_index [range [llength $loads]] {
                 lappend runs {*}[point_lines $header $vdd $cell $pin $sense $levels ${index}_${slew_index}_$load_index $slew $load $drive]
@@ -300,7 +309,7 @@ proc sutau::deck::capacitance_text {cell kit corner flavour netlist driver_netli
     foreach pin $inputs {
         set net [node $pin]
         lappend sources ".param base_$net=0 top_$net=0 level_$net=0"
-        lappend sources "v$net $net 0 pwl(0 'base_$net' 't1' 'base_$net' 't1+ramp' 'top_$net' 't2' 'top_$net' 't2+ramp' 'base_$net')"
+        lappend sources [pin_source $net]
         set nets [dict create $pin driven_$net [sutau::cells::output $cell] out_$net]
         lappend driven "xdriver_$net din vgnd vgnd vpwr vpwr pin_$net $driver" "vsense_$net pin_$net driven_$net 0"
         foreach other $inputs {
@@ -331,7 +340,7 @@ proc sutau::deck::capacitance_text {cell kit corner flavour netlist driver_netli
         lassign $run pin sense levels
         set net [node $pin]
         set tag $index
-        lappend runs "* charge $index: $pin, [expr {[dict size $levels] ? [sutau::cells::condition $levels] : {no side input}}]"
+        lappend runs "* charge $index: $pin, [state_text $levels]"
         foreach other $inputs {
             set other_net [node $other]
             if {$other eq $pin} {

@@ -18,6 +18,14 @@ proc sutau::liberty::number {value} {
 
 # MEASURED TABLES
 
+proc sutau::liberty::check_settled {values name rail vdd what where source} {
+    variable settle_fraction
+    set level [measured $values $name $source]
+    if {abs($level - $rail) > $settle_fraction * $vdd} {
+        error "$source: $what at $level V, not settled at $rail V, $where"
+    }
+}
+
 proc sutau::liberty::measured {values name source} {
     if {![dict exists $values $name]} {
         error "$source: measurement $name is missing"
@@ -28,7 +36,6 @@ proc sutau::liberty::measured {values name source} {
 # Tables of one run: cell_rise, cell_fall, rise_transition, fall_transition,
 # in ns, after checking that the output settled at both rails.
 proc sutau::liberty::run_tables {values run sense grid header vdd source} {
-    variable settle_fraction
     set derate [dict get $header slew_derate_from_library]
     set first_rail [expr {$sense eq "negative_unate" ? 0.0 : $vdd}]
     set second_rail [expr {$vdd - $first_rail}]
@@ -41,10 +48,7 @@ proc sutau::liberty::run_tables {values run sense grid header vdd source} {
             set tag ${run}_${slew_index}_$load_index
             set where "run $run at slew $slew ns and load $load pF"
             foreach {name rail} [list sa_$tag $first_rail sb_$tag $second_rail] {
-                set level [measured $values $name $source]
-                if {abs($level - $rail) > $settle_fraction * $vdd} {
-                    error "$source: output at $level V, not settled at $rail V, $where"
-                }
+                check_settled $values $name $rail $vdd output $where $source
             }
             dict lappend rows cell_rise [expr {[measured $values cr_$tag $source] * 1e9}]
             dict lappend rows cell_fall [expr {[measured $values cf_$tag $source] * 1e9}]
@@ -103,10 +107,7 @@ proc sutau::liberty::capacitances {cell values vdd source} {
         set pin [lindex $run 0]
         set where "$pin in charge run $index"
         foreach {name rail} [list sa_$index 0.0 sb_$index $vdd] {
-            set level [measured $values $name $source]
-            if {abs($level - $rail) > $sutau::liberty::settle_fraction * $vdd} {
-                error "$source: driven $pin at $level V, not settled at $rail V, charge run $index"
-            }
+            check_settled $values $name $rail $vdd "driven $pin" "charge run $index" $source
         }
         # Sources deliver a rising edge's charge, so their current is negative then
         set figures [dict create \

@@ -41,19 +41,6 @@ proc sutau::util::is_number {text} {
     return [regexp {^\s*[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?\s*$} $text]
 }
 
-proc sutau::util::median {values} {
-    set sorted [lsort -real $values]
-    set count [llength $sorted]
-    if {$count == 0} {
-        error "median of no values"
-    }
-    set middle [expr {$count / 2}]
-    if {$count % 2} {
-        return [lindex $sorted $middle]
-    }
-    return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
-}
-
 # Entry points stop with the message and exit status 1, never a Tcl trace
 proc sutau::util::main {body} {
     if {[catch {uplevel #0 $body} message]} {
