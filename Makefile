@@ -12,7 +12,8 @@ KITS := hd hdll
 TWINS := inv_1 inv_2 inv_4 inv_8 buf_1 nand2_1 nor2_1 nand3_1 o22ai_1 a21oi_1 mux2i_1 xnor2_1
 CELLS := inv_1 nand2_1 a21oi_1
 CORNERS_plain := tt_025C_1v80
-FLAVOURS := plain
+CORNERS_extracted := tt_025C_1v80 tt_060C_1v80
+FLAVOURS := plain extracted
 
 PACKAGE := $(wildcard sutau/*.tcl)
 BUILD := build
@@ -39,6 +40,9 @@ library_of = $(BUILD)/lib/$(1)/$(2)/sutau_$(if $(filter extracted,$(1)),,$(1)_)s
 stems = $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),$(foreach cell,$(call cells_of,$(kit)),$(flavour)/$(kit)/$(corner)/$(cell)))))
 libraries = $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),$(call library_of,$(flavour),$(kit),$(corner)))))
 
+# Every twin is extracted and compared with its schematic, characterised or not
+extracted_netlists = $(foreach kit,$(KITS),$(foreach cell,$(TWINS_$(kit)),$(BUILD)/netlists/extracted/$(kit)/$(cell).spice))
+
 # STEPS
 
 .PHONY: all twins headers netlists decks simulate liberty merge grids check test signoff clean
@@ -46,7 +50,7 @@ all: merge
 
 twins: $(BUILD)/twins.mk
 headers: $(foreach kit,$(KITS),$(BUILD)/headers/$(kit).tcl)
-netlists: $(sort $(foreach stem,$(stems),$(call netlist_of,$(stem))))
+netlists: $(sort $(foreach stem,$(stems),$(call netlist_of,$(stem)))) $(extracted_netlists)
 decks: $(foreach stem,$(stems),$(BUILD)/decks/$(stem).sp $(BUILD)/decks/$(stem).capacitance.sp)
 simulate: $(foreach stem,$(stems),$(BUILD)/meas/$(stem).meas $(BUILD)/meas/$(stem).capacitance.meas)
 liberty: $(foreach stem,$(stems),$(BUILD)/lib/$(stem).lib)
@@ -57,6 +61,22 @@ $(BUILD)/headers/%.tcl: scripts/header.tcl $(PACKAGE)
 
 $(BUILD)/netlists/plain/%.spice: scripts/netlist.tcl $(PACKAGE)
 	$(TCLSH) scripts/netlist.tcl plain $(subst /, ,$*) $@
+
+# EXTRACTION AND LVS
+
+# One Magic run a kit extracts every twin of that kit from the GDS. A cell
+# gets its extracted netlist only when it matches the kit schematic, so an
+# LVS mismatch stops that cell's extracted flow; the plain flow does not
+# wait for LVS.
+
+define extraction
+$(foreach cell,$(TWINS_$(1)),$(BUILD)/extract/$(1)/$(cell).spice) &: scripts/extract.tcl $(PACKAGE)
+	$(TCLSH) scripts/extract.tcl $(1) $(BUILD)/extract/$(1) $(TWINS_$(1))
+endef
+$(foreach kit,$(KITS),$(eval $(call extraction,$(kit))))
+
+$(BUILD)/netlists/extracted/%.spice: $(BUILD)/extract/%.spice scripts/lvs.tcl scripts/lvs_setup.tcl $(PACKAGE)
+	$(TCLSH) scripts/lvs.tcl $(subst /, ,$*) $< $(BUILD)/lvs/$(dir $*) $@
 
 $(BUILD)/decks/%.sp: $$(call netlist_of,$$*) $$(call header_of,$$*) templates/arc.sp templates/grids.tcl scripts/deck.tcl $(PACKAGE)
 	$(TCLSH) scripts/deck.tcl arc $(subst /, ,$*) $(call netlist_of,$*) $(call header_of,$*) $@
@@ -80,7 +100,9 @@ $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$
 
 # GRID STUDY (not part of CI; writes committed files)
 
-grid_rows = $(foreach stem,$(stems),$(BUILD)/grids/$(stem).row)
+# Grids are searched for every twin, characterised or not
+grid_stems = $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),$(foreach cell,$(TWINS_$(kit)),$(flavour)/$(kit)/$(corner)/$(cell)))))
+grid_rows = $(foreach stem,$(grid_stems),$(BUILD)/grids/$(stem).row)
 grids: $(grid_rows)
 	$(TCLSH) scripts/grids.tcl $^
 
