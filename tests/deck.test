@@ -246,7 +246,7 @@ test deck-5.11 {two grids for one cell fail} -body {
 } -returnCodes error -match glob -result {*grids_twice.tcl: two grids for inv_1 in plain hd tt_025C_1v80}
 
 test deck-5.12 {rise and fall slew thresholds that differ fail} -body {
-    sutau::deck::timing [dict set headers(hd) slew_lower_threshold_pct_fall 10] 0.3 0.001 $drive
+    sutau::deck::timing [dict replace $headers(hd) slew_lower_threshold_pct_fall 10] 0.3 0.001 $drive
 } -returnCodes error -result {rise and fall slew thresholds differ; a deck has one ramp for both input edges}
 
 # LARGEST LOAD
@@ -303,6 +303,20 @@ test deck-6.2 {the section load names the tt section} {
 test deck-6.3 {an unknown model load fails} -body {
     sutau::deck::models tt all
 } -returnCodes error -result {unknown model load all (fet or section)}
+
+# CORNERS
+
+test deck-9.1 {a 60 C deck sets .temp 60 and a 25 C deck .temp 25, and their cache keys differ} {
+    set keys {}
+    set temperatures {}
+    foreach corner {tt_025C_1v80 tt_060C_1v80} {
+        set path [file join $scratch $corner.sp]
+        sutau::util::write_atomic $path [sutau::deck::text inv_1 hd $corner plain $netlists(hd) $headers(hd) $grid]
+        lappend temperatures {*}[regexp -all -inline -line {^\.temp.*$} [sutau::util::read_file $path]]
+        lappend keys [sutau::spice::key $path]
+    }
+    list $temperatures [expr {[lindex $keys 0] ne [lindex $keys 1]}]
+} {{{.temp 25} {.temp 60}} 1}
 
 file delete -force $scratch
 cleanupTests
