@@ -45,7 +45,7 @@ extracted_netlists = $(foreach kit,$(KITS),$(foreach cell,$(TWINS_$(kit)),$(BUIL
 
 # STEPS
 
-.PHONY: all twins headers netlists decks simulate liberty merge grids check test signoff clean
+.PHONY: all twins headers netlists decks simulate liberty merge grids stepcheck check test signoff clean
 all: merge
 
 twins: $(BUILD)/twins.mk
@@ -108,6 +108,16 @@ grids: $(grid_rows)
 
 $(BUILD)/grids/%.row: $$(call netlist_of,$$*) $$(call header_of,$$*) templates/arc.sp scripts/largest_load.tcl $(PACKAGE)
 	$(TCLSH) scripts/largest_load.tcl $(subst /, ,$*) $(call netlist_of,$*) $(call header_of,$*) $@
+
+# STEP BENCHMARK (not part of CI; writes reports/stepcheck.md)
+
+STEPCHECK_CELLS := inv_1 inv_8 a21oi_1
+stepcheck_tables = $(foreach kit,$(KITS),$(foreach cell,$(filter $(STEPCHECK_CELLS),$(TWINS_$(kit))),$(BUILD)/stepcheck/extracted/$(kit)/tt_060C_1v80/$(cell).csv))
+stepcheck: $(stepcheck_tables)
+	$(TCLSH) scripts/stepcheck_report.tcl $^
+
+$(BUILD)/stepcheck/%.csv: $$(call netlist_of,$$*) $$(call header_of,$$*) templates/arc.sp templates/grids.tcl scripts/stepcheck.tcl $(PACKAGE)
+	$(TCLSH) scripts/stepcheck.tcl $(subst /, ,$*) $(call netlist_of,$*) $(call header_of,$*) $@
 
 # CHECKS
 

@@ -90,7 +90,7 @@ proc sutau::deck::grid {flavour kit corner cell {path ""}} {
 # header's full-swing ramp. The expected output edge comes from the cell's
 # drive (table slew per load, ns/pF); it ignores the intrinsic part, so it is
 # a lower bound and the step cap errs short.
-proc sutau::deck::timing {header slew load drive} {
+proc sutau::deck::timing {header slew load drive {divisor 40}} {
     # One ramp parameter serves both input edges
     if {[sutau::header::ramp $header 1.0 rise] != [sutau::header::ramp $header 1.0 fall]} {
         error "rise and fall slew thresholds differ; a deck has one ramp for both input edges"
@@ -105,7 +105,7 @@ proc sutau::deck::timing {header slew load drive} {
         set edge [expr {$drive * $load * $derate / $swing * 1e-9}]
         set window [expr {2 * $ramp + 4 * $edge + 0.3e-9}]
     }
-    set step [expr {min($ramp, $edge) / 40.0}]
+    set step [expr {min($ramp, $edge) / double($divisor)}]
     return [dict create ramp $ramp window $window step $step]
 }
 
@@ -140,8 +140,8 @@ proc sutau::deck::state_text {levels} {
 # before its edge. A transient that carried both edges would start the
 # second from the charge the first left on inner nodes (a21oi_1's pull-up
 # node after A1 falls), which is not the slowest way there.
-proc sutau::deck::point_lines {header vdd cell pin sense levels tag slew load drive} {
-    set timing [timing $header $slew $load $drive]
+proc sutau::deck::point_lines {header vdd cell pin sense levels tag slew load drive {divisor 40}} {
+    set timing [timing $header $slew $load $drive $divisor]
     set ramp [dict get $timing ramp]
     set window [dict get $timing window]
     set t1 2e-11
@@ -184,7 +184,7 @@ proc sutau::deck::point_lines {header vdd cell pin sense levels tag slew load dr
 
 # Deck of one cell: every side-state run over the whole grid
 proc sutau::deck::text {cell kit corner flavour netlist header grid args} {
-    set options [dict merge {drive auto load fet} $args]
+    set options [dict merge {drive auto load fet divisor 40 points all} $args]
     set conditions [sutau::kits::corner $corner]
     set vdd [dict get $conditions vdd]
     set slews [dict get $grid slews]
@@ -210,7 +210,11 @@ proc sutau::deck::text {cell kit corner flavour netlist header grid args} {
         lappend runs "* run $index: $pin $sense, [state_text $levels]"
         foreach slew $slews slew_index [range [llength $slews]] {
             foreach load $loads load_index [range [llength $loads]] {
-                lappend runs {*}[point_lines $header $vdd $cell $pin $sense $levels ${index}_${slew_index}_$load_index $slew $load $drive]
+                if {[dict get $options points] ne "all" && [list $slew_index $load_index] ni [dict get $options points]} {
+                    continue
+                }
+                lappend runs {*}[point_lines $header $vdd $cell $pin $sense $levels ${index}_${slew_index}_$load_index \
+                    $slew $load $drive [dict get $options divisor]]
             }
         }
         incr index

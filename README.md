@@ -2,11 +2,11 @@
 
 Sutau characterises standard cells of the SkyWater sky130 kits `sky130_fd_sc_hd` and `sky130_fd_sc_hdll` in ngspice and writes Liberty that OpenSTA and Yosys read. Every table comes from our own ngspice runs; from the kits we take netlists, LEF areas and the Liberty header's units, thresholds and slew derate.
 
-The first release characterises inv_1, nand2_1 and a21oi_1 in both kits, on the kits' plain netlists at tt, 1.80 V and 25 C. `signoff/pending` lists everything that is not built yet.
+The first release characterises inv_1, nand2_1 and a21oi_1 in both kits. The delivered libraries are built on netlists that Magic extracts from the kit GDS, with parasitic capacitance, at tt and 1.80 V, at 25 C and 60 C. The plain libraries are built on the kits' schematic netlists at 25 C only and serve as a cross-check. `signoff/pending` lists everything that is not built yet.
 
 ## Set-up
 
-The flow needs `tclsh` 8.6, GNU make, ngspice, `gzip`, `sha256sum`, the kits under `$PDK_ROOT` (default `/opt/pdk`) and the sign-off command `signoff`, which judges the libraries. Two commands run everything:
+The flow needs `tclsh` 8.6, GNU make, ngspice, Magic, Netgen, `gzip`, `sha256sum`, the kits under `$PDK_ROOT` (default `/opt/pdk`) and the sign-off command `signoff`, which judges the libraries. Two commands run everything:
 
 ```
 make          # characterise and write the merged libraries under build/lib/
@@ -19,14 +19,25 @@ make check    # the flow, the tests and every sign-off run, then the pending lis
 
 | file | contents |
 |---|---|
-| `build/lib/plain/KIT/sutau_plain_sky130_fd_sc_KIT__tt_025C_1v80.lib` | merged library of one kit, corner and flavour |
-| `build/lib/plain/KIT/CORNER/CELL.lib` | one cell's library, as characterised |
-| `build/lib/plain/KIT/CORNER/CELL.capacitance.csv` | each pin's delay-equivalent and full-swing capacitance |
+| `build/lib/extracted/KIT/sutau_sky130_fd_sc_KIT__CORNER.lib` | merged library of one kit and corner, extracted netlists (CORNER is `tt_025C_1v80` or `tt_060C_1v80`) |
+| `build/lib/plain/KIT/sutau_plain_sky130_fd_sc_KIT__tt_025C_1v80.lib` | merged library of one kit, plain netlists |
+| `build/lib/FLAVOUR/KIT/CORNER/CELL.lib` | one cell's library, as characterised |
+| `build/lib/FLAVOUR/KIT/CORNER/CELL.capacitance.csv` | each pin's delay-equivalent and full-swing capacitance |
+| `build/netlists/extracted/KIT/CELL.spice` | a cell extracted from the kit GDS, written only when it matches the kit schematic |
+| `build/lvs/KIT/CELL.log` | Netgen's comparison of the extracted cell with the kit schematic |
 | `build/decks/FLAVOUR/KIT/CORNER/CELL.sp`, `CELL.capacitance.sp` | the ngspice decks of one cell |
 | `build/twins.txt` | which views of every planned cell each kit has |
 | `build/signoff/NAME/report.json` | the verdict of each sign-off configuration |
 
 ## Method
+
+### Netlists
+
+Magic (`magic -dnull -noconsole` with the kit's `sky130A.tech`) reads the kit GDS once a kit and extracts every cell of the plan flat, with device area and perimeter and coupling capacitance and without resistance. Before it extracts a cell, it reads the cell's schematic ports (`readspice`), so the subcircuit has the schematic's port order. This also makes a port of a pin label that lies off its pin shape, as the hdll buf_1 X and xnor2_1 Y labels do in the kit GDS (15 nm to the left of the shape). Our own reader then checks every line Magic wrote, sets the port order again and drops zero capacitors.
+
+Netgen compares each extracted cell with the kit's own schematic (hd SPICE, hdll CDL) under the kit's `sky130A_setup.tcl`, with the parasitic capacitors left out (`scripts/lvs_setup.tcl`). A property error counts as a mismatch. The hdll CDL names its transistors as M cards of `nfet_01v8` and `pfet_01v8_hvt`, so the schematic handed to Netgen calls the same models with the `sky130_fd_pr__` prefix, with nodes and parameters unchanged. A cell that does not match gets no extracted netlist, so its extracted flow stops there, and the log under `build/lvs/` names the mismatch. The plain flow does not depend on LVS.
+
+### Decks
 
 We run one deck per cell, kit, corner and flavour. Each input has its own source, and the deck's `.control` section sets levels, ramp and load with `alterparam` and `reset`, so the models are read once. Every output edge gets a transient of its own that starts from the DC state before the edge. Inner nodes then hold the charge of a long stay in that state, which is the slowest way there (hdll a21oi_1 A1 rise at 282 ps and 1.09 fF read 3.6% fast when the edge followed another in the same transient). Input ramps run from rail to rail in the table slew times the derate over the slew threshold span (hd: s/0.6, hdll: 1.25 s), and measured 20-80% output times are written divided by the derate. The internal step is capped at one fortieth of the faster of the input ramp and the expected output edge.
 
@@ -35,6 +46,8 @@ Each pin is run in every side state under which the output follows it, and the w
 Pin capacitance has a deck of its own, at the grid's middle slew and load, in every side state. An inv_1 of the same kit drives the pin through a 0 V source, and `rise_capacitance` and `fall_capacitance` are the delay-equivalent values: the capacitors that give that inv_1 the same 50% delay as the pin, interpolated from two capacitor runs and then run once more, which must reproduce the delay within 1%. The full-swing charge over the supply is measured too, once from an ideal ramp and once through the 0 V source, and the two must agree within 3%. It is written to `build/lib/FLAVOUR/KIT/CORNER/CELL.capacitance.csv` but not to Liberty, because the Miller charge that follows the 50% point does not move a driver's delay. A nand2_1 driving four hd inv_1 is 13% slow on its fall with the full-swing value and within 0.6% with the written one (`tests/capacitance.test`).
 
 Grids have seven input slews from 10 ps to 1.5 ns and seven loads from 0.5 fF to the cell's largest load, where its slowest output transition reaches 1.5 ns with a 10 ps input. `make grids` finds those loads in ngspice and writes `templates/grids.tcl` and `reports/grids.md`, which are committed. CI does not run it.
+
+`make stepcheck` checks the step cap. It runs inv_1, inv_8 and a21oi_1 of both kits at 60 C on extracted netlists at the two opposite grid corners (slowest slew with the smallest load, fastest slew with the largest), halves the cap until two halvings agree within 0.05% or 0.02 ps, and requires every delay and transition of the product cap to lie within 0.5% or 0.2 ps of that reference. It also runs caps of one twentieth and one tenth, as candidates for a cheaper rule, and writes `reports/stepcheck.md`. CI does not run it.
 
 Decks are cached under `build/cache` by the SHA-256 of their text with every included file in place and the ngspice version, so a second `make` with nothing changed runs no simulation. `SIM_PREFIX` goes in front of every ngspice command, for a scheduler such as `srun -n1`.
 
