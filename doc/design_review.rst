@@ -3,10 +3,9 @@ Design review
 
 We keep here the eleven findings of the design review of the plan (*Design
 review of the architecture*), each with the fix it led to in *Sutau
-architecture* and the test or run that now covers it. The first issue builds
-the plain flavour at 25 C for inv_1, nand2_1 and a21oi_1 in both kits, so a
-finding whose test belongs to a later part is marked open with the issue that
-will build it. The second table holds four cases from a second review of the
+architecture* and the test or run that now covers it. So far inv_1, nand2_1 and a21oi_1 are characterised in both kits, plain at
+25 C and extracted at 25 C and 60 C, so a finding whose test belongs to a
+later part is marked open with the issue that will build it. The second table holds four cases from a second review of the
 plan and what we did about each.
 
 .. list-table:: Findings of the design review
@@ -102,11 +101,14 @@ plan and what we did about each.
      - LVS compares with the kit's own schematic, the plain flow does not
        depend on LVS, and the fault's build remakes only the plain hd
        targets.
-     - Partly. The plain flow does not depend on LVS, since there is no LVS
-       step yet. The planted inv_1 pull-down fault rebuilds only plain hd
-       targets and is a ``[[fault]]`` of ``signoff/hd_plain.toml``. The LVS
-       comparison with the kit schematic is open, in the issue *Extract the
-       cells from GDS*.
+     - Covered. ``scripts/lvs.tcl`` compares each extracted cell with the
+       kit's own schematic and writes ``build/netlists/extracted/KIT/CELL.spice``
+       only on a match, property errors included, and no plain target depends
+       on it. ``tests/extract.test`` has a matching pair, a width outside the
+       kit tolerance and a gate on the wrong net (cases 4.1 to 4.3). The
+       planted inv_1 pull-down fault rebuilds only plain hd targets, and
+       ``signoff run signoff/hd_plain.toml`` reports it caught on every
+       ``make check``.
    * - R9
      - medium
      - Library names and map and place paths had no flavour, so the plain and
@@ -201,4 +203,20 @@ plan and what we did about each.
        ``tests/deck.test`` checks that the input rises in the first transient
        of a point and falls in the second (case 2.5), and that every
        transient stops before the pin's other edge (case 3.9).
-
+   * - B2
+     - In the hdll GDS the output labels of buf_1 (X) and xnor2_1 (Y) lie
+       15 nm left of their pin shapes. Magic then names the net but makes no
+       port of it, so the extracted subcircuit had no output port.
+     - Fixed. Magic reads each cell's schematic ports (``readspice``) before
+       it extracts, which makes those labels ports and sets the schematic's
+       port order. Our reader fails a cell whose extracted ports differ from
+       the schematic's (``tests/extract.test``, case 1.3).
+   * - B3
+     - The hdll CDL writes transistors as M cards of ``nfet_01v8`` and
+       ``pfet_01v8_hvt``, while Magic calls the ``sky130_fd_pr__`` model
+       subcircuits. Netgen took them for different device classes, and every
+       hdll cell failed LVS.
+     - Fixed. The schematic handed to Netgen and to ``readspice`` turns each
+       M card into a call of the prefixed model and leaves nodes and
+       parameters as they are (``tests/extract.test``, case 3.1). All 24
+       cells then match uniquely.
