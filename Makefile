@@ -32,16 +32,19 @@ cells_of = $(filter $(CELLS),$(TWINS_$(1)))
 
 # Stems are FLAVOUR/KIT/CORNER/CELL
 word_of = $(word $(1),$(subst /, ,$(2)))
-netlist_of = $(BUILD)/netlists/$(call word_of,1,$(1))/$(call word_of,2,$(1))/$(call word_of,4,$(1)).spice
+# Extracted netlists carry the cell's full name, which is how the sign-off
+# configurations find them
+netlist_name = $(if $(filter extracted,$(1)),sky130_fd_sc_$(2)__$(3),$(3))
+netlist_of = $(BUILD)/netlists/$(call word_of,1,$(1))/$(call word_of,2,$(1))/$(call netlist_name,$(call word_of,1,$(1)),$(call word_of,2,$(1)),$(call word_of,4,$(1))).spice
 header_of = $(BUILD)/headers/$(call word_of,2,$(1)).tcl
-driver_of = $(BUILD)/netlists/$(call word_of,1,$(1))/$(call word_of,2,$(1))/inv_1.spice
+driver_of = $(BUILD)/netlists/$(call word_of,1,$(1))/$(call word_of,2,$(1))/$(call netlist_name,$(call word_of,1,$(1)),$(call word_of,2,$(1)),inv_1).spice
 library_of = $(BUILD)/lib/$(1)/$(2)/sutau_$(if $(filter extracted,$(1)),,$(1)_)sky130_fd_sc_$(2)__$(3).lib
 
 stems = $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),$(foreach cell,$(call cells_of,$(kit)),$(flavour)/$(kit)/$(corner)/$(cell)))))
 libraries = $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),$(call library_of,$(flavour),$(kit),$(corner)))))
 
 # Every twin is extracted and compared with its schematic, characterised or not
-extracted_netlists = $(foreach kit,$(KITS),$(foreach cell,$(TWINS_$(kit)),$(BUILD)/netlists/extracted/$(kit)/$(cell).spice))
+extracted_netlists = $(foreach kit,$(KITS),$(foreach cell,$(TWINS_$(kit)),$(BUILD)/netlists/extracted/$(kit)/$(call netlist_name,extracted,$(kit),$(cell)).spice))
 
 # STEPS
 
@@ -75,8 +78,11 @@ $(foreach cell,$(TWINS_$(1)),$(BUILD)/extract/$(1)/$(cell).spice) &: scripts/ext
 endef
 $(foreach kit,$(KITS),$(eval $(call extraction,$(kit))))
 
-$(BUILD)/netlists/extracted/%.spice: $(BUILD)/extract/%.spice scripts/lvs.tcl scripts/lvs_setup.tcl $(PACKAGE)
-	$(TCLSH) scripts/lvs.tcl $(subst /, ,$*) $< $(BUILD)/lvs/$(dir $*) $@
+define comparison
+$(BUILD)/netlists/extracted/$(1)/$(call netlist_name,extracted,$(1),$(2)).spice: $(BUILD)/extract/$(1)/$(2).spice scripts/lvs.tcl scripts/lvs_setup.tcl $(PACKAGE)
+	$(TCLSH) scripts/lvs.tcl $(1) $(2) $$< $(BUILD)/lvs/$(1) $$@
+endef
+$(foreach kit,$(KITS),$(foreach cell,$(TWINS_$(kit)),$(eval $(call comparison,$(kit),$(cell)))))
 
 $(BUILD)/decks/%.sp: $$(call netlist_of,$$*) $$(call header_of,$$*) templates/arc.sp templates/grids.tcl scripts/deck.tcl $(PACKAGE)
 	$(TCLSH) scripts/deck.tcl arc $(subst /, ,$*) $(call netlist_of,$*) $(call header_of,$*) $@
@@ -103,8 +109,13 @@ $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$
 # Grids are searched for every twin, characterised or not
 grid_stems = $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),$(foreach cell,$(TWINS_$(kit)),$(flavour)/$(kit)/$(corner)/$(cell)))))
 grid_rows = $(foreach stem,$(grid_stems),$(BUILD)/grids/$(stem).row)
-grids: $(grid_rows)
+# and the grids of characterised cells are refined by the midpoint study
+study_rows = $(foreach stem,$(stems),$(BUILD)/grids/$(stem).study)
+grids: $(grid_rows) $(study_rows)
 	$(TCLSH) scripts/grids.tcl $^
+
+$(BUILD)/grids/%.study: $(BUILD)/grids/%.row $$(call netlist_of,$$*) $$(call header_of,$$*) templates/arc.sp scripts/gridstudy.tcl $(PACKAGE)
+	$(TCLSH) scripts/gridstudy.tcl $(subst /, ,$*) $(call netlist_of,$*) $(call header_of,$*) $< $@
 
 $(BUILD)/grids/%.row: $$(call netlist_of,$$*) $$(call header_of,$$*) templates/arc.sp scripts/largest_load.tcl $(PACKAGE)
 	$(TCLSH) scripts/largest_load.tcl $(subst /, ,$*) $(call netlist_of,$*) $(call header_of,$*) $@

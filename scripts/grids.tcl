@@ -2,10 +2,19 @@ lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require sutau
 
 # Writes the committed grids and their report from the largest-load rows
+# (.row) and the midpoint studies (.study) that refine some of them
 sutau::util::main {
     set rows {}
+    set studies {}
     foreach path $argv {
         foreach line [split [string trim [sutau::util::read_file $path]] \n] {
+            if {[string match *.study $path]} {
+                if {[llength $line] != 8} {
+                    error "$path: garbled study row '$line'"
+                }
+                dict set studies [lrange $line 0 3] [lrange $line 4 end]
+                continue
+            }
             if {[llength $line] != 7} {
                 error "$path: garbled largest-load row '$line'"
             }
@@ -17,22 +26,38 @@ sutau::util::main {
     }
     set rows [lsort -index 0 [lsort -index 1 [lsort -index 2 [lsort -index 3 $rows]]]]
 
-    set slews [sutau::util::geometric 0.01 1.5 7]
     set grid_lines [list \
-        "# Written by scripts/grids.tcl (make grids) from largest-load searches in ngspice; do not edit." \
+        "# Written by scripts/grids.tcl (make grids) from largest-load searches and midpoint studies in ngspice; do not edit." \
         "# grid flavour kit corner cell {input slews, ns} {loads, pF}"]
     set report [list "# Characterisation grids" "" \
         "Written by scripts/grids.tcl (make grids); do not edit." "" \
-        "Every cell has seven input slews, geometric from 10 ps to 1.5 ns, and seven loads, geometric from 0.5 fF to its largest load." \
+        "Every grid starts with seven input slews, geometric from 10 ps to 1.5 ns, and seven loads, geometric from 0.5 fF to the cell's largest load." \
         "The largest load is where the slowest output transition of any arc and side state reaches 1.5 ns with a 10 ps input." \
         "It was found by a secant search in ngspice on the netlist of each flavour." "" \
-        "| flavour | kit | corner | cell | largest load (fF) | transition there (ns) | runs |" \
-        "|---|---|---|---|---|---|---|"]
+        "The grids of characterised cells are then refined by a midpoint study." \
+        "Each round simulates the grid together with the midpoint of every interval of both axes and every cell centre, and compares bilinear interpolation of the tables with ngspice there." \
+        "An interval whose midpoint or centre uses more than half of the 5% or 2 ps bound of the arcs check is split, up to $sutau::gridstudy::most_rounds rounds and $sutau::gridstudy::most_points points an axis." \
+        "The last column gives the largest share of the bound left at any midpoint, over every arc, side state and table." "" \
+        "| flavour | kit | corner | cell | largest load (fF) | transition there (ns) | runs | slews x loads | study rounds | largest midpoint share |" \
+        "|---|---|---|---|---|---|---|---|---|---|"]
     foreach row $rows {
         lassign $row flavour kit corner cell largest transition runs
-        set loads [sutau::util::geometric 0.0005 $largest 7]
-        lappend grid_lines "grid $flavour $kit $corner $cell {[lmap value $slews {format %.4g $value}]} {[lmap value $loads {format %.4g $value}]}"
-        lappend report "| $flavour | $kit | $corner | $cell | [format %.2f [expr {$largest * 1000}]] | [format %.4f $transition] | $runs |"
+        set grid [sutau::gridstudy::base $largest]
+        set study [list "not studied" "-"]
+        set key [list $flavour $kit $corner $cell]
+        if {[dict exists $studies $key]} {
+            lassign [dict get $studies $key] slews loads rounds greatest
+            set grid [dict create slews $slews loads $loads]
+            set study [list $rounds $greatest]
+        }
+        lappend grid_lines "grid $flavour $kit $corner $cell {[dict get $grid slews]} {[dict get $grid loads]}"
+        lappend report "| $flavour | $kit | $corner | $cell | [format %.2f [expr {$largest * 1000}]] | [format %.4f $transition] | $runs | [llength [dict get $grid slews]] x [llength [dict get $grid loads]] | [join $study { | }] |"
+    }
+    set keys [lmap row $rows {lrange $row 0 3}]
+    foreach key [dict keys $studies] {
+        if {$key ni $keys} {
+            error "the study of [join $key] has no largest-load row"
+        }
     }
     sutau::util::write_atomic [file join $sutau::root templates grids.tcl] [join $grid_lines \n]\n
     sutau::util::write_atomic [file join $sutau::root reports grids.md] [join $report \n]\n

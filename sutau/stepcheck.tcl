@@ -10,25 +10,48 @@ namespace eval sutau::stepcheck {
     variable candidates {20 10}
 }
 
-# The two opposite grid corners: slowest slew with the smallest load, and
-# fastest slew with the largest load, as {slew_index load_index}
+# Grid points of the benchmark, as {slew_index load_index}: the two opposite
+# corners of the plan (slowest slew with the smallest load, fastest slew with
+# the largest), the other two corners and the middle point. A slow input
+# into a large load is where a coarse cap moves fall transitions most (hd
+# a21oi_1 at 60 C: 6% at one tenth of the edge), and the plan's corners do
+# not reach it.
 proc sutau::stepcheck::corners {grid} {
     set last_slew [expr {[llength [dict get $grid slews]] - 1}]
     set last_load [expr {[llength [dict get $grid loads]] - 1}]
-    return [list [list $last_slew 0] [list 0 $last_load]]
+    return [list [list $last_slew 0] [list 0 $last_load] [list $last_slew $last_load] [list 0 0] \
+        [list [expr {$last_slew / 2}] [expr {$last_load / 2}]]]
 }
 
-# Delays and transitions of a measurement dict, in seconds. The settled
-# levels (sa_, sb_) are checked when the Liberty is written and are no
-# figure here.
+proc sutau::stepcheck::place {slew_index load_index grid} {
+    set slews [llength [dict get $grid slews]]
+    set loads [llength [dict get $grid loads]]
+    set last_slew [expr {$slews - 1}]
+    set last_load [expr {$loads - 1}]
+    switch -- [list $slew_index $load_index] \
+        [list $last_slew 0] { return slow-small } \
+        [list 0 $last_load] { return fast-large } \
+        [list $last_slew $last_load] { return slow-large } \
+        [list 0 0] { return fast-small } \
+        [list [expr {$last_slew / 2}] [expr {$last_load / 2}]] { return middle }
+    error "grid point $slew_index $load_index is not one of the benchmark"
+}
+
+# Delays and transitions of a measurement dict, in seconds. A delay may be
+# negative (a slow input into a light load), a transition may not. The
+# settled levels (sa_, sb_) are checked when the Liberty is written and are
+# no figure here.
 proc sutau::stepcheck::figures {values source} {
     set figures [dict create]
     dict for {name value} $values {
         if {![regexp {^(c[rf]|[rf]t)_\d+_\d+_\d+$} $name]} {
             continue
         }
-        if {![sutau::util::is_number $value] || $value <= 0} {
-            error "$source: $name is $value, not a positive time"
+        if {![sutau::util::is_number $value]} {
+            error "$source: $name is $value, not a time"
+        }
+        if {[string match {[rf]t_*} $name] && $value <= 0} {
+            error "$source: transition $name is $value, not a positive time"
         }
         dict set figures $name $value
     }
@@ -80,7 +103,7 @@ proc sutau::stepcheck::compare {figures reference source} {
         }
         set measured [dict get $figures $name]
         lappend rows [list $name $measured $value \
-            [expr {100.0 * ($measured - $value) / $value}] [expr {($measured - $value) * 1e12}] \
+            [expr {100.0 * ($measured - $value) / abs($value)}] [expr {($measured - $value) * 1e12}] \
             [within $measured $value $bound_pct $bound_ps]]
     }
     return $rows
@@ -150,15 +173,16 @@ proc sutau::stepcheck::read_rows {paths} {
     set rows {}
     foreach path $paths {
         set lines [split [string trim [sutau::util::read_file $path]] \n]
-        if {[lindex $lines 0] ne "kit,cell,corner,divisor,reference_divisor,figure,value_ps,reference_ps,difference_pct,difference_ps,pass"} {
+        if {[lindex $lines 0] ne "kit,cell,corner,point,divisor,reference_divisor,figure,value_ps,reference_ps,difference_pct,difference_ps,pass"} {
             error "$path: not a step benchmark table"
         }
         set number 1
         foreach line [lrange $lines 1 end] {
             incr number
             set fields [split $line ,]
-            lassign $fields kit cell corner divisor reference figure value settled percent picoseconds pass
-            if {[llength $fields] != 11 || ![regexp {^(c[rf]|[rf]t)_(\d+)_(\d+)_(\d+)$} $figure]
+            lassign $fields kit cell corner point divisor reference figure value settled percent picoseconds pass
+            if {[llength $fields] != 12 || ![regexp {^(c[rf]|[rf]t)_(\d+)_(\d+)_(\d+)$} $figure]
+                    || $point ni {slow-small fast-large slow-large fast-small middle}
                     || $pass ni {0 1} || ![string is integer -strict $divisor] || ![string is integer -strict $reference]} {
                 error "$path: garbled line $number: $line"
             }
@@ -184,16 +208,16 @@ proc sutau::stepcheck::report {rows} {
     variable candidates
     set groups [dict create]
     foreach row $rows {
-        lassign $row kit cell corner divisor reference figure value settled percent picoseconds pass
-        regexp {^(c[rf]|[rf]t)_(\d+)_(\d+)_\d+$} $figure -> kind run slew_index
-        set place [expr {$slew_index > 0 ? "slowest slew, smallest load" : "fastest slew, largest load"}]
+        lassign $row kit cell corner point divisor reference figure value settled percent picoseconds pass
+        set place [dict get {slow-small {slowest slew, smallest load} fast-large {fastest slew, largest load}
+            slow-large {slowest slew, largest load} fast-small {fastest slew, smallest load} middle {middle of the grid}} $point]
         dict lappend groups [list $kit $cell $corner $place $reference] \
             [list $divisor $figure $value $settled $percent $picoseconds $pass]
     }
 
     set lines [list "# Step benchmark" "" \
         "Written by scripts/stepcheck_report.tcl (make stepcheck); do not edit." "" \
-        "Each cell is simulated at the two opposite corners of its grid with the product step cap (one fortieth of the faster of the input ramp and the expected output edge), and then with the cap halved until two halvings agree in every figure within ${::sutau::stepcheck::settle_pct}% or ${::sutau::stepcheck::settle_ps} ps. The finer of the two is the reference. Every delay and transition of every arc and side state must lie within ${bound_pct}% or ${bound_ps} ps of it. Coarser caps are simulated beside it as candidates for a cheaper rule." "" \
+        "Each cell is simulated at the four corners and the middle point of its grid with the product step cap (one fortieth of the faster of the input ramp and the expected output edge), and then with the cap halved until two halvings agree in every figure within ${::sutau::stepcheck::settle_pct}% or ${::sutau::stepcheck::settle_ps} ps. The finer of the two is the reference. Every delay and transition of every arc and side state must lie within ${bound_pct}% or ${bound_ps} ps of it. Coarser caps are simulated beside it as candidates for a cheaper rule." "" \
         "| kit | cell | corner | grid point | figures | reference cap | worst at 1/40 | outside | [join [lmap divisor $candidates {string cat "worst at 1/$divisor | outside"}] { | }] |" \
         "|[string repeat ---| [expr {8 + 2 * [llength $candidates]}]]"]
     set misses 0

@@ -7,9 +7,15 @@ file mkdir $scratch
 
 # LIMITS
 
-test stepcheck-1.1 {the opposite corners of a grid} {
+test stepcheck-1.1 {the corners and the middle of a grid} {
     sutau::stepcheck::corners {slews {0.01 0.1 1.5} loads {0.0005 0.001 0.01 0.07}}
-} {{2 0} {0 3}}
+} {{2 0} {0 3} {2 3} {0 0} {1 1}}
+
+test stepcheck-1.1a {names of the benchmark points, and a point off the list fails} -body {
+    set grid {slews {0.01 0.1 1.5} loads {0.0005 0.001 0.01 0.07}}
+    list [sutau::stepcheck::place 2 0 $grid] [sutau::stepcheck::place 0 3 $grid] [sutau::stepcheck::place 1 1 $grid] \
+        [sutau::stepcheck::place 1 2 $grid]
+} -returnCodes error -result {grid point 1 2 is not one of the benchmark}
 
 test stepcheck-1.2 {just inside and just past 0.5% where 0.2 ps is smaller} {
     list [sutau::stepcheck::within 100.49e-12 100e-12 0.5 0.2] [sutau::stepcheck::within 100.51e-12 100e-12 0.5 0.2] \
@@ -47,9 +53,20 @@ test stepcheck-3.1 {delays and transitions are kept, settled levels are not} {
     sutau::stepcheck::figures {cr_0_6_0 1.2e-10 rt_0_6_0 3e-11 sa_0_6_0 1.79 cf_1_0_6 2e-10 ft_1_0_6 9e-10 sb_1_0_6 0.01} case
 } {cr_0_6_0 1.2e-10 rt_0_6_0 3e-11 cf_1_0_6 2e-10 ft_1_0_6 9e-10}
 
-test stepcheck-3.2 {a garbled or negative time fails} -body {
+test stepcheck-3.2 {a garbled time fails} -body {
     sutau::stepcheck::figures {cr_0_6_0 failed} case.sp
-} -returnCodes error -result {case.sp: cr_0_6_0 is failed, not a positive time}
+} -returnCodes error -result {case.sp: cr_0_6_0 is failed, not a time}
+
+test stepcheck-3.2a {a negative delay is kept, a negative transition fails} -body {
+    sutau::stepcheck::figures {cf_0_6_0 -1.7e-11 ft_0_6_0 -2e-12} case.sp
+} -returnCodes error -result {case.sp: transition ft_0_6_0 is -2e-12, not a positive time}
+
+test stepcheck-3.2b {a negative delay is a figure, and its difference keeps the sign of the change} {
+    set figures [sutau::stepcheck::figures {cf_0_6_0 -1.7e-11} case.sp]
+    lmap value [lindex [sutau::stepcheck::compare $figures {cf_0_6_0 -1.6e-11} case] 0] {
+        expr {[string is double $value] ? [format %.6g $value] : $value}
+    }
+} {cf_0_6_0 -1.7e-11 -1.6e-11 -6.25 -1 0}
 
 test stepcheck-3.3 {a deck without delays fails} -body {
     sutau::stepcheck::figures {sa_0_6_0 1.79} case.sp
@@ -81,25 +98,25 @@ test stepcheck-3.7 {the share of the bound is the smaller of the two, as either 
 
 proc table {name lines} {
     set path [file join $::scratch $name.csv]
-    sutau::util::write_atomic $path "kit,cell,corner,divisor,reference_divisor,figure,value_ps,reference_ps,difference_pct,difference_ps,pass\n[join $lines \n]\n"
+    sutau::util::write_atomic $path "kit,cell,corner,point,divisor,reference_divisor,figure,value_ps,reference_ps,difference_pct,difference_ps,pass\n[join $lines \n]\n"
     return $path
 }
 
 test stepcheck-4.1 {only product-cap figures outside the bound count as misses} {
     set path [table counted {
-        hd,inv_1,tt_060C_1v80,40,160,cr_0_6_0,100.0,100.1,-0.1,-0.1,1
-        hd,inv_1,tt_060C_1v80,40,160,cf_0_0_6,100.0,101.0,-0.99,-1.0,0
-        hd,inv_1,tt_060C_1v80,20,160,cr_0_6_0,100.0,103.0,-2.9,-3.0,0
-        hd,inv_1,tt_060C_1v80,20,160,cf_0_0_6,100.0,101.0,-0.99,-1.0,0
-        hd,inv_1,tt_060C_1v80,10,160,cr_0_6_0,100.0,103.0,-2.9,-3.0,0
-        hd,inv_1,tt_060C_1v80,10,160,cf_0_0_6,100.0,101.0,-0.99,-1.0,0
+        hd,inv_1,tt_060C_1v80,slow-small,40,160,cr_0_6_0,100.0,100.1,-0.1,-0.1,1
+        hd,inv_1,tt_060C_1v80,slow-small,40,160,cf_0_0_6,100.0,101.0,-0.99,-1.0,0
+        hd,inv_1,tt_060C_1v80,slow-small,20,160,cr_0_6_0,100.0,103.0,-2.9,-3.0,0
+        hd,inv_1,tt_060C_1v80,slow-small,20,160,cf_0_0_6,100.0,101.0,-0.99,-1.0,0
+        hd,inv_1,tt_060C_1v80,slow-small,10,160,cr_0_6_0,100.0,103.0,-2.9,-3.0,0
+        hd,inv_1,tt_060C_1v80,slow-small,10,160,cf_0_0_6,100.0,101.0,-0.99,-1.0,0
     }]
     lindex [sutau::stepcheck::report [sutau::stepcheck::read_rows [list $path]]] 1
 } 1
 
 test stepcheck-4.2 {a garbled line fails with the file named} -body {
-    sutau::stepcheck::read_rows [list [table garbled {hd,inv_1,tt_060C_1v80,40,160,cr_0_6_0,100.0,abc,-0.1,-0.1,1}]]
-} -returnCodes error -match glob -result {*garbled.csv: garbled line 2: hd,inv_1,tt_060C_1v80,40,160,cr_0_6_0,100.0,abc,-0.1,-0.1,1}
+    sutau::stepcheck::read_rows [list [table garbled {hd,inv_1,tt_060C_1v80,slow-small,40,160,cr_0_6_0,100.0,abc,-0.1,-0.1,1}]]
+} -returnCodes error -match glob -result {*garbled.csv: garbled line 2: hd,inv_1,tt_060C_1v80,slow-small,40,160,cr_0_6_0,100.0,abc,-0.1,-0.1,1}
 
 test stepcheck-4.3 {a table without figures fails} -body {
     sutau::stepcheck::read_rows [list [table empty {}]]

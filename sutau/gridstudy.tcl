@@ -1,0 +1,237 @@
+namespace eval sutau::gridstudy {
+    # Bound of the arcs check between grid points: 5% or 2 ps of ngspice
+    variable bound_pct 5.0
+    variable bound_ps 2.0
+    # A grid is accepted when every midpoint lies within this share of it
+    variable accept 0.5
+    variable most_rounds 4
+    variable most_points 15
+}
+
+# BASE GRID
+
+# Seven slews from 10 ps to 1.5 ns and seven loads from 0.5 fF to the
+# largest load, both geometric
+proc sutau::gridstudy::base {largest} {
+    set slews [lmap value [sutau::util::geometric 0.01 1.5 7] {format %.4g $value}]
+    set loads [lmap value [sutau::util::geometric 0.0005 $largest 7] {format %.4g $value}]
+    return [dict create slews $slews loads $loads]
+}
+
+# INTERPOLATION
+
+# Index of the interval of AXIS that holds X; outside the axis, the first or
+# last interval, as Liberty readers extrapolate
+proc sutau::gridstudy::interval {axis x} {
+    set last [expr {[llength $axis] - 2}]
+    if {$last < 0} {
+        error "an axis needs two points: $axis"
+    }
+    for {set index 0} {$index < $last} {incr index} {
+        if {$x <= [lindex $axis $index+1]} {
+            break
+        }
+    }
+    return $index
+}
+
+proc sutau::gridstudy::bilinear {grid rows slew load} {
+    set slews [dict get $grid slews]
+    set loads [dict get $grid loads]
+    if {[sutau::table::shape $rows] ne [list [llength $slews] [llength $loads]]} {
+        error "a table of [sutau::table::shape $rows] does not fit a grid of [llength $slews] by [llength $loads]"
+    }
+    set i [interval $slews $slew]
+    set j [interval $loads $load]
+    set u [expr {($slew - [lindex $slews $i]) / double([lindex $slews $i+1] - [lindex $slews $i])}]
+    set v [expr {($load - [lindex $loads $j]) / double([lindex $loads $j+1] - [lindex $loads $j])}]
+    return [expr {(1 - $u) * (1 - $v) * [lindex $rows $i $j] + (1 - $u) * $v * [lindex $rows $i $j+1]
+                  + $u * (1 - $v) * [lindex $rows $i+1 $j] + $u * $v * [lindex $rows $i+1 $j+1]}]
+}
+
+# MIDPOINTS
+
+# An axis with the midpoint of each interval put in; grid points fall on
+# even indices and midpoints on odd ones
+proc sutau::gridstudy::union {axis} {
+    set result [list [lindex $axis 0]]
+    for {set index 1} {$index < [llength $axis]} {incr index} {
+        set low [lindex $axis $index-1]
+        set high [lindex $axis $index]
+        lappend result [format %.6g [expr {($low + $high) / 2.0}]] $high
+    }
+    return $result
+}
+
+# Share of the bound taken by TABLE against SPICE, both in ns
+proc sutau::gridstudy::share {table spice} {
+    variable bound_pct
+    variable bound_ps
+    set difference [expr {abs($table - $spice)}]
+    set relative [expr {$spice == 0 ? Inf : $difference / abs($spice) * 100.0 / $bound_pct}]
+    return [expr {min($relative, $difference * 1000.0 / $bound_ps)}]
+}
+
+# Interpolation error at every midpoint of one table measured on the union
+# grid. Returns a dict with centre, slew and load, each a list of rows of
+# shares: centre(i,j) lies between slews i, i+1 and loads j, j+1; slew(i,j)
+# between slews i, i+1 at load j; load(i,j) at slew i between loads j, j+1.
+proc sutau::gridstudy::shares {grid rows} {
+    set slews [dict get $grid slews]
+    set loads [dict get $grid loads]
+    set wide [union $slews]
+    set long [union $loads]
+    if {[sutau::table::shape $rows] ne [list [llength $wide] [llength $long]]} {
+        error "a table of [sutau::table::shape $rows] is not on the union grid of [llength $wide] by [llength $long]"
+    }
+    set table {}
+    for {set i 0} {$i < [llength $slews]} {incr i} {
+        set row {}
+        for {set j 0} {$j < [llength $loads]} {incr j} {
+            lappend row [lindex $rows [expr {2 * $i}] [expr {2 * $j}]]
+        }
+        lappend table $row
+    }
+
+    set result [dict create centre {} slew {} load {}]
+    for {set i 0} {$i < [llength $wide]} {incr i} {
+        set centre {}
+        set along_slew {}
+        set along_load {}
+        for {set j 0} {$j < [llength $long]} {incr j} {
+            set odd_i [expr {$i % 2}]
+            set odd_j [expr {$j % 2}]
+            if {!$odd_i && !$odd_j} {
+                continue
+            }
+            set value [share [bilinear $grid $table [lindex $wide $i] [lindex $long $j]] [lindex $rows $i $j]]
+            if {$odd_i && $odd_j} {
+                lappend centre $value
+            } elseif {$odd_i} {
+                lappend along_slew $value
+            } else {
+                lappend along_load $value
+            }
+        }
+        if {[llength $centre]} { dict lappend result centre $centre }
+        if {[llength $along_slew]} { dict lappend result slew $along_slew }
+        if {[llength $along_load]} { dict lappend result load $along_load }
+    }
+    return $result
+}
+
+# Greatest share of several share dicts, element by element
+proc sutau::gridstudy::combine {list} {
+    set result [lindex $list 0]
+    foreach other [lrange $list 1 end] {
+        foreach kind {centre slew load} {
+            dict set result $kind [sutau::table::worst [list [dict get $result $kind] [dict get $other $kind]]]
+        }
+    }
+    return $result
+}
+
+# Intervals to split. A centre over the limit splits the axis whose own
+# midpoints next to it are worse, or both when they tie; a slew or load
+# midpoint over the limit splits its own axis. Returns {slew_intervals
+# load_intervals}.
+proc sutau::gridstudy::splits {shares limit} {
+    set centre [dict get $shares centre]
+    set along_slew [dict get $shares slew]
+    set along_load [dict get $shares load]
+    set slew_splits {}
+    set load_splits {}
+    for {set i 0} {$i < [llength $along_slew]} {incr i} {
+        for {set j 0} {$j < [llength [lindex $along_slew $i]]} {incr j} {
+            if {[lindex $along_slew $i $j] > $limit} {
+                lappend slew_splits $i
+            }
+        }
+    }
+    for {set i 0} {$i < [llength $along_load]} {incr i} {
+        for {set j 0} {$j < [llength [lindex $along_load $i]]} {incr j} {
+            if {[lindex $along_load $i $j] > $limit} {
+                lappend load_splits $j
+            }
+        }
+    }
+    for {set i 0} {$i < [llength $centre]} {incr i} {
+        for {set j 0} {$j < [llength [lindex $centre $i]]} {incr j} {
+            if {[lindex $centre $i $j] <= $limit} {
+                continue
+            }
+            set by_slew [expr {max([lindex $along_slew $i $j], [lindex $along_slew $i $j+1])}]
+            set by_load [expr {max([lindex $along_load $i $j], [lindex $along_load $i+1 $j])}]
+            if {$by_slew >= $by_load} {
+                lappend slew_splits $i
+            }
+            if {$by_load >= $by_slew} {
+                lappend load_splits $j
+            }
+        }
+    }
+    return [list [lsort -integer -unique $slew_splits] [lsort -integer -unique $load_splits]]
+}
+
+proc sutau::gridstudy::refine {axis intervals} {
+    set result {}
+    for {set index 0} {$index < [llength $axis]} {incr index} {
+        lappend result [lindex $axis $index]
+        if {$index in $intervals} {
+            lappend result [format %.4g [expr {([lindex $axis $index] + [lindex $axis $index+1]) / 2.0}]]
+        }
+    }
+    return $result
+}
+
+proc sutau::gridstudy::greatest {shares} {
+    set greatest 0
+    foreach kind {centre slew load} {
+        foreach row [dict get $shares $kind] {
+            foreach value $row {
+                set greatest [expr {max($greatest, $value)}]
+            }
+        }
+    }
+    return $greatest
+}
+
+# STUDY
+
+# Refines the base grid of one cell until every midpoint of every table is
+# within the accepted share of the bound. Each round simulates the grid with
+# all its midpoints in one deck. Returns {grid rounds greatest_share}; a
+# grid still over the limit after the last round is returned as it is, and
+# the caller reports it.
+proc sutau::gridstudy::study {flavour kit corner cell netlist header base folder cache} {
+    variable accept
+    variable most_rounds
+    variable most_points
+    set vdd [dict get [sutau::kits::corner $corner] vdd]
+    set drive [sutau::deck::drive $base]
+    set grid $base
+    for {set round 1} {1} {incr round} {
+        set wide [dict create slews [union [dict get $grid slews]] loads [union [dict get $grid loads]]]
+        set deck [file join $folder round_$round.sp]
+        file mkdir $folder
+        sutau::util::write_atomic $deck [sutau::deck::text $cell $kit $corner $flavour $netlist $header $wide drive $drive]
+        lassign [sutau::spice::simulate $deck [file join $folder run_$round] $cache] values
+        set all {}
+        foreach arc [sutau::liberty::arcs $cell $values $wide $header $vdd $deck] {
+            foreach table {cell_rise cell_fall rise_transition fall_transition} {
+                lappend all [shares $grid [dict get $arc $table]]
+            }
+        }
+        set shares [combine $all]
+        set greatest [greatest $shares]
+        if {$greatest <= $accept || $round >= $most_rounds} {
+            return [list $grid $round $greatest]
+        }
+        lassign [splits $shares $accept] slew_splits load_splits
+        set next [dict create slews [refine [dict get $grid slews] $slew_splits] loads [refine [dict get $grid loads] $load_splits]]
+        if {[llength [dict get $next slews]] > $most_points || [llength [dict get $next loads]] > $most_points} {
+            return [list $grid $round $greatest]
+        }
+        set grid $next
+    }
+}
