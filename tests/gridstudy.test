@@ -1,0 +1,135 @@
+package require tcltest
+namespace import ::tcltest::*
+package require sutau
+
+customMatch close {apply {{expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach want $expected got $actual {
+        if {abs($got - $want) > 1e-9 * max(1.0, abs($want))} {
+            return 0
+        }
+    }
+    return 1
+}}}
+
+# A table whose four corners all differ: 1 + 2 s + 3 l + 5 s l on slews
+# {0 1 3} and loads {0 2 4}, exact for bilinear interpolation in each cell
+set grid {slews {0 1 3} loads {0 2 4}}
+proc value {s l} { expr {1 + 2 * $s + 3 * $l + 5 * $s * $l} }
+set rows [lmap s {0 1 3} {lmap l {0 2 4} {value $s $l}}]
+
+# INTERPOLATION
+
+test gridstudy-1.1 {off the grid in both axes, first cell} -match close -body {
+    sutau::gridstudy::bilinear $grid $rows 0.25 0.5
+} -result [value 0.25 0.5]
+
+test gridstudy-1.2 {off the grid in both axes, last interval of both} -match close -body {
+    sutau::gridstudy::bilinear $grid $rows 2.5 3.0
+} -result [value 2.5 3.0]
+
+test gridstudy-1.3 {on the last grid point} -match close -body {
+    sutau::gridstudy::bilinear $grid $rows 3 4
+} -result [value 3 4]
+
+test gridstudy-1.4 {beyond the last point, the last interval is extended} -match close -body {
+    sutau::gridstudy::bilinear $grid $rows 4 5
+} -result [value 4 5]
+
+test gridstudy-1.5 {a table that does not fit the grid fails} -body {
+    sutau::gridstudy::bilinear $grid [lrange $rows 0 1] 1 1
+} -returnCodes error -result {a table of 2 3 does not fit a grid of 3 by 3}
+
+test gridstudy-1.6 {by hand: the centre of a cell of corners 10, 20, 30, 60 is their mean, 30} -match close -body {
+    sutau::gridstudy::bilinear {slews {1 2} loads {1 3}} {{10 20} {30 60}} 1.5 2
+} -result 30
+
+# MIDPOINTS
+
+test gridstudy-2.1 {the union axis puts each midpoint between its neighbours} {
+    sutau::gridstudy::union {0.01 0.05 1.5}
+} {0.01 0.03 0.05 0.775 1.5}
+
+test gridstudy-2.2 {shares by hand: 2 ps over 100 ps is 0.4 of 5%; 1 ps over 10 ps is 0.5 of 2 ps} -match close -body {
+    list [sutau::gridstudy::share 0.102 0.100] [sutau::gridstudy::share 0.011 0.010] [sutau::gridstudy::share 0.098 0.100]
+} -result {0.4 0.5 0.4}
+
+# A union-grid table, in ns, that is exactly bilinear except where CHANGES
+# moves an entry; entries stay below 40 ps, so the 2 ps bound governs
+proc union_rows {grid changes} {
+    set wide [sutau::gridstudy::union [dict get $grid slews]]
+    set long [sutau::gridstudy::union [dict get $grid loads]]
+    set rows {}
+    foreach s $wide i [sutau::deck::range [llength $wide]] {
+        set row {}
+        foreach l $long j [sutau::deck::range [llength $long]] {
+            set v [expr {[value $s $l] / 10000.0}]
+            if {[dict exists $changes "$i $j"]} {
+                set v [expr {$v + [dict get $changes "$i $j"]}]
+            }
+            lappend row $v
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+test gridstudy-2.3 {an exact table has no error anywhere} {
+    expr {[sutau::gridstudy::greatest [sutau::gridstudy::shares $grid [union_rows $grid {}]]] < 1e-9}
+} 1
+
+test gridstudy-2.4 {a centre 3 ps off shows at that centre only, as 1.5 of the 2 ps bound} -match close -body {
+    set shares [sutau::gridstudy::shares $grid [union_rows $grid {{3 3} -0.003}]]
+    list {*}[lindex [dict get $shares centre] 1] {*}[lindex [dict get $shares centre] 0] [sutau::gridstudy::greatest $shares]
+} -result {0 1.5 0 0 1.5}
+
+test gridstudy-2.5 {a table off the union grid fails} -body {
+    sutau::gridstudy::shares $grid $rows
+} -returnCodes error -result {a table of 3 3 is not on the union grid of 5 by 5}
+
+# SPLITS
+
+proc shares_of {centre slew load} {
+    dict create centre $centre slew $slew load $load
+}
+
+test gridstudy-3.1 {a bad centre splits the axis whose midpoints beside it are worse, either way round} {
+    set by_slew [shares_of {{0.9 0}} {{0.6 0.2}} {{0.1} {0.1}}]
+    set by_load [shares_of {{0.9 0}} {{0.1 0.1}} {{0.6} {0.2}}]
+    list [sutau::gridstudy::splits $by_slew 0.5] [sutau::gridstudy::splits $by_load 0.5]
+} {{0 {}} {{} 0}}
+
+test gridstudy-3.2 {equal neighbours split both axes} {
+    sutau::gridstudy::splits [shares_of {{0.9}} {{0.3 0.3}} {{0.3} {0.3}}] 0.5
+} {0 0}
+
+test gridstudy-3.3 {just past the limit splits, at the limit does not} {
+    list [sutau::gridstudy::splits [shares_of {{0.2}} {{0.501 0}} {{0} {0}}] 0.5] \
+        [sutau::gridstudy::splits [shares_of {{0.2}} {{0.5 0}} {{0} {0}}] 0.5]
+} {{0 {}} {{} {}}}
+
+test gridstudy-3.4 {a load midpoint past the limit splits its load interval} {
+    sutau::gridstudy::splits [shares_of {{0.2 0.2}} {{0 0 0}} {{0 0.7} {0 0}}] 0.5
+} {{} 1}
+
+test gridstudy-3.5 {refining puts midpoints into the chosen intervals only} {
+    sutau::gridstudy::refine {0.01 0.05 1.5} {1}
+} {0.01 0.05 0.775 1.5}
+
+test gridstudy-3.6 {the greatest share, wherever it lies} {
+    list [sutau::gridstudy::greatest [shares_of {{0.2 0.9}} {{0.1}} {{0.3}}]] \
+        [sutau::gridstudy::greatest [shares_of {{0.9 0.2}} {{0.1}} {{0.3}}]] \
+        [sutau::gridstudy::greatest [shares_of {{0.2}} {{0.1}} {{0.95}}]]
+} {0.9 0.9 0.95}
+
+# BASE GRID
+
+test gridstudy-4.1 {the base grid runs from 10 ps to 1.5 ns and from 0.5 fF to the largest load} {
+    set base [sutau::gridstudy::base 0.0704]
+    list [llength [dict get $base slews]] [lindex [dict get $base slews] 0] [lindex [dict get $base slews] end] \
+        [lindex [dict get $base loads] 0] [lindex [dict get $base loads] end]
+} {7 0.01 1.5 0.0005 0.0704}
+
+cleanupTests
