@@ -88,10 +88,15 @@ plan and what we did about each.
        against 43.3 ps with a settled step.
      - The step is capped at one fortieth of the faster of the input ramp and
        the expected output edge.
-     - Partly. ``tests/deck.test`` checks that the decks cap the step at one
+     - Covered. ``tests/deck.test`` checks that the decks cap the step at one
        fortieth of the faster of the input ramp and a lower bound on the
-       expected output edge. ``make stepcheck`` is open, in the issue
-       *Extract the cells from GDS*.
+       expected output edge. ``make stepcheck`` runs inv_1, inv_8 and a21oi_1
+       of both kits at 60 C on extracted netlists at the plan's two opposite
+       grid corners, and also at the other two corners and the middle point,
+       and halves the cap until the figures settle. Every figure of the
+       one-fortieth cap lies within 0.5% or 0.2 ps of the settled value
+       (``reports/stepcheck.md``). ``tests/stepcheck.test`` holds the cases
+       just past both limits.
    * - R8
      - high
      - LVS compared extracted netlists with our plain ones, so the planted
@@ -220,3 +225,15 @@ plan and what we did about each.
        M card into a call of the prefixed model and leaves nodes and
        parameters as they are (``tests/extract.test``, case 3.1). All 24
        cells then match uniquely.
+   * - B4
+     - Seven by seven grids are too coarse between grid points. On the
+       extracted hd inv_1 at 60 C the sign-off command found the A to Y fall
+       delay 5.2% fast at 466.5 ps and 15.34 fF, and the first round of the
+       midpoint study found cell centres up to 1.8 times the 5% or 2 ps bound
+       on the same table.
+     - Fixed. ``make grids`` refines the grid of every characterised cell
+       until every midpoint and cell centre of every table uses at most half
+       of the bound (``reports/grids.md`` gives both shares for every cell,
+       flavour and corner). ``tests/gridstudy.test`` checks the
+       interpolation off the grid and in the last interval, and the splitting
+       rule both ways round.

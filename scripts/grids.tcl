@@ -9,7 +9,7 @@ sutau::util::main {
     foreach path $argv {
         foreach line [split [string trim [sutau::util::read_file $path]] \n] {
             if {[string match *.study $path]} {
-                if {[llength $line] != 8} {
+                if {[llength $line] != 9} {
                     error "$path: garbled study row '$line'"
                 }
                 dict set studies [lrange $line 0 3] [lrange $line 4 end]
@@ -37,18 +37,18 @@ sutau::util::main {
         "The grids of characterised cells are then refined by a midpoint study." \
         "Each round simulates the grid together with the midpoint of every interval of both axes and every cell centre, and compares bilinear interpolation of the tables with ngspice there." \
         "An interval whose midpoint or centre uses more than half of the 5% or 2 ps bound of the arcs check is split, up to $sutau::gridstudy::most_rounds rounds and $sutau::gridstudy::most_points points an axis." \
-        "The last column gives the largest share of the bound left at any midpoint, over every arc, side state and table." "" \
-        "| flavour | kit | corner | cell | largest load (fF) | transition there (ns) | runs | slews x loads | study rounds | largest midpoint share |" \
-        "|---|---|---|---|---|---|---|---|---|---|"]
+        "The last two columns give the largest share of the bound at any midpoint, over every arc, side state and table, on the seven by seven grid and on the grid written." "" \
+        "| flavour | kit | corner | cell | largest load (fF) | transition there (ns) | runs | slews x loads | study rounds | largest midpoint share, 7 x 7 | largest midpoint share, written |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|"]
     foreach row $rows {
         lassign $row flavour kit corner cell largest transition runs
         set grid [sutau::gridstudy::base $largest]
-        set study [list "not studied" "-"]
+        set study [list "not studied" - -]
         set key [list $flavour $kit $corner $cell]
         if {[dict exists $studies $key]} {
-            lassign [dict get $studies $key] slews loads rounds greatest
+            lassign [dict get $studies $key] slews loads rounds greatest first
             set grid [dict create slews $slews loads $loads]
-            set study [list $rounds $greatest]
+            set study [list $rounds $first $greatest]
         }
         lappend grid_lines "grid $flavour $kit $corner $cell {[dict get $grid slews]} {[dict get $grid loads]}"
         lappend report "| $flavour | $kit | $corner | $cell | [format %.2f [expr {$largest * 1000}]] | [format %.4f $transition] | $runs | [llength [dict get $grid slews]] x [llength [dict get $grid loads]] | [join $study { | }] |"

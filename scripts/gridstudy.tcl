@@ -12,6 +12,7 @@ sutau::util::main {
     set folder [file join [file dirname $output] $cell.rounds]
     set cache [file join $sutau::root build cache]
     lassign [sutau::gridstudy::study $flavour $kit $corner $cell $netlist [sutau::header::load $header] $base $folder $cache] \
-        grid rounds greatest
-    sutau::util::write_atomic $output [list $flavour $kit $corner $cell [dict get $grid slews] [dict get $grid loads] $rounds [format %.3f $greatest]]\n
+        grid rounds greatest first
+    sutau::util::write_atomic $output [list $flavour $kit $corner $cell [dict get $grid slews] [dict get $grid loads] \
+        $rounds [format %.3f $greatest] [format %.3f $first]]\n
 }

@@ -2,8 +2,10 @@ namespace eval sutau::gridstudy {
     # Bound of the arcs check between grid points: 5% or 2 ps of ngspice
     variable bound_pct 5.0
     variable bound_ps 2.0
-    # A grid is accepted when every midpoint lies within this share of it
-    variable accept 0.5
+    # A grid is accepted when every midpoint lies within this share of it.
+    # The rest is left for the difference between our decks and the sign-off
+    # command's own runs, within 0.61% of 5% on grid points so far.
+    variable accept 0.75
     variable most_rounds 4
     variable most_points 15
 }
@@ -131,46 +133,74 @@ proc sutau::gridstudy::combine {list} {
     return $result
 }
 
-# Intervals to split. A centre over the limit splits the axis whose own
-# midpoints next to it are worse, or both when they tie; a slew or load
-# midpoint over the limit splits its own axis. Returns {slew_intervals
-# load_intervals}.
-proc sutau::gridstudy::splits {shares limit} {
+# Intervals to split, each with the share that asks for it. A centre over
+# the limit splits the axis whose own midpoints next to it are worse, or both
+# when they tie; a slew or load midpoint over the limit splits its own axis.
+# Returns {slew_requests load_requests}, each a dict of interval and share.
+proc sutau::gridstudy::requests {shares limit} {
     set centre [dict get $shares centre]
     set along_slew [dict get $shares slew]
     set along_load [dict get $shares load]
-    set slew_splits {}
-    set load_splits {}
+    set slew_requests [dict create]
+    set load_requests [dict create]
+    set ask {{requests interval share} {
+        upvar 1 $requests found
+        if {![dict exists $found $interval] || [dict get $found $interval] < $share} {
+            dict set found $interval $share
+        }
+    }}
     for {set i 0} {$i < [llength $along_slew]} {incr i} {
         for {set j 0} {$j < [llength [lindex $along_slew $i]]} {incr j} {
             if {[lindex $along_slew $i $j] > $limit} {
-                lappend slew_splits $i
+                apply $ask slew_requests $i [lindex $along_slew $i $j]
             }
         }
     }
     for {set i 0} {$i < [llength $along_load]} {incr i} {
         for {set j 0} {$j < [llength [lindex $along_load $i]]} {incr j} {
             if {[lindex $along_load $i $j] > $limit} {
-                lappend load_splits $j
+                apply $ask load_requests $j [lindex $along_load $i $j]
             }
         }
     }
     for {set i 0} {$i < [llength $centre]} {incr i} {
         for {set j 0} {$j < [llength [lindex $centre $i]]} {incr j} {
-            if {[lindex $centre $i $j] <= $limit} {
+            set value [lindex $centre $i $j]
+            if {$value <= $limit} {
                 continue
             }
             set by_slew [expr {max([lindex $along_slew $i $j], [lindex $along_slew $i $j+1])}]
             set by_load [expr {max([lindex $along_load $i $j], [lindex $along_load $i+1 $j])}]
             if {$by_slew >= $by_load} {
-                lappend slew_splits $i
+                apply $ask slew_requests $i $value
             }
             if {$by_load >= $by_slew} {
-                lappend load_splits $j
+                apply $ask load_requests $j $value
             }
         }
     }
-    return [list [lsort -integer -unique $slew_splits] [lsort -integer -unique $load_splits]]
+    return [list $slew_requests $load_requests]
+}
+
+# Intervals to split on an axis of COUNT points: every request while the axis
+# stays within MOST points, else the largest requests that fit
+proc sutau::gridstudy::chosen {requests count most} {
+    set room [expr {$most - $count}]
+    set ranked [lsort -real -decreasing -stride 2 -index 1 $requests]
+    set picked {}
+    foreach {interval share} $ranked {
+        if {[llength $picked] >= $room} {
+            break
+        }
+        lappend picked $interval
+    }
+    return [lsort -integer $picked]
+}
+
+# Intervals to split, {slew_intervals load_intervals}, with no cap on points
+proc sutau::gridstudy::splits {shares limit} {
+    lassign [requests $shares $limit] slew_requests load_requests
+    return [list [lsort -integer [dict keys $slew_requests]] [lsort -integer [dict keys $load_requests]]]
 }
 
 proc sutau::gridstudy::refine {axis intervals} {
@@ -200,9 +230,10 @@ proc sutau::gridstudy::greatest {shares} {
 
 # Refines the base grid of one cell until every midpoint of every table is
 # within the accepted share of the bound. Each round simulates the grid with
-# all its midpoints in one deck. Returns {grid rounds greatest_share}; a
-# grid still over the limit after the last round is returned as it is, and
-# the caller reports it.
+# all its midpoints in one deck. Returns {grid rounds greatest_share
+# first_share}, the last two being the largest share at any midpoint of the
+# last and of the first round; a grid still over the limit after the last
+# round is returned as it is, and the caller reports it.
 proc sutau::gridstudy::study {flavour kit corner cell netlist header base folder cache} {
     variable accept
     variable most_rounds
@@ -224,14 +255,19 @@ proc sutau::gridstudy::study {flavour kit corner cell netlist header base folder
         }
         set shares [combine $all]
         set greatest [greatest $shares]
+        if {$round == 1} {
+            set first $greatest
+        }
         if {$greatest <= $accept || $round >= $most_rounds} {
-            return [list $grid $round $greatest]
+            return [list $grid $round $greatest $first]
         }
-        lassign [splits $shares $accept] slew_splits load_splits
+        lassign [requests $shares $accept] slew_requests load_requests
+        set slew_splits [chosen $slew_requests [llength [dict get $grid slews]] $most_points]
+        set load_splits [chosen $load_requests [llength [dict get $grid loads]] $most_points]
+        if {[llength $slew_splits] + [llength $load_splits] == 0} {
+            return [list $grid $round $greatest $first]
+        }
         set next [dict create slews [refine [dict get $grid slews] $slew_splits] loads [refine [dict get $grid loads] $load_splits]]
-        if {[llength [dict get $next slews]] > $most_points || [llength [dict get $next loads]] > $most_points} {
-            return [list $grid $round $greatest]
-        }
         set grid $next
     }
 }

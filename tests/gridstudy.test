@@ -114,6 +114,15 @@ test gridstudy-3.4 {a load midpoint past the limit splits its load interval} {
     sutau::gridstudy::splits [shares_of {{0.2 0.2}} {{0 0 0}} {{0 0.7} {0 0}}] 0.5
 } {{} 1}
 
+test gridstudy-3.4a {with room for one point, the larger request wins, either way round} {
+    list [sutau::gridstudy::chosen {0 0.8 3 0.9} 6 7] [sutau::gridstudy::chosen {3 0.9 0 0.8} 6 7] \
+        [sutau::gridstudy::chosen {3 0.9 0 0.8} 5 7] [sutau::gridstudy::chosen {3 0.9 0 0.8} 7 7]
+} {3 3 {0 3} {}}
+
+test gridstudy-3.4b {a centre asks with its own share} {
+    sutau::gridstudy::requests [shares_of {{0.2 0.95}} {{0 0.6 0.1}} {{0 0.1} {0 0.2}}] 0.5
+} {{0 0.95} {}}
+
 test gridstudy-3.5 {refining puts midpoints into the chosen intervals only} {
     sutau::gridstudy::refine {0.01 0.05 1.5} {1}
 } {0.01 0.05 0.775 1.5}
