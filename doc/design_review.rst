@@ -229,11 +229,12 @@ plan and what we did about each.
      - Seven by seven grids are too coarse between grid points. On the
        extracted hd inv_1 at 60 C the sign-off command found the A to Y fall
        delay 5.2% fast at 466.5 ps and 15.34 fF, and the first round of the
-       midpoint study found cell centres up to 1.8 times the 5% or 2 ps bound
-       on the same table.
+       midpoint study found cell centres at 1.83 times the 5% or 2 ps bound
+       on that cell, and at 3.05 times on the plain hd inv_1 at 25 C.
      - Fixed. ``make grids`` refines the grid of every characterised cell
-       until every midpoint and cell centre of every table uses at most half
-       of the bound (``reports/grids.md`` gives both shares for every cell,
-       flavour and corner). ``tests/gridstudy.test`` checks the
+       until every midpoint and cell centre of every table uses at most three
+       quarters of the bound, for at most four rounds and fifteen points an
+       axis (``reports/grids.md`` gives the share before and after for every
+       cell, flavour and corner). ``tests/gridstudy.test`` checks the
        interpolation off the grid and in the last interval, and the splitting
        rule both ways round.
