@@ -88,15 +88,18 @@ plan and what we did about each.
        against 43.3 ps with a settled step.
      - The step is capped at one fortieth of the faster of the input ramp and
        the expected output edge.
-     - Covered. ``tests/deck.test`` checks that the decks cap the step at one
-       fortieth of the faster of the input ramp and a lower bound on the
-       expected output edge. ``make stepcheck`` runs inv_1, inv_8 and a21oi_1
-       of both kits at 60 C on extracted netlists at the plan's two opposite
-       grid corners, and also at the other two corners and the middle point,
-       and halves the cap until the figures settle. Every figure of the
-       one-fortieth cap lies within 0.5% or 0.2 ps of the settled value
-       (``reports/stepcheck.md``). ``tests/stepcheck.test`` holds the cases
-       just past both limits.
+     - Covered for the plan's corners. ``tests/deck.test`` checks that the
+       decks cap the step at one fortieth of the faster of the input ramp and
+       a lower bound on the expected output edge. ``make stepcheck`` runs
+       inv_1, inv_8 and a21oi_1 of both kits at 60 C on extracted netlists at
+       the plan's two opposite grid corners, and also at the other two
+       corners and the middle point, and halves the cap until the figures
+       settle (``reports/stepcheck.md``). At the plan's two corners and the
+       middle point every figure of the one-fortieth cap lies within 0.5% or
+       0.2 ps of the settled value. At the slowest slew and largest load the
+       a21oi_1 fall transition misses by a little in both kits (+0.51% and
+       +0.54%), which stands on ``signoff/pending``. ``tests/stepcheck.test``
+       holds the cases just past both limits.
    * - R8
      - high
      - LVS compared extracted netlists with our plain ones, so the planted

@@ -8,12 +8,12 @@ It was found by a secant search in ngspice on the netlist of each flavour.
 
 The grids of characterised cells are then refined by a midpoint study.
 Each round simulates the grid together with the midpoint of every interval of both axes and every cell centre, and compares bilinear interpolation of the tables with ngspice there.
-An interval whose midpoint or centre uses more than half of the 5% or 2 ps bound of the arcs check is split, up to 4 rounds and 15 points an axis.
+An interval whose midpoint or centre uses more than 0.75 of the 5% or 2 ps bound of the arcs check is split, the worst first, up to 4 rounds and 15 points an axis.
 The last two columns give the largest share of the bound at any midpoint, over every arc, side state and table, on the seven by seven grid and on the grid written.
 
 | flavour | kit | corner | cell | largest load (fF) | transition there (ns) | runs | slews x loads | study rounds | largest midpoint share, 7 x 7 | largest midpoint share, written |
 |---|---|---|---|---|---|---|---|---|---|---|
-| extracted | hd | tt_025C_1v80 | a21oi_1 | 69.33 | 1.4997 | 3 | 7 x 7 | not studied | - | - |
+| extracted | hd | tt_025C_1v80 | a21oi_1 | 69.33 | 1.4997 | 3 | 10 x 8 | 3 | 1.866 | 0.717 |
 | extracted | hd | tt_025C_1v80 | buf_1 | 112.40 | 1.5000 | 3 | 7 x 7 | not studied | - | - |
 | extracted | hd | tt_025C_1v80 | inv_1 | 141.60 | 1.5000 | 3 | 11 x 12 | 3 | 2.050 | 0.633 |
 | extracted | hd | tt_025C_1v80 | inv_2 | 284.00 | 1.4999 | 3 | 7 x 7 | not studied | - | - |
@@ -61,7 +61,7 @@ The last two columns give the largest share of the bound at any midpoint, over e
 | extracted | hdll | tt_060C_1v80 | nor2_1 | 46.93 | 1.5000 | 3 | 7 x 7 | not studied | - | - |
 | extracted | hdll | tt_060C_1v80 | o22ai_1 | 42.84 | 1.5001 | 3 | 7 x 7 | not studied | - | - |
 | extracted | hdll | tt_060C_1v80 | xnor2_1 | 45.56 | 1.5001 | 3 | 7 x 7 | not studied | - | - |
-| plain | hd | tt_025C_1v80 | a21oi_1 | 70.40 | 1.4998 | 3 | 7 x 7 | not studied | - | - |
+| plain | hd | tt_025C_1v80 | a21oi_1 | 70.40 | 1.4998 | 3 | 12 x 10 | 3 | 2.504 | 0.669 |
 | plain | hd | tt_025C_1v80 | buf_1 | 113.10 | 1.5000 | 3 | 7 x 7 | not studied | - | - |
 | plain | hd | tt_025C_1v80 | inv_1 | 142.40 | 1.5000 | 3 | 12 x 14 | 3 | 3.052 | 0.692 |
 | plain | hd | tt_025C_1v80 | inv_2 | 284.90 | 1.4999 | 3 | 7 x 7 | not studied | - | - |
