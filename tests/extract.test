@@ -110,7 +110,7 @@ test extract-5.1 {every built extracted netlist has the kit schematic's ports, i
     set wrong {}
     foreach path [glob -nocomplain [file join $sutau::root build netlists extracted * *.spice]] {
         set kit [file tail [file dirname $path]]
-        set cell [file rootname [file tail $path]]
+        set cell [string range [file rootname [file tail $path]] [string length [sutau::kits::library $kit]__] end]
         set want [sutau::netlist::ports [sutau::extract::schematic $kit $cell]]
         if {[sutau::netlist::ports [sutau::util::read_file $path]] ne $want} {
             lappend wrong $kit/$cell
