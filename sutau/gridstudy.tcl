@@ -228,32 +228,19 @@ proc sutau::gridstudy::greatest {shares} {
 
 # STUDY
 
-# Refines the base grid of one cell until every midpoint of every table is
-# within the accepted share of the bound. Each round simulates the grid with
-# all its midpoints in one deck. Returns {grid rounds greatest_share
-# first_share}, the last two being the largest share at any midpoint of the
-# last and of the first round; a grid still over the limit after the last
-# round is returned as it is, and the caller reports it.
-proc sutau::gridstudy::study {flavour kit corner cell netlist header base folder cache} {
+# Refines GRID until every midpoint of every table is within the accepted
+# share of the bound. MEASURE is a command that takes a grid and a round
+# number and returns the shares of that grid. Returns {grid rounds
+# greatest_share first_share}, the last two being the largest share at any
+# midpoint of the last and of the first round; a grid still over the limit
+# after the last round, or with no interval left to split, is returned as it
+# is, and the caller reports it.
+proc sutau::gridstudy::refined {measure grid} {
     variable accept
     variable most_rounds
     variable most_points
-    set vdd [dict get [sutau::kits::corner $corner] vdd]
-    set drive [sutau::deck::drive $base]
-    set grid $base
     for {set round 1} {1} {incr round} {
-        set wide [dict create slews [union [dict get $grid slews]] loads [union [dict get $grid loads]]]
-        set deck [file join $folder round_$round.sp]
-        file mkdir $folder
-        sutau::util::write_atomic $deck [sutau::deck::text $cell $kit $corner $flavour $netlist $header $wide drive $drive]
-        lassign [sutau::spice::simulate $deck [file join $folder run_$round] $cache] values
-        set all {}
-        foreach arc [sutau::liberty::arcs $cell $values $wide $header $vdd $deck] {
-            foreach table {cell_rise cell_fall rise_transition fall_transition} {
-                lappend all [shares $grid [dict get $arc $table]]
-            }
-        }
-        set shares [combine $all]
+        set shares [uplevel 1 [list {*}$measure $grid $round]]
         set greatest [greatest $shares]
         if {$round == 1} {
             set first $greatest
@@ -267,7 +254,30 @@ proc sutau::gridstudy::study {flavour kit corner cell netlist header base folder
         if {[llength $slew_splits] + [llength $load_splits] == 0} {
             return [list $grid $round $greatest $first]
         }
-        set next [dict create slews [refine [dict get $grid slews] $slew_splits] loads [refine [dict get $grid loads] $load_splits]]
-        set grid $next
+        set grid [dict create slews [refine [dict get $grid slews] $slew_splits] loads [refine [dict get $grid loads] $load_splits]]
     }
+}
+
+# Shares of one cell's grid, from one deck that holds the grid with all its
+# midpoints, simulated at the base grid's drive
+proc sutau::gridstudy::measure {flavour kit corner cell netlist header drive folder cache grid round} {
+    set vdd [dict get [sutau::kits::corner $corner] vdd]
+    set wide [dict create slews [union [dict get $grid slews]] loads [union [dict get $grid loads]]]
+    set deck [file join $folder round_$round.sp]
+    file mkdir $folder
+    sutau::util::write_atomic $deck [sutau::deck::text $cell $kit $corner $flavour $netlist $header $wide drive $drive]
+    lassign [sutau::spice::simulate $deck [file join $folder run_$round] $cache] values
+    set all {}
+    foreach arc [sutau::liberty::arcs $cell $values $wide $header $vdd $deck] {
+        foreach table {cell_rise cell_fall rise_transition fall_transition} {
+            lappend all [shares $grid [dict get $arc $table]]
+        }
+    }
+    return [combine $all]
+}
+
+proc sutau::gridstudy::study {flavour kit corner cell netlist header base folder cache} {
+    set measure [list sutau::gridstudy::measure $flavour $kit $corner $cell $netlist $header \
+        [sutau::deck::drive $base] $folder $cache]
+    return [refined $measure $base]
 }

@@ -133,6 +133,40 @@ test gridstudy-3.6 {the greatest share, wherever it lies} {
         [sutau::gridstudy::greatest [shares_of {{0.2}} {{0.1}} {{0.95}}]]
 } {0.9 0.9 0.95}
 
+# ROUNDS
+
+# Shares of a grid from a made-up error: every midpoint of every grid takes
+# SHARE in round 1, and each later round takes FACTOR times the one before
+proc flat {share factor grid round} {
+    set value [expr {$share * $factor ** ($round - 1)}]
+    set slews [llength [dict get $grid slews]]
+    set loads [llength [dict get $grid loads]]
+    set row [lrepeat [expr {$loads - 1}] $value]
+    dict create centre [lrepeat [expr {$slews - 1}] $row] slew [lrepeat [expr {$slews - 1}] [lrepeat $loads $value]] \
+        load [lrepeat $slews $row]
+}
+set small {slews {0.01 0.1 1.5} loads {0.001 0.01 0.1}}
+
+test gridstudy-5.1 {a grid within the accepted share is kept after one round} {
+    lrange [sutau::gridstudy::refined {flat 0.75 1} $small] 0 2
+} {{slews {0.01 0.1 1.5} loads {0.001 0.01 0.1}} 1 0.75}
+
+test gridstudy-5.2 {just past the accepted share, both axes are split} {
+    lassign [sutau::gridstudy::refined {flat 0.76 0.5} $small] grid rounds greatest first
+    list [llength [dict get $grid slews]] [llength [dict get $grid loads]] $rounds $greatest $first
+} {5 5 2 0.38 0.76}
+
+test gridstudy-5.3 {a grid that never settles stops after the last round} {
+    lassign [sutau::gridstudy::refined {flat 0.9 1} $small] grid rounds greatest
+    list $rounds $greatest [expr {[llength [dict get $grid slews]] <= $sutau::gridstudy::most_points}]
+} {4 0.9 1}
+
+test gridstudy-5.4 {a full axis is not split past the most points, and with both full the study stops} {
+    set full [dict create slews [lrange [sutau::util::geometric 0.01 1.5 15] 0 end] loads [sutau::util::geometric 0.001 0.1 15]]
+    lassign [sutau::gridstudy::refined {flat 0.9 1} $full] grid rounds
+    list [llength [dict get $grid slews]] [llength [dict get $grid loads]] $rounds
+} {15 15 1}
+
 # BASE GRID
 
 test gridstudy-4.1 {the base grid runs from 10 ps to 1.5 ns and from 0.5 fF to the largest load} {
