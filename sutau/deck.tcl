@@ -1,5 +1,6 @@
 namespace eval sutau::deck {
     variable table_slew_limit 1.5   ;# ns, the output transition that sets each cell's largest load
+    variable edge_ceiling 0.8e-9    ;# s, the longest edge the step cap follows (20 ps at one fortieth)
 }
 
 # MODELS
@@ -105,7 +106,10 @@ proc sutau::deck::timing {header slew load drive {divisor 40}} {
         set edge [expr {$drive * $load * $derate / $swing * 1e-9}]
         set window [expr {2 * $ramp + 4 * $edge + 0.3e-9}]
     }
-    set step [expr {min($ramp, $edge) / double($divisor)}]
+    # A slow input into a large load needs a ceiling as well: one fortieth of
+    # its 2.5 ns edge moved a21oi_1's fall transition by 0.5% at 60 C.
+    variable edge_ceiling
+    set step [expr {min($ramp, $edge, $edge_ceiling) / double($divisor)}]
     return [dict create ramp $ramp window $window step $step]
 }
 

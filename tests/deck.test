@@ -153,7 +153,13 @@ test deck-3.7 {the step cap of every hdll transient is the one timing gives} {
 
 test deck-3.8 {hd step caps against a hand calculation} -body {
     lmap point [points $decks(hd)] {lindex $point 4}
-} -match close -result {6.25e-12 6.25e-12 1.25e-11 1.25e-11 6.25e-12 6.25e-12 6.25e-11 6.25e-11}
+} -match close -result {6.25e-12 6.25e-12 1.25e-11 1.25e-11 6.25e-12 6.25e-12 2e-11 2e-11}
+
+test deck-3.8a {the step cap stops at 20 ps, just past 0.8 ns of edge and ramp, and follows them just short of it} -body {
+    set long [sutau::deck::timing $headers(hd) 0.486 0.00324 150.0]
+    set short [sutau::deck::timing $headers(hd) 0.474 0.00316 150.0]
+    list [dict get $long step] [dict get $short step]
+} -match close -result {2e-11 1.975e-11}
 
 test deck-3.9 {each transient stops one window after t1, before the unused second edge} {
     set wrong {}
