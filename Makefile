@@ -109,8 +109,8 @@ $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$
 # Grids are searched for every twin, characterised or not
 grid_stems = $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),$(foreach cell,$(TWINS_$(kit)),$(flavour)/$(kit)/$(corner)/$(cell)))))
 grid_rows = $(foreach stem,$(grid_stems),$(BUILD)/grids/$(stem).row)
-# and the grids of characterised cells are refined by the midpoint study
-study_rows = $(foreach stem,$(stems),$(BUILD)/grids/$(stem).study)
+# and every grid is refined by the midpoint study
+study_rows = $(foreach stem,$(grid_stems),$(BUILD)/grids/$(stem).study)
 grids: $(grid_rows) $(study_rows)
 	$(TCLSH) scripts/grids.tcl $^
 

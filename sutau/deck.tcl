@@ -207,6 +207,13 @@ proc sutau::deck::text {cell kit corner flavour netlist header grid args} {
 
     set ports [instance_ports $netlist $cell {}]
 
+    set chosen {}
+    if {[dict get $options points] ne "all"} {
+        foreach point [dict get $options points] {
+            dict set chosen $point 1
+        }
+    }
+
     set runs {}
     set index 0
     foreach run [sutau::cells::runs $cell] {
@@ -214,7 +221,7 @@ proc sutau::deck::text {cell kit corner flavour netlist header grid args} {
         lappend runs "* run $index: $pin $sense, [state_text $levels]"
         foreach slew $slews slew_index [range [llength $slews]] {
             foreach load $loads load_index [range [llength $loads]] {
-                if {[dict get $options points] ne "all" && [list $slew_index $load_index] ni [dict get $options points]} {
+                if {[dict get $options points] ne "all" && ![dict exists $chosen [list $slew_index $load_index]]} {
                     continue
                 }
                 lappend runs {*}[point_lines $header $vdd $cell $pin $sense $levels ${index}_${slew_index}_$load_index \
@@ -341,6 +348,13 @@ proc sutau::deck::capacitance_text {cell kit corner flavour netlist driver_netli
     set stop [expr {$t2 + $window}]
     set settled [expr {$stop - 0.01 * $window}]
     set transient [format "tran %.4g %.6g 0 %.4g" $step $stop $step]
+
+    set chosen {}
+    if {[dict get $options points] ne "all"} {
+        foreach point [dict get $options points] {
+            dict set chosen $point 1
+        }
+    }
 
     set runs {}
     set index 0

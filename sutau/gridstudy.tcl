@@ -53,6 +53,12 @@ proc sutau::gridstudy::bilinear {grid rows slew load} {
 
 # MIDPOINTS
 
+# Midpoints are written the same way in the union grid and in a refined
+# grid, so a refined grid point is exactly a midpoint measured before.
+proc sutau::gridstudy::midpoint {low high} {
+    return [format %.6g [expr {($low + $high) / 2.0}]]
+}
+
 # An axis with the midpoint of each interval put in; grid points fall on
 # even indices and midpoints on odd ones
 proc sutau::gridstudy::union {axis} {
@@ -60,7 +66,7 @@ proc sutau::gridstudy::union {axis} {
     for {set index 1} {$index < [llength $axis]} {incr index} {
         set low [lindex $axis $index-1]
         set high [lindex $axis $index]
-        lappend result [format %.6g [expr {($low + $high) / 2.0}]] $high
+        lappend result [midpoint $low $high] $high
     }
     return $result
 }
@@ -208,7 +214,7 @@ proc sutau::gridstudy::refine {axis intervals} {
     for {set index 0} {$index < [llength $axis]} {incr index} {
         lappend result [lindex $axis $index]
         if {$index in $intervals} {
-            lappend result [format %.4g [expr {([lindex $axis $index] + [lindex $axis $index+1]) / 2.0}]]
+            lappend result [midpoint [lindex $axis $index] [lindex $axis $index+1]]
         }
     }
     return $result
@@ -258,17 +264,76 @@ proc sutau::gridstudy::refined {measure grid} {
     }
 }
 
-# Shares of one cell's grid, from one deck that holds the grid with all its
-# midpoints, simulated at the base grid's drive
-proc sutau::gridstudy::measure {flavour kit corner cell netlist header drive folder cache grid round} {
+# Points of a union grid not measured yet, as {slew_index load_index}.
+# MEASURED is a dict whose keys are {slew load}, values as written.
+proc sutau::gridstudy::unmeasured {wide measured} {
+    set points {}
+    set slew_index 0
+    foreach slew [dict get $wide slews] {
+        set load_index 0
+        foreach load [dict get $wide loads] {
+            if {![dict exists $measured [list $slew $load]]} {
+                lappend points [list $slew_index $load_index]
+            }
+            incr load_index
+        }
+        incr slew_index
+    }
+    return $points
+}
+
+# Shares of one cell's grid with all its midpoints, simulated at the base
+# grid's drive. Each round's deck holds only the points that earlier rounds
+# of the study did not measure; KNOWN names the caller's variable that keeps
+# every measured point, {slew load} -> dict of values by run and name.
+proc sutau::gridstudy::measure {flavour kit corner cell netlist header drive folder cache known grid round} {
+    upvar 1 $known measured
     set vdd [dict get [sutau::kits::corner $corner] vdd]
     set wide [dict create slews [union [dict get $grid slews]] loads [union [dict get $grid loads]]]
-    set deck [file join $folder round_$round.sp]
-    file mkdir $folder
-    sutau::util::write_atomic $deck [sutau::deck::text $cell $kit $corner $flavour $netlist $header $wide drive $drive]
-    lassign [sutau::spice::simulate $deck [file join $folder run_$round] $cache] values
+    set slews [dict get $wide slews]
+    set loads [dict get $wide loads]
+    set runs [llength [sutau::cells::runs $cell]]
+    set names {cr cf rt ft sa sb}
+
+    # NEW POINTS
+    set points [unmeasured $wide $measured]
+    if {[llength $points]} {
+        set deck [file join $folder round_$round.sp]
+        file mkdir $folder
+        sutau::util::write_atomic $deck [sutau::deck::text $cell $kit $corner $flavour $netlist $header $wide \
+            drive $drive points $points]
+        lassign [sutau::spice::simulate $deck [file join $folder run_$round] $cache] values
+        foreach point $points {
+            lassign $point slew_index load_index
+            set found {}
+            for {set run 0} {$run < $runs} {incr run} {
+                foreach name $names {
+                    set tag ${name}_${run}_${slew_index}_$load_index
+                    dict set found ${run}_$name [sutau::liberty::measured $values $tag $deck]
+                }
+            }
+            dict set measured [list [lindex $slews $slew_index] [lindex $loads $load_index]] $found
+        }
+    }
+
+    # WHOLE UNION GRID
+    set values {}
+    set slew_index 0
+    foreach slew $slews {
+        set load_index 0
+        foreach load $loads {
+            set found [dict get $measured [list $slew $load]]
+            for {set run 0} {$run < $runs} {incr run} {
+                foreach name $names {
+                    dict set values ${name}_${run}_${slew_index}_$load_index [dict get $found ${run}_$name]
+                }
+            }
+            incr load_index
+        }
+        incr slew_index
+    }
     set all {}
-    foreach arc [sutau::liberty::arcs $cell $values $wide $header $vdd $deck] {
+    foreach arc [sutau::liberty::arcs $cell $values $wide $header $vdd "$cell study round $round"] {
         foreach table {cell_rise cell_fall rise_transition fall_transition} {
             lappend all [shares $grid [dict get $arc $table]]
         }
@@ -277,7 +342,8 @@ proc sutau::gridstudy::measure {flavour kit corner cell netlist header drive fol
 }
 
 proc sutau::gridstudy::study {flavour kit corner cell netlist header base folder cache} {
+    set known {}
     set measure [list sutau::gridstudy::measure $flavour $kit $corner $cell $netlist $header \
-        [sutau::deck::drive $base] $folder $cache]
+        [sutau::deck::drive $base] $folder $cache known]
     return [refined $measure $base]
 }

@@ -127,6 +127,18 @@ test gridstudy-3.5 {refining puts midpoints into the chosen intervals only} {
     sutau::gridstudy::refine {0.01 0.05 1.5} {1}
 } {0.01 0.05 0.775 1.5}
 
+test gridstudy-3.5a {a refined grid point is exactly the union midpoint measured before it} {
+    set axis {0.01 0.03422 0.1171}
+    set refined [sutau::gridstudy::refine $axis {0 1}]
+    list [expr {[lindex $refined 1] eq [lindex [sutau::gridstudy::union $axis] 1]}] \
+        [expr {[lindex $refined 3] eq [lindex [sutau::gridstudy::union $axis] 3]}]
+} {1 1}
+
+test gridstudy-3.5b {only points not measured before are asked for} {
+    set measured [dict create {0.01 0.001} x {0.02 0.001} x {0.02 0.002} x]
+    sutau::gridstudy::unmeasured {slews {0.01 0.02} loads {0.001 0.002}} $measured
+} {{0 1}}
+
 test gridstudy-3.6 {the greatest share, wherever it lies} {
     list [sutau::gridstudy::greatest [shares_of {{0.2 0.9}} {{0.1}} {{0.3}}]] \
         [sutau::gridstudy::greatest [shares_of {{0.9 0.2}} {{0.1}} {{0.3}}]] \
@@ -166,6 +178,74 @@ test gridstudy-5.4 {a full axis is not split past the most points, and with both
     lassign [sutau::gridstudy::refined {flat 0.9 1} $full] grid rounds
     list [llength [dict get $grid slews]] [llength [dict get $grid loads]] $rounds
 } {15 15 1}
+
+# REUSE OF MEASURED POINTS
+
+# ngspice stands in for a made-up inverter, delay 10 ps + slew/4 + 2 ps/fF x
+# load with a small cross term, so the shares are not all zero. Every deck
+# it is given is kept, with its point count.
+set header [sutau::header::read hd]
+set netlist [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] sutau.gridstudy.[pid] inv_1.spice]
+file mkdir [file dirname $netlist]
+sutau::netlist::write hd inv_1 $netlist
+proc made_up {deck folder cache} {
+    set text [sutau::util::read_file $deck]
+    lappend ::decks $deck [llength [regexp -all -inline -line {^meas tran cr_} $text]]
+    set values {}
+    foreach {all tag} [regexp -all -inline -line {^meas tran cr_(\S+) } $text] {
+        lassign [split $tag _] run slew_index load_index
+        set slew [lindex $::wide_slews $slew_index]
+        set load [lindex $::wide_loads $load_index]
+        set delay [expr {(10 + $slew * 250 + $load * 2000 + $slew * $load * 9000) * 1e-12}]
+        dict set values cr_$tag $delay
+        dict set values cf_$tag [expr {0.8 * $delay}]
+        dict set values rt_$tag [expr {1.5 * $delay}]
+        dict set values ft_$tag [expr {1.2 * $delay}]
+        dict set values sa_$tag 0.0
+        dict set values sb_$tag 1.8
+    }
+    return [list $values ngspice]
+}
+proc measured_round {known grid round} {
+    upvar 1 $known store
+    set ::wide_slews [sutau::gridstudy::union [dict get $grid slews]]
+    set ::wide_loads [sutau::gridstudy::union [dict get $grid loads]]
+    sutau::gridstudy::measure plain hd tt_025C_1v80 inv_1 $::netlist $::header 2.0 \
+        [file dirname $::netlist] none store $grid $round
+}
+
+test gridstudy-6.1 {a second round simulates only its new points and gives the shares of a fresh round} -setup {
+    rename sutau::spice::simulate real_simulate
+    rename made_up sutau::spice::simulate
+} -body {
+    set ::decks {}
+    set first {slews {0.01 0.1 1.5} loads {0.001 0.01 0.1}}
+    set second {slews {0.01 0.055 0.1 1.5} loads {0.001 0.01 0.1}}
+    set known {}
+    measured_round known $first 1
+    set reused [measured_round known $second 2]
+    set fresh {}
+    set again [measured_round fresh $second 3]
+    # 5 x 5 points, then the 7 x 5 union less the 25 known, then all 35
+    list [lmap {deck count} $::decks {set count}] [expr {$reused eq $again}]
+} -cleanup {
+    rename sutau::spice::simulate made_up
+    rename real_simulate sutau::spice::simulate
+} -result {{25 10 35} 1}
+
+test gridstudy-6.2 {a point missing from the simulated values fails with its name} -setup {
+    rename sutau::spice::simulate real_simulate
+    proc sutau::spice::simulate {deck folder cache} {
+        lassign [made_up $deck $folder $cache] values
+        return [list [dict remove $values ft_0_1_2] ngspice]
+    }
+} -body {
+    set known {}
+    measured_round known {slews {0.01 0.1 1.5} loads {0.001 0.01 0.1}} 1
+} -cleanup {
+    rename sutau::spice::simulate {}
+    rename real_simulate sutau::spice::simulate
+} -returnCodes error -match glob -result {*measurement ft_0_1_2 is missing}
 
 # BASE GRID
 
