@@ -34,7 +34,7 @@ sutau::util::main {
         "Every grid starts with seven input slews, geometric from 10 ps to 1.5 ns, and seven loads, geometric from 0.5 fF to the cell's largest load." \
         "The largest load is where the slowest output transition of any arc and side state reaches 1.5 ns with a 10 ps input." \
         "It was found by a secant search in ngspice on the netlist of each flavour." "" \
-        "Every grid is then refined by a midpoint study." \
+        "Each grid is then refined by a midpoint study, and a grid marked not studied keeps its seven by seven points." \
         "Each round simulates the grid together with the midpoint of every interval of both axes and every cell centre, and compares bilinear interpolation of the tables with ngspice there." \
         "A point measured in an earlier round is not simulated again, because a refined grid point is written exactly as the midpoint it was." \
         "An interval whose midpoint or centre uses more than [format %g $sutau::gridstudy::accept] of the 5% or 2 ps bound of the arcs check is split, the worst first, up to $sutau::gridstudy::most_rounds rounds and $sutau::gridstudy::most_points points an axis." \

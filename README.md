@@ -23,7 +23,7 @@ make check    # the flow, the tests and every sign-off run, then the pending lis
 | `build/lib/plain/KIT/sutau_plain_sky130_fd_sc_KIT__tt_025C_1v80.lib` | merged library of one kit, plain netlists |
 | `build/lib/FLAVOUR/KIT/CORNER/CELL.lib` | one cell's library, as characterised |
 | `build/lib/FLAVOUR/KIT/CORNER/CELL.capacitance.csv` | each pin's delay-equivalent and full-swing capacitance |
-| `build/netlists/extracted/KIT/CELL.spice` | a cell extracted from the kit GDS, written only when it matches the kit schematic |
+| `build/netlists/extracted/KIT/sky130_fd_sc_KIT__CELL.spice` | a cell extracted from the kit GDS, written only when it matches the kit schematic, under the cell's full name as the sign-off configurations expect |
 | `build/lvs/KIT/CELL.log` | Netgen's comparison of the extracted cell with the kit schematic |
 | `build/decks/FLAVOUR/KIT/CORNER/CELL.sp`, `CELL.capacitance.sp` | the ngspice decks of one cell |
 | `build/twins.txt` | which views of every planned cell each kit has |
@@ -39,7 +39,7 @@ Netgen compares each extracted cell with the kit's own schematic (hd SPICE, hdll
 
 ### Decks
 
-We run one deck per cell, kit, corner and flavour. Each input has its own source, and the deck's `.control` section sets levels, ramp and load with `alterparam` and `reset`, so the models are read once. Every output edge gets a transient of its own that starts from the DC state before the edge. Inner nodes then hold the charge of a long stay in that state, which is the slowest way there (hdll a21oi_1 A1 rise at 282 ps and 1.09 fF read 3.6% fast when the edge followed another in the same transient). Input ramps run from rail to rail in the table slew times the derate over the slew threshold span (hd: s/0.6, hdll: 1.25 s), and measured 20-80% output times are written divided by the derate. The internal step is capped at one fortieth of the faster of the input ramp and the expected output edge.
+We run one deck per cell, kit, corner and flavour. Each input has its own source, and the deck's `.control` section sets levels, ramp and load with `alterparam` and `reset`, so the models are read once. Every output edge gets a transient of its own that starts from the DC state before the edge. Inner nodes then hold the charge of a long stay in that state, which is the slowest way there (hdll a21oi_1 A1 rise at 282 ps and 1.09 fF read 3.6% fast when the edge followed another in the same transient). Input ramps run from rail to rail in the table slew times the derate over the slew threshold span (hd: s/0.6, hdll: 1.25 s), and measured 20-80% output times are written divided by the derate. The internal step is capped at one fortieth of the fastest of the input ramp, the expected output edge and 0.8 ns, so no step exceeds 20 ps.
 
 Each pin is run in every side state under which the output follows it, and the written arc holds the slowest state at every grid point. A measurement that fails stops its deck, and that cell gets no Liberty.
 

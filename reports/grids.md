@@ -6,8 +6,9 @@ Every grid starts with seven input slews, geometric from 10 ps to 1.5 ns, and se
 The largest load is where the slowest output transition of any arc and side state reaches 1.5 ns with a 10 ps input.
 It was found by a secant search in ngspice on the netlist of each flavour.
 
-The grids of characterised cells are then refined by a midpoint study.
+Each grid is then refined by a midpoint study, and a grid marked not studied keeps its seven by seven points.
 Each round simulates the grid together with the midpoint of every interval of both axes and every cell centre, and compares bilinear interpolation of the tables with ngspice there.
+A point measured in an earlier round is not simulated again, because a refined grid point is written exactly as the midpoint it was.
 An interval whose midpoint or centre uses more than 0.75 of the 5% or 2 ps bound of the arcs check is split, the worst first, up to 4 rounds and 15 points an axis.
 The last two columns give the largest share of the bound at any midpoint, over every arc, side state and table, on the seven by seven grid and on the grid written.
 
@@ -15,7 +16,7 @@ The last two columns give the largest share of the bound at any midpoint, over e
 |---|---|---|---|---|---|---|---|---|---|---|
 | extracted | hd | tt_025C_1v80 | a21oi_1 | 69.33 | 1.4997 | 3 | 10 x 8 | 3 | 1.866 | 0.717 |
 | extracted | hd | tt_025C_1v80 | buf_1 | 112.40 | 1.5000 | 3 | 7 x 7 | not studied | - | - |
-| extracted | hd | tt_025C_1v80 | inv_1 | 141.60 | 1.5000 | 3 | 11 x 12 | 3 | 2.050 | 0.633 |
+| extracted | hd | tt_025C_1v80 | inv_1 | 141.60 | 1.5000 | 3 | 11 x 12 | 3 | 2.050 | 0.632 |
 | extracted | hd | tt_025C_1v80 | inv_2 | 284.00 | 1.4999 | 3 | 7 x 7 | not studied | - | - |
 | extracted | hd | tt_025C_1v80 | inv_4 | 567.80 | 1.4998 | 3 | 7 x 7 | not studied | - | - |
 | extracted | hd | tt_025C_1v80 | inv_8 | 1135.00 | 1.4995 | 3 | 7 x 7 | not studied | - | - |
@@ -25,7 +26,7 @@ The last two columns give the largest share of the bound at any midpoint, over e
 | extracted | hd | tt_025C_1v80 | nor2_1 | 70.23 | 1.5000 | 3 | 7 x 7 | not studied | - | - |
 | extracted | hd | tt_025C_1v80 | o22ai_1 | 66.81 | 1.4998 | 3 | 7 x 7 | not studied | - | - |
 | extracted | hd | tt_025C_1v80 | xnor2_1 | 68.94 | 1.4997 | 3 | 7 x 7 | not studied | - | - |
-| extracted | hd | tt_060C_1v80 | a21oi_1 | 72.15 | 1.4997 | 3 | 10 x 7 | 2 | 1.696 | 0.728 |
+| extracted | hd | tt_060C_1v80 | a21oi_1 | 72.15 | 1.4997 | 3 | 10 x 7 | 2 | 1.696 | 0.727 |
 | extracted | hd | tt_060C_1v80 | buf_1 | 116.20 | 1.5000 | 3 | 7 x 7 | not studied | - | - |
 | extracted | hd | tt_060C_1v80 | inv_1 | 146.90 | 1.5000 | 3 | 10 x 12 | 2 | 1.826 | 0.682 |
 | extracted | hd | tt_060C_1v80 | inv_2 | 294.70 | 1.4999 | 3 | 7 x 7 | not studied | - | - |
@@ -39,7 +40,7 @@ The last two columns give the largest share of the bound at any midpoint, over e
 | extracted | hd | tt_060C_1v80 | xnor2_1 | 71.76 | 1.4996 | 3 | 7 x 7 | not studied | - | - |
 | extracted | hdll | tt_025C_1v80 | a21oi_1 | 45.78 | 1.5001 | 3 | 9 x 7 | 2 | 1.715 | 0.729 |
 | extracted | hdll | tt_025C_1v80 | buf_1 | 76.27 | 1.5000 | 3 | 7 x 7 | not studied | - | - |
-| extracted | hdll | tt_025C_1v80 | inv_1 | 99.09 | 1.5000 | 3 | 10 x 10 | 3 | 1.690 | 0.745 |
+| extracted | hdll | tt_025C_1v80 | inv_1 | 99.09 | 1.5000 | 3 | 10 x 10 | 3 | 1.690 | 0.746 |
 | extracted | hdll | tt_025C_1v80 | inv_2 | 199.00 | 1.4999 | 3 | 7 x 7 | not studied | - | - |
 | extracted | hdll | tt_025C_1v80 | inv_4 | 397.90 | 1.4998 | 3 | 7 x 7 | not studied | - | - |
 | extracted | hdll | tt_025C_1v80 | inv_8 | 795.40 | 1.4995 | 3 | 7 x 7 | not studied | - | - |
@@ -68,7 +69,7 @@ The last two columns give the largest share of the bound at any midpoint, over e
 | plain | hd | tt_025C_1v80 | inv_4 | 569.70 | 1.4998 | 3 | 7 x 7 | not studied | - | - |
 | plain | hd | tt_025C_1v80 | inv_8 | 1139.00 | 1.4994 | 3 | 7 x 7 | not studied | - | - |
 | plain | hd | tt_025C_1v80 | mux2i_1 | 69.67 | 1.5000 | 3 | 7 x 7 | not studied | - | - |
-| plain | hd | tt_025C_1v80 | nand2_1 | 141.40 | 1.4995 | 3 | 12 x 12 | 3 | 1.947 | 0.726 |
+| plain | hd | tt_025C_1v80 | nand2_1 | 141.40 | 1.4995 | 3 | 12 x 12 | 3 | 1.947 | 0.725 |
 | plain | hd | tt_025C_1v80 | nand3_1 | 140.50 | 1.4993 | 3 | 7 x 7 | not studied | - | - |
 | plain | hd | tt_025C_1v80 | nor2_1 | 71.15 | 1.5000 | 3 | 7 x 7 | not studied | - | - |
 | plain | hd | tt_025C_1v80 | o22ai_1 | 68.63 | 1.4998 | 3 | 7 x 7 | not studied | - | - |
