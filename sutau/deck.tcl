@@ -349,13 +349,6 @@ proc sutau::deck::capacitance_text {cell kit corner flavour netlist driver_netli
     set settled [expr {$stop - 0.01 * $window}]
     set transient [format "tran %.4g %.6g 0 %.4g" $step $stop $step]
 
-    set chosen {}
-    if {[dict get $options points] ne "all"} {
-        foreach point [dict get $options points] {
-            dict set chosen $point 1
-        }
-    }
-
     set runs {}
     set index 0
     foreach run [sutau::cells::runs $cell] {
