@@ -86,20 +86,21 @@ plan and what we did about each.
      - A step cap tied to the input ramp is far too coarse where a slow input
        drives a light load. a21oi_1 at 1.5 ns and 0.5 fF fell in 13.6 ps
        against 43.3 ps with a settled step.
-     - The step is capped at one fortieth of the faster of the input ramp and
-       the expected output edge.
-     - Covered for the plan's corners. ``tests/deck.test`` checks that the
-       decks cap the step at one fortieth of the faster of the input ramp and
-       a lower bound on the expected output edge. ``make stepcheck`` runs
-       inv_1, inv_8 and a21oi_1 of both kits at 60 C on extracted netlists at
-       the plan's two opposite grid corners, and also at the other two
-       corners and the middle point, and halves the cap until the figures
-       settle (``reports/stepcheck.md``). At the plan's two corners and the
-       middle point every figure of the one-fortieth cap lies within 0.5% or
-       0.2 ps of the settled value. At the slowest slew and largest load the
-       a21oi_1 fall transition misses by a little in both kits (+0.51% and
-       +0.54%), which stands on ``signoff/pending``. ``tests/stepcheck.test``
-       holds the cases just past both limits.
+     - The step is capped at one fortieth of the fastest of the input ramp,
+       the expected output edge and 0.8 ns.
+     - Covered. ``tests/deck.test`` checks that the decks cap the step at one
+       fortieth of the fastest of the input ramp, a lower bound on the
+       expected output edge and 0.8 ns. ``make stepcheck`` runs inv_1, inv_8
+       and a21oi_1 of both kits at 60 C on extracted netlists at the plan's
+       two opposite grid corners, at the other two corners and at the middle
+       point, and halves the cap until the figures settle
+       (``reports/stepcheck.md``). Every figure of the product cap lies
+       within 0.5% or 0.2 ps of the settled value at all five points. The
+       closest to the bound is the hd a21oi_1 fall transition at the middle
+       of the grid, +0.27% (+0.18 ps).
+       Before the 0.8 ns ceiling the a21oi_1 fall transition missed by
+       +0.51% (hd) and +0.54% (hdll) at the slowest slew and largest load.
+       ``tests/stepcheck.test`` holds the cases just past both limits.
    * - R8
      - high
      - LVS compared extracted netlists with our plain ones, so the planted

@@ -101,6 +101,7 @@ proc sutau::extract::netlist {text name ports source} {
     set subckts 0
     set ends 0
     set transistors 0
+    set capacitors {}
     set number 0
     foreach line [sutau::netlist::join_continuations [split $text \n]] {
         incr number
@@ -134,7 +135,6 @@ proc sutau::extract::netlist {text name ports source} {
                     error "$source: .ends before .subckt at line $number"
                 }
                 incr ends
-                lappend output .ends
             }
             x* {
                 if {!$subckts} {
@@ -162,7 +162,7 @@ proc sutau::extract::netlist {text name ports source} {
                 if {$value == 0} {
                     continue
                 }
-                lappend output [join $words]
+                lappend capacitors [list {*}[lsort [lrange $words 1 2]] [lindex $words 3]]
             }
             default {
                 error "$source: line $number is neither a transistor nor a capacitor: $line"
@@ -175,6 +175,16 @@ proc sutau::extract::netlist {text name ports source} {
     if {!$transistors} {
         error "$source: the netlist has no transistor"
     }
+
+    # Magic writes the same capacitors in a different order and with their
+    # nodes swapped from one run to the next. Sorted and renumbered, a second
+    # extraction gives the same text, and so the same cache key.
+    set index 0
+    foreach capacitor [lsort -index 0 [lsort -index 1 [lsort -index 2 $capacitors]]] {
+        lappend output "C$index [join $capacitor]"
+        incr index
+    }
+    lappend output .ends
     return [join $output \n]\n
 }
 

@@ -17,10 +17,17 @@ test extract-1.1 {ports take the schematic's order where Magic's differs; remark
 X0 a_199_47# A1 Y VNB sky130_fd_pr__nfet_01v8 ad=0.09588 pd=0.945 as=0.091 ps=0.93 w=0.65 l=0.15
 X1 a_113_297# A2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.265 pd=2.53 as=0.1475 ps=1.295 w=1 l=0.15
 X2 Y B1 VGND VNB sky130_fd_pr__nfet_01v8 ad=0.091 pd=0.93 as=0.17225 ps=1.83 w=0.65 l=0.15
-C0 VGND B1 0.0436f
-C2 a_113_297# VNB 0.034f
+C0 B1 VGND 0.0436f
+C1 VNB a_113_297# 0.034f
 .ends
 }
+
+test extract-1.1a {capacitors written in another order with their nodes swapped give the same netlist} {
+    set text [sutau::util::read_file [file join $cases magic_order.spice]]
+    set shuffled [string map [list "C0 VGND B1 0.0436f" "C7 a_113_297# VNB 0.034f" "C2 a_113_297# VNB 0.034f \$ **FLOATING" "C3 B1 VGND 0.0436f"] $text]
+    expr {$shuffled ne $text
+          && [sutau::extract::netlist $shuffled case_aoi $aoi_ports "hd case_aoi"] eq [sutau::extract::netlist $text case_aoi $aoi_ports "hd case_aoi"]}
+} 1
 
 test extract-1.2 {a garbled transistor card fails with the cell named} -body {
     sutau::extract::netlist [sutau::util::read_file [file join $cases magic_garbled.spice]] case_aoi $aoi_ports "hdll case_aoi"
