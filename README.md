@@ -29,6 +29,17 @@ make check    # the flow, the tests and every sign-off run, then the pending lis
 | `build/twins.txt` | which views of every planned cell each kit has |
 | `build/signoff/NAME/report.json` | the verdict of each sign-off configuration |
 
+## Sign-off figures
+
+These figures come from `signoff run signoff/NAME.toml` on commit 0dcd32d (2026-12-20), after `make all` on that commit. The kit median is the command's own figure. The arc errors are read from the arcs items of `build/signoff/NAME/report.json`, as (table - ngspice) / ngspice against the slowest side state that ngspice gave. The sign-off command compares the 60 C corner with ngspice but not with the kit, since the kit ships no library at 60 C.
+
+| configuration | netlists | corners | verdict | kit median, 25 C | worst arc between grid points | worst arc on a grid point |
+|---|---|---|---|---|---|---|
+| `signoff/hd.toml` | extracted | 25 C, 60 C | SIGNOFF PASS | 6.71% | -3.66%, a21oi_1 B1 to Y fall delay at 60 C (35.26 ps against 36.60 ps) | -0.57%, nand2_1 A to Y fall transition at 25 C |
+| `signoff/hdll.toml` | extracted | 25 C, 60 C | SIGNOFF PASS | 6.83% | -3.15%, a21oi_1 B1 to Y fall delay at 25 C (41.78 ps against 43.14 ps) | -0.77%, inv_1 A to Y rise transition at 25 C |
+| `signoff/hd_plain.toml` | plain | 25 C | SIGNOFF PASS | 6.85% | -1.52%, nand2_1 B to Y fall delay (455.5 ps against 462.6 ps) | -0.53%, nand2_1 B to Y rise transition |
+| `signoff/hdll_plain.toml` | plain | 25 C | SIGNOFF PASS | 8.41% | -1.58%, a21oi_1 B1 to Y rise delay (706.0 ps against 717.3 ps) | -0.73%, nand2_1 A to Y rise transition |
+
 ## Method
 
 ### Netlists

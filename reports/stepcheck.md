@@ -2,7 +2,7 @@
 
 Written by scripts/stepcheck_report.tcl (make stepcheck); do not edit.
 
-Each cell is simulated at the four corners and the middle point of its grid with the product step cap (one fortieth of the faster of the input ramp and the expected output edge), and then with the cap halved until two halvings agree in every figure within 0.05% or 0.02 ps. The finer of the two is the reference. Every delay and transition of every arc and side state must lie within 0.5% or 0.2 ps of it. Coarser caps are simulated beside it as candidates for a cheaper rule.
+Each cell is simulated at the four corners and the middle point of its grid with the product step cap (one fortieth of the fastest of the input ramp, the expected output edge and 0.8 ns), and then with the cap halved until two halvings agree in every figure within 0.05% or 0.02 ps. The finer of the two is the reference. Every delay and transition of every arc and side state must lie within 0.5% or 0.2 ps of it. Coarser caps are simulated beside it as candidates for a cheaper rule.
 
 | kit | cell | corner | grid point | figures | reference cap | worst at 1/40 | outside | worst at 1/20 | outside | worst at 1/10 | outside |
 |---|---|---|---|---|---|---|---|---|---|---|---|
