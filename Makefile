@@ -10,7 +10,7 @@ export SIM_PREFIX
 
 KITS := hd hdll
 TWINS := inv_1 inv_2 inv_4 inv_8 buf_1 nand2_1 nor2_1 nand3_1 o22ai_1 a21oi_1 mux2i_1 xnor2_1
-CELLS := inv_1 nand2_1 a21oi_1
+CELLS := $(TWINS)
 CORNERS_plain := tt_025C_1v80
 CORNERS_extracted := tt_025C_1v80 tt_060C_1v80
 FLAVOURS := plain extracted
@@ -48,7 +48,7 @@ extracted_netlists = $(foreach kit,$(KITS),$(foreach cell,$(TWINS_$(kit)),$(BUIL
 
 # STEPS
 
-.PHONY: all twins headers netlists decks simulate liberty merge grids stepcheck check test signoff clean
+.PHONY: all twins headers netlists decks simulate liberty merge samples grids stepcheck check test signoff clean
 all: merge
 
 twins: $(BUILD)/twins.mk
@@ -103,6 +103,12 @@ $(call library_of,$(1),$(2),$(3)): $(foreach cell,$(call cells_of,$(2)),$(BUILD)
 	$(TCLSH) scripts/merge.tcl $(1) $(2) $(3) $(BUILD)/headers/$(2).tcl $$@ $(foreach cell,$(call cells_of,$(2)),$(BUILD)/lib/$(1)/$(2)/$(3)/$(cell).lib)
 endef
 $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),$(eval $(call merged,$(flavour),$(kit),$(corner))))))
+
+# LIBRARY SAMPLES (not part of CI; the extracted libraries committed under lib/)
+
+samples: $(foreach kit,$(KITS),$(foreach corner,$(CORNERS_extracted),$(call library_of,extracted,$(kit),$(corner))))
+	mkdir -p lib
+	cp $^ lib/
 
 # GRID STUDY (not part of CI; writes committed files)
 
