@@ -99,12 +99,14 @@ proc sutau::deck::timing {header slew load drive {divisor 40}} {
     set ramp [expr {[sutau::header::ramp $header $slew rise] * 1e-9}]
     set swing [expr {([dict get $header slew_upper_threshold_pct_rise] - [dict get $header slew_lower_threshold_pct_rise]) / 100.0}]
     set derate [dict get $header slew_derate_from_library]
+    # The window ends one ramp and three expected edges after the input
+    # starts, plus 0.3 ns; an output still moving there fails the settle check.
     if {$drive eq ""} {
         set edge Inf
         set window [expr {2 * $ramp + 10e-9}]
     } else {
         set edge [expr {$drive * $load * $derate / $swing * 1e-9}]
-        set window [expr {2 * $ramp + 4 * $edge + 0.3e-9}]
+        set window [expr {$ramp + 3 * $edge + 0.3e-9}]
     }
     # A slow input into a large load needs a ceiling as well: one fortieth of
     # its 2.5 ns edge moved a21oi_1's fall transition by 0.5% at 60 C.
