@@ -1,6 +1,7 @@
 namespace eval sutau::deck {
     variable table_slew_limit 1.5   ;# ns, the output transition that sets each cell's largest load
     variable edge_ceiling 0.8e-9    ;# s, the longest edge the step cap follows (20 ps at one fortieth)
+    variable spread 20              ;# the step cap follows no edge faster than this share of the slower one
 }
 
 # MODELS
@@ -108,10 +109,21 @@ proc sutau::deck::timing {header slew load drive {divisor 40}} {
         set edge [expr {$drive * $load * $derate / $swing * 1e-9}]
         set window [expr {$ramp + 3 * $edge + 0.3e-9}]
     }
+    # The step follows the faster of the input ramp and the output edge, but
+    # not below a twentieth of the slower. A gate's output swings no faster
+    # than its input crosses the high-gain region, and an input ramp much
+    # shorter than the output edge is over before the output has moved.
+    variable spread
+    set faster [expr {min($ramp, $edge)}]
+    set slower [expr {max($ramp, $edge)}]
+    if {$slower < Inf} {
+        set faster [expr {max($faster, $slower / $spread)}]
+    }
+
     # A slow input into a large load needs a ceiling as well: one fortieth of
     # its 2.5 ns edge moved a21oi_1's fall transition by 0.5% at 60 C.
     variable edge_ceiling
-    set step [expr {min($ramp, $edge, $edge_ceiling) / double($divisor)}]
+    set step [expr {min($faster, $edge_ceiling) / double($divisor)}]
     return [dict create ramp $ramp window $window step $step]
 }
 

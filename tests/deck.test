@@ -161,6 +161,23 @@ test deck-3.8a {the step cap stops at 20 ps, just past 0.8 ns of edge and ramp, 
     list [dict get $long step] [dict get $short step]
 } -match close -result {2e-11 1.975e-11}
 
+test deck-3.8b {a 2.5 ns ramp into 0.496 fF: the 124 ps edge is just below a twentieth of the ramp, so the step is 125 ps / 40} -body {
+    dict get [sutau::deck::timing $headers(hd) 1.5 0.000496 150.0] step
+} -match close -result 3.125e-12
+
+test deck-3.8c {a 124 ps ramp into 10 fF: the ramp is just below a twentieth of the 2.5 ns edge, so the step is 125 ps / 40} -body {
+    dict get [sutau::deck::timing $headers(hd) 0.0744 0.01 150.0] step
+} -match close -result 3.125e-12
+
+test deck-3.8d {just above a twentieth both ways, the faster of ramp and edge sets the step (126 ps / 40)} -body {
+    list [dict get [sutau::deck::timing $headers(hd) 1.5 0.000504 150.0] step] \
+        [dict get [sutau::deck::timing $headers(hd) 0.0756 0.01 150.0] step]
+} -match close -result {3.15e-12 3.15e-12}
+
+test deck-3.8e {with no drive known the step follows the ramp alone} -body {
+    dict get [sutau::deck::timing $headers(hd) 0.01 0.01 ""] step
+} -match close -result [expr {0.01 / 0.6 * 1e-9 / 40}]
+
 test deck-3.9 {each transient stops one window after t1, before the unused second edge} {
     set wrong {}
     foreach kit {hd hdll} {
