@@ -2,7 +2,7 @@
 
 Sutau characterises standard cells of the SkyWater sky130 kits `sky130_fd_sc_hd` and `sky130_fd_sc_hdll` in ngspice and writes Liberty that OpenSTA and Yosys read. Every table comes from our own ngspice runs; from the kits we take netlists, LEF areas and the Liberty header's units, thresholds and slew derate.
 
-The first release characterises inv_1, nand2_1 and a21oi_1 in both kits. The delivered libraries are built on netlists that Magic extracts from the kit GDS, with parasitic capacitance, at tt and 1.80 V, at 25 C and 60 C. The plain libraries are built on the kits' schematic netlists at 25 C only and serve as a cross-check. `signoff/pending` lists everything that is not built yet.
+The first release characterises twelve cells in both kits: inv_1, inv_2, inv_4, inv_8, buf_1, nand2_1, nor2_1, nand3_1, o22ai_1, a21oi_1, mux2i_1 and xnor2_1. The delivered libraries are built on netlists that Magic extracts from the kit GDS, with parasitic capacitance, at tt and 1.80 V, at 25 C and 60 C. The plain libraries are built on the kits' schematic netlists at 25 C only and serve as a cross-check. `signoff/pending` lists everything that is not built yet.
 
 ## Set-up
 
@@ -21,6 +21,7 @@ make check    # the flow, the tests and every sign-off run, then the pending lis
 |---|---|
 | `build/lib/extracted/KIT/sutau_sky130_fd_sc_KIT__CORNER.lib` | merged library of one kit and corner, extracted netlists (CORNER is `tt_025C_1v80` or `tt_060C_1v80`) |
 | `build/lib/plain/KIT/sutau_plain_sky130_fd_sc_KIT__tt_025C_1v80.lib` | merged library of one kit, plain netlists |
+| `lib/sutau_sky130_fd_sc_KIT__CORNER.lib` | committed copies of the four extracted libraries, written by `make samples`; the sign-off runs check that a rebuild gives the same tables |
 | `build/lib/FLAVOUR/KIT/CORNER/CELL.lib` | one cell's library, as characterised |
 | `build/lib/FLAVOUR/KIT/CORNER/CELL.capacitance.csv` | each pin's delay-equivalent and full-swing capacitance |
 | `build/netlists/extracted/KIT/sky130_fd_sc_KIT__CELL.spice` | a cell extracted from the kit GDS, written only when it matches the kit schematic, under the cell's full name as the sign-off configurations expect |
@@ -50,9 +51,9 @@ Netgen compares each extracted cell with the kit's own schematic (hd SPICE, hdll
 
 ### Decks
 
-We run one deck per cell, kit, corner and flavour. Each input has its own source, and the deck's `.control` section sets levels, ramp and load with `alterparam` and `reset`, so the models are read once. Every output edge gets a transient of its own that starts from the DC state before the edge. Inner nodes then hold the charge of a long stay in that state, which is the slowest way there (hdll a21oi_1 A1 rise at 282 ps and 1.09 fF read 3.6% fast when the edge followed another in the same transient). Input ramps run from rail to rail in the table slew times the derate over the slew threshold span (hd: s/0.6, hdll: 1.25 s), and measured 20-80% output times are written divided by the derate. The internal step is capped at one fortieth of the fastest of the input ramp, the expected output edge and 0.8 ns, so no step exceeds 20 ps.
+We run one deck per cell, kit, corner and flavour. Each input has its own source, and the deck's `.control` section sets levels, ramp and load with `alterparam` and `reset`, so the models are read once. Every output edge gets a transient of its own that starts from the DC state before the edge. Inner nodes then hold the charge of a long stay in that state, which is the slowest way there (hdll a21oi_1 A1 rise at 282 ps and 1.09 fF read 3.6% fast when the edge followed another in the same transient). Input ramps run from rail to rail in the table slew times the derate over the slew threshold span (hd: s/0.6, hdll: 1.25 s), and measured 20-80% output times are written divided by the derate. The internal step is capped at one fortieth of the faster of the input ramp and the expected output edge, but not below a twentieth of the slower of the two, and never above 0.8 ns, so no step exceeds 20 ps. A gate's output swings no faster than its input crosses the high-gain region, and an input ramp much shorter than the output edge is over before the output moves, so a finer cap buys nothing there. The transient ends one ramp and three expected edges after the input starts, plus 0.3 ns; an output that has not settled to within 2% of its rail by then fails the deck.
 
-Each pin is run in every side state under which the output follows it, and the written arc holds the slowest state at every grid point. A measurement that fails stops its deck, and that cell gets no Liberty.
+Each pin is run in every side state under which the output follows it, and the written arc holds the slowest state at every grid point. o22ai_1 has three side states a pin and mux2i_1 six runs in all. A pin whose sense depends on the side state (xnor2_1 A and B, mux2i_1 S) gets a positive_unate and a negative_unate arc, each with a `when` that names its states, and each holds the slowest of its own states. A measurement that fails stops its deck, and that cell gets no Liberty.
 
 Pin capacitance has a deck of its own, at the grid's middle slew and load, in every side state. An inv_1 of the same kit drives the pin through a 0 V source, and `rise_capacitance` and `fall_capacitance` are the delay-equivalent values: the capacitors that give that inv_1 the same 50% delay as the pin, interpolated from two capacitor runs and then run once more, which must reproduce the delay within 1%. The full-swing charge over the supply is measured too, once from an ideal ramp and once through the 0 V source, and the two must agree within 3%. It is written to `build/lib/FLAVOUR/KIT/CORNER/CELL.capacitance.csv` but not to Liberty, because the Miller charge that follows the 50% point does not move a driver's delay. A nand2_1 driving four hd inv_1 is 13% slow on its fall with the full-swing value and within 0.6% with the written one (`tests/capacitance.test`).
 
