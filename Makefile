@@ -128,7 +128,7 @@ $(BUILD)/grids/%.row: $$(call netlist_of,$$*) $$(call header_of,$$*) templates/a
 
 # STEP BENCHMARK (not part of CI; writes reports/stepcheck.md)
 
-STEPCHECK_CELLS := inv_1 inv_8 a21oi_1
+STEPCHECK_CELLS := $(TWINS)
 stepcheck_tables = $(foreach kit,$(KITS),$(foreach cell,$(filter $(STEPCHECK_CELLS),$(TWINS_$(kit))),$(BUILD)/stepcheck/extracted/$(kit)/tt_060C_1v80/$(cell).csv))
 stepcheck: $(stepcheck_tables)
 	$(TCLSH) scripts/stepcheck_report.tcl $^

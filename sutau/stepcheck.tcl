@@ -217,7 +217,7 @@ proc sutau::stepcheck::report {rows} {
 
     set lines [list "# Step benchmark" "" \
         "Written by scripts/stepcheck_report.tcl (make stepcheck); do not edit." "" \
-        "Each cell is simulated at the four corners and the middle point of its grid with the product step cap (one fortieth of the fastest of the input ramp, the expected output edge and 0.8 ns), and then with the cap halved until two halvings agree in every figure within ${::sutau::stepcheck::settle_pct}% or ${::sutau::stepcheck::settle_ps} ps. The finer of the two is the reference. Every delay and transition of every arc and side state must lie within ${bound_pct}% or ${bound_ps} ps of it. Coarser caps are simulated beside it as candidates for a cheaper rule." "" \
+        "Each cell is simulated at the four corners and the middle point of its grid with the product step cap (one fortieth of the faster of the input ramp and the expected output edge, not below a twentieth of the slower and not above 0.8 ns), and then with the cap halved until two halvings agree in every figure within ${::sutau::stepcheck::settle_pct}% or ${::sutau::stepcheck::settle_ps} ps. The finer of the two is the reference. Every delay and transition of every arc and side state must lie within ${bound_pct}% or ${bound_ps} ps of it. Coarser caps are simulated beside it as candidates for a cheaper rule." "" \
         "| kit | cell | corner | grid point | figures | reference cap | worst at 1/40 | outside | [join [lmap divisor $candidates {string cat "worst at 1/$divisor | outside"}] { | }] |" \
         "|[string repeat ---| [expr {8 + 2 * [llength $candidates]}]]"]
     set misses 0
