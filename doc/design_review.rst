@@ -3,7 +3,7 @@ Design review
 
 We keep here the eleven findings of the design review of the plan (*Design
 review of the architecture*), each with the fix it led to in *Sutau
-architecture* and the test or run that now covers it. So far inv_1, nand2_1 and a21oi_1 are characterised in both kits, plain at
+architecture* and the test or run that now covers it. All twelve cells of the plan are characterised in both kits, plain at
 25 C and extracted at 25 C and 60 C, so a finding whose test belongs to a
 later part is marked open with the issue that will build it. The second table holds four cases from a second review of the
 plan and what we did about each.
@@ -111,8 +111,9 @@ plan and what we did about each.
        depend on LVS, and the fault's build remakes only the plain hd
        targets.
      - Covered. ``scripts/lvs.tcl`` compares each extracted cell with the
-       kit's own schematic and writes ``build/netlists/extracted/KIT/CELL.spice``
-       only on a match, property errors included, and no plain target depends
+       kit's own schematic and writes
+       ``build/netlists/extracted/KIT/sky130_fd_sc_KIT__CELL.spice`` only on a
+       match, property errors included, and no plain target depends
        on it. ``tests/extract.test`` has a matching pair, a width outside the
        kit tolerance and a gate on the wrong net (cases 4.1 to 4.3). The
        planted inv_1 pull-down fault rebuilds only plain hd targets, and
@@ -235,10 +236,20 @@ plan and what we did about each.
        delay 5.2% fast at 466.5 ps and 15.34 fF, and the first round of the
        midpoint study found cell centres at 1.83 times the 5% or 2 ps bound
        on that cell, and at 3.05 times on the plain hd inv_1 at 25 C.
-     - Fixed. ``make grids`` refines the grid of every characterised cell
-       until every midpoint and cell centre of every table uses at most three
+     - Fixed. ``make grids`` refines the grid of every twin in every flavour
+       and corner until every midpoint and cell centre of every table uses at most three
        quarters of the bound, for at most four rounds and fifteen points an
        axis (``reports/grids.md`` gives the share before and after for every
        cell, flavour and corner). ``tests/gridstudy.test`` checks the
        interpolation off the grid and in the last interval, and the splitting
        rule both ways round.
+   * - B5
+     - Magic writes the same coupling capacitors in another order, and with
+       their nodes swapped, from one run to the next. Every re-extraction
+       then changed the text of the extracted netlists, and with it the
+       cache key of every extracted deck, so all of them were simulated
+       again.
+     - Fixed. Our reader sorts the capacitors by their nodes and numbers them
+       afresh, so a second Magic run gives the same netlist
+       (``tests/extract.test``, case 1.1a), and a ``make`` after it runs no
+       simulation.
