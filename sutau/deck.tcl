@@ -101,13 +101,15 @@ proc sutau::deck::timing {header slew load drive {divisor 40}} {
     set swing [expr {([dict get $header slew_upper_threshold_pct_rise] - [dict get $header slew_lower_threshold_pct_rise]) / 100.0}]
     set derate [dict get $header slew_derate_from_library]
     # The window ends one ramp and three expected edges after the input
-    # starts, plus 0.3 ns; an output still moving there fails the settle check.
+    # starts, plus 0.6 ns; an output still moving there fails the settle check.
+    # With 0.3 ns the hdll o22ai_1 output stood at 1.73 V after a 10 ps input
+    # into 0.5 fF at 60 C, since its inner stack node charges slowly.
     if {$drive eq ""} {
         set edge Inf
         set window [expr {2 * $ramp + 10e-9}]
     } else {
         set edge [expr {$drive * $load * $derate / $swing * 1e-9}]
-        set window [expr {$ramp + 3 * $edge + 0.3e-9}]
+        set window [expr {$ramp + 3 * $edge + 0.6e-9}]
     }
     # The step follows the faster of the input ramp and the output edge, but
     # not below a twentieth of the slower. A gate's output swings no faster
@@ -195,7 +197,7 @@ proc sutau::deck::point_lines {header vdd cell pin sense levels tag slew load dr
         } else {
             lappend lines "meas tran ${code}t_$tag trig v($output) val=$upper fall=1 targ v($output) val=$lower fall=1"
         }
-        lappend lines "meas tran ${settle}_$tag find v($output) at=$settled"
+        lappend lines "meas tran ${settle}_$tag find v($output) at=[format %.6g $settled]"
     }
     return $lines
 }

@@ -111,19 +111,19 @@ test deck-2.6 {buf_1: a rising input measures the rising output and settles high
 
 test deck-3.1 {hd, 0.3 ns and 1 fF: ramp 0.5 ns, edge 0.25 ns, so the step is 0.25 ns / 40} -body {
     dict values [sutau::deck::timing $headers(hd) 0.3 0.001 $drive]
-} -match close -result {5e-10 1.55e-9 6.25e-12}
+} -match close -result {5e-10 1.85e-9 6.25e-12}
 
 test deck-3.2 {hd, 0.3 ns and 10 fF: edge 2.5 ns, so the ramp sets the step} -body {
     dict values [sutau::deck::timing $headers(hd) 0.3 0.01 $drive]
-} -match close -result {5e-10 8.3e-9 1.25e-11}
+} -match close -result {5e-10 8.6e-9 1.25e-11}
 
 test deck-3.3 {hd, 1.5 ns and 1 fF: the edge sets the step} -body {
     dict values [sutau::deck::timing $headers(hd) 1.5 0.001 $drive]
-} -match close -result {2.5e-9 3.55e-9 6.25e-12}
+} -match close -result {2.5e-9 3.85e-9 6.25e-12}
 
 test deck-3.4 {hdll, 0.3 ns and 1 fF: ramp 0.375 ns, edge 0.1875 ns} -body {
     dict values [sutau::deck::timing $headers(hdll) 0.3 0.001 $drive]
-} -match close -result {3.75e-10 1.2375e-9 4.6875e-12}
+} -match close -result {3.75e-10 1.5375e-9 4.6875e-12}
 
 test deck-3.5 {no drive: the ramp alone sets the step, 10 ns of settling} -body {
     dict values [sutau::deck::timing $headers(hd) 0.3 0.001 ""]
@@ -194,11 +194,11 @@ test deck-3.9 {each transient stops one window after t1, before the unused secon
 
 test deck-3.10 {hd stop times against a hand calculation: 0.02 ns plus one window} -body {
     lmap point [points $decks(hd)] {lindex $point 5}
-} -match close -result {1.57e-9 1.57e-9 8.32e-9 8.32e-9 3.57e-9 3.57e-9 1.032e-8 1.032e-8}
+} -match close -result {1.87e-9 1.87e-9 8.62e-9 8.62e-9 3.87e-9 3.87e-9 1.062e-8 1.062e-8}
 
 test deck-3.11 {the output levels are taken in the last 1% of the window} -body {
     regexp -all -inline -line {^meas tran s[ab]_0_0_0 find v\(y\) at=(\S+)$} $decks(hd)
-} -result {{meas tran sa_0_0_0 find v(y) at=1.5545e-9} 1.5545e-9 {meas tran sb_0_0_0 find v(y) at=1.5545e-9} 1.5545e-9}
+} -result {{meas tran sa_0_0_0 find v(y) at=1.8515e-09} 1.8515e-09 {meas tran sb_0_0_0 find v(y) at=1.8515e-09} 1.8515e-09}
 
 test deck-3.12 {every point measures both delays, both slews and both levels} {
     sutau::spice::expected_names $decks(hd)

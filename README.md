@@ -51,7 +51,7 @@ Netgen compares each extracted cell with the kit's own schematic (hd SPICE, hdll
 
 ### Decks
 
-We run one deck per cell, kit, corner and flavour. Each input has its own source, and the deck's `.control` section sets levels, ramp and load with `alterparam` and `reset`, so the models are read once. Every output edge gets a transient of its own that starts from the DC state before the edge. Inner nodes then hold the charge of a long stay in that state, which is the slowest way there (hdll a21oi_1 A1 rise at 282 ps and 1.09 fF read 3.6% fast when the edge followed another in the same transient). Input ramps run from rail to rail in the table slew times the derate over the slew threshold span (hd: s/0.6, hdll: 1.25 s), and measured 20-80% output times are written divided by the derate. The internal step is capped at one fortieth of the faster of the input ramp and the expected output edge, but not below a twentieth of the slower of the two, and never above 0.8 ns, so no step exceeds 20 ps. A gate's output swings no faster than its input crosses the high-gain region, and an input ramp much shorter than the output edge is over before the output moves, so a finer cap buys nothing there. The transient ends one ramp and three expected edges after the input starts, plus 0.3 ns; an output that has not settled to within 2% of its rail by then fails the deck.
+We run one deck per cell, kit, corner and flavour. Each input has its own source, and the deck's `.control` section sets levels, ramp and load with `alterparam` and `reset`, so the models are read once. Every output edge gets a transient of its own that starts from the DC state before the edge. Inner nodes then hold the charge of a long stay in that state, which is the slowest way there (hdll a21oi_1 A1 rise at 282 ps and 1.09 fF read 3.6% fast when the edge followed another in the same transient). Input ramps run from rail to rail in the table slew times the derate over the slew threshold span (hd: s/0.6, hdll: 1.25 s), and measured 20-80% output times are written divided by the derate. The internal step is capped at one fortieth of the faster of the input ramp and the expected output edge, but not below a twentieth of the slower of the two, and never above 0.8 ns, so no step exceeds 20 ps. A gate's output swings no faster than its input crosses the high-gain region, and an input ramp much shorter than the output edge is over before the output moves, so a finer cap buys nothing there. The transient ends one ramp and three expected edges after the input starts, plus 0.6 ns; an output that has not settled to within 2% of its rail by then fails the deck.
 
 Each pin is run in every side state under which the output follows it, and the written arc holds the slowest state at every grid point. o22ai_1 has three side states a pin and mux2i_1 six runs in all. A pin whose sense depends on the side state (xnor2_1 A and B, mux2i_1 S) gets a positive_unate and a negative_unate arc, each with a `when` that names its states, and each holds the slowest of its own states. A measurement that fails stops its deck, and that cell gets no Liberty.
 
