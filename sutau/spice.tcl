@@ -72,14 +72,48 @@ proc sutau::spice::expected_names {deck_text} {
 }
 
 # Lines of a log that make a run worthless
-proc sutau::spice::errors {log} {
+# ngspice can stop a transient a few ulps short of its stop time, when its
+# last step would be shorter than the least it takes (2.67438 ns stop, a
+# 2.93e-24 s step left, in a hdll buf_1 deck). Every point up to the stop is
+# then computed, so a step of under 1e-18 s left at a stop time of the deck
+# is not an error; any other short step is.
+proc sutau::spice::errors {log {stops {}}} {
     set found {}
+    set excused 0
     foreach line [split $log \n] {
+        if {[regexp -nocase {timestep too small; time = ([^,\s]+), timestep = ([^:\s]+)} $line -> time step]
+                && [sutau::util::is_number $time] && [sutau::util::is_number $step] && $step < 1e-18} {
+            set last 0
+            foreach stop $stops {
+                if {abs($time - $stop) <= 1e-6 * $stop} {
+                    set last 1
+                }
+            }
+            if {$last} {
+                incr excused
+                continue
+            }
+        }
+        if {$excused && [regexp -nocase {^\s*tran simulation\(s\) aborted} $line]} {
+            incr excused -1
+            continue
+        }
         if {[regexp -nocase {^\s*(error|fatal)\y|timestep too small|simulation\(s\) aborted|no such command|unable to open|undefined parameter|too (few|many) parameters} $line]} {
             lappend found [string trim $line]
         }
     }
     return $found
+}
+
+# Stop times of every transient of a deck
+proc sutau::spice::stops {deck_text} {
+    set stops {}
+    foreach {line stop} [regexp -all -inline -line -nocase {^\s*tran\s+\S+\s+(\S+)} $deck_text] {
+        if {[sutau::util::is_number $stop]} {
+            lappend stops $stop
+        }
+    }
+    return $stops
 }
 
 # Measured values by name. Every expected name must be printed once with a
@@ -146,7 +180,7 @@ proc sutau::spice::run {deck folder} {
     if {$status} {
         error "$deck: ngspice failed ($message); see $log"
     }
-    set found [errors $text]
+    set found [errors $text [stops [sutau::util::read_file $deck]]]
     if {[llength $found]} {
         error "$deck: ngspice reported [join [lrange $found 0 2] {; }]; see $log"
     }

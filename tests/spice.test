@@ -225,6 +225,26 @@ test spice-5.1 {a log with Timestep too small is an error} {
     sutau::spice::errors "No. of Data Rows : 12\ndoAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-21: cause unrecorded.\n\ntran simulation(s) aborted\n"
 } {{doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-21: cause unrecorded.} {tran simulation(s) aborted}}
 
+test spice-5.1a {a step of 2.93e-24 s left at a stop time of the deck is not an error} {
+    sutau::spice::errors "doAnalyses: TRAN:  Timestep too small; time = 2.67438e-09, timestep = 2.93e-24: trouble with node \"va#branch\"\n\ntran simulation(s) aborted\n" {1.2e-09 2.67438e-09}
+} {}
+
+test spice-5.1b {the same short step at a time that is no stop time is an error} {
+    llength [sutau::spice::errors "doAnalyses: TRAN:  Timestep too small; time = 2.6e-09, timestep = 2.93e-24: trouble with node \"va#branch\"\n\ntran simulation(s) aborted\n" {2.67438e-09}]
+} 2
+
+test spice-5.1c {a step just past 1e-18 s left at a stop time is an error} {
+    llength [sutau::spice::errors "doAnalyses: TRAN:  Timestep too small; time = 2.67438e-09, timestep = 1.1e-18: cause unrecorded.\ntran simulation(s) aborted\n" {2.67438e-09}]
+} 2
+
+test spice-5.1d {one excused stop does not excuse a second aborted transient} {
+    sutau::spice::errors "doAnalyses: TRAN:  Timestep too small; time = 2.67438e-09, timestep = 2.93e-24: cause unrecorded.\ntran simulation(s) aborted\ntran simulation(s) aborted\n" {2.67438e-09}
+} {{tran simulation(s) aborted}}
+
+test spice-5.1e {stop times are read from the tran lines of a deck} {
+    sutau::spice::stops "* deck\ntran 2.344e-12 2.67438e-09 0 2.344e-12\nmeas tran x find v(y) at=1e-9\ntran 1e-12 5e-09 0 1e-12\n"
+} {2.67438e-09 5e-09}
+
 test spice-5.2 {the measured log has no error} {
     sutau::spice::errors $log
 } {}
