@@ -28,6 +28,13 @@ include $(BUILD)/twins.mk
 
 cells_of = $(filter $(CELLS),$(TWINS_$(1)))
 
+# A cell whose model misses a sign-off check is characterised but left out
+# of the merged library, and stands on signoff/pending as
+# CONFIG:liberty:sky130_fd_sc_KIT__CELL/CORNER/present.
+config_of = $(2)$(if $(filter plain,$(1)),_plain)
+left_out = $(shell sed -n 's|^$(call config_of,$(1),$(2)):liberty:sky130_fd_sc_$(2)__\([a-z0-9_]*\)/$(3)/present .*|\1|p' signoff/pending)
+merged_cells = $(filter-out $(call left_out,$(1),$(2),$(3)),$(call cells_of,$(2)))
+
 # NAMES
 
 # Stems are FLAVOUR/KIT/CORNER/CELL
@@ -99,8 +106,8 @@ $(BUILD)/lib/%.lib: $(BUILD)/meas/%.meas $(BUILD)/meas/%.capacitance.meas $$(cal
 	$(TCLSH) scripts/liberty.tcl $(subst /, ,$*) $< $(BUILD)/meas/$*.capacitance.meas $(call header_of,$*) $@
 
 define merged
-$(call library_of,$(1),$(2),$(3)): $(foreach cell,$(call cells_of,$(2)),$(BUILD)/lib/$(1)/$(2)/$(3)/$(cell).lib) $(BUILD)/headers/$(2).tcl scripts/merge.tcl $(PACKAGE)
-	$(TCLSH) scripts/merge.tcl $(1) $(2) $(3) $(BUILD)/headers/$(2).tcl $$@ $(foreach cell,$(call cells_of,$(2)),$(BUILD)/lib/$(1)/$(2)/$(3)/$(cell).lib)
+$(call library_of,$(1),$(2),$(3)): $(foreach cell,$(call cells_of,$(2)),$(BUILD)/lib/$(1)/$(2)/$(3)/$(cell).lib) $(BUILD)/headers/$(2).tcl scripts/merge.tcl signoff/pending $(PACKAGE)
+	$(TCLSH) scripts/merge.tcl $(1) $(2) $(3) $(BUILD)/headers/$(2).tcl $$@ $(foreach cell,$(call merged_cells,$(1),$(2),$(3)),$(BUILD)/lib/$(1)/$(2)/$(3)/$(cell).lib)
 endef
 $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),$(eval $(call merged,$(flavour),$(kit),$(corner))))))
 

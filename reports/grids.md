@@ -48,19 +48,19 @@ The last two columns give the largest share of the bound at any midpoint, over e
 | extracted | hdll | tt_025C_1v80 | nand2_1 | 97.88 | 1.4996 | 3 | 9 x 7 | 2 | 1.294 | 0.708 |
 | extracted | hdll | tt_025C_1v80 | nand3_1 | 96.12 | 1.4995 | 3 | 8 x 7 | 2 | 0.914 | 0.721 |
 | extracted | hdll | tt_025C_1v80 | nor2_1 | 46.70 | 1.5000 | 3 | 9 x 7 | 2 | 1.719 | 0.737 |
-| extracted | hdll | tt_025C_1v80 | o22ai_1 | 42.81 | 1.5001 | 3 | 7 x 7 | not studied | - | - |
+| extracted | hdll | tt_025C_1v80 | o22ai_1 | 42.81 | 1.5001 | 3 | 8 x 7 | 2 | 0.849 | 0.715 |
 | extracted | hdll | tt_025C_1v80 | xnor2_1 | 45.37 | 1.5001 | 3 | 8 x 7 | 2 | 1.102 | 0.665 |
 | extracted | hdll | tt_060C_1v80 | a21oi_1 | 45.97 | 1.5001 | 3 | 9 x 7 | 2 | 1.591 | 0.736 |
 | extracted | hdll | tt_060C_1v80 | buf_1 | 77.60 | 1.5000 | 3 | 7 x 7 | 1 | 0.652 | 0.652 |
 | extracted | hdll | tt_060C_1v80 | inv_1 | 99.32 | 1.5000 | 3 | 10 x 10 | 3 | 1.615 | 0.748 |
 | extracted | hdll | tt_060C_1v80 | inv_2 | 199.50 | 1.4999 | 3 | 11 x 12 | 3 | 1.849 | 0.642 |
-| extracted | hdll | tt_060C_1v80 | inv_4 | 398.80 | 1.4998 | 3 | 7 x 7 | not studied | - | - |
-| extracted | hdll | tt_060C_1v80 | inv_8 | 797.20 | 1.4994 | 3 | 7 x 7 | not studied | - | - |
+| extracted | hdll | tt_060C_1v80 | inv_4 | 398.80 | 1.4998 | 3 | 12 x 11 | 3 | 2.133 | 0.705 |
+| extracted | hdll | tt_060C_1v80 | inv_8 | 797.20 | 1.4994 | 3 | 11 x 11 | 2 | 2.391 | 0.749 |
 | extracted | hdll | tt_060C_1v80 | mux2i_1 | 44.04 | 1.5000 | 3 | 8 x 7 | 2 | 0.846 | 0.696 |
 | extracted | hdll | tt_060C_1v80 | nand2_1 | 98.09 | 1.4996 | 3 | 9 x 7 | 2 | 1.154 | 0.705 |
 | extracted | hdll | tt_060C_1v80 | nand3_1 | 96.30 | 1.4996 | 3 | 8 x 7 | 2 | 0.898 | 0.713 |
 | extracted | hdll | tt_060C_1v80 | nor2_1 | 46.93 | 1.5000 | 3 | 9 x 7 | 2 | 1.609 | 0.741 |
-| extracted | hdll | tt_060C_1v80 | o22ai_1 | 42.84 | 1.5001 | 3 | 7 x 7 | not studied | - | - |
+| extracted | hdll | tt_060C_1v80 | o22ai_1 | 42.84 | 1.5001 | 3 | 8 x 7 | 2 | 0.810 | 0.690 |
 | extracted | hdll | tt_060C_1v80 | xnor2_1 | 45.56 | 1.5001 | 3 | 8 x 7 | 2 | 1.113 | 0.674 |
 | plain | hd | tt_025C_1v80 | a21oi_1 | 70.40 | 1.4998 | 3 | 12 x 10 | 3 | 2.504 | 0.669 |
 | plain | hd | tt_025C_1v80 | buf_1 | 113.10 | 1.5000 | 3 | 8 x 7 | 2 | 1.069 | 0.666 |
@@ -72,7 +72,7 @@ The last two columns give the largest share of the bound at any midpoint, over e
 | plain | hd | tt_025C_1v80 | nand2_1 | 141.40 | 1.4995 | 3 | 12 x 12 | 3 | 1.947 | 0.725 |
 | plain | hd | tt_025C_1v80 | nand3_1 | 140.50 | 1.4993 | 3 | 10 x 10 | 3 | 1.682 | 0.724 |
 | plain | hd | tt_025C_1v80 | nor2_1 | 71.15 | 1.5000 | 3 | 12 x 10 | 3 | 2.587 | 0.676 |
-| plain | hd | tt_025C_1v80 | o22ai_1 | 68.63 | 1.4998 | 3 | 7 x 7 | not studied | - | - |
+| plain | hd | tt_025C_1v80 | o22ai_1 | 68.63 | 1.4998 | 3 | 9 x 7 | 2 | 1.276 | 0.687 |
 | plain | hd | tt_025C_1v80 | xnor2_1 | 70.26 | 1.4998 | 3 | 10 x 8 | 3 | 2.091 | 0.728 |
 | plain | hdll | tt_025C_1v80 | a21oi_1 | 54.39 | 1.4999 | 3 | 10 x 7 | 2 | 1.433 | 0.633 |
 | plain | hdll | tt_025C_1v80 | buf_1 | 87.80 | 1.5000 | 3 | 7 x 7 | 1 | 0.710 | 0.710 |
@@ -84,5 +84,5 @@ The last two columns give the largest share of the bound at any midpoint, over e
 | plain | hdll | tt_025C_1v80 | nand2_1 | 114.30 | 1.4996 | 3 | 11 x 9 | 2 | 1.061 | 0.674 |
 | plain | hdll | tt_025C_1v80 | nand3_1 | 102.40 | 1.4999 | 3 | 10 x 8 | 2 | 0.938 | 0.654 |
 | plain | hdll | tt_025C_1v80 | nor2_1 | 55.09 | 1.5000 | 3 | 11 x 7 | 3 | 1.472 | 0.705 |
-| plain | hdll | tt_025C_1v80 | o22ai_1 | 52.41 | 1.5000 | 3 | 7 x 7 | not studied | - | - |
+| plain | hdll | tt_025C_1v80 | o22ai_1 | 52.41 | 1.5000 | 3 | 9 x 7 | 2 | 0.793 | 0.689 |
 | plain | hdll | tt_025C_1v80 | xnor2_1 | 54.26 | 1.4999 | 3 | 8 x 7 | 2 | 0.966 | 0.714 |
