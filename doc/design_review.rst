@@ -76,31 +76,37 @@ plan and what we did about each.
        hold.
      - The second simulation measures the same charge with another stimulus,
        an inv_1 of the same kit driving the pin through a 0 V source.
-     - Every capacitance deck runs it for every pin in every side state: an
-       inv_1 of the same kit drives the pin through a 0 V source, and its
-       charge over each edge must lie within 3% of the ideal ramp's, or the
-       cell gets no Liberty. ``tests/capacitance.test`` holds the cases just
-       past 3% both ways and one edge's charge doubled.
+     - Covered. Every capacitance deck runs it for every pin in every side
+       state: an inv_1 of the same kit drives the pin through a 0 V source,
+       and its charge over each edge must lie within 3% of the ideal ramp's,
+       or the cell gets no Liberty. Over all twelve cells, both kits and all
+       three flavour and corner sets, the worst agreement is -1.37% (hdll
+       o22ai_1 A1 rise, extracted, 60 C; ``make all`` on commit 5d426df).
+       ``tests/capacitance.test`` holds the cases just past 3% both ways and
+       one edge's charge doubled.
    * - R7
      - high
      - A step cap tied to the input ramp is far too coarse where a slow input
        drives a light load. a21oi_1 at 1.5 ns and 0.5 fF fell in 13.6 ps
        against 43.3 ps with a settled step.
-     - The step is capped at one fortieth of the fastest of the input ramp,
-       the expected output edge and 0.8 ns.
-     - Covered. ``tests/deck.test`` checks that the decks cap the step at one
-       fortieth of the fastest of the input ramp, a lower bound on the
-       expected output edge and 0.8 ns. ``make stepcheck`` runs inv_1, inv_8
-       and a21oi_1 of both kits at 60 C on extracted netlists at the plan's
-       two opposite grid corners, at the other two corners and at the middle
+     - The step is capped at one fortieth of the faster of the input ramp and
+       the expected output edge. We add a floor of a twentieth of the slower
+       of the two, which cut the capped steps of an hd inv_8 grid about
+       eightfold and kept every step benchmark figure within its bound, and
+       a ceiling of 0.8 ns.
+     - Covered. ``tests/deck.test`` checks the cap against hand figures,
+       just inside and just past the twentieth floor both ways and at the
+       0.8 ns ceiling (cases 3.1 to 3.8e). ``make stepcheck`` runs every
+       twin of both kits at 60 C on extracted netlists at the plan's two
+       opposite grid corners, at the other two corners and at the middle
        point, and halves the cap until the figures settle
-       (``reports/stepcheck.md``). Every figure of the product cap lies
-       within 0.5% or 0.2 ps of the settled value at all five points. The
-       closest to the bound is the hd a21oi_1 fall transition at the middle
-       of the grid, +0.27% (+0.18 ps).
-       Before the 0.8 ns ceiling the a21oi_1 fall transition missed by
-       +0.51% (hd) and +0.54% (hdll) at the slowest slew and largest load.
-       ``tests/stepcheck.test`` holds the cases just past both limits.
+       (``reports/stepcheck.md``). Every figure of the product cap of all 24
+       cells lies within 0.5% or 0.2 ps of the settled value at all five
+       points. The closest to the bound is the hd a21oi_1 fall transition at
+       the middle of the grid, +0.27% (+0.18 ps). Before the 0.8 ns ceiling
+       the a21oi_1 fall transition missed by +0.51% (hd) and +0.54% (hdll) at
+       the slowest slew and largest load. ``tests/stepcheck.test`` holds the
+       cases just past both limits.
    * - R8
      - high
      - LVS compared extracted netlists with our plain ones, so the planted
@@ -253,3 +259,33 @@ plan and what we did about each.
        afresh, so a second Magic run gives the same netlist
        (``tests/extract.test``, case 1.1a), and a ``make`` after it runs no
        simulation.
+   * - B6
+     - ngspice can end a transient a few ulps short of its stop time, when
+       the last step would be shorter than the least it takes. A hdll buf_1
+       deck stopped at 2.67438 ns with a step of 2.93e-24 s left, reported
+       the step as too small and aborted, although every point up to the
+       stop had been computed. Out of 300 random stop times and step caps
+       around that point none failed, so it is rare but not absent.
+     - Handled. A step of under 1e-18 s left at one of the deck's own stop
+       times is not counted as an error, and the line that reports the
+       aborted transient is then passed over once. Any other short step, or
+       a longer one, still fails the deck (``tests/spice.test``, cases 5.1a
+       to 5.1e).
+   * - B7
+     - With a window of one ramp, three expected edges and 0.3 ns, the hdll
+       o22ai_1 output stood at 1.73 V after a 10 ps input into 0.5 fF at
+       60 C, short of the 2% settle check, since its inner stack node
+       charges slowly.
+     - Fixed. The window keeps 0.6 ns past the edges, after which the same
+       point settles within 0.2% (``tests/deck.test``, cases 3.1 to 3.4 and
+       3.10).
+   * - B8
+     - The sign-off command takes pin capacitance as the charge over swing
+       and accepts a factor of 1.35 either way. For the extracted hdll
+       buf_1 the delay-equivalent fall capacitance of A is 1.742 fF at 25 C
+       against 2.367 fF of charge over swing, a factor of 1.359 (1.352 at
+       60 C).
+     - Open. The cell is left out of the extracted hdll libraries and its
+       two ``present`` items stand on ``signoff/pending`` with these figures,
+       so ``signoff/hdll.toml`` reads SIGNOFF OPEN. The hd twin (1.309) and
+       the plain hdll buf_1 pass.

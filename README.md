@@ -2,7 +2,7 @@
 
 Sutau characterises standard cells of the SkyWater sky130 kits `sky130_fd_sc_hd` and `sky130_fd_sc_hdll` in ngspice and writes Liberty that OpenSTA and Yosys read. Every table comes from our own ngspice runs; from the kits we take netlists, LEF areas and the Liberty header's units, thresholds and slew derate.
 
-The first release characterises twelve cells in both kits: inv_1, inv_2, inv_4, inv_8, buf_1, nand2_1, nor2_1, nand3_1, o22ai_1, a21oi_1, mux2i_1 and xnor2_1. The delivered libraries are built on netlists that Magic extracts from the kit GDS, with parasitic capacitance, at tt and 1.80 V, at 25 C and 60 C. The plain libraries are built on the kits' schematic netlists at 25 C only and serve as a cross-check. `signoff/pending` lists everything that is not built yet.
+The first release characterises twelve cells in both kits: inv_1, inv_2, inv_4, inv_8, buf_1, nand2_1, nor2_1, nand3_1, o22ai_1, a21oi_1, mux2i_1 and xnor2_1. The extracted hdll library leaves buf_1 out for now (see the sign-off figures below). The delivered libraries are built on netlists that Magic extracts from the kit GDS, with parasitic capacitance, at tt and 1.80 V, at 25 C and 60 C. The plain libraries are built on the kits' schematic netlists at 25 C only and serve as a cross-check. `signoff/pending` lists everything that is not built yet.
 
 ## Set-up
 
@@ -32,14 +32,16 @@ make check    # the flow, the tests and every sign-off run, then the pending lis
 
 ## Sign-off figures
 
-These figures come from `signoff run signoff/NAME.toml` on commit 0dcd32d (2026-12-20), after `make all` on that commit. The kit median is the command's own figure. The arc errors are read from the arcs items of `build/signoff/NAME/report.json`, as (table - ngspice) / ngspice against the slowest side state that ngspice gave. The sign-off command compares the 60 C corner with ngspice but not with the kit, since the kit ships no library at 60 C.
+These figures come from `signoff run signoff/NAME.toml` on the tree of commit 5d426df (2026-12-20), after `make all` and `make samples` on it. The kit median is the command's own figure. The arc errors are read from the arcs items of `build/signoff/NAME/report.json`, as (table - ngspice) / ngspice against the slowest side state that ngspice gave. The sign-off command compares the 60 C corner with ngspice but not with the kit, since the kit ships no library at 60 C.
 
-| configuration | netlists | corners | verdict | kit median, 25 C | worst arc between grid points | worst arc on a grid point |
-|---|---|---|---|---|---|---|
-| `signoff/hd.toml` | extracted | 25 C, 60 C | SIGNOFF PASS | 6.71% | -3.66%, a21oi_1 B1 to Y fall delay at 60 C (35.26 ps against 36.60 ps) | -0.57%, nand2_1 A to Y fall transition at 25 C |
-| `signoff/hdll.toml` | extracted | 25 C, 60 C | SIGNOFF PASS | 6.83% | -3.15%, a21oi_1 B1 to Y fall delay at 25 C (41.78 ps against 43.14 ps) | -0.77%, inv_1 A to Y rise transition at 25 C |
-| `signoff/hd_plain.toml` | plain | 25 C | SIGNOFF PASS | 6.85% | -1.52%, nand2_1 B to Y fall delay (455.5 ps against 462.6 ps) | -0.53%, nand2_1 B to Y rise transition |
-| `signoff/hdll_plain.toml` | plain | 25 C | SIGNOFF PASS | 8.41% | -1.58%, a21oi_1 B1 to Y rise delay (706.0 ps against 717.3 ps) | -0.73%, nand2_1 A to Y rise transition |
+| configuration | netlists | corners | cells | verdict | kit median, 25 C | worst arc between grid points | worst arc on a grid point |
+|---|---|---|---|---|---|---|---|
+| `signoff/hd.toml` | extracted | 25 C, 60 C | 12 | SIGNOFF PASS | 5.50% | -3.62%, a21oi_1 B1 to Y fall delay at 60 C (35.27 ps against 36.60 ps) | -0.78%, xnor2_1 A to Y rise transition at 25 C |
+| `signoff/hdll.toml` | extracted | 25 C, 60 C | 11 of 12 | SIGNOFF OPEN | 4.90% | -3.15%, a21oi_1 B1 to Y fall delay at 25 C (41.78 ps against 43.14 ps) | -0.77%, inv_1 A to Y rise transition at 25 C |
+| `signoff/hd_plain.toml` | plain | 25 C | 12 | SIGNOFF PASS | 7.93% | -3.11%, nand3_1 C to Y fall delay (104.9 ps against 108.2 ps) | -0.66%, xnor2_1 B to Y rise transition |
+| `signoff/hdll_plain.toml` | plain | 25 C | 12 | SIGNOFF PASS | 11.20% | -2.68%, o22ai_1 B2 to Y fall delay (94.77 ps against 97.38 ps) | -0.73%, nand2_1 A to Y rise transition |
+
+The extracted hdll library leaves buf_1 out, so `signoff/hdll.toml` is open on its two `present` items, which stand on `signoff/pending`. Its A pin's delay-equivalent fall capacitance (1.742 fF at 25 C, 1.769 fF at 60 C) lies 1.359 and 1.352 times below the charge over swing that the command simulates (2.367 and 2.392 fF), past the command's factor of 1.35. The hd twin is at 1.309, and the plain hdll buf_1 passes. The four extracted libraries run from 138 to 164 kB; copies of them are committed under `lib/`, and each extracted configuration checks that a rebuild gives the same tables.
 
 ## Method
 
@@ -59,7 +61,7 @@ Pin capacitance has a deck of its own, at the grid's middle slew and load, in ev
 
 Every grid starts with seven input slews, geometric from 10 ps to 1.5 ns, and seven loads, geometric from 0.5 fF to the cell's largest load, where its slowest output transition reaches 1.5 ns with a 10 ps input. Seven by seven is too coarse between grid points. In the first round of the midpoint study, bilinear interpolation missed ngspice at cell centres by up to 3.62 times the arcs check's bound of 5% or 2 ps (plain hd inv_4), and by 3.22 times on an extracted grid (hd inv_8 at 25 C) (`reports/grids.md`). The study therefore refines every grid of every twin, flavour and corner. Each round simulates the grid with the midpoint of every interval of both axes and every cell centre in one deck, and splits each interval whose midpoint or centre uses more than three quarters of the bound. A point measured in an earlier round is not simulated again. The remaining quarter is left for the difference between our decks and the sign-off command's runs, which agree within 0.61% on grid points. The study stops after four rounds, and an axis takes at most fifteen points, the worst intervals first. All 72 grids ended within three quarters of the bound after at most three rounds, at sizes from 7 x 7 (buf_1) to 12 x 15 (plain hd inv_8). Of the 72 studies, 50 ran with the step cap before its twentieth floor (one fortieth of the faster of ramp and edge, up to 0.8 ns) and 22 with the present decks; on full grids of hd a21oi_1 and hd inv_8 at 60 C and hdll xnor2_1 at 25 C the two caps agree within 0.38% or 0.07 ps, a small part of the margin. `make grids` runs the largest-load searches and the studies and writes `templates/grids.tcl` and `reports/grids.md`, which are committed. CI does not run it.
 
-`make stepcheck` checks the step cap. It runs inv_1, inv_8 and a21oi_1 of both kits at 60 C on extracted netlists at the two opposite grid corners (slowest slew with the smallest load, fastest slew with the largest), at the other two corners and at the middle of the grid, halves the cap until two halvings agree within 0.05% or 0.02 ps, and requires every delay and transition of the product cap to lie within 0.5% or 0.2 ps of that reference. The slow-slew, large-load corner is included because the cap moves fall transitions most there, and the plan's two corners do not reach it. Without the 0.8 ns ceiling, one fortieth of a 2.5 ns edge put the a21oi_1 fall transition 0.51% (hd) and 0.54% (hdll) above the reference at that corner. With it, every figure of all six cells lies within the bound at all five points, the closest to it being the hd a21oi_1 fall transition at the middle of the grid, +0.27% (+0.18 ps) (`reports/stepcheck.md`, `make stepcheck` on the committed grids). Caps of one twentieth and one tenth are run beside it as candidates for a cheaper rule, and both miss at the middle of the a21oi_1 grid. CI does not run it.
+`make stepcheck` checks the step cap. It runs every twin of both kits at 60 C on extracted netlists at the two opposite grid corners (slowest slew with the smallest load, fastest slew with the largest), at the other two corners and at the middle of the grid, halves the cap until two halvings agree within 0.05% or 0.02 ps, and requires every delay and transition of the product cap to lie within 0.5% or 0.2 ps of that reference. The slow-slew, large-load corner is included because the cap moves fall transitions most there, and the plan's two corners do not reach it. Without the 0.8 ns ceiling, one fortieth of a 2.5 ns edge put the a21oi_1 fall transition 0.51% (hd) and 0.54% (hdll) above the reference at that corner. With the present rule every figure of all 24 cells lies within the bound at all five points, the closest to it being the hd a21oi_1 fall transition at the middle of the grid, +0.27% (+0.18 ps), where the twentieth floor does not act (`reports/stepcheck.md`, `make stepcheck` on commit 5d426df). Caps of one twentieth and one tenth are run beside it as candidates for a cheaper rule, and both miss at the middle of the a21oi_1 grid. CI does not run it.
 
 Decks are cached under `build/cache` by the SHA-256 of their text with every included file in place and the ngspice version, so a second `make` with nothing changed runs no simulation. `SIM_PREFIX` goes in front of every ngspice command, for a scheduler such as `srun -n1`.
 
