@@ -80,7 +80,7 @@ plan and what we did about each.
        state: an inv_1 of the same kit drives the pin through a 0 V source,
        and its charge over each edge must lie within 3% of the ideal ramp's,
        or the cell gets no Liberty. Over all twelve cells, both kits and all
-       three flavour and corner sets, the worst agreement is -1.37% (hdll
+       three flavour and corner sets, the worst agreement is -1.35% (hd
        o22ai_1 A1 rise, extracted, 60 C; ``make all`` on commit 5d426df).
        ``tests/capacitance.test`` holds the cases just past 3% both ways and
        one edge's charge doubled.
