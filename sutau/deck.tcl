@@ -159,7 +159,10 @@ proc sutau::deck::state_text {levels} {
 # Two transients, one for each input edge, each starting from the DC state
 # before its edge. A transient that carried both edges would start the
 # second from the charge the first left on inner nodes (a21oi_1's pull-up
-# node after A1 falls), which is not the slowest way there.
+# node after A1 falls), which is not the slowest way there. Each
+# transient's plot is destroyed once it is measured, because ngspice slows
+# as plots pile up: an hd o22ai_1 deck of 1512 transients took 271 s with
+# them kept and 107 s without, with the same measurements.
 proc sutau::deck::point_lines {header vdd cell pin sense levels tag slew load drive {divisor 40}} {
     set timing [timing $header $slew $load $drive $divisor]
     set ramp [dict get $timing ramp]
@@ -197,7 +200,7 @@ proc sutau::deck::point_lines {header vdd cell pin sense levels tag slew load dr
         } else {
             lappend lines "meas tran ${code}t_$tag trig v($output) val=$upper fall=1 targ v($output) val=$lower fall=1"
         }
-        lappend lines "meas tran ${settle}_$tag find v($output) at=[format %.6g $settled]"
+        lappend lines "meas tran ${settle}_$tag find v($output) at=[format %.6g $settled]" "destroy all"
     }
     return $lines
 }
@@ -416,6 +419,7 @@ proc sutau::deck::capacitance_text {cell kit corner flavour netlist driver_netli
                 "alterparam ccap = \$eq${edge}_$tag" reset $transient \
                 "meas tran x${edge}_$tag trig v(din) val=$half $first=1 targ v(reference) val=$half $second=1"
         }
+        lappend runs "destroy all"
         incr index
     }
 
