@@ -55,8 +55,8 @@ extracted_netlists = $(foreach kit,$(KITS),$(foreach cell,$(TWINS_$(kit)),$(BUIL
 
 # STEPS
 
-.PHONY: all twins headers netlists decks simulate liberty merge samples grids stepcheck check test signoff clean
-all: merge
+.PHONY: all twins headers netlists decks simulate liberty merge effort reports samples grids stepcheck check test signoff clean
+all: merge effort
 
 twins: $(BUILD)/twins.mk
 headers: $(foreach kit,$(KITS),$(BUILD)/headers/$(kit).tcl)
@@ -111,6 +111,52 @@ $(call library_of,$(1),$(2),$(3)): $(foreach cell,$(call cells_of,$(2)),$(BUILD)
 endef
 $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),$(eval $(call merged,$(flavour),$(kit),$(corner))))))
 
+# EFFORT MODEL
+
+# Chain decks hold every arc of one cell at one kit and corner of the
+# extracted flavour, and read the cell's tables and pin capacitance for
+# their windows, steps and side states; one ring-oscillator deck per kit
+# and corner.
+EFFORT_CORNERS := $(CORNERS_extracted)
+effort_stems = $(foreach kit,$(KITS),$(foreach corner,$(EFFORT_CORNERS),$(kit)/$(corner)))
+effort_measurements = $(foreach stem,$(effort_stems),$(foreach cell,$(call cells_of,$(firstword $(subst /, ,$(stem)))),$(BUILD)/effort/$(stem)/$(cell).chains.meas) $(BUILD)/effort/$(stem)/ring.meas)
+
+$(BUILD)/effort/%/cells: $(BUILD)/twins.mk
+	mkdir -p $(@D)
+	echo "$(call cells_of,$*)" > $@
+
+define chain_deck
+$(BUILD)/effort/$(1)/$(2)/$(3).chains.sp: $(BUILD)/meas/extracted/$(1)/$(2)/$(3).meas $(BUILD)/meas/extracted/$(1)/$(2)/$(3).capacitance.meas $(BUILD)/netlists/extracted/$(1)/$(call netlist_name,extracted,$(1),$(3)).spice $(BUILD)/headers/$(1).tcl templates/chain.sp templates/grids.tcl scripts/effort.tcl $(PACKAGE)
+	$(TCLSH) scripts/effort.tcl chains $(1) $(2) $(3) $(BUILD)/headers/$(1).tcl $(BUILD) $$@
+endef
+$(foreach kit,$(KITS),$(foreach corner,$(EFFORT_CORNERS),$(foreach cell,$(call cells_of,$(kit)),$(eval $(call chain_deck,$(kit),$(corner),$(cell))))))
+
+$(BUILD)/effort/%/ring.sp: $$(BUILD)/meas/extracted/$$*/inv_1.meas $$(BUILD)/meas/extracted/$$*/inv_1.capacitance.meas $$(BUILD)/headers/$$(firstword $$(subst /, ,$$*)).tcl templates/ring.sp templates/grids.tcl scripts/effort.tcl $(PACKAGE)
+	$(TCLSH) scripts/effort.tcl ring $(subst /, ,$*) $(BUILD)/headers/$(firstword $(subst /, ,$*)).tcl $(BUILD) $@
+
+.SECONDARY: $(foreach stem,$(effort_stems),$(BUILD)/effort/$(stem)/ring.sp)
+
+$(BUILD)/effort/%.meas: $(BUILD)/effort/%.sp scripts/simulate.tcl sutau/spice.tcl
+	$(TCLSH) scripts/simulate.tcl $< $(BUILD)/run/effort/$* $(BUILD)/cache $@
+
+$(BUILD)/effort/params.csv $(BUILD)/effort/ring.csv &: $(effort_measurements) $(foreach kit,$(KITS),$(BUILD)/effort/$(kit)/cells) scripts/effort.tcl $(PACKAGE)
+	$(TCLSH) scripts/effort.tcl fit $(BUILD) $(BUILD)/effort/params.csv $(BUILD)/effort/ring.csv $(effort_stems)
+
+# The report is written before the checks, so a failed check still has one
+$(BUILD)/effort/effort.md: $(BUILD)/effort/params.csv $(BUILD)/effort/ring.csv scripts/effort_report.tcl $(PACKAGE)
+	$(TCLSH) scripts/effort_report.tcl $(BUILD)/effort/params.csv $(BUILD)/effort/ring.csv $@
+
+$(BUILD)/effort/checked: $(BUILD)/effort/effort.md signoff/pending scripts/effort.tcl $(PACKAGE)
+	$(TCLSH) scripts/effort.tcl check $(BUILD)/effort/params.csv $(BUILD)/effort/ring.csv signoff/pending $(KITS)
+	touch $@
+
+effort: $(BUILD)/effort/checked
+
+# REPORTS (not part of CI; the generated reports committed under reports/)
+
+reports: $(BUILD)/effort/effort.md
+	cp $(BUILD)/effort/effort.md reports/effort.md
+
 # LIBRARY SAMPLES (not part of CI; the extracted libraries committed under lib/)
 
 samples: $(foreach kit,$(KITS),$(foreach corner,$(CORNERS_extracted),$(call library_of,extracted,$(kit),$(corner))))
@@ -158,7 +204,7 @@ signoff: all
 
 # Each step is timed, so the CI budget is measured on every run. The tests
 # and the sign-off runs go on after a failure of the other, so both report.
-FLOW_STEPS := twins headers netlists decks simulate liberty merge
+FLOW_STEPS := twins headers netlists decks simulate liberty merge effort
 
 check:
 	@for step in $(FLOW_STEPS); do \

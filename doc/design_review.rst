@@ -146,9 +146,10 @@ plan and what we did about each.
        prints the time of each target.
      - Partly. ``tests/models.test`` compares one inv_1 deck per kit with the
        whole ``tt`` section to the last printed digit, and there is one deck
-       per cell, kit, corner and flavour. The 2-core time is measured by
-       ``.ci/run`` on each run, and the figure is given in the closing note of
-       the issue that measured it.
+       per cell, kit, corner and flavour. The chains have one deck per cell,
+       kit and corner rather than one per kit and corner (finding B10). The
+       2-core time is measured by ``.ci/run`` on each run, and the figure is
+       given in the closing note of the issue that measured it.
    * - R11
      - high
      - The path export tied the a21oi_1 side inputs of a B1 path to
@@ -191,9 +192,13 @@ plan and what we did about each.
    * - S3
      - Effort chains fitted in another side state than the path decks use
        would give parameters for a different arc from the one simulated.
-     - Not built yet, and on ``signoff/pending``. Chains will be fitted in the
-       slowest side state the arc's ``when`` allows, chosen by the same rule
-       as the path decks, and the parameter table records that state.
+     - Fixed. For every arc and fanout the chain deck looks up each allowed
+       state's own tables at the chain's estimated slew and load and puts
+       the side inputs in the slowest state for each output edge, so an arc
+       whose rise and fall pick different states gets two chains (hd
+       o22ai_1 A1 and A2, mux2i_1 A0 and A1). The fit takes the slower of
+       them for each edge and fanout, and the parameter table names the
+       states it used (``side_states``).
    * - S4
      - If CI ever characterises only a sample of the cells, a cell outside the
        sample could ship without a sign-off run.
@@ -289,3 +294,29 @@ plan and what we did about each.
        two ``present`` items stand on ``signoff/pending`` with these figures,
        so ``signoff/hdll.toml`` reads SIGNOFF OPEN. The hd twin (1.309) and
        the plain hdll buf_1 pass.
+   * - B9
+     - ngspice keeps the plot of every transient until the deck ends and
+       slows as they pile up. The hd o22ai_1 deck at 60 C, 1512 transients,
+       took 271 s and 641 MB.
+     - Fixed. Every deck destroys each transient's plot once it is measured.
+       The same deck took 107 s and 29 MB with the same measurements, and
+       all six merged libraries came out byte for byte as before; ``make
+       all`` took 54 CPU minutes instead of 77 on the same tree.
+   * - B10
+     - A chain deck that held every chain of a kit and corner in ``.if``
+       blocks, selected by ``alterparam`` and ``reset``, was expanded whole
+       at every reset: the 42 hd mux2i_1 chains alone took 3.85 GB and
+       19.7 s to parse, and a deck of all twelve cells was killed for want
+       of memory.
+     - Fixed. Each chain is a circuit file of its own that the deck reads
+       with ``source``, simulates, measures and removes, and the cache key
+       takes in every file a deck sources (``tests/spice.test``, cases 4.7
+       and 4.8). The same 42 chains then took 104 s and 128 MB. The chains
+       of one cell share a deck, so the two CI cores share 48 chain decks
+       rather than four long ones. The h - 1 dummy loads of a stage are one
+       copy of the cell behind a 0 V source and a current-controlled source
+       that draws h - 2 times its input current. On the extracted hd inv_1
+       chains at 25 C this gave the stage-four delays of h - 1 separate
+       copies within 0.0004% at every fanout in half the time, and
+       ``tests/effort.test`` (case 11.1) repeats the comparison at fanout 4
+       on the kit schematic, where the two agree within 0.03%.

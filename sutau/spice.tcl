@@ -23,6 +23,10 @@ proc sutau::spice::expand {text folder {depth 0}} {
             set path [file join $folder $path]
             # The file's name stays out of the key, so a moved tree keeps its cache.
             lappend expanded [expand [sutau::util::read_file $path] [file dirname $path] [expr {$depth + 1}]]
+        } elseif {[regexp -nocase {^\s*source\s+(\S+)\s*$} $line -> path]} {
+            # A circuit that the control section reads in is part of the deck
+            set path [file join $folder $path]
+            lappend expanded "source" [expand [sutau::util::read_file $path] [file dirname $path] [expr {$depth + 1}]]
         } else {
             lappend expanded $line
         }

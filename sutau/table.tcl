@@ -38,3 +38,49 @@ proc sutau::table::worst {tables} {
 proc sutau::table::shape {table} {
     return [list [llength $table] [llength [lindex $table 0]]]
 }
+
+# Bilinear value of a table at one slew and load. Outside the grid the
+# end interval is extended, so a point past the last index follows the
+# last two rows or columns.
+proc sutau::table::lookup {slews loads table slew load} {
+    if {[shape $table] ne [list [llength $slews] [llength $loads]]} {
+        error "a table of [join [shape $table] x] does not fit [llength $slews] slews and [llength $loads] loads"
+    }
+    foreach value [list $slew $load] {
+        if {![sutau::util::is_number $value]} {
+            error "cannot look up a table at '$value'"
+        }
+    }
+    lassign [interval $slews $slew] row row_share
+    lassign [interval $loads $load] column column_share
+    set corners {}
+    foreach r [list $row [expr {$row + 1}]] {
+        foreach c [list $column [expr {$column + 1}]] {
+            lappend corners [lindex $table $r $c]
+        }
+    }
+    lassign $corners low_low low_high high_low high_high
+    set low [expr {$low_low + $column_share * ($low_high - $low_low)}]
+    set high [expr {$high_low + $column_share * ($high_high - $high_low)}]
+    return [expr {$low + $row_share * ($high - $low)}]
+}
+
+# Index of the interval that holds VALUE, and VALUE's share along it
+proc sutau::table::interval {axis value} {
+    set count [llength $axis]
+    if {$count < 2} {
+        error "an axis needs two points, not $count"
+    }
+    for {set index 1} {$index < $count} {incr index} {
+        if {[lindex $axis $index] <= [lindex $axis [expr {$index - 1}]]} {
+            error "axis $axis does not rise"
+        }
+    }
+    set index 0
+    while {$index < $count - 2 && $value > [lindex $axis [expr {$index + 1}]]} {
+        incr index
+    }
+    set low [lindex $axis $index]
+    set high [lindex $axis [expr {$index + 1}]]
+    return [list $index [expr {double($value - $low) / ($high - $low)}]]
+}

@@ -204,6 +204,21 @@ test spice-4.6 {a changed ngspice start-up setting changes the key} -body {
     set sutau::spice::init_lines $saved
 } -result 1
 
+test spice-4.7 {a circuit the control section sources is part of the key} -body {
+    set folder [file join $scratch sourced]
+    sutau::util::write_atomic [file join $folder chain.sp] "* chain\nr1 a 0 1k\n.end\n"
+    sutau::util::write_atomic [file join $folder top.sp] "* top\n.control\nsource [file join $folder chain.sp]\n.endc\n.end\n"
+    set before [sutau::spice::key [file join $folder top.sp]]
+    sutau::util::write_atomic [file join $folder chain.sp] "* chain\nr1 a 0 2k\n.end\n"
+    expr {[sutau::spice::key [file join $folder top.sp]] ne $before}
+} -result 1
+
+test spice-4.8 {a sourced circuit that is missing fails the key} -body {
+    set folder [file join $scratch sourced_missing]
+    sutau::util::write_atomic [file join $folder top.sp] "* top\n.control\nsource [file join $folder absent.sp]\n.endc\n.end\n"
+    sutau::spice::key [file join $folder top.sp]
+} -returnCodes error -match glob -result {*absent.sp*}
+
 test spice-4.5 {an include relative to the deck folder is read} -body {
     set folder [file join $scratch relative]
     sutau::util::write_atomic [file join $folder part.spice] "r1 a 0 1k\n"

@@ -54,4 +54,53 @@ test table-2.1 {rows and columns} {
     sutau::table::shape {{1 2 3} {4 5 6}}
 } {2 3}
 
+# LOOKUP
+
+# Every entry is 10 s + 3 l + 2 s l, which bilinear interpolation follows
+# exactly inside and beyond the grid; no two corners are equal and the two
+# axes have different coefficients, so swapped axes show.
+set slews {0.1 0.5 1.0}
+set loads {1 2 4}
+set bilinear {{4.2 7.4 13.8} {9 13 21} {15 20 30}}
+
+test table-3.1 {on a grid point} {
+    sutau::table::lookup $slews $loads $bilinear 0.5 2
+} 13.0
+
+test table-3.2 {off the grid in both axes, first interval} {
+    format %.6f [sutau::table::lookup $slews $loads $bilinear 0.3 1.5]
+} 8.400000
+
+test table-3.3 {off the grid in both axes, last interval of each} {
+    format %.6f [sutau::table::lookup $slews $loads $bilinear 0.8 3]
+} 21.800000
+
+test table-3.4 {off the grid in the slew only, last load interval} {
+    format %.6f [sutau::table::lookup $slews $loads $bilinear 0.75 4]
+} 25.500000
+
+test table-3.5 {beyond the last slew and load the last intervals extend} {
+    format %.6f [sutau::table::lookup $slews $loads $bilinear 1.2 5]
+} 39.000000
+
+test table-3.6 {below the first slew and load the first intervals extend} {
+    format %.6f [sutau::table::lookup $slews $loads $bilinear 0.05 0.5]
+} 2.050000
+
+test table-3.7 {the axes given the other way round give another value} {
+    expr {[sutau::table::lookup $slews $loads $bilinear 0.8 3] != [sutau::table::lookup $loads $slews [lmap column {0 1 2} {lmap row $bilinear {lindex $row $column}}] 0.8 3]}
+} 1
+
+test table-3.8 {a table that does not fit its axes fails} -body {
+    sutau::table::lookup $slews {1 2} $bilinear 0.5 1.5
+} -returnCodes error -result {a table of 3x3 does not fit 3 slews and 2 loads}
+
+test table-3.9 {a garbled lookup point fails} -body {
+    sutau::table::lookup $slews $loads $bilinear 0.5 x
+} -returnCodes error -result {cannot look up a table at 'x'}
+
+test table-3.10 {an axis that does not rise fails} -body {
+    sutau::table::lookup {0.1 0.1 1.0} $loads $bilinear 0.5 2
+} -returnCodes error -result {axis 0.1 0.1 1.0 does not rise}
+
 cleanupTests

@@ -1,0 +1,346 @@
+package require tcltest
+namespace import ::tcltest::*
+package require sutau
+
+set cases [file join [file dirname [file normalize [info script]]] cases]
+
+# LINE
+
+test effort-1.1 {a line through points on y = 20 h + 15} {
+    lmap value [sutau::effort::line {{1 35} {2 55} {4 95} {8 175}}] {format %.9f $value}
+} {20.000000000 15.000000000}
+
+# Over fanouts 1, 2, 4 and 8 the mean is 3.75 and the squares about it sum
+# to 28.75, so 2.875 ps added at fanout 8 moves the slope by
+# 2.875 x 4.25 / 28.75 = 0.425 and the intercept by
+# 2.875 x (1/4 - 3.75 x 4.25 / 28.75) = -0.875.
+test effort-1.2 {one point pulled off the line moves the fit as calculated} {
+    lmap value [sutau::effort::line {{1 35} {2 55} {4 95} {8 177.875}}] {format %.9f $value}
+} {20.425000000 14.125000000}
+
+test effort-1.3 {points in another order give the same line} {
+    lmap value [sutau::effort::line {{8 177.875} {4 95} {1 35} {2 55}}] {format %.9f $value}
+} {20.425000000 14.125000000}
+
+test effort-1.4 {one fanout alone makes no line} -body {
+    sutau::effort::line {{2 55} {2 56}}
+} -returnCodes error -result {a line needs two distinct fanouts, not 1}
+
+test effort-1.5 {a garbled delay fails} -body {
+    sutau::effort::line {{1 35} {2 x}}
+} -returnCodes error -result {point 2 x is not a pair of numbers}
+
+# HELD-OUT SPLIT
+
+set clean {1 35 2 55 3 75 4 95 5 115 6 135 8 175}
+
+test effort-2.1 {only fanouts 1, 2, 4 and 8 reach the fit} {
+    lmap point [sutau::effort::fit_points $clean] {lindex $point 0}
+} {1 2 4 8}
+
+test effort-2.2 {changing every held-out delay leaves g and alpha as they were} {
+    set moved [dict merge $clean {3 999 5 1 6 500}]
+    set first [sutau::effort::arc_fit $clean 20 0.75]
+    set second [sutau::effort::arc_fit $moved 20 0.75]
+    list [expr {[dict get $first g] == [dict get $second g]}] [expr {[dict get $first alpha] == [dict get $second alpha]}]
+} {1 1}
+
+test effort-2.3 {a missing fitted fanout fails} -body {
+    sutau::effort::fit_points [dict remove $clean 4]
+} -returnCodes error -result {no delay at fitted fanout 4}
+
+test effort-2.4 {a missing held-out fanout fails} -body {
+    sutau::effort::arc_fit [dict remove $clean 5] 20 0.75
+} -returnCodes error -result {no delay at held-out fanout 5}
+
+test effort-2.5 {g and alpha of an arc on the line of tau 20 ps and p_inv 0.75} {
+    set fit [sutau::effort::arc_fit $clean 20 0.75]
+    list [format %.6f [dict get $fit g]] [format %.6f [dict get $fit alpha]] [format %.6f [dict get $fit worst]]
+} {1.000000 1.000000 0.000000}
+
+# Held-out errors of +2% at fanout 3 and -3% at 5: the signed worst is -3%
+test effort-2.6 {the worst held-out error is the largest in size, with its sign} {
+    set delays [dict merge $clean [list 3 [expr {75 / 1.02}] 5 [expr {115 / 0.97}]]]
+    format %.4f [dict get [sutau::effort::arc_fit $delays 20 0.75] worst]
+} -3.0000
+
+test effort-2.7 {the same errors at the other fanouts} {
+    set delays [dict merge $clean [list 3 [expr {75 / 0.97}] 5 [expr {115 / 1.02}]]]
+    format %.4f [dict get [sutau::effort::arc_fit $delays 20 0.75] worst]
+} -3.0000
+
+# HAND CALCULATION
+
+# hd extracted inv_1 chains at 25 C, stage-four delays in ps (rise, fall).
+# On paper, from fanouts 1 and 2 alone: the averages are 37.692555 and
+# 59.098820 ps, so tau = 59.098820 - 37.692555 = 21.406265 ps and
+# p_inv = 37.692555 / 21.406265 - 1 = 0.760819.
+set rise {1 44.51633 2 69.61926 3 95.28946 4 121.3277 5 147.7565 6 174.3995 8 228.3216}
+set fall {1 30.86878 2 48.57838 3 66.69384 4 84.87030 5 102.9337 6 120.9502 8 156.7186}
+
+test effort-3.1 {tau and p_inv from two chain points, against the hand figures} {
+    lassign [sutau::effort::line {{1 37.692555} {2 59.098820}}] slope intercept
+    list [format %.6f $slope] [format %.6f [expr {$intercept / $slope}]]
+} {21.406265 0.760819}
+
+# Over fanouts 1, 2, 4 and 8 the averages are 37.692555, 59.098820,
+# 103.099000 and 192.520100 ps. The sum of (h - 3.75) times the delay is
+# 636.907714, over 28.75 that is tau = 22.153312 ps; the mean delay
+# 98.102619 less 3.75 tau leaves 15.027700 ps, and p_inv = 0.678350.
+test effort-3.2 {the least-squares tau and p_inv against the hand figures} {
+    set calibration [sutau::effort::calibrate $rise $fall]
+    list [format %.6f [dict get $calibration tau]] [format %.6f [dict get $calibration p_inv]]
+} {22.153312 0.678350}
+
+test effort-3.3 {inv_1's own g of rise and fall average to one} {
+    set calibration [sutau::effort::calibrate $rise $fall]
+    set tau [dict get $calibration tau]
+    set p_inv [dict get $calibration p_inv]
+    set rise_fit [sutau::effort::arc_fit $rise $tau $p_inv]
+    set fall_fit [sutau::effort::arc_fit $fall $tau $p_inv]
+    list [format %.9f [expr {([dict get $rise_fit g] + [dict get $fall_fit g]) / 2}]] \
+        [format %.9f [expr {([dict get $rise_fit alpha] + [dict get $fall_fit alpha]) / 2}]]
+} {1.000000000 1.000000000}
+
+test effort-3.4 {a fall delay missing at one fanout fails the calibration} -body {
+    sutau::effort::calibrate $rise [dict remove $fall 2]
+} -returnCodes error -result {inv_1 has a rise delay at fanout 2 but no fall delay}
+
+test effort-3.5 {a falling line cannot give tau} -body {
+    sutau::effort::calibrate {1 50 2 40 4 30 8 10} {1 50 2 40 4 30 8 10}
+} -returnCodes error -match glob -result {inv_1 chain line has slope -*}
+
+# CLASSES
+
+proc row {class error} {
+    return [dict create class $class worst $error]
+}
+
+test effort-4.1 {a class just past 10% misses} {
+    sutau::effort::missed_classes [list [row nand_nor 10.001] [row mux 9.999]]
+} {nand_nor 10.001}
+
+test effort-4.2 {a class just past -10% misses} {
+    sutau::effort::missed_classes [list [row xnor -10.001] [row mux -9.999]]
+} {xnor -10.001}
+
+test effort-4.3 {the worst of a class, larger error first} {
+    sutau::effort::class_worst [list [row aoi_oai -5.0] [row aoi_oai 3.0]]
+} {aoi_oai -5.0}
+
+test effort-4.4 {the worst of a class, larger error second} {
+    sutau::effort::class_worst [list [row aoi_oai 3.0] [row aoi_oai -5.0]]
+} {aoi_oai -5.0}
+
+test effort-4.5 {every twin has a class} {
+    lmap cell [sutau::cells::names] {sutau::effort::class_of $cell}
+} {inverters_buffers inverters_buffers inverters_buffers inverters_buffers inverters_buffers nand_nor nand_nor nand_nor aoi_oai aoi_oai mux xnor}
+
+test effort-4.6 {a cell of no class fails} -body {
+    sutau::effort::class_of nokit_cell
+} -returnCodes error -result {nokit_cell belongs to no effort class}
+
+# SLOWEST SIDE STATE
+
+proc chain {index levels fanout rise fall} {
+    return [dict create index $index cell a21oi_1 pin B1 sense negative_unate levels $levels fanout $fanout \
+        rise $rise fall $fall rise_slew 50 fall_slew 60]
+}
+
+test effort-5.1 {the slower state wins each edge, slower first} {
+    set slowest [sutau::effort::slowest [list [chain 0 {A1 0 A2 1} 1 40 30] [chain 1 {A1 0 A2 0} 1 35 32]]]
+    list [dict get $slowest {a21oi_1 B1 negative_unate rise} 1] [dict get $slowest {a21oi_1 B1 negative_unate fall} 1]
+} {{40 50 {A1 0 A2 1}} {32 60 {A1 0 A2 0}}}
+
+test effort-5.2 {the slower state wins each edge, slower second} {
+    set slowest [sutau::effort::slowest [list [chain 1 {A1 0 A2 0} 1 35 32] [chain 0 {A1 0 A2 1} 1 40 30]]]
+    list [dict get $slowest {a21oi_1 B1 negative_unate rise} 1] [dict get $slowest {a21oi_1 B1 negative_unate fall} 1]
+} {{40 50 {A1 0 A2 1}} {32 60 {A1 0 A2 0}}}
+
+# MEASURED CHAINS
+
+set header [dict create input_threshold_pct_rise 50 input_threshold_pct_fall 50 output_threshold_pct_rise 50 \
+    output_threshold_pct_fall 50 slew_lower_threshold_pct_rise 20 slew_lower_threshold_pct_fall 20 \
+    slew_upper_threshold_pct_rise 80 slew_upper_threshold_pct_fall 80 slew_derate_from_library 1.0]
+set one [list [dict create index 0 cell inv_1 pin A sense negative_unate levels {} fanout 1]]
+set good {cr_0 4.4e-11 cf_0 3.1e-11 ir_0 2.1e-11 if_0 4.0e-11 sa_0 1.8 sb_0 1.799}
+
+test effort-6.1 {a settled chain gives its delays in ps} {
+    set chain [lindex [sutau::effort::measured $one $good $header 1.8 case] 0]
+    list [format %.3f [dict get $chain rise]] [format %.3f [dict get $chain fall]] [format %.4f [dict get $chain rise_slew]]
+} {44.000 31.000 21.0000}
+
+test effort-6.2 {a missing chain measurement fails} -body {
+    sutau::effort::measured $one [dict remove $good cf_0] $header 1.8 case
+} -returnCodes error -result {case: chain measurement cf_0 is missing}
+
+test effort-6.3 {a garbled chain measurement fails} -body {
+    sutau::effort::measured $one [dict merge $good {ir_0 failed}] $header 1.8 case
+} -returnCodes error -result {case: chain measurement ir_0 is 'failed', not a number}
+
+test effort-6.4 {stage five still moving at the end fails} -body {
+    sutau::effort::measured $one [dict merge $good {sb_0 1.7}] $header 1.8 case
+} -returnCodes error -result {case: chain 0 (inv_1 A, fanout 1) stands at 1.7 V in sb_0, not settled at 1.8 V}
+
+test effort-6.5 {a negative delay fails} -body {
+    sutau::effort::measured $one [dict merge $good {cr_0 -1e-12}] $header 1.8 case
+} -returnCodes error -match glob -result {case: chain 0 (inv_1 A, fanout 1) has a rise delay of -1.0*}
+
+# DECK LINES
+
+test effort-7.1 {a chain comment reads back to its chain} {
+    set chain [dict create index 3 cell a21oi_1 pin B1 sense negative_unate levels {A1 0 A2 1} fanout 4]
+    set parsed [lindex [sutau::effort::deck_chains "* title\n* chain 0: inv_1 A negative_unate, no side input, fanout 1\n[sutau::effort::chain_comment [dict replace $chain index 1]]" case] 1]
+    list [dict get $parsed cell] [dict get $parsed pin] [dict get $parsed levels] [dict get $parsed fanout]
+} {a21oi_1 B1 {A1 0 A2 1} 4}
+
+test effort-7.2 {a garbled chain line fails} -body {
+    sutau::effort::deck_chains "* chain 0: inv_1 A negative_unate fanout 1" case
+} -returnCodes error -result {case: cannot read chain line '* chain 0: inv_1 A negative_unate fanout 1'}
+
+test effort-7.3 {a side state the arc does not allow fails} -body {
+    sutau::effort::deck_chains "* chain 0: a21oi_1 B1 negative_unate, A1&A2, fanout 1" case
+} -returnCodes error -result {case: chain 0 puts a21oi_1 B1 in a state that is no negative_unate side state (A1&A2)}
+
+test effort-7.4 {a chain out of order fails} -body {
+    sutau::effort::deck_chains "* chain 1: inv_1 A negative_unate, no side input, fanout 1" case
+} -returnCodes error -result {case: chain 1 where chain 0 belongs}
+
+test effort-7.5 {a deck without chains fails} -body {
+    sutau::effort::deck_chains "* title\n.end" case
+} -returnCodes error -result {case: no chain in the deck}
+
+test effort-7.6 {a fanout that is not chained fails} -body {
+    sutau::effort::deck_chains "* chain 0: inv_1 A negative_unate, no side input, fanout 7" case
+} -returnCodes error -result {case: chain 0 has fanout 7, which is not one of 1 2 3 4 5 6 8}
+
+test effort-7.7 {fanout 1 has no dummy, 2 a dummy alone, 4 a dummy and a source of twice its current} {
+    set counts {}
+    foreach fanout {1 2 4} {
+        set lines [sutau::effort::chain_lines [dict create index 0 cell inv_1 pin A sense negative_unate levels {} fanout $fanout] hd [file join $cases chain_inv.spice]]
+        lappend counts [llength [lsearch -all -regexp $lines {^x0_\d+_dummy}]] [lsearch -inline -regexp $lines {^f0_4 }]
+    }
+    set counts
+} {0 {} 7 {} 7 {f0_4 s4 0 v0_4 2}}
+
+# RING
+
+test effort-8.1 {the ring period against 10 tau (1 + p_inv)} {
+    set ring [sutau::effort::ring {periods 7.6e-10 later 7.6e-10} 22 0.7 case]
+    list [format %.2f [dict get $ring period]] [format %.2f [dict get $ring model]] [format %.3f [dict get $ring error]]
+} {380.00 374.00 1.604}
+
+test effort-8.2 {a ring whose period still moves fails} -body {
+    sutau::effort::ring {periods 7.6e-10 later 7.7e-10} 22 0.7 case
+} -returnCodes error -match glob -result {case: the ring has not settled to one period*}
+
+test effort-8.3 {a missing ring measurement fails} -body {
+    sutau::effort::ring {periods 7.6e-10} 22 0.7 case
+} -returnCodes error -result {case: chain measurement later is missing}
+
+# RULES AGAINST THE PENDING LIST
+
+proc rings {error hd_cold hd_hot} {
+    set rings {}
+    foreach kit {hd} {
+        foreach corner {tt_025C_1v80 tt_060C_1v80} tau [list $hd_cold $hd_hot] {
+            dict set rings [list $kit $corner] [dict create kit $kit corner $corner tau_ps $tau p_inv [expr {$tau / 30.0}] error_pct $error]
+        }
+    }
+    return $rings
+}
+set every_class {}
+foreach corner {tt_025C_1v80 tt_060C_1v80} {
+    foreach class {inverters_buffers nand_nor aoi_oai mux xnor} {
+        lappend every_class [dict create kit hd corner $corner class $class]
+    }
+}
+set corners {tt_025C_1v80 tt_060C_1v80}
+
+test effort-9.1 {rings within 5% and tau rising pass} {
+    sutau::effort::problems $every_class [rings 4.99 20 21] {} hd $corners
+} {}
+
+test effort-9.2 {a ring just past 5% is a problem} {
+    llength [sutau::effort::problems $every_class [rings -5.01 20 21] {} hd $corners]
+} 2
+
+test effort-9.3 {tau falling with temperature needs its pending row} {
+    sutau::effort::problems $every_class [rings 1 21 20] {} hd $corners
+} {{hd tau_ps does not rise from 25 C (21) to 60 C (20), and signoff/pending has no row sutau:effort:temperature:hd:tau_ps} {hd p_inv does not rise from 25 C (0.7) to 60 C (0.6666666666666666), and signoff/pending has no row sutau:effort:temperature:hd:p_inv}}
+
+test effort-9.4 {with their pending rows the falling figures pass} {
+    sutau::effort::problems $every_class [rings 1 21 20] {sutau:effort:temperature:hd:tau_ps why sutau:effort:temperature:hd:p_inv why} hd $corners
+} {}
+
+test effort-9.5 {a pending row under which nothing fails is a problem} {
+    sutau::effort::problems $every_class [rings 1 20 21] {sutau:effort:temperature:hd:tau_ps why} hd $corners
+} {{signoff/pending row sutau:effort:temperature:hd:tau_ps stands, but nothing under it fails}}
+
+test effort-9.6 {a class left out of the table needs its pending row} {
+    sutau::effort::problems [lrange $every_class 1 end] [rings 1 20 21] {} hd $corners
+} {{hd tt_025C_1v80 has no inverters_buffers row in the parameter table, and signoff/pending has no row sutau:effort:class:hd:tt_025C_1v80:inverters_buffers}}
+
+# TABLE FILES
+
+test effort-10.1 {a parameter row goes out and comes back} {
+    set row [dict create kit hd corner tt_025C_1v80 temperature 25 cell a21oi_1 pin B1 sense negative_unate edge rise \
+        class aoi_oai g 1.5 alpha 2.25 tau 22.1 p_inv 0.68 worst -1.234 slew_min 31 slew_max 52 states "!A1&A2"]
+    set path [makeFile [sutau::effort::csv [list $row]] params.csv]
+    set read [lindex [sutau::effort::read_csv $path] 0]
+    list [dict get $read g] [dict get $read heldout_worst_pct] [dict get $read heldout_slew_max_ps] [dict get $read side_states]
+} {1.5000 -1.234 52.00 !A1&A2}
+
+test effort-10.2 {a garbled parameter row fails} -body {
+    set path [makeFile "[join [sutau::effort::columns] ,]\nhd,tt_025C_1v80,25,inv_1,A,negative_unate,rise,inverters_buffers,x,1,22,0.7,1,30,40,\"\"" bad.csv]
+    sutau::effort::read_csv $path
+} -returnCodes error -match glob -result {*: g 'x' is not a number in *}
+
+test effort-10.3 {a table without rows fails} -body {
+    sutau::effort::read_csv [makeFile [join [sutau::effort::columns] ,] empty.csv]
+} -returnCodes error -match glob -result {*: no parameter rows}
+
+# SECOND SIMULATION OF THE DUMMY LOADS
+
+# A fanout-4 inv_1 chain with one dummy copy and a source of twice its
+# current at each stage, against the same chain with three separate
+# copies, on the kit's schematic inv_1 at 25 C. The two circuits take
+# different time points, which moved the delays by 0.03% when this was
+# written; a wrong current gain moves them by several percent.
+proc chain_deck {lines path} {
+    set netlist [file join $::cases chain_inv.spice]
+    set template [sutau::util::read_file [file join $sutau::root templates chain.sp]]
+    set circuit [sutau::deck::substitute $template [dict create kit hd corner tt_025C_1v80 chain "test chain" \
+        models [sutau::deck::models tt] netlist $netlist temperature 25 vdd 1.8 \
+        ramp 6e-11 t1 2e-11 t2 1e-9 instances [join $lines \n]]]
+    set circuit [string map [list "\n.end\n" "\n.control\ntran 5e-13 2e-9 0 5e-13\nmeas tran rise trig v(s3) val=0.9 fall=1 targ v(s4) val=0.9 rise=1\nmeas tran fall trig v(s3) val=0.9 rise=1 targ v(s4) val=0.9 fall=1\n.endc\n.end\n"] $circuit]
+    sutau::util::write_atomic $path $circuit
+    set log [sutau::spice::run $path [file dirname $path]]
+    return [sutau::spice::parse $log {rise fall} $path]
+}
+
+test effort-11.1 {one dummy and a current source load a stage as three dummies do} -body {
+    set folder [file join [temporaryDirectory] dummies]
+    file delete -force $folder
+    set chain [dict create index 0 cell inv_1 pin A sense negative_unate levels {} fanout 4]
+    set lumped [chain_deck [sutau::effort::chain_lines $chain hd [file join $cases chain_inv.spice]] [file join $folder lumped.sp]]
+    set lines {}
+    for {set stage 1} {$stage <= 8} {incr stage} {
+        lappend lines "x$stage s[expr {$stage - 1}] vgnd vgnd vpwr vpwr s$stage sky130_fd_sc_hd__inv_1"
+        if {$stage < 8} {
+            foreach copy {1 2 3} {
+                lappend lines "x${stage}_$copy s$stage vgnd vgnd vpwr vpwr d${stage}_$copy sky130_fd_sc_hd__inv_1"
+            }
+        }
+    }
+    set separate [chain_deck $lines [file join $folder separate.sp]]
+    set worst 0
+    foreach edge {rise fall} {
+        set worst [expr {max($worst, abs([dict get $lumped $edge] / [dict get $separate $edge] - 1))}]
+    }
+    list [expr {$worst < 1e-3}] [expr {[dict get $separate rise] > 5e-11}]
+} -cleanup {
+    file delete -force $folder
+} -result {1 1}
+
+cleanupTests

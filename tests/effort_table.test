@@ -1,0 +1,68 @@
+package require tcltest
+namespace import ::tcltest::*
+package require sutau
+
+# The written parameter table against a refit of each kit's own inv_1
+# chain measurements, done here apart from the product's fit: the mean of
+# the rise and fall stage-four delays at fanouts 1, 2, 4 and 8, and the
+# least-squares line through them by its textbook sums.
+set build [file join [file dirname [file dirname [file normalize [info script]]]] build]
+
+proc refit {build kit corner} {
+    set deck [file join $build effort $kit $corner inv_1.chains.sp]
+    set measurements [file join $build effort $kit $corner inv_1.chains.meas]
+    set values {}
+    foreach line [split [string trim [sutau::util::read_file $measurements]] \n] {
+        lassign $line name value
+        dict set values $name $value
+    }
+    set points {}
+    foreach line [split [sutau::util::read_file $deck] \n] {
+        if {[regexp {^\* chain (\d+): inv_1 A negative_unate, no side input, fanout (\d+)$} $line -> index fanout]
+                && $fanout in {1 2 4 8}} {
+            lappend points $fanout [expr {([dict get $values cr_$index] + [dict get $values cf_$index]) / 2 * 1e12}]
+        }
+    }
+    if {[dict size $points] != 4} {
+        error "$deck: inv_1 chains at fanouts [dict keys $points], not 1, 2, 4 and 8"
+    }
+    set n 4.0
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    dict for {x y} $points {
+        set sx [expr {$sx + $x}]; set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]; set sxy [expr {$sxy + $x * $y}]
+    }
+    set tau [expr {($n * $sxy - $sx * $sy) / ($n * $sxx - $sx * $sx)}]
+    set intercept [expr {($sy - $tau * $sx) / $n}]
+    return [list $tau [expr {$intercept / $tau}]]
+}
+
+set rows [sutau::effort::read_csv [file join $build effort params.csv]]
+
+foreach kit {hd hdll} {
+    foreach corner {tt_025C_1v80 tt_060C_1v80} {
+        test effort_table-$kit-$corner "$kit $corner tau and p_inv in every row equal a refit of its inv_1 chains" {
+            lassign [refit $build $kit $corner] tau p_inv
+            set wrong {}
+            set count 0
+            foreach row $rows {
+                if {[dict get $row kit] ne $kit || [dict get $row corner] ne $corner} {
+                    continue
+                }
+                incr count
+                if {abs([dict get $row tau_ps] - $tau) > 0.0006 || abs([dict get $row p_inv] - $p_inv) > 0.00006} {
+                    lappend wrong "[dict get $row cell] [dict get $row related_pin] [dict get $row edge]: tau [dict get $row tau_ps], p_inv [dict get $row p_inv]"
+                }
+            }
+            if {$count == 0} {
+                lappend wrong "no row of $kit $corner"
+            }
+            if {[llength $wrong]} {
+                return "refit tau [format %.3f $tau] ps and p_inv [format %.4f $p_inv] differ from [llength $wrong] rows, first [lindex $wrong 0]"
+            }
+            return ok
+        } ok
+    }
+}
+
+cleanupTests
