@@ -2,7 +2,7 @@
 
 Sutau characterises standard cells of the SkyWater sky130 kits `sky130_fd_sc_hd` and `sky130_fd_sc_hdll` in ngspice and writes Liberty that OpenSTA and Yosys read. Every table comes from our own ngspice runs; from the kits we take netlists, LEF areas and the Liberty header's units, thresholds and slew derate.
 
-The first release characterises twelve cells in both kits: inv_1, inv_2, inv_4, inv_8, buf_1, nand2_1, nor2_1, nand3_1, o22ai_1, a21oi_1, mux2i_1 and xnor2_1. The extracted hdll library leaves buf_1 out for now (see the sign-off figures below). The delivered libraries are built on netlists that Magic extracts from the kit GDS, with parasitic capacitance, at tt and 1.80 V, at 25 C and 60 C. The plain libraries are built on the kits' schematic netlists at 25 C only and serve as a cross-check. `signoff/pending` lists everything that is not built yet.
+The first release characterises twelve cells in both kits: inv_1, inv_2, inv_4, inv_8, buf_1, nand2_1, nor2_1, nand3_1, o22ai_1, a21oi_1, mux2i_1 and xnor2_1. The extracted hdll library leaves buf_1 out for now (see the sign-off figures below). The delivered libraries are built on netlists that Magic extracts from the kit GDS, with parasitic capacitance, at tt and 1.80 V, at 25 C and 60 C. The plain libraries are built on the kits' schematic netlists at 25 C only and serve as a cross-check. On the same extracted netlists we fit the logical-effort model d = tau (g h + alpha p_inv) for both kits at 25 C and 60 C (`build/effort/params.csv`, `reports/effort.md`). `signoff/pending` lists everything that is not built yet.
 
 ## Set-up
 
@@ -27,6 +27,9 @@ make check    # the flow, the tests and every sign-off run, then the pending lis
 | `build/netlists/extracted/KIT/sky130_fd_sc_KIT__CELL.spice` | a cell extracted from the kit GDS, written only when it matches the kit schematic, under the cell's full name as the sign-off configurations expect |
 | `build/lvs/KIT/CELL.log` | Netgen's comparison of the extracted cell with the kit schematic |
 | `build/decks/FLAVOUR/KIT/CORNER/CELL.sp`, `CELL.capacitance.sp` | the ngspice decks of one cell |
+| `build/effort/params.csv` | the effort model: g and alpha of every arc and output edge, with tau and p_inv of its kit and corner, the worst held-out error and the held-out input slews |
+| `build/effort/ring.csv`, `build/effort/effort.md` | the ring-oscillator check of tau and p_inv, and the report that `make reports` copies to `reports/effort.md` |
+| `build/effort/KIT/CORNER/CELL.chains.sp` | the chain deck of one cell, which sources one circuit per chain from the folder beside it |
 | `build/twins.txt` | which views of every planned cell each kit has |
 | `build/signoff/NAME/report.json` | the verdict of each sign-off configuration |
 
@@ -43,6 +46,23 @@ These figures come from `signoff run signoff/NAME.toml` on the tree of commit 5d
 
 The extracted hdll library leaves buf_1 out, so `signoff/hdll.toml` is open on its two `present` items, which stand on `signoff/pending`. Its A pin's delay-equivalent fall capacitance (1.742 fF at 25 C, 1.769 fF at 60 C) lies 1.359 and 1.352 times below the charge over swing that the command simulates (2.367 and 2.392 fF), past the command's factor of 1.35. The hd twin is at 1.309, and the plain hdll buf_1 passes. The four extracted libraries run from 138 to 164 kB; copies of them are committed under `lib/`, and each extracted configuration checks that a rebuild gives the same tables.
 
+## Effort model
+
+These figures come from `make effort` on commit dce0a4b and `signoff run signoff/hd.toml` and `signoff/hdll.toml` on the same tree (2026-12-20). The held-out error is (model - ngspice) / ngspice at fanouts 3, 5 and 6, the worst of any arc and edge of the class; the bound is 10%.
+
+| kit | corner | tau (ps) | p_inv | ring period against 10 tau (1 + p_inv) | inverters and buffers | NAND and NOR | AOI and OAI | MUX | XNOR |
+|---|---|---|---|---|---|---|---|---|---|
+| hd | 25 C | 22.153 | 0.6783 | +1.25% | +1.57% | -1.71% | -1.96% | -1.31% | -1.56% |
+| hd | 60 C | 22.040 | 0.6801 | +1.26% | +1.56% | +1.58% | -1.59% | -1.35% | -1.55% |
+| hdll | 25 C | 25.501 | 0.6645 | +1.09% | +1.65% | -2.91% | -2.69% | -1.33% | -1.51% |
+| hdll | 60 C | 25.895 | 0.6644 | +1.08% | +1.74% | -2.85% | -2.44% | -1.40% | -1.53% |
+
+tau does not rise from 25 C to 60 C in hd, and p_inv does not in hdll; both stand on `signoff/pending` as misses with their values. The ring oscillators move the same way as the chains (hd inv_1 period 376.47 ps at 25 C, 374.93 ps at 60 C), so we read it as the kit's devices and not as a fault of the fit.
+
+Each arc is chained in seven stages of the cell, each stage driving one next stage and h - 1 dummy copies of the same pin, and the delay of the fourth stage is measured for both output edges, so its input slew comes from real stages. The dummies of a stage are one copy behind a 0 V source, with a current-controlled source drawing h - 2 times that copy's input current from the stage output, which loads the stage exactly as h - 1 copies do. Side inputs stand in the state, among those the arc's `when` allows, whose own table is slowest at the chain's slew and load, looked up from the cell's characterised runs, and an arc whose two edges pick different states is chained in both. The input is a pulse from an ideal ramp whose second edge waits for the first to settle at stage four, and both stage four before the second edge and stage five at the end must stand within 2% of their rails. Step and window follow the cell's tables at the chain's load, with the step at one fortieth of the faster output edge as in the arc decks. Each chain is a circuit of its own that the cell's deck reads with `source`, so a kit and corner has twelve chain decks.
+
+tau and p_inv come from the inv_1 chains, rise and fall averaged, as the slope and intercept over slope of a least-squares line through fanouts 1, 2, 4 and 8. g and alpha of every arc and edge come from the line through its own chain, divided by tau and by tau p_inv. Fanouts 3, 5 and 6 never reach a fit and carry every reported error. A five-stage inv_1 ring oscillator at fanout 1 is the second simulation: its period must lie within 5% of 10 tau (1 + p_inv). A class whose worst held-out error passes 10% is left out of the parameter table and must stand on `signoff/pending`, and tau and p_inv must rise from 25 C to 60 C or stand there too; `make effort` checks both against the list. The class bounds are `[[spec]]` rows of `signoff/hd.toml` and `signoff/hdll.toml`, fed by `scripts/effort.tcl bench`, which runs the chain decks of the corner through the cache and prints each class's worst held-out error. The planted fault in `signoff/hdll.toml` gives the hdll rows hd's p_inv; `tests/effort_table.test` refits each kit's inv_1 chains by its own sums and fails on it.
+
 ## Method
 
 ### Netlists
@@ -53,7 +73,7 @@ Netgen compares each extracted cell with the kit's own schematic (hd SPICE, hdll
 
 ### Decks
 
-We run one deck per cell, kit, corner and flavour. Each input has its own source, and the deck's `.control` section sets levels, ramp and load with `alterparam` and `reset`, so the models are read once. Every output edge gets a transient of its own that starts from the DC state before the edge. Inner nodes then hold the charge of a long stay in that state, which is the slowest way there (hdll a21oi_1 A1 rise at 282 ps and 1.09 fF read 3.6% fast when the edge followed another in the same transient). Input ramps run from rail to rail in the table slew times the derate over the slew threshold span (hd: s/0.6, hdll: 1.25 s), and measured 20-80% output times are written divided by the derate. The internal step is capped at one fortieth of the faster of the input ramp and the expected output edge, but not below a twentieth of the slower of the two, and never above 0.8 ns, so no step exceeds 20 ps. A gate's output swings no faster than its input crosses the high-gain region, and an input ramp much shorter than the output edge is over before the output moves, so a finer cap buys nothing there. The transient ends one ramp and three expected edges after the input starts, plus 0.6 ns; an output that has not settled to within 2% of its rail by then fails the deck.
+We run one deck per cell, kit, corner and flavour. Each input has its own source, and the deck's `.control` section sets levels, ramp and load with `alterparam` and `reset`, so the models are read once, and destroys each transient's plot once it is measured, since ngspice slows as plots pile up. Every output edge gets a transient of its own that starts from the DC state before the edge. Inner nodes then hold the charge of a long stay in that state, which is the slowest way there (hdll a21oi_1 A1 rise at 282 ps and 1.09 fF read 3.6% fast when the edge followed another in the same transient). Input ramps run from rail to rail in the table slew times the derate over the slew threshold span (hd: s/0.6, hdll: 1.25 s), and measured 20-80% output times are written divided by the derate. The internal step is capped at one fortieth of the faster of the input ramp and the expected output edge, but not below a twentieth of the slower of the two, and never above 0.8 ns, so no step exceeds 20 ps. A gate's output swings no faster than its input crosses the high-gain region, and an input ramp much shorter than the output edge is over before the output moves, so a finer cap buys nothing there. The transient ends one ramp and three expected edges after the input starts, plus 0.6 ns; an output that has not settled to within 2% of its rail by then fails the deck.
 
 Each pin is run in every side state under which the output follows it, and the written arc holds the slowest state at every grid point. o22ai_1 has three side states a pin and mux2i_1 six runs in all. A pin whose sense depends on the side state (xnor2_1 A and B, mux2i_1 S) gets a positive_unate and a negative_unate arc, each with a `when` that names its states, and each holds the slowest of its own states. A measurement that fails stops its deck, and that cell gets no Liberty.
 
