@@ -300,8 +300,9 @@ plan and what we did about each.
        took 271 s and 641 MB.
      - Fixed. Every deck destroys each transient's plot once it is measured.
        The same deck took 107 s and 29 MB with the same measurements, and
-       all six merged libraries came out byte for byte as before; ``make
-       all`` took 54 CPU minutes instead of 77 on the same tree.
+       all six merged libraries came out byte for byte as before. ``make
+       all`` from an empty build folder took 54 CPU minutes with the change
+       and 77 without, on the tree of commit 4bbd8a8.
    * - B10
      - A chain deck that held every chain of a kit and corner in ``.if``
        blocks, selected by ``alterparam`` and ``reset``, was expanded whole

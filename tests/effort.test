@@ -343,4 +343,44 @@ test effort-11.1 {one dummy and a current source load a stage as three dummies d
     file delete -force $folder
 } -result {1 1}
 
+# SIDE STATE OF A CHAIN
+
+# Two states of a21oi_1 B1 on a 2 x 2 grid: the first is slower on the
+# rise, the second on the fall, everywhere; a third is slower on both.
+proc flat {value} {
+    return [list [list $value $value] [list $value $value]]
+}
+proc state {levels rise fall} {
+    return [dict create pin B1 sense negative_unate levels $levels \
+        tables [dict create cell_rise [flat $rise] cell_fall [flat $fall] rise_transition [flat 0.05] fall_transition [flat 0.04]]]
+}
+proc a21oi_source {states} {
+    set arcs [list [dict create pin B1 sense negative_unate \
+        cell_rise [flat 0.1] cell_fall [flat 0.1] rise_transition [flat 0.05] fall_transition [flat 0.04]]]
+    return [dict create a21oi_1 [dict create netlist none grid {slews {0.01 1.0} loads {0.001 0.1}} \
+        arcs $arcs states $states capacitances {B1 {rise 0.002 fall 0.002}}]]
+}
+set table_header [dict merge $header {slew_derate_from_library 1.0}]
+
+test effort-12.1 {rise and fall slowest in different states give two chains a fanout, in state order} {
+    set chains [sutau::effort::chains [a21oi_source [list [state {A1 0 A2 1} 0.09 0.05] [state {A1 1 A2 0} 0.06 0.08]]] $table_header]
+    list [llength $chains] [lmap chain [lrange $chains 0 1] {dict get $chain levels}]
+} {14 {{A1 0 A2 1} {A1 1 A2 0}}}
+
+test effort-12.2 {the same states in the other order} {
+    set chains [sutau::effort::chains [a21oi_source [list [state {A1 1 A2 0} 0.06 0.08] [state {A1 0 A2 1} 0.09 0.05]]] $table_header]
+    list [llength $chains] [lmap chain [lrange $chains 0 1] {dict get $chain levels}]
+} {14 {{A1 0 A2 1} {A1 1 A2 0}}}
+
+test effort-12.3 {a state slowest on both edges gives one chain a fanout, first or last} {
+    set slow [state {A1 0 A2 0} 0.12 0.11]
+    set other [state {A1 0 A2 1} 0.09 0.05]
+    list [lsort -unique [lmap chain [sutau::effort::chains [a21oi_source [list $slow $other]] $table_header] {dict get $chain levels}]] \
+        [lsort -unique [lmap chain [sutau::effort::chains [a21oi_source [list $other $slow]] $table_header] {dict get $chain levels}]]
+} {{{A1 0 A2 0}} {{A1 0 A2 0}}}
+
+test effort-12.4 {an arc without side-state tables fails} -body {
+    sutau::effort::chains [a21oi_source {}] $table_header
+} -returnCodes error -result {a21oi_1 B1 negative_unate has no side-state tables}
+
 cleanupTests
