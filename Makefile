@@ -126,13 +126,13 @@ $(BUILD)/effort/%/cells: $(BUILD)/twins.mk
 	echo "$(call cells_of,$*)" > $@
 
 define chain_deck
-$(BUILD)/effort/$(1)/$(2)/$(3).chains.sp: $(BUILD)/meas/extracted/$(1)/$(2)/$(3).meas $(BUILD)/meas/extracted/$(1)/$(2)/$(3).capacitance.meas $(BUILD)/netlists/extracted/$(1)/$(call netlist_name,extracted,$(1),$(3)).spice $(BUILD)/headers/$(1).tcl templates/chain.sp templates/grids.tcl scripts/effort.tcl $(PACKAGE)
-	$(TCLSH) scripts/effort.tcl chains $(1) $(2) $(3) $(BUILD)/headers/$(1).tcl $(BUILD) $$@
+$(BUILD)/effort/$(1)/$(2)/$(3).chains.sp: $(BUILD)/meas/extracted/$(1)/$(2)/$(3).meas $(BUILD)/meas/extracted/$(1)/$(2)/$(3).capacitance.meas $(BUILD)/netlists/extracted/$(1)/$(call netlist_name,extracted,$(1),$(3)).spice $(BUILD)/headers/$(1).tcl templates/chain.sp templates/grids.tcl scripts/effort_deck.tcl $(PACKAGE)
+	$(TCLSH) scripts/effort_deck.tcl chains $(1) $(2) $(3) $(BUILD)/headers/$(1).tcl $(BUILD) $$@
 endef
 $(foreach kit,$(KITS),$(foreach corner,$(EFFORT_CORNERS),$(foreach cell,$(call cells_of,$(kit)),$(eval $(call chain_deck,$(kit),$(corner),$(cell))))))
 
-$(BUILD)/effort/%/ring.sp: $$(BUILD)/meas/extracted/$$*/inv_1.meas $$(BUILD)/meas/extracted/$$*/inv_1.capacitance.meas $$(BUILD)/headers/$$(firstword $$(subst /, ,$$*)).tcl templates/ring.sp templates/grids.tcl scripts/effort.tcl $(PACKAGE)
-	$(TCLSH) scripts/effort.tcl ring $(subst /, ,$*) $(BUILD)/headers/$(firstword $(subst /, ,$*)).tcl $(BUILD) $@
+$(BUILD)/effort/%/ring.sp: $$(BUILD)/meas/extracted/$$*/inv_1.meas $$(BUILD)/meas/extracted/$$*/inv_1.capacitance.meas $$(BUILD)/headers/$$(firstword $$(subst /, ,$$*)).tcl templates/ring.sp templates/grids.tcl scripts/effort_deck.tcl $(PACKAGE)
+	$(TCLSH) scripts/effort_deck.tcl ring $(subst /, ,$*) $(BUILD)/headers/$(firstword $(subst /, ,$*)).tcl $(BUILD) $@
 
 .SECONDARY: $(foreach stem,$(effort_stems),$(BUILD)/effort/$(stem)/ring.sp)
 
