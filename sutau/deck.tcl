@@ -338,14 +338,18 @@ proc sutau::deck::capacitance_text {cell kit corner flavour netlist driver_netli
     set subckt [sutau::kits::cell $kit $cell]
     set half [expr {$vdd / 2.0}]
 
-    set sources {}
+    # Only the driven copy of the pin in hand is built, which the driven
+    # parameter selects at each reset; the copies of the other pins would
+    # switch with it and cost as much again each.
+    set sources {".param driven=0"}
     set driven {}
-    foreach pin $inputs {
+    foreach pin $inputs pin_index [range [llength $inputs]] {
         set net [node $pin]
         lappend sources ".param base_$net=0 top_$net=0 level_$net=0"
         lappend sources [pin_source $net]
         set nets [dict create $pin driven_$net [sutau::cells::output $cell] out_$net]
-        lappend driven "xdriver_$net din vgnd vgnd vpwr vpwr pin_$net $driver" "vsense_$net pin_$net driven_$net 0"
+        lappend driven ".if (driven == $pin_index)" \
+            "xdriver_$net din vgnd vgnd vpwr vpwr pin_$net $driver" "vsense_$net pin_$net driven_$net 0"
         foreach other $inputs {
             if {$other ne $pin} {
                 set other_net [node $other]
@@ -353,7 +357,7 @@ proc sutau::deck::capacitance_text {cell kit corner flavour netlist driver_netli
                 lappend driven "vside_${net}_$other_net side_${net}_$other_net 0 'level_$other_net'"
             }
         }
-        lappend driven "xdriven_$net [instance_ports $netlist $cell $nets] $subckt" "cdriven_$net out_$net 0 'cload'"
+        lappend driven "xdriven_$net [instance_ports $netlist $cell $nets] $subckt" "cdriven_$net out_$net 0 'cload'" ".endif"
     }
 
     lassign [charge_point $grid] slew load
@@ -374,7 +378,7 @@ proc sutau::deck::capacitance_text {cell kit corner flavour netlist driver_netli
         lassign $run pin sense levels
         set net [node $pin]
         set tag $index
-        lappend runs "* charge $index: $pin, [state_text $levels]"
+        lappend runs "* charge $index: $pin, [state_text $levels]" "alterparam driven = [lsearch -exact $inputs $pin]"
         foreach other $inputs {
             set other_net [node $other]
             if {$other eq $pin} {
