@@ -1,11 +1,14 @@
 lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require sutau
 
+# git status refreshes the index first, so a file rewritten with the same
+# contents does not count as a change
 proc run_name {} {
-    if {[catch {exec git -C $sutau::root describe --always --dirty} commit]} {
-        set commit "an unknown commit"
+    if {[catch {exec git -C $sutau::root rev-parse --short HEAD} commit]
+            || [catch {exec git -C $sutau::root status --porcelain --untracked-files=no} changes]} {
+        return "make effort outside a git checkout"
     }
-    return "make effort on commit $commit"
+    return "make effort on commit $commit[expr {$changes eq "" ? "" : " with uncommitted changes"}]"
 }
 
 proc cell_text {row} {

@@ -48,14 +48,14 @@ The extracted hdll library leaves buf_1 out, so `signoff/hdll.toml` is open on i
 
 ## Effort model
 
-These figures come from `make effort` on commit dce0a4b and `signoff run signoff/hd.toml` and `signoff/hdll.toml` on the same tree (2026-12-20). The held-out error is (model - ngspice) / ngspice at fanouts 3, 5 and 6, the worst of any arc and edge of the class; the bound is 10%.
+These figures come from `make effort` on commit e1f92e8 (2026-12-20); the class bounds passed in `signoff run signoff/hd.toml` and `signoff/hdll.toml` on the tree of commit dce0a4b, whose figures differ from these in the last printed digit at most. The held-out error is (model - ngspice) / ngspice at fanouts 3, 5 and 6, the worst of any arc and edge of the class; the bound is 10%.
 
 | kit | corner | tau (ps) | p_inv | ring period against 10 tau (1 + p_inv) | inverters and buffers | NAND and NOR | AOI and OAI | MUX | XNOR |
 |---|---|---|---|---|---|---|---|---|---|
-| hd | 25 C | 22.153 | 0.6783 | +1.25% | +1.57% | -1.71% | -1.96% | -1.31% | -1.56% |
+| hd | 25 C | 22.153 | 0.6783 | +1.25% | +1.57% | -1.71% | -1.97% | -1.31% | -1.56% |
 | hd | 60 C | 22.040 | 0.6801 | +1.26% | +1.56% | +1.58% | -1.59% | -1.35% | -1.55% |
 | hdll | 25 C | 25.501 | 0.6645 | +1.09% | +1.65% | -2.91% | -2.69% | -1.33% | -1.51% |
-| hdll | 60 C | 25.895 | 0.6644 | +1.08% | +1.74% | -2.85% | -2.44% | -1.40% | -1.53% |
+| hdll | 60 C | 25.895 | 0.6644 | +1.08% | +1.74% | -2.85% | -2.45% | -1.40% | -1.53% |
 
 tau does not rise from 25 C to 60 C in hd, and p_inv does not in hdll; both stand on `signoff/pending` as misses with their values. The ring oscillators move the same way as the chains (hd inv_1 period 376.47 ps at 25 C, 374.93 ps at 60 C), so we read it as the kit's devices and not as a fault of the fit.
 
