@@ -383,4 +383,23 @@ test effort-12.4 {an arc without side-state tables fails} -body {
     sutau::effort::chains [a21oi_source {}] $table_header
 } -returnCodes error -result {a21oi_1 B1 negative_unate has no side-state tables}
 
+# MEASUREMENT LINES
+
+test effort-13.1 {an inverting chain times its rise from a falling stage-three output} {
+    set chain [dict create index 5 cell inv_1 pin A sense negative_unate levels {} fanout 2]
+    set timing {ramp 5e-11 t1 2e-11 t2 1e-9 stop 2e-9 step 1e-12}
+    lsearch -all -inline -regexp [sutau::effort::run_lines $chain $timing $header 1.8 chain.sp] {^meas tran c[rf]_}
+} {{meas tran cr_5 trig v(s3) val=0.9 fall=1 targ v(s4) val=0.9 rise=1} {meas tran cf_5 trig v(s3) val=0.9 rise=1 targ v(s4) val=0.9 fall=1}}
+
+test effort-13.2 {a non-inverting chain times each edge from the same edge} {
+    set chain [dict create index 0 cell buf_1 pin A sense positive_unate levels {} fanout 2]
+    set timing {ramp 5e-11 t1 2e-11 t2 1e-9 stop 2e-9 step 1e-12}
+    lsearch -all -inline -regexp [sutau::effort::run_lines $chain $timing $header 1.8 chain.sp] {^meas tran c[rf]_}
+} {{meas tran cr_0 trig v(s3) val=0.9 rise=1 targ v(s4) val=0.9 rise=1} {meas tran cf_0 trig v(s3) val=0.9 fall=1 targ v(s4) val=0.9 fall=1}}
+
+test effort-13.3 {a non-inverting chain must end low at stage five} -body {
+    set chain [dict create index 0 cell buf_1 pin A sense positive_unate levels {} fanout 1]
+    sutau::effort::measured [list $chain] {cr_0 4e-11 cf_0 4e-11 ir_0 2e-11 if_0 2e-11 sa_0 1.8 sb_0 1.8} $header 1.8 case
+} -returnCodes error -result {case: chain 0 (buf_1 A, fanout 1) stands at 1.8 V in sb_0, not settled at 0.0 V}
+
 cleanupTests

@@ -65,4 +65,62 @@ foreach kit {hd hdll} {
     }
 }
 
+# Every row's held-out error again, from the table's own g, alpha, tau and
+# p_inv and the slowest measured chain of its arc and edge at fanouts 3, 5
+# and 6. The table rounds g and alpha to four decimals, which moves an
+# error by far less than the 0.05 points allowed.
+proc chain_delays {build kit corner cell} {
+    set deck [file join $build effort $kit $corner $cell.chains.sp]
+    set values {}
+    foreach line [split [string trim [sutau::util::read_file [file rootname $deck].meas]] \n] {
+        lassign $line name value
+        dict set values $name $value
+    }
+    set delays {}
+    foreach line [split [sutau::util::read_file $deck] \n] {
+        if {![regexp {^\* chain (\d+): \w+ (\w+) (\w+), [^,]+, fanout (\d+)$} $line -> index pin sense fanout]} {
+            continue
+        }
+        foreach edge {rise fall} code {r f} {
+            set delay [expr {[dict get $values c${code}_$index] * 1e12}]
+            set key [list $pin $sense $edge $fanout]
+            if {![dict exists $delays $key] || [dict get $delays $key] < $delay} {
+                dict set delays $key $delay
+            }
+        }
+    }
+    return $delays
+}
+
+foreach kit {hd hdll} {
+    foreach corner {tt_025C_1v80 tt_060C_1v80} {
+        test effort_table-heldout-$kit-$corner "$kit $corner held-out errors of every row, computed again" {
+            set wrong {}
+            set cached {}
+            foreach row $rows {
+                if {[dict get $row kit] ne $kit || [dict get $row corner] ne $corner} {
+                    continue
+                }
+                set cell [dict get $row cell]
+                if {![dict exists $cached $cell]} {
+                    dict set cached $cell [chain_delays $build $kit $corner $cell]
+                }
+                set worst 0.0
+                foreach fanout {3 5 6} {
+                    set measured [dict get $cached $cell [list [dict get $row related_pin] [dict get $row sense] [dict get $row edge] $fanout]]
+                    set model [expr {[dict get $row tau_ps] * ([dict get $row g] * $fanout + [dict get $row alpha] * [dict get $row p_inv])}]
+                    set error [expr {100.0 * ($model / $measured - 1)}]
+                    if {abs($error) > abs($worst)} {
+                        set worst $error
+                    }
+                }
+                if {abs($worst - [dict get $row heldout_worst_pct]) > 0.05} {
+                    lappend wrong "$cell [dict get $row related_pin] [dict get $row sense] [dict get $row edge]: [format %.3f $worst] against [dict get $row heldout_worst_pct]"
+                }
+            }
+            expr {[llength $wrong] ? $wrong : "ok"}
+        } ok
+    }
+}
+
 cleanupTests
