@@ -144,12 +144,17 @@ plan and what we did about each.
        per cell, kit, corner and flavour and one chain deck and one path deck
        per kit and corner. The grid study runs outside CI, and ``.ci/run``
        prints the time of each target.
-     - Partly. ``tests/models.test`` compares one inv_1 deck per kit with the
-       whole ``tt`` section to the last printed digit, and there is one deck
-       per cell, kit, corner and flavour. The chains have one deck per cell,
-       kit and corner rather than one per kit and corner (finding B10). The
-       2-core time is measured by ``.ci/run`` on each run, and the figure is
-       given in the closing note of the issue that measured it.
+     - Covered for the first release and the effort model.
+       ``tests/models.test`` compares one inv_1 deck per kit with the whole
+       ``tt`` section to the last printed digit, and there is one deck per
+       cell, kit, corner and flavour. The chains have one deck per cell, kit
+       and corner rather than one per kit and corner (finding B10).
+       ``.ci/run`` prints the time of each step: from a clean clone of commit
+       d6eeb6f under ``taskset -c 0,1`` it took 2280 s, of which ``make
+       simulate`` 1389 s, ``make effort`` 617 s, ``make signoff`` 208 s and
+       ``make test`` 40 s. Findings B9 and B10 and the capacitance decks,
+       which build only the driven copy of the pin in hand, brought it there
+       from 3210 s.
    * - R11
      - high
      - The path export tied the a21oi_1 side inputs of a B1 path to
