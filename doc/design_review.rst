@@ -326,3 +326,20 @@ plan and what we did about each.
        copies within 0.0004% at every fanout in half the time, and
        ``tests/effort.test`` (case 11.1) repeats the comparison at fanout 4
        on the kit schematic, where the two agree within 0.03%.
+   * - B11
+     - The chains take each arc's side state from the cell's own per-state
+       tables at the chain's estimated slew and load, the rule the path
+       decks will use. Chaining every allowed state once (hd a21oi_1,
+       o22ai_1 and mux2i_1 at 25 C and a21oi_1 at 60 C, hdll a21oi_1,
+       o22ai_1 and xnor2_1 at 60 C) found another state slower at 4 or 5 of
+       42 to 56 arc, edge and fanout points of a21oi_1 and o22ai_1: the
+       chosen state is up to 1.27% faster (hd a21oi_1 B1 fall at fanout 8,
+       220.68 ps with A1 high against 223.53 ps with A2 high) and o22ai_1
+       B2 rise up to 1.04% faster. mux2i_1 and xnor2_1 picked the slowest
+       state everywhere.
+     - Open, and kept. The table rule keeps the chains in the states the
+       paths will run in (second review, case S3), and the difference is a
+       small part of the 10% class bound; the states are near equal in the
+       tables and the chain's own input and load move them. Run outside
+       make on commit 5be98a5; chaining every state would cost about a
+       quarter more chain time.
