@@ -48,7 +48,7 @@ sutau::util::main {
                 error "usage: effort.tcl fit build params ring_csv kit/corner..."
             }
             set rows {}
-            set rings [list "kit,corner,temperature_c,tau_ps,p_inv,period_ps,model_ps,error_pct"]
+            set rings [list [join [sutau::effort::ring_columns] ,]]
             foreach group $groups {
                 lassign [split $group /] kit corner
                 set fitted [fit_group $build $kit $corner [chained_cells $build $kit]]

@@ -130,8 +130,12 @@ proc sutau::effort::timing {estimate header} {
     set t1 2e-11
     set t2 [expr {$t1 + $ramp + $margin * ($measured_stage * $delay + $slow)}]
     set stop [expr {$t2 + $ramp + $margin * (($measured_stage + 1) * $delay + $slow)}]
-    set step [expr {min([dict get $estimate fast_edge], $sutau::deck::edge_ceiling) / 40.0}]
-    return [dict create ramp $ramp t1 $t1 t2 $t2 stop $stop step $step]
+    return [dict create ramp $ramp t1 $t1 t2 $t2 stop $stop step [step $estimate]]
+}
+
+# One fortieth of the faster output edge, under the arc decks' ceiling
+proc sutau::effort::step {estimate} {
+    return [expr {min([dict get $estimate fast_edge], $sutau::deck::edge_ceiling) / 40.0}]
 }
 
 proc sutau::effort::stage_nets {cell pin levels input output} {
@@ -149,10 +153,10 @@ proc sutau::effort::chain_comment {chain} {
 
 # Instances of one chain: every stage drives the next and FANOUT - 1 dummy
 # copies of the same pin, and stage STAGES drives a last copy as its next
-# stage. The dummies
-# of a stage are identical and see the same node, so one copy stands for
-# them all: a 0 V source senses its input current and a current-controlled
-# source draws FANOUT - 2 times that current from the stage output too.
+# stage. The dummies of a stage are identical and see the same node, so one
+# copy stands for them all: a 0 V source senses its input current and a
+# current-controlled source draws FANOUT - 2 times that current from the
+# stage output too.
 proc sutau::effort::chain_lines {chain kit netlist} {
     variable stages
     set cell [dict get $chain cell]
@@ -270,7 +274,7 @@ proc sutau::effort::ring_text {kit corner netlist estimate args} {
     }
     set period [expr {2 * $ring_stages * [dict get $estimate delay]}]
     set stop [expr {8 * $margin * $period}]
-    set step [expr {min([dict get $estimate fast_edge], $sutau::deck::edge_ceiling) / 40.0}]
+    set step [step $estimate]
     set half [expr {$vdd / 2.0}]
     set measures [list \
         "meas tran periods trig v(r1) val=$half rise=3 targ v(r1) val=$half rise=5" \
@@ -617,10 +621,14 @@ proc sutau::effort::deck_chains {text source} {
 
 # CHECKS
 
+proc sutau::effort::ring_columns {} {
+    return {kit corner temperature_c tau_ps p_inv period_ps model_ps error_pct}
+}
+
 # Ring rows of ring.csv by kit and corner
 proc sutau::effort::read_rings {path} {
     set lines [split [string trimright [sutau::util::read_file $path] \n] \n]
-    set columns {kit corner temperature_c tau_ps p_inv period_ps model_ps error_pct}
+    set columns [ring_columns]
     if {[lindex $lines 0] ne [join $columns ,]} {
         error "$path: the header is not [join $columns ,]"
     }

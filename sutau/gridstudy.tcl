@@ -22,33 +22,15 @@ proc sutau::gridstudy::base {largest} {
 
 # INTERPOLATION
 
-# Index of the interval of AXIS that holds X; outside the axis, the first or
-# last interval, as Liberty readers extrapolate
-proc sutau::gridstudy::interval {axis x} {
-    set last [expr {[llength $axis] - 2}]
-    if {$last < 0} {
-        error "an axis needs two points: $axis"
-    }
-    for {set index 0} {$index < $last} {incr index} {
-        if {$x <= [lindex $axis $index+1]} {
-            break
-        }
-    }
-    return $index
-}
-
+# Outside the axes the first or last interval is extended, as Liberty
+# readers extrapolate
 proc sutau::gridstudy::bilinear {grid rows slew load} {
     set slews [dict get $grid slews]
     set loads [dict get $grid loads]
     if {[sutau::table::shape $rows] ne [list [llength $slews] [llength $loads]]} {
         error "a table of [sutau::table::shape $rows] does not fit a grid of [llength $slews] by [llength $loads]"
     }
-    set i [interval $slews $slew]
-    set j [interval $loads $load]
-    set u [expr {($slew - [lindex $slews $i]) / double([lindex $slews $i+1] - [lindex $slews $i])}]
-    set v [expr {($load - [lindex $loads $j]) / double([lindex $loads $j+1] - [lindex $loads $j])}]
-    return [expr {(1 - $u) * (1 - $v) * [lindex $rows $i $j] + (1 - $u) * $v * [lindex $rows $i $j+1]
-                  + $u * (1 - $v) * [lindex $rows $i+1 $j] + $u * $v * [lindex $rows $i+1 $j+1]}]
+    return [sutau::table::lookup $slews $loads $rows $slew $load]
 }
 
 # MIDPOINTS
