@@ -55,8 +55,8 @@ extracted_netlists = $(foreach kit,$(KITS),$(foreach cell,$(TWINS_$(kit)),$(BUIL
 
 # STEPS
 
-.PHONY: all twins headers netlists decks simulate liberty merge effort reports samples grids stepcheck check test signoff clean
-all: merge effort
+.PHONY: all twins headers netlists decks simulate liberty merge effort map place reports samples grids stepcheck check test signoff clean
+all: merge effort map place
 
 twins: $(BUILD)/twins.mk
 headers: $(foreach kit,$(KITS),$(BUILD)/headers/$(kit).tcl)
@@ -152,6 +152,43 @@ $(BUILD)/effort/checked: $(BUILD)/effort/effort.md signoff/pending scripts/effor
 
 effort: $(BUILD)/effort/checked
 
+# BOUNDARY LOGIC
+
+DESIGN := designs/boundary
+design_files := $(DESIGN)/boundary.v $(DESIGN)/cells.v $(DESIGN)/techmap.v $(DESIGN)/decode.abc
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
+
+# Design stems are FLAVOUR/KIT/CORNER, one for every merged library
+design_stems = $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),$(flavour)/$(kit)/$(corner))))
+library_of_stem = $(call library_of,$(call word_of,1,$(1)),$(call word_of,2,$(1)),$(call word_of,3,$(1)))
+
+# ABC hangs when its temporary path is long
+$(BUILD)/map/%/boundary.v: $$(call library_of_stem,$$*) $(design_files) scripts/map.tcl
+	mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -l $(@D)/boundary.log -c scripts/map.tcl -- $< $(call word_of,2,$*) $@
+
+$(BUILD)/map/cells.csv: $(libraries) $(foreach stem,$(design_stems),$(BUILD)/map/$(stem)/boundary.v) scripts/map_check.tcl $(PACKAGE)
+	$(TCLSH) scripts/map_check.tcl $(BUILD) $@
+
+map: $(BUILD)/map/cells.csv
+
+$(BUILD)/place/%/boundary.spef $(BUILD)/place/%/boundary.def: $(BUILD)/map/%/boundary.v $$(call library_of_stem,$$*) scripts/place.tcl $(PACKAGE)
+	mkdir -p $(@D)
+	SUTAU_ARGV="$(call library_of_stem,$*) $(call word_of,2,$*) $< $(@D)/boundary" \
+	  openroad -exit -no_init -no_splash scripts/place.tcl > $(@D)/place.log 2>&1 || { tail -n 20 $(@D)/place.log; exit 1; }
+
+$(BUILD)/place/%/boundary.sdf: $(BUILD)/place/%/boundary.spef $(BUILD)/map/%/boundary.v $$(call library_of_stem,$$*) $(DESIGN)/boundary.sdc scripts/sdf.tcl $(PACKAGE)
+	SUTAU_ARGV="$(call library_of_stem,$*) $(BUILD)/map/$*/boundary.v $(DESIGN)/boundary.sdc $< $@" \
+	  sta -no_init -no_splash -exit scripts/sdf.tcl > $(@D)/sdf.log 2>&1 || { cat $(@D)/sdf.log; exit 1; }
+
+$(BUILD)/place/%/boundary.read: $(BUILD)/place/%/boundary.sdf $(BUILD)/place/%/boundary.spef scripts/read_check.tcl scripts/read_views.tcl $(PACKAGE)
+	$(TCLSH) scripts/read_check.tcl $(call library_of_stem,$*) $(BUILD)/map/$*/boundary.v $(DESIGN)/boundary.sdc $(BUILD)/place/$*/boundary.spef $< $@
+
+place: $(foreach stem,$(design_stems),$(BUILD)/place/$(stem)/boundary.read)
+
+.SECONDARY: $(foreach stem,$(design_stems),$(BUILD)/map/$(stem)/boundary.v $(foreach view,spef def sdf,$(BUILD)/place/$(stem)/boundary.$(view)))
+
 # REPORTS (not part of CI; the generated reports committed under reports/)
 
 reports: $(BUILD)/effort/effort.md
@@ -204,7 +241,7 @@ signoff: all
 
 # Each step is timed, so the CI budget is measured on every run. The tests
 # and the sign-off runs go on after a failure of the other, so both report.
-FLOW_STEPS := twins headers netlists decks simulate liberty merge effort
+FLOW_STEPS := twins headers netlists decks simulate liberty merge effort map place
 
 check:
 	@for step in $(FLOW_STEPS); do \

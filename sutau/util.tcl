@@ -69,3 +69,13 @@ proc sutau::util::accuracy_gate {key} {
     }
     return [regexp -nocase {median|path_error|stage_error} $key]
 }
+
+# sta and openroad pass no arguments to a script, so make hands them over in
+# SUTAU_ARGV
+proc sutau::util::tool_arguments {script} {
+    if {![info exists ::env(SUTAU_ARGV)]} {
+        error "SUTAU_ARGV is not set"
+    }
+    set ::argv $::env(SUTAU_ARGV)
+    set ::argv0 $script
+}

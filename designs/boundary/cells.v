@@ -1,0 +1,8 @@
+(* blackbox *) module SUTAU_INV1 (input A, output Y); endmodule
+(* blackbox *) module SUTAU_INV2 (input A, output Y); endmodule
+(* blackbox *) module SUTAU_INV4 (input A, output Y); endmodule
+(* blackbox *) module SUTAU_INV8 (input A, output Y); endmodule
+(* blackbox *) module SUTAU_MUX2I (input A0, input A1, input S, output Y); endmodule
+(* blackbox *) module SUTAU_XNOR2 (input A, input B, output Y); endmodule
+(* blackbox *) module SUTAU_O22AI (input A1, input A2, input B1, input B2, output Y); endmodule
+(* blackbox *) module SUTAU_A21OI (input A1, input A2, input B1, output Y); endmodule

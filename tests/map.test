@@ -1,0 +1,201 @@
+package require tcltest
+namespace import ::tcltest::*
+package require sutau
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases map]
+set build [file join $root build]
+set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] sutau.map.[pid]]
+configure -tmpdir $scratch
+
+proc case {name} {
+    return [sutau::util::read_file [file join $::cases $name]]
+}
+
+proc library {} {
+    return [sutau::map::liberty_cells [case cells.lib] cells.lib]
+}
+
+# A copy of a Liberty file without one cell group, cut at its braces
+proc without_cell {text cell} {
+    set start [string first "cell (\"$cell\")" $text]
+    if {$start < 0} {
+        error "no cell $cell"
+    }
+    set depth 0
+    for {set index [string first "\{" $text $start]} {$index < [string length $text]} {incr index} {
+        switch -- [string index $text $index] {
+            "\{" {incr depth}
+            "\}" {
+                incr depth -1
+                if {$depth == 0} {
+                    return [string replace $text $start $index]
+                }
+            }
+        }
+    }
+    error "cell $cell does not close"
+}
+
+proc map_onto {liberty kit folder} {
+    set netlist [file join $folder boundary.v]
+    set ::env(TMPDIR) /tmp
+    exec yosys -q -l [file join $folder boundary.log] -c [file join $::root scripts map.tcl] -- $liberty $kit $netlist
+    return $netlist
+}
+
+# LIBRARY CELLS
+
+test map-1.1 {cell names are read quoted and bare} {
+    llength [library]
+} 11
+
+test map-1.2 {a Liberty file without a cell group fails} -body {
+    sutau::map::liberty_cells "library (x) { }" empty.lib
+} -returnCodes error -result {empty.lib holds no cell group}
+
+# NETLIST INSTANCES
+
+test map-2.1 {instances of a mapped netlist are counted by type} {
+    set counts [sutau::map::instances [case complete.v] complete.v]
+    list [dict size $counts] [dict get $counts sky130_fd_sc_hd__mux2i_1]
+} {11 1}
+
+test map-2.2 {a Yosys internal cell is counted under its own name} {
+    dict get [sutau::map::instances [case internal_cell.v] internal_cell.v] {$_NOT_}
+} 1
+
+test map-2.3 {an assignment with an operator is unmapped logic} -body {
+    sutau::map::instances [case expression.v] expression.v
+} -returnCodes error -result {expression.v: unmapped logic in 'assign n1 = ~a'}
+
+test map-2.4 {a garbled instance fails} -body {
+    sutau::map::instances [case garbled.v] garbled.v
+} -returnCodes error -match glob -result {garbled.v: cannot read statement 'sky130_fd_sc_hd__nor2_1 _3_ (*}
+
+test map-2.5 {a netlist of two modules fails} -body {
+    sutau::map::instances "[case complete.v]\nmodule other(a);\n  input a;\nendmodule\n" two.v
+} -returnCodes error -result {two.v must hold exactly one module, not 2}
+
+test map-2.6 {an empty netlist fails} -body {
+    sutau::map::instances "" empty.v
+} -returnCodes error -result {empty.v must hold exactly one module, not 0}
+
+test map-2.7 {a missing netlist fails} -body {
+    sutau::map::instances [sutau::util::read_file [file join $cases absent.v]] absent.v
+} -returnCodes error -match glob -result {cannot read *absent.v}
+
+# PROBLEMS
+
+test map-3.1 {a complete netlist of library cells has no problem} {
+    sutau::map::problems [sutau::map::instances [case complete.v] complete.v] [library] hd
+} {}
+
+test map-3.2 {a mapped netlist holding $_NOT_ fails} {
+    sutau::map::problems [sutau::map::instances [case internal_cell.v] internal_cell.v] [library] hd
+} {{Yosys internal cell $_NOT_ (1)} {no sky130_fd_sc_hd__inv_2, which the path correlation needs}}
+
+test map-3.3 {a cell the library does not hold is named} {
+    set counts [sutau::map::instances [case complete.v] complete.v]
+    sutau::map::problems $counts [lsearch -all -inline -not [library] sky130_fd_sc_hd__o22ai_1] hd
+} {{sky130_fd_sc_hd__o22ai_1 is not a cell of the library (1)}}
+
+test map-3.4 {every covered cell is asked for by the kit's name} {
+    set counts [sutau::map::instances [case complete.v] complete.v]
+    sutau::map::problems [dict remove $counts sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__nor2_1] [library] hd
+} {{no sky130_fd_sc_hd__inv_8, which the path correlation needs} {no sky130_fd_sc_hd__nor2_1, which the path correlation needs}}
+
+test map-3.5 {an hd netlist lacks every covered hdll cell} {
+    llength [sutau::map::problems [sutau::map::instances [case complete.v] complete.v] [library] hdll]
+} 11
+
+# LIBRARY NAMES
+
+test map-4.1 {flavour, kit and corner come from the name and folder} {
+    list [sutau::map::library_key build/lib/plain/hdll/sutau_plain_sky130_fd_sc_hdll__tt_025C_1v80.lib] \
+        [sutau::map::library_key build/lib/extracted/hd/sutau_sky130_fd_sc_hd__tt_060C_1v80.lib]
+} {{plain hdll tt_025C_1v80} {extracted hd tt_060C_1v80}}
+
+test map-4.2 {a library in another flavour's folder fails} -body {
+    sutau::map::library_key build/lib/extracted/hd/sutau_plain_sky130_fd_sc_hd__tt_025C_1v80.lib
+} -returnCodes error -result {build/lib/extracted/hd/sutau_plain_sky130_fd_sc_hd__tt_025C_1v80.lib lies in extracted/hd, not plain/hd}
+
+test map-4.3 {a kit not on this machine fails} -body {
+    sutau::map::library_key build/lib/extracted/nokit/sutau_sky130_fd_sc_nokit__tt_025C_1v80.lib
+} -returnCodes error -match glob -result {no kit nokit on this machine*}
+
+test map-4.4 {a file not named as a merged library fails} -body {
+    sutau::map::library_key build/lib/extracted/hd/inv_1.lib
+} -returnCodes error -result {build/lib/extracted/hd/inv_1.lib is not named as a merged library}
+
+# EVERY LIBRARY MAPPED
+
+proc tree {libraries netlists} {
+    set folder [makeDirectory tree]
+    file delete -force $folder
+    foreach key $libraries {
+        lassign $key flavour kit corner
+        set name sutau_[expr {$flavour eq "plain" ? "plain_" : ""}]sky130_fd_sc_${kit}__$corner.lib
+        file mkdir [file join $folder lib $flavour $kit]
+        file copy [file join $::cases cells.lib] [file join $folder lib $flavour $kit $name]
+    }
+    foreach {key netlist} $netlists {
+        file mkdir [file join $folder map {*}$key]
+        file copy [file join $::cases $netlist] [file join $folder map {*}$key boundary.v]
+    }
+    return $folder
+}
+
+test map-5.1 {every library with its own netlist passes, with the cells counted} {
+    set folder [tree {{extracted hd tt_025C_1v80} {plain hd tt_025C_1v80}} \
+        {{extracted hd tt_025C_1v80} complete.v {plain hd tt_025C_1v80} complete.v}]
+    llength [sutau::map::check $folder]
+} 22
+
+test map-5.2 {a merged library without a mapped netlist fails, named} -body {
+    set folder [tree {{extracted hd tt_025C_1v80} {plain hd tt_025C_1v80}} {{extracted hd tt_025C_1v80} complete.v}]
+    sutau::map::check $folder
+} -returnCodes error -match glob -result {sutau_plain_sky130_fd_sc_hd__tt_025C_1v80.lib has no mapped netlist *map/plain/hd/tt_025C_1v80/boundary.v}
+
+test map-5.3 {a netlist of another flavour does not stand in for a library's own} -body {
+    set folder [tree {{extracted hd tt_025C_1v80} {plain hd tt_025C_1v80}} {{extracted hd tt_025C_1v80} complete.v {plain hd tt_060C_1v80} complete.v}]
+    sutau::map::check $folder
+} -returnCodes error -match glob -result {sutau_plain_sky130_fd_sc_hd__tt_025C_1v80.lib has no mapped netlist *}
+
+test map-5.4 {a netlist with an internal cell fails its library} -body {
+    set folder [tree {{extracted hd tt_025C_1v80}} {{extracted hd tt_025C_1v80} internal_cell.v}]
+    sutau::map::check $folder
+} -returnCodes error -match glob -result {*boundary.v: Yosys internal cell $_NOT_ (1)*}
+
+test map-5.5 {a garbled netlist fails its library} -body {
+    set folder [tree {{extracted hd tt_025C_1v80}} {{extracted hd tt_025C_1v80} garbled.v}]
+    sutau::map::check $folder
+} -returnCodes error -match glob -result {*boundary.v: cannot read statement 'sky130_fd_sc_hd__nor2_1 _3_ (*lost*}
+
+test map-5.6 {no merged library at all fails} -body {
+    sutau::map::check [tree {} {}]
+} -returnCodes error -match glob -result {no merged library under *}
+
+# MAPPING BY YOSYS
+
+set hd_library [file join $build lib extracted hd sutau_sky130_fd_sc_hd__tt_025C_1v80.lib]
+
+test map-6.1 {the built extracted hd netlist holds every covered cell and only library cells} {
+    set counts [sutau::map::instances [sutau::util::read_file [file join $build map extracted hd tt_025C_1v80 boundary.v]] boundary.v]
+    sutau::map::problems $counts [sutau::map::liberty_cells [sutau::util::read_file $hd_library] $hd_library] hd
+} {}
+
+test map-6.2 {a library without nor2_1 maps, and the coverage check names the cell} {
+    set liberty [makeFile [without_cell [sutau::util::read_file $hd_library] sky130_fd_sc_hd__nor2_1] without_nor2.lib]
+    set netlist [map_onto $liberty hd [makeDirectory without_nor2]]
+    set counts [sutau::map::instances [sutau::util::read_file $netlist] $netlist]
+    sutau::map::problems $counts [sutau::map::liberty_cells [sutau::util::read_file $liberty] $liberty] hd
+} {{no sky130_fd_sc_hd__nor2_1, which the path correlation needs}}
+
+test map-6.3 {a library without mux2i_1 fails to map, with the cell named} -body {
+    set liberty [makeFile [without_cell [sutau::util::read_file $hd_library] sky130_fd_sc_hd__mux2i_1] without_mux2i.lib]
+    map_onto $liberty hd [makeDirectory without_mux2i]
+} -returnCodes error -match glob -result {*sky130_fd_sc_hd__mux2i_1*}
+
+cleanupTests
+file delete -force $scratch
