@@ -171,7 +171,14 @@ $(BUILD)/map/%/boundary.v: $$(call library_of_stem,$$*) $(design_files) scripts/
 $(BUILD)/map/cells.csv: $(libraries) $(foreach stem,$(design_stems),$(BUILD)/map/$(stem)/boundary.v) scripts/map_check.tcl $(PACKAGE)
 	$(TCLSH) scripts/map_check.tcl $(BUILD) $@
 
-map: $(BUILD)/map/cells.csv
+# Every mapped netlist, with the cell functions of its library, must be
+# equivalent to the design with the kit-neutral cells' own functions
+$(BUILD)/map/%/boundary.proof: $(BUILD)/map/%/boundary.v $$(call library_of_stem,$$*) $(DESIGN)/boundary.v $(DESIGN)/models.v scripts/equiv.tcl
+	TMPDIR=/tmp yosys -q -l $(@D)/equiv.log -c scripts/equiv.tcl -- $(call library_of_stem,$*) $< > /dev/null || { grep -E 'ERROR|FAIL' $(@D)/equiv.log; exit 1; }
+	grep -q 'SAT proof finished - no model found: SUCCESS!' $(@D)/equiv.log
+	echo proved > $@
+
+map: $(BUILD)/map/cells.csv $(foreach stem,$(design_stems),$(BUILD)/map/$(stem)/boundary.proof)
 
 $(BUILD)/place/%/boundary.spef $(BUILD)/place/%/boundary.def: $(BUILD)/map/%/boundary.v $$(call library_of_stem,$$*) scripts/place.tcl $(PACKAGE)
 	mkdir -p $(@D)

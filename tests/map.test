@@ -197,5 +197,37 @@ test map-6.3 {a library without mux2i_1 fails to map, with the cell named} -body
     map_onto $liberty hd [makeDirectory without_mux2i]
 } -returnCodes error -match glob -result {*sky130_fd_sc_hd__mux2i_1*}
 
+# EQUIVALENCE
+
+proc prove {liberty netlist} {
+    set ::env(TMPDIR) /tmp
+    set log [makeFile {} equiv.log]
+    exec yosys -q -l $log -c [file join $::root scripts equiv.tcl] -- $liberty $netlist
+    return [regexp {SAT proof finished - no model found: SUCCESS!} [sutau::util::read_file $log]]
+}
+
+test map-7.1 {the built extracted hd netlist is equivalent to the design} {
+    prove $hd_library [file join $build map extracted hd tt_025C_1v80 boundary.v]
+} 1
+
+test map-7.2 {a mapped netlist with the data pins of one mux2i swapped is not} -body {
+    set text [sutau::util::read_file [file join $build map extracted hd tt_025C_1v80 boundary.v]]
+    set start [string first "pad0_low_mux (" $text]
+    set end [string first ");" $text $start]
+    set cell [string map {.A0( .A1( .A1( .A0(} [string range $text $start $end]]
+    prove $hd_library [makeFile [string replace $text $start $end $cell] swapped.v]
+} -returnCodes error -match glob -result {*proof did fail*}
+
+# FUNCTION OF THE DESIGN
+
+test map-8.1 {the design follows its mode table at every control setting} {
+    set simulation [file join [temporaryDirectory] testbench]
+    exec iverilog -o $simulation [file join $root designs boundary models.v] [file join $root designs boundary boundary.v] \
+        [file join $root tests cases boundary testbench.v]
+    set output [exec vvp -n $simulation]
+    file delete $simulation
+    lindex [regexp -inline -line {^errors .*$} $output] 0
+} {errors 0 of 4096}
+
 cleanupTests
 file delete -force $scratch
