@@ -67,7 +67,16 @@ plan and what we did about each.
      - Staging and mux2i stages are kit-neutral cells with ``keep``, mapped
        per kit by techmap, and ABC maps only the decode. An empty path deck or
        one without a stage fails.
-     - Open, with the mapping in the issue *Model the boundary logic*.
+     - Partly. The staging chains, the mux tree, the XNOR data flip and the
+       O22AI and A21OI pad enable are kit-neutral cells (``SUTAU_INV8``,
+       ``SUTAU_MUX2I`` and others in ``designs/boundary/``) with ``keep``,
+       mapped to each kit's cells by ``designs/boundary/techmap.v``, and ABC
+       maps the decode alone. ``make map`` fails unless every mapped netlist
+       holds inv_1 to inv_8, nand2_1, nor2_1, nand3_1, o22ai_1, a21oi_1,
+       mux2i_1 and xnor2_1 and only cells of its library, and
+       ``tests/map.test`` removes nor2_1 and mux2i_1 from a library in turn
+       and expects each to be named. The check that every path deck holds a
+       stage is open, with the path export.
    * - R6
      - medium
      - The planned check of input capacitance used a delay-matched capacitor,
@@ -132,9 +141,13 @@ plan and what we did about each.
        same library name. The plain libraries were never mapped.
      - The flavour is part of every library name and every map and place
        path, and every merged library is mapped.
-     - Partly. Library names and build paths carry the flavour
-       (``sutau_plain_sky130_fd_sc_hd__tt_025C_1v80``). Map and place are
-       open, with the mapping in the issue *Model the boundary logic*.
+     - Covered. Library names and build paths carry the flavour
+       (``sutau_plain_sky130_fd_sc_hd__tt_025C_1v80``,
+       ``build/map/plain/hd/tt_025C_1v80/boundary.v``), and all six merged
+       libraries are mapped and placed. ``make map`` fails when a merged
+       library under ``build/lib`` has no mapped netlist of its own made only
+       of its cells, and ``tests/map.test`` (cases 5.2 and 5.3) holds a
+       library without one and one whose only netlist is another flavour's.
    * - R10
      - high
      - The CI budget did not hold. About 420 ngspice processes each spent
@@ -343,3 +356,15 @@ plan and what we did about each.
        tables and the chain's own input and load move them. Run outside
        make on commit 5be98a5; chaining every state would cost about a
        quarter more chain time.
+   * - B12
+     - Yosys's default ABC script for ``abc -liberty`` ends in ``&nf``, which
+       fails with status B on a library without a buffer. The extracted hdll
+       library leaves buf_1 out, so the decode could not be mapped onto it.
+       The decode was also mapped differently per library by the delay
+       script, and nor2_1 and o22ai_1 were missing from several netlists.
+     - Fixed. Every library is mapped by the same area script
+       (``designs/boundary/decode.abc``: ``strash``, ``dc2``, ``dch -f``,
+       ``map -a``), which needs no buffer, and the pad enable is built of
+       kit-neutral O22AI and A21OI cells. All six mapped netlists hold the
+       same 54 cells (``make map`` on the commit that added the boundary
+       logic).

@@ -2,11 +2,11 @@
 
 Sutau characterises standard cells of the SkyWater sky130 kits `sky130_fd_sc_hd` and `sky130_fd_sc_hdll` in ngspice and writes Liberty that OpenSTA and Yosys read. Every table comes from our own ngspice runs; from the kits we take netlists, LEF areas and the Liberty header's units, thresholds and slew derate.
 
-The first release characterises twelve cells in both kits: inv_1, inv_2, inv_4, inv_8, buf_1, nand2_1, nor2_1, nand3_1, o22ai_1, a21oi_1, mux2i_1 and xnor2_1. The extracted hdll library leaves buf_1 out for now (see the sign-off figures below). The delivered libraries are built on netlists that Magic extracts from the kit GDS, with parasitic capacitance, at tt and 1.80 V, at 25 C and 60 C. The plain libraries are built on the kits' schematic netlists at 25 C only and serve as a cross-check. On the same extracted netlists we fit the logical-effort model d = tau (g h + alpha p_inv) for both kits at 25 C and 60 C (`build/effort/params.csv`, `reports/effort.md`). `signoff/pending` lists everything that is not built yet.
+The first release characterises twelve cells in both kits: inv_1, inv_2, inv_4, inv_8, buf_1, nand2_1, nor2_1, nand3_1, o22ai_1, a21oi_1, mux2i_1 and xnor2_1. The extracted hdll library leaves buf_1 out for now (see the sign-off figures below). The delivered libraries are built on netlists that Magic extracts from the kit GDS, with parasitic capacitance, at tt and 1.80 V, at 25 C and 60 C. The plain libraries are built on the kits' schematic netlists at 25 C only and serve as a cross-check. On the same extracted netlists we fit the logical-effort model d = tau (g h + alpha p_inv) for both kits at 25 C and 60 C (`build/effort/params.csv`, `reports/effort.md`). Our model of an I/O macro's boundary logic is mapped onto every merged library and placed, and its wires are written as SPEF and SDF for the path correlation. `signoff/pending` lists everything that is not built yet.
 
 ## Set-up
 
-The flow needs `tclsh` 8.6, GNU make, ngspice, Magic, Netgen, `gzip`, `sha256sum`, the kits under `$PDK_ROOT` (default `/opt/pdk`) and the sign-off command `signoff`, which judges the libraries. Two commands run everything:
+The flow needs `tclsh` 8.6, GNU make, ngspice, Magic, Netgen, Yosys, OpenROAD, OpenSTA (`sta`), Icarus Verilog, `gzip`, `sha256sum`, the kits under `$PDK_ROOT` (default `/opt/pdk`), the OpenROAD flow's sky130hd platform under `$FLOW_HOME` (default `/opt/orfs/flow`) and the sign-off command `signoff`, which judges the libraries. Two commands run everything:
 
 ```
 make          # characterise and write the merged libraries under build/lib/
@@ -30,6 +30,10 @@ make check    # the flow, the tests and every sign-off run, then the pending lis
 | `build/effort/params.csv` | the effort model: g and alpha of every arc and output edge, with tau and p_inv of its kit and corner, the worst held-out error and the held-out input slews |
 | `build/effort/ring.csv`, `build/effort/effort.md` | the ring-oscillator check of tau and p_inv, and the report that `make reports` copies to `reports/effort.md` |
 | `build/effort/KIT/CORNER/CELL.chains.sp` | the chain deck of one cell, which sources one circuit per chain from the folder beside it |
+| `build/map/FLAVOUR/KIT/CORNER/boundary.v` | the boundary logic mapped onto one merged library, with `boundary.stat` (Yosys's cell count and area) and `boundary.proof` (its equivalence with the design) |
+| `build/map/cells.csv` | the cells of every mapped netlist, counted |
+| `build/place/FLAVOUR/KIT/CORNER/boundary.spef`, `.sdf`, `.def` | the placed boundary logic: wire parasitics, the SDF that `sta` writes with them, and the placement |
+| `build/place/FLAVOUR/KIT/CORNER/boundary.read` | the net count and total wire capacitance, written once OpenSTA has read the SPEF and SDF cleanly |
 | `build/twins.txt` | which views of every planned cell each kit has |
 | `build/signoff/NAME/report.json` | the verdict of each sign-off configuration |
 
@@ -62,6 +66,23 @@ tau does not rise from 25 C to 60 C in hd, and p_inv does not in hdll; both stan
 Each arc is chained in seven stages of the cell, each stage driving one next stage and h - 1 dummy copies of the same pin, and the delay of the fourth stage is measured for both output edges, so its input slew comes from real stages. The dummies of a stage are one copy behind a 0 V source, with a current-controlled source drawing h - 2 times that copy's input current from the stage output, which loads the stage as h - 1 copies do (within 0.03% at fanout 4 in `tests/effort.test`, case 11.1). Side inputs stand in the state, among those the arc's `when` allows, whose own table is slowest at the chain's slew and load, looked up from the cell's characterised runs, and an arc whose two edges pick different states is chained in both. This is the rule the path decks will use; chaining every allowed state once found a slower one at a few points of a21oi_1 and o22ai_1, by up to 1.27% (design review B11). The input is a pulse from an ideal ramp whose second edge waits for the first to settle at stage four, and both stage four before the second edge and stage five at the end must stand within 2% of their rails. Step and window follow the cell's tables at the chain's load, with the step at one fortieth of the faster output edge as in the arc decks. Each chain is a circuit of its own that the cell's deck reads with `source`, so a kit and corner has twelve chain decks. The step benchmark does not cover chain decks; halving the step of the hd inv_1, a21oi_1 and mux2i_1 chain decks at 60 C moved no stage delay by more than 0.13% (0.10 ps, a21oi_1 A2 fall at fanout 1), in a one-off run outside make on the decks of commit f99d1a1.
 
 tau and p_inv come from the inv_1 chains, rise and fall averaged, as the slope and intercept over slope of a least-squares line through fanouts 1, 2, 4 and 8. g and alpha of every arc and edge come from the line through its own chain, divided by tau and by tau p_inv. Fanouts 3, 5 and 6 never reach a fit and carry every reported error. A five-stage inv_1 ring oscillator at fanout 1 is the second simulation: its period must lie within 5% of 10 tau (1 + p_inv). A class whose worst held-out error passes 10% is left out of the parameter table and must stand on `signoff/pending`, and tau and p_inv must rise from 25 C to 60 C or stand there too; `make effort` checks both against the list. The class bounds are `[[spec]]` rows of `signoff/hd.toml` and `signoff/hdll.toml`, fed by `scripts/effort.tcl bench`, which runs the chain decks of the corner through the cache and prints each class's worst held-out error. The planted fault in `signoff/hdll.toml` gives the hdll rows hd's p_inv; `tests/effort_table.test` refits each kit's inv_1 chains by its own sums and fails on it.
+
+## Boundary logic
+
+`designs/boundary/boundary.v` is our model of an I/O macro's boundary logic for four pads. A 4:1 tree of mux2i_1 picks each pad's data from four core sources, an xnor2_1 inverts it in test mode, and an inverter chain of inv_1, inv_2, inv_4 and inv_8 drives the pad. The pad enable of each pad is an o22ai_1 and an a21oi_1 followed by inv_1 and inv_4, and a small decode of the mode, lock, flip and oe_n inputs feeds them. The mode table is in the design and `tests/map.test` checks it at all 4096 control settings. `boundary.sdc` launches every input 0.2 ns after a 2 ns virtual clock with a 0.1 ns transition, requires every output 0.3 ns before the next edge, and loads pad_out with 50 fF, pad_oe with 20 fF and ie with 5 fF.
+
+Synthesis would remove the inverter chain as a double inversion and remap the mux tree, so every cell except the decode is a kit-neutral cell (`SUTAU_INV8`, `SUTAU_MUX2I` and others) with `keep`, and `designs/boundary/techmap.v` turns them into the kit's cells. ABC maps only the decode, with the same area script for every library because Yosys's default script fails on a library without a buffer (design review B12). `make map` maps onto each of the six merged libraries, then fails unless every merged library under `build/lib` has its own netlist, made only of its cells with no Yosys internal cell, holding inv_1, inv_2, inv_4, inv_8, nand2_1, nor2_1, nand3_1, o22ai_1, a21oi_1, mux2i_1 and xnor2_1. buf_1 is the one cell that no netlist holds, since no path needs a buffer. Each netlist is also proved equivalent to the design by Yosys, with the cells' functions taken from our own Liberty.
+
+`make place` places each netlist with OpenROAD on the hd technology LEF and the kit's cell LEF (site `unithd`, 40% utilisation), sets the wire RC of met1 from the sky130hd platform's `setRC.tcl` (1.72375e-4 pF/um), writes the SPEF of `estimate_parasitics -placement` and then the SDF that `sta` computes with it. A separate `sta` run must read every SPEF and SDF with no message at all.
+
+These figures come from `make map place` on commit 8d86a75 (2026-12-20). Every netlist of a kit is the same at both corners and in both flavours.
+
+| kit | cells | area (um2) | die (um) | nets | total wire capacitance |
+|---|---|---|---|---|---|
+| hd | 54 | 364.1 | 35.69 x 35.61 | 81 | 127.98 fF |
+| hdll | 54 | 419.2 | 37.89 x 37.81 | 81 | 155.49 fF |
+
+Both kits use 4 a21oi_1, 10 inv_1, 4 inv_2, 8 inv_4, 4 inv_8, 12 mux2i_1, 1 nand2_1, 1 nand3_1, 2 nor2_1, 4 o22ai_1 and 4 xnor2_1. The net from pad 0's inv_8 to its port is 24.16 um long by hand from the DEF and the kit LEF in hd and 24.12 um in hdll, so 4.165 and 4.158 fF at met1's capacitance, and the SPEF holds 4.165 and 4.158 fF (`tests/place.test`, case 4).
 
 ## Method
 
