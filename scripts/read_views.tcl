@@ -6,8 +6,10 @@ sutau::util::tool_arguments [info script]
 sutau::util::main {
     sutau::util::arguments {liberty netlist sdc spef sdf}
     read_liberty $liberty
+    puts "sutau: read_verilog"
     read_verilog $netlist
     link_design boundary
+    puts "sutau: read_sdc"
     read_sdc $sdc
     puts "sutau: read_spef"
     read_spef $spef

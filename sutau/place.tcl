@@ -1,13 +1,13 @@
 namespace eval sutau::place {
-    variable markers {read_spef read_sdf done}
+    variable markers {read_verilog read_sdc read_spef read_sdf done}
 }
 
 # READING BY OPENSTA
 
-# Problems in what sta printed while it read a SPEF and an SDF. The run must
-# reach every marker in order and print nothing else after the first, so a
-# warning, an error or a crash fails it. Lines before the first marker
-# belong to the Liberty and netlist reading, which this check leaves alone.
+# Problems in what sta printed while it read our netlist, SDC, SPEF and SDF.
+# The run must reach every marker in order and print nothing else after the
+# first, so a warning, an error or a crash fails it. Lines before the first
+# marker belong to the Liberty reading, which is the sign-off command's.
 proc sutau::place::reading {output status} {
     variable markers
     set problems {}

@@ -10,7 +10,7 @@ configure -tmpdir $scratch
 
 # READING BY OPENSTA
 
-set clean "OpenSTA 3.1.0\nWarning: a Liberty remark\nsutau: read_spef\nsutau: read_sdf\nsutau: done\n"
+set clean "OpenSTA 3.1.0\nWarning: a Liberty remark\nsutau: read_verilog\nsutau: read_sdc\nsutau: read_spef\nsutau: read_sdf\nsutau: done\n"
 
 test place-1.1 {a run that reaches every marker and prints nothing else passes} {
     sutau::place::reading $clean 0
@@ -21,7 +21,7 @@ test place-1.2 {a warning while the SDF is read fails, quoted} {
 } {{sta printed 'Warning 186: boundary.sdf line 18, pin pad9_low_mux/A0 not found.'}}
 
 test place-1.3 {a run that stops while the SPEF is read fails} {
-    sutau::place::reading "sutau: read_spef\nError: 1670 boundary.spef line 9, syntax error\n" 1
+    sutau::place::reading "sutau: read_verilog\nsutau: read_sdc\nsutau: read_spef\nError: 1670 boundary.spef line 9, syntax error\n" 1
 } {{sta printed 'Error: 1670 boundary.spef line 9, syntax error'} {sta stopped before read_sdf} {sta exited with 1}}
 
 test place-1.4 {a non-zero exit fails even with every marker} {
@@ -29,12 +29,16 @@ test place-1.4 {a non-zero exit fails even with every marker} {
 } {{sta exited with 134}}
 
 test place-1.5 {markers out of order fail} {
-    sutau::place::reading "sutau: read_sdf\nsutau: read_spef\nsutau: done\n" 0
+    sutau::place::reading "sutau: read_verilog\nsutau: read_sdc\nsutau: read_sdf\nsutau: read_spef\nsutau: done\n" 0
 } {{marker 'read_sdf' out of order} {sta stopped before read_spef}}
 
 test place-1.6 {no output at all fails} {
     sutau::place::reading "" 0
-} {{sta stopped before read_spef}}
+} {{sta stopped before read_verilog}}
+
+test place-1.7 {a warning while the netlist is read fails} {
+    sutau::place::reading [string map {"sutau: read_sdc" "Warning 1: boundary.v line 3, module sky130_fd_sc_hd__inv_9 not found.\nsutau: read_sdc"} $clean] 0
+} {{sta printed 'Warning 1: boundary.v line 3, module sky130_fd_sc_hd__inv_9 not found.'}}
 
 # The views of one placed library, copied so they can be spoilt
 set placed [file join $build place extracted hd tt_025C_1v80]
@@ -63,6 +67,11 @@ test place-2.3 {an SDF naming a missing instance fails} -body {
     set sdf [spoilt boundary.sdf {pad0_data_x8/A} {pad9_data_x8/A}]
     sutau::place::read_views {*}$views [file join $placed boundary.spef] $sdf
 } -match glob -result {{sta printed 'Warning *pad9_data_x8/A not found.'}}
+
+test place-2.5 {an SDC naming a missing port fails} -body {
+    set sdc [makeFile [string map {"get_ports ie" "get_ports ie_n"} [sutau::util::read_file [lindex $views 2]]] spoilt.sdc]
+    sutau::place::read_views {*}[lreplace $views 2 2 $sdc] [file join $placed boundary.spef] [file join $placed boundary.sdf]
+} -match glob -result {{sta printed '*ie_n*'}*}
 
 test place-2.4 {a missing SDF fails} {
     sutau::place::read_views {*}$views [file join $placed boundary.spef] [file join $placed absent.sdf]
