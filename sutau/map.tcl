@@ -52,7 +52,8 @@ proc sutau::map::instances {text source} {
                 }
             }
             assign {
-                if {![regexp {^assign\s+([\\\w\[\]\.:$]+|\{[^\}]*\})\s*=\s*([\\\w\[\]\.:$']+|\{[^\}]*\})$} $statement -> target value]} {
+                set term [string map {NET {[\\\w\[\]\.:$']+}} {(NET|\{\s*NET(\s*,\s*NET)*\s*\})}]
+                if {![regexp "^assign\\s+$term\\s*=\\s*$term\$" $statement]} {
                     error "$source: unmapped logic in '$statement'"
                 }
             }

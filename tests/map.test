@@ -69,6 +69,10 @@ test map-2.3 {an assignment with an operator is unmapped logic} -body {
     sutau::map::instances [case expression.v] expression.v
 } -returnCodes error -result {expression.v: unmapped logic in 'assign n1 = ~a'}
 
+test map-2.8 {an operator inside a concatenation is unmapped logic} -body {
+    sutau::map::instances [string map {"{ _0_, n9 }" "{ _0_, ~n9 }"} [case complete.v]] concatenation.v
+} -returnCodes error -result {concatenation.v: unmapped logic in 'assign y = { _0_, ~n9 }'}
+
 test map-2.4 {a garbled instance fails} -body {
     sutau::map::instances [case garbled.v] garbled.v
 } -returnCodes error -match glob -result {garbled.v: cannot read statement 'sky130_fd_sc_hd__nor2_1 _3_ (*}
