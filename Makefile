@@ -185,11 +185,11 @@ $(BUILD)/place/%/boundary.spef $(BUILD)/place/%/boundary.def: $(BUILD)/map/%/bou
 	SUTAU_ARGV="$(call library_of_stem,$*) $(call word_of,2,$*) $< $(@D)/boundary" \
 	  openroad -exit -no_init -no_splash scripts/place.tcl > $(@D)/place.log 2>&1 || { tail -n 20 $(@D)/place.log; exit 1; }
 
-$(BUILD)/place/%/boundary.sdf: $(BUILD)/place/%/boundary.spef $(BUILD)/map/%/boundary.v $$(call library_of_stem,$$*) $(DESIGN)/boundary.sdc scripts/sdf.tcl $(PACKAGE)
-	SUTAU_ARGV="$(call library_of_stem,$*) $(BUILD)/map/$*/boundary.v $(DESIGN)/boundary.sdc $< $@" \
-	  sta -no_init -no_splash -exit scripts/sdf.tcl > $(@D)/sdf.log 2>&1 || { cat $(@D)/sdf.log; exit 1; }
+$(BUILD)/place/%/boundary.sdf: $(BUILD)/place/%/boundary.spef $(BUILD)/map/%/boundary.v $$(call library_of_stem,$$*) $(DESIGN)/boundary.sdc scripts/views.tcl $(PACKAGE)
+	SUTAU_ARGV="write $(call library_of_stem,$*) $(BUILD)/map/$*/boundary.v $(DESIGN)/boundary.sdc $< $@" \
+	  sta -no_init -no_splash -exit scripts/views.tcl > $(@D)/sdf.log 2>&1 || { cat $(@D)/sdf.log; exit 1; }
 
-$(BUILD)/place/%/boundary.read: $(BUILD)/place/%/boundary.sdf $(BUILD)/place/%/boundary.spef scripts/read_check.tcl scripts/read_views.tcl $(PACKAGE)
+$(BUILD)/place/%/boundary.read: $(BUILD)/place/%/boundary.sdf $(BUILD)/place/%/boundary.spef scripts/read_check.tcl scripts/views.tcl $(PACKAGE)
 	$(TCLSH) scripts/read_check.tcl $(call library_of_stem,$*) $(BUILD)/map/$*/boundary.v $(DESIGN)/boundary.sdc $(BUILD)/place/$*/boundary.spef $< $@
 
 place: $(foreach stem,$(design_stems),$(BUILD)/place/$(stem)/boundary.read)

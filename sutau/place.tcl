@@ -42,8 +42,8 @@ proc sutau::place::read_views {liberty netlist sdc spef sdf} {
             return [list "cannot read $path"]
         }
     }
-    set script [file join $sutau::root scripts read_views.tcl]
-    set ::env(SUTAU_ARGV) [list $liberty $netlist $sdc $spef $sdf]
+    set script [file join $sutau::root scripts views.tcl]
+    set ::env(SUTAU_ARGV) [list read $liberty $netlist $sdc $spef $sdf]
     set status [catch {exec sta -no_init -no_splash -exit $script 2>@1} output options]
     unset ::env(SUTAU_ARGV)
     if {$status} {

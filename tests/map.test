@@ -12,6 +12,21 @@ proc case {name} {
     return [sutau::util::read_file [file join $::cases $name]]
 }
 
+# Spoilt copies of the complete netlist
+proc spoilt {kind} {
+    set text [case complete.v]
+    switch -- $kind {
+        internal_cell {set edit {"sky130_fd_sc_hd__inv_2 stage_x2" "\\$_NOT_ _5_"}}
+        expression {set edit {"  assign y = { _0_, n9 };" "  assign y = { _0_, n9 };\n  assign n1 = ~a;"}}
+        garbled {set edit {"    .Y(n5)\n" "    .Y(n5)\n  sky130_fd_sc_hd__inv_1 lost\n"}}
+    }
+    set spoilt [string map $edit $text]
+    if {$spoilt eq $text} {
+        error "no $kind edit made"
+    }
+    return $spoilt
+}
+
 proc library {} {
     return [sutau::map::liberty_cells [case cells.lib] cells.lib]
 }
@@ -62,11 +77,11 @@ test map-2.1 {instances of a mapped netlist are counted by type} {
 } {11 1}
 
 test map-2.2 {a Yosys internal cell is counted under its own name} {
-    dict get [sutau::map::instances [case internal_cell.v] internal_cell.v] {$_NOT_}
+    dict get [sutau::map::instances [spoilt internal_cell] internal_cell.v] {$_NOT_}
 } 1
 
 test map-2.3 {an assignment with an operator is unmapped logic} -body {
-    sutau::map::instances [case expression.v] expression.v
+    sutau::map::instances [spoilt expression] expression.v
 } -returnCodes error -result {expression.v: unmapped logic in 'assign n1 = ~a'}
 
 test map-2.8 {an operator inside a concatenation is unmapped logic} -body {
@@ -74,7 +89,7 @@ test map-2.8 {an operator inside a concatenation is unmapped logic} -body {
 } -returnCodes error -result {concatenation.v: unmapped logic in 'assign y = { _0_, ~n9 }'}
 
 test map-2.4 {a garbled instance fails} -body {
-    sutau::map::instances [case garbled.v] garbled.v
+    sutau::map::instances [spoilt garbled] garbled.v
 } -returnCodes error -match glob -result {garbled.v: cannot read statement 'sky130_fd_sc_hd__nor2_1 _3_ (*}
 
 test map-2.5 {a netlist of two modules fails} -body {
@@ -96,7 +111,7 @@ test map-3.1 {a complete netlist of library cells has no problem} {
 } {}
 
 test map-3.2 {a mapped netlist holding $_NOT_ fails} {
-    sutau::map::problems [sutau::map::instances [case internal_cell.v] internal_cell.v] [library] hd
+    sutau::map::problems [sutau::map::instances [spoilt internal_cell] internal_cell.v] [library] hd
 } {{Yosys internal cell $_NOT_ (1)} {no sky130_fd_sc_hd__inv_2, which the path correlation needs}}
 
 test map-3.3 {a cell the library does not hold is named} {
@@ -143,36 +158,36 @@ proc tree {libraries netlists} {
         file mkdir [file join $folder lib $flavour $kit]
         file copy [file join $::cases cells.lib] [file join $folder lib $flavour $kit $name]
     }
-    foreach {key netlist} $netlists {
+    foreach {key text} $netlists {
         file mkdir [file join $folder map {*}$key]
-        file copy [file join $::cases $netlist] [file join $folder map {*}$key boundary.v]
+        sutau::util::write_atomic [file join $folder map {*}$key boundary.v] $text
     }
     return $folder
 }
 
 test map-5.1 {every library with its own netlist passes, with the cells counted} {
     set folder [tree {{extracted hd tt_025C_1v80} {plain hd tt_025C_1v80}} \
-        {{extracted hd tt_025C_1v80} complete.v {plain hd tt_025C_1v80} complete.v}]
+        [list {extracted hd tt_025C_1v80} [case complete.v] {plain hd tt_025C_1v80} [case complete.v]]]
     llength [sutau::map::check $folder]
 } 22
 
 test map-5.2 {a merged library without a mapped netlist fails, named} -body {
-    set folder [tree {{extracted hd tt_025C_1v80} {plain hd tt_025C_1v80}} {{extracted hd tt_025C_1v80} complete.v}]
+    set folder [tree {{extracted hd tt_025C_1v80} {plain hd tt_025C_1v80}} [list {extracted hd tt_025C_1v80} [case complete.v]]]
     sutau::map::check $folder
 } -returnCodes error -match glob -result {sutau_plain_sky130_fd_sc_hd__tt_025C_1v80.lib has no mapped netlist *map/plain/hd/tt_025C_1v80/boundary.v}
 
 test map-5.3 {a netlist of another flavour does not stand in for a library's own} -body {
-    set folder [tree {{extracted hd tt_025C_1v80} {plain hd tt_025C_1v80}} {{extracted hd tt_025C_1v80} complete.v {plain hd tt_060C_1v80} complete.v}]
+    set folder [tree {{extracted hd tt_025C_1v80} {plain hd tt_025C_1v80}} [list {extracted hd tt_025C_1v80} [case complete.v] {plain hd tt_060C_1v80} [case complete.v]]]
     sutau::map::check $folder
 } -returnCodes error -match glob -result {sutau_plain_sky130_fd_sc_hd__tt_025C_1v80.lib has no mapped netlist *}
 
 test map-5.4 {a netlist with an internal cell fails its library} -body {
-    set folder [tree {{extracted hd tt_025C_1v80}} {{extracted hd tt_025C_1v80} internal_cell.v}]
+    set folder [tree {{extracted hd tt_025C_1v80}} [list {extracted hd tt_025C_1v80} [spoilt internal_cell]]]
     sutau::map::check $folder
 } -returnCodes error -match glob -result {*boundary.v: Yosys internal cell $_NOT_ (1)*}
 
 test map-5.5 {a garbled netlist fails its library} -body {
-    set folder [tree {{extracted hd tt_025C_1v80}} {{extracted hd tt_025C_1v80} garbled.v}]
+    set folder [tree {{extracted hd tt_025C_1v80}} [list {extracted hd tt_025C_1v80} [spoilt garbled]]]
     sutau::map::check $folder
 } -returnCodes error -match glob -result {*boundary.v: cannot read statement 'sky130_fd_sc_hd__nor2_1 _3_ (*lost*}
 
