@@ -366,5 +366,5 @@ plan and what we did about each.
        (``designs/boundary/decode.abc``: ``strash``, ``dc2``, ``dch -f``,
        ``map -a``), which needs no buffer, and the pad enable is built of
        kit-neutral O22AI and A21OI cells. All six mapped netlists hold the
-       same 54 cells (``make map`` on the commit that added the boundary
+       same 30 cells (``make map`` on the commit that added the boundary
        logic).

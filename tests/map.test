@@ -246,7 +246,7 @@ test map-8.1 {the design follows its mode table at every control setting} {
     set output [exec vvp -n $simulation]
     file delete $simulation
     lindex [regexp -inline -line {^errors .*$} $output] 0
-} {errors 0 of 4096}
+} {errors 0 of 131072}
 
 cleanupTests
 file delete -force $scratch

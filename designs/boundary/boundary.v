@@ -1,18 +1,18 @@
 // Boundary logic of the I/O macro: source select, enable decode and pad-side staging.
 
 module boundary (
-    input  [3:0] d0,
-    input  [3:0] d1,
-    input  [3:0] d2,
-    input  [3:0] d3,
+    input  [1:0] d0,
+    input  [1:0] d1,
+    input  [1:0] d2,
+    input  [1:0] d3,
     input  [1:0] sel,
     input  [1:0] mode,
-    input  [3:0] oe,
+    input  [1:0] oe,
     input        oe_n,
     input        lock,
     input        flip,
-    output [3:0] pad_out,
-    output [3:0] pad_oe,
+    output [1:0] pad_out,
+    output [1:0] pad_oe,
     output       ie
 );
 
@@ -33,12 +33,6 @@ module boundary (
     boundary_pad pad1 (.d0(d0[1]), .d1(d1[1]), .d2(d2[1]), .d3(d3[1]), .sel(sel), .oe(oe[1]), .all(all), .mode(mode),
                        .flip_n(flip_n), .lock_n(lock_n), .oe_n(oe_n),
                        .pad_out(pad_out[1]), .pad_oe(pad_oe[1]));
-    boundary_pad pad2 (.d0(d0[2]), .d1(d1[2]), .d2(d2[2]), .d3(d3[2]), .sel(sel), .oe(oe[2]), .all(all), .mode(mode),
-                       .flip_n(flip_n), .lock_n(lock_n), .oe_n(oe_n),
-                       .pad_out(pad_out[2]), .pad_oe(pad_oe[2]));
-    boundary_pad pad3 (.d0(d0[3]), .d1(d1[3]), .d2(d2[3]), .d3(d3[3]), .sel(sel), .oe(oe[3]), .all(all), .mode(mode),
-                       .flip_n(flip_n), .lock_n(lock_n), .oe_n(oe_n),
-                       .pad_out(pad_out[3]), .pad_oe(pad_oe[3]));
 
 endmodule
 

@@ -69,7 +69,7 @@ tau and p_inv come from the inv_1 chains, rise and fall averaged, as the slope a
 
 ## Boundary logic
 
-`designs/boundary/boundary.v` is our model of an I/O macro's boundary logic for four pads. A 4:1 tree of mux2i_1 picks each pad's data from four core sources, an xnor2_1 inverts it in test mode, and an inverter chain of inv_1, inv_2, inv_4 and inv_8 drives the pad. The pad enable of each pad is an o22ai_1 and an a21oi_1 followed by inv_1 and inv_4, and a small decode of the mode, lock, flip and oe_n inputs feeds them. The mode table is in the design and `tests/map.test` checks it at all 4096 control settings. `boundary.sdc` launches every input 0.2 ns after a 2 ns virtual clock with a 0.1 ns transition, requires every output 0.3 ns before the next edge, and loads pad_out with 50 fF, pad_oe with 20 fF and ie with 5 fF.
+`designs/boundary/boundary.v` is our model of an I/O macro's boundary logic for two pads, a slice small enough that the worst path to every output and from every input make 20 paths at most. A 4:1 tree of mux2i_1 picks each pad's data from four core sources, an xnor2_1 inverts it in test mode, and an inverter chain of inv_1, inv_2, inv_4 and inv_8 drives the pad. The pad enable of each pad is an o22ai_1 and an a21oi_1 followed by inv_1 and inv_4, and a small decode of the mode, lock, flip and oe_n inputs feeds them. The mode table is in the design, and `tests/map.test` checks it at all 131072 input values. `boundary.sdc` launches every input 0.2 ns after a 2 ns virtual clock with a 0.1 ns transition, requires every output 0.3 ns before the next edge, and loads pad_out with 50 fF, pad_oe with 20 fF and ie with 5 fF.
 
 Synthesis would remove the inverter chain as a double inversion and remap the mux tree, so every cell except the decode is a kit-neutral cell (`SUTAU_INV8`, `SUTAU_MUX2I` and others) with `keep`, and `designs/boundary/techmap.v` turns them into the kit's cells. ABC maps only the decode, with the same area script for every library because Yosys's default script fails on a library without a buffer (design review B12). `make map` maps onto each of the six merged libraries, then fails unless every merged library under `build/lib` has its own netlist, made only of its cells with no Yosys internal cell, holding inv_1, inv_2, inv_4, inv_8, nand2_1, nor2_1, nand3_1, o22ai_1, a21oi_1, mux2i_1 and xnor2_1. buf_1 is the one cell that no netlist holds, since no path needs a buffer. Each netlist is also proved equivalent to the design by Yosys, with the cells' functions taken from our own Liberty.
 
@@ -79,10 +79,10 @@ These figures come from `make map place` on commit 8d86a75 (2026-12-20). Every n
 
 | kit | cells | area (um2) | die (um) | nets | total wire capacitance |
 |---|---|---|---|---|---|
-| hd | 54 | 364.1 | 35.69 x 35.61 | 81 | 127.98 fF |
-| hdll | 54 | 419.2 | 37.89 x 37.81 | 81 | 155.49 fF |
+| hd | 30 | 193.9 | 27.54 x 27.46 | 47 | 59.39 fF |
+| hdll | 30 | 224.0 | 29.18 x 29.10 | 47 | 80.39 fF |
 
-Both kits use 4 a21oi_1, 10 inv_1, 4 inv_2, 8 inv_4, 4 inv_8, 12 mux2i_1, 1 nand2_1, 1 nand3_1, 2 nor2_1, 4 o22ai_1 and 4 xnor2_1. The net from pad 0's inv_8 to its port is 24.16 um long by hand from the DEF and the kit LEF in hd and 24.12 um in hdll, so 4.165 and 4.158 fF at met1's capacitance, and the SPEF holds 4.165 and 4.158 fF (`tests/place.test`, case 4).
+Both kits use 2 a21oi_1, 6 inv_1, 2 inv_2, 4 inv_4, 2 inv_8, 6 mux2i_1, 1 nand2_1, 1 nand3_1, 2 nor2_1, 2 o22ai_1 and 2 xnor2_1. The net from pad 0's inv_8 to its port is 16.11 um long by hand from the DEF and the kit LEF in hd and 18.59 um in hdll, so 2.776 and 3.205 fF at met1's capacitance, and the SPEF holds 2.776 and 3.205 fF (`tests/place.test`, case 4).
 
 ## Method
 
