@@ -75,7 +75,7 @@ Synthesis would remove the inverter chain as a double inversion and remap the mu
 
 `make place` places each netlist with OpenROAD on the hd technology LEF and the kit's cell LEF (site `unithd`, 40% utilisation), sets the wire RC of met1 from the sky130hd platform's `setRC.tcl` (1.72375e-4 pF/um), writes the SPEF of `estimate_parasitics -placement` and then the SDF that `sta` computes with it. A separate `sta` run must read every SPEF and SDF with no message at all.
 
-These figures come from `make map place` on commit 8d86a75 (2026-12-20). Every netlist of a kit is the same at both corners and in both flavours.
+These figures come from `make map place` on commit f48a14a (2026-12-20). Every netlist of a kit is the same at both corners and in both flavours.
 
 | kit | cells | area (um2) | die (um) | nets | total wire capacitance |
 |---|---|---|---|---|---|
