@@ -55,8 +55,8 @@ extracted_netlists = $(foreach kit,$(KITS),$(foreach cell,$(TWINS_$(kit)),$(BUIL
 
 # STEPS
 
-.PHONY: all twins headers netlists decks simulate liberty merge effort map place reports samples grids stepcheck check test signoff clean
-all: merge effort map place
+.PHONY: all twins headers netlists decks simulate liberty merge effort map place paths reports samples grids waveforms stepcheck check test signoff clean
+all: merge effort map place paths
 
 twins: $(BUILD)/twins.mk
 headers: $(foreach kit,$(KITS),$(BUILD)/headers/$(kit).tcl)
@@ -91,7 +91,7 @@ $(BUILD)/netlists/extracted/$(1)/$(call netlist_name,extracted,$(1),$(2)).spice:
 endef
 $(foreach kit,$(KITS),$(foreach cell,$(TWINS_$(kit)),$(eval $(call comparison,$(kit),$(cell)))))
 
-$(BUILD)/decks/%.sp: $$(call netlist_of,$$*) $$(call header_of,$$*) templates/arc.sp templates/grids.tcl scripts/deck.tcl $(PACKAGE)
+$(BUILD)/decks/%.sp: $$(call netlist_of,$$*) $$(call header_of,$$*) templates/arc.sp templates/grids.tcl templates/waveforms.tcl scripts/deck.tcl $(PACKAGE)
 	$(TCLSH) scripts/deck.tcl arc $(subst /, ,$*) $(call netlist_of,$*) $(call header_of,$*) $@
 
 # Pin capacitance has its own deck, with an inv_1 of the same kit as driver
@@ -196,6 +196,38 @@ place: $(foreach stem,$(design_stems),$(BUILD)/place/$(stem)/boundary.read)
 
 .SECONDARY: $(foreach stem,$(design_stems),$(BUILD)/map/$(stem)/boundary.v $(foreach view,spef def sdf,$(BUILD)/place/$(stem)/boundary.$(view)))
 
+# PATH CORRELATION
+
+# Path stems are KIT/CORNER, on the extracted libraries
+PATH_LIMIT := 20
+path_stems = $(foreach kit,$(KITS),$(foreach corner,$(CORNERS_extracted),$(kit)/$(corner)))
+path_cells = $(foreach cell,$(call merged_cells,extracted,$(call word_of,1,$(1)),$(call word_of,2,$(1))),$(BUILD)/meas/extracted/$(1)/$(cell).meas)
+
+$(BUILD)/paths/%/export/paths.txt: $$(call library_of,extracted,$$(call word_of,1,$$*),$$(call word_of,2,$$*)) $(BUILD)/map/extracted/%/boundary.v \
+		$(BUILD)/place/extracted/%/boundary.spef $(DESIGN)/boundary.sdc $$(call path_cells,$$*) $(BUILD)/headers/$$(call word_of,1,$$*).tcl \
+		templates/grids.tcl scripts/paths_export.tcl $(PACKAGE)
+	rm -rf $(@D)
+	mkdir -p $(@D)
+	SUTAU_ARGV="$(subst /, ,$*) $(BUILD) $(BUILD)/map/extracted/$*/boundary.v $(DESIGN)/boundary.sdc $(BUILD)/place/extracted/$*/boundary.spef $(@D) $(PATH_LIMIT)" \
+	  sta -no_init -no_splash -exit scripts/paths_export.tcl > $(BUILD)/paths/$*/export.log 2>&1 || { tail -n 20 $(BUILD)/paths/$*/export.log; exit 1; }
+
+$(BUILD)/paths/%/paths.sp $(BUILD)/paths/%/paths.plan: $(BUILD)/paths/%/export/paths.txt templates/waveforms.tcl scripts/paths.tcl $(PACKAGE)
+	$(TCLSH) scripts/paths.tcl deck $(subst /, ,$*) $(BUILD) $(<D) $(BUILD)/paths/$*/paths.sp
+
+$(BUILD)/paths/%/paths.meas: $(BUILD)/paths/%/paths.sp scripts/simulate.tcl sutau/spice.tcl
+	$(TCLSH) scripts/simulate.tcl $< $(BUILD)/run/paths/$* $(BUILD)/cache $@
+
+$(BUILD)/paths/%/paths.csv $(BUILD)/paths/%/stages.csv: $(BUILD)/paths/%/paths.meas $(BUILD)/paths/%/paths.plan scripts/paths.tcl $(PACKAGE)
+	$(TCLSH) scripts/paths.tcl compare $(subst /, ,$*) $(BUILD) $< $(BUILD)/paths/$*/paths.csv $(BUILD)/paths/$*/stages.csv
+
+$(BUILD)/paths/checked: $(foreach stem,$(path_stems),$(BUILD)/paths/$(stem)/paths.csv $(BUILD)/paths/$(stem)/stages.csv) scripts/paths.tcl $(PACKAGE)
+	$(TCLSH) scripts/paths.tcl check $(foreach stem,$(path_stems),$(BUILD)/paths/$(stem))
+	touch $@
+
+paths: $(BUILD)/paths/checked
+
+.SECONDARY: $(foreach stem,$(path_stems),$(BUILD)/paths/$(stem)/export/paths.txt $(foreach file,paths.sp paths.plan paths.meas,$(BUILD)/paths/$(stem)/$(file)))
+
 # REPORTS (not part of CI; the generated reports committed under reports/)
 
 reports: $(BUILD)/effort/effort.md
@@ -217,11 +249,16 @@ study_rows = $(foreach stem,$(grid_stems),$(BUILD)/grids/$(stem).study)
 grids: $(grid_rows) $(study_rows)
 	$(TCLSH) scripts/grids.tcl $^
 
-$(BUILD)/grids/%.study: $(BUILD)/grids/%.row $$(call netlist_of,$$*) $$(call header_of,$$*) templates/arc.sp scripts/gridstudy.tcl $(PACKAGE)
+$(BUILD)/grids/%.study: $(BUILD)/grids/%.row $$(call netlist_of,$$*) $$(call header_of,$$*) templates/arc.sp templates/waveforms.tcl scripts/gridstudy.tcl $(PACKAGE)
 	$(TCLSH) scripts/gridstudy.tcl $(subst /, ,$*) $(call netlist_of,$*) $(call header_of,$*) $< $@
 
-$(BUILD)/grids/%.row: $$(call netlist_of,$$*) $$(call header_of,$$*) templates/arc.sp scripts/largest_load.tcl $(PACKAGE)
+$(BUILD)/grids/%.row: $$(call netlist_of,$$*) $$(call header_of,$$*) templates/arc.sp templates/waveforms.tcl scripts/largest_load.tcl $(PACKAGE)
 	$(TCLSH) scripts/largest_load.tcl $(subst /, ,$*) $(call netlist_of,$*) $(call header_of,$*) $@
+
+# DRIVER WAVEFORMS (not part of CI; writes templates/waveforms.tcl, which the arc decks read)
+
+waveforms: $(foreach kit,$(KITS),$(BUILD)/netlists/extracted/$(kit)/sky130_fd_sc_$(kit)__inv_1.spice $(BUILD)/headers/$(kit).tcl)
+	$(TCLSH) scripts/waveform.tcl $(BUILD) $(KITS)
 
 # STEP BENCHMARK (not part of CI; writes reports/stepcheck.md)
 
@@ -230,7 +267,7 @@ stepcheck_tables = $(foreach kit,$(KITS),$(foreach cell,$(filter $(STEPCHECK_CEL
 stepcheck: $(stepcheck_tables)
 	$(TCLSH) scripts/stepcheck_report.tcl $^
 
-$(BUILD)/stepcheck/%.csv: $$(call netlist_of,$$*) $$(call header_of,$$*) templates/arc.sp templates/grids.tcl scripts/stepcheck.tcl $(PACKAGE)
+$(BUILD)/stepcheck/%.csv: $$(call netlist_of,$$*) $$(call header_of,$$*) templates/arc.sp templates/grids.tcl templates/waveforms.tcl scripts/stepcheck.tcl $(PACKAGE)
 	$(TCLSH) scripts/stepcheck.tcl $(subst /, ,$*) $(call netlist_of,$*) $(call header_of,$*) $@
 
 # CHECKS
@@ -248,7 +285,7 @@ signoff: all
 
 # Each step is timed, so the CI budget is measured on every run. The tests
 # and the sign-off runs go on after a failure of the other, so both report.
-FLOW_STEPS := twins headers netlists decks simulate liberty merge effort map place
+FLOW_STEPS := twins headers netlists decks simulate liberty merge effort map place paths
 
 check:
 	@for step in $(FLOW_STEPS); do \

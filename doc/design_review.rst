@@ -37,8 +37,12 @@ plan and what we did about each.
        against ``report_dcalc``.
      - Every ramp in an exported path deck is rescaled to slew x derate /
        (upper - lower) about its 50% crossing.
-     - Open, with the path export in the issue *Correlate STA with
-       transistor-level runs*.
+     - Covered. The repair rebuilds every path's input as the kit's driver
+       waveform over slew x derate / (upper - lower), and
+       ``tests/paths.test`` (case 4) finds a 125 ps ramp in hdll and
+       166.7 ps in hd for 0.1 ns, with the 20% and 80% crossings 75 ps and
+       100 ps apart. The first stage of every hdll path is compared with
+       ``report_dcalc`` under the stage bound in ``make paths``.
    * - R3
      - high
      - Comparing the kits by grid index pairs unlike points, because each load
@@ -67,7 +71,7 @@ plan and what we did about each.
      - Staging and mux2i stages are kit-neutral cells with ``keep``, mapped
        per kit by techmap, and ABC maps only the decode. An empty path deck or
        one without a stage fails.
-     - Partly. The staging chains, the mux tree, the XNOR data flip and the
+     - Covered. The staging chains, the mux tree, the XNOR data flip and the
        O22AI and A21OI pad enable are kit-neutral cells (``SUTAU_INV8``,
        ``SUTAU_MUX2I`` and others in ``designs/boundary/``) with ``keep``,
        mapped to each kit's cells by ``designs/boundary/techmap.v``, and ABC
@@ -75,8 +79,8 @@ plan and what we did about each.
        holds inv_1 to inv_8, nand2_1, nor2_1, nand3_1, o22ai_1, a21oi_1,
        mux2i_1 and xnor2_1 and only cells of its library, and
        ``tests/map.test`` removes nor2_1 and mux2i_1 from a library in turn
-       and expects each to be named. The check that every path deck holds a
-       stage is open, with the path export.
+       and expects each to be named. A path deck that is empty or holds no
+       cell stage fails (``tests/paths.test``, cases 3.2 and 3.3).
    * - R6
      - medium
      - The planned check of input capacitance used a delay-matched capacitor,
@@ -177,8 +181,12 @@ plan and what we did about each.
      - Every stage's side inputs are set to the slowest state its ``when``
        allows at the stage's slew and load, each override is counted, and the
        edge is checked afterwards.
-     - Open, with the path export in the issue *Correlate STA with
-       transistor-level runs*.
+     - Covered. ``tests/paths.test`` (cases 7.1 and 7.2) exports a path
+       through a21oi_1 B1 from ``tests/cases/paths/pair.v``, finds the state
+       whose table is slowest in the deck (not A1 = A2 = 0), and the stage
+       within the stage bound of ``report_dcalc``; case 7.3 checks every
+       edge of an xnor2_1 path in ngspice. ``paths.csv`` counts the
+       overrides of every path.
 
 .. list-table:: Cases from the second review
    :header-rows: 1
@@ -368,3 +376,61 @@ plan and what we did about each.
        kit-neutral O22AI and A21OI cells. All six mapped netlists hold the
        same 30 cells (``make map`` on the commit that added the boundary
        logic).
+   * - B13
+     - The arc decks drove every input with an ideal ramp. A real edge has
+       tails at both rails, so a cell behind another cell is slower than its
+       table says for the same 20-80% time: hdll inv_4 into 21.5 fF at
+       25 C took 91.9 ps from a ramp of 0.087 ns table slew and 97.1 ps
+       behind an inv_1 with the same slew, and the staging inverters of the
+       first path runs came out 5% to 11% faster in ``report_dcalc`` than
+       in ngspice.
+     - Fixed. The arc decks drive every input with the kit's driver
+       waveform (``templates/waveforms.tcl``, written by ``make waveforms``
+       from an inv_1 of the kit at fanout 4), scaled so that it crosses the
+       slew thresholds where the ideal ramp of the same slew does, and the
+       sign-off configurations declare the same waveform. Driven by the
+       inv_1 edge itself, the same inv_4 took 98.1 ps (runs outside make).
+       ``tests/waveform.test`` checks the file against a new run of its
+       decks and against every configuration.
+   * - B14
+     - OpenSTA keeps the worst slew of all arcs at a pin. Behind xnor2_1 A
+       the Y rise slew came from the A fall arc of the other sense (0.193
+       ns against 0.080 ns of the path's own arc), and ``report_dcalc`` put
+       the next inv_1 at 68.0 ps against 49.1 ps in ngspice (hdll, 25 C).
+       Case analysis on the side inputs did not change the slew.
+     - Fixed in the export. Each path's cells are calculated in order, with
+       the slew that ``report_dcalc`` gives for the path's own arc assigned
+       to each cell output (``set_assigned_transition``), so every stage
+       delay is taken at the path's own slews; that inv_1 then read 46.4 ps.
+       The path arrival stays the one STA reports without assignments.
+   * - B15
+     - ``write_path_spice`` adds no load for an output port on a net that
+       is not the path's end. The decode's nor2_1 drives the port ie and
+       two cells, and the paths through it were 14.2% to 14.8% slow in STA
+       against ngspice (hdll, 25 C).
+     - Fixed in the repair. Every output port on any net of a path deck
+       gets its SDC load, which brought those paths to -2.0%.
+   * - B16
+     - Each arc's transition tables took the largest transition over the
+       side states at every grid point, independently of the delay. At
+       0.1 ns and 2.87 fF hd mux2i_1 A1 rises in 165.4 ps with a 130.6 ps
+       transition when A0 is high (the slowest delay) and in 134.5 ps with
+       162.6 ps when A0 is low, so the table held 165.4 ps and 162.6 ps.
+       The path deck runs the slowest state, whose edge at the next pin
+       measured 128.9 ps, and ``report_dcalc`` put that next mux2i_1 at
+       111.9 ps against 100.2 ps in ngspice.
+     - Fixed. At every grid point the arc takes the state with the slowest
+       delay and that state's own transition (``sutau::table::slowest_pair``,
+       ``tests/table.test`` cases 1.20 to 1.25).
+   * - B17
+     - With the driver waveform and the paired transitions, a stage driven
+       by another cell still differs from its table by the shape of that
+       cell's own edge, which no single characterisation waveform matches.
+       hd nand2_1 A falling into 5.8 fF took 95.5 ps behind the kit's
+       driver waveform and 88.6 ps behind the path's inv_1, whose edge had
+       the same 20-80% time (54.8 ps against 53.0 ps in STA), at 25 C.
+     - Kept as a class of the stage bound. A path's first stage, driven by
+       the driver waveform as in characterisation, keeps 5% or 2 ps; every
+       later stage is a stage driven by a cell and gets 10% or 4 ps, twice
+       the bound. Over the four path decks 405 of 464 stages lie within 5%,
+       and the driven stages reach +7.51% (hdll nand2_1 A fall at 25 C).

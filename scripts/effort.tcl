@@ -76,14 +76,7 @@ sutau::util::main {
         bench {
             # Class worst held-out errors at the sign-off corner, as name = number
             sutau::util::arguments {kit build}
-            if {![info exists ::env(SIGNOFF_CORNER)]} {
-                error "SIGNOFF_CORNER is not set"
-            }
-            set corner $::env(SIGNOFF_CORNER)
-            set temperature [dict get [sutau::kits::corner $corner] temperature]
-            if {[info exists ::env(SIGNOFF_TEMP)] && $::env(SIGNOFF_TEMP) != $temperature} {
-                error "corner $corner is at $temperature C, the sign-off corner at $::env(SIGNOFF_TEMP) C"
-            }
+            set corner [sutau::util::signoff_corner]
             set fitted [fit_group $build $kit $corner [chained_cells $build $kit] 1]
             set worst [sutau::effort::class_worst $fitted]
             dict for {class cells} $sutau::effort::classes {

@@ -48,11 +48,7 @@ proc sutau::deck::grid {flavour kit corner cell {path ""}} {
     if {$path eq ""} {
         set path [grids_file]
     }
-    set reader [interp create -safe]
-    $reader eval {set found {}; proc grid {args} {global found; lappend found $args}}
-    $reader eval [sutau::util::read_file $path]
-    set rows [$reader eval {set found}]
-    interp delete $reader
+    set rows [sutau::util::command_rows $path grid]
     set found {}
     foreach row $rows {
         if {[llength $row] != 6} {
@@ -92,7 +88,7 @@ proc sutau::deck::grid {flavour kit corner cell {path ""}} {
 # header's full-swing ramp. The expected output edge comes from the cell's
 # drive (table slew per load, ns/pF); it ignores the intrinsic part, so it is
 # a lower bound and the step cap errs short.
-proc sutau::deck::timing {header slew load drive {divisor 40}} {
+proc sutau::deck::timing {header slew load drive {divisor 40} {length 1.0}} {
     # One ramp parameter serves both input edges
     if {[sutau::header::ramp $header 1.0 rise] != [sutau::header::ramp $header 1.0 fall]} {
         error "rise and fall slew thresholds differ; a deck has one ramp for both input edges"
@@ -100,16 +96,17 @@ proc sutau::deck::timing {header slew load drive {divisor 40}} {
     set ramp [expr {[sutau::header::ramp $header $slew rise] * 1e-9}]
     set swing [expr {([dict get $header slew_upper_threshold_pct_rise] - [dict get $header slew_lower_threshold_pct_rise]) / 100.0}]
     set derate [dict get $header slew_derate_from_library]
-    # The window ends one ramp and three expected edges after the input
-    # starts, plus 0.6 ns; an output still moving there fails the settle check.
+    # The window ends one input edge (LENGTH ramps) and three expected output
+    # edges after the input starts, plus 0.6 ns; an output still moving there
+    # fails the settle check.
     # With 0.3 ns the hdll o22ai_1 output stood at 1.73 V after a 10 ps input
     # into 0.5 fF at 60 C, since its inner stack node charges slowly.
     if {$drive eq ""} {
         set edge Inf
-        set window [expr {2 * $ramp + 10e-9}]
+        set window [expr {(1 + $length) * $ramp + 10e-9}]
     } else {
         set edge [expr {$drive * $load * $derate / $swing * 1e-9}]
-        set window [expr {$ramp + 3 * $edge + 0.6e-9}]
+        set window [expr {$length * $ramp + 3 * $edge + 0.6e-9}]
     }
     # The step follows the faster of the input ramp and the output edge, but
     # not below a twentieth of the slower. A gate's output swings no faster
@@ -163,13 +160,13 @@ proc sutau::deck::state_text {levels} {
 # transient's plot is destroyed once it is measured, because ngspice slows
 # as plots pile up: an hd o22ai_1 deck of 1512 transients took 271 s with
 # them kept and 107 s without, with the same measurements.
-proc sutau::deck::point_lines {header vdd cell pin sense levels tag slew load drive {divisor 40}} {
-    set timing [timing $header $slew $load $drive $divisor]
+proc sutau::deck::point_lines {header vdd cell pin sense levels tag slew load drive {divisor 40} {length 1.0}} {
+    set timing [timing $header $slew $load $drive $divisor $length]
     set ramp [dict get $timing ramp]
     set window [dict get $timing window]
     set t1 2e-11
     set stop [expr {$t1 + $window}]
-    set t2 [expr {$stop + $ramp + 1e-9}]
+    set t2 [expr {$stop + $length * $ramp + 1e-9}]
     set settled [expr {$stop - 0.01 * $window}]
     set output [node [sutau::cells::output $cell]]
     set input [node $pin]
@@ -207,6 +204,7 @@ proc sutau::deck::point_lines {header vdd cell pin sense levels tag slew load dr
 
 # Deck of one cell: every side-state run over the whole grid
 proc sutau::deck::text {cell kit corner flavour netlist header grid args} {
+    sutau::kits::check $kit
     set options [dict merge {drive auto load fet divisor 40 points all} $args]
     set conditions [sutau::kits::corner $corner]
     set vdd [dict get $conditions vdd]
@@ -217,11 +215,14 @@ proc sutau::deck::text {cell kit corner flavour netlist header grid args} {
         set drive [drive $grid]
     }
 
+    # Every input edge is the kit's driver waveform, not an ideal ramp
+    set waveform [sutau::waveform::shape $kit]
+    set length [sutau::waveform::length $waveform]
     set sources {}
     foreach pin [sutau::cells::inputs $cell] {
         set net [node $pin]
         lappend sources ".param base_$net=0 top_$net=0"
-        lappend sources [pin_source $net]
+        lappend sources [sutau::waveform::source $net $waveform]
     }
 
     set ports [instance_ports $netlist $cell {}]
@@ -244,7 +245,7 @@ proc sutau::deck::text {cell kit corner flavour netlist header grid args} {
                     continue
                 }
                 lappend runs {*}[point_lines $header $vdd $cell $pin $sense $levels ${index}_${slew_index}_$load_index \
-                    $slew $load $drive [dict get $options divisor]]
+                    $slew $load $drive [dict get $options divisor] $length]
             }
         }
         incr index

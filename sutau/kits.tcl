@@ -45,6 +45,15 @@ proc sutau::kits::cell {kit cell} {
     return [library $kit]__$cell
 }
 
+# The cell name without its kit's prefix
+proc sutau::kits::short_name {name} {
+    if {![regexp {^sky130_fd_sc_([a-z]+)__(\w+)$} $name -> kit cell]} {
+        error "$name is not a kit cell name"
+    }
+    check $kit
+    return $cell
+}
+
 proc sutau::kits::netlist_format {kit} {
     variable formats
     check $kit

@@ -85,8 +85,10 @@ proc sutau::liberty::arcs {cell values grid header vdd source} {
             }
             incr run_index
         }
-        foreach table [dict keys $found] {
-            dict set arc $table [sutau::table::worst [dict get $found $table]]
+        foreach delay {cell_rise cell_fall} transition {rise_transition fall_transition} {
+            lassign [sutau::table::slowest_pair [dict get $found $delay] [dict get $found $transition]] delays transitions
+            dict set arc $delay $delays
+            dict set arc $transition $transitions
         }
         lappend arcs $arc
         incr index
@@ -282,4 +284,27 @@ proc sutau::liberty::merge {name header corner generator cells_and_files} {
     }
     lappend parts "\}"
     return [join $parts \n]\n
+}
+
+# Tables of every side state, worst-state arcs and pin capacitance of one
+# extracted cell, from its characterised runs under BUILD
+proc sutau::liberty::cell_source {build kit corner cell header} {
+    set vdd [dict get [sutau::kits::corner $corner] vdd]
+    set grid [sutau::deck::grid extracted $kit $corner $cell]
+    set measurements [file join $build meas extracted $kit $corner $cell.meas]
+    set capacitance [file join $build meas extracted $kit $corner $cell.capacitance.meas]
+    set values [sutau::spice::read_cache $measurements {}]
+    set states {}
+    set index 0
+    foreach run [sutau::cells::runs $cell] {
+        lassign $run pin sense levels
+        lappend states [dict create pin $pin sense $sense levels $levels \
+            tables [sutau::liberty::run_tables $values $index $sense $grid $header $vdd $measurements]]
+        incr index
+    }
+    return [dict create \
+        netlist [file join $build netlists extracted $kit [sutau::kits::cell $kit $cell].spice] \
+        grid $grid states $states \
+        arcs [sutau::liberty::arcs $cell $values $grid $header $vdd $measurements] \
+        capacitances [sutau::liberty::capacitances $cell [sutau::spice::read_cache $capacitance {}] $vdd $capacitance]]
 }

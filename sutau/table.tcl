@@ -35,6 +35,56 @@ proc sutau::table::worst {tables} {
     return $result
 }
 
+# The slowest side state at every grid point by its delay, with the
+# transition of that same state: a worst transition from another state
+# would pair two edges that no circuit has together. DELAYS and
+# TRANSITIONS hold one table a state, in the same order. A tie in delay
+# keeps the slower transition. Returns {delay_table transition_table}.
+proc sutau::table::slowest_pair {delays transitions} {
+    if {[llength $delays] == 0 || [llength $delays] != [llength $transitions]} {
+        error "[llength $delays] delay tables and [llength $transitions] transition tables"
+    }
+    set shape [shape [lindex $delays 0]]
+    foreach table [concat $delays $transitions] {
+        if {[shape $table] ne $shape} {
+            error "tables of [join $shape x] and [join [shape $table] x] cannot be combined"
+        }
+        foreach row $table {
+            if {[llength $row] != [lindex $shape 1]} {
+                error "a table with rows of [lindex $shape 1] and [llength $row] values"
+            }
+            foreach value $row {
+                if {![sutau::util::is_number $value]} {
+                    error "table entry '$value' is not a number"
+                }
+            }
+        }
+    }
+    set delay_rows {}
+    set transition_rows {}
+    for {set row 0} {$row < [lindex $shape 0]} {incr row} {
+        set delay_row {}
+        set transition_row {}
+        for {set column 0} {$column < [lindex $shape 1]} {incr column} {
+            set best_delay -Inf
+            set best_transition -Inf
+            foreach delay_table $delays transition_table $transitions {
+                set delay [lindex $delay_table $row $column]
+                set transition [lindex $transition_table $row $column]
+                if {$delay > $best_delay || ($delay == $best_delay && $transition > $best_transition)} {
+                    set best_delay $delay
+                    set best_transition $transition
+                }
+            }
+            lappend delay_row $best_delay
+            lappend transition_row $best_transition
+        }
+        lappend delay_rows $delay_row
+        lappend transition_rows $transition_row
+    }
+    return [list $delay_rows $transition_rows]
+}
+
 proc sutau::table::shape {table} {
     return [list [llength $table] [llength [lindex $table 0]]]
 }

@@ -79,3 +79,32 @@ proc sutau::util::tool_arguments {script} {
     set ::argv $::env(SUTAU_ARGV)
     set ::argv0 $script
 }
+
+# Argument lists of every COMMAND line of a Tcl data file, read in a safe
+# interpreter so that the file can run nothing else
+proc sutau::util::command_rows {path command} {
+    set text [read_file $path]
+    set reader [interp create -safe]
+    $reader eval [list set command $command]
+    $reader eval {set found {}; proc $command {args} {global found; lappend found $args}}
+    set status [catch {$reader eval $text} message]
+    set rows [$reader eval {set found}]
+    interp delete $reader
+    if {$status} {
+        error "$path: $message"
+    }
+    return $rows
+}
+
+# The corner of a sign-off bench run, from the command's environment
+proc sutau::util::signoff_corner {} {
+    if {![info exists ::env(SIGNOFF_CORNER)]} {
+        error "SIGNOFF_CORNER is not set"
+    }
+    set corner $::env(SIGNOFF_CORNER)
+    set temperature [dict get [sutau::kits::corner $corner] temperature]
+    if {[info exists ::env(SIGNOFF_TEMP)] && $::env(SIGNOFF_TEMP) != $temperature} {
+        error "corner $corner is at $temperature C, the sign-off corner at $::env(SIGNOFF_TEMP) C"
+    }
+    return $corner
+}

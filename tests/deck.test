@@ -183,7 +183,8 @@ test deck-3.9 {each transient stops one window after t1, before the unused secon
     foreach kit {hd hdll} {
         foreach point [points $decks($kit)] slew $slew_order load $load_order {
             lassign $point ramp t1 t2 cload step stop
-            set window [dict get [sutau::deck::timing $headers($kit) $slew $load $drive] window]
+            set length [sutau::waveform::length [sutau::waveform::shape $kit]]
+            set window [dict get [sutau::deck::timing $headers($kit) $slew $load $drive 40 $length] window]
             if {abs($stop - $t1 - $window) > 1e-5 * $window || $t2 <= $stop} {
                 lappend wrong "$kit $slew $load: t1 $t1 t2 $t2 stop $stop window $window"
             }
@@ -192,13 +193,15 @@ test deck-3.9 {each transient stops one window after t1, before the unused secon
     set wrong
 } {}
 
+# The hd driver waveform is 1.702 ramps long, so at 0.3 ns (a 0.5 ns ramp)
+# the input edge takes 0.851 ns where an ideal ramp took 0.5 ns.
 test deck-3.10 {hd stop times against a hand calculation: 0.02 ns plus one window} -body {
     lmap point [points $decks(hd)] {lindex $point 5}
-} -match close -result {1.87e-9 1.87e-9 8.62e-9 8.62e-9 3.87e-9 3.87e-9 1.062e-8 1.062e-8}
+} -match close -result {2.221e-9 2.221e-9 8.971e-9 8.971e-9 5.625e-9 5.625e-9 1.2375e-8 1.2375e-8}
 
 test deck-3.11 {the output levels are taken in the last 1% of the window} -body {
     regexp -all -inline -line {^meas tran s[ab]_0_0_0 find v\(y\) at=(\S+)$} $decks(hd)
-} -result {{meas tran sa_0_0_0 find v(y) at=1.8515e-09} 1.8515e-09 {meas tran sb_0_0_0 find v(y) at=1.8515e-09} 1.8515e-09}
+} -result {{meas tran sa_0_0_0 find v(y) at=2.19899e-09} 2.19899e-09 {meas tran sb_0_0_0 find v(y) at=2.19899e-09} 2.19899e-09}
 
 test deck-3.12 {every point measures both delays, both slews and both levels} {
     sutau::spice::expected_names $decks(hd)

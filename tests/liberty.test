@@ -142,10 +142,13 @@ set b1_times {
     {cr {{105 118} {140 160}} cf {{55 58} {70 85}} rt {{59 95} {75 120}} ft {{31 47} {40 70}}}
     {cr {{99 121} {150 165}} cf {{40 61} {75 79}} rt {{58 91} {80 125}} ft {{29 49} {45 60}}}
 }
+# The slowest delay at every point, each transition from that same state:
+# rise from the second, third, third and first states, fall from the
+# second, third, third and second
 set b1_worst {
     {{0.105 0.121} {0.15 0.17}}
     {{0.055 0.061} {0.075 0.085}}
-    {{0.06 0.095} {0.08 0.13}}
+    {{0.059 0.091} {0.08 0.13}}
     {{0.031 0.049} {0.045 0.07}}
 }
 
@@ -157,7 +160,7 @@ proc a21oi_values {b1_order} {
     return $values
 }
 
-test liberty-2.1 {a21oi_1: the slowest B1 state at every point} -body {
+test liberty-2.1 {a21oi_1: the slowest B1 state at every point, with its own transition} -body {
     set arcs [sutau::liberty::arcs a21oi_1 [a21oi_values $b1_times] $grid $headers(hd) $vdd case]
     tables_of [lindex $arcs 2]
 } -match close -result $b1_worst

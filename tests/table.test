@@ -48,6 +48,35 @@ test table-1.11 {no tables fail} -body {
     sutau::table::worst {}
 } -returnCodes error -result {no table to take the worst of}
 
+
+# SLOWEST PAIR
+
+# State one is slower at the first point and state two at the second; each
+# point keeps the transition of its own slowest state, not the larger one
+test table-1.20 {each point takes the transition of the state with the slower delay} {
+    sutau::table::slowest_pair {{{5 1}} {{4 3}}} {{{10 20}} {{30 5}}}
+} {{{5 3}} {{10 5}}}
+
+test table-1.21 {the states in the other order give the same tables} {
+    sutau::table::slowest_pair {{{4 3}} {{5 1}}} {{{30 5}} {{10 20}}}
+} {{{5 3}} {{10 5}}}
+
+test table-1.22 {a tie in delay keeps the slower transition, in both orders} {
+    list [sutau::table::slowest_pair {{{2}} {{2}}} {{{7}} {{9}}}] [sutau::table::slowest_pair {{{2}} {{2}}} {{{9}} {{7}}}]
+} {{2 9} {2 9}}
+
+test table-1.23 {tables of another shape fail} -body {
+    sutau::table::slowest_pair {{{1 2}} {{1 2}}} {{{1 2}} {{1}}}
+} -returnCodes error -result {tables of 1x2 and 1x1 cannot be combined}
+
+test table-1.24 {a garbled entry fails} -body {
+    sutau::table::slowest_pair {{{1 x}}} {{{1 2}}}
+} -returnCodes error -result {table entry 'x' is not a number}
+
+test table-1.25 {unequal numbers of delay and transition tables fail} -body {
+    sutau::table::slowest_pair {{{1}} {{2}}} {{{1}}}
+} -returnCodes error -result {2 delay tables and 1 transition tables}
+
 # SHAPE
 
 test table-2.1 {rows and columns} {

@@ -1,0 +1,336 @@
+package require tcltest
+namespace import ::tcltest::*
+package require sutau
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases paths]
+set build [file join $root build]
+set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] sutau.paths.[pid]]
+configure -tmpdir $scratch
+set headers(hd) [sutau::header::load [file join $build headers hd.tcl]]
+set headers(hdll) [sutau::header::load [file join $build headers hdll.tcl]]
+
+# TIMING REPORTS
+
+set report {
+      Cap        Slew       Delay        Time   Description
+-------------------------------------------------------------
+               0.000000    0.200000    0.200000 v input external delay
+   0.006101    0.100000    0.000000    0.200000 v b1 (in)
+               0.100200    0.000100    0.200100 v gate/B1 (sky130_fd_sc_hd__a21oi_1)
+   0.003159    0.120800    0.147100    0.347200 ^ gate/Y (sky130_fd_sc_hd__a21oi_1)
+               0.120800    0.000100    0.347300 ^ gate_out/A (sky130_fd_sc_hd__inv_1)
+   0.012900    0.056900    0.082100    0.429400 v gate_out/Y (sky130_fd_sc_hd__inv_1)
+               0.056900    0.000400    0.429800 v y (out)
+                                       0.429800   data arrival time
+}
+
+test paths-1.1 {a report gives the ports and both pins of every cell with edges} {
+    lmap point [sutau::paths::report_points $report case] {list [dict get $point pin] [dict get $point edge]}
+} {{b1 fall} {gate/B1 fall} {gate/Y rise} {gate_out/A rise} {gate_out/Y fall} {y fall}}
+
+test paths-1.2 {stages pair each cell's pins, with slew, load and delay} {
+    set stage [lindex [sutau::paths::stages [sutau::paths::report_points $report case] case] 0]
+    list [dict get $stage instance] [dict get $stage input] [dict get $stage output] [dict get $stage slew] \
+        [dict get $stage load] [format %.6f [dict get $stage sta_delay]] [sutau::paths::sense $stage]
+} {gate B1 Y 0.100200 0.003159 0.147100 negative_unate}
+
+test paths-1.3 {a report that does not end at an output port fails} -body {
+    sutau::paths::report_points [string map {"v y (out)" "v y (sky130_fd_sc_hd__inv_1)"} $report] case
+} -returnCodes error -result {case: the path does not run from an input port to an output port}
+
+test paths-1.4 {a report without a cell fails} -body {
+    sutau::paths::report_points "   0.006101    0.100000    0.000000    0.200000 v b1 (in)\n" case
+} -returnCodes error -result {case: a path needs a start port, a cell and an end port, found 1 points}
+
+test paths-1.5 {pins of two cells in one stage fail} -body {
+    sutau::paths::stages [sutau::paths::report_points [string map {"^ gate/Y" "^ other/Y"} $report] case] case
+} -returnCodes error -result {case: gate/B1 and other/Y are not pins of one cell}
+
+# REPORT_DCALC
+
+set dcalc {# gate/B1 gate/Y
+Cell: sky130_fd_sc_hd__a21oi_1
+B1 ^ -> Y v
+Delay = 0.049660
+Slew = 0.039660
+B1 v -> Y ^
+Delay = 0.147120
+Slew = 0.123770
+# gate_out/A gate_out/Y
+A ^ -> Y v
+Delay = 0.030000
+Slew = 0.020000
+}
+
+test paths-2.1 {the arc of the path's edges is picked from its own section} {
+    sutau::paths::dcalc_arc $dcalc gate/B1 gate/Y fall rise case
+} {delay 0.147120 slew 0.123770}
+
+test paths-2.2 {the other edge of the same pins gives the other arc} {
+    sutau::paths::dcalc_arc $dcalc gate/B1 gate/Y rise fall case
+} {delay 0.049660 slew 0.039660}
+
+test paths-2.3 {an edge the report lacks fails} -body {
+    sutau::paths::dcalc_arc $dcalc gate_out/A gate_out/Y fall rise case
+} -returnCodes error -result {case: 0 arcs A v -> Y ^ of gate_out/A to gate_out/Y, not one}
+
+test paths-2.4 {a section without its slew fails} -body {
+    sutau::paths::dcalc_arc [string map {"Slew = 0.123770" ""} $dcalc] gate/B1 gate/Y fall rise case
+} -returnCodes error -result {case: no slew of B1 v -> Y ^ of gate/B1 to gate/Y}
+
+# DECKS OF WRITE_PATH_SPICE
+
+set deck [sutau::util::read_file [file join $cases b1.sp]]
+
+test paths-3.1 {a deck gives its source, stage instances and subcircuits} {
+    set parts [sutau::paths::deck_parts $deck b1.sp]
+    list [dict get $parts start] [dict get $parts end] [llength [dict get $parts instances]] \
+        [lsort [dict keys [dict get $parts subckts]]] [dict get $parts source]
+} {b1 y 3 {stage1 stage2 stage3} {{0.000e+00 1.800e+00} {1.667e-10 0.000e+00} {7.500e-10 0.000e+00}}}
+
+test paths-3.2 {an empty deck fails} -body {
+    sutau::paths::deck_parts "" empty.sp
+} -returnCodes error -result {empty.sp: no path line at the top}
+
+test paths-3.3 {a deck without a cell stage fails} -body {
+    regsub -all -line {^xstage[23] .*$} $deck {} text
+    sutau::paths::deck_parts $text b1.sp
+} -returnCodes error -result {b1.sp: the deck holds no cell stage}
+
+test paths-3.4 {a garbled source line fails} -body {
+    sutau::paths::deck_parts [string map {"+1.667e-10 0.000e+00" "+1.667e-10"} $deck] b1.sp
+} -returnCodes error -result {b1.sp: cannot read source line '+1.667e-10'}
+
+# INPUT EDGE
+
+# A 0.1 ns transition is a 0.1 x 0.75 / 0.6 = 0.125 ns ramp in hdll and
+# 0.1 x 1.0 / 0.6 = 0.1667 ns in hd, where write_path_spice ramps over
+# 0.1667 ns in both. The source's expression is evaluated here at every
+# 0.01 ps for its 20% and 80% crossings, which must lie 0.6 ramps apart.
+proc crossing {line share} {
+    regexp {v=(.*)$} $line -> expression
+    set from [expr [string map {time 0.0} $expression]]
+    set to [expr [string map {time 1e-9} $expression]]
+    for {set step 0} {$step < 100000} {incr step} {
+        set value [expr [string map [list time [expr {$step * 1e-14}]] $expression]]
+        if {($value - $from) / ($to - $from) >= $share} {
+            return [expr {$step * 1e-14}]
+        }
+    }
+    error "no crossing of $share"
+}
+
+foreach kit {hd hdll} ramp {166.667 125.000} span {100.0 75.0} {
+    test paths-4.$kit "the $kit input edge follows the derate: a ramp of $ramp ps" {
+        set edge [sutau::paths::input_edge {{0 1.8} {1.667e-10 0} {7.5e-10 0}} $headers($kit) 0.1]
+        set line [sutau::paths::input_source p1 p1_n0 $edge [sutau::waveform::shape $kit]]
+        list [format %.3f [expr {[dict get $edge ramp] * 1e12}]] \
+            [format %.1f [expr {([crossing $line 0.8] - [crossing $line 0.2]) * 1e12}]]
+    } [list $ramp $span]
+}
+
+test paths-4.3 {a rising source runs from 0 to the supply} {
+    set edge [sutau::paths::input_edge {{0 0} {1.667e-10 1.8} {7.5e-10 1.8}} $headers(hd) 0.1]
+    list [dict get $edge from] [dict get $edge to]
+} {0 1.8}
+
+# WORST FIGURES AND BOUNDS
+
+proc path_row {error} {
+    return [dict create kit hd corner tt_025C_1v80 path 1 start a end y error_pct $error sta_ps 100 ngspice_ps 100]
+}
+
+# A stage of DELAY ps in ngspice with report_dcalc off by ERROR ps
+proc stage_row {delay error {edge ok} {number 1}} {
+    set class [sutau::paths::stage_class $number]
+    return [dict create kit hd corner tt_025C_1v80 path 1 stage $number instance u input A output Y input_edge rise \
+        output_edge fall dcalc_ps [expr {$delay + $error}] ngspice_ps $delay error_ps $error \
+        error_pct [expr {$error / $delay * 100.0}] class $class bound_ps [sutau::paths::stage_limit $delay $class] edge $edge]
+}
+
+test paths-5.1 {the worst path error is the largest either way, in both orders} {
+    list [lindex [dict get [sutau::paths::worst [list [path_row 3.0] [path_row -7.0]] {}] path_error_pct] 0] \
+        [lindex [dict get [sutau::paths::worst [list [path_row -7.0] [path_row 3.0]] {}] path_error_pct] 0]
+} {-7.0 -7.0}
+
+test paths-5.2 {stages of 40 ps or more count in %, shorter ones in ps, in both orders} {
+    set rows [list [stage_row 100.0 -3.0] [stage_row 20.0 1.5] [stage_row 200.0 8.0] [stage_row 30.0 -1.0]]
+    set forward [sutau::paths::worst {} $rows]
+    set backward [sutau::paths::worst {} [lreverse $rows]]
+    list [format %.2f [lindex [dict get $forward stage_error_pct] 0]] [lindex [dict get $forward stage_error_ps] 0] \
+        [format %.2f [lindex [dict get $backward stage_error_pct] 0]] [lindex [dict get $backward stage_error_ps] 0]
+} {4.00 1.5 4.00 1.5}
+
+test paths-5.3 {a path just past 10% misses and one just within does not} {
+    list [llength [sutau::paths::misses [list [path_row 10.001]] {}]] [llength [sutau::paths::misses [list [path_row -10.001]] {}]] \
+        [llength [sutau::paths::misses [list [path_row 9.999]] {}]]
+} {1 1 0}
+
+test paths-5.4 {a stage just past 5% misses, just within does not} {
+    list [llength [sutau::paths::misses {} [list [stage_row 100.0 5.001]]]] [llength [sutau::paths::misses {} [list [stage_row 100.0 -5.001]]]] \
+        [llength [sutau::paths::misses {} [list [stage_row 100.0 4.999]]]]
+} {1 1 0}
+
+test paths-5.5 {a short stage just past 2 ps misses, just within does not} {
+    list [llength [sutau::paths::misses {} [list [stage_row 30.0 2.001]]]] [llength [sutau::paths::misses {} [list [stage_row 30.0 -2.001]]]] \
+        [llength [sutau::paths::misses {} [list [stage_row 30.0 1.999]]]]
+} {1 1 0}
+
+test paths-5.7 {a later stage just past 10% misses, just within does not} {
+    list [llength [sutau::paths::misses {} [list [stage_row 100.0 10.001 ok 2]]]] [llength [sutau::paths::misses {} [list [stage_row 100.0 -10.001 ok 2]]]] \
+        [llength [sutau::paths::misses {} [list [stage_row 100.0 9.999 ok 2]]]]
+} {1 1 0}
+
+test paths-5.8 {a short later stage just past 4 ps misses, just within does not} {
+    list [llength [sutau::paths::misses {} [list [stage_row 30.0 4.001 ok 3]]]] [llength [sutau::paths::misses {} [list [stage_row 30.0 -4.001 ok 3]]]] \
+        [llength [sutau::paths::misses {} [list [stage_row 30.0 3.999 ok 3]]]]
+} {1 1 0}
+
+test paths-5.9 {first and later stages have figures of their own, in both orders} {
+    set rows [list [stage_row 100.0 -3.0] [stage_row 100.0 8.0 ok 2] [stage_row 30.0 3.0 ok 2] [stage_row 20.0 1.0]]
+    set forward [sutau::paths::worst {} $rows]
+    set backward [sutau::paths::worst {} [lreverse $rows]]
+    foreach figures [list $forward $backward] {
+        lappend result [lmap name {stage_error_pct stage_error_ps driven_stage_error_pct driven_stage_error_ps} {
+            format %.1f [lindex [dict get $figures $name] 0]}]
+    }
+    set result
+} {{-3.0 1.0 8.0 3.0} {-3.0 1.0 8.0 3.0}}
+
+test paths-5.10 {an unknown stage class fails} -body {
+    sutau::paths::stage_limit 100.0 second
+} -returnCodes error -result {no stage class second (classes: first driven)}
+
+test paths-5.6 {a stage whose ngspice edge is not the reported one misses} {
+    sutau::paths::misses {} [list [stage_row 100.0 0.0 wrong]]
+} {{hd tt_025C_1v80 path 1 stage 1 (u A rise to Y fall): ngspice did not give the reported edge}}
+
+# CSV
+
+test paths-6.1 {a garbled stages.csv row fails} -body {
+    set path [makeFile "[join [sutau::paths::stage_columns] ,]\nhd,tt_025C_1v80,1\n" stages.csv]
+    sutau::paths::read_csv $path [sutau::paths::stage_columns]
+} -returnCodes error -match glob -result {*stages.csv: cannot read 'hd,tt_025C_1v80,1'}
+
+test paths-6.2 {a missing paths.csv fails} -body {
+    sutau::paths::read_csv [file join [temporaryDirectory] absent.csv] [sutau::paths::path_columns]
+} -returnCodes error -match glob -result {cannot read *absent.csv}
+
+# A SMALL DESIGN IN NGSPICE
+
+# tests/cases/paths/pair.v exported, repaired and simulated through the
+# cache on the extracted hd library at 25 C
+proc pair_flow {} {
+    set folder [makeDirectory pair]
+    set export [file join $folder export]
+    set ::env(SUTAU_ARGV) [list hd tt_025C_1v80 $::build [file join $::cases pair.v] [file join $::cases pair.sdc] none $export 20]
+    exec sta -no_init -no_splash -exit [file join $::root scripts paths_export.tcl] > [file join $folder export.log] 2>@1
+    unset ::env(SUTAU_ARGV)
+    set deck [file join $folder paths.sp]
+    exec [info nameofexecutable] [file join $::root scripts paths.tcl] deck hd tt_025C_1v80 $::build $export $deck
+    set plan [split [string trim [sutau::util::read_file [file rootname $deck].plan]] \n]
+    lassign [sutau::spice::simulate $deck [file join $folder run] [file join $::build cache]] values
+    lassign [sutau::paths::compare hd tt_025C_1v80 $plan $values 1.8] paths stages
+    return [dict create deck [sutau::util::read_file $deck] plan $plan paths $paths stages $stages \
+        ports [sutau::util::read_file [file join $export ports.txt]]]
+}
+set pair [pair_flow]
+
+proc pair_path {start} {
+    foreach path [dict get $::pair plan] {
+        if {[dict get $path start] eq $start} {
+            return $path
+        }
+    }
+    error "no path from $start"
+}
+
+test paths-7.1 {the b1 path sets a21oi_1's side inputs to the state whose table is slowest} {
+    set stage [lindex [dict get [pair_path b1] stages] 0]
+    set source [sutau::liberty::cell_source $build hd tt_025C_1v80 a21oi_1 $headers(hd)]
+    set grid [dict get $source grid]
+    set delays {}
+    foreach state [dict get $source states] {
+        if {[dict get $state pin] eq "B1"} {
+            lappend delays [list [sutau::table::lookup [dict get $grid slews] [dict get $grid loads] \
+                [dict get $state tables cell_rise] [dict get $stage slew] [dict get $stage load]] [dict get $state levels]]
+        }
+    }
+    set slowest [lindex [lsort -real -index 0 $delays] end 1]
+    set index [dict get [pair_path b1] index]
+    set deck [dict get $pair deck]
+    set start [string first ".subckt p${index}_stage2 " $deck]
+    set body [string range $deck $start [string first ".ends" $deck $start]]
+    set tied {}
+    foreach {match pin value} [regexp -all -inline -line {^v\d+ gate/(A1|A2) 0 (\S+)$} $body] {
+        dict set tied $pin [expr {$value > 0.9}]
+    }
+    list [llength $delays] [expr {$tied eq [dict get $stage levels]}] [expr {[dict get $stage levels] eq $slowest}] \
+        [expr {$tied ne {A1 0 A2 0}}]
+} {3 1 1 1}
+
+test paths-7.2 {the b1 stage in ngspice agrees with report_dcalc within the stage bound} {
+    set index [dict get [pair_path b1] index]
+    foreach row [dict get $pair stages] {
+        if {[dict get $row path] == $index && [dict get $row stage] == 1} {
+            set found $row
+        }
+    }
+    expr {abs([dict get $found error_ps]) <= [dict get $found bound_ps] ? "within" : "[dict get $found dcalc_ps] ps against [dict get $found ngspice_ps] ps"}
+} within
+
+test paths-7.3 {every stage of the xnor2_1 path gives the reported edge in ngspice} {
+    set index [dict get [pair_path p] index]
+    set edges {}
+    foreach row [dict get $pair stages] {
+        if {[dict get $row path] == $index} {
+            lappend edges [dict get $row cell] [dict get $row output_edge] [dict get $row edge]
+        }
+    }
+    set edges
+} {xnor2_1 rise ok inv_2 fall ok}
+
+test paths-7.4 {each end port carries the SDC load, as STA has it} {
+    set loads {}
+    foreach port {y z} sdc {0.012 0.03} {
+        set sta [dict get [dict create {*}[join [split [string trim [dict get $pair ports]] \n]]] $port]
+        regexp -line "^cload_$port $port 0 (\\S+)p$" [dict get $pair deck] -> deck
+        lappend loads [expr {abs($deck - $sdc) < 1e-9 && abs($sta - $sdc) < 1e-9}]
+    }
+    set loads
+} {1 1}
+
+# SECOND SIMULATION
+
+# The b1 stage of the pair again, as an arc deck of a21oi_1 alone at the
+# stage's own slew and load (a one-point grid) with a capacitor for a load.
+# Its B1 rise in the chosen side state must lie within 10% of the stage in
+# the path deck; the fall of the same pin is a third of it.
+test paths-8.1 {the b1 stage against an arc deck of a21oi_1 at the same slew and load} {
+    set path [pair_path b1]
+    set stage [lindex [dict get $path stages] 0]
+    set netlist [file join $build netlists extracted hd sky130_fd_sc_hd__a21oi_1.spice]
+    set grid [dict create slews [list [dict get $stage slew]] loads [list [dict get $stage load]]]
+    set deck [file join [makeDirectory second] a21oi_1.sp]
+    sutau::util::write_atomic $deck [sutau::deck::text a21oi_1 hd tt_025C_1v80 extracted $netlist $headers(hd) $grid]
+    lassign [sutau::spice::simulate $deck [file join [temporaryDirectory] second run] [file join $build cache]] values
+    set index 0
+    foreach run [sutau::cells::runs a21oi_1] {
+        lassign $run pin sense levels
+        if {$pin eq "B1" && $levels eq [dict get $stage levels]} {
+            set rise [expr {[dict get $values cr_${index}_0_0] * 1e12}]
+            set fall [expr {[dict get $values cf_${index}_0_0] * 1e12}]
+        }
+        incr index
+    }
+    foreach row [dict get $pair stages] {
+        if {[dict get $row path] == [dict get $path index] && [dict get $row stage] == 1} {
+            set in_path [dict get $row ngspice_ps]
+        }
+    }
+    list [expr {abs($rise / $in_path - 1) < 0.10}] [expr {$fall / $in_path < 0.5}]
+} {1 1}
+
+cleanupTests
+file delete -force $scratch

@@ -34,34 +34,38 @@ make check    # the flow, the tests and every sign-off run, then the pending lis
 | `build/map/cells.csv` | the cells of every mapped netlist, counted |
 | `build/place/FLAVOUR/KIT/CORNER/boundary.spef`, `.sdf`, `.def` | the placed boundary logic: wire parasitics, the SDF that `sta` writes with them, and the placement |
 | `build/place/FLAVOUR/KIT/CORNER/boundary.read` | the net count and total wire capacitance, written once OpenSTA has read the SPEF and SDF cleanly |
+| `build/paths/KIT/CORNER/paths.sp` | the repaired decks of every exported path of a kit and corner, merged into one, with `paths.plan` (what the comparison reads) and `export/` (what `sta` wrote) |
+| `build/paths/KIT/CORNER/paths.csv`, `stages.csv` | every path's STA and ngspice delay, and every stage's `report_dcalc` and ngspice delay, with the error and bound |
 | `build/twins.txt` | which views of every planned cell each kit has |
 | `build/signoff/NAME/report.json` | the verdict of each sign-off configuration |
 
 ## Sign-off figures
 
-These figures come from `signoff run signoff/NAME.toml` on the tree of commit 5d426df (2026-12-20), after `make all` and `make samples` on it. The kit median is the command's own figure. The arc errors are read from the arcs items of `build/signoff/NAME/report.json`, as (table - ngspice) / ngspice against the slowest side state that ngspice gave. The sign-off command compares the 60 C corner with ngspice but not with the kit, since the kit ships no library at 60 C.
+These figures come from `signoff run signoff/NAME.toml` on the tree of commit PATHSCOMMIT (2026-12-20), after `make all` and `make samples` on it. The kit median is the command's own figure. The arc errors are read from the arcs items of `build/signoff/NAME/report.json`, as (table - ngspice) / ngspice against the slowest side state that ngspice gave for a delay and the nearest side state for a slew. The sign-off command compares the 60 C corner with ngspice but not with the kit, since the kit ships no library at 60 C. It drives every input with the kit's driver waveform, as the configurations declare.
 
 | configuration | netlists | corners | cells | verdict | kit median, 25 C | worst arc between grid points | worst arc on a grid point |
 |---|---|---|---|---|---|---|---|
-| `signoff/hd.toml` | extracted | 25 C, 60 C | 12 | SIGNOFF PASS | 5.50% | -3.62%, a21oi_1 B1 to Y fall delay at 60 C (35.27 ps against 36.60 ps) | -0.78%, xnor2_1 A to Y rise transition at 25 C |
-| `signoff/hdll.toml` | extracted | 25 C, 60 C | 11 of 12 | SIGNOFF OPEN | 4.90% | -3.15%, a21oi_1 B1 to Y fall delay at 25 C (41.78 ps against 43.14 ps) | -0.77%, inv_1 A to Y rise transition at 25 C |
-| `signoff/hd_plain.toml` | plain | 25 C | 12 | SIGNOFF PASS | 7.93% | -3.11%, nand3_1 C to Y fall delay (104.9 ps against 108.2 ps) | -0.66%, xnor2_1 B to Y rise transition |
-| `signoff/hdll_plain.toml` | plain | 25 C | 12 | SIGNOFF PASS | 11.20% | -2.68%, o22ai_1 B2 to Y fall delay (94.77 ps against 97.38 ps) | -0.73%, nand2_1 A to Y rise transition |
+| `signoff/hd.toml` | extracted | 25 C, 60 C | 12 | SIGNOFF PASS | 7.83% | -3.23%, a21oi_1 B1 to Y fall delay at 60 C (38.19 ps against 39.47 ps) | -0.71%, xnor2_1 A to Y rise transition at 25 C |
+| `signoff/hdll.toml` | extracted | 25 C, 60 C | 11 of 12 | SIGNOFF OPEN | 7.24% | -3.05%, a21oi_1 B1 to Y fall delay at 25 C (42.48 ps against 43.81 ps) | -0.65%, nand2_1 A to Y rise transition at 25 C |
+| `signoff/hd_plain.toml` | plain | 25 C | 12 | SIGNOFF PASS | 8.12% | -3.00%, nand3_1 C to Y fall delay (107.56 ps against 110.89 ps) | -0.53%, xnor2_1 A to Y rise transition |
+| `signoff/hdll_plain.toml` | plain | 25 C | 12 | SIGNOFF PASS | 10.64% | -2.29%, xnor2_1 B to Y rise delay (121.99 ps against 124.84 ps) | -0.64%, nand3_1 A to Y rise transition |
+
+The kit medians of the extracted libraries were 5.50% and 4.90% on commit 5d426df, when the decks drove an ideal ramp. With the driver waveform our tables lie above the kit's in 86% (hd) and 82% (hdll) of the points in `models/reference.tt_025C_1v80.csv`, by a median of +7.48% and +6.49%, read from the same sign-off runs.
 
 The extracted hdll library leaves buf_1 out, so `signoff/hdll.toml` is open on its two `present` items, which stand on `signoff/pending`. Its A pin's delay-equivalent fall capacitance (1.742 fF at 25 C, 1.769 fF at 60 C) lies 1.359 and 1.352 times below the charge over swing that the command simulates (2.367 and 2.392 fF), past the command's factor of 1.35. The hd twin is at 1.309, and the plain hdll buf_1 passes. The four extracted libraries run from 138 to 164 kB; copies of them are committed under `lib/`, and each extracted configuration checks that a rebuild gives the same tables.
 
 ## Effort model
 
-These figures come from `make effort` on commit e1f92e8 (2026-12-20); the class bounds passed in `signoff run signoff/hd.toml` and `signoff/hdll.toml` on the tree of commit dce0a4b, whose figures differ from these in the last printed digit at most. The held-out error is (model - ngspice) / ngspice at fanouts 3, 5 and 6, the worst of any arc and edge of the class; the bound is 10%.
+These figures come from `make effort` on commit PATHSCOMMIT (2026-12-20), and the class bounds passed in `signoff run signoff/hd.toml` and `signoff/hdll.toml` on its tree. The held-out error is (model - ngspice) / ngspice at fanouts 3, 5 and 6, the worst of any arc and edge of the class; the bound is 10%.
 
 | kit | corner | tau (ps) | p_inv | ring period against 10 tau (1 + p_inv) | inverters and buffers | NAND and NOR | AOI and OAI | MUX | XNOR |
 |---|---|---|---|---|---|---|---|---|---|
-| hd | 25 C | 22.153 | 0.6783 | +1.25% | +1.57% | -1.71% | -1.97% | -1.31% | -1.56% |
-| hd | 60 C | 22.040 | 0.6801 | +1.26% | +1.56% | +1.58% | -1.59% | -1.35% | -1.55% |
-| hdll | 25 C | 25.501 | 0.6645 | +1.09% | +1.65% | -2.91% | -2.69% | -1.33% | -1.51% |
-| hdll | 60 C | 25.895 | 0.6644 | +1.08% | +1.74% | -2.85% | -2.45% | -1.40% | -1.53% |
+| hd | 25 C | 22.151 | 0.6786 | +1.25% | +1.57% | -1.71% | -1.95% | -1.30% | -1.56% |
+| hd | 60 C | 22.039 | 0.6801 | +1.26% | +1.56% | +1.58% | +1.58% | -1.35% | -1.54% |
+| hdll | 25 C | 25.503 | 0.6643 | +1.09% | +1.66% | -2.92% | -2.67% | -1.34% | -1.51% |
+| hdll | 60 C | 25.895 | 0.6645 | +1.08% | +1.74% | -2.86% | -2.42% | -1.39% | -1.53% |
 
-tau does not rise from 25 C to 60 C in hd, and p_inv does not in hdll; both stand on `signoff/pending` as misses with their values. The ring oscillators move the same way as the chains (hd inv_1 period 376.47 ps at 25 C, 374.93 ps at 60 C), so we read it as the kit's devices and not as a fault of the fit.
+tau does not rise from 25 C to 60 C in hd, and stands on `signoff/pending` as a miss with both values. The ring oscillators move the same way as the chains (hd inv_1 period 376.48 ps at 25 C, 374.94 ps at 60 C), so we read it as the kit's devices and not as a fault of the fit. hdll p_inv rises by 0.0002 (0.6643 to 0.6645); on the tables of commit d783b6d, before the driver waveform and the paired transitions changed the chains' side states and timing, it fell by 0.0001 and stood on the list.
 
 Each arc is chained in seven stages of the cell, each stage driving one next stage and h - 1 dummy copies of the same pin, and the delay of the fourth stage is measured for both output edges, so its input slew comes from real stages. The dummies of a stage are one copy behind a 0 V source, with a current-controlled source drawing h - 2 times that copy's input current from the stage output, which loads the stage as h - 1 copies do (within 0.03% at fanout 4 in `tests/effort.test`, case 11.1). Side inputs stand in the state, among those the arc's `when` allows, whose own table is slowest at the chain's slew and load, looked up from the cell's characterised runs, and an arc whose two edges pick different states is chained in both. This is the rule the path decks will use; chaining every allowed state once found a slower one at a few points of a21oi_1 and o22ai_1, by up to 1.27% (design review B11). The input is a pulse from an ideal ramp whose second edge waits for the first to settle at stage four, and both stage four before the second edge and stage five at the end must stand within 2% of their rails. Step and window follow the cell's tables at the chain's load, with the step at one fortieth of the faster output edge as in the arc decks. Each chain is a circuit of its own that the cell's deck reads with `source`, so a kit and corner has twelve chain decks. The step benchmark does not cover chain decks; halving the step of the hd inv_1, a21oi_1 and mux2i_1 chain decks at 60 C moved no stage delay by more than 0.13% (0.10 ps, a21oi_1 A2 fall at fanout 1), in a one-off run outside make on the decks of commit f99d1a1.
 
@@ -84,6 +88,37 @@ These figures come from `make map place` on commit f48a14a (2026-12-20). Every n
 
 Both kits use 2 a21oi_1, 6 inv_1, 2 inv_2, 4 inv_4, 2 inv_8, 6 mux2i_1, 1 nand2_1, 1 nand3_1, 2 nor2_1, 2 o22ai_1 and 2 xnor2_1. The net from pad 0's inv_8 to its port is 16.11 um long by hand from the DEF and the kit LEF in hd and 18.59 um in hdll, so 2.776 and 3.205 fF at met1's capacitance, and the SPEF holds 2.776 and 3.205 fF (`tests/place.test`, case 4).
 
+## Path correlation
+
+`make paths` times the boundary logic in `sta` with each extracted library, its mapped netlist, SPEF and SDC, and exports the worst path to every output port and from every input port, at most 20 a kit and corner (`find_timing_paths -path_delay max -group_path_count 20 -endpoint_path_count 1`, then `-from` each input). Two pads give exactly 20 distinct paths. `write_path_spice` writes each path against subcircuit stubs, and our repair (`sutau::paths::repair`) makes the deck that ngspice runs:
+
+| repair | why |
+|---|---|
+| our extracted netlists in place of the stubs | `write_path_spice` stops on device lines with parameters after the model name |
+| the SDC load of every output port on a net of the path | it adds none, not even at the end port; the ie port on the decode's nor2_1 net made those paths 14% slow in STA (design review B15) |
+| `.temp` of the corner, the models, one merged deck of all paths with renamed nodes and subcircuits | it writes none; the models are read once |
+| the input edge rebuilt as the kit's driver waveform over slew x derate / (upper - lower) | it ramps over slew / 0.6 and ignores hdll's derate of 0.75 (R2) |
+| every cell's side inputs set to the state its arc allows whose own table is slowest at the stage's slew and load, counted | it ties them from the first sensitising cube (R11) |
+
+Each cell stage is measured from its input pin's 50% crossing to its output pin's, and each path from port to port. After the run every stage output must have started at one rail and settled at the other in the reported direction. STA's path delay is its arrival at the end port less the input delay, as reported. Each stage's delay is `report_dcalc`'s for the path's own arc and edge, calculated along the path with the slew that `report_dcalc` gives for each cell's own arc assigned to its output (`set_assigned_transition`), because STA keeps the worst slew of all arcs at a pin (design review B14).
+
+| figure | bound |
+|---|---|
+| path delay, STA against ngspice | 10% |
+| first stage of a path, `report_dcalc` against ngspice | 5% or 2 ps, the larger |
+| every later stage, driven by a cell | 10% or 4 ps, the larger (design review B17) |
+
+These figures come from `make paths` on commit PATHSCOMMIT (2026-12-20):
+
+| kit | corner | paths | stages | side inputs changed | worst path | worst first stage | worst later stage |
+|---|---|---|---|---|---|---|---|
+| hd | 25 C | 20 | 116 | 22 | +4.33% (sel[0] to pad_out[1]) | +4.78% (nand3_1 A rise) | +7.28% (nand2_1 A fall) |
+| hd | 60 C | 20 | 116 | 22 | +4.08% (sel[0] to pad_out[1]) | +4.82% (nand3_1 A rise) | +6.84% (nand2_1 A fall) |
+| hdll | 25 C | 20 | 116 | 22 | +4.22% (sel[1] to pad_out[1]) | +4.64% (nand3_1 A rise) | +7.51% (nand2_1 A fall) |
+| hdll | 60 C | 20 | 116 | 22 | +3.88% (sel[1] to pad_out[1]) | +4.61% (nand3_1 A rise) | +6.89% (nand2_1 A fall) |
+
+`paths.csv` and `stages.csv` under `build/paths/KIT/CORNER/` hold every path and stage. The bounds are `[[spec]]` rows of `signoff/hd.toml` and `signoff/hdll.toml`, fed by `scripts/paths.tcl bench`, which runs the corner's path deck through the cache; a wrong edge or a short stage past its floor fails the bench.
+
 ## Method
 
 ### Netlists
@@ -94,15 +129,15 @@ Netgen compares each extracted cell with the kit's own schematic (hd SPICE, hdll
 
 ### Decks
 
-We run one deck per cell, kit, corner and flavour. Each input has its own source, and the deck's `.control` section sets levels, ramp and load with `alterparam` and `reset`, so the models are read once, and destroys each transient's plot once it is measured, since ngspice slows as plots pile up. Every output edge gets a transient of its own that starts from the DC state before the edge. Inner nodes then hold the charge of a long stay in that state, which is the slowest way there (hdll a21oi_1 A1 rise at 282 ps and 1.09 fF read 3.6% fast when the edge followed another in the same transient). Input ramps run from rail to rail in the table slew times the derate over the slew threshold span (hd: s/0.6, hdll: 1.25 s), and measured 20-80% output times are written divided by the derate. The internal step is capped at one fortieth of the faster of the input ramp and the expected output edge, but not below a twentieth of the slower of the two, and never above 0.8 ns, so no step exceeds 20 ps. A gate's output swings no faster than its input crosses the high-gain region, and an input ramp much shorter than the output edge is over before the output moves, so a finer cap buys nothing there. The transient ends one ramp and three expected edges after the input starts, plus 0.6 ns; an output that has not settled to within 2% of its rail by then fails the deck.
+We run one deck per cell, kit, corner and flavour. Each input has its own source, and the deck's `.control` section sets levels, ramp and load with `alterparam` and `reset`, so the models are read once, and destroys each transient's plot once it is measured, since ngspice slows as plots pile up. Every output edge gets a transient of its own that starts from the DC state before the edge. Inner nodes then hold the charge of a long stay in that state, which is the slowest way there (hdll a21oi_1 A1 rise at 282 ps and 1.09 fF read 3.6% fast when the edge followed another in the same transient). Every input edge is the kit's driver waveform, the edge of an inv_1 of the same kit inside a chain at fanout 4, scaled so that it crosses the slew thresholds where an ideal ramp of the table slew times the derate over the threshold span would (hd: s/0.6, hdll: 1.25 s); measured 20-80% output times are written divided by the derate. `make waveforms` writes the waveforms to `templates/waveforms.tcl` from ngspice runs at 25 C, and the sign-off configurations declare the same points. An ideal ramp has no tails, and a cell behind a real cell was slower than its table: hdll inv_4 into 21.5 fF took 91.9 ps from the ramp and 97.1 ps behind an inv_1 with the same 20-80% time (design review B13). The sources are behavioural, because ngspice stopped a transient on the many breakpoints of a PWL edge. The internal step is capped at one fortieth of the faster of the input ramp and the expected output edge, but not below a twentieth of the slower of the two, and never above 0.8 ns, so no step exceeds 20 ps. A gate's output swings no faster than its input crosses the high-gain region, and an input ramp much shorter than the output edge is over before the output moves, so a finer cap buys nothing there. The transient ends one ramp and three expected edges after the input starts, plus 0.6 ns; an output that has not settled to within 2% of its rail by then fails the deck.
 
-Each pin is run in every side state under which the output follows it, and the written arc holds the slowest state at every grid point. o22ai_1 has three side states a pin and mux2i_1 six runs in all. A pin whose sense depends on the side state (xnor2_1 A and B, mux2i_1 S) gets a positive_unate and a negative_unate arc, each with a `when` that names its states, and each holds the slowest of its own states. A measurement that fails stops its deck, and that cell gets no Liberty.
+Each pin is run in every side state under which the output follows it, and the written arc holds the slowest state at every grid point, with the transition of that same state. The largest transition over the states would pair edges that no circuit has together: at 0.1 ns and 2.9 fF hd mux2i_1 A1 rises in 165 ps with a 131 ps transition when A0 is high and in 135 ps with 163 ps when A0 is low, and a table of 165 ps and 163 ps put the next cell of a path 12% slow. o22ai_1 has three side states a pin and mux2i_1 six runs in all. A pin whose sense depends on the side state (xnor2_1 A and B, mux2i_1 S) gets a positive_unate and a negative_unate arc, each with a `when` that names its states, and each holds the slowest of its own states. A measurement that fails stops its deck, and that cell gets no Liberty.
 
 Pin capacitance has a deck of its own, at the grid's middle slew and load, in every side state. An inv_1 of the same kit drives the pin through a 0 V source, and `rise_capacitance` and `fall_capacitance` are the delay-equivalent values: the capacitors that give that inv_1 the same 50% delay as the pin, interpolated from two capacitor runs and then run once more, which must reproduce the delay within 1%. The full-swing charge over the supply is measured too, once from an ideal ramp and once through the 0 V source, and the two must agree within 3%. It is written to `build/lib/FLAVOUR/KIT/CORNER/CELL.capacitance.csv` but not to Liberty, because the Miller charge that follows the 50% point does not move a driver's delay. A nand2_1 driving four hd inv_1 is 13% slow on its fall with the full-swing value and within 0.6% with the written one (`tests/capacitance.test`).
 
-Every grid starts with seven input slews, geometric from 10 ps to 1.5 ns, and seven loads, geometric from 0.5 fF to the cell's largest load, where its slowest output transition reaches 1.5 ns with a 10 ps input. Seven by seven is too coarse between grid points. In the first round of the midpoint study, bilinear interpolation missed ngspice at cell centres by up to 3.62 times the arcs check's bound of 5% or 2 ps (plain hd inv_4), and by 3.22 times on an extracted grid (hd inv_8 at 25 C) (`reports/grids.md`). The study therefore refines every grid of every twin, flavour and corner. Each round simulates the grid with the midpoint of every interval of both axes and every cell centre in one deck, and splits each interval whose midpoint or centre uses more than three quarters of the bound. A point measured in an earlier round is not simulated again. The remaining quarter is left for the difference between our decks and the sign-off command's runs, which agree within 0.61% on grid points. The study stops after four rounds, and an axis takes at most fifteen points, the worst intervals first. All 72 grids ended within three quarters of the bound after at most three rounds, at sizes from 7 x 7 (buf_1) to 12 x 15 (plain hd inv_8). Of the 72 studies, 50 ran with the step cap before its twentieth floor (one fortieth of the faster of ramp and edge, up to 0.8 ns) and 22 with the present decks; on full grids of hd a21oi_1 and hd inv_8 at 60 C and hdll xnor2_1 at 25 C the two caps agree within 0.38% or 0.07 ps, a small part of the margin. `make grids` runs the largest-load searches and the studies and writes `templates/grids.tcl` and `reports/grids.md`, which are committed. CI does not run it.
+Every grid starts with seven input slews, geometric from 10 ps to 1.5 ns, and seven loads, geometric from 0.5 fF to the cell's largest load, where its slowest output transition reaches 1.5 ns with a 10 ps input. Seven by seven is too coarse between grid points. In the first round of the midpoint study, bilinear interpolation missed ngspice at cell centres by up to 3.62 times the arcs check's bound of 5% or 2 ps (plain hd inv_4), and by 3.22 times on an extracted grid (hd inv_8 at 25 C) (`reports/grids.md`). The study therefore refines every grid of every twin, flavour and corner. Each round simulates the grid with the midpoint of every interval of both axes and every cell centre in one deck, and splits each interval whose midpoint or centre uses more than three quarters of the bound. A point measured in an earlier round is not simulated again. The remaining quarter is left for the difference between our decks and the sign-off command's runs, which agree within 0.61% on grid points. The study stops after four rounds, and an axis takes at most fifteen points, the worst intervals first. All 72 grids ended within three quarters of the bound after at most three rounds, at sizes from 7 x 7 (buf_1) to 12 x 15 (plain hd inv_8). Of the 72 studies, 50 ran with the step cap before its twentieth floor (one fortieth of the faster of ramp and edge, up to 0.8 ns) and 22 with the present decks; on full grids of hd a21oi_1 and hd inv_8 at 60 C and hdll xnor2_1 at 25 C the two caps agree within 0.38% or 0.07 ps, a small part of the margin. `make grids` runs the largest-load searches and the studies and writes `templates/grids.tcl` and `reports/grids.md`, which are committed. CI does not run it, and it has not been run again since the decks moved to the driver waveform; the sign-off runs check the tables between grid points with the waveform (the figures above). `make stepcheck` has not been run again either.
 
-`make stepcheck` checks the step cap. It runs every twin of both kits at 60 C on extracted netlists at the two opposite grid corners (slowest slew with the smallest load, fastest slew with the largest), at the other two corners and at the middle of the grid, halves the cap until two halvings agree within 0.05% or 0.02 ps, and requires every delay and transition of the product cap to lie within 0.5% or 0.2 ps of that reference. The slow-slew, large-load corner is included because the cap moves fall transitions most there, and the plan's two corners do not reach it. Without the 0.8 ns ceiling, one fortieth of a 2.5 ns edge put the a21oi_1 fall transition 0.51% (hd) and 0.54% (hdll) above the reference at that corner. With the present rule every figure of all 24 cells lies within the bound at all five points, the closest to it being the hd a21oi_1 fall transition at the middle of the grid, +0.27% (+0.18 ps), where the twentieth floor does not act (`reports/stepcheck.md`, `make stepcheck` on commit 5d426df). Caps of one twentieth and one tenth are run beside it as candidates for a cheaper rule, and both miss at the middle of the a21oi_1 grid. CI does not run it.
+`make stepcheck` checks the step cap. It runs every twin of both kits at 60 C on extracted netlists at the two opposite grid corners (slowest slew with the smallest load, fastest slew with the largest), at the other two corners and at the middle of the grid, halves the cap until two halvings agree within 0.05% or 0.02 ps, and requires every delay and transition of the product cap to lie within 0.5% or 0.2 ps of that reference. The slow-slew, large-load corner is included because the cap moves fall transitions most there, and the plan's two corners do not reach it. Without the 0.8 ns ceiling, one fortieth of a 2.5 ns edge put the a21oi_1 fall transition 0.51% (hd) and 0.54% (hdll) above the reference at that corner. With the present step rule, on the decks of commit 5d426df, which drove an ideal ramp, every figure of all 24 cells lies within the bound at all five points, the closest to it being the hd a21oi_1 fall transition at the middle of the grid, +0.27% (+0.18 ps), where the twentieth floor does not act (`reports/stepcheck.md`, `make stepcheck` on commit 5d426df). Caps of one twentieth and one tenth are run beside it as candidates for a cheaper rule, and both miss at the middle of the a21oi_1 grid. CI does not run it.
 
 Decks are cached under `build/cache` by the SHA-256 of their text with every included file in place and the ngspice version, so a second `make` with nothing changed runs no simulation. `SIM_PREFIX` goes in front of every ngspice command, for a scheduler such as `srun -n1`.
 
