@@ -41,7 +41,7 @@ make check    # the flow, the tests and every sign-off run, then the pending lis
 
 ## Sign-off figures
 
-These figures come from `signoff run signoff/NAME.toml` on the tree of commit PATHSCOMMIT (2026-12-20), after `make all` and `make samples` on it. The kit median is the command's own figure. The arc errors are read from the arcs items of `build/signoff/NAME/report.json`, as (table - ngspice) / ngspice against the slowest side state that ngspice gave for a delay and the nearest side state for a slew. The sign-off command compares the 60 C corner with ngspice but not with the kit, since the kit ships no library at 60 C. It drives every input with the kit's driver waveform, as the configurations declare.
+These figures come from `signoff run signoff/NAME.toml` on the tree of commit b5d202e (2026-12-20), after `make all` and `make samples` on it. The kit median is the command's own figure. The arc errors are read from the arcs items of `build/signoff/NAME/report.json`, as (table - ngspice) / ngspice against the slowest side state that ngspice gave for a delay and the nearest side state for a slew. The sign-off command compares the 60 C corner with ngspice but not with the kit, since the kit ships no library at 60 C. It drives every input with the kit's driver waveform, as the configurations declare.
 
 | configuration | netlists | corners | cells | verdict | kit median, 25 C | worst arc between grid points | worst arc on a grid point |
 |---|---|---|---|---|---|---|---|
@@ -56,7 +56,7 @@ The extracted hdll library leaves buf_1 out, so `signoff/hdll.toml` is open on i
 
 ## Effort model
 
-These figures come from `make effort` on commit PATHSCOMMIT (2026-12-20), and the class bounds passed in `signoff run signoff/hd.toml` and `signoff/hdll.toml` on its tree. The held-out error is (model - ngspice) / ngspice at fanouts 3, 5 and 6, the worst of any arc and edge of the class; the bound is 10%.
+These figures come from `make effort` on commit b5d202e (2026-12-20), and the class bounds passed in `signoff run signoff/hd.toml` and `signoff/hdll.toml` on its tree. The held-out error is (model - ngspice) / ngspice at fanouts 3, 5 and 6, the worst of any arc and edge of the class; the bound is 10%.
 
 | kit | corner | tau (ps) | p_inv | ring period against 10 tau (1 + p_inv) | inverters and buffers | NAND and NOR | AOI and OAI | MUX | XNOR |
 |---|---|---|---|---|---|---|---|---|---|
@@ -108,7 +108,7 @@ Each cell stage is measured from its input pin's 50% crossing to its output pin'
 | first stage of a path, `report_dcalc` against ngspice | 5% or 2 ps, the larger |
 | every later stage, driven by a cell | 10% or 4 ps, the larger (design review B17) |
 
-These figures come from `make paths` on commit PATHSCOMMIT (2026-12-20):
+These figures come from `make paths` on commit b5d202e (2026-12-20):
 
 | kit | corner | paths | stages | side inputs changed | worst path | worst first stage | worst later stage |
 |---|---|---|---|---|---|---|---|
