@@ -21,6 +21,11 @@ proc sutau::paths::report_points {text source} {
             break
         }
         if {![regexp {^\s*((?:[-+0-9.eE]+\s+){3,4})([\^v])\s+(\S+)\s+\(([^)]+)\)\s*$} $line -> numbers edge pin cell]} {
+            # Every other line that starts with a figure must be a clock or
+            # the input delay
+            if {[regexp {^\s*[-+]?[0-9]*\.?[0-9]+\s} $line] && ![regexp {clock |external delay} $line]} {
+                error "$source: cannot read '[string trim $line]'"
+            }
             continue
         }
         set numbers [regexp -all -inline {\S+} $numbers]

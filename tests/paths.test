@@ -43,6 +43,10 @@ test paths-1.4 {a report without a cell fails} -body {
     sutau::paths::report_points "   0.006101    0.100000    0.000000    0.200000 v b1 (in)\n" case
 } -returnCodes error -result {case: a path needs a start port, a cell and an end port, found 1 points}
 
+test paths-1.6 {a garbled point line fails} -body {
+    sutau::paths::report_points [string map {"^ gate/Y (sky130_fd_sc_hd__a21oi_1)" "^ gate/Y"} $report] case
+} -returnCodes error -result {case: cannot read '0.003159    0.120800    0.147100    0.347200 ^ gate/Y'}
+
 test paths-1.5 {pins of two cells in one stage fail} -body {
     sutau::paths::stages [sutau::paths::report_points [string map {"^ gate/Y" "^ other/Y"} $report] case] case
 } -returnCodes error -result {case: gate/B1 and other/Y are not pins of one cell}
