@@ -55,8 +55,8 @@ extracted_netlists = $(foreach kit,$(KITS),$(foreach cell,$(TWINS_$(kit)),$(BUIL
 
 # STEPS
 
-.PHONY: all twins headers netlists decks simulate liberty merge effort map place paths reports samples grids waveforms stepcheck check test signoff clean
-all: merge effort map place paths
+.PHONY: all twins headers netlists decks simulate liberty merge effort map place paths predict report reports samples grids waveforms stepcheck check test signoff clean
+all: merge effort map place paths predict report
 
 twins: $(BUILD)/twins.mk
 headers: $(foreach kit,$(KITS),$(BUILD)/headers/$(kit).tcl)
@@ -228,10 +228,27 @@ paths: $(BUILD)/paths/checked
 
 .SECONDARY: $(foreach stem,$(path_stems),$(BUILD)/paths/$(stem)/export/paths.txt $(foreach file,paths.sp paths.plan paths.meas,$(BUILD)/paths/$(stem)/$(file)))
 
+# EFFORT PREDICTION OF THE PATHS
+
+$(BUILD)/predict/%.csv $(BUILD)/predict/%.stages.csv: $(BUILD)/paths/%/paths.csv $(BUILD)/paths/%/stages.csv $(BUILD)/paths/%/paths.plan \
+		$(BUILD)/effort/params.csv $(BUILD)/map/extracted/%/boundary.v $(BUILD)/place/extracted/%/boundary.spef scripts/predict.tcl $(PACKAGE)
+	$(TCLSH) scripts/predict.tcl $(subst /, ,$*) $(BUILD) $(BUILD)/predict/$*.csv $(BUILD)/predict/$*.stages.csv
+
+predict: $(foreach stem,$(path_stems),$(BUILD)/predict/$(stem).csv)
+
+# CORRELATION REPORT (make reports copies it to reports/correlation.md)
+
+$(BUILD)/report/correlation.md: $(foreach stem,$(path_stems),$(BUILD)/predict/$(stem).csv $(BUILD)/paths/$(stem)/stages.csv) \
+		$(libraries) $(BUILD)/effort/params.csv scripts/correlation_report.tcl $(PACKAGE)
+	$(TCLSH) scripts/correlation_report.tcl $(BUILD) $@
+
+report: $(BUILD)/report/correlation.md
+
 # REPORTS (not part of CI; the generated reports committed under reports/)
 
-reports: $(BUILD)/effort/effort.md
+reports: $(BUILD)/effort/effort.md $(BUILD)/report/correlation.md
 	cp $(BUILD)/effort/effort.md reports/effort.md
+	cp $(BUILD)/report/correlation.md reports/correlation.md
 
 # LIBRARY SAMPLES (not part of CI; the extracted libraries committed under lib/)
 
@@ -285,7 +302,7 @@ signoff: all
 
 # Each step is timed, so the CI budget is measured on every run. The tests
 # and the sign-off runs go on after a failure of the other, so both report.
-FLOW_STEPS := twins headers netlists decks simulate liberty merge effort map place paths
+FLOW_STEPS := twins headers netlists decks simulate liberty merge effort map place paths predict report
 
 check:
 	@for step in $(FLOW_STEPS); do \

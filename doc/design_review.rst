@@ -51,8 +51,12 @@ plan and what we did about each.
        every equal physical point.
      - The delay ratio is taken at common loads in pF inside both ranges and
        at the same 20-80% input time, interpolated in both tables.
-     - Open, in the issue *Predict the paths with the effort model and write
-       the correlation report*.
+     - Covered. ``reports/correlation.md`` compares every twin arc at 20-80%
+       input times and loads inside both grids, both tables interpolated,
+       and ``tests/report.test`` (cases 2.2 to 2.5) gives a twin 10% slower
+       at every physical point on other grids and derates "slower", equal
+       cells "equal", the same cells read with the wrong derate "slower"
+       and a crossing pair "different".
    * - R4
      - high
      - Converting the hdll CDL with only w, l and m dropped sa, sb and sd,
@@ -212,9 +216,10 @@ plan and what we did about each.
      - The effort prediction must add the ``set_load`` of each output port in
        the SDC to Cout, or the last stage of a loaded output is predicted with
        too small a load.
-     - Not built yet, and on ``signoff/pending``. The predict step will read
-       the SDC, and a test will compare one loaded output with a hand
-       calculation.
+     - Covered. The prediction adds the SDC load of every output port, as
+       STA has it, to the load of the net the port is on, and
+       ``tests/predict.test`` (cases 1.1 and 1.2) predicts a nand2_1 driving
+       a 4 fF port by hand: h = 2, 80 ps.
    * - S3
      - Effort chains fitted in another side state than the path decks use
        would give parameters for a different arc from the one simulated.

@@ -21,7 +21,8 @@ proc write_deck {kit corner build export deck} {
         set repaired [sutau::paths::repair [dict get $path index] [dict get $path parts] [dict get $path stages] \
             $header $vdd $waveform [dict get $path input_slew] [dict get $path ports]]
         lappend repaired_paths [dict create index [dict get $path index] repaired $repaired stages [dict get $path stages]]
-        lappend plan [dict merge [dict remove $path parts ports] [dict create overrides [dict get $repaired overrides]]]
+        lappend plan [dict merge [dict remove $path parts ports] [dict create overrides [dict get $repaired overrides] \
+            loaded [dict get $repaired loaded]]]
     }
     sutau::util::write_atomic $deck [sutau::paths::deck_text $kit $corner $header $netlists $repaired_paths]
     sutau::util::write_atomic [file rootname $deck].plan [join $plan \n]\n

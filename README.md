@@ -119,6 +119,21 @@ These figures come from `make paths` on commit b5d202e (2026-12-20):
 
 `paths.csv` and `stages.csv` under `build/paths/KIT/CORNER/` hold every path and stage. The bounds are `[[spec]]` rows of `signoff/hd.toml` and `signoff/hdll.toml`, fed by `scripts/paths.tcl bench`, which runs the corner's path deck through the cache; a wrong edge or a short stage past its floor fails the bench.
 
+## Effort prediction and the correlation report
+
+`make predict` predicts the same paths with the effort model. Every cell's delay is d = tau (g h + alpha p_inv) with g and alpha of its arc and output edge from `build/effort/params.csv`, and h its load (the SPEF wire, the input pins on its net and the SDC load of any output port there) over the capacitance of the pin it is entered at. Arrivals run through the whole netlist in topological order from 0 at every input port, each cell output taking for each edge the latest of its inputs' arrivals plus its delay on that arc. `build/predict/KIT/CORNER.csv` holds, for every exported path, the sum of its stages' delays and the graph arrival at its end port against ngspice, and `CORNER.stages.csv` every stage. The planted fault `effort_fanin_min` in `signoff/hd.toml` takes the earliest fan-in arrival instead; `tests/predict.test` catches it on `tests/cases/fanin/`, whose two fan-in arrivals lie 60 ps apart (140 ps by hand).
+
+These figures come from `make predict` on commit PREDICTCOMMIT (2026-12-20). The graph arrival is the latest over every input, so it overstates a path that starts at an earlier input, most of all the short paths from oe_n, lock and oe.
+
+| kit | corner | STA path error, worst and median | effort path error, worst and median | effort graph arrival, median |
+|---|---|---|---|---|
+| hd | 25 C | +4.33%, +1.41% | -9.17% (oe_n to pad_oe[1]), +0.15% | +8.36% |
+| hd | 60 C | +4.08%, +1.01% | -8.66% (oe_n to pad_oe[1]), +0.88% | +9.25% |
+| hdll | 25 C | +4.22%, +0.77% | -6.04% (oe_n to pad_oe[0]), +1.94% | +9.50% |
+| hdll | 60 C | +3.88%, +0.42% | -5.54% (oe_n to pad_oe[0]), +2.58% | +10.21% |
+
+`make report` writes `build/report/correlation.md` from the CSV files and libraries under `build/`, and `make reports` copies it to `reports/correlation.md`: a row for every path with both models' errors and the deck repairs, 1% histograms of path and stage errors for STA and the effort model per kit and corner, hd against hdll for every twin arc at common physical points (interpolated in both tables at equal 20-80% input times and equal loads in pF) with the capacitance and area ratios, g and alpha of both and a verdict, the same paths' delays in both kits, and what no simulated path exercised.
+
 ## Method
 
 ### Netlists
