@@ -123,7 +123,7 @@ These figures come from `make paths` on commit b5d202e (2026-12-20):
 
 `make predict` predicts the same paths with the effort model. Every cell's delay is d = tau (g h + alpha p_inv) with g and alpha of its arc and output edge from `build/effort/params.csv`, and h its load (the SPEF wire, the input pins on its net and the SDC load of any output port there) over the capacitance of the pin it is entered at. Arrivals run through the whole netlist in topological order from 0 at every input port, each cell output taking for each edge the latest of its inputs' arrivals plus its delay on that arc. `build/predict/KIT/CORNER.csv` holds, for every exported path, the sum of its stages' delays and the graph arrival at its end port against ngspice, and `CORNER.stages.csv` every stage. The planted fault `effort_fanin_min` in `signoff/hd.toml` takes the earliest fan-in arrival instead; `tests/predict.test` catches it on `tests/cases/fanin/`, whose two fan-in arrivals lie 60 ps apart (140 ps by hand).
 
-These figures come from `make predict` on commit PREDICTCOMMIT (2026-12-20). The graph arrival is the latest over every input, so it overstates a path that starts at an earlier input, most of all the short paths from oe_n, lock and oe.
+These figures come from `make predict` on commit 7f64ed0 (2026-12-20). The graph arrival is the latest over every input, so it overstates a path that starts at an earlier input, most of all the short paths from oe_n, lock and oe.
 
 | kit | corner | STA path error, worst and median | effort path error, worst and median | effort graph arrival, median |
 |---|---|---|---|---|
