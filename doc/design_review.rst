@@ -3,10 +3,10 @@ Design review
 
 We keep here the eleven findings of the design review of the plan (*Design
 review of the architecture*), each with the fix it led to in *Sutau
-architecture* and the test or run that now covers it. All twelve cells of the plan are characterised in both kits, plain at
-25 C and extracted at 25 C and 60 C, so a finding whose test belongs to a
-later part is marked open with the issue that will build it. The second table holds four cases from a second review of the
-plan and what we did about each.
+architecture* and the test or run that now covers it. Every finding is
+covered by a test or a run named beside it. The second table holds four
+cases from a second review of the plan and what we did about each, and the
+third what we found while building.
 
 .. list-table:: Findings of the design review
    :header-rows: 1
