@@ -100,7 +100,7 @@ test place-3.5 {a SPEF without nets fails} -body {
     sutau::place::net_capacitance "*C_UNIT 1 PF\n" empty.spef
 } -returnCodes error -result {empty.spef holds no *D_NET}
 
-# WIRE CAPACITANCE BY HAND
+# WIRE CAPACITANCE FROM THE PLACEMENT
 
 # The placed length of the net from the inv_8 of pad 0 to the port pad_out[0]:
 # the port's shape centre in the DEF, and the driver pin at the mean of its
@@ -151,7 +151,7 @@ foreach kit {hd hdll} {
         set nets [sutau::place::net_capacitance [sutau::util::read_file [file join $folder boundary.spef]] spef]
         set hand [expr {$length * 1.72375e-4}]
         set ratio [expr {[dict get $nets $net] / $hand}]
-        expr {abs($ratio - 1) < 0.01 && $length > 5 ? "agrees" : "$net: $length um by hand, [dict get $nets $net] pF against $hand pF"}
+        expr {abs($ratio - 1) < 0.01 && $length > 5 ? "agrees" : "$net: $length um from the placement, [dict get $nets $net] pF against $hand pF"}
     } agrees
 }
 

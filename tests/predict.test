@@ -117,13 +117,13 @@ test predict-2.2 {a cell without area fails} -body {
     sutau::predict::liberty_cells [string map {"area : 5.0;" ""} $small] small.lib
 } -returnCodes error -result {small.lib: cell k__nand2_1 has no area}
 
-# A BUILT PATH BY HAND
+# A BUILT PATH FROM THE TABLE
 
 # Path 19 of hd at 25 C (oe_n to a pad enable) from the written table:
 # each stage's delay is tau (g h + alpha p_inv) with that stage's row of
 # params.csv, its load from the prediction and the capacitance of its input
 # pin in the library, summed here with the test's own arithmetic
-test predict-3.1 {an exported path's effort sum against a hand calculation from the parameter table} {
+test predict-3.1 {an exported path's effort sum against the test's own sum from the parameter table} {
     set rows [sutau::effort::read_csv [file join $build effort params.csv]]
     set liberty [sutau::util::read_file [file join $build lib extracted hd sutau_sky130_fd_sc_hd__tt_025C_1v80.lib]]
     set stages [sutau::paths::read_csv [file join $build predict hd tt_025C_1v80.stages.csv] \
