@@ -150,9 +150,9 @@ Each pin is run in every side state under which the output follows it, and the w
 
 Pin capacitance has a deck of its own, at the grid's middle slew and load, in every side state. An inv_1 of the same kit drives the pin through a 0 V source, and `rise_capacitance` and `fall_capacitance` are the delay-equivalent values: the capacitors that give that inv_1 the same 50% delay as the pin, interpolated from two capacitor runs and then run once more, which must reproduce the delay within 1%. The full-swing charge over the supply is measured too, once from an ideal ramp and once through the 0 V source, and the two must agree within 3%. It is written to `build/lib/FLAVOUR/KIT/CORNER/CELL.capacitance.csv` but not to Liberty, because the Miller charge that follows the 50% point does not move a driver's delay. A nand2_1 driving four hd inv_1 is 13% slow on its fall with the full-swing value and within 0.6% with the written one (`tests/capacitance.test`).
 
-Every grid starts with seven input slews, geometric from 10 ps to 1.5 ns, and seven loads, geometric from 0.5 fF to the cell's largest load, where its slowest output transition reaches 1.5 ns with a 10 ps input. Seven by seven is too coarse between grid points. In the first round of the midpoint study, bilinear interpolation missed ngspice at cell centres by up to 3.62 times the arcs check's bound of 5% or 2 ps (plain hd inv_4), and by 3.22 times on an extracted grid (hd inv_8 at 25 C) (`reports/grids.md`). The study therefore refines every grid of every twin, flavour and corner. Each round simulates the grid with the midpoint of every interval of both axes and every cell centre in one deck, and splits each interval whose midpoint or centre uses more than three quarters of the bound. A point measured in an earlier round is not simulated again. The remaining quarter is left for the difference between our decks and the sign-off command's runs, which agree within 0.61% on grid points. The study stops after four rounds, and an axis takes at most fifteen points, the worst intervals first. All 72 grids ended within three quarters of the bound after at most three rounds, at sizes from 7 x 7 (buf_1) to 12 x 15 (plain hd inv_8). Of the 72 studies, 50 ran with the step cap before its twentieth floor (one fortieth of the faster of ramp and edge, up to 0.8 ns) and 22 with the present decks; on full grids of hd a21oi_1 and hd inv_8 at 60 C and hdll xnor2_1 at 25 C the two caps agree within 0.38% or 0.07 ps, a small part of the margin. `make grids` runs the largest-load searches and the studies and writes `templates/grids.tcl` and `reports/grids.md`, which are committed. CI does not run it, and it has not been run again since the decks moved to the driver waveform; the sign-off runs check the tables between grid points with the waveform (the figures above). `make stepcheck` has not been run again either.
+Every grid starts with seven input slews, geometric from 10 ps to 1.5 ns, and seven loads, geometric from 0.5 fF to the cell's largest load, where its slowest output transition reaches 1.5 ns with a 10 ps input. Seven by seven is too coarse between grid points. In the first round of the midpoint study, bilinear interpolation missed ngspice at cell centres by up to 3.62 times the arcs check's bound of 5% or 2 ps (plain hd inv_4), and by 3.22 times on an extracted grid (hd inv_8 at 25 C) (`reports/grids.md`). The study therefore refines every grid of every twin, flavour and corner. Each round simulates the grid with the midpoint of every interval of both axes and every cell centre in one deck, and splits each interval whose midpoint or centre uses more than three quarters of the bound. A point measured in an earlier round is not simulated again. The remaining quarter is left for the difference between our decks and the sign-off command's runs, which agree within 0.61% on grid points. The study stops after four rounds, and an axis takes at most fifteen points, the worst intervals first. All 72 grids ended within three quarters of the bound after at most three rounds, at sizes from 7 x 7 (buf_1) to 12 x 15 (plain hd inv_8). Of the 72 studies, 50 ran with the step cap before its twentieth floor (one fortieth of the faster of ramp and edge, up to 0.8 ns) and 22 with the present decks; on full grids of hd a21oi_1 and hd inv_8 at 60 C and hdll xnor2_1 at 25 C the two caps agree within 0.38% or 0.07 ps, a small part of the margin. `make grids` runs the largest-load searches and the studies and writes `templates/grids.tcl` and `reports/grids.md`, which are committed. CI does not run it, and it has not been run again since the decks moved to the driver waveform; the sign-off runs check the tables between grid points with the waveform (the figures above).
 
-`make stepcheck` checks the step cap. It runs every twin of both kits at 60 C on extracted netlists at the two opposite grid corners (slowest slew with the smallest load, fastest slew with the largest), at the other two corners and at the middle of the grid, halves the cap until two halvings agree within 0.05% or 0.02 ps, and requires every delay and transition of the product cap to lie within 0.5% or 0.2 ps of that reference. The slow-slew, large-load corner is included because the cap moves fall transitions most there, and the plan's two corners do not reach it. Without the 0.8 ns ceiling, one fortieth of a 2.5 ns edge put the a21oi_1 fall transition 0.51% (hd) and 0.54% (hdll) above the reference at that corner. With the present step rule, on the decks of commit 5d426df, which drove an ideal ramp, every figure of all 24 cells lies within the bound at all five points, the closest to it being the hd a21oi_1 fall transition at the middle of the grid, +0.27% (+0.18 ps), where the twentieth floor does not act (`reports/stepcheck.md`, `make stepcheck` on commit 5d426df). Caps of one twentieth and one tenth are run beside it as candidates for a cheaper rule, and both miss at the middle of the a21oi_1 grid. CI does not run it.
+`make stepcheck` checks the step cap. It runs every twin of both kits at 60 C on extracted netlists at the two opposite grid corners (slowest slew with the smallest load, fastest slew with the largest), at the other two corners and at the middle of the grid, halves the cap until two halvings agree within 0.05% or 0.02 ps, and requires every delay and transition of the product cap to lie within 0.5% or 0.2 ps of that reference. The slow-slew, large-load corner is included because the cap moves fall transitions most there, and the plan's two corners do not reach it. Without the 0.8 ns ceiling, one fortieth of a 2.5 ns edge put the a21oi_1 fall transition 0.51% (hd) and 0.54% (hdll) above the reference at that corner. With the present rule and the driver waveform every figure of all 24 cells lies within the bound at all five points, the closest to it being the hd nor2_1 fall delay at the slowest slew and smallest load, -0.277% (-0.128 ps) (`reports/stepcheck.md`, `make stepcheck` on commit ce7a61e). Caps of one twentieth and one tenth are run beside it as candidates for a cheaper rule, and both miss at the middle of the a21oi_1 grid. CI does not run it.
 
 Decks are cached under `build/cache` by the SHA-256 of their text with every included file in place and the ngspice version, so a second `make` with nothing changed runs no simulation. `SIM_PREFIX` goes in front of every ngspice command, for a scheduler such as `srun -n1`.
 
