@@ -219,11 +219,13 @@ proc sutau::deck::text {cell kit corner flavour netlist header grid args} {
     set waveform [sutau::waveform::shape $kit]
     set length [sutau::waveform::length $waveform]
     set sources {}
+    set nets {}
     foreach pin [sutau::cells::inputs $cell] {
         set net [node $pin]
         lappend sources ".param base_$net=0 top_$net=0"
-        lappend sources [sutau::waveform::source $net $waveform]
+        lappend nets $net
     }
+    lappend sources {*}[sutau::waveform::sources $nets $waveform]
 
     set ports [instance_ports $netlist $cell {}]
 

@@ -81,15 +81,22 @@ proc sutau::waveform::expression {points x} {
     return "($x<=0 ? 0 : $text)"
 }
 
-# Source of one input with shaped edges: base level, then top from t1, then
-# base again from t2, each edge RAMP times the waveform's times long. It is
-# a behavioural source, because ngspice stopped a transient on the many
-# breakpoints of the same edge as a PWL source (timestep too small at the
-# 20% point of a 0.78 ns ramp into hd a21oi_1 B1).
-proc sutau::waveform::source {net points} {
+# Sources of a deck's inputs with shaped edges: one behavioural source
+# gives the shared edge from 0 to 1 and back (up from t1, down from t2, each
+# RAMP times the waveform's times long), and each input follows it from its
+# base level to its top through a linear controlled source. A behavioural
+# source, because ngspice stopped a transient on the many breakpoints of the
+# same edge as a PWL source (timestep too small at the 20% point of a
+# 0.78 ns ramp into hd a21oi_1 B1); one for all inputs, because each costs
+# its expression at every step (an o22ai_1 deck took 18% longer with four).
+proc sutau::waveform::sources {nets points} {
     set up [expression $points "((time-t1)/ramp)"]
     set down [expression $points "((time-t2)/ramp)"]
-    return "b$net $net 0 v=base_$net+(top_$net-base_$net)*($up-$down)"
+    set lines [list "bwave wave 0 v=$up-$down"]
+    foreach net $nets {
+        lappend lines "v${net}_base ${net}_base 0 'base_$net'" "e$net $net ${net}_base wave 0 'top_$net-base_$net'"
+    }
+    return $lines
 }
 
 # CHAIN DECK

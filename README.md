@@ -144,7 +144,7 @@ Netgen compares each extracted cell with the kit's own schematic (hd SPICE, hdll
 
 ### Decks
 
-We run one deck per cell, kit, corner and flavour. Each input has its own source, and the deck's `.control` section sets levels, ramp and load with `alterparam` and `reset`, so the models are read once, and destroys each transient's plot once it is measured, since ngspice slows as plots pile up. Every output edge gets a transient of its own that starts from the DC state before the edge. Inner nodes then hold the charge of a long stay in that state, which is the slowest way there (hdll a21oi_1 A1 rise at 282 ps and 1.09 fF read 3.6% fast when the edge followed another in the same transient). Every input edge is the kit's driver waveform, the edge of an inv_1 of the same kit inside a chain at fanout 4, scaled so that it crosses the slew thresholds where an ideal ramp of the table slew times the derate over the threshold span would (hd: s/0.6, hdll: 1.25 s); measured 20-80% output times are written divided by the derate. `make waveforms` writes the waveforms to `templates/waveforms.tcl` from ngspice runs at 25 C, and the sign-off configurations declare the same points. An ideal ramp has no tails, and a cell behind a real cell was slower than its table: hdll inv_4 into 21.5 fF took 91.9 ps from the ramp and 97.1 ps behind an inv_1 with the same 20-80% time (design review B13). The sources are behavioural, because ngspice stopped a transient on the many breakpoints of a PWL edge. The internal step is capped at one fortieth of the faster of the input ramp and the expected output edge, but not below a twentieth of the slower of the two, and never above 0.8 ns, so no step exceeds 20 ps. A gate's output swings no faster than its input crosses the high-gain region, and an input ramp much shorter than the output edge is over before the output moves, so a finer cap buys nothing there. The transient ends one input edge and three expected output edges after the input starts, plus 0.6 ns; an output that has not settled to within 2% of its rail by then fails the deck.
+We run one deck per cell, kit, corner and flavour. Each input has its own source, and the deck's `.control` section sets levels, ramp and load with `alterparam` and `reset`, so the models are read once, and destroys each transient's plot once it is measured, since ngspice slows as plots pile up. Every output edge gets a transient of its own that starts from the DC state before the edge. Inner nodes then hold the charge of a long stay in that state, which is the slowest way there (hdll a21oi_1 A1 rise at 282 ps and 1.09 fF read 3.6% fast when the edge followed another in the same transient). Every input edge is the kit's driver waveform, the edge of an inv_1 of the same kit inside a chain at fanout 4, scaled so that it crosses the slew thresholds where an ideal ramp of the table slew times the derate over the threshold span would (hd: s/0.6, hdll: 1.25 s); measured 20-80% output times are written divided by the derate. `make waveforms` writes the waveforms to `templates/waveforms.tcl` from ngspice runs at 25 C, and the sign-off configurations declare the same points. An ideal ramp has no tails, and a cell behind a real cell was slower than its table: hdll inv_4 into 21.5 fF took 91.9 ps from the ramp and 97.1 ps behind an inv_1 with the same 20-80% time (design review B13). One behavioural source a deck makes the edge and every input follows it through a linear controlled source, because ngspice stopped a transient on the many breakpoints of a PWL edge and each behavioural source costs its expression at every step. The internal step is capped at one fortieth of the faster of the input ramp and the expected output edge, but not below a twentieth of the slower of the two, and never above 0.8 ns, so no step exceeds 20 ps. A gate's output swings no faster than its input crosses the high-gain region, and an input ramp much shorter than the output edge is over before the output moves, so a finer cap buys nothing there. The transient ends one input edge and three expected output edges after the input starts, plus 0.6 ns; an output that has not settled to within 2% of its rail by then fails the deck.
 
 Each pin is run in every side state under which the output follows it, and the written arc holds the slowest state at every grid point, with the transition of that same state. The largest transition over the states would pair edges that no circuit has together: at 0.1 ns and 2.9 fF hd mux2i_1 A1 rises in 165 ps with a 131 ps transition when A0 is high and in 135 ps with 163 ps when A0 is low, and a table of 165 ps and 163 ps put the next cell of a path 12% slow. o22ai_1 has three side states a pin and mux2i_1 six runs in all. A pin whose sense depends on the side state (xnor2_1 A and B, mux2i_1 S) gets a positive_unate and a negative_unate arc, each with a `when` that names its states, and each holds the slowest of its own states. A measurement that fails stops its deck, and that cell gets no Liberty.
 
