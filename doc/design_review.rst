@@ -4,9 +4,9 @@ Design review
 We keep here the eleven findings of the design review of the plan (*Design
 review of the architecture*), each with the fix it led to in *Sutau
 architecture* and the test or run that now covers it. Every finding is
-covered by a test or a run named beside it. The second table holds four
-cases from a second review of the plan and what we did about each, and the
-third what we found while building.
+covered by a test or a run named beside it, and R10, the CI budget, is open
+again. The second table holds four cases from a second review of the plan
+and what we did about each, and the third what we found while building.
 
 .. list-table:: Findings of the design review
    :header-rows: 1
@@ -165,7 +165,7 @@ third what we found while building.
        per cell, kit, corner and flavour and one chain deck and one path deck
        per kit and corner. The grid study runs outside CI, and ``.ci/run``
        prints the time of each target.
-     - Covered for the first release and the effort model.
+     - Covered for the first release and the effort model, open since.
        ``tests/models.test`` compares one inv_1 deck per kit with the whole
        ``tt`` section to the last printed digit, and there is one deck per
        cell, kit, corner and flavour. The chains have one deck per cell, kit
@@ -175,7 +175,11 @@ third what we found while building.
        simulate`` 1389 s, ``make effort`` 617 s, ``make signoff`` 208 s and
        ``make test`` 40 s. Findings B9 and B10 and the capacitance decks,
        which build only the driven copy of the pin in hand, brought it there
-       from 3210 s.
+       from 3210 s. Since the arc decks drive the kit's driver waveform
+       (finding B13) and the path decks run, the budget does not hold: the
+       clean clone of commit ce7a61e took 3158 s (``make simulate`` 2133 s,
+       ``make effort`` 651 s, ``make paths`` 79 s), inside the brief's
+       60 minutes, and ``sutau:ci:budget`` stands on ``signoff/pending``.
    * - R11
      - high
      - The path export tied the a21oi_1 side inputs of a B1 path to
