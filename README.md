@@ -36,6 +36,8 @@ make check    # the flow, the tests and every sign-off run, then the pending lis
 | `build/place/FLAVOUR/KIT/CORNER/boundary.read` | the net count and total wire capacitance, written once OpenSTA has read the SPEF and SDF cleanly |
 | `build/paths/KIT/CORNER/paths.sp` | the repaired decks of every exported path of a kit and corner, merged into one, with `paths.plan` (what the comparison reads) and `export/` (what `sta` wrote) |
 | `build/paths/KIT/CORNER/paths.csv`, `stages.csv` | every path's STA and ngspice delay, and every stage's `report_dcalc` and ngspice delay, with the error and bound |
+| `build/predict/KIT/CORNER.csv`, `CORNER.stages.csv` | the effort model's stage sum and graph arrival of every exported path, and every stage, against ngspice |
+| `build/report/correlation.md` | the correlation report, which `make reports` copies to `reports/correlation.md` |
 | `build/twins.txt` | which views of every planned cell each kit has |
 | `build/signoff/NAME/report.json` | the verdict of each sign-off configuration |
 
