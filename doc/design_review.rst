@@ -178,8 +178,10 @@ and what we did about each, and the third what we found while building.
        from 3210 s. Since the arc decks drive the kit's driver waveform
        (finding B13) and the path decks run, the budget does not hold: the
        clean clone of commit ce7a61e took 3158 s (``make simulate`` 2133 s,
-       ``make effort`` 651 s, ``make paths`` 79 s), inside the brief's
-       60 minutes, and ``sutau:ci:budget`` stands on ``signoff/pending``.
+       ``make effort`` 651 s, ``make paths`` 79 s), and with one shared
+       waveform source a deck that of commit 06bd379 took 2911 s
+       (``make simulate`` 1869 s), inside the brief's 60 minutes, and
+       ``sutau:ci:budget`` stands on ``signoff/pending``.
    * - R11
      - high
      - The path export tied the a21oi_1 side inputs of a B1 path to
