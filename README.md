@@ -2,14 +2,14 @@
 
 Sutau characterises standard cells of the SkyWater sky130 kits `sky130_fd_sc_hd` and `sky130_fd_sc_hdll` in ngspice and writes Liberty that OpenSTA and Yosys read. Every table comes from our own ngspice runs; from the kits we take netlists, LEF areas and the Liberty header's units, thresholds and slew derate.
 
-The first release characterises twelve cells in both kits: inv_1, inv_2, inv_4, inv_8, buf_1, nand2_1, nor2_1, nand3_1, o22ai_1, a21oi_1, mux2i_1 and xnor2_1. The extracted hdll library leaves buf_1 out for now (see the sign-off figures below). The delivered libraries are built on netlists that Magic extracts from the kit GDS, with parasitic capacitance, at tt and 1.80 V, at 25 C and 60 C. The plain libraries are built on the kits' schematic netlists at 25 C only and serve as a cross-check. On the same extracted netlists we fit the logical-effort model d = tau (g h + alpha p_inv) for both kits at 25 C and 60 C (`build/effort/params.csv`, `reports/effort.md`). Our model of an I/O macro's boundary logic is mapped onto every merged library and placed, and its wires are written as SPEF and SDF for the path correlation. `signoff/pending` lists everything that is not built yet.
+The first release characterises twelve cells in both kits: inv_1, inv_2, inv_4, inv_8, buf_1, nand2_1, nor2_1, nand3_1, o22ai_1, a21oi_1, mux2i_1 and xnor2_1. The extracted hdll library leaves buf_1 out for now (see the sign-off figures below). The delivered libraries are built on netlists that Magic extracts from the kit GDS, with parasitic capacitance, at tt and 1.80 V, at 25 C and 60 C. The plain libraries are built on the kits' schematic netlists at 25 C only and serve as a cross-check. On the same extracted netlists we fit the logical-effort model d = tau (g h + alpha p_inv) for both kits at 25 C and 60 C (`build/effort/params.csv`, `reports/effort.md`). Our model of an I/O macro's boundary logic is mapped onto every merged library and placed, and its worst interface paths are run in ngspice against STA with our libraries and against the effort model (`reports/correlation.md`). `signoff/pending` lists everything that is not built yet.
 
 ## Set-up
 
 The flow needs `tclsh` 8.6, GNU make, ngspice, Magic, Netgen, Yosys, OpenROAD, OpenSTA (`sta`), Icarus Verilog, `gzip`, `sha256sum`, the kits under `$PDK_ROOT` (default `/opt/pdk`), the OpenROAD flow's sky130hd platform under `$FLOW_HOME` (default `/opt/orfs/flow`) and the sign-off command `signoff`, which judges the libraries. Two commands run everything:
 
 ```
-make          # characterise and write the merged libraries under build/lib/
+make          # the whole flow: libraries, effort model, boundary logic, paths, prediction and report under build/
 make check    # the flow, the tests and every sign-off run, then the pending list
 ```
 
