@@ -102,11 +102,11 @@ $(BUILD)/decks/%.capacitance.sp: $$(call netlist_of,$$*) $$(call driver_of,$$*) 
 $(BUILD)/meas/%.meas: $(BUILD)/decks/%.sp scripts/simulate.tcl sutau/spice.tcl
 	$(TCLSH) scripts/simulate.tcl $< $(BUILD)/run/$* $(BUILD)/cache $@
 
-$(BUILD)/lib/%.lib: $(BUILD)/meas/%.meas $(BUILD)/meas/%.capacitance.meas $$(call header_of,$$*) templates/grids.tcl scripts/liberty.tcl $(PACKAGE)
+$(BUILD)/lib/%.lib: $(BUILD)/meas/%.meas $(BUILD)/meas/%.capacitance.meas $$(call header_of,$$*) templates/grids.tcl templates/waveforms.tcl scripts/liberty.tcl $(PACKAGE)
 	$(TCLSH) scripts/liberty.tcl $(subst /, ,$*) $< $(BUILD)/meas/$*.capacitance.meas $(call header_of,$*) $@
 
 define merged
-$(call library_of,$(1),$(2),$(3)): $(foreach cell,$(call cells_of,$(2)),$(BUILD)/lib/$(1)/$(2)/$(3)/$(cell).lib) $(BUILD)/headers/$(2).tcl scripts/merge.tcl signoff/pending $(PACKAGE)
+$(call library_of,$(1),$(2),$(3)): $(foreach cell,$(call cells_of,$(2)),$(BUILD)/lib/$(1)/$(2)/$(3)/$(cell).lib) $(BUILD)/headers/$(2).tcl templates/grids.tcl templates/waveforms.tcl scripts/merge.tcl signoff/pending $(PACKAGE)
 	$(TCLSH) scripts/merge.tcl $(1) $(2) $(3) $(BUILD)/headers/$(2).tcl $$@ $(foreach cell,$(call merged_cells,$(1),$(2),$(3)),$(BUILD)/lib/$(1)/$(2)/$(3)/$(cell).lib)
 endef
 $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),$(eval $(call merged,$(flavour),$(kit),$(corner))))))

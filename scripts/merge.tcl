@@ -12,6 +12,7 @@ sutau::util::main {
         lappend pairs [file rootname [file tail $path]] $path
     }
     set name [sutau::liberty::library_name $flavour $kit $corner]
+    set slews [sutau::liberty::library_slews $flavour $kit $corner [dict keys $pairs]]
     set generator "Written by scripts/merge.tcl (make merge) from Sutau's per-cell Liberty; do not edit."
-    sutau::util::write_atomic $output [sutau::liberty::merge $name [sutau::header::load $header] $corner $generator $pairs]
+    sutau::util::write_atomic $output [sutau::liberty::merge $name [sutau::header::load $header] $corner $generator $kit $slews $pairs]
 }

@@ -2,6 +2,8 @@ namespace eval sutau::liberty {
     variable settle_fraction 0.02        ;# of the supply, for an output counted as settled
     variable second_method_limit 0.03    ;# inv_1-driven charge against the ramp's
     variable replacement_limit 0.01      ;# inv_1 delay into the equivalent capacitor against into the pin
+    variable waveform_template sutau_driver_waveform
+    variable waveform_name inv_1_fo4     ;# the edge of the kit's inv_1 at fanout 4
 }
 
 proc sutau::liberty::library_name {flavour kit corner} {
@@ -158,6 +160,55 @@ proc sutau::liberty::capacitance_csv {kit cell capacitances} {
     return [join $lines \n]\n
 }
 
+# DRIVER WAVEFORM
+
+# Every table slew of a library, the sorted union of its cells' slew axes
+proc sutau::liberty::library_slews {flavour kit corner cells {path ""}} {
+    set slews {}
+    foreach cell $cells {
+        lappend slews {*}[dict get [sutau::deck::grid $flavour $kit $corner $cell $path] slews]
+    }
+    return [lsort -real -unique $slews]
+}
+
+# The edge the arc decks drive, declared for every slew of the library.
+# One waveform serves both edges, so the rise and fall slew thresholds must
+# span the same share of the swing.
+proc sutau::liberty::waveform_text {kit header slews {path ""}} {
+    variable waveform_template
+    variable waveform_name
+    if {[llength $slews] == 0} {
+        error "no slews to declare the driver waveform at"
+    }
+    if {[sutau::header::span $header rise] != [sutau::header::span $header fall]} {
+        error "rise and fall slew thresholds span different shares, so one driver waveform cannot serve both edges"
+    }
+    set points [sutau::waveform::shape $kit $path]
+
+    # Times in ns, one row a slew
+    set slew_index [join [lmap slew $slews {number $slew}] {, }]
+    set share_index [join [lmap point $points {number [lindex $point 1]}] {, }]
+    set rows {}
+    foreach slew $slews {
+        set ramp [sutau::header::ramp $header $slew rise]
+        lappend rows [format {"%s"} [join [lmap point $points {number [expr {[lindex $point 0] * $ramp}]}] {, }]]
+    }
+
+    return [join [list \
+        "  lu_table_template (\"$waveform_template\") \{" \
+        "    variable_1 : input_net_transition;" \
+        "    variable_2 : normalized_voltage;" \
+        "    index_1 (\"$slew_index\");" \
+        "    index_2 (\"$share_index\");" \
+        "  \}" \
+        "  normalized_driver_waveform (\"$waveform_template\") \{" \
+        "    driver_waveform_name : \"$waveform_name\";" \
+        "    index_1 (\"$slew_index\");" \
+        "    index_2 (\"$share_index\");" \
+        "    values ([join $rows ", \\\n            "]);" \
+        "  \}"] \n]
+}
+
 # TEXT
 
 proc sutau::liberty::table_text {indent name template grid rows} {
@@ -187,6 +238,7 @@ proc sutau::liberty::template_text {cell grid} {
 }
 
 proc sutau::liberty::cell_text {kit cell area grid arcs capacitances} {
+    variable waveform_name
     set template [template_name $cell]
     set lines [list "  cell (\"[sutau::kits::cell $kit $cell]\") \{" "    area : [number $area];"]
     foreach {pin type} {VGND primary_ground VNB pwell VPB nwell VPWR primary_power} {
@@ -206,6 +258,8 @@ proc sutau::liberty::cell_text {kit cell area grid arcs capacitances} {
             "      fall_capacitance : [number $fall];" \
             "      related_power_pin : \"VPWR\";" \
             "      related_ground_pin : \"VGND\";" \
+            "      driver_waveform_rise : \"$waveform_name\";" \
+            "      driver_waveform_fall : \"$waveform_name\";" \
             "    \}"
     }
     lappend lines "    pin (\"[sutau::cells::output $cell]\") \{" \
@@ -231,7 +285,7 @@ proc sutau::liberty::cell_text {kit cell area grid arcs capacitances} {
     return [join $lines \n]
 }
 
-proc sutau::liberty::header_text {name header corner generator} {
+proc sutau::liberty::header_text {name header corner generator kit slews {waveforms ""}} {
     set conditions [sutau::kits::corner $corner]
     set vdd [dict get $conditions vdd]
     set temperature [dict get $conditions temperature]
@@ -256,6 +310,7 @@ proc sutau::liberty::header_text {name header corner generator} {
     foreach {supply level} [list VPWR $vdd VGND 0 VPB $vdd VNB 0] {
         lappend lines "  voltage_map (\"$supply\", [number $level]);"
     }
+    lappend lines [waveform_text $kit $header $slews $waveforms]
     return [join $lines \n]
 }
 
@@ -264,14 +319,15 @@ proc sutau::liberty::markers {cell} {
     return [list "  /* begin $cell */" "  /* end $cell */"]
 }
 
-proc sutau::liberty::cell_library {name header corner generator kit cell area grid arcs capacitances} {
+proc sutau::liberty::cell_library {name header corner generator kit cell area grid arcs capacitances {waveforms ""}} {
     lassign [markers $cell] begin end
-    return [join [list [header_text $name $header $corner $generator] $begin [template_text $cell $grid] \
+    set slews [dict get $grid slews]
+    return [join [list [header_text $name $header $corner $generator $kit $slews $waveforms] $begin [template_text $cell $grid] \
         [cell_text $kit $cell $area $grid $arcs $capacitances] $end "\}"] \n]\n
 }
 
-proc sutau::liberty::merge {name header corner generator cells_and_files} {
-    set parts [list [header_text $name $header $corner $generator]]
+proc sutau::liberty::merge {name header corner generator kit slews cells_and_files {waveforms ""}} {
+    set parts [list [header_text $name $header $corner $generator $kit $slews $waveforms]]
     foreach {cell path} $cells_and_files {
         set text [sutau::util::read_file $path]
         lassign [markers $cell] begin end
