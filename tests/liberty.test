@@ -299,24 +299,153 @@ test liberty-5.1 {the cell file carries the tables and capacitances} {
 } {1 1 1 1}
 
 test liberty-5.2 {merge takes the cell group between its markers} {
-    set merged [sutau::liberty::merge $name $headers(hd) tt_025C_1v80 test [list inv_1 $inv_file]]
+    set merged [sutau::liberty::merge $name $headers(hd) tt_025C_1v80 test hd {0.3 1.5} [list inv_1 $inv_file]]
     list [regexp -all {cell \("sky130_fd_sc_hd__inv_1"\)} $merged] [regexp -all {library \(} $merged] \
         [regexp -all {/\* begin inv_1 \*/} $merged] [regexp -all {/\* end inv_1 \*/} $merged]
 } {1 1 1 1}
 
 test liberty-5.3 {a file without the cell's markers fails} -body {
-    sutau::liberty::merge $name $headers(hd) tt_025C_1v80 test [list a21oi_1 $inv_file]
+    sutau::liberty::merge $name $headers(hd) tt_025C_1v80 test hd {0.3 1.5} [list a21oi_1 $inv_file]
 } -returnCodes error -match glob -result {*inv_1.lib: no cell group of a21oi_1 between its markers}
 
 test liberty-5.4 {a file cut before its end marker fails} -body {
     set text [sutau::util::read_file $inv_file]
     set path [makeFile [string range $text 0 [string first "/* end inv_1 */" $text]-1] cut.lib]
-    sutau::liberty::merge $name $headers(hd) tt_025C_1v80 test [list inv_1 $path]
+    sutau::liberty::merge $name $headers(hd) tt_025C_1v80 test hd {0.3 1.5} [list inv_1 $path]
 } -returnCodes error -match glob -result {*cut.lib: no cell group of inv_1 between its markers}
 
 test liberty-5.5 {a missing file fails} -body {
-    sutau::liberty::merge $name $headers(hd) tt_025C_1v80 test [list inv_1 [file join $scratch absent.lib]]
+    sutau::liberty::merge $name $headers(hd) tt_025C_1v80 test hd {0.3 1.5} [list inv_1 [file join $scratch absent.lib]]
 } -returnCodes error -match glob -result {cannot read *absent.lib}
+
+# DRIVER WAVEFORM
+
+set cases [file join [file dirname [file normalize [info script]]] cases]
+set shares {0 0.01 0.02 0.05 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 0.95 0.98 0.99 1}
+
+# The declared group as a dict: name, slews, shares and one row of times a slew
+proc declared_waveform {text} {
+    set pattern {normalized_driver_waveform \("sutau_driver_waveform"\) \{\s+driver_waveform_name : "([^"]*)";\s+index_1 \("([^"]*)"\);\s+index_2 \("([^"]*)"\);\s+values \(([^;]*)\);\s+\}}
+    if {[regexp -all $pattern $text] != 1 || ![regexp $pattern $text -> name slews shares values]} {
+        error "not one driver waveform group"
+    }
+    set rows [lmap row [regexp -all -inline {"[^"]*"} $values] {string map {, ""} [string trim $row \"]}]
+    return [dict create name $name slews [string map {, ""} $slews] shares [string map {, ""} $shares] rows $rows]
+}
+
+proc time_at {waveform slew share} {
+    set row [lsearch -exact -real [dict get $waveform slews] $slew]
+    set column [lsearch -exact -real [dict get $waveform shares] $share]
+    return [lindex [dict get $waveform rows] $row $column]
+}
+
+proc pin_groups {text} {
+    regexp -all -inline {\n    pin \("[^"]+"\) \{\n(?:      [^\n]*\n)*?    \}} $text
+}
+
+set wave_grid {slews {0.1 1.5} loads {0.001 0.01}}
+
+# hd: ramp of a 0.1 ns slew is 0.1 x 1.0 / (0.8 - 0.2) = 0.16667 ns, and
+# the edge reaches half the swing at 0.5656 ramps: 0.5656 x 0.1 / 0.6 = 0.094267 ns
+test liberty-6.1 {hd: the 50% time at slew 0.1 ns} -body {
+    set text [sutau::liberty::cell_library $name $headers(hd) tt_025C_1v80 test hd inv_1 1.2512 $wave_grid $inv_arcs $inv_capacitances]
+    time_at [declared_waveform $text] 0.1 0.5
+} -result 0.0942667
+
+# hdll: the derate of 0.75 gives a ramp of 1.25 slews, and half the swing
+# comes at 0.5773 ramps: 0.5773 x 0.1 x 0.75 / 0.6 = 0.072163 ns
+test liberty-6.2 {hdll: the 50% time at slew 0.1 ns} -body {
+    set arcs [sutau::liberty::arcs inv_1 $inv $wave_grid $headers(hdll) $vdd case]
+    set text [sutau::liberty::cell_library [sutau::liberty::library_name plain hdll tt_025C_1v80] $headers(hdll) tt_025C_1v80 test hdll inv_1 1.5 $wave_grid $arcs $inv_capacitances]
+    time_at [declared_waveform $text] 0.1 0.5
+} -result 0.0721625
+
+# hd at slew 1.5 ns: ramp 2.5 ns, edge 1.702 x 2.5 = 4.255 ns long
+test liberty-6.3 {the group names the edge, takes the cell's slews and every share, from 0 to the edge's length} -body {
+    set text [sutau::liberty::cell_library $name $headers(hd) tt_025C_1v80 test hd inv_1 1.2512 $wave_grid $inv_arcs $inv_capacitances]
+    set waveform [declared_waveform $text]
+    list [dict get $waveform name] [dict get $waveform slews] [expr {[dict get $waveform shares] == $shares}] \
+        [lmap row [dict get $waveform rows] {llength $row}] [time_at $waveform 1.5 0] [time_at $waveform 1.5 1] \
+        [regexp {lu_table_template \("sutau_driver_waveform"\) \{\s+variable_1 : input_net_transition;\s+variable_2 : normalized_voltage;\s+index_1 \("0.1, 1.5"\);} $text]
+} -result {inv_1_fo4 {0.1 1.5} 1 {17 17} 0 4.255 1}
+
+test liberty-6.4 {the library slews are the sorted union of the cells' axes, in either order} -body {
+    set path [file join $cases liberty_grids.tcl]
+    list [sutau::liberty::library_slews plain hd tt_025C_1v80 {inv_1 a21oi_1} $path] \
+        [sutau::liberty::library_slews plain hd tt_025C_1v80 {a21oi_1 inv_1} $path]
+} -result {{0.1 0.6 1.5} {0.1 0.6 1.5}}
+
+test liberty-6.5 {a cell without a grid fails the library slews} -body {
+    sutau::liberty::library_slews plain hd tt_025C_1v80 {inv_1 nand2_1} [file join $cases liberty_grids.tcl]
+} -returnCodes error -match glob -result {*liberty_grids.tcl: no grid for nand2_1 in plain hd tt_025C_1v80 (make grids writes it)}
+
+# inv_1 on slews {0.1 1.5}, a21oi_1 on {0.1 0.6}
+set a21oi_grid {slews {0.1 0.6} loads {0.002 0.02}}
+set a21oi_arcs [sutau::liberty::arcs a21oi_1 [a21oi_values $b1_times] $a21oi_grid $headers(hd) $vdd case]
+set a21oi_capacitances [sutau::liberty::capacitances a21oi_1 [a21oi_charges {} {}] $vdd case]
+set wave_inv_file [file join $scratch wave_inv_1.lib]
+set wave_a21oi_file [file join $scratch wave_a21oi_1.lib]
+sutau::util::write_atomic $wave_inv_file \
+    [sutau::liberty::cell_library $name $headers(hd) tt_025C_1v80 test hd inv_1 1.2512 $wave_grid $inv_arcs $inv_capacitances]
+sutau::util::write_atomic $wave_a21oi_file \
+    [sutau::liberty::cell_library $name $headers(hd) tt_025C_1v80 test hd a21oi_1 5.0048 $a21oi_grid $a21oi_arcs $a21oi_capacitances]
+set wave_slews [sutau::liberty::library_slews plain hd tt_025C_1v80 {inv_1 a21oi_1} [file join $cases liberty_grids.tcl]]
+set wave_merged [sutau::liberty::merge $name $headers(hd) tt_025C_1v80 test hd $wave_slews \
+    [list inv_1 $wave_inv_file a21oi_1 $wave_a21oi_file]]
+
+test liberty-6.6 {each cell file declares its own slews, the merged library their union} -body {
+    list [dict get [declared_waveform [sutau::util::read_file $wave_a21oi_file]] slews] \
+        [dict get [declared_waveform $wave_merged] slews] [llength [dict get [declared_waveform $wave_merged] rows]] \
+        [regexp -all {normalized_driver_waveform \(} $wave_merged] [regexp -all {lu_table_template \("sutau_driver_waveform"\)} $wave_merged]
+} -result {{0.1 0.6} {0.1 0.6 1.5} 3 1 1}
+
+# 0.6 ns at 0.5656 ramps of 1 ns
+test liberty-6.7 {the merged row of a slew only a21oi_1 has} -body {
+    time_at [declared_waveform $wave_merged] 0.6 0.5
+} -result 0.5656
+
+test liberty-6.8 {every input pin names the waveform for both edges, the outputs do not} -body {
+    lmap group [pin_groups $wave_merged] {
+        regexp {pin \("([^"]+)"\)} $group -> pin
+        list $pin [regexp -all {driver_waveform_rise : "inv_1_fo4";} $group] [regexp -all {driver_waveform_fall : "inv_1_fo4";} $group] \
+            [regexp -all {driver_waveform} $group]
+    }
+} -result {{A 1 1 2} {Y 0 0 0} {A1 1 1 2} {A2 1 1 2} {B1 1 1 2} {Y 0 0 0}}
+
+test liberty-6.9 {a garbled waveform row fails the cell library} -body {
+    sutau::liberty::cell_library $name $headers(hd) tt_025C_1v80 test hd inv_1 1.2512 $wave_grid $inv_arcs $inv_capacitances \
+        [file join $cases waveforms_garbled.tcl]
+} -returnCodes error -match glob -result {*waveforms_garbled.tcl: waveform point '1.7020' is not a pair of numbers}
+
+test liberty-6.10 {a garbled waveform row fails the merge} -body {
+    sutau::liberty::merge $name $headers(hd) tt_025C_1v80 test hd $wave_slews [list inv_1 $wave_inv_file] \
+        [file join $cases waveforms_garbled.tcl]
+} -returnCodes error -match glob -result {*waveforms_garbled.tcl: waveform point '1.7020' is not a pair of numbers}
+
+test liberty-6.11 {the same file's good hdll row is declared} -body {
+    set text [sutau::liberty::waveform_text hdll $headers(hdll) {0.1} [file join $cases waveforms_garbled.tcl]]
+    time_at [declared_waveform $text] 0.1 0.5
+} -result 0.0721625
+
+test liberty-6.12 {a missing waveform file fails} -body {
+    sutau::liberty::waveform_text hd $headers(hd) {0.1} [file join $cases absent_waveforms.tcl]
+} -returnCodes error -match glob -result {cannot read *absent_waveforms.tcl*}
+
+test liberty-6.13 {a kit without a waveform fails} -body {
+    sutau::liberty::waveform_text nokit $headers(hd) {0.1}
+} -returnCodes error -match glob -result {*waveforms.tcl holds 0 waveforms of nokit, not one}
+
+test liberty-6.14 {no slews fail} -body {
+    sutau::liberty::waveform_text hd $headers(hd) {}
+} -returnCodes error -result {no slews to declare the driver waveform at}
+
+test liberty-6.15 {fall thresholds spanning less than the rise thresholds fail} -body {
+    sutau::liberty::waveform_text hd [dict replace $headers(hd) slew_upper_threshold_pct_fall 79.9] {0.1}
+} -returnCodes error -result {rise and fall slew thresholds span different shares, so one driver waveform cannot serve both edges}
+
+test liberty-6.16 {rise thresholds spanning less than the fall thresholds fail} -body {
+    sutau::liberty::waveform_text hd [dict replace $headers(hd) slew_lower_threshold_pct_rise 20.1] {0.1}
+} -returnCodes error -result {rise and fall slew thresholds span different shares, so one driver waveform cannot serve both edges}
 
 file delete -force $scratch
 cleanupTests
