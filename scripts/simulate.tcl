@@ -3,7 +3,11 @@ package require sutau
 
 sutau::util::main {
     sutau::util::arguments {deck folder cache output}
-    lassign [sutau::spice::simulate $deck $folder $cache] values source
-    puts "$deck: [dict size $values] measurements from $source"
+    if {[file extension $output] ne ".meas"} {
+        error "$output: the output must end in .meas"
+    }
+    lassign [sutau::spice::simulate $deck $folder $cache] values source cost
+    puts "$deck: [dict size $values] measurements and [dict get $cost transients] transients from $source"
+    sutau::spice::write_cache [file rootname $output].cost $cost
     sutau::spice::write_cache $output $values
 }

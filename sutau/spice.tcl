@@ -162,6 +162,98 @@ proc sutau::spice::parse {log names source} {
     return $result
 }
 
+# COST
+
+namespace eval sutau::spice {
+    variable cost_names {transients seconds timepoints rejected most}
+}
+
+# Deck writers put this line right after every tran line
+proc sutau::spice::rusage_line {} {
+    return "rusage trantime tranpoints rejected"
+}
+
+# Number of rusage lines of a deck. Every tran line must have one as its
+# next line, blank lines and comments aside.
+proc sutau::spice::rusage_count {deck_text source} {
+    set wanted [rusage_line]
+    set count 0
+    set pending ""
+    foreach line [split $deck_text \n] {
+        regsub -all {\s+} [string tolower [string trim $line]] " " words
+        if {$words eq "" || [string index $words 0] eq "*"} {
+            continue
+        }
+        if {$pending ne "" && $words ne $wanted} {
+            error "$source: '[string trim $pending]' has no '$wanted' after it"
+        }
+        set pending ""
+        if {$words eq $wanted} {
+            incr count
+        } elseif {[regexp {^\.?tran } $words]} {
+            set pending $line
+        }
+    }
+    if {$pending ne ""} {
+        error "$source: '[string trim $pending]' has no '$wanted' after it"
+    }
+    return $count
+}
+
+# Transient figures of a log, summed over its rusage blocks. A block is the
+# three lines that one rusage line prints, in order, with only blank lines
+# between them.
+proc sutau::spice::cost {log deck_text source} {
+    set expected [rusage_count $deck_text $source]
+    set labels {{Transient analysis time} {Transient timepoints} {Rejected timepoints}}
+    set pattern {^\s*(Transient analysis time|Transient timepoints|Rejected timepoints)\s*=\s*(.*?)\s*$}
+    set cost {transients 0 seconds 0 timepoints 0 rejected 0 most 0}
+    set block {}
+    foreach line [split $log \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set matched [regexp $pattern $line -> label value]
+        set wanted [lindex $labels [llength $block]]
+        if {!$matched} {
+            if {[llength $block]} {
+                error "$source: rusage block ends before '$wanted'"
+            }
+            continue
+        }
+        if {$label ne $wanted} {
+            error "$source: '[string trim $line]' where '$wanted' was expected"
+        }
+        if {![sutau::util::is_number $value] || $value < 0
+                || ($label ne "Transient analysis time" && ![string is digit -strict $value])} {
+            error "$source: garbled rusage line '[string trim $line]'"
+        }
+        lappend block [expr {$label eq "Transient analysis time" ? double($value) : [scan $value %d]}]
+        if {[llength $block] < 3} {
+            continue
+        }
+
+        # One transient's figures
+        lassign $block seconds timepoints rejected
+        dict incr cost transients
+        dict set cost seconds [expr {[dict get $cost seconds] + $seconds}]
+        dict set cost timepoints [expr {[dict get $cost timepoints] + $timepoints}]
+        dict set cost rejected [expr {[dict get $cost rejected] + $rejected}]
+        dict set cost most [expr {max([dict get $cost most], $timepoints)}]
+        set block {}
+    }
+    if {[llength $block]} {
+        error "$source: rusage block ends before '[lindex $labels [llength $block]]'"
+    }
+    if {[dict get $cost transients] != $expected} {
+        error "$source: [dict get $cost transients] rusage blocks in the log for $expected rusage lines in the deck"
+    }
+
+    # Nine digits drop the rounding noise of the sum
+    dict set cost seconds [format %.9g [dict get $cost seconds]]
+    return $cost
+}
+
 # RUNS
 
 proc sutau::spice::prefix {} {
@@ -223,23 +315,48 @@ proc sutau::spice::write_cache {path values} {
     sutau::util::write_atomic $path $text
 }
 
-# Measurements of a deck, from the cache when its key has an entry.
-# Returns {values dict source cache|ngspice}.
+# A cost entry is a cache entry of exactly the cost names, with whole
+# counts
+proc sutau::spice::read_cost {path} {
+    variable cost_names
+    set cost [read_cache $path $cost_names]
+    if {[dict size $cost] != [llength $cost_names]} {
+        error "$path: cost entry holds [lsort [dict keys $cost]]"
+    }
+    dict for {name value} $cost {
+        if {$value < 0 || ($name ne "seconds" && ![string is digit -strict $value])} {
+            error "$path: garbled cost $name '$value'"
+        }
+    }
+    if {[dict get $cost most] > [dict get $cost timepoints]} {
+        error "$path: most timepoints of one transient exceed the sum"
+    }
+    return $cost
+}
+
+# Measurements and cost of a deck, from the cache when its key has both
+# entries. Returns {values dict source cache|ngspice cost dict}.
 proc sutau::spice::simulate {deck folder cache} {
-    set names [expected_names [sutau::util::read_file $deck]]
+    set text [sutau::util::read_file $deck]
+    set names [expected_names $text]
     if {[llength $names] == 0} {
         error "$deck: the deck measures nothing"
     }
-    set entry [file join $cache [key $deck].meas]
+    set key [key $deck]
+    set entry [file join $cache $key.meas]
+    set cost_entry [file join $cache $key.cost]
     if {[file exists $entry]} {
-        if {![catch {read_cache $entry $names} values]} {
-            return [list $values cache]
+        if {![catch {list [read_cache $entry $names] [read_cost $cost_entry]} cached]} {
+            lassign $cached values cost
+            return [list $values cache $cost]
         }
-        puts stderr "$values; simulating again"
-        file delete $entry
+        puts stderr "$cached; simulating again"
+        file delete $entry $cost_entry
     }
     set log [run $deck $folder]
     set values [parse $log $names $deck]
+    set cost [cost $log $text $deck]
+    write_cache $cost_entry $cost
     write_cache $entry $values
-    return [list $values ngspice]
+    return [list $values ngspice $cost]
 }

@@ -18,13 +18,23 @@ proc edited {text from to} {
     return $edited
 }
 
+# A deck whose writer does not yet put the rusage line after its tran
+# lines gets it here
+proc with_rusage {text} {
+    if {[string first [sutau::spice::rusage_line] $text] >= 0} {
+        return $text
+    }
+    regsub -all -line {^\s*tran\s.*$} $text "&\n[sutau::spice::rusage_line]" text
+    return $text
+}
+
 # Small inverter deck in its own folder
 set grid {slews {0.3 1.5} loads {0.001 0.01}}
 set header [sutau::header::read hd]
 set netlist [file join $scratch netlist inv_1.spice]
 sutau::netlist::write hd inv_1 $netlist
 set deck [file join $scratch deck inv_1.sp]
-sutau::util::write_atomic $deck [sutau::deck::text inv_1 hd tt_025C_1v80 plain $netlist $header $grid]
+sutau::util::write_atomic $deck [with_rusage [sutau::deck::text inv_1 hd tt_025C_1v80 plain $netlist $header $grid]]
 set cache [file join $scratch cache]
 set run [file join $scratch run]
 
@@ -271,6 +281,148 @@ test spice-5.3 {an undefined parameter is an error} {
 test spice-5.4 {a line that ngspice starts with Error is an error} {
     sutau::spice::errors "a                                            1\n\nError: no such vector as v(zz).\nWarning from checkvalid: vector zz is not available or has zero length.\n"
 } {{Error: no such vector as v(zz).}}
+
+# COST
+
+# One transient's rusage block, as ngspice 45 prints it
+proc block {seconds timepoints rejected} {
+    return "Transient analysis time = $seconds\n\nTransient timepoints = $timepoints\n\nRejected timepoints = $rejected\n"
+}
+
+set two_runs "* two runs\n.control\ntran 1p 5n 0 1p\nrusage trantime tranpoints rejected\nmeas tran t1 find v(b) at=2n\nreset\ntran 2p 4n 0 2p\nrusage trantime tranpoints rejected\n.endc\n.end\n"
+
+test spice-6.1 {the rusage line deck writers share} {
+    sutau::spice::rusage_line
+} {rusage trantime tranpoints rejected}
+
+test spice-6.2 {two blocks are summed and the larger first one is the most} {
+    sutau::spice::cost "No. of Data Rows : 5014\n[block 0.0442936 5014 2]t1 = 1e-9\nReset re-loads circuit\n[block 0.0178514 2014 0]" $two_runs case
+} {transients 2 seconds 0.062145 timepoints 7028 rejected 2 most 5014}
+
+test spice-6.3 {the larger second block is the most} {
+    sutau::spice::cost "[block 0.0178514 2014 0]\n[block 0.0442936 5014 2]" $two_runs case
+} {transients 2 seconds 0.062145 timepoints 7028 rejected 2 most 5014}
+
+test spice-6.4 {a garbled timepoint count fails} -body {
+    sutau::spice::cost "[block 0.0178514 20l4 0][block 0.0442936 5014 2]" $two_runs case
+} -returnCodes error -result {case: garbled rusage line 'Transient timepoints = 20l4'}
+
+test spice-6.5 {a garbled time fails} -body {
+    sutau::spice::cost "[block 0.0178514x 2014 0][block 0.0442936 5014 2]" $two_runs case
+} -returnCodes error -result {case: garbled rusage line 'Transient analysis time = 0.0178514x'}
+
+test spice-6.6 {a fractional or negative count fails} -body {
+    list [catch {sutau::spice::cost "[block 0.01 2014.5 0][block 0.04 5014 2]" $two_runs case} message] $message \
+        [catch {sutau::spice::cost "[block 0.01 2014 -1][block 0.04 5014 2]" $two_runs case} message] $message
+} -result {1 {case: garbled rusage line 'Transient timepoints = 2014.5'} 1 {case: garbled rusage line 'Rejected timepoints = -1'}}
+
+test spice-6.7 {a missing block fails, naming the source} -body {
+    sutau::spice::cost [block 0.0442936 5014 2] $two_runs case.sp
+} -returnCodes error -result {case.sp: 1 rusage blocks in the log for 2 rusage lines in the deck}
+
+test spice-6.8 {a block over the deck's count fails} -body {
+    sutau::spice::cost [string repeat [block 0.01 100 0] 3] $two_runs case.sp
+} -returnCodes error -result {case.sp: 3 rusage blocks in the log for 2 rusage lines in the deck}
+
+test spice-6.9 {a block without its rejected line fails} -body {
+    sutau::spice::cost "Transient analysis time = 0.01\n\nTransient timepoints = 100\nt1 = 1e-9\n[block 0.01 100 0]" $two_runs case
+} -returnCodes error -result {case: rusage block ends before 'Rejected timepoints'}
+
+test spice-6.10 {a log that ends inside a block fails} -body {
+    sutau::spice::cost "[block 0.01 100 0]Transient analysis time = 0.01\n" $two_runs case
+} -returnCodes error -result {case: rusage block ends before 'Transient timepoints'}
+
+test spice-6.11 {lines out of order fail} -body {
+    sutau::spice::cost "Transient timepoints = 100\nTransient analysis time = 0.01\nRejected timepoints = 0\n[block 0.01 100 0]" $two_runs case
+} -returnCodes error -result {case: 'Transient timepoints = 100' where 'Transient analysis time' was expected}
+
+test spice-6.12 {a deck with neither tran nor rusage line costs nothing} {
+    sutau::spice::cost "No. of Data Rows : 1\n" "* operating point\n.control\nop\n.endc\n.end\n" case
+} {transients 0 seconds 0 timepoints 0 rejected 0 most 0}
+
+test spice-6.13 {a tran line without the rusage line fails} -body {
+    sutau::spice::cost [block 0.01 100 0] "* deck\n.control\ntran 1p 5n 0 1p\nmeas tran t1 find v(b) at=2n\n.endc\n" case.sp
+} -returnCodes error -result {case.sp: 'tran 1p 5n 0 1p' has no 'rusage trantime tranpoints rejected' after it}
+
+test spice-6.14 {the deck's last line a tran line fails, and so does a tran card} -body {
+    list [catch {sutau::spice::cost "" "tran 1p 5n 0 1p" case} message] $message \
+        [catch {sutau::spice::cost "" "* deck\n.tran 1p 5n\n.end\n" case} message] $message
+} -result {1 {case: 'tran 1p 5n 0 1p' has no 'rusage trantime tranpoints rejected' after it} 1 {case: '.tran 1p 5n' has no 'rusage trantime tranpoints rejected' after it}}
+
+test spice-6.15 {blank lines, comments, case and spacing around the rusage line are read} {
+    dict get [sutau::spice::cost [block 0.01 100 0] "* deck\n  TRAN 1p 5n 0 1p\n\n* figures\n  Rusage  trantime tranpoints   rejected\n" case] transients
+} 1
+
+test spice-6.16 {a block in the log of a deck without rusage line fails} -body {
+    sutau::spice::cost [block 0.01 100 0] "* operating point\n.control\nop\n.endc\n.end\n" case.sp
+} -returnCodes error -result {case.sp: 1 rusage blocks in the log for 0 rusage lines in the deck}
+
+# COST ENTRIES
+
+test spice-7.1 {a cost entry written and read back} {
+    set entry [file join $scratch entries whole.cost]
+    sutau::spice::write_cache $entry {transients 2 seconds 0.062145 timepoints 7028 rejected 2 most 5014}
+    sutau::spice::read_cost $entry
+} {transients 2 seconds 0.062145 timepoints 7028 rejected 2 most 5014}
+
+test spice-7.2 {a cost entry without a name, with a name more, or with a fractional count fails} -body {
+    set lacking [makeFile "transients 2\nseconds 0.06\ntimepoints 7028\nrejected 2\nend 4" lacking.cost]
+    set over [makeFile "transients 2\nseconds 0.06\ntimepoints 7028\nrejected 2\nmost 5014\nnodes 4\nend 6" over.cost]
+    set fractional [makeFile "transients 2.5\nseconds 0.06\ntimepoints 7028\nrejected 2\nmost 5014\nend 5" fractional.cost]
+    lmap path [list $lacking $over $fractional] {
+        catch {sutau::spice::read_cost $path} message
+        file tail [lindex [split $message :] 0]:[join [lrange [split $message :] 1 end] :]
+    }
+} -result {{lacking.cost: cache entry lacks most} {over.cost: cost entry holds most nodes rejected seconds timepoints transients} {fractional.cost: garbled cost transients '2.5'}}
+
+test spice-7.3 {a cost entry whose most exceeds its sum fails} -body {
+    sutau::spice::read_cost [makeFile "transients 2\nseconds 0.06\ntimepoints 7028\nrejected 2\nmost 7029\nend 5" most.cost]
+} -returnCodes error -match glob -result {*most.cost: most timepoints of one transient exceed the sum}
+
+# COST OF A SIMULATED DECK
+
+set transients [llength [regexp -all -inline -line {^tran\s} [sutau::util::read_file $deck]]]
+
+test spice-8.1 {a simulated deck keeps its cost beside its measurements and returns it} -body {
+    set key [sutau::spice::key $deck]
+    file delete [file join $cache $key.meas] [file join $cache $key.cost]
+    lassign [sutau::spice::simulate $deck $run $cache] values source cost
+    set log [sutau::util::read_file [file join $run inv_1.log]]
+    list $source [expr {[dict get $cost transients] == $transients}] \
+        [expr {[dict get $cost timepoints] > [dict get $cost most] && [dict get $cost most] > 0}] \
+        [expr {[dict get $cost transients] == [regexp -all {Transient timepoints =} $log]}] \
+        [expr {[sutau::spice::read_cost [file join $cache $key.cost]] eq $cost}]
+} -result {ngspice 1 1 1 1}
+
+test spice-8.2 {the cache gives back the same cost} {
+    set saved $cost
+    lassign [sutau::spice::simulate $deck $run $cache] values source cost
+    list $source [expr {$cost eq $saved}]
+} {cache 1}
+
+test spice-8.3 {a truncated cost entry is simulated again and written whole} -body {
+    set entry [file join $cache $key.cost]
+    set lines [split [string trim [sutau::util::read_file $entry]] \n]
+    sutau::util::write_atomic $entry [join [lrange $lines 0 end-1] \n]\n
+    lassign [sutau::spice::simulate $deck $run $cache] values source cost
+    list $source [dict get $cost transients] [expr {[sutau::spice::read_cost $entry] eq $cost}]
+} -match glob -errorOutput "*$key.cost: cache entry is truncated; simulating again*" -result [list ngspice $transients 1]
+
+test spice-8.4 {a missing cost entry is simulated again} -body {
+    file delete [file join $cache $key.cost]
+    lindex [sutau::spice::simulate $deck $run $cache] 1
+} -match glob -errorOutput "*cannot read*$key.cost*; simulating again*" -result ngspice
+
+test spice-8.5 {simulate.tcl writes the cost beside its output} {
+    set output [file join $scratch meas inv_1.meas]
+    exec [info nameofexecutable] [file join $sutau::root scripts simulate.tcl] $deck $run $cache $output
+    list [expr {[sutau::spice::read_cache $output [dict keys $values]] eq $values}] \
+        [expr {[sutau::spice::read_cost [file join $scratch meas inv_1.cost]] eq [sutau::spice::read_cost [file join $cache $key.cost]]}]
+} {1 1}
+
+test spice-8.6 {simulate.tcl refuses an output that does not end in .meas} -body {
+    exec [info nameofexecutable] [file join $sutau::root scripts simulate.tcl] $deck $run $cache [file join $scratch meas inv_1.txt]
+} -returnCodes error -match glob -result {*inv_1.txt: the output must end in .meas}
 
 file delete -force $scratch
 cleanupTests
