@@ -244,11 +244,22 @@ $(BUILD)/report/correlation.md: $(foreach stem,$(path_stems),$(BUILD)/predict/$(
 
 report: $(BUILD)/report/correlation.md
 
+# SIMULATION COST (make reports copies it to reports/cost.md)
+
+# Every cost file that simulate.tcl has written so far, found when the
+# target runs; the cache holds cost entries of its own, which are left out.
+.PHONY: cost
+cost:
+	$(TCLSH) scripts/cost_report.tcl $(BUILD)/report/cost.md \
+	  $$(find $(BUILD) \( -path $(BUILD)/cache -o -path $(BUILD)/run \) -prune -o -name '*.cost' -print | sort)
+
 # REPORTS (not part of CI; the generated reports committed under reports/)
 
 reports: $(BUILD)/effort/effort.md $(BUILD)/report/correlation.md
 	cp $(BUILD)/effort/effort.md reports/effort.md
 	cp $(BUILD)/report/correlation.md reports/correlation.md
+	$(MAKE) --no-print-directory cost
+	cp $(BUILD)/report/cost.md reports/cost.md
 
 # LIBRARY SAMPLES (not part of CI; the extracted libraries committed under lib/)
 

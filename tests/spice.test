@@ -424,5 +424,70 @@ test spice-8.6 {simulate.tcl refuses an output that does not end in .meas} -body
     exec [info nameofexecutable] [file join $sutau::root scripts simulate.tcl] $deck $run $cache [file join $scratch meas inv_1.txt]
 } -returnCodes error -match glob -result {*inv_1.txt: the output must end in .meas}
 
+# COST REPORT
+
+proc cost_report {output args} {
+    exec [info nameofexecutable] [file join $sutau::root scripts cost_report.tcl] $output {*}$args
+    return [split [sutau::util::read_file $output] \n]
+}
+
+set made_up [file join $cases cost meas plain hd tt_025C_1v80]
+
+# inv_1: 4 transients, 12000 points, 3500 most, 3 rejected, 0.125 s.
+# nand2_1: 8 transients, 20000 points, 3000 most, 0 rejected, 0.5 s.
+# Both: 12 transients, 32000 points (2666.7 a transient), 3500 most,
+# 3 rejected, 0.625 s.
+test spice-9.1 {the report of two made-up decks gives their rows and sums} {
+    set lines [cost_report [file join $scratch report cost.md] [file join $made_up nand2_1.cost] [file join $made_up inv_1.cost]]
+    list [lindex $lines 0] [lsearch -inline -all -glob $lines {| plain *}] [lsearch -inline -all -glob $lines {| * decks | 2 |*}]
+} {{<!-- Written by scripts/cost_report.tcl (make cost); do not edit. -->} {{| plain | hd | tt_025C_1v80 | inv_1 | 4 | 12000 | 3000.0 | 3500 | 3 | 0.125 |} {| plain | hd | tt_025C_1v80 | nand2_1 | 8 | 20000 | 2500.0 | 3000 | 0 | 0.500 |}} {{| Arc decks | 2 | 12 | 32000 | 2666.7 | 3500 | 3 | 0.625 |} {| all decks | 2 | 12 | 32000 | 2666.7 | 3500 | 3 | 0.625 |}}}
+
+test spice-9.2 {the larger most in the second row is the total's most} {
+    set swapped [file join $scratch swapped meas plain hd tt_025C_1v80]
+    file mkdir $swapped
+    file copy -force [file join $made_up inv_1.cost] [file join $swapped nand2_1.cost]
+    file copy -force [file join $made_up nand2_1.cost] [file join $swapped inv_1.cost]
+    set lines [cost_report [file join $scratch report swapped.md] {*}[glob -directory $swapped *.cost]]
+    lsearch -inline -glob $lines {| all decks *}
+} {| all decks | 2 | 12 | 32000 | 2666.7 | 3500 | 3 | 0.625 |}
+
+test spice-9.3 {each deck kind has its own table, in the order of the report} {
+    set folder [file join $scratch kinds]
+    set files {}
+    foreach path {meas/plain/hd/tt_025C_1v80/inv_1.capacitance.cost meas/extracted/hdll/tt_060C_1v80/inv_1.probe.cost
+            effort/hd/tt_025C_1v80/inv_1.chains.cost effort/hd/tt_025C_1v80/ring.cost paths/hd/tt_025C_1v80/paths.cost} {
+        file mkdir [file dirname [file join $folder $path]]
+        file copy -force [file join $made_up inv_1.cost] [file join $folder $path]
+        lappend files [file join $folder $path]
+    }
+    set lines [cost_report [file join $scratch report kinds.md] {*}[lreverse $files]]
+    list [lsearch -inline -all -glob $lines {## *}] [lsearch -inline -all -glob $lines {| hd | tt_025C_1v80 |*}] \
+        [lsearch -inline -glob $lines {| all decks *}]
+} {{{## Capacitance decks} {## Probe decks} {## Chain decks} {## Ring-oscillator decks} {## Path decks} {## Totals}} {{| hd | tt_025C_1v80 | inv_1 | 4 | 12000 | 3000.0 | 3500 | 3 | 0.125 |} {| hd | tt_025C_1v80 | 4 | 12000 | 3000.0 | 3500 | 3 | 0.125 |} {| hd | tt_025C_1v80 | 4 | 12000 | 3000.0 | 3500 | 3 | 0.125 |}} {| all decks | 5 | 20 | 60000 | 3000.0 | 3500 | 15 | 0.625 |}}
+
+test spice-9.4 {a missing cost file fails the report} -body {
+    cost_report [file join $scratch report missing.md] [file join $made_up inv_1.cost] [file join $made_up absent.cost]
+} -returnCodes error -match glob -result {*cannot read *absent.cost*}
+
+test spice-9.5 {a garbled cost file fails the report} -body {
+    set garbled [file join $scratch garbled meas plain hd tt_025C_1v80 inv_1.cost]
+    sutau::util::write_atomic $garbled "transients 4\nseconds 0.125\ntimepoints 12000\nrejected 3\nmost 3500\n"
+    cost_report [file join $scratch report garbled.md] $garbled
+} -returnCodes error -match glob -result {*inv_1.cost: cache entry is truncated}
+
+test spice-9.6 {a file that is no deck's cost file fails the report} -body {
+    set stray [file join $scratch cache 0123.cost]
+    file copy -force [file join $made_up inv_1.cost] $stray
+    cost_report [file join $scratch report stray.md] $stray
+} -returnCodes error -match glob -result {*0123.cost: not the cost file of a deck}
+
+test spice-9.7 {the same deck twice fails the report} -body {
+    cost_report [file join $scratch report twice.md] [file join $made_up inv_1.cost] [file join $made_up inv_1.cost]
+} -returnCodes error -match glob -result {*inv_1.cost: a second cost file of arc deck plain/hd/tt_025C_1v80/inv_1}
+
+test spice-9.8 {no cost file fails the report} -body {
+    cost_report [file join $scratch report none.md]
+} -returnCodes error -match glob -result {*usage: cost_report.tcl OUTPUT COST...}
+
 file delete -force $scratch
 cleanupTests
