@@ -55,13 +55,13 @@ extracted_netlists = $(foreach kit,$(KITS),$(foreach cell,$(TWINS_$(kit)),$(BUIL
 
 # STEPS
 
-.PHONY: all twins headers netlists decks simulate liberty merge effort map place paths predict report reports samples grids waveforms stepcheck check test signoff clean
+.PHONY: all twins headers netlists decks simulate liberty merge effort map place paths predict report reports samples grids tails waveforms stepcheck statecheck check test signoff clean
 all: merge effort map place paths predict report
 
 twins: $(BUILD)/twins.mk
 headers: $(foreach kit,$(KITS),$(BUILD)/headers/$(kit).tcl)
 netlists: $(sort $(foreach stem,$(stems),$(call netlist_of,$(stem)))) $(extracted_netlists)
-decks: $(foreach stem,$(stems),$(BUILD)/decks/$(stem).sp $(BUILD)/decks/$(stem).capacitance.sp)
+decks: $(foreach stem,$(stems),$(BUILD)/decks/$(stem).probe.sp $(BUILD)/decks/$(stem).capacitance.sp)
 simulate: $(foreach stem,$(stems),$(BUILD)/meas/$(stem).meas $(BUILD)/meas/$(stem).capacitance.meas)
 liberty: $(foreach stem,$(stems),$(BUILD)/lib/$(stem).lib)
 merge: $(libraries)
@@ -91,8 +91,17 @@ $(BUILD)/netlists/extracted/$(1)/$(call netlist_name,extracted,$(1),$(2)).spice:
 endef
 $(foreach kit,$(KITS),$(foreach cell,$(TWINS_$(kit)),$(eval $(call comparison,$(kit),$(cell)))))
 
-$(BUILD)/decks/%.sp: $$(call netlist_of,$$*) $$(call header_of,$$*) templates/arc.sp templates/grids.tcl templates/waveforms.tcl scripts/deck.tcl $(PACKAGE)
-	$(TCLSH) scripts/deck.tcl arc $(subst /, ,$*) $(call netlist_of,$*) $(call header_of,$*) $@
+# Every side state runs first at the corners and middle of the grid; the
+# arc deck runs the rest of the grid for the states that can be slowest
+arc_inputs = $$(call netlist_of,$$*) $$(call header_of,$$*) templates/arc.sp templates/grids.tcl templates/tails.tcl templates/waveforms.tcl scripts/deck.tcl $(PACKAGE)
+
+$(BUILD)/decks/%.probe.sp: $(arc_inputs)
+	$(TCLSH) scripts/deck.tcl probe $(subst /, ,$*) $(call netlist_of,$*) $(call header_of,$*) $@
+
+$(BUILD)/decks/%.sp: $(BUILD)/meas/%.probe.meas $(arc_inputs)
+	$(TCLSH) scripts/deck.tcl arc $(subst /, ,$*) $(call netlist_of,$*) $(call header_of,$*) $< $@
+
+.SECONDARY: $(foreach stem,$(stems),$(BUILD)/decks/$(stem).sp $(BUILD)/meas/$(stem).probe.meas)
 
 # Pin capacitance has its own deck, with an inv_1 of the same kit as driver
 $(BUILD)/decks/%.capacitance.sp: $$(call netlist_of,$$*) $$(call driver_of,$$*) $$(call header_of,$$*) templates/capacitance.sp templates/grids.tcl scripts/deck.tcl $(PACKAGE)
@@ -102,8 +111,8 @@ $(BUILD)/decks/%.capacitance.sp: $$(call netlist_of,$$*) $$(call driver_of,$$*) 
 $(BUILD)/meas/%.meas: $(BUILD)/decks/%.sp scripts/simulate.tcl sutau/spice.tcl
 	$(TCLSH) scripts/simulate.tcl $< $(BUILD)/run/$* $(BUILD)/cache $@
 
-$(BUILD)/lib/%.lib: $(BUILD)/meas/%.meas $(BUILD)/meas/%.capacitance.meas $$(call header_of,$$*) templates/grids.tcl templates/waveforms.tcl scripts/liberty.tcl $(PACKAGE)
-	$(TCLSH) scripts/liberty.tcl $(subst /, ,$*) $< $(BUILD)/meas/$*.capacitance.meas $(call header_of,$*) $@
+$(BUILD)/lib/%.lib: $(BUILD)/meas/%.probe.meas $(BUILD)/meas/%.meas $(BUILD)/meas/%.capacitance.meas $$(call header_of,$$*) templates/grids.tcl templates/waveforms.tcl scripts/liberty.tcl $(PACKAGE)
+	$(TCLSH) scripts/liberty.tcl $(subst /, ,$*) $< $(BUILD)/meas/$*.meas $(BUILD)/meas/$*.capacitance.meas $(call header_of,$*) $@
 
 define merged
 $(call library_of,$(1),$(2),$(3)): $(foreach cell,$(call cells_of,$(2)),$(BUILD)/lib/$(1)/$(2)/$(3)/$(cell).lib) $(BUILD)/headers/$(2).tcl templates/grids.tcl templates/waveforms.tcl scripts/merge.tcl signoff/pending $(PACKAGE)
@@ -283,6 +292,17 @@ $(BUILD)/grids/%.study: $(BUILD)/grids/%.row $$(call netlist_of,$$*) $$(call hea
 $(BUILD)/grids/%.row: $$(call netlist_of,$$*) $$(call header_of,$$*) templates/arc.sp templates/waveforms.tcl scripts/largest_load.tcl $(PACKAGE)
 	$(TCLSH) scripts/largest_load.tcl $(subst /, ,$*) $(call netlist_of,$*) $(call header_of,$*) $@
 
+# SETTLE TAILS (not part of CI; writes templates/tails.tcl, which the arc decks read)
+
+# Every twin's windows are measured with a long tail, and each cell gets
+# the tail its slowest settling output needs
+tail_rows = $(foreach stem,$(grid_stems),$(BUILD)/tails/$(stem).row)
+tails: $(tail_rows)
+	$(TCLSH) scripts/tails.tcl write templates/tails.tcl $^
+
+$(BUILD)/tails/%.row: $$(call netlist_of,$$*) $$(call header_of,$$*) templates/arc.sp templates/grids.tcl templates/waveforms.tcl scripts/tails.tcl $(PACKAGE)
+	$(TCLSH) scripts/tails.tcl study $(subst /, ,$*) $(call netlist_of,$*) $(call header_of,$*) $@
+
 # DRIVER WAVEFORMS (not part of CI; writes templates/waveforms.tcl, which the arc decks read)
 
 waveforms: $(foreach kit,$(KITS),$(BUILD)/netlists/extracted/$(kit)/sky130_fd_sc_$(kit)__inv_1.spice $(BUILD)/headers/$(kit).tcl)
@@ -291,12 +311,23 @@ waveforms: $(foreach kit,$(KITS),$(BUILD)/netlists/extracted/$(kit)/sky130_fd_sc
 # STEP BENCHMARK (not part of CI; writes reports/stepcheck.md)
 
 STEPCHECK_CELLS := $(TWINS)
-stepcheck_tables = $(foreach kit,$(KITS),$(foreach cell,$(filter $(STEPCHECK_CELLS),$(TWINS_$(kit))),$(BUILD)/stepcheck/extracted/$(kit)/tt_060C_1v80/$(cell).csv))
+stepcheck_tables = $(foreach stem,$(stems),$(if $(filter $(STEPCHECK_CELLS),$(call word_of,4,$(stem))),$(BUILD)/stepcheck/$(stem).csv))
 stepcheck: $(stepcheck_tables)
 	$(TCLSH) scripts/stepcheck_report.tcl $^
 
-$(BUILD)/stepcheck/%.csv: $$(call netlist_of,$$*) $$(call header_of,$$*) templates/arc.sp templates/grids.tcl templates/waveforms.tcl scripts/stepcheck.tcl $(PACKAGE)
+$(BUILD)/stepcheck/%.csv: $(arc_inputs) scripts/stepcheck.tcl
 	$(TCLSH) scripts/stepcheck.tcl $(subst /, ,$*) $(call netlist_of,$*) $(call header_of,$*) $@
+
+# SIDE-STATE CHECK (not part of CI; writes reports/statecheck.md)
+
+# The states and edges that pruning left out run on the rest of the grid,
+# and every pruned table must match the full-state one
+statecheck_tables = $(foreach stem,$(stems),$(BUILD)/statecheck/$(stem).csv)
+statecheck: $(statecheck_tables)
+	$(TCLSH) scripts/statecheck.tcl report reports/statecheck.md $^
+
+$(BUILD)/statecheck/%.csv: $(BUILD)/meas/%.probe.meas $(BUILD)/meas/%.meas $(arc_inputs) scripts/statecheck.tcl
+	$(TCLSH) scripts/statecheck.tcl check $(subst /, ,$*) $(call netlist_of,$*) $(call header_of,$*) $< $(BUILD)/meas/$*.meas $@
 
 # CHECKS
 

@@ -5,10 +5,18 @@ sutau::util::main {
     set kind [lindex $argv 0]
     set argv [lrange $argv 1 end]
     switch -- $kind {
-        arc {
+        probe {
             sutau::util::arguments {flavour kit corner cell netlist header output}
             set grid [sutau::deck::grid $flavour $kit $corner $cell]
-            set text [sutau::deck::text $cell $kit $corner $flavour $netlist [sutau::header::load $header] $grid]
+            set text [sutau::deck::text $cell $kit $corner $flavour $netlist [sutau::header::load $header] $grid \
+                points [sutau::states::probe_points $grid]]
+        }
+        arc {
+            sutau::util::arguments {flavour kit corner cell netlist header probe output}
+            set grid [sutau::deck::grid $flavour $kit $corner $cell]
+            set kept [sutau::states::kept $cell [sutau::spice::read_cache $probe {}] $grid $probe]
+            set text [sutau::deck::text $cell $kit $corner $flavour $netlist [sutau::header::load $header] $grid \
+                omit [sutau::states::probe_points $grid] edges $kept]
         }
         capacitance {
             sutau::util::arguments {flavour kit corner cell netlist driver header output}
@@ -16,7 +24,7 @@ sutau::util::main {
             set text [sutau::deck::capacitance_text $cell $kit $corner $flavour $netlist $driver [sutau::header::load $header] $grid]
         }
         default {
-            error "usage: deck.tcl arc|capacitance ..."
+            error "usage: deck.tcl probe|arc|capacitance ..."
         }
     }
     sutau::util::write_atomic $output $text

@@ -2,12 +2,12 @@ lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require sutau
 
 sutau::util::main {
-    sutau::util::arguments {flavour kit corner cell measurements capacitance_measurements header output}
+    sutau::util::arguments {flavour kit corner cell probe measurements capacitance_measurements header output}
     set header [sutau::header::load $header]
     set grid [sutau::deck::grid $flavour $kit $corner $cell]
     set vdd [dict get [sutau::kits::corner $corner] vdd]
-    set values [sutau::spice::read_cache $measurements {}]
-    set arcs [sutau::liberty::arcs $cell $values $grid $header $vdd $measurements]
+    lassign [sutau::liberty::pruned_values $cell $grid $probe $measurements] values kept
+    set arcs [sutau::liberty::arcs $cell $values $grid $header $vdd $measurements $kept]
     set capacitances [sutau::liberty::capacitances $cell [sutau::spice::read_cache $capacitance_measurements {}] $vdd $capacitance_measurements]
     set area [sutau::kits::area $kit $cell]
     set name [sutau::liberty::library_name $flavour $kit $corner]

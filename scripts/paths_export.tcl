@@ -114,7 +114,10 @@ sutau::util::main {
                 dict set sources $cell [sutau::liberty::cell_source $build $kit $corner $cell $header]
             }
             set source [dict get $sources $cell]
-            set levels [sutau::paths::slowest_state $stage [dict get $source states] [dict get $source grid]]
+            # The state whose own table is slowest at the stage's slew and load
+            set levels [sutau::states::slowest [dict get $source states] [dict get $stage input] \
+                [sutau::paths::sense $stage] [dict get $stage output_edge] [dict get $stage slew] [dict get $stage load] \
+                [dict get $source grid]]
             lappend states [list [dict get $stage instance] $levels]
         }
         sutau::util::write_atomic $stem.states [join $states \n]\n

@@ -2,6 +2,9 @@ namespace eval sutau::deck {
     variable table_slew_limit 1.5   ;# ns, the output transition that sets each cell's largest load
     variable edge_ceiling 0.8e-9    ;# s, the longest edge the step cap follows (20 ps at one fortieth)
     variable spread 20              ;# the step cap follows no edge faster than this share of the slower one
+    variable settle_tail 0.6e-9     ;# s, the tail of the settle study's windows
+    variable settle_band 0.02       ;# of the supply, an output counted as settled
+    variable settle_reruns 3        ;# doublings of the study tail before a cell fails
 }
 
 # MODELS
@@ -82,13 +85,82 @@ proc sutau::deck::grid {flavour kit corner cell {path ""}} {
     return $found
 }
 
+# SETTLE TAILS
+
+proc sutau::deck::tails_file {} {
+    return [file join $sutau::root templates tails.tcl]
+}
+
+# Tail of a cell's windows in s, past three expected output edges
+proc sutau::deck::tail {flavour kit corner cell {path ""}} {
+    if {$path eq ""} {
+        set path [tails_file]
+    }
+    set found {}
+    foreach row [sutau::util::command_rows $path tail] {
+        if {[llength $row] != 5} {
+            error "$path: tail row '$row' needs flavour, kit, corner, cell and a time in ns"
+        }
+        lassign $row row_flavour row_kit row_corner row_cell time
+        if {[list $row_flavour $row_kit $row_corner $row_cell] ne [list $flavour $kit $corner $cell]} {
+            continue
+        }
+        if {![sutau::util::is_number $time] || $time < 0} {
+            error "$path: the tail of $cell in $flavour $kit $corner is '$time', not a time"
+        }
+        if {[llength $found]} {
+            error "$path: two tails for $cell in $flavour $kit $corner"
+        }
+        set found [expr {$time * 1e-9}]
+    }
+    if {$found eq ""} {
+        error "$path: no tail for $cell in $flavour $kit $corner (make tails writes it)"
+    }
+    return $found
+}
+
+# The tail a cell needs, in s, from a settle study deck's measurements
+# (VALUES): the latest time at which any
+# output enters its settled band, against the window's end without a tail,
+# so that the settle check at 99% of the window passes, with a quarter and
+# 10 ps to spare, rounded up to 10 ps.
+proc sutau::deck::needed_tail {cell grid header values drive length source} {
+    set t1 2e-11
+    set needed 0.0
+    set count 0
+    for {set run 0} {$run < [llength [sutau::cells::runs $cell]]} {incr run} {
+        foreach slew [dict get $grid slews] slew_index [range [llength [dict get $grid slews]]] {
+            foreach load [dict get $grid loads] load_index [range [llength [dict get $grid loads]]] {
+                set timing [timing $header $slew $load $drive 40 $length 0]
+                set bare [dict get $timing window]
+                foreach code {r f} {
+                    set name w${code}_${run}_${slew_index}_$load_index
+                    if {![dict exists $values $name]} {
+                        continue
+                    }
+                    set settled [dict get $values $name]
+                    if {![sutau::util::is_number $settled]} {
+                        error "$source: $name is '$settled', not a time"
+                    }
+                    set needed [expr {max($needed, ($settled - $t1) / 0.99 - $bare)}]
+                    incr count
+                }
+            }
+        }
+    }
+    if {$count == 0} {
+        error "$source: no settle time measured"
+    }
+    return [expr {ceil(($needed * 1.25 + 10e-12) / 10e-12) * 10e-12}]
+}
+
 # TIMING OF ONE POINT
 
 # Window and step cap of one transient, in seconds. The input ramp is the
 # header's full-swing ramp. The expected output edge comes from the cell's
 # drive (table slew per load, ns/pF); it ignores the intrinsic part, so it is
 # a lower bound and the step cap errs short.
-proc sutau::deck::timing {header slew load drive {divisor 40} {length 1.0}} {
+proc sutau::deck::timing {header slew load drive {divisor 40} {length 1.0} {tail 0}} {
     # One ramp parameter serves both input edges
     if {[sutau::header::ramp $header 1.0 rise] != [sutau::header::ramp $header 1.0 fall]} {
         error "rise and fall slew thresholds differ; a deck has one ramp for both input edges"
@@ -96,17 +168,15 @@ proc sutau::deck::timing {header slew load drive {divisor 40} {length 1.0}} {
     set ramp [expr {[sutau::header::ramp $header $slew rise] * 1e-9}]
     set swing [expr {([dict get $header slew_upper_threshold_pct_rise] - [dict get $header slew_lower_threshold_pct_rise]) / 100.0}]
     set derate [dict get $header slew_derate_from_library]
-    # The window ends one input edge (LENGTH ramps) and three expected output
-    # edges after the input starts, plus 0.6 ns; an output still moving there
-    # fails the settle check.
-    # With 0.3 ns the hdll o22ai_1 output stood at 1.73 V after a 10 ps input
-    # into 0.5 fF at 60 C, since its inner stack node charges slowly.
+    # The window ends one input edge (LENGTH ramps), three expected output
+    # edges and the cell's settle tail after the input starts; an output
+    # still moving there fails the settle check.
     if {$drive eq ""} {
         set edge Inf
         set window [expr {(1 + $length) * $ramp + 10e-9}]
     } else {
         set edge [expr {$drive * $load * $derate / $swing * 1e-9}]
-        set window [expr {$length * $ramp + 3 * $edge + 0.6e-9}]
+        set window [expr {$length * $ramp + 3 * $edge + $tail}]
     }
     # The step follows the faster of the input ramp and the output edge, but
     # not below a twentieth of the slower. A gate's output swings no faster
@@ -153,20 +223,22 @@ proc sutau::deck::state_text {levels} {
     return [expr {[dict size $levels] ? [sutau::cells::condition $levels] : {no side input}}]
 }
 
-# Two transients, one for each input edge, each starting from the DC state
-# before its edge. A transient that carried both edges would start the
-# second from the charge the first left on inner nodes (a21oi_1's pull-up
-# node after A1 falls), which is not the slowest way there. Each
+# One transient for each output edge of EDGES, each starting from the DC
+# state before its input edge. A transient that carried both edges would
+# start the second from the charge the first left on inner nodes (a21oi_1's
+# pull-up node after A1 falls), which is not the slowest way there. Each
 # transient's plot is destroyed once it is measured, because ngspice slows
 # as plots pile up: an hd o22ai_1 deck of 1512 transients took 271 s with
-# them kept and 107 s without, with the same measurements.
-proc sutau::deck::point_lines {header vdd cell pin sense levels tag slew load drive {divisor 40} {length 1.0}} {
-    set timing [timing $header $slew $load $drive $divisor $length]
+# them kept and 107 s without, with the same measurements. OPTIONS holds
+# divisor, length (of the input edge in ramps), tail (s), edges and study
+# (1 adds the time at which the output settles, for the settle study).
+proc sutau::deck::point_lines {header vdd cell pin sense levels tag slew load drive options} {
+    variable settle_band
+    set timing [timing $header $slew $load $drive [dict get $options divisor] [dict get $options length] [dict get $options tail]]
     set ramp [dict get $timing ramp]
     set window [dict get $timing window]
     set t1 2e-11
     set stop [expr {$t1 + $window}]
-    set t2 [expr {$stop + $length * $ramp + 1e-9}]
     set settled [expr {$stop - 0.01 * $window}]
     set output [node [sutau::cells::output $cell]]
     set input [node $pin]
@@ -179,33 +251,47 @@ proc sutau::deck::point_lines {header vdd cell pin sense levels tag slew load dr
             lappend lines "alterparam base_$net = $level" "alterparam top_$net = $level"
         }
     }
-    lappend lines "alterparam ramp = $ramp" "alterparam t1 = $t1" "alterparam t2 = $t2" "alterparam cload = [expr {$load * 1e-12}]"
+    lappend lines "alterparam ramp = $ramp" "alterparam t1 = $t1" "alterparam cload = [expr {$load * 1e-12}]"
 
     # A negative unate output falls as the input rises
     foreach input_edge {rise fall} base [list 0 $vdd] top [list $vdd 0] settle {sa sb} {
         set edge [expr {($input_edge eq "rise") == ($sense eq "positive_unate") ? "rise" : "fall"}]
+        if {$edge ni [dict get $options edges]} {
+            continue
+        }
         set input_level [expr {[dict get $header input_threshold_pct_$input_edge] / 100.0 * $vdd}]
         set output_level [expr {[dict get $header output_threshold_pct_$edge] / 100.0 * $vdd}]
         set lower [expr {[dict get $header slew_lower_threshold_pct_$edge] / 100.0 * $vdd}]
         set upper [expr {[dict get $header slew_upper_threshold_pct_$edge] / 100.0 * $vdd}]
         set code [string index $edge 0]
         lappend lines "alterparam base_$input = $base" "alterparam top_$input = $top" reset \
-            [format "tran %.4g %.6g 0 %.4g" [dict get $timing step] $stop [dict get $timing step]] \
+            [format "tran %.4g %.6g 0 %.4g" [dict get $timing step] $stop [dict get $timing step]] [sutau::spice::rusage_line] \
             "meas tran c${code}_$tag trig v($input) val=$input_level $input_edge=1 targ v($output) val=$output_level $edge=1"
         if {$edge eq "rise"} {
             lappend lines "meas tran ${code}t_$tag trig v($output) val=$lower rise=1 targ v($output) val=$upper rise=1"
         } else {
             lappend lines "meas tran ${code}t_$tag trig v($output) val=$upper fall=1 targ v($output) val=$lower fall=1"
         }
-        lappend lines "meas tran ${settle}_$tag find v($output) at=[format %.6g $settled]" "destroy all"
+        lappend lines "meas tran ${settle}_$tag find v($output) at=[format %.6g $settled]"
+        if {[dict get $options study]} {
+            set band [expr {$edge eq "rise" ? (1 - $settle_band) * $vdd : $settle_band * $vdd}]
+            lappend lines "meas tran w${code}_$tag when v($output)=[format %.6g $band] $edge=LAST"
+        }
+        lappend lines "destroy all"
     }
     return $lines
 }
 
-# Deck of one cell: every side-state run over the whole grid
+# Deck of one cell. By default every side-state run over the whole grid;
+# the options narrow it:
+#   points  all, or the {slew_index load_index} points to run
+#   omit    points to leave out
+#   edges   all, or a dict of run index to the output edges it runs on
+#   tail    table (the cell's row of templates/tails.tcl) or a time in s
+#   study   1 to measure when each output settles
 proc sutau::deck::text {cell kit corner flavour netlist header grid args} {
     sutau::kits::check $kit
-    set options [dict merge {drive auto load fet divisor 40 points all} $args]
+    set options [dict merge {drive auto load fet divisor 40 points all omit {} edges all tail table study 0} $args]
     set conditions [sutau::kits::corner $corner]
     set vdd [dict get $conditions vdd]
     set slews [dict get $grid slews]
@@ -213,6 +299,10 @@ proc sutau::deck::text {cell kit corner flavour netlist header grid args} {
     set drive [dict get $options drive]
     if {$drive eq "auto"} {
         set drive [drive $grid]
+    }
+    set tail [dict get $options tail]
+    if {$tail eq "table"} {
+        set tail [expr {$drive eq "" ? 0 : [sutau::deck::tail $flavour $kit $corner $cell]}]
     }
 
     # Every input edge is the kit's driver waveform, not an ideal ramp
@@ -230,29 +320,38 @@ proc sutau::deck::text {cell kit corner flavour netlist header grid args} {
     set ports [instance_ports $netlist $cell {}]
 
     set chosen {}
-    if {[dict get $options points] ne "all"} {
-        foreach point [dict get $options points] {
-            dict set chosen $point 1
-        }
+    foreach point [expr {[dict get $options points] eq "all" ? {} : [dict get $options points]}] {
+        dict set chosen $point 1
     }
+    set omitted {}
+    foreach point [dict get $options omit] {
+        dict set omitted $point 1
+    }
+    set point_options [dict create divisor [dict get $options divisor] length $length tail $tail study [dict get $options study]]
 
     set runs {}
     set index 0
     foreach run [sutau::cells::runs $cell] {
         lassign $run pin sense levels
-        lappend runs "* run $index: $pin $sense, [state_text $levels]"
+        set edges {rise fall}
+        if {[dict get $options edges] ne "all"} {
+            set edges [expr {[dict exists [dict get $options edges] $index] ? [dict get $options edges $index] : {}}]
+        }
+        lappend runs "* run $index: $pin $sense, [state_text $levels], [expr {[llength $edges] ? "output [join $edges { and }]" : "pruned"}]"
+        dict set point_options edges $edges
         foreach slew $slews slew_index [range [llength $slews]] {
             foreach load $loads load_index [range [llength $loads]] {
-                if {[dict get $options points] ne "all" && ![dict exists $chosen [list $slew_index $load_index]]} {
+                set point [list $slew_index $load_index]
+                if {([dict get $options points] ne "all" && ![dict exists $chosen $point]) || [dict exists $omitted $point]
+                        || [llength $edges] == 0} {
                     continue
                 }
                 lappend runs {*}[point_lines $header $vdd $cell $pin $sense $levels ${index}_${slew_index}_$load_index \
-                    $slew $load $drive [dict get $options divisor] $length]
+                    $slew $load $drive $point_options]
             }
         }
         incr index
     }
-
 
     set template [sutau::util::read_file [file join $sutau::root templates arc.sp]]
     return [substitute $template [dict create \
@@ -364,7 +463,8 @@ proc sutau::deck::capacitance_text {cell kit corner flavour netlist driver_netli
     }
 
     lassign [charge_point $grid] slew load
-    set timing [timing $header $slew $load [drive $grid]]
+    variable settle_tail
+    set timing [timing $header $slew $load [drive $grid] 40 1.0 $settle_tail]
     set ramp [dict get $timing ramp]
     # The inv_1 driver's own edge into the pin sets a floor on the window
     set window [expr {max([dict get $timing window], 2 * $ramp + 2e-9)}]
@@ -392,7 +492,7 @@ proc sutau::deck::capacitance_text {cell kit corner flavour netlist driver_netli
             }
         }
         lappend runs "alterparam ramp = $ramp" "alterparam t1 = $t1" "alterparam t2 = $t2" \
-            "alterparam cload = [expr {$load * 1e-12}]" "alterparam ccap = 1e-15" reset $transient
+            "alterparam cload = [expr {$load * 1e-12}]" "alterparam ccap = 1e-15" reset $transient [sutau::spice::rusage_line]
 
         # Charges and the driver's delays into the pin; the driver falls first
         lappend runs "meas tran qr_$tag integ i(v$net) from=$t1 to=$t2" \
@@ -411,7 +511,7 @@ proc sutau::deck::capacitance_text {cell kit corner flavour netlist driver_netli
         # The same driver into the full-swing value and 0.7 of it
         foreach step_name {one two} factor {1 0.7} {
             lappend runs "let cap_$tag = $factor * \$full_$tag" "set cap${step_name}_$tag = \"\$&cap_$tag\"" \
-                "alterparam ccap = \$cap${step_name}_$tag" reset $transient \
+                "alterparam ccap = \$cap${step_name}_$tag" reset $transient [sutau::spice::rusage_line] \
                 "meas tran er${step_name}_$tag trig v(din) val=$half fall=1 targ v(reference) val=$half rise=1" \
                 "meas tran ef${step_name}_$tag trig v(din) val=$half rise=1 targ v(reference) val=$half fall=1" \
                 "set er${step_name}_$tag = \"\$&er${step_name}_$tag\"" \
@@ -423,7 +523,7 @@ proc sutau::deck::capacitance_text {cell kit corner flavour netlist driver_netli
             lappend runs "let eq${edge}_$tag = \$capone_$tag + (\$d${edge}_$tag - \$e${edge}one_$tag) * (\$captwo_$tag - \$capone_$tag) / (\$e${edge}two_$tag - \$e${edge}one_$tag)" \
                 "print eq${edge}_$tag" \
                 "set eq${edge}_$tag = \"\$&eq${edge}_$tag\"" \
-                "alterparam ccap = \$eq${edge}_$tag" reset $transient \
+                "alterparam ccap = \$eq${edge}_$tag" reset $transient [sutau::spice::rusage_line] \
                 "meas tran x${edge}_$tag trig v(din) val=$half $first=1 targ v(reference) val=$half $second=1"
         }
         lappend runs "destroy all"

@@ -47,30 +47,13 @@ proc sutau::effort::chains {sources header} {
         foreach arc [dict get $source arcs] {
             set pin [dict get $arc pin]
             set sense [dict get $arc sense]
-            set candidates {}
-            foreach state [dict get $source states] {
-                if {[dict get $state pin] eq $pin && [dict get $state sense] eq $sense} {
-                    lappend candidates $state
-                }
-            }
-            if {[llength $candidates] == 0} {
-                error "$cell $pin $sense has no side-state tables"
-            }
             foreach fanout $fanouts {
                 set load [expr {$fanout * [dict get $source capacitances $pin rise]}]
                 set estimate [estimate $arc $grid $header $load]
                 set slew [dict get $estimate slew]
                 set chosen {}
-                foreach table {cell_rise cell_fall} {
-                    set best {}
-                    set slowest -Inf
-                    foreach state $candidates {
-                        set delay [sutau::table::lookup $slews $loads [dict get $state tables $table] $slew $load]
-                        if {$delay > $slowest} {
-                            set slowest $delay
-                            set best [dict get $state levels]
-                        }
-                    }
+                foreach edge {rise fall} {
+                    set best [sutau::states::slowest [dict get $source states] $pin $sense $edge $slew $load $grid]
                     if {$best ni $chosen} {
                         lappend chosen $best
                     }
@@ -198,7 +181,7 @@ proc sutau::effort::run_lines {chain timing header vdd circuit} {
     set after s[expr {$measured_stage + 1}]
     set step [dict get $timing step]
     set stop [dict get $timing stop]
-    set lines [list [chain_comment $chain] "source $circuit" [format "tran %.4g %.6g 0 %.4g" $step $stop $step]]
+    set lines [list [chain_comment $chain] "source $circuit" [format "tran %.4g %.6g 0 %.4g" $step $stop $step] [sutau::spice::rusage_line]]
     foreach edge {rise fall} {
         set input_edge [expr {[dict get $chain sense] eq "negative_unate" ? ($edge eq "rise" ? "fall" : "rise") : $edge}]
         set input_level [expr {[dict get $header input_threshold_pct_$input_edge] / 100.0 * $vdd}]

@@ -283,7 +283,7 @@ proc sutau::gridstudy::measure {flavour kit corner cell netlist header drive fol
         set deck [file join $folder round_$round.sp]
         file mkdir $folder
         sutau::util::write_atomic $deck [sutau::deck::text $cell $kit $corner $flavour $netlist $header $wide \
-            drive $drive points $points]
+            drive $drive points $points tail $sutau::deck::settle_tail]
         lassign [sutau::spice::simulate $deck [file join $folder run_$round] $cache] values
         foreach point $points {
             lassign $point slew_index load_index

@@ -35,67 +35,91 @@ proc sutau::liberty::measured {values name source} {
     return [dict get $values $name]
 }
 
-# Tables of one run: cell_rise, cell_fall, rise_transition, fall_transition,
-# in ns, after checking that the output settled at both rails.
-proc sutau::liberty::run_tables {values run sense grid header vdd source} {
-    set derate [dict get $header slew_derate_from_library]
-    set first_rail [expr {$sense eq "negative_unate" ? 0.0 : $vdd}]
-    set second_rail [expr {$vdd - $first_rail}]
-    set tables {cell_rise {} cell_fall {} rise_transition {} fall_transition {}}
-    set slew_index 0
-    foreach slew [dict get $grid slews] {
-        set rows {cell_rise {} cell_fall {} rise_transition {} fall_transition {}}
-        set load_index 0
-        foreach load [dict get $grid loads] {
-            set tag ${run}_${slew_index}_$load_index
-            set where "run $run at slew $slew ns and load $load pF"
-            foreach {name rail} [list sa_$tag $first_rail sb_$tag $second_rail] {
-                check_settled $values $name $rail $vdd output $where $source
-            }
-            dict lappend rows cell_rise [expr {[measured $values cr_$tag $source] * 1e9}]
-            dict lappend rows cell_fall [expr {[measured $values cf_$tag $source] * 1e9}]
-            foreach {table code} {rise_transition rt fall_transition ft} {
-                set time [measured $values ${code}_$tag $source]
+# Tables of one run in ns, after checking that the output settled at its
+# rail: cell_rise and rise_transition for the rise of EDGES, cell_fall and
+# fall_transition for the fall.
+proc sutau::liberty::run_tables {values run sense grid header vdd source {edges {rise fall}}} {
+    set tables {}
+    foreach edge $edges {
+        # The first transient of a point has a rising input
+        set settle [expr {($edge eq "rise") == ($sense eq "positive_unate") ? "sa" : "sb"}]
+        set rail [expr {$edge eq "rise" ? $vdd : 0.0}]
+        set code [string index $edge 0]
+        set delays {}
+        set transitions {}
+        set slew_index 0
+        foreach slew [dict get $grid slews] {
+            set delay_row {}
+            set transition_row {}
+            set load_index 0
+            foreach load [dict get $grid loads] {
+                set tag ${run}_${slew_index}_$load_index
+                set where "run $run at slew $slew ns and load $load pF"
+                check_settled $values ${settle}_$tag $rail $vdd output $where $source
+                lappend delay_row [expr {[measured $values c${code}_$tag $source] * 1e9}]
+                set time [measured $values ${code}t_$tag $source]
                 if {$time <= 0} {
-                    error "$source: $table of $time s is not positive, $where"
+                    error "$source: ${edge}_transition of $time s is not positive, $where"
                 }
-                dict lappend rows $table [sutau::header::table_slew $header [expr {$time * 1e9}]]
+                lappend transition_row [sutau::header::table_slew $header [expr {$time * 1e9}]]
+                incr load_index
             }
-            incr load_index
+            lappend delays $delay_row
+            lappend transitions $transition_row
+            incr slew_index
         }
-        foreach table [dict keys $tables] {
-            dict lappend tables $table [dict get $rows $table]
-        }
-        incr slew_index
+        dict set tables cell_$edge $delays
+        dict set tables ${edge}_transition $transitions
     }
     return $tables
 }
 
-# Arcs of a cell with the worst side state's tables at every point
-proc sutau::liberty::arcs {cell values grid header vdd source} {
+# Arcs of a cell with the worst side state's tables at every point. KEPT
+# maps each run index to the output edges it ran on over the whole grid
+# (all: every run on both).
+proc sutau::liberty::arcs {cell values grid header vdd source {kept all}} {
     set runs [sutau::cells::runs $cell]
     set arcs {}
     set index 0
     foreach arc [sutau::cells::arcs $cell] {
-        set found {cell_rise {} cell_fall {} rise_transition {} fall_transition {}}
-        set run_index 0
-        foreach run $runs {
-            if {[lindex $run 3] == $index} {
-                dict for {table rows} [run_tables $values $run_index [dict get $arc sense] $grid $header $vdd $source] {
-                    dict lappend found $table $rows
+        foreach edge {rise fall} {
+            set delays {}
+            set transitions {}
+            set run_index 0
+            foreach run $runs {
+                if {[lindex $run 3] == $index && ($kept eq "all" || $edge in [dict get $kept $run_index])} {
+                    set tables [run_tables $values $run_index [dict get $arc sense] $grid $header $vdd $source $edge]
+                    lappend delays [dict get $tables cell_$edge]
+                    lappend transitions [dict get $tables ${edge}_transition]
                 }
+                incr run_index
             }
-            incr run_index
-        }
-        foreach delay {cell_rise cell_fall} transition {rise_transition fall_transition} {
-            lassign [sutau::table::slowest_pair [dict get $found $delay] [dict get $found $transition]] delays transitions
-            dict set arc $delay $delays
-            dict set arc $transition $transitions
+            if {[llength $delays] == 0} {
+                error "$source: [dict get $arc pin] [dict get $arc sense] has no side state on the whole grid for its $edge edge"
+            }
+            lassign [sutau::table::slowest_pair $delays $transitions] delay_table transition_table
+            dict set arc cell_$edge $delay_table
+            dict set arc ${edge}_transition $transition_table
         }
         lappend arcs $arc
         incr index
     }
     return $arcs
+}
+
+# Measurements of a cell's arcs: the probe deck's, which run every state at
+# the probe points, and the arc deck's, which runs the rest of the grid for
+# the states kept. Returns {values kept}.
+proc sutau::liberty::pruned_values {cell grid probe_path arc_path} {
+    set probe [sutau::spice::read_cache $probe_path {}]
+    set values [sutau::spice::read_cache $arc_path {}]
+    dict for {name value} $probe {
+        if {[dict exists $values $name]} {
+            error "$arc_path: $name was measured by the probe deck too"
+        }
+        dict set values $name $value
+    }
+    return [list $values [sutau::states::kept $cell $probe $grid $probe_path]]
 }
 
 # Pin capacitance in pF from the capacitance deck, the larger over side
@@ -343,24 +367,26 @@ proc sutau::liberty::merge {name header corner generator kit slews cells_and_fil
 }
 
 # Tables of every side state, worst-state arcs and pin capacitance of one
-# extracted cell, from its characterised runs under BUILD
+# extracted cell, from its characterised runs under BUILD. A state holds the
+# tables of the output edges it ran on over the whole grid.
 proc sutau::liberty::cell_source {build kit corner cell header} {
     set vdd [dict get [sutau::kits::corner $corner] vdd]
     set grid [sutau::deck::grid extracted $kit $corner $cell]
-    set measurements [file join $build meas extracted $kit $corner $cell.meas]
-    set capacitance [file join $build meas extracted $kit $corner $cell.capacitance.meas]
-    set values [sutau::spice::read_cache $measurements {}]
+    set folder [file join $build meas extracted $kit $corner]
+    set measurements [file join $folder $cell.meas]
+    set capacitance [file join $folder $cell.capacitance.meas]
+    lassign [pruned_values $cell $grid [file join $folder $cell.probe.meas] $measurements] values kept
     set states {}
     set index 0
     foreach run [sutau::cells::runs $cell] {
         lassign $run pin sense levels
         lappend states [dict create pin $pin sense $sense levels $levels \
-            tables [sutau::liberty::run_tables $values $index $sense $grid $header $vdd $measurements]]
+            tables [sutau::liberty::run_tables $values $index $sense $grid $header $vdd $measurements [dict get $kept $index]]]
         incr index
     }
     return [dict create \
         netlist [file join $build netlists extracted $kit [sutau::kits::cell $kit $cell].spice] \
         grid $grid states $states \
-        arcs [sutau::liberty::arcs $cell $values $grid $header $vdd $measurements] \
+        arcs [sutau::liberty::arcs $cell $values $grid $header $vdd $measurements $kept] \
         capacitances [sutau::liberty::capacitances $cell [sutau::spice::read_cache $capacitance {}] $vdd $capacitance]]
 }

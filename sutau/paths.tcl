@@ -190,13 +190,11 @@ proc sutau::paths::input_edge {points header slew} {
     return [dict create from $first_value to $second_value start $start_delay ramp $ramp]
 }
 
-# The source line of an input edge, as a behavioural source like the arc
-# decks' inputs
+# The source line of an input edge, a PWL source like the arc decks' inputs
 proc sutau::paths::input_source {name node edge waveform} {
-    set x "((time-[format %.6g [dict get $edge start]])/[format %.6g [dict get $edge ramp]])"
     set from [dict get $edge from]
-    set to [dict get $edge to]
-    return "b$name $node 0 v=[format %.6g $from]+([format %.6g [expr {$to - $from}]])*[sutau::waveform::expression $waveform $x]"
+    set pairs [sutau::waveform::pwl $waveform [dict get $edge start] [dict get $edge ramp] $from [dict get $edge to]]
+    return "v$name $node 0 pwl(0 [format %.6g $from] [join $pairs])"
 }
 
 # Side-input sources of the path's cell in one stage subcircuit, as
@@ -212,30 +210,6 @@ proc sutau::paths::side_sources {body instance} {
         incr index
     }
     return $sources
-}
-
-# The side state whose own table is slowest at the stage's slew and load,
-# among the states of the stage's pin and sense. STATES holds the cell's
-# per-state tables (pin, sense, levels, tables), GRID its axes.
-proc sutau::paths::slowest_state {stage states grid} {
-    set table [expr {[dict get $stage output_edge] eq "rise" ? "cell_rise" : "cell_fall"}]
-    set best {}
-    set slowest -Inf
-    foreach state $states {
-        if {[dict get $state pin] ne [dict get $stage input] || [dict get $state sense] ne [sense $stage]} {
-            continue
-        }
-        set delay [sutau::table::lookup [dict get $grid slews] [dict get $grid loads] \
-            [dict get $state tables $table] [dict get $stage slew] [dict get $stage load]]
-        if {$delay > $slowest} {
-            set slowest $delay
-            set best [dict get $state levels]
-        }
-    }
-    if {$best eq "" && ![info exists delay]} {
-        error "[dict get $stage cell] [dict get $stage input] [sense $stage] has no side-state table"
-    }
-    return $best
 }
 
 # REPAIR
@@ -402,7 +376,7 @@ proc sutau::paths::deck_text {kit corner header netlists paths} {
         lappend lines [dict get $path repaired text] ""
         lappend measures {*}[measure_lines [dict get $path index] [dict get $path repaired] [dict get $path stages] $header $vdd $stop]
     }
-    lappend lines ".control" [format "tran %.4g %.6g 0 %.4g" $step $stop $step] {*}$measures "destroy all" ".endc" ".end"
+    lappend lines ".control" [format "tran %.4g %.6g 0 %.4g" $step $stop $step] [sutau::spice::rusage_line] {*}$measures "destroy all" ".endc" ".end"
     return [join $lines \n]\n
 }
 

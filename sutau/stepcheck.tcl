@@ -173,15 +173,15 @@ proc sutau::stepcheck::read_rows {paths} {
     set rows {}
     foreach path $paths {
         set lines [split [string trim [sutau::util::read_file $path]] \n]
-        if {[lindex $lines 0] ne "kit,cell,corner,point,divisor,reference_divisor,figure,value_ps,reference_ps,difference_pct,difference_ps,pass"} {
+        if {[lindex $lines 0] ne "flavour,kit,cell,corner,point,divisor,reference_divisor,figure,value_ps,reference_ps,difference_pct,difference_ps,pass"} {
             error "$path: not a step benchmark table"
         }
         set number 1
         foreach line [lrange $lines 1 end] {
             incr number
             set fields [split $line ,]
-            lassign $fields kit cell corner point divisor reference figure value settled percent picoseconds pass
-            if {[llength $fields] != 12 || ![regexp {^(c[rf]|[rf]t)_(\d+)_(\d+)_(\d+)$} $figure]
+            lassign $fields flavour kit cell corner point divisor reference figure value settled percent picoseconds pass
+            if {[llength $fields] != 13 || $flavour ni {plain extracted} || ![regexp {^(c[rf]|[rf]t)_(\d+)_(\d+)_(\d+)$} $figure]
                     || $point ni {slow-small fast-large slow-large fast-small middle}
                     || $pass ni {0 1} || ![string is integer -strict $divisor] || ![string is integer -strict $reference]} {
                 error "$path: garbled line $number: $line"
@@ -208,26 +208,26 @@ proc sutau::stepcheck::report {rows} {
     variable candidates
     set groups [dict create]
     foreach row $rows {
-        lassign $row kit cell corner point divisor reference figure value settled percent picoseconds pass
+        lassign $row flavour kit cell corner point divisor reference figure value settled percent picoseconds pass
         set place [dict get {slow-small {slowest slew, smallest load} fast-large {fastest slew, largest load}
             slow-large {slowest slew, largest load} fast-small {fastest slew, smallest load} middle {middle of the grid}} $point]
-        dict lappend groups [list $kit $cell $corner $place $reference] \
+        dict lappend groups [list $flavour $kit $cell $corner $place $reference] \
             [list $divisor $figure $value $settled $percent $picoseconds $pass]
     }
 
     set lines [list "# Step benchmark" "" \
         "Written by scripts/stepcheck_report.tcl (make stepcheck); do not edit." "" \
         "Each cell is simulated at the four corners and the middle point of its grid with the product step cap (one fortieth of the faster of the input ramp and the expected output edge, not below a twentieth of the slower and not above 0.8 ns), and then with the cap halved until two halvings agree in every figure within ${::sutau::stepcheck::settle_pct}% or ${::sutau::stepcheck::settle_ps} ps. The finer of the two is the reference. Every delay and transition of every arc and side state must lie within ${bound_pct}% or ${bound_ps} ps of it. Coarser caps are simulated beside it as candidates for a cheaper rule." "" \
-        "| kit | cell | corner | grid point | figures | reference cap | worst at 1/40 | outside | [join [lmap divisor $candidates {string cat "worst at 1/$divisor | outside"}] { | }] |" \
-        "|[string repeat ---| [expr {8 + 2 * [llength $candidates]}]]"]
+        "| flavour | kit | cell | corner | grid point | figures | reference cap | worst at 1/40 | outside | [join [lmap divisor $candidates {string cat "worst at 1/$divisor | outside"}] { | }] |" \
+        "|[string repeat ---| [expr {9 + 2 * [llength $candidates]}]]"]
     set misses 0
     foreach key [lsort [dict keys $groups]] {
-        lassign $key kit cell corner place reference
-        set cells [list $kit $cell $corner $place [llength [lsearch -all -index 0 [dict get $groups $key] 40]] "1/$reference"]
+        lassign $key flavour kit cell corner place reference
+        set cells [list $flavour $kit $cell $corner $place [llength [lsearch -all -index 0 [dict get $groups $key] 40]] "1/$reference"]
         foreach divisor [concat 40 $candidates] {
             set chosen [lsearch -all -inline -index 0 [dict get $groups $key] $divisor]
             if {[llength $chosen] == 0} {
-                error "$kit $cell $corner: no figures at one ${divisor}th of the step"
+                error "$flavour $kit $cell $corner: no figures at one ${divisor}th of the step"
             }
             set compared [lmap item $chosen {lassign $item divisor figure value settled percent picoseconds pass; list $figure $value $settled $percent $picoseconds $pass}]
             lassign [worst $compared] figure value settled percent picoseconds

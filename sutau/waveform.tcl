@@ -68,31 +68,34 @@ proc sutau::waveform::length {points} {
     return [lindex $points end 0]
 }
 
-# The share of the swing done at X ideal ramps after the edge starts, as an
-# expression of X: linear between the points, 0 before and 1 after
-proc sutau::waveform::expression {points x} {
-    set text 1
-    for {set index [expr {[llength $points] - 1}]} {$index > 0} {incr index -1} {
-        lassign [lindex $points [expr {$index - 1}]] before_time before_share
-        lassign [lindex $points $index] time share
-        set slope [format %.6g [expr {($share - $before_share) / ($time - $before_time)}]]
-        set text "($x<$time ? $before_share+($x-$before_time)*$slope : $text)"
+# Breakpoints of one edge from FROM to TO as PWL time and value pairs. The
+# edge starts at START and each unit of the waveform's time is RAMP long.
+# START and RAMP are numbers in s or the names of deck parameters, which
+# are then evaluated at every reset.
+proc sutau::waveform::pwl {points start ramp from to} {
+    set numeric [expr {[sutau::util::is_number $start] && [sutau::util::is_number $ramp]}]
+    set pairs {}
+    foreach point $points {
+        lassign $point time share
+        if {$numeric} {
+            lappend pairs [format %.6g [expr {$start + $time * $ramp}]]
+        } elseif {$time == 0} {
+            lappend pairs '$start'
+        } else {
+            lappend pairs "'$start+$time*$ramp'"
+        }
+        lappend pairs [format %.6g [expr {$from + $share * ($to - $from)}]]
     }
-    return "($x<=0 ? 0 : $text)"
+    return $pairs
 }
 
-# Sources of a deck's inputs with shaped edges: one behavioural source
-# gives the shared edge from 0 to 1 and back (up from t1, down from t2, each
-# RAMP times the waveform's times long), and each input follows it from its
-# base level to its top through a linear controlled source. A behavioural
-# source, because ngspice stopped a transient on the many breakpoints of the
-# same edge as a PWL source (timestep too small at the 20% point of a
-# 0.78 ns ramp into hd a21oi_1 B1); one for all inputs, because each costs
-# its expression at every step (an o22ai_1 deck took 18% longer with four).
+# Sources of a deck's inputs with shaped edges: one PWL source gives the
+# shared edge from 0 to 1 from t1, and each input follows it from its base
+# level to its top through a linear controlled source, so a falling input
+# has base above top. One source for all inputs keeps a single set of
+# breakpoints in every transient.
 proc sutau::waveform::sources {nets points} {
-    set up [expression $points "((time-t1)/ramp)"]
-    set down [expression $points "((time-t2)/ramp)"]
-    set lines [list "bwave wave 0 v=$up-$down"]
+    set lines [list "vwave wave 0 pwl(0 0 [join [pwl $points t1 ramp 0 1]])"]
     foreach net $nets {
         lappend lines "v${net}_base ${net}_base 0 'base_$net'" "e$net $net ${net}_base wave 0 'top_$net-base_$net'"
     }
@@ -135,7 +138,7 @@ proc sutau::waveform::deck_text {kit corner netlist} {
         "vdd vpwr 0 $vdd" "vss vgnd 0 0" \
         "vin in 0 pwl(0 0 2e-11 0 [expr {2e-11 + $ramp}] $vdd $t2 $vdd [expr {$t2 + $ramp}] 0)" \
         {*}$lines "" \
-        ".control" "tran 2.5e-13 $stop 0 2.5e-13" {*}$measures ".endc" ".end"] \n]\n
+        ".control" "tran 2.5e-13 $stop 0 2.5e-13" [sutau::spice::rusage_line] {*}$measures ".endc" ".end"] \n]\n
 }
 
 # The normalised edge from the measured crossings: each share's time in

@@ -10,7 +10,7 @@ vdd vpwr 0 ${vdd}
 vss vgnd 0 0
 
 * STIMULUS
-.param ramp=1e-10 t1=2e-11 t2=2e-9 cload=1e-15
+.param ramp=1e-10 t1=2e-11 cload=1e-15
 ${sources}
 
 * CELL

@@ -15,6 +15,7 @@ ${ring}
 
 .control
 tran ${step} ${stop} 0 ${step}
+rusage trantime tranpoints rejected
 ${measures}
 .endc
 .end

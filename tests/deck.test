@@ -26,20 +26,20 @@ foreach kit {hd hdll} {
     set headers($kit) [sutau::header::read $kit]
     set netlists($kit) [file join $scratch $kit inv_1.spice]
     sutau::netlist::write $kit inv_1 $netlists($kit)
-    set decks($kit) [sutau::deck::text inv_1 $kit tt_025C_1v80 plain $netlists($kit) $headers($kit) $grid]
+    set decks($kit) [sutau::deck::text inv_1 $kit tt_025C_1v80 plain $netlists($kit) $headers($kit) $grid tail 0.05e-9]
 }
 
-# Settings of every transient in a deck, in order: {ramp t1 t2 load step stop base top}
+# Settings of every transient in a deck, in order: {ramp t1 load step stop base top}
 proc points {text} {
     set found {}
     foreach line [split $text \n] {
-        if {[regexp {^alterparam (ramp|t1|t2|cload|base_a|top_a) = (\S+)$} $line -> name value]} {
+        if {[regexp {^alterparam (ramp|t1|cload|base_a|top_a) = (\S+)$} $line -> name value]} {
             dict set point $name $value
         } elseif {[regexp {^tran (\S+) (\S+) 0 (\S+)$} $line -> step stop cap]} {
             if {$step ne $cap} {
                 error "step $step and cap $cap differ"
             }
-            lappend found [list [dict get $point ramp] [dict get $point t1] [dict get $point t2] \
+            lappend found [list [dict get $point ramp] [dict get $point t1] \
                 [dict get $point cload] $step $stop [dict get $point base_a] [dict get $point top_a]]
         }
     }
@@ -57,7 +57,7 @@ test deck-1.2 {the hdll deck sets 25 C} {
 } 1
 
 test deck-1.3 {a deck at tt_060C_1v80 sets 60 C} {
-    set text [sutau::deck::text inv_1 hd tt_060C_1v80 plain $netlists(hd) $headers(hd) $grid]
+    set text [sutau::deck::text inv_1 hd tt_060C_1v80 plain $netlists(hd) $headers(hd) $grid tail 0.05e-9]
     list [regexp -all -line {^\.temp 60$} $text] [regexp -all -line {^\.temp} $text]
 } {1 1}
 
@@ -89,17 +89,17 @@ test deck-2.3 {the 1.5 ns points: 2.5 ns in hd, 1.875 ns in hdll} -body {
 } -match close -result {2.5e-9 2.5e-9 2.5e-9 2.5e-9 1.875e-9 1.875e-9 1.875e-9 1.875e-9}
 
 test deck-2.4 {loads in farads, load index fastest} -body {
-    lmap point [points $decks(hd)] {lindex $point 3}
+    lmap point [points $decks(hd)] {lindex $point 2}
 } -match close -result {1e-15 1e-15 1e-14 1e-14 1e-15 1e-15 1e-14 1e-14}
 
 test deck-2.5 {the input rises in the first transient of a point and falls in the second} {
-    lmap point [lrange [points $decks(hd)] 0 1] {lrange $point 6 7}
+    lmap point [lrange [points $decks(hd)] 0 1] {lrange $point 5 6}
 } {{0 1.8} {1.8 0}}
 
 test deck-2.6 {buf_1: a rising input measures the rising output and settles high} {
     set netlist [file join $scratch hd buf_1.spice]
     sutau::netlist::write hd buf_1 $netlist
-    set text [sutau::deck::text buf_1 hd tt_025C_1v80 plain $netlist $headers(hd) $grid]
+    set text [sutau::deck::text buf_1 hd tt_025C_1v80 plain $netlist $headers(hd) $grid tail 0.05e-9]
     set lines [split $text \n]
     set start [lsearch $lines "tran *"]
     set end [lsearch -start $start $lines reset]
@@ -111,19 +111,19 @@ test deck-2.6 {buf_1: a rising input measures the rising output and settles high
 
 test deck-3.1 {hd, 0.3 ns and 1 fF: ramp 0.5 ns, edge 0.25 ns, so the step is 0.25 ns / 40} -body {
     dict values [sutau::deck::timing $headers(hd) 0.3 0.001 $drive]
-} -match close -result {5e-10 1.85e-9 6.25e-12}
+} -match close -result {5e-10 1.25e-9 6.25e-12}
 
 test deck-3.2 {hd, 0.3 ns and 10 fF: edge 2.5 ns, so the ramp sets the step} -body {
     dict values [sutau::deck::timing $headers(hd) 0.3 0.01 $drive]
-} -match close -result {5e-10 8.6e-9 1.25e-11}
+} -match close -result {5e-10 8.0e-9 1.25e-11}
 
 test deck-3.3 {hd, 1.5 ns and 1 fF: the edge sets the step} -body {
     dict values [sutau::deck::timing $headers(hd) 1.5 0.001 $drive]
-} -match close -result {2.5e-9 3.85e-9 6.25e-12}
+} -match close -result {2.5e-9 3.25e-9 6.25e-12}
 
 test deck-3.4 {hdll, 0.3 ns and 1 fF: ramp 0.375 ns, edge 0.1875 ns} -body {
     dict values [sutau::deck::timing $headers(hdll) 0.3 0.001 $drive]
-} -match close -result {3.75e-10 1.5375e-9 4.6875e-12}
+} -match close -result {3.75e-10 0.9375e-9 4.6875e-12}
 
 test deck-3.5 {no drive: the ramp alone sets the step, 10 ns of settling} -body {
     dict values [sutau::deck::timing $headers(hd) 0.3 0.001 ""]
@@ -133,8 +133,8 @@ test deck-3.6 {the step cap of every hd transient is the one timing gives} {
     set wrong {}
     foreach point [points $decks(hd)] slew $slew_order load $load_order {
         set step [format %.4g [dict get [sutau::deck::timing $headers(hd) $slew $load $drive] step]]
-        if {[lindex $point 4] ne $step} {
-            lappend wrong "$slew $load: [lindex $point 4] for $step"
+        if {[lindex $point 3] ne $step} {
+            lappend wrong "$slew $load: [lindex $point 3] for $step"
         }
     }
     set wrong
@@ -144,15 +144,15 @@ test deck-3.7 {the step cap of every hdll transient is the one timing gives} {
     set wrong {}
     foreach point [points $decks(hdll)] slew $slew_order load $load_order {
         set step [format %.4g [dict get [sutau::deck::timing $headers(hdll) $slew $load $drive] step]]
-        if {[lindex $point 4] ne $step} {
-            lappend wrong "$slew $load: [lindex $point 4] for $step"
+        if {[lindex $point 3] ne $step} {
+            lappend wrong "$slew $load: [lindex $point 3] for $step"
         }
     }
     set wrong
 } {}
 
 test deck-3.8 {hd step caps against a hand calculation} -body {
-    lmap point [points $decks(hd)] {lindex $point 4}
+    lmap point [points $decks(hd)] {lindex $point 3}
 } -match close -result {6.25e-12 6.25e-12 1.25e-11 1.25e-11 6.25e-12 6.25e-12 2e-11 2e-11}
 
 test deck-3.8a {the step cap stops at 20 ps, just past 0.8 ns of edge and ramp, and follows them just short of it} -body {
@@ -178,15 +178,15 @@ test deck-3.8e {with no drive known the step follows the ramp alone} -body {
     dict get [sutau::deck::timing $headers(hd) 0.01 0.01 ""] step
 } -match close -result [expr {0.01 / 0.6 * 1e-9 / 40}]
 
-test deck-3.9 {each transient stops one window after t1, before the unused second edge} {
+test deck-3.9 {each transient stops one window after t1} {
     set wrong {}
     foreach kit {hd hdll} {
         foreach point [points $decks($kit)] slew $slew_order load $load_order {
-            lassign $point ramp t1 t2 cload step stop
+            lassign $point ramp t1 cload step stop
             set length [sutau::waveform::length [sutau::waveform::shape $kit]]
-            set window [dict get [sutau::deck::timing $headers($kit) $slew $load $drive 40 $length] window]
-            if {abs($stop - $t1 - $window) > 1e-5 * $window || $t2 <= $stop} {
-                lappend wrong "$kit $slew $load: t1 $t1 t2 $t2 stop $stop window $window"
+            set window [dict get [sutau::deck::timing $headers($kit) $slew $load $drive 40 $length 0.05e-9] window]
+            if {abs($stop - $t1 - $window) > 1e-5 * $window} {
+                lappend wrong "$kit $slew $load: t1 $t1 stop $stop window $window"
             }
         }
     }
@@ -194,14 +194,16 @@ test deck-3.9 {each transient stops one window after t1, before the unused secon
 } {}
 
 # The hd driver waveform is 1.702 ramps long, so at 0.3 ns (a 0.5 ns ramp)
-# the input edge takes 0.851 ns where an ideal ramp took 0.5 ns.
-test deck-3.10 {hd stop times against a hand calculation: 0.02 ns plus one window} -body {
-    lmap point [points $decks(hd)] {lindex $point 5}
-} -match close -result {2.221e-9 2.221e-9 8.971e-9 8.971e-9 5.625e-9 5.625e-9 1.2375e-8 1.2375e-8}
+# the input edge takes 0.851 ns where an ideal ramp took 0.5 ns. At 1 fF
+# the expected edge is 150 ns/pF x 0.001 pF / 0.6 = 0.25 ns, so the window
+# is 0.851 + 3 x 0.25 + 0.05 = 1.651 ns and the stop 1.671 ns.
+test deck-3.10 {hd stop times against a hand calculation: 0.02 ns plus one window with a 0.05 ns tail} -body {
+    lmap point [points $decks(hd)] {lindex $point 4}
+} -match close -result {1.671e-9 1.671e-9 8.421e-9 8.421e-9 5.075e-9 5.075e-9 1.1825e-8 1.1825e-8}
 
 test deck-3.11 {the output levels are taken in the last 1% of the window} -body {
     regexp -all -inline -line {^meas tran s[ab]_0_0_0 find v\(y\) at=(\S+)$} $decks(hd)
-} -result {{meas tran sa_0_0_0 find v(y) at=2.19899e-09} 2.19899e-09 {meas tran sb_0_0_0 find v(y) at=2.19899e-09} 2.19899e-09}
+} -result {{meas tran sa_0_0_0 find v(y) at=1.65449e-09} 1.65449e-09 {meas tran sb_0_0_0 find v(y) at=1.65449e-09} 1.65449e-09}
 
 test deck-3.12 {every point measures both delays, both slews and both levels} {
     sutau::spice::expected_names $decks(hd)
@@ -337,12 +339,116 @@ test deck-9.1 {a 60 C deck sets .temp 60 and a 25 C deck .temp 25, and their cac
     set temperatures {}
     foreach corner {tt_025C_1v80 tt_060C_1v80} {
         set path [file join $scratch $corner.sp]
-        sutau::util::write_atomic $path [sutau::deck::text inv_1 hd $corner plain $netlists(hd) $headers(hd) $grid]
+        sutau::util::write_atomic $path [sutau::deck::text inv_1 hd $corner plain $netlists(hd) $headers(hd) $grid tail 0.05e-9]
         lappend temperatures {*}[regexp -all -inline -line {^\.temp.*$} [sutau::util::read_file $path]]
         lappend keys [sutau::spice::key $path]
     }
     list $temperatures [expr {[lindex $keys 0] ne [lindex $keys 1]}]
 } {{{.temp 25} {.temp 60}} 1}
+
+# SETTLE TAILS
+
+test deck-10.1 {the tail of a cell, in seconds} -body {
+    sutau::deck::tail plain hd tt_025C_1v80 inv_2 [file join $cases tails.tcl]
+} -match close -result 3e-10
+
+test deck-10.2 {a cell without a tail fails} -body {
+    sutau::deck::tail plain hd tt_025C_1v80 nor2_1 [file join $cases tails.tcl]
+} -returnCodes error -match glob -result {*tails.tcl: no tail for nor2_1 in plain hd tt_025C_1v80 (make tails writes it)}
+
+test deck-10.3 {two tails for one cell fail} -body {
+    sutau::deck::tail plain hd tt_025C_1v80 inv_4 [file join $cases tails.tcl]
+} -returnCodes error -match glob -result {*tails.tcl: two tails for inv_4 in plain hd tt_025C_1v80}
+
+test deck-10.4 {a negative tail fails} -body {
+    sutau::deck::tail plain hd tt_025C_1v80 inv_8 [file join $cases tails.tcl]
+} -returnCodes error -match glob -result {*tails.tcl: the tail of inv_8 in plain hd tt_025C_1v80 is '-0.1', not a time}
+
+test deck-10.5 {a garbled tail fails} -body {
+    sutau::deck::tail plain hd tt_025C_1v80 buf_1 [file join $cases tails.tcl]
+} -returnCodes error -match glob -result {*tails.tcl: the tail of buf_1 in plain hd tt_025C_1v80 is '0.1ns', not a time}
+
+test deck-10.6 {a row without a time fails} -body {
+    sutau::deck::tail plain hd tt_025C_1v80 nand2_1 [file join $cases tails_short_row.tcl]
+} -returnCodes error -match glob -result {*tails_short_row.tcl: tail row 'plain hd tt_025C_1v80 nand2_1' needs flavour, kit, corner, cell and a time in ns}
+
+test deck-10.7 {the tail lengthens every window by itself} -body {
+    set short [sutau::deck::timing $headers(hd) 0.3 0.001 $drive 40 1.0 0]
+    set long [sutau::deck::timing $headers(hd) 0.3 0.001 $drive 40 1.0 0.25e-9]
+    list [expr {[dict get $long window] - [dict get $short window]}] [expr {[dict get $long step] - [dict get $short step]}]
+} -match close -result {0.25e-9 0}
+
+# The study measures when the output enters its band. At 0.3 ns and 1 fF in
+# hd the bare window is 1.702 x 0.5 + 3 x 0.25 = 1.601 ns; an output
+# settled at 1.8 ns from t1 = 0.02 ns needs 1.78 / 0.99 - 1.601 = 0.1970 ns,
+# so 0.1970 x 1.25 + 0.01 = 0.2563 ns, rounded up to 0.26 ns.
+test deck-10.8 {the tail a study needs, against a hand calculation} -body {
+    set one {slews {0.3} loads {0.001}}
+    set values {wf_0_0_0 1.8e-9 wr_0_0_0 1.0e-9}
+    sutau::deck::needed_tail inv_1 $one $headers(hd) $values $drive 1.702 case
+} -match close -result 2.6e-10
+
+test deck-10.9 {the latest settling output sets the tail, in both orders} -body {
+    set one {slews {0.3} loads {0.001}}
+    list [sutau::deck::needed_tail inv_1 $one $headers(hd) {wf_0_0_0 1.8e-9 wr_0_0_0 1.0e-9} $drive 1.702 case] \
+        [sutau::deck::needed_tail inv_1 $one $headers(hd) {wf_0_0_0 1.0e-9 wr_0_0_0 1.8e-9} $drive 1.702 case]
+} -match close -result {2.6e-10 2.6e-10}
+
+test deck-10.10 {a study without settle times fails} -body {
+    sutau::deck::needed_tail inv_1 {slews {0.3} loads {0.001}} $headers(hd) {cf_0_0_0 1e-11} $drive 1.702 case
+} -returnCodes error -result {case: no settle time measured}
+
+test deck-10.11 {a garbled settle time fails} -body {
+    sutau::deck::needed_tail inv_1 {slews {0.3} loads {0.001}} $headers(hd) {wf_0_0_0 failed} $drive 1.702 case
+} -returnCodes error -result {case: wf_0_0_0 is 'failed', not a time}
+
+test deck-10.12 {a study deck measures when each output enters its 2% band} {
+    set text [sutau::deck::text inv_1 hd tt_025C_1v80 plain $netlists(hd) $headers(hd) {slews {0.3} loads {0.001}} tail 0.6e-9 study 1]
+    regexp -all -inline -line {^meas tran w.*$} $text
+} {{meas tran wf_0_0_0 when v(y)=0.036 fall=LAST} {meas tran wr_0_0_0 when v(y)=1.764 rise=LAST}}
+
+# PRUNED DECKS
+
+proc transients {text} {
+    set found {}
+    set run {}
+    foreach line [split $text \n] {
+        if {[regexp {^meas tran c([rf])_(\d+)_(\d+)_(\d+) } $line -> edge run slew load]} {
+            lappend found "$run $slew $load $edge"
+        }
+    }
+    return $found
+}
+
+test deck-11.1 {a probe deck runs the chosen points only} {
+    set text [sutau::deck::text inv_1 hd tt_025C_1v80 plain $netlists(hd) $headers(hd) $grid tail 0.05e-9 points {{0 0} {1 1}}]
+    transients $text
+} {{0 0 0 f} {0 0 0 r} {0 1 1 f} {0 1 1 r}}
+
+test deck-11.2 {an arc deck leaves the probe points out} {
+    set text [sutau::deck::text inv_1 hd tt_025C_1v80 plain $netlists(hd) $headers(hd) $grid tail 0.05e-9 omit {{0 0} {1 1}}]
+    transients $text
+} {{0 0 1 f} {0 0 1 r} {0 1 0 f} {0 1 0 r}}
+
+test deck-11.3 {a run keeps only the output edges it is given, and one given none runs nothing} {
+    set netlist [file join $scratch hd a21oi_1.spice]
+    sutau::netlist::write hd a21oi_1 $netlist
+    set one {slews {0.3} loads {0.001}}
+    set text [sutau::deck::text a21oi_1 hd tt_025C_1v80 plain $netlist $headers(hd) $one tail 0.05e-9 \
+        edges {0 {rise fall} 1 {} 2 rise 3 fall 4 {}}]
+    list [transients $text] [regexp -all -line {^\* run 1: .*, pruned$} $text]
+} {{{0 0 0 f} {0 0 0 r} {2 0 0 r} {3 0 0 f}} 1}
+
+test deck-11.4 {every transient is followed by ngspice's count of its time and steps} {
+    set lines [split $decks(hd) \n]
+    set missing 0
+    foreach index [lsearch -all $lines "tran *"] {
+        if {[lindex $lines [expr {$index + 1}]] ne [sutau::spice::rusage_line]} {
+            incr missing
+        }
+    }
+    list [llength [lsearch -all $lines "tran *"]] $missing
+} {8 0}
 
 file delete -force $scratch
 cleanupTests

@@ -381,7 +381,7 @@ test effort-12.3 {a state slowest on both edges gives one chain a fanout, first 
 
 test effort-12.4 {an arc without side-state tables fails} -body {
     sutau::effort::chains [a21oi_source {}] $table_header
-} -returnCodes error -result {a21oi_1 B1 negative_unate has no side-state tables}
+} -returnCodes error -result {B1 negative_unate has no side-state table of cell_rise}
 
 # MEASUREMENT LINES
 

@@ -182,6 +182,51 @@ test liberty-2.4 {an unsettled B1 state fails the cell} -body {
     sutau::liberty::arcs a21oi_1 $values $grid $headers(hd) $vdd case
 } -returnCodes error -result {case: output at 0.5 V, not settled at 0.0 V, run 3 at slew 0.3 ns and load 0.001 pF}
 
+# The second B1 state ran on the whole grid for its fall only: rise comes
+# from the first and third states, 100, 121, 150 and 170 ps, with the
+# transitions of those states (60, 91, 80, 130 ps); fall as before
+test liberty-2.5 {a pruned run adds nothing to the edge it was not kept for} -body {
+    set kept {0 {rise fall} 1 {rise fall} 2 {rise fall} 3 fall 4 {rise fall}}
+    set values [dict remove [a21oi_values $b1_times] cr_3_1_1 rt_3_1_1]
+    tables_of [lindex [sutau::liberty::arcs a21oi_1 $values $grid $headers(hd) $vdd case $kept] 2]
+} -match close -result {
+    {{0.1 0.121} {0.15 0.17}}
+    {{0.055 0.061} {0.075 0.085}}
+    {{0.06 0.091} {0.08 0.13}}
+    {{0.031 0.049} {0.045 0.07}}
+}
+
+test liberty-2.6 {an arc with no state kept for an edge fails} -body {
+    set kept {0 {rise fall} 1 {rise fall} 2 fall 3 fall 4 fall}
+    sutau::liberty::arcs a21oi_1 [a21oi_values $b1_times] $grid $headers(hd) $vdd case $kept
+} -returnCodes error -result {case: B1 negative_unate has no side state on the whole grid for its rise edge}
+
+test liberty-2.7 {a kept run missing a point fails} -body {
+    set kept {0 {rise fall} 1 {rise fall} 2 {rise fall} 3 fall 4 {rise fall}}
+    set values [dict remove [a21oi_values $b1_times] cf_3_1_1]
+    sutau::liberty::arcs a21oi_1 $values $grid $headers(hd) $vdd case $kept
+} -returnCodes error -result {case: measurement cf_3_1_1 is missing}
+
+# inv_1 on the 2x2 grid, where every point is a probe point, so the arc
+# deck measures nothing of its own
+test liberty-2.8 {the probe deck's and the arc deck's measurements are merged} -body {
+    sutau::spice::write_cache [file join $scratch probe.meas] $inv
+    sutau::spice::write_cache [file join $scratch arc.meas] {}
+    lassign [sutau::liberty::pruned_values inv_1 $grid [file join $scratch probe.meas] [file join $scratch arc.meas]] values kept
+    list [dict size $values] $kept
+} -result {24 {0 {rise fall}}}
+
+test liberty-2.9 {a measurement taken by both decks fails} -body {
+    sutau::spice::write_cache [file join $scratch probe.meas] $inv
+    sutau::spice::write_cache [file join $scratch arc.meas] {cr_0_0_0 1e-10}
+    sutau::liberty::pruned_values inv_1 $grid [file join $scratch probe.meas] [file join $scratch arc.meas]
+} -returnCodes error -match glob -result {*arc.meas: cr_0_0_0 was measured by the probe deck too}
+
+test liberty-2.10 {an output not settled at the end of its transient names the cell's file and the point} -body {
+    set values [dict replace $inv sb_0_1_1 1.7]
+    sutau::liberty::arcs inv_1 $values $grid $headers(hd) $vdd build/meas/extracted/hd/tt_025C_1v80/inv_1.meas
+} -returnCodes error -result {build/meas/extracted/hd/tt_025C_1v80/inv_1.meas: output at 1.7 V, not settled at 1.8 V, run 0 at slew 1.5 ns and load 0.01 pF}
+
 # CAPACITANCES
 
 # One charge run at 1.8 V: 2 fF rising and 3 fF falling on the ramp and

@@ -98,25 +98,25 @@ test stepcheck-3.7 {the share of the bound is the smaller of the two, as either 
 
 proc table {name lines} {
     set path [file join $::scratch $name.csv]
-    sutau::util::write_atomic $path "kit,cell,corner,point,divisor,reference_divisor,figure,value_ps,reference_ps,difference_pct,difference_ps,pass\n[join $lines \n]\n"
+    sutau::util::write_atomic $path "flavour,kit,cell,corner,point,divisor,reference_divisor,figure,value_ps,reference_ps,difference_pct,difference_ps,pass\n[join $lines \n]\n"
     return $path
 }
 
 test stepcheck-4.1 {only product-cap figures outside the bound count as misses} {
     set path [table counted {
-        hd,inv_1,tt_060C_1v80,slow-small,40,160,cr_0_6_0,100.0,100.1,-0.1,-0.1,1
-        hd,inv_1,tt_060C_1v80,slow-small,40,160,cf_0_0_6,100.0,101.0,-0.99,-1.0,0
-        hd,inv_1,tt_060C_1v80,slow-small,20,160,cr_0_6_0,100.0,103.0,-2.9,-3.0,0
-        hd,inv_1,tt_060C_1v80,slow-small,20,160,cf_0_0_6,100.0,101.0,-0.99,-1.0,0
-        hd,inv_1,tt_060C_1v80,slow-small,10,160,cr_0_6_0,100.0,103.0,-2.9,-3.0,0
-        hd,inv_1,tt_060C_1v80,slow-small,10,160,cf_0_0_6,100.0,101.0,-0.99,-1.0,0
+        extracted,hd,inv_1,tt_060C_1v80,slow-small,40,160,cr_0_6_0,100.0,100.1,-0.1,-0.1,1
+        extracted,hd,inv_1,tt_060C_1v80,slow-small,40,160,cf_0_0_6,100.0,101.0,-0.99,-1.0,0
+        extracted,hd,inv_1,tt_060C_1v80,slow-small,20,160,cr_0_6_0,100.0,103.0,-2.9,-3.0,0
+        extracted,hd,inv_1,tt_060C_1v80,slow-small,20,160,cf_0_0_6,100.0,101.0,-0.99,-1.0,0
+        extracted,hd,inv_1,tt_060C_1v80,slow-small,10,160,cr_0_6_0,100.0,103.0,-2.9,-3.0,0
+        extracted,hd,inv_1,tt_060C_1v80,slow-small,10,160,cf_0_0_6,100.0,101.0,-0.99,-1.0,0
     }]
     lindex [sutau::stepcheck::report [sutau::stepcheck::read_rows [list $path]]] 1
 } 1
 
 test stepcheck-4.2 {a garbled line fails with the file named} -body {
-    sutau::stepcheck::read_rows [list [table garbled {hd,inv_1,tt_060C_1v80,slow-small,40,160,cr_0_6_0,100.0,abc,-0.1,-0.1,1}]]
-} -returnCodes error -match glob -result {*garbled.csv: garbled line 2: hd,inv_1,tt_060C_1v80,slow-small,40,160,cr_0_6_0,100.0,abc,-0.1,-0.1,1}
+    sutau::stepcheck::read_rows [list [table garbled {extracted,hd,inv_1,tt_060C_1v80,slow-small,40,160,cr_0_6_0,100.0,abc,-0.1,-0.1,1}]]
+} -returnCodes error -match glob -result {*garbled.csv: garbled line 2: extracted,hd,inv_1,tt_060C_1v80,slow-small,40,160,cr_0_6_0,100.0,abc,-0.1,-0.1,1}
 
 test stepcheck-4.3 {a table without figures fails} -body {
     sutau::stepcheck::read_rows [list [table empty {}]]
