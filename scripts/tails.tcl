@@ -21,6 +21,11 @@ proc study {flavour kit corner cell netlist header output} {
                 [expr {$needed * 1e9}] [expr {$tail * 1e9}] $rerun]
             return
         }
+
+        # Only an output that never entered its band calls for a longer tail
+        if {![regexp {measurements failed: (w[rf]_\d+_\d+_\d+ \(failed\)(, )?)+$} $result]} {
+            error $result
+        }
         puts stderr "$cell: $result; doubling the tail"
         set tail [expr {2 * $tail}]
     }

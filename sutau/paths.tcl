@@ -190,11 +190,13 @@ proc sutau::paths::input_edge {points header slew} {
     return [dict create from $first_value to $second_value start $start_delay ramp $ramp]
 }
 
-# The source line of an input edge, a PWL source like the arc decks' inputs
+# The source line of an input edge, as a behavioural source like the arc
+# decks' inputs
 proc sutau::paths::input_source {name node edge waveform} {
+    set x "((time-[format %.6g [dict get $edge start]])/[format %.6g [dict get $edge ramp]])"
     set from [dict get $edge from]
-    set pairs [sutau::waveform::pwl $waveform [dict get $edge start] [dict get $edge ramp] $from [dict get $edge to]]
-    return "v$name $node 0 pwl(0 [format %.6g $from] [join $pairs])"
+    set to [dict get $edge to]
+    return "b$name $node 0 v=[format %.6g $from]+([format %.6g [expr {$to - $from}]])*[sutau::waveform::expression $waveform $x]"
 }
 
 # Side-input sources of the path's cell in one stage subcircuit, as

@@ -68,34 +68,32 @@ proc sutau::waveform::length {points} {
     return [lindex $points end 0]
 }
 
-# Breakpoints of one edge from FROM to TO as PWL time and value pairs. The
-# edge starts at START and each unit of the waveform's time is RAMP long.
-# START and RAMP are numbers in s or the names of deck parameters, which
-# are then evaluated at every reset.
-proc sutau::waveform::pwl {points start ramp from to} {
-    set numeric [expr {[sutau::util::is_number $start] && [sutau::util::is_number $ramp]}]
-    set pairs {}
-    foreach point $points {
-        lassign $point time share
-        if {$numeric} {
-            lappend pairs [format %.6g [expr {$start + $time * $ramp}]]
-        } elseif {$time == 0} {
-            lappend pairs '$start'
-        } else {
-            lappend pairs "'$start+$time*$ramp'"
-        }
-        lappend pairs [format %.6g [expr {$from + $share * ($to - $from)}]]
+# The share of the swing done at X ideal ramps after the edge starts, as an
+# expression of X: linear between the points, 0 before and 1 after
+proc sutau::waveform::expression {points x} {
+    set text 1
+    for {set index [expr {[llength $points] - 1}]} {$index > 0} {incr index -1} {
+        lassign [lindex $points [expr {$index - 1}]] before_time before_share
+        lassign [lindex $points $index] time share
+        set slope [format %.6g [expr {($share - $before_share) / ($time - $before_time)}]]
+        set text "($x<$time ? $before_share+($x-$before_time)*$slope : $text)"
     }
-    return $pairs
+    return "($x<=0 ? 0 : $text)"
 }
 
-# Sources of a deck's inputs with shaped edges: one PWL source gives the
-# shared edge from 0 to 1 from t1, and each input follows it from its base
-# level to its top through a linear controlled source, so a falling input
-# has base above top. One source for all inputs keeps a single set of
-# breakpoints in every transient.
+# Sources of a deck's inputs with shaped edges: one behavioural source
+# gives the shared edge from 0 to 1 from t1, RAMP times the waveform's times
+# long, and each input follows it from its base level to its top through a
+# linear controlled source, so a falling input has base above top. A
+# behavioural source, because ngspice stops a transient at a corner of the
+# same edge as a PWL source, on both edges of one point (hd a21oi_1 B1
+# with A1 low and A2 high, a 0.7775 ns ramp into 1.138 fF at 25 C: "timestep
+# too small" at the 20% corner, 0.242287 ns, with a step of 1.28e-24 s,
+# also with each input its own PWL source). One source for all inputs,
+# because each costs its expression at every step (an o22ai_1 deck took 18%
+# longer with four).
 proc sutau::waveform::sources {nets points} {
-    set lines [list "vwave wave 0 pwl(0 0 [join [pwl $points t1 ramp 0 1]])"]
+    set lines [list "bwave wave 0 v=[expression $points "((time-t1)/ramp)"]"]
     foreach net $nets {
         lappend lines "v${net}_base ${net}_base 0 'base_$net'" "e$net $net ${net}_base wave 0 'top_$net-base_$net'"
     }

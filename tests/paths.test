@@ -110,20 +110,17 @@ test paths-3.4 {a garbled source line fails} -body {
 
 # A 0.1 ns transition is a 0.1 x 0.75 / 0.6 = 0.125 ns ramp in hdll and
 # 0.1 x 1.0 / 0.6 = 0.1667 ns in hd, where write_path_spice ramps over
-# 0.1667 ns in both. The source's breakpoints are read here, and its 20% and
-# 80% crossings, interpolated between them, must lie 0.6 ramps apart.
+# 0.1667 ns in both. The source's expression is evaluated here at every
+# 0.01 ps for its 20% and 80% crossings, which must lie 0.6 ramps apart.
 proc crossing {line share} {
-    regexp {pwl\((.*)\)$} $line -> pairs
-    set from [lindex $pairs 1]
-    set to [lindex $pairs end]
-    set level [expr {$from + $share * ($to - $from)}]
-    set previous {}
-    foreach {time value} $pairs {
-        if {$previous ne "" && ($value - $level) * ($to - $from) >= 0} {
-            lassign $previous before_time before_value
-            return [expr {$before_time + ($level - $before_value) / ($value - $before_value) * ($time - $before_time)}]
+    regexp {v=(.*)$} $line -> expression
+    set from [expr [string map {time 0.0} $expression]]
+    set to [expr [string map {time 1e-9} $expression]]
+    for {set step 0} {$step < 100000} {incr step} {
+        set value [expr [string map [list time [expr {$step * 1e-14}]] $expression]]
+        if {($value - $from) / ($to - $from) >= $share} {
+            return [expr {$step * 1e-14}]
         }
-        set previous [list $time $value]
     }
     error "no crossing of $share"
 }

@@ -39,35 +39,36 @@ test waveform-1.6 {a waveform that does not end at the full swing fails} -body {
     sutau::waveform::shape hd [waveforms "waveform hd {{0 0} {1 0.5} {2 0.9}}\n"]
 } -returnCodes error -match glob -result {*a waveform runs from {0 0} to a share of 1}
 
-# PWL SOURCES
+# EXPRESSION
 
-test waveform-2.1 {numeric breakpoints scale the waveform's times by the ramp from the start} {
-    sutau::waveform::pwl {{0 0} {1 0.5} {2 1}} 2e-11 1e-10 1.8 0
-} {2e-11 1.8 1.2e-10 0.9 2.2e-10 0}
+# On {0 0} {1 0.5} {2 1}: half the first step is a quarter of the swing,
+# half the second three quarters
+test waveform-2.1 {the source expression is linear between points, 0 before and 1 after} {
+    set expression [sutau::waveform::expression {{0 0} {1 0.5} {2 1}} x]
+    lmap x {-1 0 0.5 1.5 2 3} {expr [string map [list x $x] $expression]}
+} {0 0 0.25 0.75 1 1}
 
-test waveform-2.2 {breakpoints of deck parameters are expressions of them} {
-    sutau::waveform::pwl {{0 0} {0.5 0.25} {2 1}} t1 ramp 0 1
-} {'t1' 0 't1+0.5*ramp' 0.25 't1+2*ramp' 1}
-
-# The hd edge of a 0.1 ns table slew is a ramp of 0.1 / 0.6 ns; its 20% and
-# 80% crossings must lie 0.6 ramps, 0.1 ns, apart
-test waveform-2.3 {the hd source crosses 20% and 80% 0.1 ns apart at a 0.1 ns table slew} {
-    set pairs [sutau::waveform::pwl [sutau::waveform::shape hd] 0 [expr {0.1e-9 / 0.6}] 0 1]
+test waveform-2.2 {the hd waveform crosses 20% and 80% 0.6 ramps apart} {
+    set points [sutau::waveform::shape hd]
+    set expression [sutau::waveform::expression $points x]
     set crossings {}
     foreach share {0.2 0.8} {
-        foreach {time value} $pairs {
-            if {$value == $share} {
-                lappend crossings $time
+        for {set step 0} {$step < 4000} {incr step} {
+            if {[expr [string map [list x [expr {$step / 1000.0}]] $expression]] >= $share} {
+                lappend crossings [expr {$step / 1000.0}]
+                break
             }
         }
     }
-    format %.4f [expr {([lindex $crossings 1] - [lindex $crossings 0]) * 1e9}]
-} 0.1000
+    format %.3f [expr {[lindex $crossings 1] - [lindex $crossings 0]}]
+} 0.600
 
-test waveform-2.4 {the deck source starts at t1 and holds one edge from 0 to 1} {
+test waveform-2.3 {the deck source holds the one edge from 0 to 1, starting at t1} {
     set lines [sutau::waveform::sources {a} {{0 0} {1 0.5} {2 1}}]
-    list [lindex $lines 0] [lrange $lines 1 end]
-} {{vwave wave 0 pwl(0 0 't1' 0 't1+1*ramp' 0.5 't1+2*ramp' 1)} {{va_base a_base 0 'base_a'} {ea a a_base wave 0 'top_a-base_a'}}}
+    regexp {^bwave wave 0 v=(.*)$} [lindex $lines 0] -> expression
+    set values [lmap time {0 2e-11 1.2e-10 2.2e-10 1e-9} {format %.6f [expr [string map [list time $time t1 2e-11 ramp 1e-10] $expression]]}]
+    list $values [lrange $lines 1 end]
+} {{0.000000 0.000000 0.500000 1.000000 1.000000} {{va_base a_base 0 'base_a'} {ea a a_base wave 0 'top_a-base_a'}}}
 
 # FROM CROSSINGS
 
