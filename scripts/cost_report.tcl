@@ -70,13 +70,14 @@ sutau::util::main {
     }
 
     # WRITE
-    set figure_heads {transients timepoints "timepoints per transient" "most in one transient" rejected "transient CPU seconds"}
+    set figure_heads {transients timepoints "timepoints per transient" "most in one transient" rejected "transient seconds"}
     set text {}
-    lappend text "<!-- Written by scripts/cost_report.tcl (make cost); do not edit. -->" "# Simulation cost" "" \
+    lappend text "# Simulation cost" "" "Written by scripts/cost_report.tcl (make cost); do not edit." "" \
         "Every tran line of a deck is followed by `[sutau::spice::rusage_line]`, and the figures ngspice prints there\
-        are summed per deck. Timepoints are the points ngspice accepted and rejected points are steps it tried and\
-        cut back. The seconds are ngspice's own transient analysis time, so circuit loading and the measurements are\
-        not in them. A deck answered from the cache shows the figures of the run that filled the cache." ""
+        are summed per deck. Timepoints are the points ngspice accepted, and rejected points are steps it tried and\
+        cut back. The seconds are ngspice's own transient analysis time, without circuit loading and measurements.\
+        It counts time the process waited for a core as well, so it depends on the machine's load, and the\
+        timepoints do not. A deck answered from the cache shows the figures of the run that filled the cache." ""
     set zero {transients 0 seconds 0 timepoints 0 rejected 0 most 0}
     set totals {}
     foreach {kind form} $kinds {

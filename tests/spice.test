@@ -18,23 +18,13 @@ proc edited {text from to} {
     return $edited
 }
 
-# A deck whose writer does not yet put the rusage line after its tran
-# lines gets it here
-proc with_rusage {text} {
-    if {[string first [sutau::spice::rusage_line] $text] >= 0} {
-        return $text
-    }
-    regsub -all -line {^\s*tran\s.*$} $text "&\n[sutau::spice::rusage_line]" text
-    return $text
-}
-
 # Small inverter deck in its own folder
 set grid {slews {0.3 1.5} loads {0.001 0.01}}
 set header [sutau::header::read hd]
 set netlist [file join $scratch netlist inv_1.spice]
 sutau::netlist::write hd inv_1 $netlist
 set deck [file join $scratch deck inv_1.sp]
-sutau::util::write_atomic $deck [with_rusage [sutau::deck::text inv_1 hd tt_025C_1v80 plain $netlist $header $grid]]
+sutau::util::write_atomic $deck [sutau::deck::text inv_1 hd tt_025C_1v80 plain $netlist $header $grid tail 0.05e-9]
 set cache [file join $scratch cache]
 set run [file join $scratch run]
 
@@ -202,7 +192,7 @@ test spice-4.3 {the key comes back when the netlist does} {
 
 test spice-4.4 {decks at 25 C and 60 C have different keys} {
     set warm [file join $scratch deck inv_1_060C.sp]
-    sutau::util::write_atomic $warm [sutau::deck::text inv_1 hd tt_060C_1v80 plain $netlist $header $grid]
+    sutau::util::write_atomic $warm [sutau::deck::text inv_1 hd tt_060C_1v80 plain $netlist $header $grid tail 0.05e-9]
     expr {[sutau::spice::key $warm] ne $key}
 } 1
 
@@ -439,8 +429,8 @@ set made_up [file join $cases cost meas plain hd tt_025C_1v80]
 # 3 rejected, 0.625 s.
 test spice-9.1 {the report of two made-up decks gives their rows and sums} {
     set lines [cost_report [file join $scratch report cost.md] [file join $made_up nand2_1.cost] [file join $made_up inv_1.cost]]
-    list [lindex $lines 0] [lsearch -inline -all -glob $lines {| plain *}] [lsearch -inline -all -glob $lines {| * decks | 2 |*}]
-} {{<!-- Written by scripts/cost_report.tcl (make cost); do not edit. -->} {{| plain | hd | tt_025C_1v80 | inv_1 | 4 | 12000 | 3000.0 | 3500 | 3 | 0.125 |} {| plain | hd | tt_025C_1v80 | nand2_1 | 8 | 20000 | 2500.0 | 3000 | 0 | 0.500 |}} {{| Arc decks | 2 | 12 | 32000 | 2666.7 | 3500 | 3 | 0.625 |} {| all decks | 2 | 12 | 32000 | 2666.7 | 3500 | 3 | 0.625 |}}}
+    list [lindex $lines 2] [lsearch -inline -all -glob $lines {| plain *}] [lsearch -inline -all -glob $lines {| * decks | 2 |*}]
+} {{Written by scripts/cost_report.tcl (make cost); do not edit.} {{| plain | hd | tt_025C_1v80 | inv_1 | 4 | 12000 | 3000.0 | 3500 | 3 | 0.125 |} {| plain | hd | tt_025C_1v80 | nand2_1 | 8 | 20000 | 2500.0 | 3000 | 0 | 0.500 |}} {{| Arc decks | 2 | 12 | 32000 | 2666.7 | 3500 | 3 | 0.625 |} {| all decks | 2 | 12 | 32000 | 2666.7 | 3500 | 3 | 0.625 |}}}
 
 test spice-9.2 {the larger most in the second row is the total's most} {
     set swapped [file join $scratch swapped meas plain hd tt_025C_1v80]
