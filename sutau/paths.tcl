@@ -177,14 +177,19 @@ proc sutau::paths::deck_parts {text source} {
 }
 
 # The input source rebuilt as the kit's driver waveform (WAVEFORM), whose
-# ideal ramp is slew x derate / (upper - lower): write_path_spice ramps
-# over slew / (upper - lower) and ignores the derate. The edge starts after
+# ideal ramp is slew x derate / (upper - lower). write_path_spice writes the
+# library's normalized_driver_waveform where it has one, and otherwise
+# ramps over slew / (upper - lower) and ignores the derate; either way the
+# edge runs from the first point's level to the last one's. The edge starts after
 # start_delay. Returns the source's level before and after the edge, its
 # start and its ideal ramp in s.
 proc sutau::paths::input_edge {points header slew} {
     variable start_delay
     lassign [lindex $points 0] first_time first_value
-    lassign [lindex $points 1] second_time second_value
+    lassign [lindex $points end] second_time second_value
+    if {$second_value == $first_value} {
+        error "the input source stays at $first_value V"
+    }
     set edge [expr {$second_value > $first_value ? "rise" : "fall"}]
     set ramp [expr {[sutau::header::ramp $header $slew $edge] * 1e-9}]
     return [dict create from $first_value to $second_value start $start_delay ramp $ramp]

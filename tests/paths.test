@@ -139,6 +139,17 @@ test paths-4.3 {a rising source runs from 0 to the supply} {
     list [dict get $edge from] [dict get $edge to]
 } {0 1.8}
 
+# With the library's driver waveform declared, write_path_spice writes its
+# points, and the first two can stand at the same level
+test paths-4.4 {a source of the declared waveform falls from its first level to its last} {
+    set edge [sutau::paths::input_edge {{0 1.8} {0 1.8} {2.925e-12 1.782} {6.7e-11 0.9} {2.2e-10 0}} $headers(hdll) 0.1]
+    list [dict get $edge from] [dict get $edge to] [format %.1f [expr {[dict get $edge ramp] * 1e12}]]
+} {1.8 0 125.0}
+
+test paths-4.5 {a source that never moves fails} -body {
+    sutau::paths::input_edge {{0 1.8} {1e-10 1.8}} $headers(hd) 0.1
+} -returnCodes error -result {the input source stays at 1.8 V}
+
 # WORST FIGURES AND BOUNDS
 
 proc path_row {error} {
