@@ -492,5 +492,30 @@ test liberty-6.16 {rise thresholds spanning less than the fall thresholds fail} 
     sutau::liberty::waveform_text hd [dict replace $headers(hd) slew_lower_threshold_pct_rise 20.1] {0.1}
 } -returnCodes error -result {rise and fall slew thresholds span different shares, so one driver waveform cannot serve both edges}
 
+# The declared waveform against the deck's own source: at a table slew of
+# 0.1 ns, the deck's behavioural source, evaluated at each declared time
+# after t1, must stand at the declared share of the swing
+foreach kit {hd hdll} {
+    test liberty-7.$kit "$kit: the declared waveform at 0.1 ns is the arc deck's source at that slew" {
+        set netlist [file join $scratch $kit inv_1.spice]
+        sutau::netlist::write $kit inv_1 $netlist
+        set deck [sutau::deck::text inv_1 $kit tt_025C_1v80 plain $netlist $headers($kit) {slews {0.1} loads {0.001}} tail 0.05e-9]
+        regexp -line {^alterparam ramp = (\S+)$} $deck -> ramp
+        regexp -line {^alterparam t1 = (\S+)$} $deck -> t1
+        regexp -line {^bwave wave 0 v=(.*)$} $deck -> expression
+        set group [sutau::liberty::waveform_text $kit $headers($kit) {0.1}]
+        regexp {index_2 \("([^"]+)"\);\s+values \("([^"]+)"\)} $group -> shares times
+        set wrong {}
+        foreach share [split $shares ,] time [split $times ,] {
+            set at [expr {$t1 + $time * 1e-9}]
+            set value [expr [string map [list time $at t1 $t1 ramp $ramp] $expression]]
+            if {abs($value - $share) > 1e-4} {
+                lappend wrong "[string trim $time] ns: $value for $share"
+            }
+        }
+        list [llength [split $shares ,]] $wrong
+    } {17 {}}
+}
+
 file delete -force $scratch
 cleanupTests
