@@ -2,8 +2,8 @@ namespace eval sutau::effort {
     variable fanouts {1 2 3 4 5 6 8}
     variable fitted {1 2 4 8}
     variable held_out {3 5 6}
-    variable stages 7
-    variable measured_stage 4
+    variable before 3           ;# chain stages ahead of the measured one
+    variable after 3            ;# and behind it
     variable ring_stages 5
     variable class_limit 10.0   ;# percent, worst held-out error of any arc of a class
     variable ring_limit 5.0     ;# percent, ring period against 10 tau (1 + p_inv)
@@ -116,14 +116,33 @@ proc sutau::effort::estimate {arc grid header load} {
         fast_edge [tcl::mathfunc::min {*}$edges] slow_edge [tcl::mathfunc::max {*}$edges]]
 }
 
+# Stages before and after the measured one, from the options before and
+# after over the package defaults. The first stage is driven by an ideal
+# ramp and the settle check looks at the stage after, so each needs one.
+proc sutau::effort::shape {options} {
+    variable before
+    variable after
+    set shape [dict create before $before after $after]
+    foreach name {before after} {
+        if {[dict exists $options $name]} {
+            dict set shape $name [dict get $options $name]
+        }
+        set count [dict get $shape $name]
+        if {![string is integer -strict $count] || $count < 1} {
+            error "a chain needs at least one stage $name the measured one, not '$count'"
+        }
+    }
+    return $shape
+}
+
 # Ramp, second input edge, stop time and step of one chain, in seconds. The
 # step follows the faster output edge as in the arc decks. The input is a
-# pulse: the second edge follows once the first has settled at stage four,
-# so two waves travel the chain, and the run ends once the second has
-# settled at stage five.
-proc sutau::effort::timing {estimate header} {
+# pulse: the second edge follows once the first has settled at the measured
+# stage, so two waves travel the chain, and the run ends once the second has
+# settled at the stage after it.
+proc sutau::effort::timing {estimate header args} {
     variable margin
-    variable measured_stage
+    set measured_stage [expr {[dict get [shape $args] before] + 1}]
     set delay [dict get $estimate delay]
     set slow [dict get $estimate slow_edge]
     set ramp [expr {[sutau::header::ramp $header [dict get $estimate slew] rise] * 1e-9}]
@@ -152,13 +171,14 @@ proc sutau::effort::chain_comment {chain} {
 }
 
 # Instances of one chain: every stage drives the next and FANOUT - 1 dummy
-# copies of the same pin, and stage STAGES drives a last copy as its next
+# copies of the same pin, and the last stage drives a last copy as its next
 # stage. The dummies of a stage are identical and see the same node, so one
 # copy stands for them all: a 0 V source senses its input current and a
 # current-controlled source draws FANOUT - 2 times that current from the
 # stage output too.
-proc sutau::effort::chain_lines {chain kit netlist} {
-    variable stages
+proc sutau::effort::chain_lines {chain kit netlist args} {
+    set shape [shape $args]
+    set stages [expr {[dict get $shape before] + 1 + [dict get $shape after]}]
     set cell [dict get $chain cell]
     set pin [dict get $chain pin]
     set levels [dict get $chain levels]
@@ -185,13 +205,12 @@ proc sutau::effort::chain_lines {chain kit netlist} {
     return $lines
 }
 
-# Stage-four delays of both output edges, the input slew of each, and the
-# settle levels of stage four before the second input edge and of stage
-# five at the end. Stage four stands at the supply after the first wave in
-# both senses. Each chain is its own circuit, read from CIRCUIT and removed
-# once measured.
-proc sutau::effort::run_lines {chain timing header vdd circuit} {
-    variable measured_stage
+# Measured-stage delays of both output edges, the input slew of each, and
+# the settle levels of the measured stage before the second input edge and
+# of the stage after it at the end. Each chain is its own circuit, read
+# from CIRCUIT and removed once measured.
+proc sutau::effort::run_lines {chain timing header vdd circuit args} {
+    set measured_stage [expr {[dict get [shape $args] before] + 1}]
     set index [dict get $chain index]
     set before s[expr {$measured_stage - 1}]
     set stage s$measured_stage
@@ -224,9 +243,10 @@ proc sutau::effort::run_lines {chain timing header vdd circuit} {
 # FOLDER. A deck that held every chain in .if blocks was parsed whole at
 # every reset: 3.85 GB and 19.7 s for the 42 hd mux2i_1 chains.
 proc sutau::effort::chain_text {kit corner header sources folder args} {
-    variable stages
     variable fanouts
     set options [dict merge {load fet} $args]
+    set shape [shape $options]
+    set stages [expr {[dict get $shape before] + 1 + [dict get $shape after]}]
     set conditions [sutau::kits::corner $corner]
     set vdd [dict get $conditions vdd]
     set template [sutau::util::read_file [file join $sutau::root templates chain.sp]]
@@ -236,14 +256,14 @@ proc sutau::effort::chain_text {kit corner header sources folder args} {
     foreach chain [chains $sources $header] {
         set cell [dict get $chain cell]
         set netlist [dict get $sources $cell netlist]
-        set timing [timing [dict get $chain estimate] $header]
+        set timing [timing [dict get $chain estimate] $header {*}$shape]
         set circuit [file join [file normalize $folder] [dict get $chain index].sp]
         dict set circuits $circuit [sutau::deck::substitute $template [dict create \
             kit $kit corner $corner chain [string range [chain_comment $chain] 2 end] \
             models $models netlist [file normalize $netlist] temperature [dict get $conditions temperature] vdd $vdd \
             ramp [dict get $timing ramp] t1 [dict get $timing t1] t2 [dict get $timing t2] \
-            instances [join [chain_lines $chain $kit $netlist] \n]]]
-        lappend runs {*}[run_lines $chain $timing $header $vdd $circuit]
+            instances [join [chain_lines $chain $kit $netlist {*}$shape] \n]]]
+        lappend runs {*}[run_lines $chain $timing $header $vdd $circuit {*}$shape]
     }
     set cells [join [dict keys $sources] {, }]
     set text [join [list "* $kit $corner effort chains of $cells, $stages stages at fanouts [join $fanouts {, }]" \
@@ -290,18 +310,21 @@ proc sutau::effort::ring_text {kit corner netlist estimate args} {
 
 # MEASURED CHAINS
 
-# Stage-four delays and input slews of every chain in ps, after the settle
+# Measured-stage delays and input slews of every chain in ps, after the settle
 # checks. Returns a list of chain dicts with rise, fall, rise_slew and
 # fall_slew added; a slew is the table slew of the input edge that causes
 # that output edge.
-proc sutau::effort::measured {chains values header vdd source} {
+proc sutau::effort::measured {chains values header vdd source args} {
     variable settle_fraction
+    set measured_stage [expr {[dict get [shape $args] before] + 1}]
     set result {}
     foreach chain $chains {
         set index [dict get $chain index]
         set where "chain $index ([dict get $chain cell] [dict get $chain pin], fanout [dict get $chain fanout])"
-        set late_rail [expr {[dict get $chain sense] eq "negative_unate" ? $vdd : 0.0}]
-        foreach {name rail} [list sa_$index $vdd sb_$index $late_rail] {
+        set sense [dict get $chain sense]
+        set early_rail [rail $sense $measured_stage first $vdd]
+        set late_rail [rail $sense [expr {$measured_stage + 1}] second $vdd]
+        foreach {name rail} [list sa_$index $early_rail sb_$index $late_rail] {
             set level [value $values $name $source]
             if {abs($level - $rail) > $settle_fraction * $vdd} {
                 error "$source: $where stands at $level V in $name, not settled at $rail V"
@@ -323,6 +346,16 @@ proc sutau::effort::measured {chains values header vdd source} {
         lappend result $chain
     }
     return $result
+}
+
+# Level of the output of STAGE once the first wave (input high) or the
+# second (input low again) has passed
+proc sutau::effort::rail {sense stage wave vdd} {
+    set high [expr {$wave eq "first"}]
+    if {$sense eq "negative_unate" && $stage % 2} {
+        set high [expr {!$high}]
+    }
+    return [expr {$high ? $vdd : 0.0}]
 }
 
 proc sutau::effort::value {values name source} {
