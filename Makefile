@@ -55,7 +55,7 @@ extracted_netlists = $(foreach kit,$(KITS),$(foreach cell,$(TWINS_$(kit)),$(BUIL
 
 # STEPS
 
-.PHONY: all twins headers netlists decks simulate liberty merge effort map place paths predict report reports samples grids waveforms stepcheck check test signoff clean
+.PHONY: all twins headers netlists decks simulate liberty merge effort map place paths predict report reports samples grids waveforms stepcheck chainstudy check test signoff clean
 all: merge effort map place paths predict report
 
 twins: $(BUILD)/twins.mk
@@ -286,6 +286,14 @@ stepcheck: $(stepcheck_tables)
 
 $(BUILD)/stepcheck/%.csv: $$(call netlist_of,$$*) $$(call header_of,$$*) templates/arc.sp templates/grids.tcl templates/waveforms.tcl scripts/stepcheck.tcl $(PACKAGE)
 	$(TCLSH) scripts/stepcheck.tcl $(subst /, ,$*) $(call netlist_of,$*) $(call header_of,$*) $@
+
+# CHAIN STAGE STUDY (not part of CI; writes reports/chainstudy.md)
+
+# The chains read the tables of the built tree CHAINSTUDY_BASE, which may be
+# another worktree's build; decks, cache and times stay under our own.
+CHAINSTUDY_BASE ?= $(BUILD)
+chainstudy:
+	$(TCLSH) scripts/chainstudy.tcl $(CHAINSTUDY_BASE) $(BUILD)/chainstudy "$(EFFORT_CORNERS)" $(foreach kit,$(KITS),$(addprefix $(kit)/,$(call cells_of,$(kit))))
 
 # CHECKS
 

@@ -402,4 +402,133 @@ test effort-13.3 {a non-inverting chain must end low at stage five} -body {
     sutau::effort::measured [list $chain] {cr_0 4e-11 cf_0 4e-11 ir_0 2e-11 if_0 2e-11 sa_0 1.8 sb_0 1.8} $header 1.8 case
 } -returnCodes error -result {case: chain 0 (buf_1 A, fanout 1) stands at 1.8 V in sb_0, not settled at 0.0 V}
 
+# CHAIN SHAPE
+
+set inv [dict create index 0 cell inv_1 pin A sense negative_unate levels {} fanout 2]
+set inv_timing {ramp 5e-11 t1 2e-11 t2 1e-9 stop 2e-9 step 1e-12}
+
+proc stage_nodes {lines} {
+    lmap line [lsearch -all -inline -regexp $lines {^x0_\d+ }] {lindex $line end-1}
+}
+
+test effort-14.1 {the default chain has seven stages, a last copy and stage four measured} {
+    set lines [sutau::effort::chain_lines $inv hd [file join $cases chain_inv.spice]]
+    list [stage_nodes $lines] [lsearch -all -inline -regexp [sutau::effort::run_lines $inv $inv_timing $header 1.8 chain.sp] {^meas tran (cr|sa|sb)_}]
+} {{s1 s2 s3 s4 s5 s6 s7 s8} {{meas tran cr_0 trig v(s3) val=0.9 fall=1 targ v(s4) val=0.9 rise=1} {meas tran sa_0 find v(s4) at=1e-09} {meas tran sb_0 find v(s5) at=1.99e-09}}}
+
+test effort-14.2 {three stages before and after written out give the default lines} {
+    set netlist [file join $cases chain_inv.spice]
+    list [expr {[sutau::effort::chain_lines $inv hd $netlist before 3 after 3] eq [sutau::effort::chain_lines $inv hd $netlist]}] \
+        [expr {[sutau::effort::run_lines $inv $inv_timing $header 1.8 chain.sp before 3 after 3] eq [sutau::effort::run_lines $inv $inv_timing $header 1.8 chain.sp]}] \
+        [expr {[sutau::effort::timing {slew 0.05 delay 3e-11 fast_edge 4e-11 slow_edge 6e-11} $header before 3 after 3]
+            eq [sutau::effort::timing {slew 0.05 delay 3e-11 fast_edge 4e-11 slow_edge 6e-11} $header]}]
+} {1 1 1}
+
+test effort-14.3 {one stage before and after: three stages, a last copy and stage two measured} {
+    set lines [sutau::effort::chain_lines $inv hd [file join $cases chain_inv.spice] before 1 after 1]
+    list [stage_nodes $lines] [llength [lsearch -all -regexp $lines {^x0_\d+_dummy}]] \
+        [lsearch -all -inline -regexp [sutau::effort::run_lines $inv $inv_timing $header 1.8 chain.sp before 1 after 1] {^meas tran (cr|if|sa|sb)_}]
+} {{s1 s2 s3 s4} 3 {{meas tran cr_0 trig v(s1) val=0.9 fall=1 targ v(s2) val=0.9 rise=1} {meas tran if_0 trig v(s1) val=0.36000000000000004 rise=1 targ v(s1) val=1.4400000000000002 rise=1} {meas tran sa_0 find v(s2) at=1e-09} {meas tran sb_0 find v(s3) at=1.99e-09}}}
+
+# A 0.03 ns slew at 20 to 80% is a 50 ps ramp, so with a 10 ps delay and
+# a 12 ps slow edge the second edge comes at 20 + 50 + 1.3 (4 x 10 + 12) =
+# 137.6 ps by default and 20 + 50 + 1.3 (2 x 10 + 12) = 111.6 ps with one
+# stage before the measured one.
+test effort-14.4 {the second edge waits for the measured stage} {
+    set estimate {slew 0.03 delay 1e-11 fast_edge 8e-12 slow_edge 1.2e-11}
+    lmap shape {{} {before 1 after 1}} {format %.4g [dict get [sutau::effort::timing $estimate $header {*}$shape] t2]}
+} {1.376e-10 1.116e-10}
+
+test effort-14.5 {an inverting chain measured at stage three settles low, then low at stage four} {
+    set chain [lindex [sutau::effort::measured $one [dict merge $good {sa_0 0.01 sb_0 0.02}] $header 1.8 case before 2 after 1] 0]
+    format %.3f [dict get $chain rise]
+} 44.000
+
+test effort-14.6 {stage three of an inverting chain left at the supply fails} -body {
+    sutau::effort::measured $one $good $header 1.8 case before 2 after 2
+} -returnCodes error -result {case: chain 0 (inv_1 A, fanout 1) stands at 1.8 V in sa_0, not settled at 0.0 V}
+
+test effort-14.7 {a chain without a stage after the measured one fails} -body {
+    sutau::effort::chain_lines $inv hd [file join $cases chain_inv.spice] before 2 after 0
+} -returnCodes error -result {a chain needs at least one stage after the measured one, not '0'}
+
+# CHAIN STAGE STUDY
+
+test effort-15.1 {0.49% and 0.51 ps over 100 ps is within, 0.51% is past} {
+    lmap value {100.49 100.51 99.51 99.49} {dict get [sutau::chainstudy::difference $value 100] within}
+} {1 0 1 0}
+
+test effort-15.2 {0.19 ps over 20 ps is within, 0.21 ps is past} {
+    lmap value {20.19 20.21 19.81 19.79} {dict get [sutau::chainstudy::difference $value 20] within}
+} {1 0 1 0}
+
+test effort-15.3 {a difference is signed in ps and percent} {
+    set difference [sutau::chainstudy::difference 99 100]
+    list [format %.3f [dict get $difference ps]] [format %.3f [dict get $difference pct]] [format %.3f [dict get $difference share]]
+} {-1.000 -1.000 2.000}
+
+proc study_row {cell value reference} {
+    return [dict merge [dict create cell $cell] [sutau::chainstudy::difference $value $reference]]
+}
+
+test effort-15.4 {the worst row, greater share first} {
+    dict get [sutau::chainstudy::worst [list [study_row inv_1 99.4 100] [study_row nand2_1 100.3 100]]] cell
+} inv_1
+
+test effort-15.5 {the worst row, greater share second} {
+    dict get [sutau::chainstudy::worst [list [study_row nand2_1 100.3 100] [study_row inv_1 99.4 100]]] cell
+} inv_1
+
+test effort-15.6 {the cheapest passing candidate, in either order, and the reference when none passes} {
+    set cheap {{1 1} {outside 0 cpu 10.0} {2 1} {outside 0 cpu 12.0} {2 2} {outside 3 cpu 9.0}}
+    set dear {{2 2} {outside 3 cpu 9.0} {2 1} {outside 0 cpu 12.0} {1 1} {outside 0 cpu 10.0}}
+    list [sutau::chainstudy::adopted $cheap] [sutau::chainstudy::adopted $dear] [sutau::chainstudy::adopted {{1 1} {outside 1 cpu 1.0}}]
+} {{1 1} {1 1} {3 3}}
+
+set study_deck "* hd tt_025C_1v80 effort chains of inv_1, 3 stages at fanouts 1\n* chain 0: inv_1 A negative_unate, no side input, fanout 1\n"
+
+test effort-15.7 {the study reads delays of a settled chain} {
+    set chain [lindex [sutau::chainstudy::delays $study_deck {cr_0 4.4e-11 cf_0 3.1e-11 ir_0 2.1e-11 if_0 4.0e-11 sa_0 1.8 sb_0 1.8} $header 1.8 {1 1} case] 0]
+    list [format %.3f [dict get $chain rise]] [format %.3f [dict get $chain fall]]
+} {44.000 31.000}
+
+test effort-15.8 {a missing measurement fails the study} -body {
+    sutau::chainstudy::delays $study_deck {cr_0 4.4e-11 ir_0 2.1e-11 if_0 4.0e-11 sa_0 1.8 sb_0 1.8} $header 1.8 {1 1} case
+} -returnCodes error -result {case: chain measurement cf_0 is missing}
+
+test effort-15.9 {a garbled measurement fails the study} -body {
+    sutau::chainstudy::delays $study_deck {cr_0 4.4e-11 cf_0 3.1e-1x ir_0 2.1e-11 if_0 4.0e-11 sa_0 1.8 sb_0 1.8} $header 1.8 {1 1} case
+} -returnCodes error -result {case: chain measurement cf_0 is '3.1e-1x', not a number}
+
+test effort-15.10 {a garbled delay fails the comparison} -body {
+    sutau::chainstudy::difference failed 100
+} -returnCodes error -result {delay 'failed' is not a number}
+
+test effort-15.11 {a candidate chain of another fanout fails the comparison} -body {
+    set reference [list [dict merge [lindex $one 0] {rise 44 fall 31}]]
+    set candidate [list [dict merge [lindex $one 0] {fanout 2 rise 44 fall 31}]]
+    sutau::chainstudy::compare $reference $candidate case
+} -returnCodes error -result {case: chain 0 has fanout 2, the reference 1}
+
+test effort-15.12 {a candidate with a chain missing fails the comparison} -body {
+    set reference [list [dict merge [lindex $one 0] {rise 44 fall 31}]]
+    sutau::chainstudy::compare $reference {} case
+} -returnCodes error -result {case: 0 chains against 1 in the reference}
+
+test effort-15.13 {the load-only deck still reads every circuit} {
+    sutau::chainstudy::load_only "* title\n.control\nsource a.sp\ntran 1e-12 1e-9 0 1e-12\nmeas tran cr_0 find v(s1) at=1e-9\ndestroy all\nremcirc\n.endc"
+} "* title\n.control\nsource a.sp\ndestroy all\nremcirc\n.endc"
+
+test effort-15.14 {a failed run fails the workers once the others finish} -body {
+    sutau::chainstudy::pool [list {echo first} {sh -c {echo broken; exit 3}} {echo third}] 2
+} -returnCodes error -result {1 of 3 runs failed: sh -c {echo broken; exit 3}: broken}
+
+test effort-15.15 {workers give their outputs in command order} {
+    lmap output [sutau::chainstudy::pool [list {sh -c {sleep 0.2; echo slow}} {echo quick}] 2] {string trim $output}
+} {slow quick}
+
+test effort-15.16 {a garbled time record fails} -body {
+    sutau::chainstudy::read_time [makeFile "Command terminated by signal 9" time.txt]
+} -returnCodes error -match glob -result {*: cannot read a time from 'Command terminated by signal 9'}
+
 cleanupTests
