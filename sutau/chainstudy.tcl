@@ -2,7 +2,7 @@ namespace eval sutau::chainstudy {
     variable bound_pct 0.5
     variable bound_ps 0.2
     variable reference {3 3}            ;# stages before and after the measured one
-    variable candidates {{2 2} {2 1} {1 1}}
+    variable candidates {{3 1} {2 1} {1 1}}
     variable workers 3
     variable load_deck {hd tt_025C_1v80 a21oi_1}
 }
@@ -197,10 +197,15 @@ proc sutau::chainstudy::read_time {path} {
 }
 
 # The chain deck with its transients and measurements taken out: each
-# chain's circuit is still read in, models and all, and removed
+# chain's circuit is still read in, models and all, and removed. The deck
+# quits at the end of its control section, because ngspice -b that has run
+# no analysis then runs the loaded circuit, and fails with none.
 proc sutau::chainstudy::load_only {text} {
     set lines {}
     foreach line [split $text \n] {
+        if {$line eq ".endc"} {
+            lappend lines "quit 0"
+        }
         if {![regexp {^(tran|meas) } $line]} {
             lappend lines $line
         }
@@ -241,7 +246,8 @@ proc sutau::chainstudy::report {results reference_time reference_chains load kit
     lappend lines "We chain every arc, side state and fanout of the effort model with fewer stages before and after the measured one,\
         and compare the measured stage's rise and fall delays with those of today's chains of [shape_text $reference] stages.\
         A figure is within the bound when it lies within $bound_pct% or $bound_ps ps of the reference.\
-        A candidate passes when every figure of every cell, kit and corner does, and the cheapest passing candidate by CPU time is adopted.\
+        A candidate passes when every figure of every cell, kit and corner does, and the cheapest passing candidate by run CPU time is adopted.\
+        Note that with an even number of stages before the measured one, each output edge of an inverting arc is measured in the other wave of the input pulse than in the reference.\
         Decks run with at most $workers ngspice processes at once, and each whole run is timed with /usr/bin/time." ""
     lappend lines "## Candidates" "" \
         "The run CPU time holds every process of a candidate's run, the cache keys and Tcl included, and the ngspice CPU time that of its ngspice processes alone." "" \

@@ -517,7 +517,7 @@ test effort-15.12 {a candidate with a chain missing fails the comparison} -body 
 
 test effort-15.13 {the load-only deck still reads every circuit} {
     sutau::chainstudy::load_only "* title\n.control\nsource a.sp\ntran 1e-12 1e-9 0 1e-12\nmeas tran cr_0 find v(s1) at=1e-9\ndestroy all\nremcirc\n.endc"
-} "* title\n.control\nsource a.sp\ndestroy all\nremcirc\n.endc"
+} "* title\n.control\nsource a.sp\ndestroy all\nremcirc\nquit 0\n.endc"
 
 test effort-15.14 {a failed run fails the workers once the others finish} -body {
     sutau::chainstudy::pool [list {echo first} {sh -c {echo broken; exit 3}} {echo third}] 2
