@@ -36,7 +36,7 @@ proc run_decks {folder cache} {
             error "cannot read the source of a run from '[string trim $output]'"
         }
     }
-    puts "decks [llength $decks] simulated $simulated ngspice_cpu $cpu"
+    puts "decks [llength $decks] simulated $simulated ngspice_cpu [format %.2f $cpu]"
 }
 
 # Decks and timed run of one shape. The time is kept only from a run in

@@ -3,7 +3,7 @@ namespace eval sutau::effort {
     variable fitted {1 2 4 8}
     variable held_out {3 5 6}
     variable before 3           ;# chain stages ahead of the measured one
-    variable after 3            ;# and behind it
+    variable after 1            ;# and behind it, from reports/chainstudy.md
     variable ring_stages 5
     variable class_limit 10.0   ;# percent, worst held-out error of any arc of a class
     variable ring_limit 5.0     ;# percent, ring period against 10 tau (1 + p_inv)

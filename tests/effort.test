@@ -217,7 +217,7 @@ test effort-7.6 {a fanout that is not chained fails} -body {
 test effort-7.7 {fanout 1 has no dummy, 2 a dummy alone, 4 a dummy and a source of twice its current} {
     set counts {}
     foreach fanout {1 2 4} {
-        set lines [sutau::effort::chain_lines [dict create index 0 cell inv_1 pin A sense negative_unate levels {} fanout $fanout] hd [file join $cases chain_inv.spice]]
+        set lines [sutau::effort::chain_lines [dict create index 0 cell inv_1 pin A sense negative_unate levels {} fanout $fanout] hd [file join $cases chain_inv.spice] before 3 after 3]
         lappend counts [llength [lsearch -all -regexp $lines {^x0_\d+_dummy}]] [lsearch -inline -regexp $lines {^f0_4 }]
     }
     set counts
@@ -323,7 +323,7 @@ test effort-11.1 {one dummy and a current source load a stage as three dummies d
     set folder [file join [temporaryDirectory] dummies]
     file delete -force $folder
     set chain [dict create index 0 cell inv_1 pin A sense negative_unate levels {} fanout 4]
-    set lumped [chain_deck [sutau::effort::chain_lines $chain hd [file join $cases chain_inv.spice]] [file join $folder lumped.sp]]
+    set lumped [chain_deck [sutau::effort::chain_lines $chain hd [file join $cases chain_inv.spice] before 3 after 3] [file join $folder lumped.sp]]
     set lines {}
     for {set stage 1} {$stage <= 8} {incr stage} {
         lappend lines "x$stage s[expr {$stage - 1}] vgnd vgnd vpwr vpwr s$stage sky130_fd_sc_hd__inv_1"
@@ -411,18 +411,19 @@ proc stage_nodes {lines} {
     lmap line [lsearch -all -inline -regexp $lines {^x0_\d+ }] {lindex $line end-1}
 }
 
-test effort-14.1 {the default chain has seven stages, a last copy and stage four measured} {
-    set lines [sutau::effort::chain_lines $inv hd [file join $cases chain_inv.spice]]
-    list [stage_nodes $lines] [lsearch -all -inline -regexp [sutau::effort::run_lines $inv $inv_timing $header 1.8 chain.sp] {^meas tran (cr|sa|sb)_}]
+test effort-14.1 {three stages before and after: seven stages, a last copy and stage four measured} {
+    set lines [sutau::effort::chain_lines $inv hd [file join $cases chain_inv.spice] before 3 after 3]
+    list [stage_nodes $lines] [lsearch -all -inline -regexp [sutau::effort::run_lines $inv $inv_timing $header 1.8 chain.sp before 3 after 3] {^meas tran (cr|sa|sb)_}]
 } {{s1 s2 s3 s4 s5 s6 s7 s8} {{meas tran cr_0 trig v(s3) val=0.9 fall=1 targ v(s4) val=0.9 rise=1} {meas tran sa_0 find v(s4) at=1e-09} {meas tran sb_0 find v(s5) at=1.99e-09}}}
 
-test effort-14.2 {three stages before and after written out give the default lines} {
+test effort-14.2 {the default chain has three stages before the measured one and one after} {
     set netlist [file join $cases chain_inv.spice]
-    list [expr {[sutau::effort::chain_lines $inv hd $netlist before 3 after 3] eq [sutau::effort::chain_lines $inv hd $netlist]}] \
-        [expr {[sutau::effort::run_lines $inv $inv_timing $header 1.8 chain.sp before 3 after 3] eq [sutau::effort::run_lines $inv $inv_timing $header 1.8 chain.sp]}] \
-        [expr {[sutau::effort::timing {slew 0.05 delay 3e-11 fast_edge 4e-11 slow_edge 6e-11} $header before 3 after 3]
+    list [stage_nodes [sutau::effort::chain_lines $inv hd $netlist]] \
+        [expr {[sutau::effort::chain_lines $inv hd $netlist before 3 after 1] eq [sutau::effort::chain_lines $inv hd $netlist]}] \
+        [expr {[sutau::effort::run_lines $inv $inv_timing $header 1.8 chain.sp before 3 after 1] eq [sutau::effort::run_lines $inv $inv_timing $header 1.8 chain.sp]}] \
+        [expr {[sutau::effort::timing {slew 0.05 delay 3e-11 fast_edge 4e-11 slow_edge 6e-11} $header before 3 after 1]
             eq [sutau::effort::timing {slew 0.05 delay 3e-11 fast_edge 4e-11 slow_edge 6e-11} $header]}]
-} {1 1 1}
+} {{s1 s2 s3 s4 s5 s6} 1 1 1}
 
 test effort-14.3 {one stage before and after: three stages, a last copy and stage two measured} {
     set lines [sutau::effort::chain_lines $inv hd [file join $cases chain_inv.spice] before 1 after 1]
@@ -432,11 +433,11 @@ test effort-14.3 {one stage before and after: three stages, a last copy and stag
 
 # A 0.03 ns slew at 20 to 80% is a 50 ps ramp, so with a 10 ps delay and
 # a 12 ps slow edge the second edge comes at 20 + 50 + 1.3 (4 x 10 + 12) =
-# 137.6 ps by default and 20 + 50 + 1.3 (2 x 10 + 12) = 111.6 ps with one
-# stage before the measured one.
+# 137.6 ps with three stages before the measured one and 20 + 50 + 1.3
+# (2 x 10 + 12) = 111.6 ps with one.
 test effort-14.4 {the second edge waits for the measured stage} {
     set estimate {slew 0.03 delay 1e-11 fast_edge 8e-12 slow_edge 1.2e-11}
-    lmap shape {{} {before 1 after 1}} {format %.4g [dict get [sutau::effort::timing $estimate $header {*}$shape] t2]}
+    lmap shape {{before 3 after 3} {before 1 after 1}} {format %.4g [dict get [sutau::effort::timing $estimate $header {*}$shape] t2]}
 } {1.376e-10 1.116e-10}
 
 test effort-14.5 {an inverting chain measured at stage three settles low, then low at stage four} {

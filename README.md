@@ -69,7 +69,7 @@ These figures come from `make effort` on commit b5d202e (2026-12-20), and the cl
 
 tau does not rise from 25 C to 60 C in hd, and stands on `signoff/pending` as a miss with both values. The ring oscillators move the same way as the chains (hd inv_1 period 376.48 ps at 25 C, 374.94 ps at 60 C), so we read it as the kit's devices and not as a fault of the fit. hdll p_inv rises by 0.0002 (0.6643 to 0.6645); on the tables of commit d783b6d, before the driver waveform and the paired transitions changed the chains' side states and timing, it fell by 0.0001 and stood on the list.
 
-Each arc is chained in seven stages of the cell, each stage driving one next stage and h - 1 dummy copies of the same pin, and the delay of the fourth stage is measured for both output edges, so its input slew comes from real stages. The dummies of a stage are one copy behind a 0 V source, with a current-controlled source drawing h - 2 times that copy's input current from the stage output, which loads the stage as h - 1 copies do (within 0.03% at fanout 4 in `tests/effort.test`, case 11.1). Side inputs stand in the state, among those the arc's `when` allows, whose own table is slowest at the chain's slew and load, looked up from the cell's characterised runs, and an arc whose two edges pick different states is chained in both. This is the rule the path decks will use; chaining every allowed state once found a slower one at a few points of a21oi_1 and o22ai_1, by up to 1.27% (design review B11). The input is a pulse from an ideal ramp whose second edge waits for the first to settle at stage four, and both stage four before the second edge and stage five at the end must stand within 2% of their rails. Step and window follow the cell's tables at the chain's load, with the step at one fortieth of the faster output edge as in the arc decks. Each chain is a circuit of its own that the cell's deck reads with `source`, so a kit and corner has twelve chain decks. The step benchmark does not cover chain decks; halving the step of the hd inv_1, a21oi_1 and mux2i_1 chain decks at 60 C moved no stage delay by more than 0.13% (0.10 ps, a21oi_1 A2 fall at fanout 1), in a one-off run outside make on the decks of commit f99d1a1.
+Each arc is chained in five stages of the cell, each stage driving one next stage and h - 1 dummy copies of the same pin, and the delay of the fourth stage is measured for both output edges, so its input slew comes from real stages. Against seven-stage chains, which had three stages after the measured one, no stage delay moved by more than 0.011% in `make chainstudy` (reports/chainstudy.md), at 67% of their CPU time. The dummies of a stage are one copy behind a 0 V source, with a current-controlled source drawing h - 2 times that copy's input current from the stage output, which loads the stage as h - 1 copies do (within 0.03% at fanout 4 in `tests/effort.test`, case 11.1). Side inputs stand in the state, among those the arc's `when` allows, whose own table is slowest at the chain's slew and load, looked up from the cell's characterised runs, and an arc whose two edges pick different states is chained in both. This is the rule the path decks will use; chaining every allowed state once found a slower one at a few points of a21oi_1 and o22ai_1, by up to 1.27% (design review B11). The input is a pulse from an ideal ramp whose second edge waits for the first to settle at stage four, and both stage four before the second edge and stage five at the end must stand within 2% of their rails. Step and window follow the cell's tables at the chain's load, with the step at one fortieth of the faster output edge as in the arc decks. Each chain is a circuit of its own that the cell's deck reads with `source`, so a kit and corner has twelve chain decks. The step benchmark does not cover chain decks; halving the step of the hd inv_1, a21oi_1 and mux2i_1 chain decks at 60 C moved no stage delay by more than 0.13% (0.10 ps, a21oi_1 A2 fall at fanout 1), in a one-off run outside make on the decks of commit f99d1a1.
 
 tau and p_inv come from the inv_1 chains, rise and fall averaged, as the slope and intercept over slope of a least-squares line through fanouts 1, 2, 4 and 8. g and alpha of every arc and edge come from the line through its own chain, divided by tau and by tau p_inv. Fanouts 3, 5 and 6 never reach a fit and carry every reported error. A five-stage inv_1 ring oscillator at fanout 1 is the second simulation: its period must lie within 5% of 10 tau (1 + p_inv). A class whose worst held-out error passes 10% is left out of the parameter table and must stand on `signoff/pending`, and tau and p_inv must rise from 25 C to 60 C or stand there too; `make effort` checks both against the list. The class bounds are `[[spec]]` rows of `signoff/hd.toml` and `signoff/hdll.toml`, fed by `scripts/effort.tcl bench`, which runs the chain decks of the corner through the cache and prints each class's worst held-out error. The planted fault in `signoff/hdll.toml` gives the hdll rows hd's p_inv; `tests/effort_table.test` refits each kit's inv_1 chains by its own sums and fails on it.
 
