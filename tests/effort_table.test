@@ -68,7 +68,11 @@ foreach kit {hd hdll} {
 # Every row's held-out error again, from the table's own g, alpha, tau and
 # p_inv and the slowest measured chain of its arc and edge at fanouts 3, 5
 # and 6. The table rounds g and alpha to four decimals, which moves an
-# error by far less than the 0.05 points allowed.
+# error by far less than the 0.05 points allowed. Two fanouts can tie in
+# size with opposite signs (+0.149% and -0.148% in hd o22ai_1 A2 fall at
+# 60 C), and the rounding then picks the other one, so the table's figure
+# must match the error of a fanout whose size is within 0.05 points of the
+# largest.
 proc chain_delays {build kit corner cell} {
     set deck [file join $build effort $kit $corner $cell.chains.sp]
     set values {}
@@ -105,17 +109,21 @@ foreach kit {hd hdll} {
                 if {![dict exists $cached $cell]} {
                     dict set cached $cell [chain_delays $build $kit $corner $cell]
                 }
-                set worst 0.0
+                set errors {}
                 foreach fanout {3 5 6} {
                     set measured [dict get $cached $cell [list [dict get $row related_pin] [dict get $row sense] [dict get $row edge] $fanout]]
                     set model [expr {[dict get $row tau_ps] * ([dict get $row g] * $fanout + [dict get $row alpha] * [dict get $row p_inv])}]
-                    set error [expr {100.0 * ($model / $measured - 1)}]
-                    if {abs($error) > abs($worst)} {
-                        set worst $error
+                    lappend errors [expr {100.0 * ($model / $measured - 1)}]
+                }
+                set largest [tcl::mathfunc::max {*}[lmap error $errors {expr {abs($error)}}]]
+                set matched 0
+                foreach error $errors {
+                    if {abs($error) >= $largest - 0.05 && abs($error - [dict get $row heldout_worst_pct]) <= 0.05} {
+                        set matched 1
                     }
                 }
-                if {abs($worst - [dict get $row heldout_worst_pct]) > 0.05} {
-                    lappend wrong "$cell [dict get $row related_pin] [dict get $row sense] [dict get $row edge]: [format %.3f $worst] against [dict get $row heldout_worst_pct]"
+                if {!$matched} {
+                    lappend wrong "$cell [dict get $row related_pin] [dict get $row sense] [dict get $row edge]: [join [lmap error $errors {format %.3f $error}] {, }] against [dict get $row heldout_worst_pct]"
                 }
             }
             expr {[llength $wrong] ? $wrong : "ok"}
