@@ -2,129 +2,369 @@
 
 Written by scripts/stepcheck_report.tcl (make stepcheck); do not edit.
 
-Each cell is simulated at the four corners and the middle point of its grid with the product step cap (one fortieth of the faster of the input ramp and the expected output edge, not below a twentieth of the slower and not above 0.8 ns), and then with the cap halved until two halvings agree in every figure within 0.05% or 0.02 ps. The finer of the two is the reference. Every delay and transition of every arc and side state must lie within 0.5% or 0.2 ps of it. Coarser caps are simulated beside it as candidates for a cheaper rule.
+Each cell is simulated at the four corners and the middle point of its grid with the product step cap (one fortieth of the faster of the input ramp and the expected output edge, not below a twentieth of the slower and not above 0.8 ns) and the product window (with the cell's settle tail of templates/tails.tcl), and then with the cap halved until two halvings agree in every figure within 0.05% or 0.02 ps. The finer of the two is the reference. Every delay and transition of every arc and side state must lie within 0.5% or 0.2 ps of it. Coarser caps are simulated beside it as candidates for a cheaper rule.
 
-| kit | cell | corner | grid point | figures | reference cap | worst at 1/40 | outside | worst at 1/20 | outside | worst at 1/10 | outside |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| hd | a21oi_1 | tt_060C_1v80 | fastest slew, largest load | 20 | 1/160 | -0.014% (-0.036 ps, cf_3_0_6) | 0 | -0.062% (-0.162 ps, cf_3_0_6) | 0 | +0.251% (+1.136 ps, cf_1_0_6) | 0 |
-| hd | a21oi_1 | tt_060C_1v80 | fastest slew, smallest load | 20 | 1/160 | -0.067% (-0.025 ps, cf_1_0_0) | 0 | -0.046% (-0.017 ps, cf_1_0_0) | 0 | -0.121% (-0.041 ps, cf_0_0_0) | 0 |
-| hd | a21oi_1 | tt_060C_1v80 | middle of the grid | 20 | 1/160 | +0.181% (+0.129 ps, ft_2_4_3) | 0 | +0.848% (+0.604 ps, ft_2_4_3) | 4 | +2.828% (+2.229 ps, ft_4_4_3) | 8 |
-| hd | a21oi_1 | tt_060C_1v80 | slowest slew, largest load | 20 | 1/160 | -0.049% (-0.361 ps, cf_3_9_6) | 0 | +0.164% (+1.016 ps, ft_2_9_6) | 0 | +0.781% (+4.902 ps, ft_4_9_6) | 3 |
-| hd | a21oi_1 | tt_060C_1v80 | slowest slew, smallest load | 20 | 1/160 | -0.897% (-0.060 ps, cf_3_9_0) | 0 | -2.365% (-0.082 ps, cf_2_9_0) | 0 | +38.749% (+0.422 ps, cf_4_9_0) | 3 |
-| hd | buf_1 | tt_060C_1v80 | fastest slew, largest load | 4 | 1/160 | -0.002% (-0.015 ps, ft_0_0_6) | 0 | +0.014% (+0.081 ps, cf_0_0_6) | 0 | -0.095% (-0.553 ps, cf_0_0_6) | 0 |
-| hd | buf_1 | tt_060C_1v80 | fastest slew, smallest load | 4 | 1/160 | -0.064% (-0.015 ps, rt_0_0_0) | 0 | -0.042% (-0.029 ps, cf_0_0_0) | 0 | +0.174% (+0.029 ps, ft_0_0_0) | 0 |
-| hd | buf_1 | tt_060C_1v80 | middle of the grid | 4 | 1/160 | +0.089% (+0.052 ps, ft_0_3_3) | 0 | +0.766% (+0.444 ps, ft_0_3_3) | 1 | +2.331% (+1.349 ps, ft_0_3_3) | 1 |
-| hd | buf_1 | tt_060C_1v80 | slowest slew, largest load | 4 | 1/160 | -0.024% (-0.223 ps, cf_0_6_6) | 0 | +0.043% (+0.297 ps, ft_0_6_6) | 0 | +0.159% (+1.093 ps, ft_0_6_6) | 0 |
-| hd | buf_1 | tt_060C_1v80 | slowest slew, smallest load | 4 | 1/160 | +0.200% (+0.101 ps, rt_0_6_0) | 0 | +0.361% (+0.182 ps, rt_0_6_0) | 0 | +2.618% (+1.236 ps, ft_0_6_0) | 2 |
-| hd | inv_1 | tt_060C_1v80 | fastest slew, largest load | 4 | 1/160 | -0.006% (-0.031 ps, cf_0_0_11) | 0 | -0.027% (-0.138 ps, cf_0_0_11) | 0 | +0.094% (+0.480 ps, cf_0_0_11) | 0 |
-| hd | inv_1 | tt_060C_1v80 | fastest slew, smallest load | 4 | 1/160 | +0.026% (+0.005 ps, rt_0_0_0) | 0 | +0.035% (+0.007 ps, rt_0_0_0) | 0 | +0.184% (+0.017 ps, ft_0_0_0) | 0 |
-| hd | inv_1 | tt_060C_1v80 | middle of the grid | 4 | 1/160 | -0.084% (-0.086 ps, cf_0_4_5) | 0 | +0.319% (+0.260 ps, ft_0_4_5) | 0 | +1.082% (+0.882 ps, ft_0_4_5) | 1 |
-| hd | inv_1 | tt_060C_1v80 | slowest slew, largest load | 4 | 1/160 | -0.030% (-0.332 ps, cf_0_9_11) | 0 | -0.071% (-0.785 ps, cf_0_9_11) | 0 | +0.334% (+3.054 ps, ft_0_9_11) | 0 |
-| hd | inv_1 | tt_060C_1v80 | slowest slew, smallest load | 4 | 1/160 | -0.707% (-0.075 ps, cf_0_9_0) | 0 | -0.922% (-0.099 ps, cf_0_9_0) | 0 | -3.204% (-0.342 ps, cf_0_9_0) | 1 |
-| hd | inv_2 | tt_060C_1v80 | fastest slew, largest load | 4 | 1/160 | -0.006% (-0.032 ps, cf_0_0_11) | 0 | -0.027% (-0.140 ps, cf_0_0_11) | 0 | +0.094% (+0.481 ps, cf_0_0_11) | 0 |
-| hd | inv_2 | tt_060C_1v80 | fastest slew, smallest load | 4 | 1/160 | +0.045% (+0.006 ps, rt_0_0_0) | 0 | +0.048% (+0.006 ps, rt_0_0_0) | 0 | +0.072% (+0.009 ps, rt_0_0_0) | 0 |
-| hd | inv_2 | tt_060C_1v80 | middle of the grid | 4 | 1/160 | -0.065% (-0.055 ps, cf_0_5_5) | 0 | +0.182% (+0.125 ps, ft_0_5_5) | 0 | +1.017% (+0.698 ps, ft_0_5_5) | 1 |
-| hd | inv_2 | tt_060C_1v80 | slowest slew, largest load | 4 | 1/160 | -0.030% (-0.332 ps, cf_0_10_11) | 0 | -0.071% (-0.785 ps, cf_0_10_11) | 0 | +0.333% (+3.047 ps, ft_0_10_11) | 0 |
-| hd | inv_2 | tt_060C_1v80 | slowest slew, smallest load | 4 | 1/160 | -0.208% (-0.079 ps, cf_0_10_0) | 0 | -0.226% (-0.086 ps, cf_0_10_0) | 0 | -0.881% (-0.334 ps, cf_0_10_0) | 1 |
-| hd | inv_4 | tt_060C_1v80 | fastest slew, largest load | 4 | 1/160 | -0.006% (-0.032 ps, cf_0_0_11) | 0 | -0.027% (-0.139 ps, cf_0_0_11) | 0 | +0.094% (+0.481 ps, cf_0_0_11) | 0 |
-| hd | inv_4 | tt_060C_1v80 | fastest slew, smallest load | 4 | 1/160 | +0.051% (+0.003 ps, ft_0_0_0) | 0 | +0.041% (+0.005 ps, rt_0_0_0) | 0 | -0.028% (-0.005 ps, cr_0_0_0) | 0 |
-| hd | inv_4 | tt_060C_1v80 | middle of the grid | 4 | 1/160 | -0.028% (-0.022 ps, cf_0_5_5) | 0 | -0.091% (-0.071 ps, cf_0_5_5) | 0 | +0.327% (+0.238 ps, ft_0_5_5) | 0 |
-| hd | inv_4 | tt_060C_1v80 | slowest slew, largest load | 4 | 1/160 | -0.030% (-0.331 ps, cf_0_10_11) | 0 | -0.071% (-0.786 ps, cf_0_10_11) | 0 | +0.332% (+3.040 ps, ft_0_10_11) | 0 |
-| hd | inv_4 | tt_060C_1v80 | slowest slew, smallest load | 4 | 1/160 | -0.189% (-0.080 ps, cf_0_10_0) | 0 | -0.236% (-0.100 ps, cf_0_10_0) | 0 | -0.666% (-0.281 ps, cf_0_10_0) | 1 |
-| hd | inv_8 | tt_060C_1v80 | fastest slew, largest load | 4 | 1/160 | -0.006% (-0.032 ps, cf_0_0_11) | 0 | -0.027% (-0.139 ps, cf_0_0_11) | 0 | -0.134% (-1.422 ps, cr_0_0_11) | 0 |
-| hd | inv_8 | tt_060C_1v80 | fastest slew, smallest load | 4 | 1/160 | -0.056% (-0.007 ps, rt_0_0_0) | 0 | -0.024% (-0.003 ps, rt_0_0_0) | 0 | +0.021% (+0.002 ps, rt_0_0_0) | 0 |
-| hd | inv_8 | tt_060C_1v80 | middle of the grid | 4 | 1/160 | -0.042% (-0.033 ps, cf_0_5_5) | 0 | +0.170% (+0.109 ps, ft_0_5_5) | 0 | +0.586% (+0.375 ps, ft_0_5_5) | 1 |
-| hd | inv_8 | tt_060C_1v80 | slowest slew, largest load | 4 | 1/160 | -0.030% (-0.332 ps, cf_0_11_11) | 0 | -0.071% (-0.785 ps, cf_0_11_11) | 0 | +0.333% (+3.052 ps, ft_0_11_11) | 0 |
-| hd | inv_8 | tt_060C_1v80 | slowest slew, smallest load | 4 | 1/160 | -0.191% (-0.084 ps, cf_0_11_0) | 0 | -0.204% (-0.090 ps, cf_0_11_0) | 0 | -0.660% (-0.291 ps, cf_0_11_0) | 1 |
-| hd | mux2i_1 | tt_060C_1v80 | fastest slew, largest load | 24 | 1/320 | -0.011% (-0.047 ps, cf_1_0_6) | 0 | -0.049% (-0.207 ps, cf_3_0_6) | 0 | +0.330% (+1.462 ps, cf_4_0_6) | 0 |
-| hd | mux2i_1 | tt_060C_1v80 | fastest slew, smallest load | 24 | 1/320 | -0.075% (-0.025 ps, cf_0_0_0) | 0 | -0.058% (-0.019 ps, cf_0_0_0) | 0 | -0.131% (-0.047 ps, cf_2_0_0) | 0 |
-| hd | mux2i_1 | tt_060C_1v80 | middle of the grid | 24 | 1/320 | +0.102% (+0.115 ps, ft_2_4_3) | 0 | +0.814% (+0.583 ps, ft_5_4_3) | 1 | +2.511% (+1.797 ps, ft_5_4_3) | 8 |
-| hd | mux2i_1 | tt_060C_1v80 | slowest slew, largest load | 24 | 1/320 | -0.046% (-0.397 ps, cf_4_8_6) | 0 | +0.135% (+0.973 ps, ft_4_8_6) | 0 | +0.554% (+4.004 ps, ft_4_8_6) | 1 |
-| hd | mux2i_1 | tt_060C_1v80 | slowest slew, smallest load | 24 | 1/320 | +0.132% (+0.060 ps, ft_5_8_0) | 0 | +0.634% (+0.289 ps, ft_5_8_0) | 1 | +2.304% (+1.051 ps, ft_5_8_0) | 4 |
-| hd | nand2_1 | tt_060C_1v80 | fastest slew, largest load | 8 | 1/160 | -0.003% (-0.028 ps, cf_0_0_7) | 0 | -0.018% (-0.149 ps, cf_0_0_7) | 0 | +0.146% (+1.252 ps, cf_1_0_7) | 0 |
-| hd | nand2_1 | tt_060C_1v80 | fastest slew, smallest load | 8 | 1/160 | -0.025% (-0.010 ps, cr_1_0_0) | 0 | -0.041% (-0.016 ps, cr_1_0_0) | 0 | +0.075% (+0.014 ps, ft_0_0_0) | 0 |
-| hd | nand2_1 | tt_060C_1v80 | middle of the grid | 8 | 1/160 | +0.066% (+0.065 ps, ft_1_4_3) | 0 | +0.221% (+0.245 ps, ft_0_4_3) | 0 | +1.137% (+1.118 ps, ft_1_4_3) | 2 |
-| hd | nand2_1 | tt_060C_1v80 | slowest slew, largest load | 8 | 1/160 | -0.023% (-0.304 ps, cf_1_9_7) | 0 | -0.051% (-0.684 ps, cf_1_9_7) | 0 | +0.183% (+2.261 ps, ft_1_9_7) | 0 |
-| hd | nand2_1 | tt_060C_1v80 | slowest slew, smallest load | 8 | 1/160 | -0.251% (-0.085 ps, cf_0_9_0) | 0 | -0.314% (-0.106 ps, cf_0_9_0) | 0 | -0.892% (-0.301 ps, cf_0_9_0) | 2 |
-| hd | nand3_1 | tt_060C_1v80 | fastest slew, largest load | 12 | 1/160 | -0.004% (-0.041 ps, cr_0_0_7) | 0 | -0.019% (-0.181 ps, cr_0_0_7) | 0 | +0.105% (+1.183 ps, cf_1_0_7) | 0 |
-| hd | nand3_1 | tt_060C_1v80 | fastest slew, smallest load | 12 | 1/160 | +0.015% (+0.006 ps, rt_1_0_0) | 0 | -0.034% (-0.018 ps, cr_2_0_0) | 0 | +0.039% (+0.013 ps, rt_0_0_0) | 0 |
-| hd | nand3_1 | tt_060C_1v80 | middle of the grid | 12 | 1/160 | -0.033% (-0.063 ps, cf_0_4_3) | 0 | +0.126% (+0.202 ps, rt_1_4_3) | 0 | +0.537% (+0.833 ps, rt_0_4_3) | 1 |
-| hd | nand3_1 | tt_060C_1v80 | slowest slew, largest load | 12 | 1/160 | -0.020% (-0.304 ps, cf_2_8_7) | 0 | -0.046% (-0.682 ps, cf_2_8_7) | 0 | +0.108% (+1.708 ps, ft_1_8_7) | 0 |
-| hd | nand3_1 | tt_060C_1v80 | slowest slew, smallest load | 12 | 1/160 | -0.097% (-0.096 ps, cf_0_8_0) | 0 | -0.110% (-0.108 ps, cf_0_8_0) | 0 | -0.345% (-0.340 ps, cf_0_8_0) | 0 |
-| hd | nor2_1 | tt_060C_1v80 | fastest slew, largest load | 8 | 1/320 | -0.018% (-0.049 ps, cf_1_0_7) | 0 | -0.068% (-0.179 ps, cf_1_0_7) | 0 | +0.208% (+0.547 ps, cf_1_0_7) | 0 |
-| hd | nor2_1 | tt_060C_1v80 | fastest slew, smallest load | 8 | 1/320 | -0.077% (-0.016 ps, cf_0_0_0) | 0 | +0.166% (+0.017 ps, ft_1_0_0) | 0 | +0.276% (+0.040 ps, ft_0_0_0) | 0 |
-| hd | nor2_1 | tt_060C_1v80 | middle of the grid | 8 | 1/320 | -0.079% (-0.060 ps, cf_0_4_3) | 0 | +0.241% (+0.138 ps, ft_0_4_3) | 0 | +0.886% (+0.508 ps, ft_0_4_3) | 2 |
-| hd | nor2_1 | tt_060C_1v80 | slowest slew, largest load | 8 | 1/320 | -0.059% (-0.439 ps, cf_1_9_7) | 0 | +0.183% (+1.145 ps, ft_0_9_7) | 0 | +0.790% (+4.932 ps, ft_1_9_7) | 2 |
-| hd | nor2_1 | tt_060C_1v80 | slowest slew, smallest load | 8 | 1/320 | -0.277% (-0.128 ps, cf_0_9_0) | 0 | -0.413% (-0.190 ps, cf_0_9_0) | 0 | -0.892% (-0.410 ps, cf_0_9_0) | 2 |
-| hd | o22ai_1 | tt_060C_1v80 | fastest slew, largest load | 48 | 1/320 | -0.014% (-0.046 ps, cf_11_0_6) | 0 | -0.057% (-0.190 ps, cf_11_0_6) | 0 | +0.284% (+1.228 ps, cf_3_0_6) | 0 |
-| hd | o22ai_1 | tt_060C_1v80 | fastest slew, smallest load | 48 | 1/320 | -0.063% (-0.028 ps, cf_7_0_0) | 0 | -0.052% (-0.023 ps, cf_7_0_0) | 0 | -0.130% (-0.057 ps, cf_7_0_0) | 0 |
-| hd | o22ai_1 | tt_060C_1v80 | middle of the grid | 48 | 1/320 | +0.153% (+0.136 ps, ft_5_4_3) | 0 | +0.576% (+0.553 ps, ft_4_4_3) | 4 | +2.348% (+2.083 ps, ft_5_4_3) | 13 |
-| hd | o22ai_1 | tt_060C_1v80 | slowest slew, largest load | 48 | 1/320 | +0.052% (+0.336 ps, ft_2_8_6) | 0 | +0.214% (+1.362 ps, ft_5_8_6) | 0 | +0.838% (+5.343 ps, ft_5_8_6) | 6 |
-| hd | o22ai_1 | tt_060C_1v80 | slowest slew, smallest load | 48 | 1/320 | -0.354% (-0.086 ps, cf_11_8_0) | 0 | -0.265% (-0.105 ps, cf_9_8_0) | 0 | -0.829% (-0.330 ps, cf_9_8_0) | 5 |
-| hd | xnor2_1 | tt_060C_1v80 | fastest slew, largest load | 16 | 1/320 | -0.007% (-0.035 ps, cf_1_0_6) | 0 | -0.020% (-0.089 ps, cf_2_0_6) | 0 | +0.409% (+1.808 ps, cf_2_0_6) | 0 |
-| hd | xnor2_1 | tt_060C_1v80 | fastest slew, smallest load | 16 | 1/320 | -0.046% (-0.018 ps, cf_0_0_0) | 0 | +0.069% (+0.017 ps, ft_1_0_0) | 0 | +0.239% (+0.059 ps, ft_1_0_0) | 0 |
-| hd | xnor2_1 | tt_060C_1v80 | middle of the grid | 16 | 1/320 | +0.241% (+0.166 ps, ft_1_4_3) | 0 | +0.769% (+0.565 ps, ft_3_4_3) | 3 | +3.725% (+2.737 ps, ft_3_4_3) | 8 |
-| hd | xnor2_1 | tt_060C_1v80 | slowest slew, largest load | 16 | 1/320 | -0.043% (-0.374 ps, cf_2_8_6) | 0 | +0.124% (+0.706 ps, ft_1_8_6) | 0 | +0.511% (+3.683 ps, ft_2_8_6) | 1 |
-| hd | xnor2_1 | tt_060C_1v80 | slowest slew, smallest load | 16 | 1/320 | +0.226% (+0.120 ps, rt_1_8_0) | 0 | +0.666% (+0.347 ps, ft_3_8_0) | 2 | +2.430% (+1.364 ps, rt_3_8_0) | 4 |
-| hdll | a21oi_1 | tt_060C_1v80 | fastest slew, largest load | 20 | 1/160 | -0.046% (-0.079 ps, cf_2_0_6) | 0 | -0.089% (-0.153 ps, cf_3_0_6) | 0 | -0.386% (-0.659 ps, cf_3_0_6) | 0 |
-| hdll | a21oi_1 | tt_060C_1v80 | fastest slew, smallest load | 20 | 1/160 | -0.040% (-0.015 ps, cf_1_0_0) | 0 | -0.062% (-0.024 ps, cf_1_0_0) | 0 | +0.350% (+0.036 ps, ft_3_0_0) | 0 |
-| hdll | a21oi_1 | tt_060C_1v80 | middle of the grid | 20 | 1/160 | +0.178% (+0.118 ps, ft_3_4_3) | 0 | +0.824% (+0.544 ps, ft_3_4_3) | 5 | +2.736% (+2.198 ps, ft_1_4_3) | 9 |
-| hdll | a21oi_1 | tt_060C_1v80 | slowest slew, largest load | 20 | 1/160 | +0.079% (+0.337 ps, ft_2_8_6) | 0 | +0.355% (+1.518 ps, ft_2_8_6) | 0 | +1.376% (+5.991 ps, ft_4_8_6) | 7 |
-| hdll | a21oi_1 | tt_060C_1v80 | slowest slew, smallest load | 20 | 1/160 | +0.209% (+0.027 ps, cf_4_8_0) | 0 | +0.596% (+0.077 ps, cf_4_8_0) | 0 | +1.823% (+0.235 ps, cf_4_8_0) | 1 |
-| hdll | buf_1 | tt_060C_1v80 | fastest slew, largest load | 4 | 1/160 | -0.020% (-0.085 ps, cf_0_0_6) | 0 | +0.022% (+0.094 ps, cf_0_0_6) | 0 | +0.259% (+1.103 ps, cf_0_0_6) | 0 |
-| hdll | buf_1 | tt_060C_1v80 | fastest slew, smallest load | 4 | 1/160 | -0.066% (-0.018 ps, rt_0_0_0) | 0 | +0.073% (+0.019 ps, rt_0_0_0) | 0 | +0.191% (+0.035 ps, ft_0_0_0) | 0 |
-| hdll | buf_1 | tt_060C_1v80 | middle of the grid | 4 | 1/160 | +0.200% (+0.103 ps, ft_0_3_3) | 0 | +0.845% (+0.433 ps, ft_0_3_3) | 1 | +3.075% (+1.576 ps, ft_0_3_3) | 1 |
-| hdll | buf_1 | tt_060C_1v80 | slowest slew, largest load | 4 | 1/160 | +0.051% (+0.236 ps, ft_0_6_6) | 0 | +0.134% (+0.618 ps, ft_0_6_6) | 0 | +0.876% (+4.049 ps, ft_0_6_6) | 1 |
-| hdll | buf_1 | tt_060C_1v80 | slowest slew, smallest load | 4 | 1/160 | +0.131% (+0.059 ps, rt_0_6_0) | 0 | +0.556% (+0.251 ps, rt_0_6_0) | 1 | +1.164% (+0.525 ps, rt_0_6_0) | 2 |
-| hdll | inv_1 | tt_060C_1v80 | fastest slew, largest load | 4 | 1/160 | -0.022% (-0.076 ps, cf_0_0_9) | 0 | -0.035% (-0.122 ps, cf_0_0_9) | 0 | -0.140% (-0.489 ps, cf_0_0_9) | 0 |
-| hdll | inv_1 | tt_060C_1v80 | fastest slew, smallest load | 4 | 1/160 | +0.022% (+0.005 ps, rt_0_0_0) | 0 | -0.033% (-0.009 ps, cr_0_0_0) | 0 | +0.295% (+0.026 ps, ft_0_0_0) | 0 |
-| hdll | inv_1 | tt_060C_1v80 | middle of the grid | 4 | 1/160 | +0.067% (+0.037 ps, ft_0_4_4) | 0 | +0.261% (+0.144 ps, ft_0_4_4) | 0 | +1.101% (+0.607 ps, ft_0_4_4) | 1 |
-| hdll | inv_1 | tt_060C_1v80 | slowest slew, largest load | 4 | 1/160 | +0.045% (+0.292 ps, ft_0_9_9) | 0 | +0.163% (+1.045 ps, ft_0_9_9) | 0 | +0.373% (+2.390 ps, ft_0_9_9) | 0 |
-| hdll | inv_1 | tt_060C_1v80 | slowest slew, smallest load | 4 | 1/160 | -2.071% (-0.017 ps, cf_0_9_0) | 0 | -4.928% (-0.040 ps, cf_0_9_0) | 0 | -23.542% (-0.189 ps, cf_0_9_0) | 0 |
-| hdll | inv_2 | tt_060C_1v80 | fastest slew, largest load | 4 | 1/160 | -0.022% (-0.077 ps, cf_0_0_11) | 0 | -0.036% (-0.124 ps, cf_0_0_11) | 0 | -0.139% (-0.486 ps, cf_0_0_11) | 0 |
-| hdll | inv_2 | tt_060C_1v80 | fastest slew, smallest load | 4 | 1/160 | -0.024% (-0.003 ps, cf_0_0_0) | 0 | -0.041% (-0.005 ps, cf_0_0_0) | 0 | +0.156% (+0.009 ps, ft_0_0_0) | 0 |
-| hdll | inv_2 | tt_060C_1v80 | middle of the grid | 4 | 1/160 | +0.071% (+0.038 ps, ft_0_5_5) | 0 | +0.222% (+0.118 ps, ft_0_5_5) | 0 | +1.362% (+0.725 ps, ft_0_5_5) | 1 |
-| hdll | inv_2 | tt_060C_1v80 | slowest slew, largest load | 4 | 1/160 | +0.046% (+0.294 ps, ft_0_10_11) | 0 | +0.163% (+1.043 ps, ft_0_10_11) | 0 | +0.374% (+2.398 ps, ft_0_10_11) | 0 |
-| hdll | inv_2 | tt_060C_1v80 | slowest slew, smallest load | 4 | 1/160 | -0.071% (-0.018 ps, cf_0_10_0) | 0 | -0.205% (-0.052 ps, cf_0_10_0) | 0 | -0.766% (-0.194 ps, cf_0_10_0) | 0 |
-| hdll | inv_4 | tt_060C_1v80 | fastest slew, largest load | 4 | 1/160 | -0.022% (-0.077 ps, cf_0_0_10) | 0 | -0.035% (-0.124 ps, cf_0_0_10) | 0 | -0.139% (-0.485 ps, cf_0_0_10) | 0 |
-| hdll | inv_4 | tt_060C_1v80 | fastest slew, smallest load | 4 | 1/160 | +0.037% (+0.005 ps, rt_0_0_0) | 0 | +0.039% (+0.005 ps, rt_0_0_0) | 0 | +0.041% (+0.006 ps, rt_0_0_0) | 0 |
-| hdll | inv_4 | tt_060C_1v80 | middle of the grid | 4 | 1/160 | +0.122% (+0.076 ps, ft_0_5_5) | 0 | +0.365% (+0.229 ps, ft_0_5_5) | 0 | +2.008% (+1.258 ps, ft_0_5_5) | 2 |
-| hdll | inv_4 | tt_060C_1v80 | slowest slew, largest load | 4 | 1/160 | +0.045% (+0.289 ps, ft_0_11_10) | 0 | +0.165% (+1.058 ps, ft_0_11_10) | 0 | +0.368% (+2.358 ps, ft_0_11_10) | 0 |
-| hdll | inv_4 | tt_060C_1v80 | slowest slew, smallest load | 4 | 1/160 | -0.069% (-0.020 ps, cf_0_11_0) | 0 | -0.167% (-0.048 ps, cf_0_11_0) | 0 | -0.660% (-0.187 ps, cf_0_11_0) | 0 |
-| hdll | inv_8 | tt_060C_1v80 | fastest slew, largest load | 4 | 1/160 | -0.022% (-0.077 ps, cf_0_0_10) | 0 | -0.035% (-0.123 ps, cf_0_0_10) | 0 | -0.139% (-0.484 ps, cf_0_0_10) | 0 |
-| hdll | inv_8 | tt_060C_1v80 | fastest slew, smallest load | 4 | 1/160 | +0.032% (+0.002 ps, ft_0_0_0) | 0 | +0.013% (+0.002 ps, rt_0_0_0) | 0 | +0.021% (+0.003 ps, rt_0_0_0) | 0 |
-| hdll | inv_8 | tt_060C_1v80 | middle of the grid | 4 | 1/160 | +0.082% (+0.046 ps, ft_0_5_5) | 0 | +0.261% (+0.145 ps, ft_0_5_5) | 0 | +1.356% (+0.756 ps, ft_0_5_5) | 1 |
-| hdll | inv_8 | tt_060C_1v80 | slowest slew, largest load | 4 | 1/160 | +0.045% (+0.290 ps, ft_0_10_10) | 0 | +0.165% (+1.056 ps, ft_0_10_10) | 0 | +0.369% (+2.364 ps, ft_0_10_10) | 0 |
-| hdll | inv_8 | tt_060C_1v80 | slowest slew, smallest load | 4 | 1/160 | -0.071% (-0.022 ps, cf_0_10_0) | 0 | -0.184% (-0.056 ps, cf_0_10_0) | 0 | -0.540% (-0.163 ps, cf_0_10_0) | 0 |
-| hdll | mux2i_1 | tt_060C_1v80 | fastest slew, largest load | 24 | 1/160 | -0.028% (-0.076 ps, cf_1_0_6) | 0 | -0.061% (-0.169 ps, cf_3_0_6) | 0 | +0.352% (+1.257 ps, cf_5_0_6) | 0 |
-| hdll | mux2i_1 | tt_060C_1v80 | fastest slew, smallest load | 24 | 1/160 | -0.065% (-0.021 ps, cf_0_0_0) | 0 | -0.079% (-0.026 ps, cf_0_0_0) | 0 | -0.105% (-0.035 ps, cf_0_0_0) | 0 |
-| hdll | mux2i_1 | tt_060C_1v80 | middle of the grid | 24 | 1/160 | +0.120% (+0.085 ps, ft_2_3_3) | 0 | +0.591% (+0.404 ps, ft_0_3_3) | 1 | +2.199% (+1.558 ps, ft_2_3_3) | 6 |
-| hdll | mux2i_1 | tt_060C_1v80 | slowest slew, largest load | 24 | 1/160 | +0.060% (+0.292 ps, ft_4_7_6) | 0 | +0.285% (+1.379 ps, ft_4_7_6) | 0 | +1.190% (+5.761 ps, ft_4_7_6) | 6 |
-| hdll | mux2i_1 | tt_060C_1v80 | slowest slew, smallest load | 24 | 1/160 | +0.132% (+0.055 ps, ft_5_7_0) | 0 | +0.369% (+0.153 ps, ft_5_7_0) | 0 | +2.022% (+0.839 ps, ft_5_7_0) | 3 |
-| hdll | nand2_1 | tt_060C_1v80 | fastest slew, largest load | 8 | 1/80 | -0.013% (-0.075 ps, cf_0_0_6) | 0 | -0.019% (-0.114 ps, cf_0_0_6) | 0 | -0.115% (-0.928 ps, cr_0_0_6) | 0 |
-| hdll | nand2_1 | tt_060C_1v80 | fastest slew, smallest load | 8 | 1/80 | -0.038% (-0.016 ps, cr_1_0_0) | 0 | -0.046% (-0.019 ps, cr_1_0_0) | 0 | -0.046% (-0.019 ps, cr_1_0_0) | 0 |
-| hdll | nand2_1 | tt_060C_1v80 | middle of the grid | 8 | 1/80 | +0.043% (+0.043 ps, ft_0_4_3) | 0 | +0.201% (+0.179 ps, ft_1_4_3) | 0 | +0.802% (+0.815 ps, ft_0_4_3) | 2 |
-| hdll | nand2_1 | tt_060C_1v80 | slowest slew, largest load | 8 | 1/80 | +0.018% (+0.152 ps, ft_1_8_6) | 0 | +0.104% (+0.887 ps, ft_1_8_6) | 0 | +0.336% (+2.850 ps, ft_1_8_6) | 0 |
-| hdll | nand2_1 | tt_060C_1v80 | slowest slew, smallest load | 8 | 1/80 | +0.023% (+0.011 ps, cf_1_8_0) | 0 | -0.102% (-0.040 ps, cf_0_8_0) | 0 | -0.444% (-0.174 ps, cf_0_8_0) | 0 |
-| hdll | nand3_1 | tt_060C_1v80 | fastest slew, largest load | 12 | 1/80 | -0.013% (-0.103 ps, cr_0_0_6) | 0 | -0.023% (-0.183 ps, cr_0_0_6) | 0 | -0.128% (-1.025 ps, cr_0_0_6) | 0 |
-| hdll | nand3_1 | tt_060C_1v80 | fastest slew, smallest load | 12 | 1/80 | +0.033% (+0.012 ps, rt_0_0_0) | 0 | -0.038% (-0.022 ps, cr_2_0_0) | 0 | -0.049% (-0.029 ps, cr_2_0_0) | 0 |
-| hdll | nand3_1 | tt_060C_1v80 | middle of the grid | 12 | 1/80 | +0.024% (+0.027 ps, ft_1_3_3) | 0 | +0.120% (+0.140 ps, ft_0_3_3) | 0 | +0.402% (+0.461 ps, ft_1_3_3) | 0 |
-| hdll | nand3_1 | tt_060C_1v80 | slowest slew, largest load | 12 | 1/80 | -0.012% (-0.134 ps, cf_2_7_6) | 0 | +0.049% (+0.570 ps, ft_1_7_6) | 0 | +0.172% (+2.138 ps, rt_2_7_6) | 0 |
-| hdll | nand3_1 | tt_060C_1v80 | slowest slew, smallest load | 12 | 1/80 | -0.042% (-0.041 ps, cf_0_7_0) | 0 | -0.066% (-0.066 ps, cf_0_7_0) | 0 | -0.187% (-0.185 ps, cf_0_7_0) | 0 |
-| hdll | nor2_1 | tt_060C_1v80 | fastest slew, largest load | 8 | 1/160 | -0.046% (-0.080 ps, cf_1_0_6) | 0 | -0.091% (-0.158 ps, cf_1_0_6) | 0 | -0.436% (-0.758 ps, cf_1_0_6) | 0 |
-| hdll | nor2_1 | tt_060C_1v80 | fastest slew, smallest load | 8 | 1/160 | -0.058% (-0.011 ps, cf_0_0_0) | 0 | -0.083% (-0.016 ps, cf_0_0_0) | 0 | -0.124% (-0.024 ps, cf_0_0_0) | 0 |
-| hdll | nor2_1 | tt_060C_1v80 | middle of the grid | 8 | 1/160 | +0.218% (+0.144 ps, ft_1_4_3) | 0 | +0.947% (+0.654 ps, ft_0_4_3) | 2 | +3.130% (+2.067 ps, ft_1_4_3) | 4 |
-| hdll | nor2_1 | tt_060C_1v80 | slowest slew, largest load | 8 | 1/160 | +0.091% (+0.396 ps, ft_0_8_6) | 0 | +0.270% (+1.164 ps, ft_1_8_6) | 0 | +1.343% (+5.790 ps, ft_1_8_6) | 2 |
-| hdll | nor2_1 | tt_060C_1v80 | slowest slew, smallest load | 8 | 1/160 | -0.096% (-0.056 ps, cf_0_8_0) | 0 | -0.170% (-0.098 ps, cf_0_8_0) | 0 | -0.580% (-0.335 ps, cf_0_8_0) | 1 |
-| hdll | o22ai_1 | tt_060C_1v80 | fastest slew, largest load | 48 | 1/320 | -0.036% (-0.077 ps, cf_11_0_6) | 0 | -0.074% (-0.157 ps, cf_11_0_6) | 0 | -0.344% (-0.730 ps, cf_11_0_6) | 0 |
-| hdll | o22ai_1 | tt_060C_1v80 | fastest slew, smallest load | 48 | 1/320 | -0.040% (-0.019 ps, cf_7_0_0) | 0 | -0.057% (-0.020 ps, cf_6_0_0) | 0 | -0.075% (-0.034 ps, cf_7_0_0) | 0 |
-| hdll | o22ai_1 | tt_060C_1v80 | middle of the grid | 48 | 1/320 | +0.195% (+0.104 ps, ft_11_3_3) | 0 | +0.813% (+0.479 ps, ft_8_3_3) | 4 | +3.566% (+1.908 ps, ft_11_3_3) | 12 |
-| hdll | o22ai_1 | tt_060C_1v80 | slowest slew, largest load | 48 | 1/320 | +0.108% (+0.467 ps, ft_2_7_6) | 0 | +0.442% (+1.915 ps, ft_2_7_6) | 0 | +1.417% (+6.132 ps, ft_2_7_6) | 13 |
-| hdll | o22ai_1 | tt_060C_1v80 | slowest slew, smallest load | 48 | 1/320 | -0.067% (-0.026 ps, cf_11_7_0) | 0 | -0.147% (-0.058 ps, cf_11_7_0) | 0 | -0.489% (-0.192 ps, cf_11_7_0) | 0 |
-| hdll | xnor2_1 | tt_060C_1v80 | fastest slew, largest load | 16 | 1/160 | -0.028% (-0.099 ps, cf_3_0_6) | 0 | -0.050% (-0.147 ps, cf_2_0_6) | 0 | -0.338% (-0.986 ps, cf_2_0_6) | 0 |
-| hdll | xnor2_1 | tt_060C_1v80 | fastest slew, smallest load | 16 | 1/160 | -0.048% (-0.019 ps, cf_0_0_0) | 0 | +0.078% (+0.024 ps, rt_3_0_0) | 0 | +0.119% (+0.037 ps, rt_3_0_0) | 0 |
-| hdll | xnor2_1 | tt_060C_1v80 | middle of the grid | 16 | 1/160 | +0.142% (+0.084 ps, ft_1_3_3) | 0 | +0.532% (+0.308 ps, ft_2_3_3) | 1 | +2.783% (+1.630 ps, ft_1_3_3) | 6 |
-| hdll | xnor2_1 | tt_060C_1v80 | slowest slew, largest load | 16 | 1/160 | +0.073% (+0.272 ps, ft_1_7_6) | 0 | +0.301% (+1.129 ps, ft_3_7_6) | 0 | +1.442% (+5.343 ps, ft_1_7_6) | 4 |
-| hdll | xnor2_1 | tt_060C_1v80 | slowest slew, smallest load | 16 | 1/160 | +0.142% (+0.067 ps, ft_3_7_0) | 0 | +0.573% (+0.270 ps, ft_3_7_0) | 1 | +1.943% (+0.917 ps, ft_3_7_0) | 4 |
+| flavour | kit | cell | corner | grid point | figures | reference cap | worst at 1/40 | outside | worst at 1/20 | outside | worst at 1/10 | outside |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| extracted | hd | a21oi_1 | tt_025C_1v80 | fastest slew, largest load | 20 | 1/160 | -0.013% (-0.032 ps, cf_3_0_7) | 0 | -0.068% (-0.162 ps, cf_3_0_7) | 0 | +0.301% (+1.232 ps, cf_1_0_7) | 0 |
+| extracted | hd | a21oi_1 | tt_025C_1v80 | fastest slew, smallest load | 20 | 1/160 | -0.074% (-0.026 ps, cf_1_0_0) | 0 | -0.054% (-0.019 ps, cf_1_0_0) | 0 | +0.856% (+0.084 ps, ft_3_0_0) | 0 |
+| extracted | hd | a21oi_1 | tt_025C_1v80 | middle of the grid | 20 | 1/160 | +0.062% (+0.043 ps, ft_0_4_3) | 0 | +0.256% (+0.134 ps, ft_3_4_3) | 0 | +1.095% (+0.653 ps, ft_1_4_3) | 4 |
+| extracted | hd | a21oi_1 | tt_025C_1v80 | slowest slew, largest load | 20 | 1/160 | -0.049% (-0.348 ps, cf_3_9_7) | 0 | +0.175% (+1.184 ps, ft_1_9_7) | 0 | +0.689% (+4.060 ps, ft_2_9_7) | 4 |
+| extracted | hd | a21oi_1 | tt_025C_1v80 | slowest slew, smallest load | 20 | 1/160 | -0.877% (-0.060 ps, cf_3_9_0) | 0 | -1.510% (-0.080 ps, cf_2_9_0) | 0 | +14.001% (+0.350 ps, cf_4_9_0) | 3 |
+| extracted | hd | a21oi_1 | tt_060C_1v80 | fastest slew, largest load | 20 | 1/160 | -0.014% (-0.036 ps, cf_3_0_6) | 0 | -0.062% (-0.162 ps, cf_3_0_6) | 0 | +0.251% (+1.136 ps, cf_1_0_6) | 0 |
+| extracted | hd | a21oi_1 | tt_060C_1v80 | fastest slew, smallest load | 20 | 1/160 | -0.067% (-0.025 ps, cf_1_0_0) | 0 | -0.046% (-0.017 ps, cf_1_0_0) | 0 | -0.121% (-0.041 ps, cf_0_0_0) | 0 |
+| extracted | hd | a21oi_1 | tt_060C_1v80 | middle of the grid | 20 | 1/160 | +0.181% (+0.129 ps, ft_2_4_3) | 0 | +0.848% (+0.604 ps, ft_2_4_3) | 4 | +3.486% (+2.481 ps, ft_2_4_3) | 8 |
+| extracted | hd | a21oi_1 | tt_060C_1v80 | slowest slew, largest load | 20 | 1/160 | -0.049% (-0.361 ps, cf_3_9_6) | 0 | +0.164% (+1.016 ps, ft_2_9_6) | 0 | +0.781% (+4.902 ps, ft_4_9_6) | 3 |
+| extracted | hd | a21oi_1 | tt_060C_1v80 | slowest slew, smallest load | 20 | 1/160 | -0.897% (-0.060 ps, cf_3_9_0) | 0 | -2.365% (-0.082 ps, cf_2_9_0) | 0 | +38.749% (+0.422 ps, cf_4_9_0) | 3 |
+| extracted | hd | buf_1 | tt_025C_1v80 | fastest slew, largest load | 4 | 1/160 | -0.002% (-0.015 ps, ft_0_0_6) | 0 | +0.014% (+0.075 ps, cf_0_0_6) | 0 | -0.137% (-0.741 ps, cf_0_0_6) | 0 |
+| extracted | hd | buf_1 | tt_025C_1v80 | fastest slew, smallest load | 4 | 1/160 | -0.076% (-0.018 ps, rt_0_0_0) | 0 | +0.069% (+0.016 ps, rt_0_0_0) | 0 | +0.105% (+0.025 ps, rt_0_0_0) | 0 |
+| extracted | hd | buf_1 | tt_025C_1v80 | middle of the grid | 4 | 1/160 | +0.112% (+0.061 ps, ft_0_3_3) | 0 | +0.644% (+0.351 ps, ft_0_3_3) | 1 | +2.928% (+1.598 ps, ft_0_3_3) | 1 |
+| extracted | hd | buf_1 | tt_025C_1v80 | slowest slew, largest load | 4 | 1/160 | +0.024% (+0.147 ps, ft_0_7_6) | 0 | +0.108% (+0.678 ps, ft_0_7_6) | 0 | +0.398% (+2.495 ps, ft_0_7_6) | 0 |
+| extracted | hd | buf_1 | tt_025C_1v80 | slowest slew, smallest load | 4 | 1/160 | +0.096% (+0.047 ps, rt_0_7_0) | 0 | +0.543% (+0.268 ps, rt_0_7_0) | 1 | +3.137% (+1.549 ps, rt_0_7_0) | 2 |
+| extracted | hd | buf_1 | tt_060C_1v80 | fastest slew, largest load | 4 | 1/160 | -0.002% (-0.015 ps, ft_0_0_6) | 0 | +0.014% (+0.081 ps, cf_0_0_6) | 0 | -0.095% (-0.553 ps, cf_0_0_6) | 0 |
+| extracted | hd | buf_1 | tt_060C_1v80 | fastest slew, smallest load | 4 | 1/160 | -0.064% (-0.015 ps, rt_0_0_0) | 0 | -0.042% (-0.029 ps, cf_0_0_0) | 0 | +0.174% (+0.029 ps, ft_0_0_0) | 0 |
+| extracted | hd | buf_1 | tt_060C_1v80 | middle of the grid | 4 | 1/160 | +0.089% (+0.052 ps, ft_0_3_3) | 0 | +0.766% (+0.444 ps, ft_0_3_3) | 1 | +2.997% (+1.734 ps, ft_0_3_3) | 1 |
+| extracted | hd | buf_1 | tt_060C_1v80 | slowest slew, largest load | 4 | 1/160 | -0.024% (-0.223 ps, cf_0_6_6) | 0 | +0.043% (+0.297 ps, ft_0_6_6) | 0 | +0.159% (+1.093 ps, ft_0_6_6) | 0 |
+| extracted | hd | buf_1 | tt_060C_1v80 | slowest slew, smallest load | 4 | 1/160 | +0.200% (+0.101 ps, rt_0_6_0) | 0 | +0.361% (+0.182 ps, rt_0_6_0) | 0 | +2.618% (+1.236 ps, ft_0_6_0) | 2 |
+| extracted | hd | inv_1 | tt_025C_1v80 | fastest slew, largest load | 4 | 1/160 | -0.006% (-0.029 ps, cf_0_0_11) | 0 | -0.032% (-0.152 ps, cf_0_0_11) | 0 | +0.111% (+0.519 ps, cf_0_0_11) | 0 |
+| extracted | hd | inv_1 | tt_025C_1v80 | fastest slew, smallest load | 4 | 1/160 | -0.013% (-0.004 ps, cr_0_0_0) | 0 | -0.039% (-0.010 ps, cr_0_0_0) | 0 | +0.208% (+0.018 ps, ft_0_0_0) | 0 |
+| extracted | hd | inv_1 | tt_025C_1v80 | middle of the grid | 4 | 1/160 | +0.057% (+0.054 ps, ft_0_5_5) | 0 | +0.260% (+0.244 ps, ft_0_5_5) | 0 | +0.945% (+0.887 ps, ft_0_5_5) | 1 |
+| extracted | hd | inv_1 | tt_025C_1v80 | slowest slew, largest load | 4 | 1/160 | -0.031% (-0.332 ps, cf_0_10_11) | 0 | +0.101% (+0.871 ps, ft_0_10_11) | 0 | +0.271% (+2.331 ps, ft_0_10_11) | 0 |
+| extracted | hd | inv_1 | tt_025C_1v80 | slowest slew, smallest load | 4 | 1/160 | -0.498% (-0.077 ps, cf_0_10_0) | 0 | -0.643% (-0.099 ps, cf_0_10_0) | 0 | -2.047% (-0.316 ps, cf_0_10_0) | 1 |
+| extracted | hd | inv_1 | tt_060C_1v80 | fastest slew, largest load | 4 | 1/160 | -0.006% (-0.031 ps, cf_0_0_11) | 0 | -0.027% (-0.138 ps, cf_0_0_11) | 0 | +0.094% (+0.480 ps, cf_0_0_11) | 0 |
+| extracted | hd | inv_1 | tt_060C_1v80 | fastest slew, smallest load | 4 | 1/160 | +0.026% (+0.005 ps, rt_0_0_0) | 0 | +0.035% (+0.007 ps, rt_0_0_0) | 0 | +0.184% (+0.017 ps, ft_0_0_0) | 0 |
+| extracted | hd | inv_1 | tt_060C_1v80 | middle of the grid | 4 | 1/160 | -0.084% (-0.086 ps, cf_0_4_5) | 0 | +0.319% (+0.260 ps, ft_0_4_5) | 0 | +1.237% (+1.009 ps, ft_0_4_5) | 3 |
+| extracted | hd | inv_1 | tt_060C_1v80 | slowest slew, largest load | 4 | 1/160 | -0.030% (-0.332 ps, cf_0_9_11) | 0 | -0.071% (-0.785 ps, cf_0_9_11) | 0 | +0.334% (+3.054 ps, ft_0_9_11) | 0 |
+| extracted | hd | inv_1 | tt_060C_1v80 | slowest slew, smallest load | 4 | 1/160 | -0.707% (-0.075 ps, cf_0_9_0) | 0 | -0.922% (-0.099 ps, cf_0_9_0) | 0 | -3.204% (-0.342 ps, cf_0_9_0) | 1 |
+| extracted | hd | inv_2 | tt_025C_1v80 | fastest slew, largest load | 4 | 1/160 | -0.006% (-0.030 ps, cf_0_0_12) | 0 | -0.033% (-0.153 ps, cf_0_0_12) | 0 | +0.111% (+0.519 ps, cf_0_0_12) | 0 |
+| extracted | hd | inv_2 | tt_025C_1v80 | fastest slew, smallest load | 4 | 1/160 | +0.046% (+0.006 ps, rt_0_0_0) | 0 | +0.051% (+0.007 ps, rt_0_0_0) | 0 | +0.070% (+0.009 ps, rt_0_0_0) | 0 |
+| extracted | hd | inv_2 | tt_025C_1v80 | middle of the grid | 4 | 1/160 | +0.056% (+0.037 ps, ft_0_5_6) | 0 | +0.261% (+0.172 ps, ft_0_5_6) | 0 | +0.956% (+0.632 ps, ft_0_5_6) | 1 |
+| extracted | hd | inv_2 | tt_025C_1v80 | slowest slew, largest load | 4 | 1/160 | -0.031% (-0.333 ps, cf_0_11_12) | 0 | +0.101% (+0.869 ps, ft_0_11_12) | 0 | +0.271% (+2.335 ps, ft_0_11_12) | 0 |
+| extracted | hd | inv_2 | tt_025C_1v80 | slowest slew, smallest load | 4 | 1/160 | -0.175% (-0.078 ps, cf_0_11_0) | 0 | -0.182% (-0.082 ps, cf_0_11_0) | 0 | -0.676% (-0.303 ps, cf_0_11_0) | 1 |
+| extracted | hd | inv_2 | tt_060C_1v80 | fastest slew, largest load | 4 | 1/160 | -0.006% (-0.032 ps, cf_0_0_11) | 0 | -0.027% (-0.140 ps, cf_0_0_11) | 0 | +0.094% (+0.481 ps, cf_0_0_11) | 0 |
+| extracted | hd | inv_2 | tt_060C_1v80 | fastest slew, smallest load | 4 | 1/160 | +0.045% (+0.006 ps, rt_0_0_0) | 0 | +0.048% (+0.006 ps, rt_0_0_0) | 0 | +0.072% (+0.009 ps, rt_0_0_0) | 0 |
+| extracted | hd | inv_2 | tt_060C_1v80 | middle of the grid | 4 | 1/160 | -0.065% (-0.055 ps, cf_0_5_5) | 0 | +0.182% (+0.125 ps, ft_0_5_5) | 0 | +0.981% (+0.674 ps, ft_0_5_5) | 1 |
+| extracted | hd | inv_2 | tt_060C_1v80 | slowest slew, largest load | 4 | 1/160 | -0.030% (-0.332 ps, cf_0_10_11) | 0 | -0.071% (-0.785 ps, cf_0_10_11) | 0 | +0.333% (+3.047 ps, ft_0_10_11) | 0 |
+| extracted | hd | inv_2 | tt_060C_1v80 | slowest slew, smallest load | 4 | 1/160 | -0.208% (-0.079 ps, cf_0_10_0) | 0 | -0.226% (-0.086 ps, cf_0_10_0) | 0 | -0.881% (-0.334 ps, cf_0_10_0) | 1 |
+| extracted | hd | inv_4 | tt_025C_1v80 | fastest slew, largest load | 4 | 1/160 | -0.006% (-0.030 ps, cf_0_0_12) | 0 | -0.033% (-0.153 ps, cf_0_0_12) | 0 | +0.111% (+0.518 ps, cf_0_0_12) | 0 |
+| extracted | hd | inv_4 | tt_025C_1v80 | fastest slew, smallest load | 4 | 1/160 | +0.022% (+0.003 ps, rt_0_0_0) | 0 | +0.035% (+0.004 ps, rt_0_0_0) | 0 | +0.043% (+0.005 ps, rt_0_0_0) | 0 |
+| extracted | hd | inv_4 | tt_025C_1v80 | middle of the grid | 4 | 1/160 | +0.019% (+0.020 ps, rt_0_5_6) | 0 | +0.083% (+0.059 ps, ft_0_5_6) | 0 | +0.290% (+0.300 ps, rt_0_5_6) | 0 |
+| extracted | hd | inv_4 | tt_025C_1v80 | slowest slew, largest load | 4 | 1/160 | -0.031% (-0.332 ps, cf_0_10_12) | 0 | +0.101% (+0.868 ps, ft_0_10_12) | 0 | +0.272% (+2.339 ps, ft_0_10_12) | 0 |
+| extracted | hd | inv_4 | tt_025C_1v80 | slowest slew, smallest load | 4 | 1/160 | -0.163% (-0.081 ps, cf_0_10_0) | 0 | -0.188% (-0.093 ps, cf_0_10_0) | 0 | -0.681% (-0.337 ps, cf_0_10_0) | 1 |
+| extracted | hd | inv_4 | tt_060C_1v80 | fastest slew, largest load | 4 | 1/160 | -0.006% (-0.032 ps, cf_0_0_11) | 0 | -0.027% (-0.139 ps, cf_0_0_11) | 0 | +0.094% (+0.481 ps, cf_0_0_11) | 0 |
+| extracted | hd | inv_4 | tt_060C_1v80 | fastest slew, smallest load | 4 | 1/160 | +0.051% (+0.003 ps, ft_0_0_0) | 0 | +0.041% (+0.005 ps, rt_0_0_0) | 0 | -0.028% (-0.005 ps, cr_0_0_0) | 0 |
+| extracted | hd | inv_4 | tt_060C_1v80 | middle of the grid | 4 | 1/160 | -0.028% (-0.022 ps, cf_0_5_5) | 0 | -0.091% (-0.071 ps, cf_0_5_5) | 0 | +0.327% (+0.238 ps, ft_0_5_5) | 0 |
+| extracted | hd | inv_4 | tt_060C_1v80 | slowest slew, largest load | 4 | 1/160 | -0.030% (-0.331 ps, cf_0_10_11) | 0 | -0.071% (-0.786 ps, cf_0_10_11) | 0 | +0.332% (+3.040 ps, ft_0_10_11) | 0 |
+| extracted | hd | inv_4 | tt_060C_1v80 | slowest slew, smallest load | 4 | 1/160 | -0.189% (-0.080 ps, cf_0_10_0) | 0 | -0.236% (-0.100 ps, cf_0_10_0) | 0 | -0.666% (-0.281 ps, cf_0_10_0) | 1 |
+| extracted | hd | inv_8 | tt_025C_1v80 | fastest slew, largest load | 4 | 1/160 | -0.006% (-0.030 ps, cf_0_0_12) | 0 | -0.033% (-0.153 ps, cf_0_0_12) | 0 | -0.148% (-1.584 ps, cr_0_0_12) | 0 |
+| extracted | hd | inv_8 | tt_025C_1v80 | fastest slew, smallest load | 4 | 1/160 | -0.036% (-0.004 ps, rt_0_0_0) | 0 | +0.031% (+0.002 ps, ft_0_0_0) | 0 | +0.019% (+0.002 ps, rt_0_0_0) | 0 |
+| extracted | hd | inv_8 | tt_025C_1v80 | middle of the grid | 4 | 1/160 | -0.046% (-0.035 ps, cf_0_5_6) | 0 | +0.111% (+0.068 ps, ft_0_5_6) | 0 | +0.494% (+0.305 ps, ft_0_5_6) | 0 |
+| extracted | hd | inv_8 | tt_025C_1v80 | slowest slew, largest load | 4 | 1/160 | -0.031% (-0.332 ps, cf_0_11_12) | 0 | +0.100% (+0.863 ps, ft_0_11_12) | 0 | +0.273% (+2.352 ps, ft_0_11_12) | 0 |
+| extracted | hd | inv_8 | tt_025C_1v80 | slowest slew, smallest load | 4 | 1/160 | -0.157% (-0.081 ps, cf_0_11_0) | 0 | -0.170% (-0.087 ps, cf_0_11_0) | 0 | -0.634% (-0.327 ps, cf_0_11_0) | 1 |
+| extracted | hd | inv_8 | tt_060C_1v80 | fastest slew, largest load | 4 | 1/160 | -0.006% (-0.032 ps, cf_0_0_11) | 0 | -0.027% (-0.139 ps, cf_0_0_11) | 0 | -0.134% (-1.422 ps, cr_0_0_11) | 0 |
+| extracted | hd | inv_8 | tt_060C_1v80 | fastest slew, smallest load | 4 | 1/160 | -0.056% (-0.007 ps, rt_0_0_0) | 0 | -0.024% (-0.003 ps, rt_0_0_0) | 0 | +0.021% (+0.002 ps, rt_0_0_0) | 0 |
+| extracted | hd | inv_8 | tt_060C_1v80 | middle of the grid | 4 | 1/160 | -0.042% (-0.033 ps, cf_0_5_5) | 0 | +0.170% (+0.109 ps, ft_0_5_5) | 0 | +0.586% (+0.375 ps, ft_0_5_5) | 1 |
+| extracted | hd | inv_8 | tt_060C_1v80 | slowest slew, largest load | 4 | 1/160 | -0.030% (-0.332 ps, cf_0_11_11) | 0 | -0.071% (-0.785 ps, cf_0_11_11) | 0 | +0.333% (+3.052 ps, ft_0_11_11) | 0 |
+| extracted | hd | inv_8 | tt_060C_1v80 | slowest slew, smallest load | 4 | 1/160 | -0.191% (-0.084 ps, cf_0_11_0) | 0 | -0.204% (-0.090 ps, cf_0_11_0) | 0 | -0.660% (-0.291 ps, cf_0_11_0) | 1 |
+| extracted | hd | mux2i_1 | tt_025C_1v80 | fastest slew, largest load | 24 | 1/320 | -0.011% (-0.044 ps, cf_1_0_6) | 0 | -0.052% (-0.200 ps, cf_3_0_6) | 0 | +0.386% (+1.548 ps, cf_4_0_6) | 0 |
+| extracted | hd | mux2i_1 | tt_025C_1v80 | fastest slew, smallest load | 24 | 1/320 | -0.080% (-0.025 ps, cf_0_0_0) | 0 | -0.060% (-0.018 ps, cf_0_0_0) | 0 | -0.160% (-0.049 ps, cf_0_0_0) | 0 |
+| extracted | hd | mux2i_1 | tt_025C_1v80 | middle of the grid | 24 | 1/320 | +0.249% (+0.162 ps, ft_5_4_3) | 0 | +0.963% (+0.627 ps, ft_5_4_3) | 3 | +2.227% (+2.070 ps, ft_4_4_3) | 7 |
+| extracted | hd | mux2i_1 | tt_025C_1v80 | slowest slew, largest load | 24 | 1/320 | -0.046% (-0.386 ps, cf_4_8_6) | 0 | +0.185% (+1.232 ps, ft_4_8_6) | 0 | +0.582% (+2.946 ps, ft_5_8_6) | 5 |
+| extracted | hd | mux2i_1 | tt_025C_1v80 | slowest slew, smallest load | 24 | 1/320 | +0.148% (+0.065 ps, ft_5_8_0) | 0 | +0.749% (+0.327 ps, ft_5_8_0) | 1 | +2.946% (+1.286 ps, ft_5_8_0) | 5 |
+| extracted | hd | mux2i_1 | tt_060C_1v80 | fastest slew, largest load | 24 | 1/320 | -0.011% (-0.047 ps, cf_1_0_6) | 0 | -0.049% (-0.207 ps, cf_3_0_6) | 0 | +0.330% (+1.462 ps, cf_4_0_6) | 0 |
+| extracted | hd | mux2i_1 | tt_060C_1v80 | fastest slew, smallest load | 24 | 1/320 | -0.075% (-0.025 ps, cf_0_0_0) | 0 | -0.058% (-0.019 ps, cf_0_0_0) | 0 | -0.131% (-0.047 ps, cf_2_0_0) | 0 |
+| extracted | hd | mux2i_1 | tt_060C_1v80 | middle of the grid | 24 | 1/320 | +0.102% (+0.115 ps, ft_2_4_3) | 0 | +0.814% (+0.583 ps, ft_5_4_3) | 1 | +3.086% (+2.209 ps, ft_5_4_3) | 8 |
+| extracted | hd | mux2i_1 | tt_060C_1v80 | slowest slew, largest load | 24 | 1/320 | -0.046% (-0.397 ps, cf_4_8_6) | 0 | +0.135% (+0.973 ps, ft_4_8_6) | 0 | +0.554% (+4.004 ps, ft_4_8_6) | 1 |
+| extracted | hd | mux2i_1 | tt_060C_1v80 | slowest slew, smallest load | 24 | 1/320 | +0.132% (+0.060 ps, ft_5_8_0) | 0 | +0.634% (+0.289 ps, ft_5_8_0) | 1 | +2.304% (+1.051 ps, ft_5_8_0) | 4 |
+| extracted | hd | nand2_1 | tt_025C_1v80 | fastest slew, largest load | 8 | 1/320 | -0.005% (-0.040 ps, cf_0_0_8) | 0 | -0.023% (-0.174 ps, cf_0_0_8) | 0 | +0.167% (+1.297 ps, cf_1_0_8) | 0 |
+| extracted | hd | nand2_1 | tt_025C_1v80 | fastest slew, smallest load | 8 | 1/320 | +0.023% (+0.005 ps, rt_0_0_0) | 0 | -0.030% (-0.012 ps, cr_1_0_0) | 0 | -0.055% (-0.022 ps, cr_1_0_0) | 0 |
+| extracted | hd | nand2_1 | tt_025C_1v80 | middle of the grid | 8 | 1/320 | +0.087% (+0.117 ps, ft_1_4_4) | 0 | +0.474% (+0.637 ps, ft_1_4_4) | 0 | +1.904% (+2.560 ps, ft_1_4_4) | 4 |
+| extracted | hd | nand2_1 | tt_025C_1v80 | slowest slew, largest load | 8 | 1/320 | -0.028% (-0.359 ps, cf_1_9_8) | 0 | +0.066% (+0.743 ps, ft_1_9_8) | 0 | +0.257% (+2.888 ps, ft_1_9_8) | 0 |
+| extracted | hd | nand2_1 | tt_025C_1v80 | slowest slew, smallest load | 8 | 1/320 | -0.354% (-0.087 ps, cf_0_9_0) | 0 | -0.397% (-0.097 ps, cf_0_9_0) | 0 | -1.341% (-0.328 ps, cf_0_9_0) | 2 |
+| extracted | hd | nand2_1 | tt_060C_1v80 | fastest slew, largest load | 8 | 1/160 | -0.003% (-0.028 ps, cf_0_0_7) | 0 | -0.018% (-0.149 ps, cf_0_0_7) | 0 | +0.146% (+1.252 ps, cf_1_0_7) | 0 |
+| extracted | hd | nand2_1 | tt_060C_1v80 | fastest slew, smallest load | 8 | 1/160 | -0.025% (-0.010 ps, cr_1_0_0) | 0 | -0.041% (-0.016 ps, cr_1_0_0) | 0 | +0.075% (+0.014 ps, ft_0_0_0) | 0 |
+| extracted | hd | nand2_1 | tt_060C_1v80 | middle of the grid | 8 | 1/160 | +0.066% (+0.065 ps, ft_1_4_3) | 0 | +0.221% (+0.245 ps, ft_0_4_3) | 0 | +0.834% (+0.926 ps, ft_0_4_3) | 3 |
+| extracted | hd | nand2_1 | tt_060C_1v80 | slowest slew, largest load | 8 | 1/160 | -0.023% (-0.304 ps, cf_1_9_7) | 0 | -0.051% (-0.684 ps, cf_1_9_7) | 0 | +0.183% (+2.261 ps, ft_1_9_7) | 0 |
+| extracted | hd | nand2_1 | tt_060C_1v80 | slowest slew, smallest load | 8 | 1/160 | -0.251% (-0.085 ps, cf_0_9_0) | 0 | -0.314% (-0.106 ps, cf_0_9_0) | 0 | -0.892% (-0.301 ps, cf_0_9_0) | 2 |
+| extracted | hd | nand3_1 | tt_025C_1v80 | fastest slew, largest load | 12 | 1/160 | -0.004% (-0.041 ps, cr_0_0_7) | 0 | -0.015% (-0.161 ps, cr_0_0_7) | 0 | +0.115% (+1.260 ps, cf_1_0_7) | 0 |
+| extracted | hd | nand3_1 | tt_025C_1v80 | fastest slew, smallest load | 12 | 1/160 | +0.037% (+0.018 ps, cf_2_0_0) | 0 | +0.022% (+0.007 ps, rt_0_0_0) | 0 | -0.048% (-0.018 ps, cf_0_0_0) | 0 |
+| extracted | hd | nand3_1 | tt_025C_1v80 | middle of the grid | 12 | 1/160 | +0.033% (+0.044 ps, ft_2_4_3) | 0 | +0.124% (+0.175 ps, ft_1_4_3) | 0 | +0.398% (+0.563 ps, ft_1_4_3) | 0 |
+| extracted | hd | nand3_1 | tt_025C_1v80 | slowest slew, largest load | 12 | 1/160 | -0.020% (-0.301 ps, cf_2_8_7) | 0 | -0.046% (-0.678 ps, cf_2_8_7) | 0 | +0.097% (+1.464 ps, ft_2_8_7) | 0 |
+| extracted | hd | nand3_1 | tt_025C_1v80 | slowest slew, smallest load | 12 | 1/160 | -0.113% (-0.098 ps, cf_0_8_0) | 0 | -0.125% (-0.108 ps, cf_0_8_0) | 0 | -0.395% (-0.343 ps, cf_0_8_0) | 0 |
+| extracted | hd | nand3_1 | tt_060C_1v80 | fastest slew, largest load | 12 | 1/160 | -0.004% (-0.041 ps, cr_0_0_7) | 0 | -0.019% (-0.181 ps, cr_0_0_7) | 0 | +0.105% (+1.183 ps, cf_1_0_7) | 0 |
+| extracted | hd | nand3_1 | tt_060C_1v80 | fastest slew, smallest load | 12 | 1/160 | +0.015% (+0.006 ps, rt_1_0_0) | 0 | -0.034% (-0.018 ps, cr_2_0_0) | 0 | +0.039% (+0.013 ps, rt_0_0_0) | 0 |
+| extracted | hd | nand3_1 | tt_060C_1v80 | middle of the grid | 12 | 1/160 | -0.033% (-0.063 ps, cf_0_4_3) | 0 | +0.126% (+0.202 ps, rt_1_4_3) | 0 | +0.509% (+0.790 ps, rt_0_4_3) | 1 |
+| extracted | hd | nand3_1 | tt_060C_1v80 | slowest slew, largest load | 12 | 1/160 | -0.020% (-0.304 ps, cf_2_8_7) | 0 | -0.046% (-0.682 ps, cf_2_8_7) | 0 | +0.108% (+1.708 ps, ft_1_8_7) | 0 |
+| extracted | hd | nand3_1 | tt_060C_1v80 | slowest slew, smallest load | 12 | 1/160 | -0.097% (-0.096 ps, cf_0_8_0) | 0 | -0.110% (-0.108 ps, cf_0_8_0) | 0 | -0.345% (-0.340 ps, cf_0_8_0) | 0 |
+| extracted | hd | nor2_1 | tt_025C_1v80 | fastest slew, largest load | 8 | 1/320 | -0.019% (-0.045 ps, cf_1_0_7) | 0 | -0.076% (-0.183 ps, cf_1_0_7) | 0 | +0.233% (+0.563 ps, cf_1_0_7) | 0 |
+| extracted | hd | nor2_1 | tt_025C_1v80 | fastest slew, smallest load | 8 | 1/320 | -0.085% (-0.017 ps, cf_0_0_0) | 0 | -0.049% (-0.010 ps, cf_0_0_0) | 0 | +0.855% (+0.084 ps, ft_1_0_0) | 0 |
+| extracted | hd | nor2_1 | tt_025C_1v80 | middle of the grid | 8 | 1/320 | -0.083% (-0.070 ps, cf_0_5_3) | 0 | -0.173% (-0.146 ps, cf_0_5_3) | 0 | +0.674% (+0.431 ps, ft_1_5_3) | 2 |
+| extracted | hd | nor2_1 | tt_025C_1v80 | slowest slew, largest load | 8 | 1/320 | -0.061% (-0.438 ps, cf_1_10_7) | 0 | +0.186% (+1.106 ps, ft_0_10_7) | 0 | +0.632% (+3.747 ps, ft_1_10_7) | 2 |
+| extracted | hd | nor2_1 | tt_025C_1v80 | slowest slew, smallest load | 8 | 1/320 | -0.256% (-0.115 ps, cf_0_10_0) | 0 | -0.368% (-0.165 ps, cf_0_10_0) | 0 | -4.454% (-0.300 ps, cf_1_10_0) | 2 |
+| extracted | hd | nor2_1 | tt_060C_1v80 | fastest slew, largest load | 8 | 1/320 | -0.018% (-0.049 ps, cf_1_0_7) | 0 | -0.068% (-0.179 ps, cf_1_0_7) | 0 | +0.208% (+0.547 ps, cf_1_0_7) | 0 |
+| extracted | hd | nor2_1 | tt_060C_1v80 | fastest slew, smallest load | 8 | 1/320 | -0.077% (-0.016 ps, cf_0_0_0) | 0 | +0.166% (+0.017 ps, ft_1_0_0) | 0 | +0.276% (+0.040 ps, ft_0_0_0) | 0 |
+| extracted | hd | nor2_1 | tt_060C_1v80 | middle of the grid | 8 | 1/320 | -0.079% (-0.060 ps, cf_0_4_3) | 0 | +0.241% (+0.138 ps, ft_0_4_3) | 0 | +0.886% (+0.508 ps, ft_0_4_3) | 2 |
+| extracted | hd | nor2_1 | tt_060C_1v80 | slowest slew, largest load | 8 | 1/320 | -0.059% (-0.439 ps, cf_1_9_7) | 0 | +0.183% (+1.145 ps, ft_0_9_7) | 0 | +0.790% (+4.932 ps, ft_1_9_7) | 2 |
+| extracted | hd | nor2_1 | tt_060C_1v80 | slowest slew, smallest load | 8 | 1/320 | -0.277% (-0.128 ps, cf_0_9_0) | 0 | -0.413% (-0.190 ps, cf_0_9_0) | 0 | -0.892% (-0.410 ps, cf_0_9_0) | 2 |
+| extracted | hd | o22ai_1 | tt_025C_1v80 | fastest slew, largest load | 48 | 1/320 | -0.014% (-0.042 ps, cf_11_0_6) | 0 | -0.061% (-0.184 ps, cf_11_0_6) | 0 | +0.341% (+1.333 ps, cf_3_0_6) | 0 |
+| extracted | hd | o22ai_1 | tt_025C_1v80 | fastest slew, smallest load | 48 | 1/320 | -0.066% (-0.026 ps, cf_7_0_0) | 0 | -0.051% (-0.020 ps, cf_7_0_0) | 0 | -0.135% (-0.054 ps, cf_7_0_0) | 0 |
+| extracted | hd | o22ai_1 | tt_025C_1v80 | middle of the grid | 48 | 1/320 | +0.176% (+0.155 ps, ft_2_4_3) | 0 | +0.678% (+0.573 ps, ft_5_4_3) | 3 | +2.861% (+2.469 ps, ft_3_4_3) | 17 |
+| extracted | hd | o22ai_1 | tt_025C_1v80 | slowest slew, largest load | 48 | 1/320 | -0.055% (-0.443 ps, cf_2_8_6) | 0 | +0.247% (+1.482 ps, ft_2_8_6) | 0 | +0.753% (+4.528 ps, ft_2_8_6) | 9 |
+| extracted | hd | o22ai_1 | tt_025C_1v80 | slowest slew, smallest load | 48 | 1/320 | -0.388% (-0.085 ps, cf_11_8_0) | 0 | -0.477% (-0.104 ps, cf_11_8_0) | 0 | -0.898% (-0.315 ps, cf_9_8_0) | 3 |
+| extracted | hd | o22ai_1 | tt_060C_1v80 | fastest slew, largest load | 48 | 1/320 | -0.014% (-0.046 ps, cf_11_0_6) | 0 | -0.057% (-0.190 ps, cf_11_0_6) | 0 | +0.284% (+1.228 ps, cf_3_0_6) | 0 |
+| extracted | hd | o22ai_1 | tt_060C_1v80 | fastest slew, smallest load | 48 | 1/320 | -0.063% (-0.028 ps, cf_7_0_0) | 0 | -0.052% (-0.023 ps, cf_7_0_0) | 0 | -0.130% (-0.057 ps, cf_7_0_0) | 0 |
+| extracted | hd | o22ai_1 | tt_060C_1v80 | middle of the grid | 48 | 1/320 | +0.153% (+0.136 ps, ft_5_4_3) | 0 | +0.576% (+0.553 ps, ft_4_4_3) | 4 | +2.213% (+2.250 ps, ft_1_4_3) | 18 |
+| extracted | hd | o22ai_1 | tt_060C_1v80 | slowest slew, largest load | 48 | 1/320 | +0.052% (+0.336 ps, ft_2_8_6) | 0 | +0.214% (+1.362 ps, ft_5_8_6) | 0 | +0.838% (+5.343 ps, ft_5_8_6) | 6 |
+| extracted | hd | o22ai_1 | tt_060C_1v80 | slowest slew, smallest load | 48 | 1/320 | -0.354% (-0.086 ps, cf_11_8_0) | 0 | -0.265% (-0.105 ps, cf_9_8_0) | 0 | -0.829% (-0.330 ps, cf_9_8_0) | 5 |
+| extracted | hd | xnor2_1 | tt_025C_1v80 | fastest slew, largest load | 16 | 1/320 | -0.009% (-0.039 ps, cf_1_0_6) | 0 | -0.022% (-0.101 ps, cf_1_0_6) | 0 | +0.461% (+1.840 ps, cf_2_0_6) | 0 |
+| extracted | hd | xnor2_1 | tt_025C_1v80 | fastest slew, smallest load | 16 | 1/320 | -0.046% (-0.017 ps, cf_0_0_0) | 0 | +0.091% (+0.021 ps, ft_1_0_0) | 0 | +0.278% (+0.065 ps, ft_1_0_0) | 0 |
+| extracted | hd | xnor2_1 | tt_025C_1v80 | middle of the grid | 16 | 1/320 | +0.318% (+0.202 ps, ft_1_4_3) | 0 | +0.940% (+0.636 ps, ft_3_4_3) | 5 | +4.419% (+2.811 ps, ft_1_4_3) | 7 |
+| extracted | hd | xnor2_1 | tt_025C_1v80 | slowest slew, largest load | 16 | 1/320 | -0.047% (-0.397 ps, cf_0_8_6) | 0 | +0.186% (+1.240 ps, ft_2_8_6) | 0 | +0.613% (+3.132 ps, ft_1_8_6) | 2 |
+| extracted | hd | xnor2_1 | tt_025C_1v80 | slowest slew, smallest load | 16 | 1/320 | +0.164% (+0.085 ps, rt_1_8_0) | 0 | +0.658% (+0.344 ps, rt_1_8_0) | 2 | +2.909% (+1.518 ps, rt_1_8_0) | 4 |
+| extracted | hd | xnor2_1 | tt_060C_1v80 | fastest slew, largest load | 16 | 1/320 | -0.007% (-0.035 ps, cf_1_0_6) | 0 | -0.020% (-0.089 ps, cf_2_0_6) | 0 | +0.409% (+1.808 ps, cf_2_0_6) | 0 |
+| extracted | hd | xnor2_1 | tt_060C_1v80 | fastest slew, smallest load | 16 | 1/320 | -0.046% (-0.018 ps, cf_0_0_0) | 0 | +0.069% (+0.017 ps, ft_1_0_0) | 0 | +0.239% (+0.059 ps, ft_1_0_0) | 0 |
+| extracted | hd | xnor2_1 | tt_060C_1v80 | middle of the grid | 16 | 1/320 | +0.241% (+0.166 ps, ft_1_4_3) | 0 | +0.769% (+0.565 ps, ft_3_4_3) | 3 | +3.038% (+2.232 ps, ft_3_4_3) | 7 |
+| extracted | hd | xnor2_1 | tt_060C_1v80 | slowest slew, largest load | 16 | 1/320 | -0.043% (-0.374 ps, cf_2_8_6) | 0 | +0.124% (+0.706 ps, ft_1_8_6) | 0 | +0.511% (+3.683 ps, ft_2_8_6) | 1 |
+| extracted | hd | xnor2_1 | tt_060C_1v80 | slowest slew, smallest load | 16 | 1/320 | +0.226% (+0.120 ps, rt_1_8_0) | 0 | +0.666% (+0.347 ps, ft_3_8_0) | 2 | +2.430% (+1.364 ps, rt_3_8_0) | 4 |
+| extracted | hdll | a21oi_1 | tt_025C_1v80 | fastest slew, largest load | 20 | 1/160 | -0.049% (-0.079 ps, cf_2_0_6) | 0 | -0.097% (-0.157 ps, cf_3_0_6) | 0 | -0.380% (-0.616 ps, cf_3_0_6) | 0 |
+| extracted | hdll | a21oi_1 | tt_025C_1v80 | fastest slew, smallest load | 20 | 1/160 | -0.052% (-0.018 ps, cf_1_0_0) | 0 | -0.068% (-0.024 ps, cf_1_0_0) | 0 | +0.483% (+0.047 ps, ft_3_0_0) | 0 |
+| extracted | hdll | a21oi_1 | tt_025C_1v80 | middle of the grid | 20 | 1/160 | +0.199% (+0.149 ps, ft_1_4_3) | 0 | +0.749% (+0.562 ps, ft_1_4_3) | 4 | +3.518% (+2.642 ps, ft_1_4_3) | 10 |
+| extracted | hdll | a21oi_1 | tt_025C_1v80 | slowest slew, largest load | 20 | 1/160 | +0.087% (+0.406 ps, ft_1_8_6) | 0 | +0.316% (+1.330 ps, ft_4_8_6) | 0 | +1.216% (+5.684 ps, ft_1_8_6) | 7 |
+| extracted | hdll | a21oi_1 | tt_025C_1v80 | slowest slew, smallest load | 20 | 1/160 | +0.103% (+0.017 ps, cf_4_8_0) | 0 | +0.441% (+0.070 ps, cf_4_8_0) | 0 | -1.246% (-0.158 ps, cf_3_8_0) | 0 |
+| extracted | hdll | a21oi_1 | tt_060C_1v80 | fastest slew, largest load | 20 | 1/160 | -0.046% (-0.079 ps, cf_2_0_6) | 0 | -0.089% (-0.153 ps, cf_3_0_6) | 0 | -0.386% (-0.659 ps, cf_3_0_6) | 0 |
+| extracted | hdll | a21oi_1 | tt_060C_1v80 | fastest slew, smallest load | 20 | 1/160 | -0.040% (-0.015 ps, cf_1_0_0) | 0 | -0.062% (-0.024 ps, cf_1_0_0) | 0 | +0.350% (+0.036 ps, ft_3_0_0) | 0 |
+| extracted | hdll | a21oi_1 | tt_060C_1v80 | middle of the grid | 20 | 1/160 | +0.178% (+0.118 ps, ft_3_4_3) | 0 | +0.824% (+0.544 ps, ft_3_4_3) | 5 | +3.133% (+2.084 ps, ft_2_4_3) | 9 |
+| extracted | hdll | a21oi_1 | tt_060C_1v80 | slowest slew, largest load | 20 | 1/160 | +0.079% (+0.337 ps, ft_2_8_6) | 0 | +0.355% (+1.518 ps, ft_2_8_6) | 0 | +1.376% (+5.991 ps, ft_4_8_6) | 7 |
+| extracted | hdll | a21oi_1 | tt_060C_1v80 | slowest slew, smallest load | 20 | 1/160 | +0.209% (+0.027 ps, cf_4_8_0) | 0 | +0.596% (+0.077 ps, cf_4_8_0) | 0 | +1.823% (+0.235 ps, cf_4_8_0) | 1 |
+| extracted | hdll | buf_1 | tt_025C_1v80 | fastest slew, largest load | 4 | 1/160 | -0.021% (-0.083 ps, cf_0_0_6) | 0 | +0.033% (+0.133 ps, cf_0_0_6) | 0 | +0.307% (+1.242 ps, cf_0_0_6) | 0 |
+| extracted | hdll | buf_1 | tt_025C_1v80 | fastest slew, smallest load | 4 | 1/160 | -0.043% (-0.011 ps, rt_0_0_0) | 0 | +0.069% (+0.018 ps, rt_0_0_0) | 0 | +0.151% (+0.026 ps, ft_0_0_0) | 0 |
+| extracted | hdll | buf_1 | tt_025C_1v80 | middle of the grid | 4 | 1/160 | +0.164% (+0.079 ps, ft_0_3_3) | 0 | +0.846% (+0.411 ps, ft_0_3_3) | 1 | +2.755% (+1.337 ps, ft_0_3_3) | 1 |
+| extracted | hdll | buf_1 | tt_025C_1v80 | slowest slew, largest load | 4 | 1/160 | +0.057% (+0.243 ps, ft_0_6_6) | 0 | +0.147% (+0.630 ps, ft_0_6_6) | 0 | +0.852% (+3.662 ps, ft_0_6_6) | 1 |
+| extracted | hdll | buf_1 | tt_025C_1v80 | slowest slew, smallest load | 4 | 1/160 | +0.090% (+0.040 ps, rt_0_6_0) | 0 | +0.470% (+0.205 ps, rt_0_6_0) | 0 | +1.673% (+0.731 ps, rt_0_6_0) | 2 |
+| extracted | hdll | buf_1 | tt_060C_1v80 | fastest slew, largest load | 4 | 1/160 | -0.020% (-0.085 ps, cf_0_0_6) | 0 | +0.022% (+0.094 ps, cf_0_0_6) | 0 | +0.259% (+1.103 ps, cf_0_0_6) | 0 |
+| extracted | hdll | buf_1 | tt_060C_1v80 | fastest slew, smallest load | 4 | 1/160 | -0.066% (-0.018 ps, rt_0_0_0) | 0 | +0.073% (+0.019 ps, rt_0_0_0) | 0 | +0.191% (+0.035 ps, ft_0_0_0) | 0 |
+| extracted | hdll | buf_1 | tt_060C_1v80 | middle of the grid | 4 | 1/160 | +0.200% (+0.103 ps, ft_0_3_3) | 0 | +0.845% (+0.433 ps, ft_0_3_3) | 1 | +2.370% (+1.215 ps, ft_0_3_3) | 1 |
+| extracted | hdll | buf_1 | tt_060C_1v80 | slowest slew, largest load | 4 | 1/160 | +0.051% (+0.236 ps, ft_0_6_6) | 0 | +0.134% (+0.618 ps, ft_0_6_6) | 0 | +0.876% (+4.049 ps, ft_0_6_6) | 1 |
+| extracted | hdll | buf_1 | tt_060C_1v80 | slowest slew, smallest load | 4 | 1/160 | +0.131% (+0.059 ps, rt_0_6_0) | 0 | +0.556% (+0.251 ps, rt_0_6_0) | 1 | +1.164% (+0.525 ps, rt_0_6_0) | 2 |
+| extracted | hdll | inv_1 | tt_025C_1v80 | fastest slew, largest load | 4 | 1/80 | -0.023% (-0.076 ps, cf_0_0_9) | 0 | -0.039% (-0.130 ps, cf_0_0_9) | 0 | -0.150% (-0.497 ps, cf_0_0_9) | 0 |
+| extracted | hdll | inv_1 | tt_025C_1v80 | fastest slew, smallest load | 4 | 1/80 | +0.011% (+0.001 ps, ft_0_0_0) | 0 | +0.077% (+0.006 ps, ft_0_0_0) | 0 | +0.318% (+0.027 ps, ft_0_0_0) | 0 |
+| extracted | hdll | inv_1 | tt_025C_1v80 | middle of the grid | 4 | 1/80 | +0.040% (+0.021 ps, ft_0_4_4) | 0 | +0.232% (+0.124 ps, ft_0_4_4) | 0 | +0.835% (+0.445 ps, ft_0_4_4) | 1 |
+| extracted | hdll | inv_1 | tt_025C_1v80 | slowest slew, largest load | 4 | 1/80 | +0.046% (+0.285 ps, ft_0_9_9) | 0 | +0.172% (+1.061 ps, ft_0_9_9) | 0 | +0.648% (+3.997 ps, ft_0_9_9) | 1 |
+| extracted | hdll | inv_1 | tt_025C_1v80 | slowest slew, smallest load | 4 | 1/80 | +0.011% (+0.016 ps, rt_0_9_0) | 0 | -1.373% (-0.035 ps, cf_0_9_0) | 0 | -6.668% (-0.170 ps, cf_0_9_0) | 0 |
+| extracted | hdll | inv_1 | tt_060C_1v80 | fastest slew, largest load | 4 | 1/160 | -0.022% (-0.076 ps, cf_0_0_9) | 0 | -0.035% (-0.122 ps, cf_0_0_9) | 0 | -0.140% (-0.489 ps, cf_0_0_9) | 0 |
+| extracted | hdll | inv_1 | tt_060C_1v80 | fastest slew, smallest load | 4 | 1/160 | +0.022% (+0.005 ps, rt_0_0_0) | 0 | -0.033% (-0.009 ps, cr_0_0_0) | 0 | +0.295% (+0.026 ps, ft_0_0_0) | 0 |
+| extracted | hdll | inv_1 | tt_060C_1v80 | middle of the grid | 4 | 1/160 | +0.067% (+0.037 ps, ft_0_4_4) | 0 | +0.261% (+0.144 ps, ft_0_4_4) | 0 | +0.599% (+0.330 ps, ft_0_4_4) | 1 |
+| extracted | hdll | inv_1 | tt_060C_1v80 | slowest slew, largest load | 4 | 1/160 | +0.045% (+0.292 ps, ft_0_9_9) | 0 | +0.163% (+1.045 ps, ft_0_9_9) | 0 | +0.373% (+2.390 ps, ft_0_9_9) | 0 |
+| extracted | hdll | inv_1 | tt_060C_1v80 | slowest slew, smallest load | 4 | 1/160 | -2.071% (-0.017 ps, cf_0_9_0) | 0 | -4.928% (-0.040 ps, cf_0_9_0) | 0 | -23.542% (-0.189 ps, cf_0_9_0) | 0 |
+| extracted | hdll | inv_2 | tt_025C_1v80 | fastest slew, largest load | 4 | 1/320 | -0.023% (-0.077 ps, cf_0_0_11) | 0 | -0.040% (-0.133 ps, cf_0_0_11) | 0 | -0.149% (-0.495 ps, cf_0_0_11) | 0 |
+| extracted | hdll | inv_2 | tt_025C_1v80 | fastest slew, smallest load | 4 | 1/320 | +0.033% (+0.005 ps, rt_0_0_0) | 0 | +0.037% (+0.005 ps, rt_0_0_0) | 0 | +0.207% (+0.012 ps, ft_0_0_0) | 0 |
+| extracted | hdll | inv_2 | tt_025C_1v80 | middle of the grid | 4 | 1/320 | +0.089% (+0.046 ps, ft_0_5_5) | 0 | +0.341% (+0.175 ps, ft_0_5_5) | 0 | +1.243% (+0.640 ps, ft_0_5_5) | 2 |
+| extracted | hdll | inv_2 | tt_025C_1v80 | slowest slew, largest load | 4 | 1/320 | +0.057% (+0.350 ps, ft_0_10_11) | 0 | +0.183% (+1.126 ps, ft_0_10_11) | 0 | +0.661% (+4.074 ps, ft_0_10_11) | 1 |
+| extracted | hdll | inv_2 | tt_025C_1v80 | slowest slew, smallest load | 4 | 1/320 | -0.092% (-0.023 ps, cf_0_10_0) | 0 | -0.241% (-0.060 ps, cf_0_10_0) | 0 | -0.773% (-0.191 ps, cf_0_10_0) | 0 |
+| extracted | hdll | inv_2 | tt_060C_1v80 | fastest slew, largest load | 4 | 1/160 | -0.022% (-0.077 ps, cf_0_0_11) | 0 | -0.036% (-0.124 ps, cf_0_0_11) | 0 | -0.139% (-0.486 ps, cf_0_0_11) | 0 |
+| extracted | hdll | inv_2 | tt_060C_1v80 | fastest slew, smallest load | 4 | 1/160 | -0.024% (-0.003 ps, cf_0_0_0) | 0 | -0.041% (-0.005 ps, cf_0_0_0) | 0 | +0.156% (+0.009 ps, ft_0_0_0) | 0 |
+| extracted | hdll | inv_2 | tt_060C_1v80 | middle of the grid | 4 | 1/160 | +0.071% (+0.038 ps, ft_0_5_5) | 0 | +0.222% (+0.118 ps, ft_0_5_5) | 0 | +1.198% (+0.638 ps, ft_0_5_5) | 1 |
+| extracted | hdll | inv_2 | tt_060C_1v80 | slowest slew, largest load | 4 | 1/160 | +0.046% (+0.294 ps, ft_0_10_11) | 0 | +0.163% (+1.043 ps, ft_0_10_11) | 0 | +0.374% (+2.398 ps, ft_0_10_11) | 0 |
+| extracted | hdll | inv_2 | tt_060C_1v80 | slowest slew, smallest load | 4 | 1/160 | -0.071% (-0.018 ps, cf_0_10_0) | 0 | -0.205% (-0.052 ps, cf_0_10_0) | 0 | -0.766% (-0.194 ps, cf_0_10_0) | 0 |
+| extracted | hdll | inv_4 | tt_025C_1v80 | fastest slew, largest load | 4 | 1/80 | -0.023% (-0.076 ps, cf_0_0_11) | 0 | -0.040% (-0.132 ps, cf_0_0_11) | 0 | -0.149% (-0.493 ps, cf_0_0_11) | 0 |
+| extracted | hdll | inv_4 | tt_025C_1v80 | fastest slew, smallest load | 4 | 1/80 | +0.050% (+0.007 ps, rt_0_0_0) | 0 | +0.055% (+0.008 ps, rt_0_0_0) | 0 | +0.059% (+0.008 ps, rt_0_0_0) | 0 |
+| extracted | hdll | inv_4 | tt_025C_1v80 | middle of the grid | 4 | 1/80 | -0.037% (-0.024 ps, cf_0_5_5) | 0 | +0.115% (+0.064 ps, ft_0_5_5) | 0 | +0.352% (+0.195 ps, ft_0_5_5) | 0 |
+| extracted | hdll | inv_4 | tt_025C_1v80 | slowest slew, largest load | 4 | 1/80 | +0.046% (+0.282 ps, ft_0_10_11) | 0 | +0.173% (+1.065 ps, ft_0_10_11) | 0 | +0.643% (+3.966 ps, ft_0_10_11) | 1 |
+| extracted | hdll | inv_4 | tt_025C_1v80 | slowest slew, smallest load | 4 | 1/80 | +0.027% (+0.025 ps, ft_0_10_0) | 0 | -0.109% (-0.031 ps, cf_0_10_0) | 0 | -0.589% (-0.165 ps, cf_0_10_0) | 0 |
+| extracted | hdll | inv_4 | tt_060C_1v80 | fastest slew, largest load | 4 | 1/160 | -0.022% (-0.077 ps, cf_0_0_10) | 0 | -0.035% (-0.124 ps, cf_0_0_10) | 0 | -0.139% (-0.485 ps, cf_0_0_10) | 0 |
+| extracted | hdll | inv_4 | tt_060C_1v80 | fastest slew, smallest load | 4 | 1/160 | +0.037% (+0.005 ps, rt_0_0_0) | 0 | +0.039% (+0.005 ps, rt_0_0_0) | 0 | +0.041% (+0.006 ps, rt_0_0_0) | 0 |
+| extracted | hdll | inv_4 | tt_060C_1v80 | middle of the grid | 4 | 1/160 | +0.122% (+0.076 ps, ft_0_5_5) | 0 | +0.365% (+0.229 ps, ft_0_5_5) | 0 | +1.333% (+0.836 ps, ft_0_5_5) | 2 |
+| extracted | hdll | inv_4 | tt_060C_1v80 | slowest slew, largest load | 4 | 1/160 | +0.045% (+0.289 ps, ft_0_11_10) | 0 | +0.165% (+1.058 ps, ft_0_11_10) | 0 | +0.368% (+2.358 ps, ft_0_11_10) | 0 |
+| extracted | hdll | inv_4 | tt_060C_1v80 | slowest slew, smallest load | 4 | 1/160 | -0.069% (-0.020 ps, cf_0_11_0) | 0 | -0.167% (-0.048 ps, cf_0_11_0) | 0 | -0.660% (-0.187 ps, cf_0_11_0) | 0 |
+| extracted | hdll | inv_8 | tt_025C_1v80 | fastest slew, largest load | 4 | 1/80 | -0.023% (-0.076 ps, cf_0_0_11) | 0 | -0.040% (-0.132 ps, cf_0_0_11) | 0 | -0.149% (-0.493 ps, cf_0_0_11) | 0 |
+| extracted | hdll | inv_8 | tt_025C_1v80 | fastest slew, smallest load | 4 | 1/80 | -0.022% (-0.003 ps, rt_0_0_0) | 0 | +0.040% (+0.005 ps, rt_0_0_0) | 0 | +0.041% (+0.005 ps, rt_0_0_0) | 0 |
+| extracted | hdll | inv_8 | tt_025C_1v80 | middle of the grid | 4 | 1/80 | +0.049% (+0.023 ps, ft_0_5_5) | 0 | +0.161% (+0.076 ps, ft_0_5_5) | 0 | +0.747% (+0.354 ps, ft_0_5_5) | 1 |
+| extracted | hdll | inv_8 | tt_025C_1v80 | slowest slew, largest load | 4 | 1/80 | +0.046% (+0.283 ps, ft_0_11_11) | 0 | +0.173% (+1.069 ps, ft_0_11_11) | 0 | +0.644% (+3.969 ps, ft_0_11_11) | 1 |
+| extracted | hdll | inv_8 | tt_025C_1v80 | slowest slew, smallest load | 4 | 1/80 | +0.035% (+0.032 ps, ft_0_11_0) | 0 | -0.131% (-0.039 ps, cf_0_11_0) | 0 | -0.476% (-0.143 ps, cf_0_11_0) | 0 |
+| extracted | hdll | inv_8 | tt_060C_1v80 | fastest slew, largest load | 4 | 1/160 | -0.022% (-0.077 ps, cf_0_0_10) | 0 | -0.035% (-0.123 ps, cf_0_0_10) | 0 | -0.139% (-0.484 ps, cf_0_0_10) | 0 |
+| extracted | hdll | inv_8 | tt_060C_1v80 | fastest slew, smallest load | 4 | 1/160 | +0.032% (+0.002 ps, ft_0_0_0) | 0 | +0.013% (+0.002 ps, rt_0_0_0) | 0 | +0.021% (+0.003 ps, rt_0_0_0) | 0 |
+| extracted | hdll | inv_8 | tt_060C_1v80 | middle of the grid | 4 | 1/160 | +0.082% (+0.046 ps, ft_0_5_5) | 0 | +0.261% (+0.145 ps, ft_0_5_5) | 0 | +1.348% (+0.751 ps, ft_0_5_5) | 2 |
+| extracted | hdll | inv_8 | tt_060C_1v80 | slowest slew, largest load | 4 | 1/160 | +0.045% (+0.290 ps, ft_0_10_10) | 0 | +0.165% (+1.056 ps, ft_0_10_10) | 0 | +0.369% (+2.364 ps, ft_0_10_10) | 0 |
+| extracted | hdll | inv_8 | tt_060C_1v80 | slowest slew, smallest load | 4 | 1/160 | -0.071% (-0.022 ps, cf_0_10_0) | 0 | -0.184% (-0.056 ps, cf_0_10_0) | 0 | -0.540% (-0.163 ps, cf_0_10_0) | 0 |
+| extracted | hdll | mux2i_1 | tt_025C_1v80 | fastest slew, largest load | 24 | 1/160 | -0.030% (-0.078 ps, cf_1_0_6) | 0 | -0.066% (-0.170 ps, cf_3_0_6) | 0 | +0.409% (+1.382 ps, cf_5_0_6) | 0 |
+| extracted | hdll | mux2i_1 | tt_025C_1v80 | fastest slew, smallest load | 24 | 1/160 | -0.066% (-0.020 ps, cf_0_0_0) | 0 | -0.080% (-0.024 ps, cf_0_0_0) | 0 | -0.108% (-0.033 ps, cf_0_0_0) | 0 |
+| extracted | hdll | mux2i_1 | tt_025C_1v80 | middle of the grid | 24 | 1/160 | +0.157% (+0.103 ps, ft_2_3_3) | 0 | +0.655% (+0.417 ps, ft_0_3_3) | 5 | +2.509% (+1.428 ps, ft_5_3_3) | 7 |
+| extracted | hdll | mux2i_1 | tt_025C_1v80 | slowest slew, largest load | 24 | 1/160 | +0.076% (+0.396 ps, ft_0_7_6) | 0 | +0.349% (+1.600 ps, ft_4_7_6) | 0 | +1.540% (+7.069 ps, ft_4_7_6) | 6 |
+| extracted | hdll | mux2i_1 | tt_025C_1v80 | slowest slew, smallest load | 24 | 1/160 | +0.144% (+0.055 ps, ft_5_7_0) | 0 | +0.445% (+0.171 ps, ft_5_7_0) | 0 | +1.532% (+0.589 ps, ft_5_7_0) | 3 |
+| extracted | hdll | mux2i_1 | tt_060C_1v80 | fastest slew, largest load | 24 | 1/160 | -0.028% (-0.076 ps, cf_1_0_6) | 0 | -0.061% (-0.169 ps, cf_3_0_6) | 0 | +0.352% (+1.257 ps, cf_5_0_6) | 0 |
+| extracted | hdll | mux2i_1 | tt_060C_1v80 | fastest slew, smallest load | 24 | 1/160 | -0.065% (-0.021 ps, cf_0_0_0) | 0 | -0.079% (-0.026 ps, cf_0_0_0) | 0 | -0.105% (-0.035 ps, cf_0_0_0) | 0 |
+| extracted | hdll | mux2i_1 | tt_060C_1v80 | middle of the grid | 24 | 1/160 | +0.120% (+0.085 ps, ft_2_3_3) | 0 | +0.591% (+0.404 ps, ft_0_3_3) | 1 | +2.172% (+1.346 ps, ft_5_3_3) | 8 |
+| extracted | hdll | mux2i_1 | tt_060C_1v80 | slowest slew, largest load | 24 | 1/160 | +0.060% (+0.292 ps, ft_4_7_6) | 0 | +0.285% (+1.379 ps, ft_4_7_6) | 0 | +1.190% (+5.761 ps, ft_4_7_6) | 6 |
+| extracted | hdll | mux2i_1 | tt_060C_1v80 | slowest slew, smallest load | 24 | 1/160 | +0.132% (+0.055 ps, ft_5_7_0) | 0 | +0.369% (+0.153 ps, ft_5_7_0) | 0 | +2.022% (+0.839 ps, ft_5_7_0) | 3 |
+| extracted | hdll | nand2_1 | tt_025C_1v80 | fastest slew, largest load | 8 | 1/160 | -0.014% (-0.075 ps, cf_0_0_6) | 0 | -0.022% (-0.121 ps, cf_0_0_6) | 0 | +0.108% (+0.891 ps, cr_1_0_6) | 0 |
+| extracted | hdll | nand2_1 | tt_025C_1v80 | fastest slew, smallest load | 8 | 1/160 | -0.028% (-0.012 ps, cr_1_0_0) | 0 | -0.040% (-0.017 ps, cr_1_0_0) | 0 | -0.036% (-0.015 ps, cr_1_0_0) | 0 |
+| extracted | hdll | nand2_1 | tt_025C_1v80 | middle of the grid | 8 | 1/160 | +0.075% (+0.063 ps, ft_1_4_3) | 0 | +0.230% (+0.194 ps, ft_1_4_3) | 0 | +1.148% (+0.965 ps, ft_1_4_3) | 4 |
+| extracted | hdll | nand2_1 | tt_025C_1v80 | slowest slew, largest load | 8 | 1/160 | +0.023% (+0.182 ps, ft_1_8_6) | 0 | +0.114% (+0.905 ps, ft_1_8_6) | 0 | +0.436% (+3.774 ps, ft_0_8_6) | 0 |
+| extracted | hdll | nand2_1 | tt_025C_1v80 | slowest slew, smallest load | 8 | 1/160 | -0.061% (-0.023 ps, cf_0_8_0) | 0 | -0.126% (-0.048 ps, cf_0_8_0) | 0 | -0.484% (-0.185 ps, cf_0_8_0) | 0 |
+| extracted | hdll | nand2_1 | tt_060C_1v80 | fastest slew, largest load | 8 | 1/80 | -0.013% (-0.075 ps, cf_0_0_6) | 0 | -0.019% (-0.114 ps, cf_0_0_6) | 0 | -0.115% (-0.928 ps, cr_0_0_6) | 0 |
+| extracted | hdll | nand2_1 | tt_060C_1v80 | fastest slew, smallest load | 8 | 1/80 | -0.038% (-0.016 ps, cr_1_0_0) | 0 | -0.046% (-0.019 ps, cr_1_0_0) | 0 | -0.046% (-0.019 ps, cr_1_0_0) | 0 |
+| extracted | hdll | nand2_1 | tt_060C_1v80 | middle of the grid | 8 | 1/80 | +0.043% (+0.043 ps, ft_0_4_3) | 0 | +0.201% (+0.179 ps, ft_1_4_3) | 0 | +0.652% (+0.663 ps, ft_0_4_3) | 2 |
+| extracted | hdll | nand2_1 | tt_060C_1v80 | slowest slew, largest load | 8 | 1/80 | +0.018% (+0.152 ps, ft_1_8_6) | 0 | +0.104% (+0.887 ps, ft_1_8_6) | 0 | +0.336% (+2.850 ps, ft_1_8_6) | 0 |
+| extracted | hdll | nand2_1 | tt_060C_1v80 | slowest slew, smallest load | 8 | 1/80 | +0.023% (+0.011 ps, cf_1_8_0) | 0 | -0.102% (-0.040 ps, cf_0_8_0) | 0 | -0.444% (-0.174 ps, cf_0_8_0) | 0 |
+| extracted | hdll | nand3_1 | tt_025C_1v80 | fastest slew, largest load | 12 | 1/80 | -0.014% (-0.110 ps, cr_0_0_6) | 0 | -0.021% (-0.167 ps, cr_0_0_6) | 0 | +0.123% (+1.025 ps, cr_2_0_6) | 0 |
+| extracted | hdll | nand3_1 | tt_025C_1v80 | fastest slew, smallest load | 12 | 1/80 | -0.023% (-0.012 ps, cr_1_0_0) | 0 | -0.040% (-0.024 ps, cr_2_0_0) | 0 | -0.051% (-0.027 ps, cr_1_0_0) | 0 |
+| extracted | hdll | nand3_1 | tt_025C_1v80 | middle of the grid | 12 | 1/80 | +0.032% (+0.035 ps, ft_0_3_3) | 0 | +0.116% (+0.126 ps, ft_0_3_3) | 0 | +0.585% (+0.637 ps, ft_0_3_3) | 1 |
+| extracted | hdll | nand3_1 | tt_025C_1v80 | slowest slew, largest load | 12 | 1/80 | -0.013% (-0.134 ps, cf_2_7_6) | 0 | -0.049% (-0.597 ps, cf_0_7_6) | 0 | +0.194% (+2.054 ps, ft_2_7_6) | 0 |
+| extracted | hdll | nand3_1 | tt_025C_1v80 | slowest slew, smallest load | 12 | 1/80 | -0.044% (-0.043 ps, cf_0_7_0) | 0 | -0.079% (-0.076 ps, cf_0_7_0) | 0 | -0.214% (-0.206 ps, cf_0_7_0) | 0 |
+| extracted | hdll | nand3_1 | tt_060C_1v80 | fastest slew, largest load | 12 | 1/80 | -0.013% (-0.103 ps, cr_0_0_6) | 0 | -0.023% (-0.183 ps, cr_0_0_6) | 0 | -0.128% (-1.025 ps, cr_0_0_6) | 0 |
+| extracted | hdll | nand3_1 | tt_060C_1v80 | fastest slew, smallest load | 12 | 1/80 | +0.033% (+0.012 ps, rt_0_0_0) | 0 | -0.038% (-0.022 ps, cr_2_0_0) | 0 | -0.049% (-0.029 ps, cr_2_0_0) | 0 |
+| extracted | hdll | nand3_1 | tt_060C_1v80 | middle of the grid | 12 | 1/80 | +0.024% (+0.027 ps, ft_1_3_3) | 0 | +0.120% (+0.140 ps, ft_0_3_3) | 0 | +0.516% (+0.604 ps, ft_0_3_3) | 1 |
+| extracted | hdll | nand3_1 | tt_060C_1v80 | slowest slew, largest load | 12 | 1/80 | -0.012% (-0.134 ps, cf_2_7_6) | 0 | +0.049% (+0.570 ps, ft_1_7_6) | 0 | +0.172% (+2.138 ps, rt_2_7_6) | 0 |
+| extracted | hdll | nand3_1 | tt_060C_1v80 | slowest slew, smallest load | 12 | 1/80 | -0.042% (-0.041 ps, cf_0_7_0) | 0 | -0.066% (-0.066 ps, cf_0_7_0) | 0 | -0.187% (-0.185 ps, cf_0_7_0) | 0 |
+| extracted | hdll | nor2_1 | tt_025C_1v80 | fastest slew, largest load | 8 | 1/160 | -0.049% (-0.080 ps, cf_1_0_6) | 0 | -0.100% (-0.164 ps, cf_1_0_6) | 0 | -0.427% (-0.703 ps, cf_1_0_6) | 0 |
+| extracted | hdll | nor2_1 | tt_025C_1v80 | fastest slew, smallest load | 8 | 1/160 | -0.084% (-0.016 ps, cf_0_0_0) | 0 | -0.109% (-0.020 ps, cf_0_0_0) | 0 | +0.400% (+0.038 ps, ft_1_0_0) | 0 |
+| extracted | hdll | nor2_1 | tt_025C_1v80 | middle of the grid | 8 | 1/160 | +0.163% (+0.108 ps, ft_0_4_3) | 0 | +0.923% (+0.612 ps, ft_0_4_3) | 2 | +3.184% (+2.040 ps, ft_1_4_3) | 4 |
+| extracted | hdll | nor2_1 | tt_025C_1v80 | slowest slew, largest load | 8 | 1/160 | +0.097% (+0.405 ps, ft_0_8_6) | 0 | +0.321% (+1.347 ps, ft_0_8_6) | 0 | +1.168% (+4.894 ps, ft_0_8_6) | 3 |
+| extracted | hdll | nor2_1 | tt_025C_1v80 | slowest slew, smallest load | 8 | 1/160 | -0.076% (-0.046 ps, cf_0_8_0) | 0 | -0.145% (-0.088 ps, cf_0_8_0) | 0 | -0.433% (-0.263 ps, cf_0_8_0) | 0 |
+| extracted | hdll | nor2_1 | tt_060C_1v80 | fastest slew, largest load | 8 | 1/160 | -0.046% (-0.080 ps, cf_1_0_6) | 0 | -0.091% (-0.158 ps, cf_1_0_6) | 0 | -0.436% (-0.758 ps, cf_1_0_6) | 0 |
+| extracted | hdll | nor2_1 | tt_060C_1v80 | fastest slew, smallest load | 8 | 1/160 | -0.058% (-0.011 ps, cf_0_0_0) | 0 | -0.083% (-0.016 ps, cf_0_0_0) | 0 | -0.124% (-0.024 ps, cf_0_0_0) | 0 |
+| extracted | hdll | nor2_1 | tt_060C_1v80 | middle of the grid | 8 | 1/160 | +0.218% (+0.144 ps, ft_1_4_3) | 0 | +0.947% (+0.654 ps, ft_0_4_3) | 2 | +3.066% (+2.118 ps, ft_0_4_3) | 3 |
+| extracted | hdll | nor2_1 | tt_060C_1v80 | slowest slew, largest load | 8 | 1/160 | +0.091% (+0.396 ps, ft_0_8_6) | 0 | +0.270% (+1.164 ps, ft_1_8_6) | 0 | +1.343% (+5.790 ps, ft_1_8_6) | 2 |
+| extracted | hdll | nor2_1 | tt_060C_1v80 | slowest slew, smallest load | 8 | 1/160 | -0.096% (-0.056 ps, cf_0_8_0) | 0 | -0.170% (-0.098 ps, cf_0_8_0) | 0 | -0.580% (-0.335 ps, cf_0_8_0) | 1 |
+| extracted | hdll | o22ai_1 | tt_025C_1v80 | fastest slew, largest load | 48 | 1/320 | -0.039% (-0.078 ps, cf_11_0_6) | 0 | -0.081% (-0.161 ps, cf_11_0_6) | 0 | -0.338% (-0.674 ps, cf_11_0_6) | 0 |
+| extracted | hdll | o22ai_1 | tt_025C_1v80 | fastest slew, smallest load | 48 | 1/320 | -0.044% (-0.019 ps, cf_7_0_0) | 0 | -0.055% (-0.023 ps, cf_7_0_0) | 0 | -0.079% (-0.033 ps, cf_7_0_0) | 0 |
+| extracted | hdll | o22ai_1 | tt_025C_1v80 | middle of the grid | 48 | 1/320 | +0.223% (+0.114 ps, ft_11_3_3) | 0 | +1.107% (+0.563 ps, ft_11_3_3) | 7 | +3.596% (+1.830 ps, ft_11_3_3) | 12 |
+| extracted | hdll | o22ai_1 | tt_025C_1v80 | slowest slew, largest load | 48 | 1/320 | +0.117% (+0.485 ps, ft_2_7_6) | 0 | +0.391% (+1.766 ps, ft_1_7_6) | 0 | +1.560% (+6.412 ps, ft_5_7_6) | 14 |
+| extracted | hdll | o22ai_1 | tt_025C_1v80 | slowest slew, smallest load | 48 | 1/320 | -0.056% (-0.023 ps, cf_11_7_0) | 0 | -0.130% (-0.054 ps, cf_11_7_0) | 0 | -0.428% (-0.179 ps, cf_11_7_0) | 0 |
+| extracted | hdll | o22ai_1 | tt_060C_1v80 | fastest slew, largest load | 48 | 1/320 | -0.036% (-0.077 ps, cf_11_0_6) | 0 | -0.074% (-0.157 ps, cf_11_0_6) | 0 | -0.344% (-0.730 ps, cf_11_0_6) | 0 |
+| extracted | hdll | o22ai_1 | tt_060C_1v80 | fastest slew, smallest load | 48 | 1/320 | -0.040% (-0.019 ps, cf_7_0_0) | 0 | -0.057% (-0.020 ps, cf_6_0_0) | 0 | -0.075% (-0.034 ps, cf_7_0_0) | 0 |
+| extracted | hdll | o22ai_1 | tt_060C_1v80 | middle of the grid | 48 | 1/320 | +0.195% (+0.104 ps, ft_11_3_3) | 0 | +0.813% (+0.479 ps, ft_8_3_3) | 4 | +3.107% (+1.662 ps, ft_11_3_3) | 12 |
+| extracted | hdll | o22ai_1 | tt_060C_1v80 | slowest slew, largest load | 48 | 1/320 | +0.108% (+0.467 ps, ft_2_7_6) | 0 | +0.442% (+1.915 ps, ft_2_7_6) | 0 | +1.417% (+6.132 ps, ft_2_7_6) | 13 |
+| extracted | hdll | o22ai_1 | tt_060C_1v80 | slowest slew, smallest load | 48 | 1/320 | -0.067% (-0.026 ps, cf_11_7_0) | 0 | -0.147% (-0.058 ps, cf_11_7_0) | 0 | -0.489% (-0.192 ps, cf_11_7_0) | 0 |
+| extracted | hdll | xnor2_1 | tt_025C_1v80 | fastest slew, largest load | 16 | 1/160 | -0.029% (-0.100 ps, cf_1_0_6) | 0 | -0.049% (-0.134 ps, cf_2_0_6) | 0 | -0.341% (-0.928 ps, cf_2_0_6) | 0 |
+| extracted | hdll | xnor2_1 | tt_025C_1v80 | fastest slew, smallest load | 16 | 1/160 | -0.048% (-0.018 ps, cf_0_0_0) | 0 | -0.059% (-0.022 ps, cf_0_0_0) | 0 | +0.107% (+0.032 ps, rt_1_0_0) | 0 |
+| extracted | hdll | xnor2_1 | tt_025C_1v80 | middle of the grid | 16 | 1/160 | +0.156% (+0.085 ps, ft_2_3_3) | 0 | +0.743% (+0.402 ps, ft_2_3_3) | 3 | +3.004% (+1.821 ps, ft_3_3_3) | 5 |
+| extracted | hdll | xnor2_1 | tt_025C_1v80 | slowest slew, largest load | 16 | 1/160 | +0.096% (+0.445 ps, ft_0_7_6) | 0 | +0.414% (+1.435 ps, ft_3_7_6) | 0 | +1.550% (+5.319 ps, ft_1_7_6) | 6 |
+| extracted | hdll | xnor2_1 | tt_025C_1v80 | slowest slew, smallest load | 16 | 1/160 | +0.134% (+0.065 ps, rt_3_7_0) | 0 | +0.614% (+0.278 ps, ft_3_7_0) | 3 | +1.597% (+0.742 ps, rt_1_7_0) | 4 |
+| extracted | hdll | xnor2_1 | tt_060C_1v80 | fastest slew, largest load | 16 | 1/160 | -0.028% (-0.099 ps, cf_3_0_6) | 0 | -0.050% (-0.147 ps, cf_2_0_6) | 0 | -0.338% (-0.986 ps, cf_2_0_6) | 0 |
+| extracted | hdll | xnor2_1 | tt_060C_1v80 | fastest slew, smallest load | 16 | 1/160 | -0.048% (-0.019 ps, cf_0_0_0) | 0 | +0.078% (+0.024 ps, rt_3_0_0) | 0 | +0.119% (+0.037 ps, rt_3_0_0) | 0 |
+| extracted | hdll | xnor2_1 | tt_060C_1v80 | middle of the grid | 16 | 1/160 | +0.142% (+0.084 ps, ft_1_3_3) | 0 | +0.532% (+0.308 ps, ft_2_3_3) | 1 | +2.181% (+1.433 ps, ft_3_3_3) | 4 |
+| extracted | hdll | xnor2_1 | tt_060C_1v80 | slowest slew, largest load | 16 | 1/160 | +0.073% (+0.272 ps, ft_1_7_6) | 0 | +0.301% (+1.129 ps, ft_3_7_6) | 0 | +1.442% (+5.343 ps, ft_1_7_6) | 4 |
+| extracted | hdll | xnor2_1 | tt_060C_1v80 | slowest slew, smallest load | 16 | 1/160 | +0.142% (+0.067 ps, ft_3_7_0) | 0 | +0.573% (+0.270 ps, ft_3_7_0) | 1 | +1.943% (+0.917 ps, ft_3_7_0) | 4 |
+| plain | hd | a21oi_1 | tt_025C_1v80 | fastest slew, largest load | 20 | 1/320 | -0.019% (-0.046 ps, cf_3_0_9) | 0 | -0.076% (-0.181 ps, cf_3_0_9) | 0 | +0.270% (+1.092 ps, cf_1_0_9) | 0 |
+| plain | hd | a21oi_1 | tt_025C_1v80 | fastest slew, smallest load | 20 | 1/320 | -0.107% (-0.029 ps, cf_1_0_0) | 0 | +0.496% (+0.031 ps, ft_2_0_0) | 0 | +1.762% (+0.110 ps, ft_2_0_0) | 0 |
+| plain | hd | a21oi_1 | tt_025C_1v80 | middle of the grid | 20 | 1/320 | +0.167% (+0.106 ps, ft_1_5_4) | 0 | +0.621% (+0.396 ps, ft_1_5_4) | 2 | +2.656% (+1.692 ps, ft_1_5_4) | 9 |
+| plain | hd | a21oi_1 | tt_025C_1v80 | slowest slew, largest load | 20 | 1/320 | -0.058% (-0.410 ps, cf_3_11_9) | 0 | +0.192% (+1.299 ps, ft_1_11_9) | 0 | +0.686% (+4.051 ps, ft_2_11_9) | 5 |
+| plain | hd | a21oi_1 | tt_025C_1v80 | slowest slew, smallest load | 20 | 1/320 | -0.202% (-0.098 ps, cf_0_11_0) | 0 | +0.396% (+0.162 ps, cf_4_11_0) | 0 | +1.229% (+0.503 ps, cf_4_11_0) | 5 |
+| plain | hd | buf_1 | tt_025C_1v80 | fastest slew, largest load | 4 | 1/640 | -0.003% (-0.013 ps, cf_0_0_6) | 0 | +0.017% (+0.087 ps, cf_0_0_6) | 0 | -0.136% (-0.704 ps, cf_0_0_6) | 0 |
+| plain | hd | buf_1 | tt_025C_1v80 | fastest slew, smallest load | 4 | 1/640 | -0.035% (-0.016 ps, cf_0_0_0) | 0 | +0.165% (+0.015 ps, ft_0_0_0) | 0 | +0.458% (+0.043 ps, ft_0_0_0) | 0 |
+| plain | hd | buf_1 | tt_025C_1v80 | middle of the grid | 4 | 1/640 | +0.269% (+0.129 ps, ft_0_3_3) | 0 | +0.667% (+0.319 ps, ft_0_3_3) | 1 | +4.375% (+2.089 ps, ft_0_3_3) | 2 |
+| plain | hd | buf_1 | tt_025C_1v80 | slowest slew, largest load | 4 | 1/640 | -0.032% (-0.275 ps, cf_0_7_6) | 0 | +0.108% (+0.679 ps, ft_0_7_6) | 0 | +0.401% (+2.513 ps, ft_0_7_6) | 0 |
+| plain | hd | buf_1 | tt_025C_1v80 | slowest slew, smallest load | 4 | 1/640 | +0.358% (+0.129 ps, rt_0_7_0) | 0 | +1.360% (+0.489 ps, rt_0_7_0) | 2 | +5.261% (+1.890 ps, rt_0_7_0) | 3 |
+| plain | hd | inv_1 | tt_025C_1v80 | fastest slew, largest load | 4 | 1/320 | -0.009% (-0.043 ps, cf_0_0_13) | 0 | -0.035% (-0.166 ps, cf_0_0_13) | 0 | +0.108% (+0.506 ps, cf_0_0_13) | 0 |
+| plain | hd | inv_1 | tt_025C_1v80 | fastest slew, smallest load | 4 | 1/320 | +0.092% (+0.011 ps, rt_0_0_0) | 0 | +0.118% (+0.014 ps, rt_0_0_0) | 0 | +0.457% (+0.024 ps, ft_0_0_0) | 0 |
+| plain | hd | inv_1 | tt_025C_1v80 | middle of the grid | 4 | 1/320 | -0.078% (-0.062 ps, cf_0_5_6) | 0 | +0.196% (+0.125 ps, ft_0_5_6) | 0 | +0.845% (+0.540 ps, ft_0_5_6) | 1 |
+| plain | hd | inv_1 | tt_025C_1v80 | slowest slew, largest load | 4 | 1/320 | -0.037% (-0.392 ps, cf_0_11_13) | 0 | +0.102% (+0.873 ps, ft_0_11_13) | 0 | +0.274% (+2.357 ps, ft_0_11_13) | 0 |
+| plain | hd | inv_1 | tt_025C_1v80 | slowest slew, smallest load | 4 | 1/320 | -0.149% (-0.081 ps, cf_0_11_0) | 0 | -0.196% (-0.107 ps, cf_0_11_0) | 0 | -0.519% (-0.283 ps, cf_0_11_0) | 1 |
+| plain | hd | inv_2 | tt_025C_1v80 | fastest slew, largest load | 4 | 1/320 | -0.009% (-0.043 ps, cf_0_0_12) | 0 | -0.035% (-0.166 ps, cf_0_0_12) | 0 | +0.108% (+0.506 ps, cf_0_0_12) | 0 |
+| plain | hd | inv_2 | tt_025C_1v80 | fastest slew, smallest load | 4 | 1/320 | +0.064% (+0.006 ps, rt_0_0_0) | 0 | +0.075% (+0.007 ps, rt_0_0_0) | 0 | +0.113% (+0.010 ps, rt_0_0_0) | 0 |
+| plain | hd | inv_2 | tt_025C_1v80 | middle of the grid | 4 | 1/320 | +0.055% (+0.036 ps, ft_0_4_6) | 0 | +0.240% (+0.155 ps, ft_0_4_6) | 0 | +0.914% (+0.589 ps, ft_0_4_6) | 2 |
+| plain | hd | inv_2 | tt_025C_1v80 | slowest slew, largest load | 4 | 1/320 | -0.037% (-0.392 ps, cf_0_9_12) | 0 | +0.102% (+0.880 ps, ft_0_9_12) | 0 | +0.272% (+2.345 ps, ft_0_9_12) | 0 |
+| plain | hd | inv_2 | tt_025C_1v80 | slowest slew, smallest load | 4 | 1/320 | -0.130% (-0.089 ps, cf_0_9_0) | 0 | -0.142% (-0.098 ps, cf_0_9_0) | 0 | -0.406% (-0.279 ps, cf_0_9_0) | 0 |
+| plain | hd | inv_4 | tt_025C_1v80 | fastest slew, largest load | 4 | 1/320 | -0.009% (-0.042 ps, cf_0_0_13) | 0 | -0.035% (-0.166 ps, cf_0_0_13) | 0 | +0.108% (+0.506 ps, cf_0_0_13) | 0 |
+| plain | hd | inv_4 | tt_025C_1v80 | fastest slew, smallest load | 4 | 1/320 | +0.044% (+0.004 ps, rt_0_0_0) | 0 | +0.043% (+0.004 ps, rt_0_0_0) | 0 | +0.064% (+0.005 ps, rt_0_0_0) | 0 |
+| plain | hd | inv_4 | tt_025C_1v80 | middle of the grid | 4 | 1/320 | -0.062% (-0.041 ps, cf_0_4_6) | 0 | -0.136% (-0.090 ps, cf_0_4_6) | 0 | +0.561% (+0.313 ps, ft_0_4_6) | 1 |
+| plain | hd | inv_4 | tt_025C_1v80 | slowest slew, largest load | 4 | 1/320 | -0.037% (-0.392 ps, cf_0_9_13) | 0 | +0.102% (+0.877 ps, ft_0_9_13) | 0 | +0.273% (+2.351 ps, ft_0_9_13) | 0 |
+| plain | hd | inv_4 | tt_025C_1v80 | slowest slew, smallest load | 4 | 1/320 | -0.124% (-0.095 ps, cf_0_9_0) | 0 | -0.138% (-0.106 ps, cf_0_9_0) | 0 | -0.414% (-0.317 ps, cf_0_9_0) | 0 |
+| plain | hd | inv_8 | tt_025C_1v80 | fastest slew, largest load | 4 | 1/160 | -0.006% (-0.030 ps, cf_0_0_14) | 0 | -0.033% (-0.154 ps, cf_0_0_14) | 0 | +0.111% (+0.519 ps, cf_0_0_14) | 0 |
+| plain | hd | inv_8 | tt_025C_1v80 | fastest slew, smallest load | 4 | 1/160 | +0.048% (+0.004 ps, rt_0_0_0) | 0 | +0.043% (+0.003 ps, rt_0_0_0) | 0 | +0.078% (+0.003 ps, ft_0_0_0) | 0 |
+| plain | hd | inv_8 | tt_025C_1v80 | middle of the grid | 4 | 1/160 | +0.039% (+0.023 ps, ft_0_5_7) | 0 | +0.121% (+0.110 ps, rt_0_5_7) | 0 | +0.820% (+0.489 ps, ft_0_5_7) | 1 |
+| plain | hd | inv_8 | tt_025C_1v80 | slowest slew, largest load | 4 | 1/160 | -0.031% (-0.334 ps, cf_0_11_14) | 0 | +0.100% (+0.861 ps, ft_0_11_14) | 0 | +0.274% (+2.354 ps, ft_0_11_14) | 0 |
+| plain | hd | inv_8 | tt_025C_1v80 | slowest slew, smallest load | 4 | 1/160 | -0.116% (-0.094 ps, cf_0_11_0) | 0 | +0.126% (+0.144 ps, rt_0_11_0) | 0 | +0.426% (+0.411 ps, ft_0_11_0) | 0 |
+| plain | hd | mux2i_1 | tt_025C_1v80 | fastest slew, largest load | 24 | 1/640 | -0.012% (-0.047 ps, cf_0_0_6) | 0 | -0.051% (-0.199 ps, cf_1_0_6) | 0 | +0.280% (+1.125 ps, cf_4_0_6) | 0 |
+| plain | hd | mux2i_1 | tt_025C_1v80 | fastest slew, smallest load | 24 | 1/640 | -0.079% (-0.021 ps, cf_2_0_0) | 0 | +0.038% (+0.024 ps, rt_0_0_0) | 0 | +0.281% (+0.050 ps, ft_2_0_0) | 0 |
+| plain | hd | mux2i_1 | tt_025C_1v80 | middle of the grid | 24 | 1/640 | +0.155% (+0.135 ps, ft_4_4_3) | 0 | +1.154% (+0.674 ps, ft_5_4_3) | 2 | +5.416% (+3.167 ps, ft_5_4_3) | 9 |
+| plain | hd | mux2i_1 | tt_025C_1v80 | slowest slew, largest load | 24 | 1/640 | -0.051% (-0.424 ps, cf_4_8_6) | 0 | +0.195% (+1.309 ps, ft_4_8_6) | 0 | +0.559% (+4.307 ps, ft_3_8_6) | 5 |
+| plain | hd | mux2i_1 | tt_025C_1v80 | slowest slew, smallest load | 24 | 1/640 | -0.198% (-0.106 ps, cf_2_8_0) | 0 | +1.502% (+0.516 ps, ft_5_8_0) | 1 | +4.178% (+1.436 ps, ft_5_8_0) | 5 |
+| plain | hd | nand2_1 | tt_025C_1v80 | fastest slew, largest load | 8 | 1/320 | -0.005% (-0.040 ps, cf_0_0_11) | 0 | -0.023% (-0.177 ps, cf_0_0_11) | 0 | +0.151% (+1.175 ps, cf_1_0_11) | 0 |
+| plain | hd | nand2_1 | tt_025C_1v80 | fastest slew, smallest load | 8 | 1/320 | +0.069% (+0.010 ps, rt_0_0_0) | 0 | -0.045% (-0.013 ps, cr_1_0_0) | 0 | +0.153% (+0.022 ps, rt_0_0_0) | 0 |
+| plain | hd | nand2_1 | tt_025C_1v80 | middle of the grid | 8 | 1/320 | -0.047% (-0.048 ps, cf_0_5_5) | 0 | +0.250% (+0.175 ps, ft_1_5_5) | 0 | +0.893% (+0.626 ps, ft_1_5_5) | 2 |
+| plain | hd | nand2_1 | tt_025C_1v80 | slowest slew, largest load | 8 | 1/320 | -0.028% (-0.360 ps, cf_1_11_11) | 0 | +0.068% (+0.764 ps, ft_1_11_11) | 0 | +0.262% (+2.939 ps, ft_1_11_11) | 0 |
+| plain | hd | nand2_1 | tt_025C_1v80 | slowest slew, smallest load | 8 | 1/320 | -0.426% (-0.087 ps, cf_0_11_0) | 0 | -0.500% (-0.102 ps, cf_0_11_0) | 0 | -1.602% (-0.326 ps, cf_0_11_0) | 1 |
+| plain | hd | nand3_1 | tt_025C_1v80 | fastest slew, largest load | 12 | 1/320 | -0.004% (-0.048 ps, cr_0_0_9) | 0 | -0.017% (-0.180 ps, cf_0_0_9) | 0 | +0.111% (+1.210 ps, cf_1_0_9) | 0 |
+| plain | hd | nand3_1 | tt_025C_1v80 | fastest slew, smallest load | 12 | 1/320 | +0.055% (+0.009 ps, rt_0_0_0) | 0 | -0.029% (-0.011 ps, cr_2_0_0) | 0 | -0.064% (-0.024 ps, cr_2_0_0) | 0 |
+| plain | hd | nand3_1 | tt_025C_1v80 | middle of the grid | 12 | 1/320 | +0.050% (+0.058 ps, ft_1_4_4) | 0 | +0.193% (+0.242 ps, ft_0_4_4) | 0 | +0.825% (+0.960 ps, ft_1_4_4) | 4 |
+| plain | hd | nand3_1 | tt_025C_1v80 | slowest slew, largest load | 12 | 1/320 | -0.025% (-0.362 ps, cf_2_9_9) | 0 | -0.050% (-0.738 ps, cf_2_9_9) | 0 | +0.094% (+1.440 ps, ft_1_9_9) | 0 |
+| plain | hd | nand3_1 | tt_025C_1v80 | slowest slew, smallest load | 12 | 1/320 | -0.725% (-0.093 ps, cf_0_9_0) | 0 | -0.849% (-0.109 ps, cf_0_9_0) | 0 | -2.635% (-0.337 ps, cf_0_9_0) | 2 |
+| plain | hd | nor2_1 | tt_025C_1v80 | fastest slew, largest load | 8 | 1/640 | -0.018% (-0.045 ps, cf_1_0_9) | 0 | -0.075% (-0.181 ps, cf_1_0_9) | 0 | +0.236% (+0.567 ps, cf_1_0_9) | 0 |
+| plain | hd | nor2_1 | tt_025C_1v80 | fastest slew, smallest load | 8 | 1/640 | -0.114% (-0.018 ps, cf_0_0_0) | 0 | +0.350% (+0.022 ps, ft_1_0_0) | 0 | +1.258% (+0.115 ps, ft_0_0_0) | 0 |
+| plain | hd | nor2_1 | tt_025C_1v80 | middle of the grid | 8 | 1/640 | +0.158% (+0.093 ps, ft_0_5_4) | 0 | +0.681% (+0.401 ps, ft_0_5_4) | 2 | +2.838% (+1.612 ps, ft_1_5_4) | 4 |
+| plain | hd | nor2_1 | tt_025C_1v80 | slowest slew, largest load | 8 | 1/640 | -0.067% (-0.485 ps, cf_0_11_9) | 0 | +0.179% (+1.067 ps, ft_0_11_9) | 0 | +0.637% (+3.779 ps, ft_1_11_9) | 2 |
+| plain | hd | nor2_1 | tt_025C_1v80 | slowest slew, smallest load | 8 | 1/640 | -0.997% (-0.121 ps, cf_0_11_0) | 0 | -1.099% (-0.134 ps, cf_0_11_0) | 0 | -4.682% (-0.570 ps, cf_0_11_0) | 2 |
+| plain | hd | o22ai_1 | tt_025C_1v80 | fastest slew, largest load | 48 | 1/640 | -0.015% (-0.045 ps, cf_11_0_6) | 0 | -0.063% (-0.190 ps, cf_11_0_6) | 0 | +0.400% (+1.196 ps, cf_5_0_6) | 0 |
+| plain | hd | o22ai_1 | tt_025C_1v80 | fastest slew, smallest load | 48 | 1/640 | -0.081% (-0.026 ps, cf_7_0_0) | 0 | -0.068% (-0.022 ps, cf_7_0_0) | 0 | +0.773% (+0.073 ps, ft_11_0_0) | 0 |
+| plain | hd | o22ai_1 | tt_025C_1v80 | middle of the grid | 48 | 1/640 | +0.203% (+0.173 ps, ft_4_4_3) | 0 | +0.820% (+0.676 ps, ft_3_4_3) | 10 | +3.184% (+2.706 ps, ft_4_4_3) | 25 |
+| plain | hd | o22ai_1 | tt_025C_1v80 | slowest slew, largest load | 48 | 1/640 | -0.061% (-0.487 ps, cf_2_8_6) | 0 | +0.234% (+1.416 ps, ft_2_8_6) | 0 | +0.734% (+4.446 ps, ft_2_8_6) | 11 |
+| plain | hd | o22ai_1 | tt_025C_1v80 | slowest slew, smallest load | 48 | 1/640 | -0.340% (-0.127 ps, cf_8_8_0) | 0 | -0.389% (-0.145 ps, cf_8_8_0) | 0 | -1.488% (-0.555 ps, cf_8_8_0) | 7 |
+| plain | hd | xnor2_1 | tt_025C_1v80 | fastest slew, largest load | 16 | 1/320 | -0.006% (-0.027 ps, cf_1_0_7) | 0 | +0.033% (+0.144 ps, cf_3_0_7) | 0 | +0.390% (+1.554 ps, cf_2_0_7) | 0 |
+| plain | hd | xnor2_1 | tt_025C_1v80 | fastest slew, smallest load | 16 | 1/320 | -0.086% (-0.025 ps, cf_0_0_0) | 0 | +0.136% (+0.023 ps, rt_3_0_0) | 0 | +0.531% (+0.075 ps, ft_1_0_0) | 0 |
+| plain | hd | xnor2_1 | tt_025C_1v80 | middle of the grid | 16 | 1/320 | +0.233% (+0.081 ps, ft_3_4_3) | 0 | +1.001% (+0.324 ps, ft_1_4_3) | 2 | +3.952% (+1.380 ps, ft_3_4_3) | 6 |
+| plain | hd | xnor2_1 | tt_025C_1v80 | slowest slew, largest load | 16 | 1/320 | -0.047% (-0.391 ps, cf_0_9_7) | 0 | +0.192% (+1.297 ps, ft_0_9_7) | 0 | +0.605% (+4.076 ps, ft_0_9_7) | 2 |
+| plain | hd | xnor2_1 | tt_025C_1v80 | slowest slew, smallest load | 16 | 1/320 | +0.293% (+0.119 ps, rt_3_9_0) | 0 | +1.265% (+0.467 ps, ft_3_9_0) | 4 | +3.938% (+1.522 ps, ft_1_9_0) | 5 |
+| plain | hdll | a21oi_1 | tt_025C_1v80 | fastest slew, largest load | 20 | 1/320 | -0.043% (-0.085 ps, cf_2_0_6) | 0 | -0.095% (-0.187 ps, cf_3_0_6) | 0 | -0.394% (-0.779 ps, cf_3_0_6) | 0 |
+| plain | hdll | a21oi_1 | tt_025C_1v80 | fastest slew, smallest load | 20 | 1/320 | -0.074% (-0.022 ps, cf_1_0_0) | 0 | -0.090% (-0.026 ps, cf_1_0_0) | 0 | +0.871% (+0.053 ps, ft_3_0_0) | 0 |
+| plain | hdll | a21oi_1 | tt_025C_1v80 | middle of the grid | 20 | 1/320 | +0.255% (+0.132 ps, ft_3_4_3) | 0 | +1.115% (+0.576 ps, ft_3_4_3) | 5 | +3.688% (+1.906 ps, ft_3_4_3) | 12 |
+| plain | hdll | a21oi_1 | tt_025C_1v80 | slowest slew, largest load | 20 | 1/320 | +0.084% (+0.381 ps, ft_2_9_6) | 0 | +0.283% (+1.301 ps, ft_4_9_6) | 0 | +1.344% (+6.094 ps, ft_2_9_6) | 5 |
+| plain | hdll | a21oi_1 | tt_025C_1v80 | slowest slew, smallest load | 20 | 1/320 | -0.046% (-0.058 ps, cf_1_9_0) | 0 | +0.425% (+0.091 ps, cf_4_9_0) | 0 | +1.423% (+0.303 ps, cf_4_9_0) | 1 |
+| plain | hdll | buf_1 | tt_025C_1v80 | fastest slew, largest load | 4 | 1/160 | -0.018% (-0.079 ps, cf_0_0_6) | 0 | +0.023% (+0.101 ps, cf_0_0_6) | 0 | +0.241% (+1.054 ps, cf_0_0_6) | 0 |
+| plain | hdll | buf_1 | tt_025C_1v80 | fastest slew, smallest load | 4 | 1/160 | -0.018% (-0.009 ps, cf_0_0_0) | 0 | -0.029% (-0.014 ps, cf_0_0_0) | 0 | +0.154% (+0.015 ps, ft_0_0_0) | 0 |
+| plain | hdll | buf_1 | tt_025C_1v80 | middle of the grid | 4 | 1/160 | +0.128% (+0.057 ps, ft_0_3_3) | 0 | +0.538% (+0.241 ps, ft_0_3_3) | 1 | +2.781% (+1.246 ps, ft_0_3_3) | 2 |
+| plain | hdll | buf_1 | tt_025C_1v80 | slowest slew, largest load | 4 | 1/160 | +0.033% (+0.169 ps, ft_0_6_6) | 0 | +0.121% (+0.623 ps, ft_0_6_6) | 0 | +0.170% (+0.873 ps, ft_0_6_6) | 0 |
+| plain | hdll | buf_1 | tt_025C_1v80 | slowest slew, smallest load | 4 | 1/160 | +0.300% (+0.093 ps, rt_0_6_0) | 0 | +0.991% (+0.308 ps, rt_0_6_0) | 1 | +4.266% (+1.326 ps, rt_0_6_0) | 2 |
+| plain | hdll | inv_1 | tt_025C_1v80 | fastest slew, largest load | 4 | 1/80 | -0.020% (-0.079 ps, cf_0_0_11) | 0 | -0.035% (-0.143 ps, cf_0_0_11) | 0 | -0.116% (-0.468 ps, cf_0_0_11) | 0 |
+| plain | hdll | inv_1 | tt_025C_1v80 | fastest slew, smallest load | 4 | 1/80 | -0.014% (-0.003 ps, cr_0_0_0) | 0 | +0.175% (+0.009 ps, ft_0_0_0) | 0 | +0.491% (+0.025 ps, ft_0_0_0) | 0 |
+| plain | hdll | inv_1 | tt_025C_1v80 | middle of the grid | 4 | 1/80 | -0.048% (-0.035 ps, cf_0_4_5) | 0 | +0.286% (+0.149 ps, ft_0_4_5) | 0 | +1.049% (+0.545 ps, ft_0_4_5) | 1 |
+| plain | hdll | inv_1 | tt_025C_1v80 | slowest slew, largest load | 4 | 1/80 | +0.030% (+0.212 ps, ft_0_9_11) | 0 | +0.131% (+0.913 ps, ft_0_9_11) | 0 | +0.446% (+3.113 ps, ft_0_9_11) | 0 |
+| plain | hdll | inv_1 | tt_025C_1v80 | slowest slew, smallest load | 4 | 1/80 | +0.108% (+0.011 ps, cf_0_9_0) | 0 | +0.073% (+0.066 ps, ft_0_9_0) | 0 | -1.442% (-0.142 ps, cf_0_9_0) | 0 |
+| plain | hdll | inv_2 | tt_025C_1v80 | fastest slew, largest load | 4 | 1/320 | -0.020% (-0.080 ps, cf_0_0_11) | 0 | -0.036% (-0.144 ps, cf_0_0_11) | 0 | -0.116% (-0.470 ps, cf_0_0_11) | 0 |
+| plain | hdll | inv_2 | tt_025C_1v80 | fastest slew, smallest load | 4 | 1/320 | +0.080% (+0.007 ps, rt_0_0_0) | 0 | +0.083% (+0.007 ps, rt_0_0_0) | 0 | +0.247% (+0.010 ps, ft_0_0_0) | 0 |
+| plain | hdll | inv_2 | tt_025C_1v80 | middle of the grid | 4 | 1/320 | +0.070% (+0.037 ps, ft_0_5_5) | 0 | -0.116% (-0.086 ps, cf_0_5_5) | 0 | +0.547% (+0.285 ps, ft_0_5_5) | 1 |
+| plain | hdll | inv_2 | tt_025C_1v80 | slowest slew, largest load | 4 | 1/320 | +0.041% (+0.285 ps, ft_0_10_11) | 0 | +0.141% (+0.986 ps, ft_0_10_11) | 0 | +0.459% (+3.205 ps, ft_0_10_11) | 0 |
+| plain | hdll | inv_2 | tt_025C_1v80 | slowest slew, smallest load | 4 | 1/320 | -0.998% (-0.027 ps, cf_0_10_0) | 0 | -2.403% (-0.064 ps, cf_0_10_0) | 0 | -5.495% (-0.147 ps, cf_0_10_0) | 0 |
+| plain | hdll | inv_4 | tt_025C_1v80 | fastest slew, largest load | 4 | 1/80 | -0.020% (-0.079 ps, cf_0_0_11) | 0 | -0.035% (-0.143 ps, cf_0_0_11) | 0 | -0.116% (-0.469 ps, cf_0_0_11) | 0 |
+| plain | hdll | inv_4 | tt_025C_1v80 | fastest slew, smallest load | 4 | 1/80 | +0.093% (+0.007 ps, rt_0_0_0) | 0 | +0.094% (+0.007 ps, rt_0_0_0) | 0 | +0.102% (+0.008 ps, rt_0_0_0) | 0 |
+| plain | hdll | inv_4 | tt_025C_1v80 | middle of the grid | 4 | 1/80 | +0.028% (+0.013 ps, ft_0_4_5) | 0 | +0.177% (+0.080 ps, ft_0_4_5) | 0 | +0.512% (+0.342 ps, rt_0_4_5) | 1 |
+| plain | hdll | inv_4 | tt_025C_1v80 | slowest slew, largest load | 4 | 1/80 | +0.031% (+0.215 ps, ft_0_9_11) | 0 | +0.131% (+0.916 ps, ft_0_9_11) | 0 | +0.451% (+3.144 ps, ft_0_9_11) | 0 |
+| plain | hdll | inv_4 | tt_025C_1v80 | slowest slew, smallest load | 4 | 1/80 | +0.129% (+0.013 ps, cf_0_9_0) | 0 | +0.072% (+0.066 ps, rt_0_9_0) | 0 | -1.410% (-0.138 ps, cf_0_9_0) | 0 |
+| plain | hdll | inv_8 | tt_025C_1v80 | fastest slew, largest load | 4 | 1/80 | -0.020% (-0.079 ps, cf_0_0_11) | 0 | -0.035% (-0.143 ps, cf_0_0_11) | 0 | -0.116% (-0.469 ps, cf_0_0_11) | 0 |
+| plain | hdll | inv_8 | tt_025C_1v80 | fastest slew, smallest load | 4 | 1/80 | +0.026% (+0.002 ps, rt_0_0_0) | 0 | +0.124% (+0.009 ps, rt_0_0_0) | 0 | +0.126% (+0.009 ps, rt_0_0_0) | 0 |
+| plain | hdll | inv_8 | tt_025C_1v80 | middle of the grid | 4 | 1/80 | +0.019% (+0.011 ps, rt_0_4_5) | 0 | +0.101% (+0.040 ps, ft_0_4_5) | 0 | +0.165% (+0.093 ps, rt_0_4_5) | 0 |
+| plain | hdll | inv_8 | tt_025C_1v80 | slowest slew, largest load | 4 | 1/80 | +0.031% (+0.217 ps, ft_0_9_11) | 0 | +0.132% (+0.918 ps, ft_0_9_11) | 0 | +0.453% (+3.159 ps, ft_0_9_11) | 0 |
+| plain | hdll | inv_8 | tt_025C_1v80 | slowest slew, smallest load | 4 | 1/80 | +0.082% (+0.011 ps, cf_0_9_0) | 0 | +0.085% (+0.062 ps, ft_0_9_0) | 0 | +0.454% (+0.334 ps, ft_0_9_0) | 0 |
+| plain | hdll | mux2i_1 | tt_025C_1v80 | fastest slew, largest load | 24 | 1/320 | -0.027% (-0.087 ps, cf_1_0_6) | 0 | -0.061% (-0.199 ps, cf_1_0_6) | 0 | +0.317% (+1.188 ps, cf_5_0_6) | 0 |
+| plain | hdll | mux2i_1 | tt_025C_1v80 | fastest slew, smallest load | 24 | 1/320 | +0.049% (+0.033 ps, rt_2_0_0) | 0 | -0.085% (-0.025 ps, cf_2_0_0) | 0 | -0.130% (-0.037 ps, cf_0_0_0) | 0 |
+| plain | hdll | mux2i_1 | tt_025C_1v80 | middle of the grid | 24 | 1/320 | +0.166% (+0.107 ps, ft_2_3_3) | 0 | +0.684% (+0.415 ps, ft_4_3_3) | 3 | +2.524% (+1.434 ps, ft_5_3_3) | 7 |
+| plain | hdll | mux2i_1 | tt_025C_1v80 | slowest slew, largest load | 24 | 1/320 | +0.063% (+0.376 ps, ft_0_7_6) | 0 | +0.216% (+1.140 ps, ft_4_7_6) | 0 | +1.216% (+6.420 ps, ft_4_7_6) | 6 |
+| plain | hdll | mux2i_1 | tt_025C_1v80 | slowest slew, smallest load | 24 | 1/320 | +0.137% (+0.043 ps, ft_5_7_0) | 0 | +1.120% (+0.347 ps, ft_5_7_0) | 1 | +3.427% (+1.062 ps, ft_5_7_0) | 2 |
+| plain | hdll | nand2_1 | tt_025C_1v80 | fastest slew, largest load | 8 | 1/320 | -0.013% (-0.104 ps, cr_0_0_8) | 0 | -0.019% (-0.124 ps, cf_0_0_8) | 0 | -0.103% (-0.828 ps, cr_0_0_8) | 0 |
+| plain | hdll | nand2_1 | tt_025C_1v80 | fastest slew, smallest load | 8 | 1/320 | +0.082% (+0.011 ps, rt_0_0_0) | 0 | +0.104% (+0.014 ps, rt_0_0_0) | 0 | +0.165% (+0.022 ps, rt_0_0_0) | 0 |
+| plain | hdll | nand2_1 | tt_025C_1v80 | middle of the grid | 8 | 1/320 | +0.084% (+0.105 ps, ft_0_5_4) | 0 | +0.319% (+0.370 ps, ft_1_5_4) | 0 | +1.293% (+1.609 ps, ft_0_5_4) | 3 |
+| plain | hdll | nand2_1 | tt_025C_1v80 | slowest slew, largest load | 8 | 1/320 | +0.015% (+0.138 ps, ft_1_10_8) | 0 | +0.073% (+0.687 ps, ft_1_10_8) | 0 | +0.284% (+2.872 ps, ft_0_10_8) | 0 |
+| plain | hdll | nand2_1 | tt_025C_1v80 | slowest slew, smallest load | 8 | 1/320 | -0.066% (-0.027 ps, cf_0_10_0) | 0 | -0.144% (-0.059 ps, cf_0_10_0) | 0 | -0.452% (-0.186 ps, cf_0_10_0) | 0 |
+| plain | hdll | nand3_1 | tt_025C_1v80 | fastest slew, largest load | 12 | 1/80 | -0.014% (-0.103 ps, cr_0_0_7) | 0 | +0.026% (+0.228 ps, cf_2_0_7) | 0 | -0.136% (-0.982 ps, cr_0_0_7) | 0 |
+| plain | hdll | nand3_1 | tt_025C_1v80 | fastest slew, smallest load | 12 | 1/80 | +0.019% (+0.004 ps, ft_1_0_0) | 0 | +0.028% (+0.006 ps, ft_0_0_0) | 0 | -0.051% (-0.018 ps, cr_2_0_0) | 0 |
+| plain | hdll | nand3_1 | tt_025C_1v80 | middle of the grid | 12 | 1/80 | +0.036% (+0.034 ps, rt_1_4_3) | 0 | +0.164% (+0.162 ps, ft_0_4_3) | 0 | +0.893% (+0.806 ps, rt_0_4_3) | 5 |
+| plain | hdll | nand3_1 | tt_025C_1v80 | slowest slew, largest load | 12 | 1/80 | +0.012% (+0.135 ps, rt_1_9_7) | 0 | +0.056% (+0.639 ps, rt_2_9_7) | 0 | +0.222% (+2.550 ps, rt_2_9_7) | 0 |
+| plain | hdll | nand3_1 | tt_025C_1v80 | slowest slew, smallest load | 12 | 1/80 | +0.019% (+0.018 ps, cf_2_9_0) | 0 | +0.034% (+0.042 ps, ft_1_9_0) | 0 | +0.205% (+0.308 ps, rt_2_9_0) | 0 |
+| plain | hdll | nor2_1 | tt_025C_1v80 | fastest slew, largest load | 8 | 1/320 | -0.042% (-0.085 ps, cf_1_0_6) | 0 | -0.094% (-0.189 ps, cf_1_0_6) | 0 | -0.401% (-0.803 ps, cf_1_0_6) | 0 |
+| plain | hdll | nor2_1 | tt_025C_1v80 | fastest slew, smallest load | 8 | 1/320 | +0.045% (+0.015 ps, rt_1_0_0) | 0 | -0.114% (-0.019 ps, cf_0_0_0) | 0 | +0.627% (+0.063 ps, ft_0_0_0) | 0 |
+| plain | hdll | nor2_1 | tt_025C_1v80 | middle of the grid | 8 | 1/320 | +0.256% (+0.132 ps, ft_1_5_3) | 0 | +1.252% (+0.648 ps, ft_1_5_3) | 2 | +4.786% (+2.480 ps, ft_1_5_3) | 5 |
+| plain | hdll | nor2_1 | tt_025C_1v80 | slowest slew, largest load | 8 | 1/320 | +0.077% (+0.351 ps, ft_1_10_6) | 0 | +0.278% (+1.276 ps, ft_0_10_6) | 0 | +1.303% (+5.942 ps, ft_1_10_6) | 2 |
+| plain | hdll | nor2_1 | tt_025C_1v80 | slowest slew, smallest load | 8 | 1/320 | -0.085% (-0.066 ps, cf_0_10_0) | 0 | -0.199% (-0.154 ps, cf_0_10_0) | 0 | -0.604% (-0.469 ps, cf_0_10_0) | 1 |
+| plain | hdll | o22ai_1 | tt_025C_1v80 | fastest slew, largest load | 48 | 1/320 | -0.035% (-0.088 ps, cf_11_0_6) | 0 | -0.078% (-0.194 ps, cf_11_0_6) | 0 | -0.342% (-0.855 ps, cf_11_0_6) | 0 |
+| plain | hdll | o22ai_1 | tt_025C_1v80 | fastest slew, smallest load | 48 | 1/320 | -0.056% (-0.021 ps, cf_7_0_0) | 0 | -0.073% (-0.027 ps, cf_7_0_0) | 0 | -0.106% (-0.039 ps, cf_7_0_0) | 0 |
+| plain | hdll | o22ai_1 | tt_025C_1v80 | middle of the grid | 48 | 1/320 | +0.211% (+0.114 ps, ft_8_4_3) | 0 | +1.050% (+0.514 ps, ft_11_4_3) | 10 | +4.101% (+2.007 ps, ft_11_4_3) | 13 |
+| plain | hdll | o22ai_1 | tt_025C_1v80 | slowest slew, largest load | 48 | 1/320 | +0.091% (+0.427 ps, ft_2_8_6) | 0 | +0.356% (+1.670 ps, ft_2_8_6) | 0 | +1.603% (+7.512 ps, ft_2_8_6) | 12 |
+| plain | hdll | o22ai_1 | tt_025C_1v80 | slowest slew, smallest load | 48 | 1/320 | -0.062% (-0.063 ps, cf_8_8_0) | 0 | -0.141% (-0.143 ps, cf_8_8_0) | 0 | -0.456% (-0.183 ps, cf_11_8_0) | 0 |
+| plain | hdll | xnor2_1 | tt_025C_1v80 | fastest slew, largest load | 16 | 1/640 | -0.023% (-0.088 ps, cf_1_0_6) | 0 | +0.038% (+0.162 ps, cr_1_0_6) | 0 | -0.302% (-1.007 ps, cf_2_0_6) | 0 |
+| plain | hdll | xnor2_1 | tt_025C_1v80 | fastest slew, smallest load | 16 | 1/640 | -0.029% (-0.019 ps, cf_3_0_0) | 0 | +0.092% (+0.015 ps, rt_3_0_0) | 0 | +0.319% (+0.046 ps, ft_1_0_0) | 0 |
+| plain | hdll | xnor2_1 | tt_025C_1v80 | middle of the grid | 16 | 1/640 | +0.208% (+0.111 ps, ft_2_3_3) | 0 | +0.705% (+0.422 ps, ft_0_3_3) | 2 | +2.832% (+1.419 ps, ft_1_3_3) | 6 |
+| plain | hdll | xnor2_1 | tt_025C_1v80 | slowest slew, largest load | 16 | 1/640 | +0.063% (+0.337 ps, ft_0_7_6) | 0 | +0.244% (+1.286 ps, ft_2_7_6) | 0 | +1.194% (+6.290 ps, ft_2_7_6) | 3 |
+| plain | hdll | xnor2_1 | tt_025C_1v80 | slowest slew, smallest load | 16 | 1/640 | +0.303% (+0.094 ps, ft_3_7_0) | 0 | +1.292% (+0.399 ps, ft_3_7_0) | 3 | +2.788% (+0.955 ps, rt_1_7_0) | 4 |
 
 A figure is named by its measurement in the deck: cr and cf are rise and fall delays, rt and ft rise and fall transitions, followed by the run (arc and side state), the slew index and the load index.
