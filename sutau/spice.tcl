@@ -8,10 +8,16 @@ namespace eval sutau::spice {
 
 # CACHE KEY
 
-# Deck text with every included file's contents in place of its name
+# Deck text with every included file's contents in place of its name. A
+# text that includes nothing is returned as it is, without a pass over its
+# lines: the key of a chain deck, whose every chain includes the models,
+# took 9.3 s for the 42 chains of hd mux2i_1 when each line was looked at.
 proc sutau::spice::expand {text folder {depth 0}} {
     if {$depth > 8} {
         error "includes nest deeper than 8 files below $folder"
+    }
+    if {![regexp -nocase -line {^\s*(\.include|\.lib|source)\s} $text]} {
+        return $text
     }
     set expanded {}
     foreach line [split $text \n] {

@@ -213,6 +213,11 @@ test spice-4.7 {a circuit the control section sources is part of the key} -body 
     expr {[sutau::spice::key [file join $folder top.sp]] ne $before}
 } -result 1
 
+
+test spice-4.8 {a text that includes nothing expands to itself, blank lines and the last newline kept} {
+    set text "* leaf\nr1 a 0 1k\n\n+ tc1=0\n.end\n"
+    expr {[sutau::spice::expand $text $scratch] eq $text}
+} 1
 test spice-4.8 {a sourced circuit that is missing fails the key} -body {
     set folder [file join $scratch sourced_missing]
     sutau::util::write_atomic [file join $folder top.sp] "* top\n.control\nsource [file join $folder absent.sp]\n.endc\n.end\n"
