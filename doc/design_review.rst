@@ -4,9 +4,11 @@ Design review
 We keep here the eleven findings of the design review of the plan (*Design
 review of the architecture*), each with the fix it led to in *Sutau
 architecture* and the test or run that now covers it. Every finding is
-covered by a test or a run named beside it, and R10, the CI budget, is open
-again. The second table holds four cases from a second review of the plan
-and what we did about each, and the third what we found while building.
+covered by a test or a run named beside it. The second table holds four
+cases from a second review of the plan and what we did about each, the
+third what we found while building, and the fourth the findings of the
+review of the second-release plan that the work so far covers; the others
+join it with the parts they concern.
 
 .. list-table:: Findings of the design review
    :header-rows: 1
@@ -181,7 +183,11 @@ and what we did about each, and the third what we found while building.
        ``make effort`` 651 s, ``make paths`` 79 s), and with one shared
        waveform source a deck that of commit 06bd379 took 2911 s
        (``make simulate`` 1869 s), inside the brief's 60 minutes, and
-       ``sutau:ci:budget`` stands on ``signoff/pending``.
+       ``sutau:ci:budget`` stands on ``signoff/pending``. The cheaper decks
+       of finding V2 cut the arc decks' timepoints by 40% and the chains'
+       CPU by a third, and the clean clone of commit 7522a07 took 3267 s
+       (``make simulate`` 1927 s, ``make effort`` 783 s) on a machine that
+       ran slower than at the earlier runs; the row stays.
    * - R11
      - high
      - The path export tied the a21oi_1 side inputs of a B1 path to
@@ -445,3 +451,101 @@ and what we did about each, and the third what we found while building.
        later stage is a stage driven by a cell and gets 10% or 4 ps, twice
        the bound. Over the four path decks 405 of 464 stages lie within 5%,
        and the driven stages reach +7.51% (hdll nand2_1 A fall at 25 C).
+   * - B18
+     - An input edge as a PWL source with the waveform's corners, which ran
+       8% faster than the behavioural source on one deck, stops ngspice:
+       hd a21oi_1 B1 with A1 low and A2 high, a 0.7775 ns ramp into
+       1.138 fF at 25 C, failed on both edges with "timestep too small" at
+       the 20% corner (0.242287 ns, a step of 1.28e-24 s), and so did a PWL
+       source of its own on each input. A ramp 0.013% longer, or a step cap
+       of 1.0 ps instead of 1.026 ps, ran, so the failure depends on where
+       the steps fall.
+     - The decks keep one behavioural source, now with the rising edge
+       alone, since each transient uses only that edge and the falling
+       half cost its expression at every step. On plain hd nand2_1 at
+       25 C the deck took 37.4 s of CPU against 42.1 s with both halves.
+   * - B19
+     - Once the libraries declare their driver waveform, ``write_path_spice``
+       writes each path's input as that waveform, with the derate applied
+       (a 0.1 ns hdll edge reaches 1% at 2.925 ps, 0.0234 of a 125 ps
+       ramp). Its first two points then stand at the same level, and the
+       repair, which took the edge from them, built sources that never
+       moved: every measurement of the first hdll path deck failed.
+     - The repair takes the edge from the source's first and last levels,
+       and a source that stays at one level fails. ``tests/paths.test``
+       cases 4.4 and 4.5. The rebuilt decks give the same path and stage
+       figures as before to the printed digit.
+   * - B20
+     - A chain measures an inverting arc's two output edges in the two
+       waves of its input pulse, and the measured stage's delay depends on
+       the wave: on hd nand2_1 B fall at fanout 1 and 25 C it was 46.9 ps
+       as the fourth or sixth stage and 48.1 ps as the third or fifth, in
+       a one-off run outside make. The chains of three stages before the
+       measured one keep each edge in the wave it had with seven stages.
+     - Open. The fit keeps the bias of the wave each edge is measured in;
+       the chain stage study (``reports/chainstudy.md``) found no stage
+       count with two stages before the measured one within 0.5%.
+
+.. list-table:: Review of the second-release plan, and figures measured at that review
+   :header-rows: 1
+   :widths: 5 8 29 29 29
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Test or run
+   * - V2
+     - high
+     - The CI scope missed its budget before the second release's parts
+       joined it: the first release took 2943 s of clean-clone CI on two
+       cores, and the plan's parts added about 500 s more.
+     - The decks get cheaper first, each change proved by ``make
+       stepcheck`` or ``make statecheck``, and each issue that adds a part
+       measures it and trims its sample.
+     - Open. Windows end at each cell's settle tail (finding M4), a state
+       that cannot be the slowest of its arc is left out past the probe
+       points (``make statecheck``), the source computes the rising half of
+       the edge alone (finding B18) and the chains have three stages before
+       the measured one and one after (``reports/chainstudy.md``). The arc
+       and probe decks take 29.12 million timepoints where those of commit
+       23d96c3 took 48.35 million, and a chain deck's cache key takes 3 s
+       where it took 9.3 s. The clean clone of commit 7522a07 took 3267 s
+       on two cores, past the 45 minutes, so ``sutau:ci:budget`` stays on
+       ``signoff/pending``.
+   * - M3
+     - high
+     - The written Liberty declared no driver waveform, though its tables
+       were measured behind the kit's driver waveform, and the kits'
+       libraries declare a linear ramp. A tool reading our library could
+       not know which edge the tables assume.
+     - Every library carries a ``normalized_driver_waveform`` with our
+       waveform at every table slew, and every input pin names it.
+     - Covered. Every library we write declares ``inv_1_fo4`` at the union
+       of its cells' table slews, and every input pin names it in
+       ``driver_waveform_rise`` and ``driver_waveform_fall``.
+       ``tests/liberty.test`` works out the 50% time at 0.1 ns by hand
+       (hd 0.094267 ns, hdll 0.072163 ns, cases 6.1 and 6.2) and compares the
+       declared edge at 0.1 ns with the arc deck's own source in both kits
+       (cases 7.hd and 7.hdll). The liberty check of every ``signoff run``
+       reads the libraries with OpenSTA and Yosys (80 of 80 items in
+       ``signoff/hd.toml``). OpenSTA now writes the declared waveform in
+       ``write_path_spice`` (finding B19).
+   * - M4
+     - medium
+     - Every arc transient kept 0.6 ns past its expected edges with the
+       step cap over the whole window: on plain hd nand2_1 at 25 C the
+       least step count a transient could take had a median of 1100, and a
+       window 0.55 ns shorter ran 27% faster with the same measurements.
+     - The tail only where a cell's settle check needs it.
+     - Covered. ``make tails`` measures when every output of every twin,
+       kit, corner and flavour settles and writes each cell's tail to
+       ``templates/tails.tcl`` (10 ps to 450 ps). Over the arc decks of
+       the first release the transients took 48.35 million timepoints
+       before (median 1160 a transient, 82.6% of them in transients of
+       more than 1000) and 29.12 million after, probe decks included
+       (median 771 in the arc decks). The tables of the four extracted
+       and two plain libraries are the same as before to the printed
+       digit, and ``make stepcheck`` checks the windows at five points of
+       every grid (4680 figures of 72 cells, kits, corners and flavours,
+       the closest +0.359% or +0.129 ps, on commit 5557453).
