@@ -23,27 +23,13 @@ proc study {flavour kit corner cell netlist header output} {
         }
 
         # Only an output that never entered its band calls for a longer tail
-        if {![regexp {measurements failed: (w[rf]_\d+_\d+_\d+ \(failed\)(, )?)+$} $result]} {
+        if {![sutau::deck::unsettled $result]} {
             error $result
         }
         puts stderr "$cell: $result; doubling the tail"
         set tail [expr {2 * $tail}]
     }
     error "$flavour $kit $corner $cell did not settle with a tail of [expr {$tail / 2 * 1e9}] ns"
-}
-
-proc write {output rows} {
-    set lines {}
-    foreach path $rows {
-        set row [string trim [sutau::util::read_file $path]]
-        if {[llength $row] != 7 || ![sutau::util::is_number [lindex $row 4]]} {
-            error "$path: garbled study row '$row'"
-        }
-        lappend lines "tail [join [lrange $row 0 4]]"
-    }
-    set header [list "# Written by scripts/tails.tcl (make tails) from settle studies in ngspice; do not edit." \
-        "# tail flavour kit corner cell {time in ns past three expected output edges}"]
-    sutau::util::write_atomic $output [join [concat $header [lsort $lines]] \n]\n
 }
 
 sutau::util::main {
@@ -55,7 +41,7 @@ sutau::util::main {
             study $flavour $kit $corner $cell $netlist $header $output
         }
         write {
-            write [lindex $argv 0] [lrange $argv 1 end]
+            sutau::util::write_atomic [lindex $argv 0] [sutau::deck::tails_text [lrange $argv 1 end]]
         }
         default {
             error "usage: tails.tcl study|write ..."

@@ -154,6 +154,31 @@ proc sutau::deck::needed_tail {cell grid header values drive length source} {
     return [expr {ceil(($needed * 1.25 + 10e-12) / 10e-12) * 10e-12}]
 }
 
+# Whether a study deck failed only because some output never entered its
+# band, which a longer tail can cure; MESSAGE is the simulation's error
+proc sutau::deck::unsettled {message} {
+    return [regexp {measurements failed: (w[rf]_\d+_\d+_\d+ \(failed\)(, )?)+$} $message]
+}
+
+# The text of templates/tails.tcl from the study rows, one a file:
+# flavour kit corner cell tail_ns study_tail_ns reruns
+proc sutau::deck::tails_text {paths} {
+    set lines {}
+    foreach path $paths {
+        set row [string trim [sutau::util::read_file $path]]
+        if {[llength $row] != 7 || ![sutau::util::is_number [lindex $row 4]] || [lindex $row 4] < 0} {
+            error "$path: garbled study row '$row'"
+        }
+        lappend lines "tail [join [lrange $row 0 4]]"
+    }
+    if {[llength $lines] == 0} {
+        error "no study rows"
+    }
+    set header [list "# Written by scripts/tails.tcl (make tails) from settle studies in ngspice; do not edit." \
+        "# tail flavour kit corner cell {time in ns past three expected output edges}"]
+    return [join [concat $header [lsort $lines]] \n]\n
+}
+
 # TIMING OF ONE POINT
 
 # Window and step cap of one transient, in seconds. The input ramp is the

@@ -108,21 +108,7 @@ proc sutau::statecheck::read {path} {
 proc sutau::statecheck::worst {rows} {
     variable bound_pct
     variable bound_ps
-    set worst {}
-    set largest -1
-    foreach row $rows {
-        set percent [lindex $row 11]
-        set picoseconds [lindex $row 12]
-        set share [expr {min(abs($percent) / $bound_pct, abs($picoseconds) / $bound_ps)}]
-        if {$share > $largest} {
-            set largest $share
-            set worst $row
-        }
-    }
-    if {$largest < 0} {
-        error "no figures to compare"
-    }
-    return $worst
+    return [sutau::util::worst_row $rows 11 12 $bound_pct $bound_ps]
 }
 
 # Returns {markdown misses}

@@ -113,20 +113,7 @@ proc sutau::stepcheck::compare {figures reference source} {
 proc sutau::stepcheck::worst {rows} {
     variable bound_pct
     variable bound_ps
-    set worst {}
-    set largest -1
-    foreach row $rows {
-        lassign $row name value reference percent picoseconds
-        set share [expr {min(abs($percent) / $bound_pct, abs($picoseconds) / $bound_ps)}]
-        if {$share > $largest} {
-            set largest $share
-            set worst $row
-        }
-    }
-    if {$largest < 0} {
-        error "no figures to compare"
-    }
-    return $worst
+    return [sutau::util::worst_row $rows 3 4 $bound_pct $bound_ps]
 }
 
 # Runs one cell at the two corners with the product cap, the candidate

@@ -108,3 +108,21 @@ proc sutau::util::signoff_corner {} {
     }
     return $corner
 }
+
+# The row whose difference is largest against a bound of PERCENT or
+# PICOSECONDS, either passing; the differences stand at the two indices
+proc sutau::util::worst_row {rows percent_index picoseconds_index percent picoseconds} {
+    set worst {}
+    set largest -1
+    foreach row $rows {
+        set share [expr {min(abs([lindex $row $percent_index]) / $percent, abs([lindex $row $picoseconds_index]) / $picoseconds)}]
+        if {$share > $largest} {
+            set largest $share
+            set worst $row
+        }
+    }
+    if {$largest < 0} {
+        error "no figures to compare"
+    }
+    return $worst
+}

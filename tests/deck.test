@@ -407,6 +407,30 @@ test deck-10.12 {a study deck measures when each output enters its 2% band} {
     regexp -all -inline -line {^meas tran w.*$} $text
 } {{meas tran wf_0_0_0 when v(y)=0.036 fall=LAST} {meas tran wr_0_0_0 when v(y)=1.764 rise=LAST}}
 
+test deck-10.13 {only failed settle times call for a longer tail} {
+    list [sutau::deck::unsettled "d.sp: 2 measurements failed: wf_0_3_1 (failed), wr_2_0_0 (failed)"] \
+        [sutau::deck::unsettled "d.sp: 2 measurements failed: cf_0_3_1 (failed), wr_2_0_0 (failed)"] \
+        [sutau::deck::unsettled "d.sp: ngspice reported timestep too small; see d.log"] \
+        [sutau::deck::unsettled "d.sp: 1 measurements failed: wf_0_3_1 (absent)"]
+} {1 0 0 0}
+
+test deck-10.14 {the tails file holds the study rows sorted, in either order} {
+    set rows [list [file join $cases tails o22ai_1.row] [file join $cases tails inv_1.row]]
+    list [lrange [split [sutau::deck::tails_text $rows] \n] 2 3] [expr {[sutau::deck::tails_text $rows] eq [sutau::deck::tails_text [lreverse $rows]]}]
+} {{{tail extracted hdll tt_060C_1v80 o22ai_1 0.450} {tail plain hd tt_025C_1v80 inv_1 0.010}} 1}
+
+test deck-10.15 {a garbled study row fails} -body {
+    sutau::deck::tails_text [list [file join $cases tails inv_1.row] [file join $cases tails garbled.row]]
+} -returnCodes error -match glob -result {*garbled.row: garbled study row 'plain hd tt_025C_1v80 nand2_1 0.04ns 0.600 0'}
+
+test deck-10.16 {a negative tail fails} -body {
+    sutau::deck::tails_text [list [file join $cases tails negative.row]]
+} -returnCodes error -match glob -result {*negative.row: garbled study row *}
+
+test deck-10.17 {no study rows fail} -body {
+    sutau::deck::tails_text {}
+} -returnCodes error -result {no study rows}
+
 # PRUNED DECKS
 
 proc transients {text} {
