@@ -158,9 +158,12 @@ proc sutau::effort::chain_comment {chain} {
 # stage. The dummies of a stage are identical and see the same node, so one
 # copy stands for them all: a 0 V source senses its input current and a
 # current-controlled source draws FANOUT - 2 times that current from the
-# stage output too.
+# stage output too. With the option shared 1 every stage has its copy and
+# the source's gain is the parameter gain, so one circuit serves every
+# fanout; a gain of -1 returns the copy's current, as at fanout 1.
 proc sutau::effort::chain_lines {chain kit netlist args} {
     set shape [shape $args]
+    set shared [expr {[dict exists $args shared] && [dict get $args shared]}]
     set stages [expr {[dict get $shape before] + 1 + [dict get $shape after]}]
     set cell [dict get $chain cell]
     set pin [dict get $chain pin]
@@ -176,11 +179,13 @@ proc sutau::effort::chain_lines {chain kit netlist args} {
         if {$stage > $stages} {
             break
         }
-        if {$fanout > 1} {
+        if {$shared || $fanout > 1} {
             set nets [stage_nets $cell $pin $levels g$stage d$stage]
             lappend lines "v${index}_$stage s$stage g$stage 0" \
                 "x${index}_${stage}_dummy [sutau::deck::instance_ports $netlist $cell $nets] $subckt"
-            if {$fanout > 2} {
+            if {$shared} {
+                lappend lines "f${index}_$stage s$stage 0 v${index}_$stage 'gain'"
+            } elseif {$fanout > 2} {
                 lappend lines "f${index}_$stage s$stage 0 v${index}_$stage [expr {$fanout - 2}]"
             }
         }
@@ -193,14 +198,36 @@ proc sutau::effort::chain_lines {chain kit netlist args} {
 # of the stage after it at the end. Each chain is its own circuit, read
 # from CIRCUIT and removed once measured.
 proc sutau::effort::run_lines {chain timing header vdd circuit args} {
+    set step [dict get $timing step]
+    set stop [dict get $timing stop]
+    set lines [list [chain_comment $chain] "source $circuit" [format "tran %.4g %.6g 0 %.4g" $step $stop $step] [sutau::spice::rusage_line]]
+    lappend lines {*}[measure_lines $chain $timing $header $vdd {*}$args] "destroy all" remcirc
+    return $lines
+}
+
+# One fanout of a circuit that serves them all: its ramp, input edges and
+# gain set, the circuit read again, run and measured
+proc sutau::effort::shared_run_lines {chain timing header vdd args} {
+    set step [dict get $timing step]
+    set stop [dict get $timing stop]
+    set lines [list [chain_comment $chain]]
+    foreach name {ramp t1 t2} {
+        lappend lines "alterparam $name = [dict get $timing $name]"
+    }
+    lappend lines "alterparam gain = [expr {[dict get $chain fanout] - 2}]" reset \
+        [format "tran %.4g %.6g 0 %.4g" $step $stop $step] [sutau::spice::rusage_line]
+    lappend lines {*}[measure_lines $chain $timing $header $vdd {*}$args] "destroy all"
+    return $lines
+}
+
+proc sutau::effort::measure_lines {chain timing header vdd args} {
     set measured_stage [expr {[dict get [shape $args] before] + 1}]
     set index [dict get $chain index]
     set before s[expr {$measured_stage - 1}]
     set stage s$measured_stage
     set after s[expr {$measured_stage + 1}]
-    set step [dict get $timing step]
     set stop [dict get $timing stop]
-    set lines [list [chain_comment $chain] "source $circuit" [format "tran %.4g %.6g 0 %.4g" $step $stop $step] [sutau::spice::rusage_line]]
+    set lines {}
     foreach edge {rise fall} {
         set input_edge [expr {[dict get $chain sense] eq "negative_unate" ? ($edge eq "rise" ? "fall" : "rise") : $edge}]
         set input_level [expr {[dict get $header input_threshold_pct_$input_edge] / 100.0 * $vdd}]
@@ -217,14 +244,17 @@ proc sutau::effort::run_lines {chain timing header vdd circuit args} {
     }
     set window [expr {$stop - [dict get $timing t2]}]
     lappend lines "meas tran sa_$index find v($stage) at=[format %.6g [dict get $timing t2]]" \
-        "meas tran sb_$index find v($after) at=[format %.6g [expr {$stop - 0.01 * $window}]]" \
-        "destroy all" remcirc
+        "meas tran sb_$index find v($after) at=[format %.6g [expr {$stop - 0.01 * $window}]]"
     return $lines
 }
 
-# Chain deck of one kit and corner, and the circuit of each chain in
-# FOLDER. A deck that held every chain in .if blocks was parsed whole at
-# every reset: 3.85 GB and 19.7 s for the 42 hd mux2i_1 chains.
+# Chain deck of one kit and corner, and the circuits in FOLDER: one for
+# every arc and side state, which the deck reads once and runs at each
+# fanout, so the models are loaded once a circuit (each load took 0.37 s of
+# CPU, a quarter of the hd a21oi_1 chain deck, when every chain had its
+# own). Chains are numbered in the order they run. A deck that held every
+# chain in .if blocks was parsed whole at every reset: 3.85 GB and 19.7 s
+# for the 42 hd mux2i_1 chains.
 proc sutau::effort::chain_text {kit corner header sources folder args} {
     variable fanouts
     set options [dict merge {load fet} $args]
@@ -234,19 +264,33 @@ proc sutau::effort::chain_text {kit corner header sources folder args} {
     set vdd [dict get $conditions vdd]
     set template [sutau::util::read_file [file join $sutau::root templates chain.sp]]
     set models [sutau::deck::models [dict get $conditions process] [dict get $options load]]
+    set groups {}
+    foreach chain [chains $sources $header] {
+        dict lappend groups [list [dict get $chain cell] [dict get $chain pin] [dict get $chain sense] [dict get $chain levels]] $chain
+    }
     set circuits {}
     set runs {}
-    foreach chain [chains $sources $header] {
-        set cell [dict get $chain cell]
+    set index 0
+    dict for {key members} $groups {
+        set cell [lindex $key 0]
         set netlist [dict get $sources $cell netlist]
-        set timing [timing [dict get $chain estimate] $header {*}$shape]
-        set circuit [file join [file normalize $folder] [dict get $chain index].sp]
+        set first [dict replace [lindex $members 0] index $index]
+        set timing [timing [dict get $first estimate] $header {*}$shape]
+        set circuit [file join [file normalize $folder] $index.sp]
         dict set circuits $circuit [sutau::deck::substitute $template [dict create \
-            kit $kit corner $corner chain [string range [chain_comment $chain] 2 end] \
+            kit $kit corner $corner chain "chains $index to [expr {$index + [llength $members] - 1}]:\
+                $cell [lindex $key 1] [lindex $key 2], [sutau::deck::state_text [lindex $key 3]]" \
             models $models netlist [file normalize $netlist] temperature [dict get $conditions temperature] vdd $vdd \
             ramp [dict get $timing ramp] t1 [dict get $timing t1] t2 [dict get $timing t2] \
-            instances [join [chain_lines $chain $kit $netlist {*}$shape] \n]]]
-        lappend runs {*}[run_lines $chain $timing $header $vdd $circuit {*}$shape]
+            gain [expr {[dict get $first fanout] - 2}] \
+            instances [join [chain_lines $first $kit $netlist {*}$shape shared 1] \n]]]
+        lappend runs "source $circuit"
+        foreach chain $members {
+            dict set chain index $index
+            lappend runs {*}[shared_run_lines $chain [timing [dict get $chain estimate] $header {*}$shape] $header $vdd {*}$shape]
+            incr index
+        }
+        lappend runs remcirc
     }
     set cells [join [dict keys $sources] {, }]
     set text [join [list "* $kit $corner effort chains of $cells, $stages stages at fanouts [join $fanouts {, }]" \

@@ -10,7 +10,7 @@ vdd vpwr 0 ${vdd}
 vss vgnd 0 0
 
 * STIMULUS
-.param ramp=${ramp} t1=${t1} t2=${t2}
+.param ramp=${ramp} t1=${t1} t2=${t2} gain=${gain}
 vin s0 0 pwl(0 0 't1' 0 't1+ramp' ${vdd} 't2' ${vdd} 't2+ramp' 0)
 
 * CHAIN

@@ -307,12 +307,12 @@ test effort-10.3 {a table without rows fails} -body {
 # copies, on the kit's schematic inv_1 at 25 C. The two circuits take
 # different time points, which moved the delays by 0.03% when this was
 # written; a wrong current gain moves them by several percent.
-proc chain_deck {lines path} {
+proc chain_deck {lines path {gain 2}} {
     set netlist [file join $::cases chain_inv.spice]
     set template [sutau::util::read_file [file join $sutau::root templates chain.sp]]
     set circuit [sutau::deck::substitute $template [dict create kit hd corner tt_025C_1v80 chain "test chain" \
         models [sutau::deck::models tt] netlist $netlist temperature 25 vdd 1.8 \
-        ramp 6e-11 t1 2e-11 t2 1e-9 instances [join $lines \n]]]
+        ramp 6e-11 t1 2e-11 t2 1e-9 gain $gain instances [join $lines \n]]]
     set circuit [string map [list "\n.end\n" "\n.control\ntran 5e-13 2e-9 0 5e-13\nmeas tran rise trig v(s3) val=0.9 fall=1 targ v(s4) val=0.9 rise=1\nmeas tran fall trig v(s3) val=0.9 rise=1 targ v(s4) val=0.9 fall=1\n.endc\n.end\n"] $circuit]
     sutau::util::write_atomic $path $circuit
     set log [sutau::spice::run $path [file dirname $path]]
@@ -382,6 +382,28 @@ test effort-12.3 {a state slowest on both edges gives one chain a fanout, first 
 test effort-12.4 {an arc without side-state tables fails} -body {
     sutau::effort::chains [a21oi_source {}] $table_header
 } -returnCodes error -result {B1 negative_unate has no side-state table of cell_rise}
+
+# The circuit that serves every fanout keeps its copy at every stage: a
+# gain of 2 must load the stage as three copies do, as above, and a gain of
+# -1 as no copy at all
+test effort-11.2 {a shared circuit loads a stage as three copies at gain 2 and as none at gain -1} -body {
+    set folder [file join [temporaryDirectory] shared]
+    file delete -force $folder
+    set four_chain [dict create index 0 cell inv_1 pin A sense negative_unate levels {} fanout 4]
+    set shared_lines [sutau::effort::chain_lines $four_chain hd [file join $cases chain_inv.spice] before 3 after 3 shared 1]
+    set gain_two [chain_deck $shared_lines [file join $folder four.sp] 2]
+    set gain_less [chain_deck $shared_lines [file join $folder one.sp] -1]
+    set lumped [chain_deck [sutau::effort::chain_lines $four_chain hd [file join $cases chain_inv.spice] before 3 after 3] [file join $folder lumped.sp]]
+    set no_copy [chain_deck [sutau::effort::chain_lines [dict replace $four_chain fanout 1] hd [file join $cases chain_inv.spice] before 3 after 3] [file join $folder alone.sp]]
+    set worst 0
+    foreach edge {rise fall} {
+        set worst [expr {max($worst, abs([dict get $gain_two $edge] / [dict get $lumped $edge] - 1), abs([dict get $gain_less $edge] / [dict get $no_copy $edge] - 1))}]
+    }
+    list [expr {$worst < 2e-3}] [expr {[dict get $gain_two rise] > 1.5 * [dict get $gain_less rise]}] \
+        [llength [lsearch -all -regexp $shared_lines {^f0_\d+ s\d+ 0 v0_\d+ 'gain'$}]]
+} -cleanup {
+    file delete -force $folder
+} -result {1 1 7}
 
 # MEASUREMENT LINES
 
