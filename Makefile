@@ -55,7 +55,7 @@ extracted_netlists = $(foreach kit,$(KITS),$(foreach cell,$(TWINS_$(kit)),$(BUIL
 
 # STEPS
 
-.PHONY: all twins headers netlists decks simulate liberty merge effort map place paths predict report reports samples grids tails waveforms stepcheck statecheck chainstudy check test signoff clean
+.PHONY: all twins headers netlists decks simulate liberty merge effort map place paths predict report reports samples grids windows waveforms stepcheck statecheck chainstudy check test signoff clean
 all: merge effort map place paths predict report
 
 twins: $(BUILD)/twins.mk
@@ -93,7 +93,7 @@ $(foreach kit,$(KITS),$(foreach cell,$(TWINS_$(kit)),$(eval $(call comparison,$(
 
 # Every side state runs first at the corners and middle of the grid; the
 # arc deck runs the rest of the grid for the states that can be slowest
-arc_inputs = $$(call netlist_of,$$*) $$(call header_of,$$*) templates/arc.sp templates/grids.tcl templates/tails.tcl templates/waveforms.tcl scripts/deck.tcl $(PACKAGE)
+arc_inputs = $$(call netlist_of,$$*) $$(call header_of,$$*) templates/arc.sp templates/grids.tcl templates/windows.tcl templates/waveforms.tcl scripts/deck.tcl $(PACKAGE)
 
 $(BUILD)/decks/%.probe.sp: $(arc_inputs)
 	$(TCLSH) scripts/deck.tcl probe $(subst /, ,$*) $(call netlist_of,$*) $(call header_of,$*) $@
@@ -292,16 +292,16 @@ $(BUILD)/grids/%.study: $(BUILD)/grids/%.row $$(call netlist_of,$$*) $$(call hea
 $(BUILD)/grids/%.row: $$(call netlist_of,$$*) $$(call header_of,$$*) templates/arc.sp templates/waveforms.tcl scripts/largest_load.tcl $(PACKAGE)
 	$(TCLSH) scripts/largest_load.tcl $(subst /, ,$*) $(call netlist_of,$*) $(call header_of,$*) $@
 
-# SETTLE TAILS (not part of CI; writes templates/tails.tcl, which the arc decks read)
+# SETTLE WINDOWS (not part of CI; writes templates/windows.tcl, which the arc decks read)
 
-# Every twin's windows are measured with a long tail, and each cell gets
-# the tail its slowest settling output needs
-tail_rows = $(foreach stem,$(grid_stems),$(BUILD)/tails/$(stem).row)
-tails: $(tail_rows)
-	$(TCLSH) scripts/tails.tcl write templates/tails.tcl $^
+# Every twin runs over its whole grid with a long tail, and each grid point
+# gets the window its slowest settling output needs
+window_rows = $(foreach stem,$(grid_stems),$(BUILD)/windows/$(stem).row)
+windows: $(window_rows)
+	$(TCLSH) scripts/windows.tcl write templates/windows.tcl $^
 
-$(BUILD)/tails/%.row: $$(call netlist_of,$$*) $$(call header_of,$$*) templates/arc.sp templates/grids.tcl templates/waveforms.tcl scripts/tails.tcl $(PACKAGE)
-	$(TCLSH) scripts/tails.tcl study $(subst /, ,$*) $(call netlist_of,$*) $(call header_of,$*) $@
+$(BUILD)/windows/%.row: $$(call netlist_of,$$*) $$(call header_of,$$*) templates/arc.sp templates/grids.tcl templates/waveforms.tcl scripts/windows.tcl $(PACKAGE)
+	$(TCLSH) scripts/windows.tcl study $(subst /, ,$*) $(call netlist_of,$*) $(call header_of,$*) $@
 
 # DRIVER WAVEFORMS (not part of CI; writes templates/waveforms.tcl, which the arc decks read)
 

@@ -85,73 +85,84 @@ proc sutau::deck::grid {flavour kit corner cell {path ""}} {
     return $found
 }
 
-# SETTLE TAILS
+# SETTLE WINDOWS
 
-proc sutau::deck::tails_file {} {
-    return [file join $sutau::root templates tails.tcl]
+proc sutau::deck::windows_file {} {
+    return [file join $sutau::root templates windows.tcl]
 }
 
-# Tail of a cell's windows in s, past three expected output edges
-proc sutau::deck::tail {flavour kit corner cell {path ""}} {
+# Window of every grid point of a cell in s, as rows of the slews
+proc sutau::deck::windows {flavour kit corner cell grid {path ""}} {
     if {$path eq ""} {
-        set path [tails_file]
+        set path [windows_file]
     }
     set found {}
-    foreach row [sutau::util::command_rows $path tail] {
+    foreach row [sutau::util::command_rows $path window] {
         if {[llength $row] != 5} {
-            error "$path: tail row '$row' needs flavour, kit, corner, cell and a time in ns"
+            error "$path: window row needs flavour, kit, corner, cell and a table in ns"
         }
-        lassign $row row_flavour row_kit row_corner row_cell time
+        lassign $row row_flavour row_kit row_corner row_cell table
         if {[list $row_flavour $row_kit $row_corner $row_cell] ne [list $flavour $kit $corner $cell]} {
             continue
         }
-        if {![sutau::util::is_number $time] || $time < 0} {
-            error "$path: the tail of $cell in $flavour $kit $corner is '$time', not a time"
-        }
         if {[llength $found]} {
-            error "$path: two tails for $cell in $flavour $kit $corner"
+            error "$path: two window tables for $cell in $flavour $kit $corner"
         }
-        set found [expr {$time * 1e-9}]
+        if {[llength $table] != [llength [dict get $grid slews]]} {
+            error "$path: the windows of $cell in $flavour $kit $corner have [llength $table] rows for [llength [dict get $grid slews]] slews"
+        }
+        foreach windows $table {
+            if {[llength $windows] != [llength [dict get $grid loads]]} {
+                error "$path: the windows of $cell in $flavour $kit $corner have a row of [llength $windows] for [llength [dict get $grid loads]] loads"
+            }
+            foreach window $windows {
+                if {![sutau::util::is_number $window] || $window <= 0} {
+                    error "$path: the windows of $cell in $flavour $kit $corner hold '$window', not a time"
+                }
+            }
+            lappend found [lmap window $windows {expr {$window * 1e-9}}]
+        }
     }
-    if {$found eq ""} {
-        error "$path: no tail for $cell in $flavour $kit $corner (make tails writes it)"
+    if {[llength $found] == 0} {
+        error "$path: no windows for $cell in $flavour $kit $corner (make windows writes them)"
     }
     return $found
 }
 
-# The tail a cell needs, in s, from a settle study deck's measurements
-# (VALUES): the latest time at which any
-# output enters its settled band, against the window's end without a tail,
-# so that the settle check at 99% of the window passes, with a quarter and
-# 10 ps to spare, rounded up to 10 ps.
-proc sutau::deck::needed_tail {cell grid header values drive length source} {
+# The window of every grid point, in s, from a settle study deck's
+# measurements (VALUES): the latest time at which any run's output enters
+# its settled band, or at which the input crosses its delay threshold if
+# that is later, over 0.99 so that the settle check at 99% of the window
+# finds the output settled, with a tenth and 10 ps to spare. MIDDLE is the
+# input's threshold crossing in ideal ramps.
+proc sutau::deck::needed_windows {cell grid header values middle source} {
     set t1 2e-11
-    set needed 0.0
-    set count 0
-    for {set run 0} {$run < [llength [sutau::cells::runs $cell]]} {incr run} {
-        foreach slew [dict get $grid slews] slew_index [range [llength [dict get $grid slews]]] {
-            foreach load [dict get $grid loads] load_index [range [llength [dict get $grid loads]]] {
-                set timing [timing $header $slew $load $drive 40 $length 0]
-                set bare [dict get $timing window]
+    set runs [llength [sutau::cells::runs $cell]]
+    set table {}
+    foreach slew [dict get $grid slews] slew_index [range [llength [dict get $grid slews]]] {
+        set ramp [expr {[sutau::header::ramp $header $slew rise] * 1e-9}]
+        set row {}
+        foreach load_index [range [llength [dict get $grid loads]]] {
+            set needed [expr {$middle * $ramp}]
+            for {set run 0} {$run < $runs} {incr run} {
                 foreach code {r f} {
                     set name w${code}_${run}_${slew_index}_$load_index
                     if {![dict exists $values $name]} {
-                        continue
+                        error "$source: settle time $name is missing"
                     }
                     set settled [dict get $values $name]
                     if {![sutau::util::is_number $settled]} {
                         error "$source: $name is '$settled', not a time"
                     }
-                    set needed [expr {max($needed, ($settled - $t1) / 0.99 - $bare)}]
-                    incr count
+                    set needed [expr {max($needed, $settled - $t1)}]
                 }
             }
+            # Whole tenths of a picosecond, rounded up
+            lappend row [expr {ceil(($needed / 0.99 * 1.1 + 10e-12) * 1e13) / 1e13}]
         }
+        lappend table $row
     }
-    if {$count == 0} {
-        error "$source: no settle time measured"
-    }
-    return [expr {ceil(($needed * 1.25 + 10e-12) / 10e-12) * 10e-12}]
+    return $table
 }
 
 # Whether a study deck failed only because some output never entered its
@@ -160,22 +171,29 @@ proc sutau::deck::unsettled {message} {
     return [regexp {measurements failed: (w[rf]_\d+_\d+_\d+ \(failed\)(, )?)+$} $message]
 }
 
-# The text of templates/tails.tcl from the study rows, one a file:
-# flavour kit corner cell tail_ns study_tail_ns reruns
-proc sutau::deck::tails_text {paths} {
+# The text of templates/windows.tcl from the study rows, one a file:
+# flavour kit corner cell study_tail_ns reruns {windows in ns}
+proc sutau::deck::windows_text {paths} {
     set lines {}
     foreach path $paths {
         set row [string trim [sutau::util::read_file $path]]
-        if {[llength $row] != 7 || ![sutau::util::is_number [lindex $row 4]] || [lindex $row 4] < 0} {
-            error "$path: garbled study row '$row'"
+        if {[llength $row] != 7 || ![sutau::util::is_number [lindex $row 4]] || ![string is integer -strict [lindex $row 5]]} {
+            error "$path: garbled study row"
         }
-        lappend lines "tail [join [lrange $row 0 4]]"
+        foreach windows [lindex $row 6] {
+            foreach window $windows {
+                if {![sutau::util::is_number $window] || $window <= 0} {
+                    error "$path: garbled study row"
+                }
+            }
+        }
+        lappend lines [list window {*}[lrange $row 0 3] [lindex $row 6]]
     }
     if {[llength $lines] == 0} {
         error "no study rows"
     }
-    set header [list "# Written by scripts/tails.tcl (make tails) from settle studies in ngspice; do not edit." \
-        "# tail flavour kit corner cell {time in ns past three expected output edges}"]
+    set header [list "# Written by scripts/windows.tcl (make windows) from settle studies in ngspice; do not edit." \
+        "# window flavour kit corner cell {windows in ns, a row a slew and a column a load}"]
     return [join [concat $header [lsort $lines]] \n]\n
 }
 
@@ -193,9 +211,9 @@ proc sutau::deck::timing {header slew load drive {divisor 40} {length 1.0} {tail
     set ramp [expr {[sutau::header::ramp $header $slew rise] * 1e-9}]
     set swing [expr {([dict get $header slew_upper_threshold_pct_rise] - [dict get $header slew_lower_threshold_pct_rise]) / 100.0}]
     set derate [dict get $header slew_derate_from_library]
-    # The window ends one input edge (LENGTH ramps), three expected output
-    # edges and the cell's settle tail after the input starts; an output
-    # still moving there fails the settle check.
+    # This window, one input edge (LENGTH ramps), three expected output
+    # edges and TAIL after the input starts, serves the settle study; the
+    # arc decks take theirs from the study.
     if {$drive eq ""} {
         set edge Inf
         set window [expr {(1 + $length) * $ramp + 10e-9}]
@@ -255,13 +273,14 @@ proc sutau::deck::state_text {levels} {
 # transient's plot is destroyed once it is measured, because ngspice slows
 # as plots pile up: an hd o22ai_1 deck of 1512 transients took 271 s with
 # them kept and 107 s without, with the same measurements. OPTIONS holds
-# divisor, length (of the input edge in ramps), tail (s), edges and study
-# (1 adds the time at which the output settles, for the settle study).
+# divisor, length (of the input edge in ramps), tail (s), window (s, or
+# empty for the one timing gives), edges and study (1 adds the time at
+# which the output settles, for the settle study).
 proc sutau::deck::point_lines {header vdd cell pin sense levels tag slew load drive options} {
     variable settle_band
     set timing [timing $header $slew $load $drive [dict get $options divisor] [dict get $options length] [dict get $options tail]]
     set ramp [dict get $timing ramp]
-    set window [dict get $timing window]
+    set window [expr {[dict get $options window] eq "" ? [dict get $timing window] : [dict get $options window]}]
     set t1 2e-11
     set stop [expr {$t1 + $window}]
     set settled [expr {$stop - 0.01 * $window}]
@@ -312,11 +331,13 @@ proc sutau::deck::point_lines {header vdd cell pin sense levels tag slew load dr
 #   points  all, or the {slew_index load_index} points to run
 #   omit    points to leave out
 #   edges   all, or a dict of run index to the output edges it runs on
-#   tail    table (the cell's row of templates/tails.tcl) or a time in s
+#   tail    empty for the cell's windows of templates/windows.tcl, or a
+#           time in s past three expected output edges
+#   windows the window of every grid point in s, in place of the file's
 #   study   1 to measure when each output settles
 proc sutau::deck::text {cell kit corner flavour netlist header grid args} {
     sutau::kits::check $kit
-    set options [dict merge {drive auto load fet divisor 40 points all omit {} edges all tail table study 0} $args]
+    set options [dict merge {drive auto load fet divisor 40 points all omit {} edges all tail {} windows {} study 0} $args]
     set conditions [sutau::kits::corner $corner]
     set vdd [dict get $conditions vdd]
     set slews [dict get $grid slews]
@@ -326,8 +347,12 @@ proc sutau::deck::text {cell kit corner flavour netlist header grid args} {
         set drive [drive $grid]
     }
     set tail [dict get $options tail]
-    if {$tail eq "table"} {
-        set tail [expr {$drive eq "" ? 0 : [sutau::deck::tail $flavour $kit $corner $cell]}]
+    set windows [dict get $options windows]
+    if {$tail eq ""} {
+        set tail 0
+        if {$drive ne "" && [llength $windows] == 0} {
+            set windows [sutau::deck::windows $flavour $kit $corner $cell $grid]
+        }
     }
 
     # Every input edge is the kit's driver waveform, not an ideal ramp
@@ -371,6 +396,7 @@ proc sutau::deck::text {cell kit corner flavour netlist header grid args} {
                         || [llength $edges] == 0} {
                     continue
                 }
+                dict set point_options window [expr {[llength $windows] ? [lindex $windows $slew_index $load_index] : ""}]
                 lappend runs {*}[point_lines $header $vdd $cell $pin $sense $levels ${index}_${slew_index}_$load_index \
                     $slew $load $drive $point_options]
             }

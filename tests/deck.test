@@ -346,89 +346,104 @@ test deck-9.1 {a 60 C deck sets .temp 60 and a 25 C deck .temp 25, and their cac
     list $temperatures [expr {[lindex $keys 0] ne [lindex $keys 1]}]
 } {{{.temp 25} {.temp 60}} 1}
 
-# SETTLE TAILS
+# SETTLE WINDOWS
 
-test deck-10.1 {the tail of a cell, in seconds} -body {
-    sutau::deck::tail plain hd tt_025C_1v80 inv_2 [file join $cases tails.tcl]
-} -match close -result 3e-10
+test deck-10.1 {the windows of a cell, in seconds} -body {
+    concat {*}[sutau::deck::windows plain hd tt_025C_1v80 inv_1 $grid [file join $cases windows.tcl]]
+} -match close -result {2e-10 9e-10 1.1e-9 2.5e-9}
 
-test deck-10.2 {a cell without a tail fails} -body {
-    sutau::deck::tail plain hd tt_025C_1v80 nor2_1 [file join $cases tails.tcl]
-} -returnCodes error -match glob -result {*tails.tcl: no tail for nor2_1 in plain hd tt_025C_1v80 (make tails writes it)}
+test deck-10.2 {a cell without windows fails} -body {
+    sutau::deck::windows plain hd tt_025C_1v80 nor2_1 $grid [file join $cases windows.tcl]
+} -returnCodes error -match glob -result {*windows.tcl: no windows for nor2_1 in plain hd tt_025C_1v80 (make windows writes them)}
 
-test deck-10.3 {two tails for one cell fail} -body {
-    sutau::deck::tail plain hd tt_025C_1v80 inv_4 [file join $cases tails.tcl]
-} -returnCodes error -match glob -result {*tails.tcl: two tails for inv_4 in plain hd tt_025C_1v80}
+test deck-10.3 {two tables for one cell fail} -body {
+    sutau::deck::windows plain hd tt_025C_1v80 nand2_1 $grid [file join $cases windows.tcl]
+} -returnCodes error -match glob -result {*windows.tcl: two window tables for nand2_1 in plain hd tt_025C_1v80}
 
-test deck-10.4 {a negative tail fails} -body {
-    sutau::deck::tail plain hd tt_025C_1v80 inv_8 [file join $cases tails.tcl]
-} -returnCodes error -match glob -result {*tails.tcl: the tail of inv_8 in plain hd tt_025C_1v80 is '-0.1', not a time}
+test deck-10.4 {a table with a row missing fails} -body {
+    sutau::deck::windows plain hd tt_025C_1v80 inv_2 $grid [file join $cases windows.tcl]
+} -returnCodes error -match glob -result {*windows.tcl: the windows of inv_2 in plain hd tt_025C_1v80 have 1 rows for 2 slews}
 
-test deck-10.5 {a garbled tail fails} -body {
-    sutau::deck::tail plain hd tt_025C_1v80 buf_1 [file join $cases tails.tcl]
-} -returnCodes error -match glob -result {*tails.tcl: the tail of buf_1 in plain hd tt_025C_1v80 is '0.1ns', not a time}
+test deck-10.5 {a short row fails} -body {
+    sutau::deck::windows plain hd tt_025C_1v80 inv_4 $grid [file join $cases windows.tcl]
+} -returnCodes error -match glob -result {*windows.tcl: the windows of inv_4 in plain hd tt_025C_1v80 have a row of 1 for 2 loads}
 
-test deck-10.6 {a row without a time fails} -body {
-    sutau::deck::tail plain hd tt_025C_1v80 nand2_1 [file join $cases tails_short_row.tcl]
-} -returnCodes error -match glob -result {*tails_short_row.tcl: tail row 'plain hd tt_025C_1v80 nand2_1' needs flavour, kit, corner, cell and a time in ns}
+test deck-10.6 {a window of zero fails} -body {
+    sutau::deck::windows plain hd tt_025C_1v80 inv_8 $grid [file join $cases windows.tcl]
+} -returnCodes error -match glob -result {*windows.tcl: the windows of inv_8 in plain hd tt_025C_1v80 hold '0', not a time}
 
-test deck-10.7 {the tail lengthens every window by itself} -body {
+test deck-10.7 {a garbled window fails} -body {
+    sutau::deck::windows plain hd tt_025C_1v80 buf_1 $grid [file join $cases windows.tcl]
+} -returnCodes error -match glob -result {*windows.tcl: the windows of buf_1 in plain hd tt_025C_1v80 hold '2.5x', not a time}
+
+test deck-10.8 {a row without a table fails} -body {
+    sutau::deck::windows plain hd tt_025C_1v80 inv_1 $grid [file join $cases windows_short_row.tcl]
+} -returnCodes error -match glob -result {*windows_short_row.tcl: window row needs flavour, kit, corner, cell and a table in ns}
+
+test deck-10.9 {each point of an arc deck stops one window of its own after t1, both edges alike} -body {
+    set text [sutau::deck::text inv_1 hd tt_025C_1v80 plain $netlists(hd) $headers(hd) $grid windows {{2e-10 9e-10} {1.1e-9 2.5e-9}}]
+    lmap point [points $text] {expr {[lindex $point 4] - [lindex $point 1]}}
+} -match close -result {2e-10 2e-10 9e-10 9e-10 1.1e-9 1.1e-9 2.5e-9 2.5e-9}
+
+test deck-10.10 {the tail lengthens the study's windows by itself} -body {
     set short [sutau::deck::timing $headers(hd) 0.3 0.001 $drive 40 1.0 0]
     set long [sutau::deck::timing $headers(hd) 0.3 0.001 $drive 40 1.0 0.25e-9]
     list [expr {[dict get $long window] - [dict get $short window]}] [expr {[dict get $long step] - [dict get $short step]}]
 } -match close -result {0.25e-9 0}
 
-# The study measures when the output enters its band. At 0.3 ns and 1 fF in
-# hd the bare window is 1.702 x 0.5 + 3 x 0.25 = 1.601 ns; an output
-# settled at 1.8 ns from t1 = 0.02 ns needs 1.78 / 0.99 - 1.601 = 0.1970 ns,
-# so 0.1970 x 1.25 + 0.01 = 0.2563 ns, rounded up to 0.26 ns.
-test deck-10.8 {the tail a study needs, against a hand calculation} -body {
+# The study measures when the output enters its band. At 0.3 ns in hd the
+# ramp is 0.5 ns, and the input crosses 50% after 0.5656 ramps, 0.2828 ns.
+# Outputs settled at 1.8 ns and 1.0 ns from t1 = 0.02 ns need
+# 1.78 / 0.99 x 1.1 + 0.01 = 1.98778 ns, rounded up to 1.9878 ns; where
+# both settle at 0.1 ns the input's crossing sets it: 0.2828 / 0.99 x 1.1
+# + 0.01 = 0.32422 ns, rounded up to 0.3243 ns.
+test deck-10.11 {the windows a study needs, against a hand calculation} -body {
+    set one {slews {0.3} loads {0.001 0.002}}
+    set values {wf_0_0_0 1.8e-9 wr_0_0_0 1.0e-9 wf_0_0_1 1.2e-10 wr_0_0_1 1.1e-10}
+    concat {*}[sutau::deck::needed_windows inv_1 $one $headers(hd) $values 0.5656 case]
+} -match close -result {1.9878e-9 3.243e-10}
+
+test deck-10.12 {the latest settling output sets the window, in both orders} -body {
     set one {slews {0.3} loads {0.001}}
-    set values {wf_0_0_0 1.8e-9 wr_0_0_0 1.0e-9}
-    sutau::deck::needed_tail inv_1 $one $headers(hd) $values $drive 1.702 case
-} -match close -result 2.6e-10
+    list [sutau::deck::needed_windows inv_1 $one $headers(hd) {wf_0_0_0 1.8e-9 wr_0_0_0 1.0e-9} 0.5656 case] \
+        [sutau::deck::needed_windows inv_1 $one $headers(hd) {wf_0_0_0 1.0e-9 wr_0_0_0 1.8e-9} 0.5656 case]
+} -match close -result {1.9878e-9 1.9878e-9}
 
-test deck-10.9 {the latest settling output sets the tail, in both orders} -body {
-    set one {slews {0.3} loads {0.001}}
-    list [sutau::deck::needed_tail inv_1 $one $headers(hd) {wf_0_0_0 1.8e-9 wr_0_0_0 1.0e-9} $drive 1.702 case] \
-        [sutau::deck::needed_tail inv_1 $one $headers(hd) {wf_0_0_0 1.0e-9 wr_0_0_0 1.8e-9} $drive 1.702 case]
-} -match close -result {2.6e-10 2.6e-10}
+test deck-10.13 {a missing settle time fails} -body {
+    sutau::deck::needed_windows inv_1 {slews {0.3} loads {0.001}} $headers(hd) {wf_0_0_0 1e-9} 0.5656 case
+} -returnCodes error -result {case: settle time wr_0_0_0 is missing}
 
-test deck-10.10 {a study without settle times fails} -body {
-    sutau::deck::needed_tail inv_1 {slews {0.3} loads {0.001}} $headers(hd) {cf_0_0_0 1e-11} $drive 1.702 case
-} -returnCodes error -result {case: no settle time measured}
-
-test deck-10.11 {a garbled settle time fails} -body {
-    sutau::deck::needed_tail inv_1 {slews {0.3} loads {0.001}} $headers(hd) {wf_0_0_0 failed} $drive 1.702 case
+test deck-10.14 {a garbled settle time fails} -body {
+    sutau::deck::needed_windows inv_1 {slews {0.3} loads {0.001}} $headers(hd) {wf_0_0_0 failed wr_0_0_0 1e-9} 0.5656 case
 } -returnCodes error -result {case: wf_0_0_0 is 'failed', not a time}
 
-test deck-10.12 {a study deck measures when each output enters its 2% band} {
+test deck-10.15 {a study deck measures when each output enters its 2% band} {
     set text [sutau::deck::text inv_1 hd tt_025C_1v80 plain $netlists(hd) $headers(hd) {slews {0.3} loads {0.001}} tail 0.6e-9 study 1]
     regexp -all -inline -line {^meas tran w.*$} $text
 } {{meas tran wf_0_0_0 when v(y)=0.036 fall=LAST} {meas tran wr_0_0_0 when v(y)=1.764 rise=LAST}}
 
-test deck-10.13 {only failed settle times call for a longer tail} {
+test deck-10.16 {only failed settle times call for a longer tail} {
     list [sutau::deck::unsettled "d.sp: 2 measurements failed: wf_0_3_1 (failed), wr_2_0_0 (failed)"] \
         [sutau::deck::unsettled "d.sp: 2 measurements failed: cf_0_3_1 (failed), wr_2_0_0 (failed)"] \
         [sutau::deck::unsettled "d.sp: ngspice reported timestep too small; see d.log"] \
         [sutau::deck::unsettled "d.sp: 1 measurements failed: wf_0_3_1 (absent)"]
 } {1 0 0 0}
 
-test deck-10.14 {the tails file holds the study rows sorted, in either order} {
-    set rows [list [file join $cases tails o22ai_1.row] [file join $cases tails inv_1.row]]
-    list [lrange [split [sutau::deck::tails_text $rows] \n] 2 3] [expr {[sutau::deck::tails_text $rows] eq [sutau::deck::tails_text [lreverse $rows]]}]
-} {{{tail extracted hdll tt_060C_1v80 o22ai_1 0.450} {tail plain hd tt_025C_1v80 inv_1 0.010}} 1}
+test deck-10.17 {the windows file holds the study rows sorted, in either order} {
+    set rows [list [file join $cases windows o22ai_1.row] [file join $cases windows inv_1.row]]
+    list [lrange [split [sutau::deck::windows_text $rows] \n] 2 3] [expr {[sutau::deck::windows_text $rows] eq [sutau::deck::windows_text [lreverse $rows]]}]
+} {{{window extracted hdll tt_060C_1v80 o22ai_1 {{0.5 1.2} {1.3 3.1}}} {window plain hd tt_025C_1v80 inv_1 {{0.2 0.9} {1.1 2.5}}}} 1}
 
-test deck-10.15 {a garbled study row fails} -body {
-    sutau::deck::tails_text [list [file join $cases tails inv_1.row] [file join $cases tails garbled.row]]
-} -returnCodes error -match glob -result {*garbled.row: garbled study row 'plain hd tt_025C_1v80 nand2_1 0.04ns 0.600 0'}
+test deck-10.18 {a garbled study row fails} -body {
+    sutau::deck::windows_text [list [file join $cases windows inv_1.row] [file join $cases windows garbled.row]]
+} -returnCodes error -match glob -result {*garbled.row: garbled study row}
 
-test deck-10.16 {a negative tail fails} -body {
-    sutau::deck::tails_text [list [file join $cases tails negative.row]]
-} -returnCodes error -match glob -result {*negative.row: garbled study row *}
+test deck-10.19 {a negative window fails} -body {
+    sutau::deck::windows_text [list [file join $cases windows negative.row]]
+} -returnCodes error -match glob -result {*negative.row: garbled study row}
 
-test deck-10.17 {no study rows fail} -body {
-    sutau::deck::tails_text {}
+test deck-10.20 {no study rows fail} -body {
+    sutau::deck::windows_text {}
 } -returnCodes error -result {no study rows}
 
 # PRUNED DECKS

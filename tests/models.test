@@ -15,7 +15,7 @@ proc measured {kit load} {
     if {![file exists $netlist]} {
         sutau::netlist::write $kit inv_1 $netlist
     }
-    set text [sutau::deck::text inv_1 $kit tt_025C_1v80 plain $netlist [sutau::header::read $kit] $::grid load $load]
+    set text [sutau::deck::text inv_1 $kit tt_025C_1v80 plain $netlist [sutau::header::read $kit] $::grid load $load tail 0.6e-9]
     set deck [file join $folder inv_1.sp]
     sutau::util::write_atomic $deck $text
     return [sutau::spice::parse [sutau::spice::run $deck $folder] [sutau::spice::expected_names $text] $deck]
@@ -38,8 +38,8 @@ test models-1.0 {the two decks differ only in their model lines} {
     set netlist [file join $scratch inv_1.spice]
     sutau::netlist::write hd inv_1 $netlist
     set header [sutau::header::read hd]
-    set fet [split [sutau::deck::text inv_1 hd tt_025C_1v80 plain $netlist $header $grid] \n]
-    set section [split [sutau::deck::text inv_1 hd tt_025C_1v80 plain $netlist $header $grid load section] \n]
+    set fet [split [sutau::deck::text inv_1 hd tt_025C_1v80 plain $netlist $header $grid tail 0.6e-9] \n]
+    set section [split [sutau::deck::text inv_1 hd tt_025C_1v80 plain $netlist $header $grid load section tail 0.6e-9] \n]
     list [llength [lsearch -all -inline -regexp $fet {^\.include .*/continuous/}]] \
         [lsearch -all -inline -regexp $section {^\.lib }] \
         [expr {[lsearch -all -inline -regexp -not $fet {^\.include .*/continuous/}] eq [lsearch -all -inline -regexp -not $section {^\.lib }]}]

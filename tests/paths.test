@@ -330,7 +330,7 @@ test paths-8.1 {the b1 stage against an arc deck of a21oi_1 at the same slew and
     set netlist [file join $build netlists extracted hd sky130_fd_sc_hd__a21oi_1.spice]
     set grid [dict create slews [list [dict get $stage slew]] loads [list [dict get $stage load]]]
     set deck [file join [makeDirectory second] a21oi_1.sp]
-    sutau::util::write_atomic $deck [sutau::deck::text a21oi_1 hd tt_025C_1v80 extracted $netlist $headers(hd) $grid]
+    sutau::util::write_atomic $deck [sutau::deck::text a21oi_1 hd tt_025C_1v80 extracted $netlist $headers(hd) $grid tail 0.6e-9]
     lassign [sutau::spice::simulate $deck [file join [temporaryDirectory] second run] [file join $build cache]] values
     set index 0
     foreach run [sutau::cells::runs a21oi_1] {

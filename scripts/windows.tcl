@@ -2,12 +2,16 @@ lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require sutau
 
 # Settle study of one cell: every run and point with a long tail, doubled
-# when an output has not settled, and the tail the cell needs
+# when an output has not settled, and the window each point needs
 proc study {flavour kit corner cell netlist header output} {
     set header [sutau::header::load $header]
     set grid [sutau::deck::grid $flavour $kit $corner $cell]
-    set drive [sutau::deck::drive $grid]
-    set length [sutau::waveform::length [sutau::waveform::shape $kit]]
+    set waveform [sutau::waveform::shape $kit]
+    set crossings {}
+    foreach point $waveform {
+        dict set crossings [lindex $point 1] [lindex $point 0]
+    }
+    set middle [sutau::waveform::interpolate $crossings [expr {[dict get $header input_threshold_pct_rise] / 100.0}]]
     set folder [file join [file dirname $output] $cell]
     set cache [file join $sutau::root build cache]
     set tail $sutau::deck::settle_tail
@@ -16,9 +20,9 @@ proc study {flavour kit corner cell netlist header output} {
         sutau::util::write_atomic $deck [sutau::deck::text $cell $kit $corner $flavour $netlist $header $grid \
             tail $tail study 1]
         if {![catch {sutau::spice::simulate $deck [file join $folder run_$rerun] $cache} result]} {
-            set needed [sutau::deck::needed_tail $cell $grid $header [lindex $result 0] $drive $length $deck]
-            sutau::util::write_atomic $output [format "%s %s %s %s %.3f %.3f %d\n" $flavour $kit $corner $cell \
-                [expr {$needed * 1e9}] [expr {$tail * 1e9}] $rerun]
+            set windows [sutau::deck::needed_windows $cell $grid $header [lindex $result 0] $middle $deck]
+            set table [lmap row $windows {lmap window $row {format %.4f [expr {$window * 1e9}]}}]
+            sutau::util::write_atomic $output [list $flavour $kit $corner $cell [format %.3f [expr {$tail * 1e9}]] $rerun $table]\n
             return
         }
 
@@ -41,10 +45,10 @@ sutau::util::main {
             study $flavour $kit $corner $cell $netlist $header $output
         }
         write {
-            sutau::util::write_atomic [lindex $argv 0] [sutau::deck::tails_text [lrange $argv 1 end]]
+            sutau::util::write_atomic [lindex $argv 0] [sutau::deck::windows_text [lrange $argv 1 end]]
         }
         default {
-            error "usage: tails.tcl study|write ..."
+            error "usage: windows.tcl study|write ..."
         }
     }
 }
