@@ -503,15 +503,17 @@ join it with the parts they concern.
      - The decks get cheaper first, each change proved by ``make
        stepcheck`` or ``make statecheck``, and each issue that adds a part
        measures it and trims its sample.
-     - Open. Windows end at each cell's settle tail (finding M4), a state
-       that cannot be the slowest of its arc is left out past the probe
-       points (``make statecheck``), the source computes the rising half of
-       the edge alone (finding B18) and the chains have three stages before
-       the measured one and one after (``reports/chainstudy.md``). The arc
-       and probe decks take 29.12 million timepoints where those of commit
-       23d96c3 took 48.35 million, and a chain deck's cache key takes 3 s
-       where it took 9.3 s. The clean clone of commit 7522a07 took 3267 s
-       on two cores, past the 45 minutes, so ``sutau:ci:budget`` stays on
+     - Open. Each transient ends once its output has settled
+       (finding M4), a state that cannot be the slowest of its arc is left
+       out past the probe points (``make statecheck``), the source computes
+       the rising half of the edge alone (finding B18), and the chains have
+       three stages before the measured one and one after
+       (``reports/chainstudy.md``) and share one circuit across fanouts. The
+       arc and probe decks take 17.34 million timepoints where those of
+       commit 23d96c3 took 48.35 million, and a chain deck's cache key takes
+       3 s where it took 9.3 s. The clean clone of commit 7522a07, before
+       the windows and the shared chain circuits, took 3267 s on two cores,
+       past the 45 minutes, so ``sutau:ci:budget`` stays on
        ``signoff/pending``.
    * - M3
      - high
@@ -538,14 +540,18 @@ join it with the parts they concern.
        least step count a transient could take had a median of 1100, and a
        window 0.55 ns shorter ran 27% faster with the same measurements.
      - The tail only where a cell's settle check needs it.
-     - Covered. ``make tails`` measures when every output of every twin,
-       kit, corner and flavour settles and writes each cell's tail to
-       ``templates/tails.tcl`` (10 ps to 450 ps). Over the arc decks of
-       the first release the transients took 48.35 million timepoints
-       before (median 1160 a transient, 82.6% of them in transients of
-       more than 1000) and 29.12 million after, probe decks included
-       (median 771 in the arc decks). The tables of the four extracted
-       and two plain libraries are the same as before to the printed
-       digit, and ``make stepcheck`` checks the windows at five points of
-       every grid (4680 figures of 72 cells, kits, corners and flavours,
-       the closest +0.359% or +0.129 ps, on commit 5557453).
+     - Covered. ``make windows`` runs every twin, kit, corner and flavour
+       with the former windows, measures when every output settles, and
+       writes to ``templates/windows.tcl`` the window of every grid point:
+       the latest settle time, or the input's 50% crossing if later, over
+       0.99, with a tenth and 10 ps to spare. In the former windows 61% of
+       the steps came after every output of the point had settled. Over
+       the arc decks of the first release the transients took 48.35
+       million timepoints before (median 1160 a transient, 82.6% of them in
+       transients of more than 1000) and 17.34 million after, probe decks
+       included (median 493 in the arc decks, 37.0% in transients of more
+       than 1000). The tables of the four
+       extracted and two plain libraries are the same as before to the
+       printed digit, and ``make stepcheck`` checks the windows at five
+       points of every grid (4680 figures of 72 cells, kits, corners and
+       flavours, the closest +0.359% or +0.129 ps, on commit bfd9f75).

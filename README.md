@@ -44,7 +44,7 @@ make check    # the flow, the tests and every sign-off run, then the pending lis
 
 ## Sign-off figures
 
-These figures come from `signoff run signoff/NAME.toml` on the tree of commit 7522a07 (hd, hdll) and 55cb7ac (hd_plain, hdll_plain) (2026-12-20), after `make all` on commit 8441485 and `make samples`. They are the figures of commit b5d202e to the printed digit, because no table changed. The kit median is the command's own figure. The arc errors are read from the arcs items of `build/signoff/NAME/report.json`, as (table - ngspice) / ngspice against the slowest side state that ngspice gave for a delay and the nearest side state for a slew. The sign-off command compares the 60 C corner with ngspice but not with the kit, since the kit ships no library at 60 C. It drives every input with the kit's driver waveform, as the configurations declare.
+These figures come from `signoff run signoff/NAME.toml` on the tree of commit bfd9f75 (2026-12-20), after `make all` on it; `make samples` gave the committed libraries again byte for byte. They are the figures of commit b5d202e to the printed digit, because no table changed. The kit median is the command's own figure. The arc errors are read from the arcs items of `build/signoff/NAME/report.json`, as (table - ngspice) / ngspice against the slowest side state that ngspice gave for a delay and the nearest side state for a slew. The sign-off command compares the 60 C corner with ngspice but not with the kit, since the kit ships no library at 60 C. It drives every input with the kit's driver waveform, as the configurations declare.
 
 | configuration | netlists | corners | cells | verdict | kit median, 25 C | worst arc between grid points | worst arc on a grid point |
 |---|---|---|---|---|---|---|---|
@@ -59,7 +59,7 @@ The extracted hdll library leaves buf_1 out, so `signoff/hdll.toml` is open on i
 
 ## Effort model
 
-These figures come from `make effort` on commit 8441485 (2026-12-20), and the class bounds passed in `signoff run signoff/hd.toml` and `signoff/hdll.toml` on the tree of commit 7522a07. The held-out error is (model - ngspice) / ngspice at fanouts 3, 5 and 6, the worst of any arc and edge of the class; the bound is 10%.
+These figures come from `make effort` on commit bfd9f75 (2026-12-20), and the class bounds passed in `signoff run signoff/hd.toml` and `signoff/hdll.toml` on its tree. The held-out error is (model - ngspice) / ngspice at fanouts 3, 5 and 6, the worst of any arc and edge of the class; the bound is 10%.
 
 | kit | corner | tau (ps) | p_inv | ring period against 10 tau (1 + p_inv) | inverters and buffers | NAND and NOR | AOI and OAI | MUX | XNOR |
 |---|---|---|---|---|---|---|---|---|---|
@@ -70,7 +70,7 @@ These figures come from `make effort` on commit 8441485 (2026-12-20), and the cl
 
 tau does not rise from 25 C to 60 C in hd, and stands on `signoff/pending` as a miss with both values. The ring oscillators move the same way as the chains (hd inv_1 period 376.48 ps at 25 C, 374.94 ps at 60 C), so we read it as the kit's devices and not as a fault of the fit. hdll p_inv rises by 0.0002 (0.6643 to 0.6645); on the tables of commit d783b6d, before the driver waveform and the paired transitions changed the chains' side states and timing, it fell by 0.0001 and stood on the list.
 
-Each arc is chained in five stages of the cell, each stage driving one next stage and h - 1 dummy copies of the same pin, and the delay of the fourth stage is measured for both output edges, so its input slew comes from real stages. Against seven-stage chains, which had three stages after the measured one, no stage delay moved by more than 0.011% in `make chainstudy` on the tables of commit 23d96c3 (`reports/chainstudy.md`), at 67% of their CPU time. The dummies of a stage are one copy behind a 0 V source, with a current-controlled source drawing h - 2 times that copy's input current from the stage output, which loads the stage as h - 1 copies do (within 0.03% at fanout 4 in `tests/effort.test`, case 11.1). Side inputs stand in the state, among those the arc's `when` allows, whose own table is slowest at the chain's slew and load, looked up from the cell's characterised runs, and an arc whose two edges pick different states is chained in both. The path decks choose their side states by the same procedure (`sutau::states::slowest`); chaining every allowed state once found a slower one at a few points of a21oi_1 and o22ai_1, by up to 1.27% (design review B11). The input is a pulse from an ideal ramp whose second edge waits for the first to settle at stage four, and both stage four before the second edge and stage five at the end must stand within 2% of their rails. Step and window follow the cell's tables at the chain's load, with the step at one fortieth of the faster output edge as in the arc decks. Each chain is a circuit of its own that the cell's deck reads with `source`, so a kit and corner has twelve chain decks. The step benchmark does not cover chain decks; halving the step of the hd inv_1, a21oi_1 and mux2i_1 chain decks at 60 C moved no stage delay by more than 0.13% (0.10 ps, a21oi_1 A2 fall at fanout 1), in a one-off run outside make on the decks of commit f99d1a1.
+Each arc is chained in five stages of the cell, each stage driving one next stage and h - 1 dummy copies of the same pin, and the delay of the fourth stage is measured for both output edges, so its input slew comes from real stages. Against seven-stage chains, which had three stages after the measured one, no stage delay moved by more than 0.011% in `make chainstudy` on the tables of commit 23d96c3 (`reports/chainstudy.md`), at 67% of their CPU time. The dummies of a stage are one copy behind a 0 V source, with a current-controlled source drawing h - 2 times that copy's input current from the stage output, which loads the stage as h - 1 copies do (within 0.03% at fanout 4 in `tests/effort.test`, case 11.1). Side inputs stand in the state, among those the arc's `when` allows, whose own table is slowest at the chain's slew and load, looked up from the cell's characterised runs, and an arc whose two edges pick different states is chained in both. The path decks choose their side states by the same procedure (`sutau::states::slowest`); chaining every allowed state once found a slower one at a few points of a21oi_1 and o22ai_1, by up to 1.27% (design review B11). The input is a pulse from an ideal ramp whose second edge waits for the first to settle at stage four, and both stage four before the second edge and stage five at the end must stand within 2% of their rails. Step and window follow the cell's tables at the chain's load, with the step at one fortieth of the faster output edge as in the arc decks. The chains of one arc and side state share a circuit, which the cell's deck reads once with `source` and runs at each fanout with that chain's ramp and current gain; a gain of -1 returns the copy's current, since fanout 1 has no copy. Each load of the models cost 0.37 s of CPU when every chain had a circuit of its own; with the circuits shared the hd mux2i_1 deck at 25 C took 67.1 s of CPU instead of 80.6 s, side by side on idle cores, and no chain delay of either kit and corner moved by more than 0.17% (0.14 ps, hdll a21oi_1 A1 fall at fanout 1 and 60 C), in a one-off comparison outside make. A kit and corner has twelve chain decks. The step benchmark does not cover chain decks; halving the step of the hd inv_1, a21oi_1 and mux2i_1 chain decks at 60 C moved no stage delay by more than 0.13% (0.10 ps, a21oi_1 A2 fall at fanout 1), in a one-off run outside make on the decks of commit f99d1a1.
 
 tau and p_inv come from the inv_1 chains, rise and fall averaged, as the slope and intercept over slope of a least-squares line through fanouts 1, 2, 4 and 8. g and alpha of every arc and edge come from the line through its own chain, divided by tau and by tau p_inv. Fanouts 3, 5 and 6 never reach a fit and carry every reported error. A five-stage inv_1 ring oscillator at fanout 1 is the second simulation: its period must lie within 5% of 10 tau (1 + p_inv). A class whose worst held-out error passes 10% is left out of the parameter table and must stand on `signoff/pending`, and tau and p_inv must rise from 25 C to 60 C or stand there too; `make effort` checks both against the list. The class bounds are `[[spec]]` rows of `signoff/hd.toml` and `signoff/hdll.toml`, fed by `scripts/effort.tcl bench`, which runs the chain decks of the corner through the cache and prints each class's worst held-out error. The planted fault in `signoff/hdll.toml` gives the hdll rows hd's p_inv; `tests/effort_table.test` refits each kit's inv_1 chains by its own sums and fails on it.
 
@@ -111,7 +111,7 @@ Each cell stage is measured from its input pin's 50% crossing to its output pin'
 | first stage of a path, `report_dcalc` against ngspice | 5% or 2 ps, the larger |
 | every later stage, driven by a cell | 10% or 4 ps, the larger (design review B17) |
 
-These figures come from `make paths` on commit b5d202e (2026-12-20), and `make paths` on commit 8441485 gave every path and stage figure again to the printed digit:
+These figures come from `make paths` on commit b5d202e (2026-12-20), and `make paths` on commit bfd9f75 gave every path and stage figure again to the printed digit:
 
 | kit | corner | paths | stages | side inputs changed | worst path | worst first stage | worst later stage |
 |---|---|---|---|---|---|---|---|
@@ -126,7 +126,7 @@ These figures come from `make paths` on commit b5d202e (2026-12-20), and `make p
 
 `make predict` predicts the same paths with the effort model. Every cell's delay is d = tau (g h + alpha p_inv) with g and alpha of its arc and output edge from `build/effort/params.csv`, and h its load (the SPEF wire, the input pins on its net and the SDC load of any output port there) over the capacitance of the pin it is entered at. Arrivals run through the whole netlist in topological order from 0 at every input port, each cell output taking for each edge the latest of its inputs' arrivals plus its delay on that arc. `build/predict/KIT/CORNER.csv` holds, for every exported path, the sum of its stages' delays and the graph arrival at its end port against ngspice, and `CORNER.stages.csv` every stage. The planted fault `effort_fanin_min` in `signoff/hd.toml` takes the earliest fan-in arrival instead; `tests/predict.test` catches it on `tests/cases/fanin/`, whose two fan-in arrivals lie 60 ps apart (140 ps by hand).
 
-These figures come from `make predict` on commit 8441485 (2026-12-20). The graph arrival is the latest over every input, so it overstates a path that starts at an earlier input, most of all the short paths from oe_n, lock and oe.
+These figures come from `make predict` on commit bfd9f75 (2026-12-20). The graph arrival is the latest over every input, so it overstates a path that starts at an earlier input, most of all the short paths from oe_n, lock and oe.
 
 | kit | corner | STA path error, worst and median | effort path error, worst and median | effort graph arrival, median |
 |---|---|---|---|---|
@@ -147,15 +147,15 @@ Netgen compares each extracted cell with the kit's own schematic (hd SPICE, hdll
 
 ### Decks
 
-We run one deck per cell, kit, corner and flavour. Each input has its own source, and the deck's `.control` section sets levels, ramp and load with `alterparam` and `reset`, so the models are read once, and destroys each transient's plot once it is measured, since ngspice slows as plots pile up. Every output edge gets a transient of its own that starts from the DC state before the edge. Inner nodes then hold the charge of a long stay in that state, which is the slowest way there (hdll a21oi_1 A1 rise at 282 ps and 1.09 fF read 3.6% fast when the edge followed another in the same transient). Every input edge is the kit's driver waveform, the edge of an inv_1 of the same kit inside a chain at fanout 4, scaled so that it crosses the slew thresholds where an ideal ramp of the table slew times the derate over the threshold span would (hd: s/0.6, hdll: 1.25 s); measured 20-80% output times are written divided by the derate. `make waveforms` writes the waveforms to `templates/waveforms.tcl` from ngspice runs at 25 C, and the sign-off configurations declare the same points. An ideal ramp has no tails, and a cell behind a real cell was slower than its table: hdll inv_4 into 21.5 fF took 91.9 ps from the ramp and 97.1 ps behind an inv_1 with the same 20-80% time (design review B13). One behavioural source a deck makes the rising edge, and every input follows it through a linear controlled source between its own two levels, so a falling input has its high level as base. Every library we write declares the same edge as a `normalized_driver_waveform` named `inv_1_fo4`, at every table slew of the library, and every input pin names it in `driver_waveform_rise` and `driver_waveform_fall`; the kits' own libraries declare a linear ramp. A PWL source with the waveform's corners would be cheaper, but it stops ngspice: hd a21oi_1 B1 with A1 low and A2 high, a 0.7775 ns ramp into 1.138 fF at 25 C, failed on both edges with "timestep too small" at the 20% corner (0.242287 ns, a step of 1.28e-24 s), also with a PWL source of its own on each input, while a ramp 0.013% longer ran (design review B18). The internal step is capped at one fortieth of the faster of the input ramp and the expected output edge, but not below a twentieth of the slower of the two, and never above 0.8 ns, so no step exceeds 20 ps. A gate's output swings no faster than its input crosses the high-gain region, and an input ramp much shorter than the output edge is over before the output moves, so a finer cap buys nothing there. The transient ends one input edge, three expected output edges and the cell's settle tail after the input starts, and an output that stands more than 2% of the supply off its rail at 99% of that window fails the deck, naming the cell and the point. `make tails` (not in CI) finds each tail: it runs every twin of every kit, corner and flavour over its whole grid with a tail of 0.6 ns, measures when each output enters the 2% band of its rail, and writes to `templates/tails.tcl` the tail that puts the latest of those times inside 99% of the window, with a quarter and 10 ps to spare. An output that never enters the band runs again with the tail doubled, three times at most. The tails run from 10 ps (plain hd inv_1) to 450 ps (extracted hdll o22ai_1 at 60 C, whose inner stack node charges slowly), where every window used to carry 0.6 ns.
+We run one deck per cell, kit, corner and flavour. Each input has its own source, and the deck's `.control` section sets levels, ramp and load with `alterparam` and `reset`, so the models are read once, and destroys each transient's plot once it is measured, since ngspice slows as plots pile up. Every output edge gets a transient of its own that starts from the DC state before the edge. Inner nodes then hold the charge of a long stay in that state, which is the slowest way there (hdll a21oi_1 A1 rise at 282 ps and 1.09 fF read 3.6% fast when the edge followed another in the same transient). Every input edge is the kit's driver waveform, the edge of an inv_1 of the same kit inside a chain at fanout 4, scaled so that it crosses the slew thresholds where an ideal ramp of the table slew times the derate over the threshold span would (hd: s/0.6, hdll: 1.25 s); measured 20-80% output times are written divided by the derate. `make waveforms` writes the waveforms to `templates/waveforms.tcl` from ngspice runs at 25 C, and the sign-off configurations declare the same points. An ideal ramp has no tails, and a cell behind a real cell was slower than its table: hdll inv_4 into 21.5 fF took 91.9 ps from the ramp and 97.1 ps behind an inv_1 with the same 20-80% time (design review B13). One behavioural source a deck makes the rising edge, and every input follows it through a linear controlled source between its own two levels, so a falling input has its high level as base. Every library we write declares the same edge as a `normalized_driver_waveform` named `inv_1_fo4`, at every table slew of the library, and every input pin names it in `driver_waveform_rise` and `driver_waveform_fall`; the kits' own libraries declare a linear ramp. A PWL source with the waveform's corners would be cheaper, but it stops ngspice: hd a21oi_1 B1 with A1 low and A2 high, a 0.7775 ns ramp into 1.138 fF at 25 C, failed on both edges with "timestep too small" at the 20% corner (0.242287 ns, a step of 1.28e-24 s), also with a PWL source of its own on each input, while a ramp 0.013% longer ran (design review B18). The internal step is capped at one fortieth of the faster of the input ramp and the expected output edge, but not below a twentieth of the slower of the two, and never above 0.8 ns, so no step exceeds 20 ps. A gate's output swings no faster than its input crosses the high-gain region, and an input ramp much shorter than the output edge is over before the output moves, so a finer cap buys nothing there. Each transient ends once its output has settled: every grid point of a cell has its own window, and an output that stands more than 2% of the supply off its rail at 99% of that window fails the deck, naming the cell and the point. `make windows` (not in CI) finds the windows: it runs every twin of every kit, corner and flavour over its whole grid with the former window (one input edge, three expected output edges and 0.6 ns after the input starts), measures when each output enters the 2% band of its rail, and writes to `templates/windows.tcl` for every point the window that holds the latest of those times, or the input's 50% crossing if that is later, within 99% of it, with a tenth and 10 ps to spare. An output that never enters the band runs again with the 0.6 ns doubled, three times at most; none needed it. In the former windows 61% of the steps came after every output of the point had settled, most of them at slow inputs, where the window waited for the end of the input edge.
 
-Each pin is run in every side state under which the output follows it, and the written arc holds the slowest state at every grid point, with the transition of that same state. The largest transition over the states would pair edges that no circuit has together: at 0.1 ns and 2.9 fF hd mux2i_1 A1 rises in 165 ps with a 131 ps transition when A0 is high and in 135 ps with 163 ps when A0 is low, and a table of 165 ps and 163 ps put the next cell of a path 12% slow. o22ai_1 has three side states a pin and mux2i_1 six runs in all. Only a state that can be the slowest runs on the whole grid. A probe deck (`CELL.probe.sp`) first runs every state and both output edges at the four corners and the middle of the grid. The arc deck then runs the rest of the grid for each state and output edge that is the slowest of its arc, or within 0.5% of the slowest, at one of those five points, and the Liberty is built from both decks. `make statecheck` (not in CI) runs the states and edges that were left out on the rest of the grid and requires every table of every cell, kit, corner and flavour to lie within 0.5% or 0.2 ps of the table built from all states (`reports/statecheck.md`). Over the 72 cells, kits, corners and flavours, 360 of the 468 pairs of a side state and an output edge ran on the whole grid (o22ai_1 12 of 24, mux2i_1 8 of 12, a21oi_1 8 of 10 in every kit, corner and flavour), and every pruned table equals the full-state one to the printed digit (`make statecheck` on commit 55cb7ac). A pin whose sense depends on the side state (xnor2_1 A and B, mux2i_1 S) gets a positive_unate and a negative_unate arc, each with a `when` that names its states, and each holds the slowest of its own states. A measurement that fails stops its deck, and that cell gets no Liberty.
+Each pin is run in every side state under which the output follows it, and the written arc holds the slowest state at every grid point, with the transition of that same state. The largest transition over the states would pair edges that no circuit has together: at 0.1 ns and 2.9 fF hd mux2i_1 A1 rises in 165 ps with a 131 ps transition when A0 is high and in 135 ps with 163 ps when A0 is low, and a table of 165 ps and 163 ps put the next cell of a path 12% slow. o22ai_1 has three side states a pin and mux2i_1 six runs in all. Only a state that can be the slowest runs on the whole grid. A probe deck (`CELL.probe.sp`) first runs every state and both output edges at the four corners and the middle of the grid. The arc deck then runs the rest of the grid for each state and output edge that is the slowest of its arc, or within 0.5% of the slowest, at one of those five points, and the Liberty is built from both decks. `make statecheck` (not in CI) runs the states and edges that were left out on the rest of the grid and requires every table of every cell, kit, corner and flavour to lie within 0.5% or 0.2 ps of the table built from all states (`reports/statecheck.md`). Over the 72 cells, kits, corners and flavours, 360 of the 468 pairs of a side state and an output edge ran on the whole grid (o22ai_1 12 of 24, mux2i_1 8 of 12, a21oi_1 8 of 10 in every kit, corner and flavour), and every pruned table equals the full-state one to the printed digit (`make statecheck` on commit bfd9f75). A pin whose sense depends on the side state (xnor2_1 A and B, mux2i_1 S) gets a positive_unate and a negative_unate arc, each with a `when` that names its states, and each holds the slowest of its own states. A measurement that fails stops its deck, and that cell gets no Liberty.
 
 Pin capacitance has a deck of its own, at the grid's middle slew and load, in every side state. An inv_1 of the same kit drives the pin through a 0 V source, and `rise_capacitance` and `fall_capacitance` are the delay-equivalent values: the capacitors that give that inv_1 the same 50% delay as the pin, interpolated from two capacitor runs and then run once more, which must reproduce the delay within 1%. The full-swing charge over the supply is measured too, once from an ideal ramp and once through the 0 V source, and the two must agree within 3%. It is written to `build/lib/FLAVOUR/KIT/CORNER/CELL.capacitance.csv` but not to Liberty, because the Miller charge that follows the 50% point does not move a driver's delay. A nand2_1 driving four hd inv_1 is 13% slow on its fall with the full-swing value and within 0.6% with the written one (`tests/capacitance.test`).
 
 Every grid starts with seven input slews, geometric from 10 ps to 1.5 ns, and seven loads, geometric from 0.5 fF to the cell's largest load, where its slowest output transition reaches 1.5 ns with a 10 ps input. Seven by seven is too coarse between grid points. In the first round of the midpoint study, bilinear interpolation missed ngspice at cell centres by up to 3.62 times the arcs check's bound of 5% or 2 ps (plain hd inv_4), and by 3.22 times on an extracted grid (hd inv_8 at 25 C) (`reports/grids.md`). The study therefore refines every grid of every twin, flavour and corner. Each round simulates the grid with the midpoint of every interval of both axes and every cell centre in one deck, and splits each interval whose midpoint or centre uses more than three quarters of the bound. A point measured in an earlier round is not simulated again. The remaining quarter is left for the difference between our decks and the sign-off command's runs, which agree within 0.61% on grid points. The study stops after four rounds, and an axis takes at most fifteen points, the worst intervals first. All 72 grids ended within three quarters of the bound after at most three rounds, at sizes from 7 x 7 (buf_1) to 12 x 15 (plain hd inv_8). Of the 72 studies, 50 ran with the step cap before its twentieth floor (one fortieth of the faster of ramp and edge, up to 0.8 ns) and 22 with the present decks; on full grids of hd a21oi_1 and hd inv_8 at 60 C and hdll xnor2_1 at 25 C the two caps agree within 0.38% or 0.07 ps, a small part of the margin. `make grids` runs the largest-load searches and the studies and writes `templates/grids.tcl` and `reports/grids.md`, which are committed. CI does not run it, and it has not been run again since the decks moved to the driver waveform; the sign-off runs check the tables between grid points with the waveform (the figures above).
 
-`make stepcheck` checks the step cap and the windows. It runs every twin of both kits at every corner and flavour, with its settle tail, at the two opposite grid corners (slowest slew with the smallest load, fastest slew with the largest), at the other two corners and at the middle of the grid, halves the cap until two halvings agree within 0.05% or 0.02 ps, and requires every delay and transition of the product cap to lie within 0.5% or 0.2 ps of that reference. The slow-slew, large-load corner is included because the cap moves fall transitions most there, and the plan's two corners do not reach it. Without the 0.8 ns ceiling, one fortieth of a 2.5 ns edge put the a21oi_1 fall transition 0.51% (hd) and 0.54% (hdll) above the reference at that corner. With the present rule, the driver waveform and the settle tails, all 4680 figures of the 72 cells, kits, corners and flavours lie within the bound at all five points, the closest to it being the rise transition of plain hd buf_1 at the slowest slew and smallest load, +0.359% (+0.129 ps) (`reports/stepcheck.md`, `make stepcheck` on commit 5557453). Caps of one twentieth and one tenth are run beside it as candidates for a cheaper rule; at the middle of the a21oi_1 grid one tenth misses in every kit, corner and flavour and one twentieth in five of the six. CI does not run it.
+`make stepcheck` checks the step cap and the windows. It runs every twin of both kits at every corner and flavour, with its windows, at the two opposite grid corners (slowest slew with the smallest load, fastest slew with the largest), at the other two corners and at the middle of the grid, halves the cap until two halvings agree within 0.05% or 0.02 ps, and requires every delay and transition of the product cap to lie within 0.5% or 0.2 ps of that reference. The slow-slew, large-load corner is included because the cap moves fall transitions most there, and the plan's two corners do not reach it. Without the 0.8 ns ceiling, one fortieth of a 2.5 ns edge put the a21oi_1 fall transition 0.51% (hd) and 0.54% (hdll) above the reference at that corner. With the present rule, the driver waveform and the settle tails, all 4680 figures of the 72 cells, kits, corners and flavours lie within the bound at all five points, the closest to it being the rise transition of plain hd buf_1 at the slowest slew and smallest load, +0.359% (+0.129 ps) (`reports/stepcheck.md`, `make stepcheck` on commit bfd9f75). Caps of one twentieth and one tenth are run beside it as candidates for a cheaper rule; at the middle of the a21oi_1 grid one tenth misses in every kit, corner and flavour and one twentieth in five of the six. CI does not run it.
 
 Decks are cached under `build/cache` by the SHA-256 of their text with every included file in place and the ngspice version, so a second `make` with nothing changed runs no simulation. Every transient of every deck is followed by ngspice's `rusage trantime tranpoints rejected`, and `make cost` sums each deck's transient time, timepoints and rejected timepoints into `build/report/cost.md`, which `make reports` copies to `reports/cost.md`. `SIM_PREFIX` goes in front of every ngspice command, for a scheduler such as `srun -n1`.
 
