@@ -167,7 +167,7 @@ join it with the parts they concern.
        per cell, kit, corner and flavour and one chain deck and one path deck
        per kit and corner. The grid study runs outside CI, and ``.ci/run``
        prints the time of each target.
-     - Covered for the first release and the effort model, open since.
+     - Covered for the first release and the effort model.
        ``tests/models.test`` compares one inv_1 deck per kit with the whole
        ``tt`` section to the last printed digit, and there is one deck per
        cell, kit, corner and flavour. The chains have one deck per cell, kit
@@ -183,11 +183,11 @@ join it with the parts they concern.
        ``make effort`` 651 s, ``make paths`` 79 s), and with one shared
        waveform source a deck that of commit 06bd379 took 2911 s
        (``make simulate`` 1869 s), inside the brief's 60 minutes, and
-       ``sutau:ci:budget`` stands on ``signoff/pending``. The cheaper decks
-       of finding V2 cut the arc decks' timepoints by 40% and the chains'
-       CPU by a third, and the clean clone of commit 7522a07 took 3267 s
-       (``make simulate`` 1927 s, ``make effort`` 783 s) on a machine that
-       ran slower than at the earlier runs; the row stays.
+       ``sutau:ci:budget`` stood on ``signoff/pending``. With the cheaper
+       decks of finding V2 the clean clone of commit 8c281ea took 2125 s
+       (``make simulate`` 1201 s, ``make effort`` 494 s), inside the 45
+       minutes; the row stays for the 2100 s that the second release needs
+       (finding V2).
    * - R11
      - high
      - The path export tied the a21oi_1 side inputs of a B1 path to
@@ -511,10 +511,11 @@ join it with the parts they concern.
        (``reports/chainstudy.md``) and share one circuit across fanouts. The
        arc and probe decks take 17.34 million timepoints where those of
        commit 23d96c3 took 48.35 million, and a chain deck's cache key takes
-       3 s where it took 9.3 s. The clean clone of commit 7522a07, before
-       the windows and the shared chain circuits, took 3267 s on two cores,
-       past the 45 minutes, so ``sutau:ci:budget`` stays on
-       ``signoff/pending``.
+       3 s where it took 9.3 s. The clean clone of commit 8c281ea took
+       2125 s on two cores (``make simulate`` 1201 s against 2376 s for
+       commit 23d96c3 run beside it on two other cores), 25 s past the
+       2100 s set for the cheaper decks, and ``sutau:ci:budget`` stands on
+       ``signoff/pending`` with the figures.
    * - M3
      - high
      - The written Liberty declared no driver waveform, though its tables
@@ -545,7 +546,10 @@ join it with the parts they concern.
        writes to ``templates/windows.tcl`` the window of every grid point:
        the latest settle time, or the input's 50% crossing if later, over
        0.99, with a tenth and 10 ps to spare. In the former windows 61% of
-       the steps came after every output of the point had settled. Over
+       the steps came after every output of the point had settled. With
+       every state on the whole grid, plain hd nand2_1 at 25 C took 22.6 s
+       of CPU against 42.9 s with the former windows, and extracted hd
+       o22ai_1 141.2 s against 208.4 s (one-off runs side by side). Over
        the arc decks of the first release the transients took 48.35
        million timepoints before (median 1160 a transient, 82.6% of them in
        transients of more than 1000) and 17.34 million after, probe decks

@@ -163,4 +163,4 @@ Decks are cached under `build/cache` by the SHA-256 of their text with every inc
 
 `tclsh tests/all.tcl` runs the tcltest suites under `tests/`, prints `N passed, N failed` last and exits with 1 on any failure. Inputs we wrote are in `tests/cases/`. The planted faults under `tests/faults/` are patches that `signoff run` applies to a copy of the project; each says in its first lines that it is a deliberate test bug.
 
-`make check` is timed step by step, and `.ci/run` prints each step's time. The clean-clone CI of commit 7522a07 (`taskset -c 0,1 ../shared/tools/ci-clean-clone`) passed in 3267 s on two cores: make simulate 1927 s, liberty 25 s, effort 783 s, paths 113 s, test 83 s with 659 tests passed, signoff 299 s. That is past the plan's 45 minutes, and `sutau:ci:budget` stands on `signoff/pending` with the figures. The decks of that commit take 40% fewer timepoints than those of commit 23d96c3 and the chains about a third less CPU, but the machine ran slower than at earlier CIs: the deck of extracted hd a21oi_1 at 25 C took 101.4 s of CPU from commit 23d96c3 and 69.1 s from commit 7522a07, probe deck included, on two otherwise idle cores at the same time, and 92.5 s from commit 23d96c3 in a busier run earlier that day.
+`make check` is timed step by step, and `.ci/run` prints each step's time. The clean-clone CI of commit 8c281ea (`taskset -c 0,1 ../shared/tools/ci-clean-clone`) passed in 2125 s on two cores: make simulate 1201 s, liberty 15 s, effort 494 s, paths 151 s, test 77 s with 669 tests passed, signoff 160 s. That is inside the plan's 45 minutes and 25 s past the 2100 s set for the cheaper decks, so `sutau:ci:budget` stands on `signoff/pending` with the figures. The CI of commit 23d96c3, from before the cheaper decks, ran beside it on two other cores of the same machine, and its make simulate took 2376 s. Run times on this machine vary: the CI of commit 460d5e0 took 1873 s for make simulate, and that of commit 7522a07, with the decks half way, 1927 s.
