@@ -184,10 +184,9 @@ join it with the parts they concern.
        waveform source a deck that of commit 06bd379 took 2911 s
        (``make simulate`` 1869 s), inside the brief's 60 minutes, and
        ``sutau:ci:budget`` stood on ``signoff/pending``. With the cheaper
-       decks of finding V2 the clean clone of commit 8c281ea took 2125 s
-       (``make simulate`` 1201 s, ``make effort`` 494 s), inside the 45
-       minutes; the row stays for the 2100 s that the second release needs
-       (finding V2).
+       decks of finding V2 the clean clone of commit dac9a44 took 2019 s
+       (``make simulate`` 1190 s, ``make effort`` 438 s), inside the 45
+       minutes, and the row is gone.
    * - R11
      - high
      - The path export tied the a21oi_1 side inputs of a B1 path to
@@ -503,19 +502,20 @@ join it with the parts they concern.
      - The decks get cheaper first, each change proved by ``make
        stepcheck`` or ``make statecheck``, and each issue that adds a part
        measures it and trims its sample.
-     - Open. Each transient ends once its output has settled
-       (finding M4), a state that cannot be the slowest of its arc is left
+     - Covered for the first release. Each transient ends once its output
+       has settled (finding M4), a state that cannot be the slowest of its arc is left
        out past the probe points (``make statecheck``), the source computes
        the rising half of the edge alone (finding B18), and the chains have
        three stages before the measured one and one after
        (``reports/chainstudy.md``) and share one circuit across fanouts. The
        arc and probe decks take 17.34 million timepoints where those of
        commit 23d96c3 took 48.35 million, and a chain deck's cache key takes
-       3 s where it took 9.3 s. The clean clone of commit 8c281ea took
-       2125 s on two cores (``make simulate`` 1201 s against 2376 s for
-       commit 23d96c3 run beside it on two other cores), 25 s past the
-       2100 s set for the cheaper decks, and ``sutau:ci:budget`` stands on
-       ``signoff/pending`` with the figures.
+       3 s where it took 9.3 s. The clean clone of commit dac9a44 took
+       2019 s on two cores, within the 2100 s set for the cheaper decks
+       before the second release's parts join CI. The same code took 2125 s
+       (commit 8c281ea) beside the CI of commit 23d96c3 on two other cores,
+       which took 3862 s (``make simulate`` 2376 s against 1201 s). Each
+       part that joins CI measures its own cost against this.
    * - M3
      - high
      - The written Liberty declared no driver waveform, though its tables

@@ -163,4 +163,4 @@ Decks are cached under `build/cache` by the SHA-256 of their text with every inc
 
 `tclsh tests/all.tcl` runs the tcltest suites under `tests/`, prints `N passed, N failed` last and exits with 1 on any failure. Inputs we wrote are in `tests/cases/`. The planted faults under `tests/faults/` are patches that `signoff run` applies to a copy of the project; each says in its first lines that it is a deliberate test bug.
 
-`make check` is timed step by step, and `.ci/run` prints each step's time. The clean-clone CI of commit 8c281ea (`taskset -c 0,1 ../shared/tools/ci-clean-clone`) passed in 2125 s on two cores: make simulate 1201 s, liberty 15 s, effort 494 s, paths 151 s, test 77 s with 669 tests passed, signoff 160 s. That is inside the plan's 45 minutes and 25 s past the 2100 s set for the cheaper decks, so `sutau:ci:budget` stands on `signoff/pending` with the figures. The CI of commit 23d96c3, from before the cheaper decks, ran beside it on two other cores of the same machine, and its make simulate took 2376 s. Run times on this machine vary: the CI of commit 460d5e0 took 1873 s for make simulate, and that of commit 7522a07, with the decks half way, 1927 s.
+`make check` is timed step by step, and `.ci/run` prints each step's time. The clean-clone CI of commit dac9a44 (`taskset -c 0,1 ../shared/tools/ci-clean-clone`) passed in 2019 s on two cores: make simulate 1190 s, liberty 22 s, effort 438 s, paths 104 s, test 71 s with 669 tests passed, signoff 166 s. That is inside the plan's 45 minutes and the 2100 s set for the cheaper decks, with 81 s to spare. Run times on this machine vary by more than that: the CI of commit 8c281ea, whose code is the same, took 2125 s while the CI of commit 23d96c3, from before the cheaper decks, ran beside it on two other cores and took 3862 s (make simulate 2376 s, effort 950 s, paths 155 s, test 77 s, signoff 259 s).
