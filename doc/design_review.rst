@@ -184,9 +184,10 @@ join it with the parts they concern.
        waveform source a deck that of commit 06bd379 took 2911 s
        (``make simulate`` 1869 s), inside the brief's 60 minutes, and
        ``sutau:ci:budget`` stood on ``signoff/pending``. With the cheaper
-       decks of finding V2 the clean clone of commit dac9a44 took 2019 s
-       (``make simulate`` 1190 s, ``make effort`` 438 s), inside the 45
-       minutes, and the row is gone.
+       decks of finding V2 three clean clones of the same code took 2019 s,
+       2125 s and 2146 s (``make simulate`` 1172 to 1201 s, ``make effort``
+       438 to 514 s), inside the 45 minutes; the row stays for the 2100 s
+       set for the cheaper decks (finding V2).
    * - R11
      - high
      - The path export tied the a21oi_1 side inputs of a B1 path to
@@ -502,7 +503,7 @@ join it with the parts they concern.
      - The decks get cheaper first, each change proved by ``make
        stepcheck`` or ``make statecheck``, and each issue that adds a part
        measures it and trims its sample.
-     - Covered for the first release. Each transient ends once its output
+     - Open. Each transient ends once its output
        has settled (finding M4), a state that cannot be the slowest of its arc is left
        out past the probe points (``make statecheck``), the source computes
        the rising half of the edge alone (finding B18), and the chains have
@@ -510,12 +511,13 @@ join it with the parts they concern.
        (``reports/chainstudy.md``) and share one circuit across fanouts. The
        arc and probe decks take 17.34 million timepoints where those of
        commit 23d96c3 took 48.35 million, and a chain deck's cache key takes
-       3 s where it took 9.3 s. The clean clone of commit dac9a44 took
-       2019 s on two cores, within the 2100 s set for the cheaper decks
-       before the second release's parts join CI. The same code took 2125 s
-       (commit 8c281ea) beside the CI of commit 23d96c3 on two other cores,
-       which took 3862 s (``make simulate`` 2376 s against 1201 s). Each
-       part that joins CI measures its own cost against this.
+       3 s where it took 9.3 s. Three clean clones of the same code took
+       2019 s (commit dac9a44), 2125 s (commit 8c281ea) and 2146 s (commit
+       84b0f60) on two cores, so the 2100 s set for the cheaper decks before
+       the second release's parts join CI is not met reliably, and
+       ``sutau:ci:budget`` stands on ``signoff/pending``. The CI of commit
+       23d96c3 ran beside that of commit 8c281ea on two other cores and
+       took 3862 s (``make simulate`` 2376 s against 1201 s).
    * - M3
      - high
      - The written Liberty declared no driver waveform, though its tables

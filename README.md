@@ -163,4 +163,4 @@ Decks are cached under `build/cache` by the SHA-256 of their text with every inc
 
 `tclsh tests/all.tcl` runs the tcltest suites under `tests/`, prints `N passed, N failed` last and exits with 1 on any failure. Inputs we wrote are in `tests/cases/`. The planted faults under `tests/faults/` are patches that `signoff run` applies to a copy of the project; each says in its first lines that it is a deliberate test bug.
 
-`make check` is timed step by step, and `.ci/run` prints each step's time. The clean-clone CI of commit dac9a44 (`taskset -c 0,1 ../shared/tools/ci-clean-clone`) passed in 2019 s on two cores: make simulate 1190 s, liberty 22 s, effort 438 s, paths 104 s, test 71 s with 669 tests passed, signoff 166 s. That is inside the plan's 45 minutes and the 2100 s set for the cheaper decks, with 81 s to spare. Run times on this machine vary by more than that: the CI of commit 8c281ea, whose code is the same, took 2125 s while the CI of commit 23d96c3, from before the cheaper decks, ran beside it on two other cores and took 3862 s (make simulate 2376 s, effort 950 s, paths 155 s, test 77 s, signoff 259 s).
+`make check` is timed step by step, and `.ci/run` prints each step's time. Three clean-clone CIs of the same code (`taskset -c 0,1 ../shared/tools/ci-clean-clone`) passed on two cores in 2019 s (commit dac9a44: make simulate 1190 s, liberty 22 s, effort 438 s, paths 104 s, test 71 s with 669 tests passed, signoff 166 s), 2125 s (commit 8c281ea) and 2146 s (commit 84b0f60: make simulate 1172 s, effort 514 s, paths 146 s, test 74 s, signoff 194 s). All three lie inside the plan's 45 minutes, and two of them past the 2100 s set for the cheaper decks, so `sutau:ci:budget` stands on `signoff/pending`. The CI of commit 23d96c3, from before the cheaper decks, ran beside that of commit 8c281ea on two other cores and took 3862 s (make simulate 2376 s, effort 950 s, paths 155 s, test 77 s, signoff 259 s).
