@@ -17,6 +17,8 @@ FLAVOURS := plain extracted
 
 PACKAGE := $(wildcard sutau/*.tcl)
 BUILD := build
+# Study builds keep their own tree and share the main tree's cache
+CACHE := $(BUILD)/cache
 
 # CELLS OF EACH KIT
 
@@ -55,7 +57,7 @@ extracted_netlists = $(foreach kit,$(KITS),$(foreach cell,$(TWINS_$(kit)),$(BUIL
 
 # STEPS
 
-.PHONY: all twins headers netlists decks simulate liberty merge effort map place paths predict report reports samples grids windows waveforms stepcheck statecheck chainstudy check test signoff clean
+.PHONY: capstudy all twins headers netlists decks simulate liberty merge effort map place paths predict report reports samples grids windows waveforms stepcheck statecheck chainstudy check test signoff clean
 all: merge effort map place paths predict report
 
 twins: $(BUILD)/twins.mk
@@ -109,7 +111,7 @@ $(BUILD)/decks/%.capacitance.sp: $$(call netlist_of,$$*) $$(call driver_of,$$*) 
 
 # A deck whose key has a cache entry is not simulated again
 $(BUILD)/meas/%.meas: $(BUILD)/decks/%.sp scripts/simulate.tcl sutau/spice.tcl
-	$(TCLSH) scripts/simulate.tcl $< $(BUILD)/run/$* $(BUILD)/cache $@
+	$(TCLSH) scripts/simulate.tcl $< $(BUILD)/run/$* $(CACHE) $@
 
 $(BUILD)/lib/%.lib: $(BUILD)/meas/%.probe.meas $(BUILD)/meas/%.meas $(BUILD)/meas/%.capacitance.meas $$(call header_of,$$*) templates/grids.tcl templates/waveforms.tcl scripts/liberty.tcl $(PACKAGE)
 	$(TCLSH) scripts/liberty.tcl $(subst /, ,$*) $< $(BUILD)/meas/$*.meas $(BUILD)/meas/$*.capacitance.meas $(call header_of,$*) $@
@@ -146,7 +148,7 @@ $(BUILD)/effort/%/ring.sp: $$(BUILD)/meas/extracted/$$*/inv_1.meas $$(BUILD)/mea
 .SECONDARY: $(foreach stem,$(effort_stems),$(BUILD)/effort/$(stem)/ring.sp)
 
 $(BUILD)/effort/%.meas: $(BUILD)/effort/%.sp scripts/simulate.tcl sutau/spice.tcl
-	$(TCLSH) scripts/simulate.tcl $< $(BUILD)/run/effort/$* $(BUILD)/cache $@
+	$(TCLSH) scripts/simulate.tcl $< $(BUILD)/run/effort/$* $(CACHE) $@
 
 $(BUILD)/effort/params.csv $(BUILD)/effort/ring.csv &: $(effort_measurements) $(foreach kit,$(KITS),$(BUILD)/effort/$(kit)/cells) scripts/effort.tcl $(PACKAGE)
 	$(TCLSH) scripts/effort.tcl fit $(BUILD) $(BUILD)/effort/params.csv $(BUILD)/effort/ring.csv $(effort_stems)
@@ -224,7 +226,7 @@ $(BUILD)/paths/%/paths.sp $(BUILD)/paths/%/paths.plan: $(BUILD)/paths/%/export/p
 	$(TCLSH) scripts/paths.tcl deck $(subst /, ,$*) $(BUILD) $(<D) $(BUILD)/paths/$*/paths.sp
 
 $(BUILD)/paths/%/paths.meas: $(BUILD)/paths/%/paths.sp scripts/simulate.tcl sutau/spice.tcl
-	$(TCLSH) scripts/simulate.tcl $< $(BUILD)/run/paths/$* $(BUILD)/cache $@
+	$(TCLSH) scripts/simulate.tcl $< $(BUILD)/run/paths/$* $(CACHE) $@
 
 $(BUILD)/paths/%/paths.csv $(BUILD)/paths/%/stages.csv: $(BUILD)/paths/%/paths.meas $(BUILD)/paths/%/paths.plan scripts/paths.tcl $(PACKAGE)
 	$(TCLSH) scripts/paths.tcl compare $(subst /, ,$*) $(BUILD) $< $(BUILD)/paths/$*/paths.csv $(BUILD)/paths/$*/stages.csv
@@ -336,6 +338,22 @@ $(BUILD)/statecheck/%.csv: $(BUILD)/meas/%.probe.meas $(BUILD)/meas/%.meas $(arc
 CHAINSTUDY_BASE ?= $(BUILD)
 chainstudy:
 	$(TCLSH) scripts/chainstudy.tcl $(CHAINSTUDY_BASE) $(BUILD)/chainstudy "$(EFFORT_CORNERS)" $(foreach kit,$(KITS),$(addprefix $(kit)/,$(call cells_of,$(kit))))
+
+# CAPACITANCE DEFINITION STUDY (not part of CI; writes reports/capacitance.md)
+
+# The extracted flavour is built again in a tree of its own for each pin
+# capacitance definition, through the main tree's cache, up to the path
+# comparison; only the written capacitances differ between the trees.
+CAPACITANCE_DEFINITIONS := delay window full
+capstudy_tree = $(BUILD)/capstudy/$(1)
+capstudy_outputs = $(foreach stem,$(path_stems),$(call capstudy_tree,$(1))/paths/$(stem)/paths.csv $(call capstudy_tree,$(1))/paths/$(stem)/stages.csv)
+
+$(BUILD)/capstudy/%/built: $(PACKAGE) scripts/liberty.tcl
+	SUTAU_CAPACITANCE=$* $(MAKE) --no-print-directory BUILD=$(call capstudy_tree,$*) CACHE=$(CACHE) FLAVOURS=extracted $(call capstudy_outputs,$*)
+	touch $@
+
+capstudy: $(foreach definition,$(CAPACITANCE_DEFINITIONS),$(BUILD)/capstudy/$(definition)/built) scripts/capacitance_report.tcl
+	$(TCLSH) scripts/capacitance_report.tcl reports/capacitance.md $(BUILD)/capstudy $(CAPACITANCE_DEFINITIONS)
 
 # CHECKS
 

@@ -8,7 +8,11 @@ sutau::util::main {
     set vdd [dict get [sutau::kits::corner $corner] vdd]
     lassign [sutau::liberty::pruned_values $cell $grid $probe $measurements] values kept
     set arcs [sutau::liberty::arcs $cell $values $grid $header $vdd $measurements $kept]
-    set capacitances [sutau::liberty::capacitances $cell [sutau::spice::read_cache $capacitance_measurements {}] $vdd $capacitance_measurements]
+    # A study build may write the libraries by another definition
+    if {[info exists ::env(SUTAU_CAPACITANCE)]} {
+        set sutau::liberty::definition $::env(SUTAU_CAPACITANCE)
+    }
+    set capacitances [sutau::liberty::capacitances $cell [sutau::spice::read_cache $capacitance_measurements {}] $vdd $header $capacitance_measurements]
     set area [sutau::kits::area $kit $cell]
     set name [sutau::liberty::library_name $flavour $kit $corner]
     set generator "Written by scripts/liberty.tcl (make liberty) from Sutau's own ngspice runs; do not edit."

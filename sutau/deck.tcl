@@ -552,6 +552,7 @@ proc sutau::deck::capacitance_text {cell kit corner flavour netlist driver_netli
             "meas tran gr_$tag integ i(vsense_$net) from=$t2 to=$stop" \
             "meas tran df_$tag trig v(din) val=$half rise=1 targ v(pin_$net) val=$half fall=1" \
             "meas tran dr_$tag trig v(din) val=$half fall=1 targ v(pin_$net) val=$half rise=1" \
+            {*}[window_charge_lines $tag $net $header $vdd] \
             "meas tran sa_$tag find v(pin_$net) at=$t2" \
             "meas tran sb_$tag find v(pin_$net) at=$settled" \
             "let full_$tag = gr_$tag / $vdd" \
@@ -592,6 +593,29 @@ proc sutau::deck::capacitance_text {cell kit corner flavour netlist driver_netli
         netlists [join $includes \n] temperature [dict get $conditions temperature] vdd $vdd \
         sources [join $sources \n] ramp_ports [join [instance_ports $netlist $cell {}]] subckt $subckt \
         output $output driven [join $driven \n] driver $driver runs [join $runs \n]]]
+}
+
+# The charge drawn while the pin moves between the slew thresholds, of
+# both stimuli: the ideal ramp's source v$net (rising, then falling) and the
+# inv_1's 0 V source vsense_$net (falling, then rising). Each crossing time
+# is measured first and read back into the integral's limits.
+proc sutau::deck::window_charge_lines {tag net header vdd} {
+    set lines {}
+    foreach edge {rise fall} {
+        set lower [expr {[dict get $header slew_lower_threshold_pct_$edge] / 100.0 * $vdd}]
+        set upper [expr {[dict get $header slew_upper_threshold_pct_$edge] / 100.0 * $vdd}]
+        set code [string index $edge 0]
+        set levels [expr {$edge eq "rise" ? [list $lower $upper] : [list $upper $lower]}]
+        foreach stimulus {q g} node [list $net pin_$net] source [list v$net vsense_$net] {
+            set name w$stimulus${code}_$tag
+            foreach limit {a b} level $levels {
+                lappend lines "meas tran ${name}$limit when v($node)=[format %.6g $level] $edge=1" \
+                    "set ${name}$limit = \"\$&${name}$limit\""
+            }
+            lappend lines "meas tran $name integ i($source) from=\$${name}a to=\$${name}b"
+        }
+    }
+    return $lines
 }
 
 # Charge runs use the middle slew and the middle load of the grid

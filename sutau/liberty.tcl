@@ -2,6 +2,8 @@ namespace eval sutau::liberty {
     variable settle_fraction 0.02        ;# of the supply, for an output counted as settled
     variable second_method_limit 0.03    ;# inv_1-driven charge against the ramp's
     variable replacement_limit 0.01      ;# inv_1 delay into the equivalent capacitor against into the pin
+    variable definitions {delay window full}
+    variable definition delay            ;# the pin capacitance Liberty gets, of the definitions
     variable waveform_template sutau_driver_waveform
     variable waveform_name inv_1_fo4     ;# the edge of the kit's inv_1 at fanout 4
 }
@@ -123,12 +125,24 @@ proc sutau::liberty::pruned_values {cell grid probe_path arc_path} {
 }
 
 # Pin capacitance in pF from the capacitance deck, the larger over side
-# states. rise and fall are the delay-equivalent values that Liberty gets;
-# full_rise and full_fall are the charge of the ideal ramp over the swing,
-# and driven_rise and driven_fall the same charge delivered by the inv_1.
-proc sutau::liberty::capacitances {cell values vdd source} {
+# states, by three definitions: delay_rise and delay_fall, the capacitor
+# that gives the inv_1 its delay into the pin; window_rise and window_fall,
+# the inv_1's charge while the pin moves between the slew thresholds over
+# that part of the swing; full_rise and full_fall, the ideal ramp's charge
+# over the whole swing. driven_rise and driven_fall are the inv_1's charge
+# over the whole swing, and ramp_window_rise and ramp_window_fall the ramp's
+# over the thresholds. rise and fall are the values of DEFINITION, which
+# Liberty gets.
+proc sutau::liberty::capacitances {cell values vdd header source {definition ""}} {
     variable second_method_limit
     variable replacement_limit
+    variable definitions
+    if {$definition eq ""} {
+        set definition $sutau::liberty::definition
+    }
+    if {$definition ni $definitions} {
+        error "no capacitance definition '$definition' ([join $definitions {, }])"
+    }
     set found {}
     set index 0
     foreach run [sutau::cells::runs $cell] {
@@ -143,8 +157,15 @@ proc sutau::liberty::capacitances {cell values vdd source} {
             full_fall [expr {[measured $values qf_$index $source] / $vdd * 1e12}] \
             driven_rise [expr {[measured $values gr_$index $source] / $vdd * 1e12}] \
             driven_fall [expr {-[measured $values gf_$index $source] / $vdd * 1e12}] \
-            rise [expr {[measured $values eqr_$index $source] * 1e12}] \
-            fall [expr {[measured $values eqf_$index $source] * 1e12}]]
+            delay_rise [expr {[measured $values eqr_$index $source] * 1e12}] \
+            delay_fall [expr {[measured $values eqf_$index $source] * 1e12}]]
+        foreach edge {rise fall} sign {1 -1} {
+            set code [string index $edge 0]
+            foreach name [list window_$edge ramp_window_$edge] stimulus {g q} {
+                set swing [window_swing $values w$stimulus${code}_$index $edge $vdd $header $source]
+                dict set figures $name [expr {$sign * ($stimulus eq "q" ? -1 : 1) * [measured $values w$stimulus${code}_$index $source] / $swing * 1e12}]
+            }
+        }
         dict for {name value} $figures {
             if {$value <= 0} {
                 error "$source: $name capacitance of [number $value] pF is not positive, $where"
@@ -162,6 +183,8 @@ proc sutau::liberty::capacitances {cell values vdd source} {
                 error "$source: the $edge delay-equivalent capacitance gives the inv_1 a delay [format %+.2f [expr {100 * $error}]]% off its delay into the pin, $where"
             }
         }
+        dict set figures rise [dict get $figures ${definition}_rise]
+        dict set figures fall [dict get $figures ${definition}_fall]
         dict for {name value} $figures {
             if {![dict exists $found $pin $name] || $value > [dict get $found $pin $name]} {
                 dict set found $pin $name $value
@@ -172,11 +195,25 @@ proc sutau::liberty::capacitances {cell values vdd source} {
     return $found
 }
 
+# The swing between the slew thresholds in V of a window charge NAME, whose
+# start and end crossings (NAMEa, NAMEb) must come in that order
+proc sutau::liberty::window_swing {values name edge vdd header source} {
+    set start [measured $values ${name}a $source]
+    set end [measured $values ${name}b $source]
+    if {$end <= $start} {
+        error "$source: the $edge window of $name ends at [format %.4g $end] s, not after its start at [format %.4g $start] s"
+    }
+    set lower [dict get $header slew_lower_threshold_pct_$edge]
+    set upper [dict get $header slew_upper_threshold_pct_$edge]
+    return [expr {($upper - $lower) / 100.0 * $vdd}]
+}
+
 proc sutau::liberty::capacitance_csv {kit cell capacitances} {
-    set lines [list "kit,cell,pin,rise_pf,fall_pf,full_rise_pf,full_fall_pf,driven_rise_pf,driven_fall_pf"]
+    set names {rise fall delay_rise delay_fall window_rise window_fall full_rise full_fall driven_rise driven_fall ramp_window_rise ramp_window_fall}
+    set lines [list [join [concat kit cell pin [lmap name $names {string cat $name _pf}]] ,]]
     dict for {pin figures} $capacitances {
         set row [list $kit $cell $pin]
-        foreach name {rise fall full_rise full_fall driven_rise driven_fall} {
+        foreach name $names {
             lappend row [number [dict get $figures $name]]
         }
         lappend lines [join $row ,]
@@ -388,5 +425,5 @@ proc sutau::liberty::cell_source {build kit corner cell header} {
         netlist [file join $build netlists extracted $kit [sutau::kits::cell $kit $cell].spice] \
         grid $grid states $states \
         arcs [sutau::liberty::arcs $cell $values $grid $header $vdd $measurements $kept] \
-        capacitances [sutau::liberty::capacitances $cell [sutau::spice::read_cache $capacitance {}] $vdd $capacitance]]
+        capacitances [sutau::liberty::capacitances $cell [sutau::spice::read_cache $capacitance {}] $vdd $header $capacitance]]
 }

@@ -231,12 +231,18 @@ test liberty-2.10 {an output not settled at the end of its transient names the c
 
 # One charge run at 1.8 V: 2 fF rising and 3 fF falling on the ramp and
 # through the inv_1, delay-equivalent 1.9 fF and 2.5 fF, replacement delays
-# equal to the driver's.
+# equal to the driver's; between the 20% and 80% thresholds 1.8 fF and
+# 2.7 fF through the inv_1, 2.1 fF and 3.1 fF on the ramp.
 proc charge_run {index args} {
     set values [dict create \
         qr_$index -3.6e-15 qf_$index 5.4e-15 gr_$index 3.6e-15 gf_$index -5.4e-15 \
         eqr_$index 1.9e-15 eqf_$index 2.5e-15 dr_$index 7.0e-11 df_$index 3.5e-11 \
-        xr_$index 7.0e-11 xf_$index 3.5e-11 sa_$index 0.0 sb_$index 1.8]
+        xr_$index 7.0e-11 xf_$index 3.5e-11 sa_$index 0.0 sb_$index 1.8 \
+        wgr_$index 1.944e-15 wgf_$index -2.916e-15 wqr_$index -2.268e-15 wqf_$index 3.348e-15]
+    foreach name {wgr wgf wqr wqf} {
+        dict set values ${name}_${index}a 1.0e-10
+        dict set values ${name}_${index}b 2.0e-10
+    }
     return [dict merge $values $args]
 }
 
@@ -245,27 +251,27 @@ proc figures {found pin} {
 }
 
 test liberty-3.1 {a rising charge of -3.6 fC at 1.8 V is 0.002 pF} -body {
-    figures [sutau::liberty::capacitances inv_1 [charge_run 0] $vdd case] A
+    figures [sutau::liberty::capacitances inv_1 [charge_run 0] $vdd $headers(hd) case] A
 } -match close -result {0.002 0.003 0.002 0.003 0.0019 0.0025}
 
 test liberty-3.2 {a rising charge of zero fails} -body {
-    sutau::liberty::capacitances inv_1 [charge_run 0 qr_0 0.0] $vdd case
+    sutau::liberty::capacitances inv_1 [charge_run 0 qr_0 0.0] $vdd $headers(hd) case
 } -returnCodes error -match glob -result {case: full_rise capacitance of * pF is not positive, A in charge run 0}
 
 test liberty-3.3 {a rising charge of the wrong sign fails} -body {
-    sutau::liberty::capacitances inv_1 [charge_run 0 qr_0 3.6e-15] $vdd case
+    sutau::liberty::capacitances inv_1 [charge_run 0 qr_0 3.6e-15] $vdd $headers(hd) case
 } -returnCodes error -result {case: full_rise capacitance of -0.002 pF is not positive, A in charge run 0}
 
 test liberty-3.4 {a falling charge of zero fails} -body {
-    sutau::liberty::capacitances inv_1 [charge_run 0 qf_0 0.0] $vdd case
+    sutau::liberty::capacitances inv_1 [charge_run 0 qf_0 0.0] $vdd $headers(hd) case
 } -returnCodes error -result {case: full_fall capacitance of 0 pF is not positive, A in charge run 0}
 
 test liberty-3.5 {a falling charge through the inv_1 of the wrong sign fails} -body {
-    sutau::liberty::capacitances inv_1 [charge_run 0 gf_0 5.4e-15] $vdd case
+    sutau::liberty::capacitances inv_1 [charge_run 0 gf_0 5.4e-15] $vdd $headers(hd) case
 } -returnCodes error -result {case: driven_fall capacitance of -0.003 pF is not positive, A in charge run 0}
 
 test liberty-3.6 {a missing charge fails} -body {
-    sutau::liberty::capacitances inv_1 [dict remove [charge_run 0] qf_0] $vdd case
+    sutau::liberty::capacitances inv_1 [dict remove [charge_run 0] qf_0] $vdd $headers(hd) case
 } -returnCodes error -result {case: measurement qf_0 is missing}
 
 # a21oi_1 charge runs 0 (A1), 1 (A2), then B1 under A1A2 = 00, 01, 10
@@ -281,24 +287,24 @@ set larger {qr_3 -5.4e-15 gr_3 5.4e-15 eqr_3 2.8e-15}
 set smaller {qf_4 3.6e-15 gf_4 -3.6e-15 eqf_4 1.5e-15}
 
 test liberty-3.7 {B1 takes the larger state, rise larger in the second run} -body {
-    figures [sutau::liberty::capacitances a21oi_1 [a21oi_charges $larger {}] $vdd case] B1
+    figures [sutau::liberty::capacitances a21oi_1 [a21oi_charges $larger {}] $vdd $headers(hd) case] B1
 } -match close -result {0.003 0.003 0.003 0.003 0.0028 0.0025}
 
 test liberty-3.8 {B1 takes the larger state, rise larger in the third run} -body {
-    figures [sutau::liberty::capacitances a21oi_1 [a21oi_charges {} [string map {_3 _4} $larger]] $vdd case] B1
+    figures [sutau::liberty::capacitances a21oi_1 [a21oi_charges {} [string map {_3 _4} $larger]] $vdd $headers(hd) case] B1
 } -match close -result {0.003 0.003 0.003 0.003 0.0028 0.0025}
 
 test liberty-3.9 {B1 keeps the larger fall when a later state is smaller} -body {
-    figures [sutau::liberty::capacitances a21oi_1 [a21oi_charges {} $smaller] $vdd case] B1
+    figures [sutau::liberty::capacitances a21oi_1 [a21oi_charges {} $smaller] $vdd $headers(hd) case] B1
 } -match close -result {0.002 0.003 0.002 0.003 0.0019 0.0025}
 
 test liberty-3.10 {B1 takes a smaller fall first and the larger after it} -body {
     set values [dict merge [a21oi_charges {} {}] [charge_run 2 {*}[string map {_4 _2} $smaller]]]
-    figures [sutau::liberty::capacitances a21oi_1 $values $vdd case] B1
+    figures [sutau::liberty::capacitances a21oi_1 $values $vdd $headers(hd) case] B1
 } -match close -result {0.002 0.003 0.002 0.003 0.0019 0.0025}
 
 test liberty-3.11 {A1 and A2 keep their own runs} -body {
-    set found [sutau::liberty::capacitances a21oi_1 [a21oi_charges $larger {}] $vdd case]
+    set found [sutau::liberty::capacitances a21oi_1 [a21oi_charges $larger {}] $vdd $headers(hd) case]
     if {[dict keys $found] ne {A1 A2 B1}} {
         error "pins [dict keys $found]"
     }
@@ -306,7 +312,7 @@ test liberty-3.11 {A1 and A2 keep their own runs} -body {
 } -match close -result {0.002 0.003 0.002 0.003 0.0019 0.0025 0.002 0.003 0.002 0.003 0.0019 0.0025}
 
 test liberty-3.12 {a bad charge in one B1 state fails even when another is larger} -body {
-    sutau::liberty::capacitances a21oi_1 [a21oi_charges $larger {qr_4 1.8e-15}] $vdd case
+    sutau::liberty::capacitances a21oi_1 [a21oi_charges $larger {qr_4 1.8e-15}] $vdd $headers(hd) case
 } -returnCodes error -result {case: full_rise capacitance of -0.001 pF is not positive, B1 in charge run 4}
 
 # NAMES
@@ -330,7 +336,7 @@ test liberty-4.4 {an unknown flavour fails} -body {
 # WRITING AND MERGING
 
 set inv_arcs [sutau::liberty::arcs inv_1 $inv $grid $headers(hd) $vdd case]
-set inv_capacitances [sutau::liberty::capacitances inv_1 [charge_run 0 eqf_0 3e-15] $vdd case]
+set inv_capacitances [sutau::liberty::capacitances inv_1 [charge_run 0 eqf_0 3e-15] $vdd $headers(hd) case]
 set name [sutau::liberty::library_name plain hd tt_025C_1v80]
 set inv_file [file join $scratch inv_1.lib]
 sutau::util::write_atomic $inv_file \
@@ -427,7 +433,7 @@ test liberty-6.5 {a cell without a grid fails the library slews} -body {
 # inv_1 on slews {0.1 1.5}, a21oi_1 on {0.1 0.6}
 set a21oi_grid {slews {0.1 0.6} loads {0.002 0.02}}
 set a21oi_arcs [sutau::liberty::arcs a21oi_1 [a21oi_values $b1_times] $a21oi_grid $headers(hd) $vdd case]
-set a21oi_capacitances [sutau::liberty::capacitances a21oi_1 [a21oi_charges {} {}] $vdd case]
+set a21oi_capacitances [sutau::liberty::capacitances a21oi_1 [a21oi_charges {} {}] $vdd $headers(hd) case]
 set wave_inv_file [file join $scratch wave_inv_1.lib]
 set wave_a21oi_file [file join $scratch wave_a21oi_1.lib]
 sutau::util::write_atomic $wave_inv_file \
