@@ -24,6 +24,101 @@ proc sutau::report::histogram {values} {
     return $lines
 }
 
+# PATHS
+
+proc sutau::report::error_pct {model reference} {
+    if {![sutau::util::is_number $model] || ![sutau::util::is_number $reference]} {
+        error "cannot compare '$model' with '$reference'"
+    }
+    if {$reference <= 0} {
+        error "reference delay $reference is not positive"
+    }
+    return [expr {($model - $reference) / $reference * 100.0}]
+}
+
+# Stage rows of every path of PATH_ROWS (paths.csv) by path, in stage
+# order. Every path must have exactly as many stages as its row gives,
+# numbered from 1, each with a report_dcalc delay.
+proc sutau::report::path_stages {path_rows stage_rows} {
+    set found {}
+    foreach row $stage_rows {
+        set index [dict get $row path]
+        set number [dict get $row stage]
+        if {![string is integer -strict $number]} {
+            error "path $index: stage '$number' is not a number"
+        }
+        if {![sutau::util::is_number [dict get $row dcalc_ps]]} {
+            error "path $index stage $number: report_dcalc delay '[dict get $row dcalc_ps]' is not a number"
+        }
+        if {[dict exists $found $index $number]} {
+            error "path $index has stage $number twice"
+        }
+        dict set found $index $number $row
+    }
+    set result {}
+    foreach path $path_rows {
+        set index [dict get $path path]
+        set count [dict get $path stages]
+        if {![string is integer -strict $count] || $count < 1} {
+            error "path $index: '$count' stages"
+        }
+        set stages {}
+        for {set number 1} {$number <= $count} {incr number} {
+            if {![dict exists $found $index $number]} {
+                error "path $index has no stage $number of its $count"
+            }
+            lappend stages [dict get $found $index $number]
+            dict unset found $index $number
+        }
+        if {[dict exists $found $index] && [dict size [dict get $found $index]] > 0} {
+            error "path $index has stages [lsort -integer [dict keys [dict get $found $index]]] past its $count"
+        }
+        dict unset found $index
+        dict set result $index $stages
+    }
+    if {[dict size $found] > 0} {
+        error "stages of paths [lsort [dict keys $found]] that have no path row"
+    }
+    return $result
+}
+
+# Sum in ps of the report_dcalc delays of a path's stages. It holds every
+# cell arc at the slew and load of that path, and no wire delay.
+proc sutau::report::dcalc_sum {stages} {
+    if {[llength $stages] == 0} {
+        error "no stage to sum"
+    }
+    return [tcl::mathop::+ {*}[lmap stage $stages {dict get $stage dcalc_ps}]]
+}
+
+# OUTPUTS
+
+# The row of the slowest path in ngspice to every output port, from rows
+# of the prediction CSV, by output in the order of OUTPUTS
+proc sutau::report::slowest_paths {outputs rows} {
+    set slowest {}
+    foreach row $rows {
+        set end [dict get $row end]
+        if {$end ni $outputs} {
+            error "path [dict get $row path] ends at $end, which is no output port"
+        }
+        if {![sutau::util::is_number [dict get $row ngspice_ps]]} {
+            error "path [dict get $row path]: ngspice delay '[dict get $row ngspice_ps]' is not a number"
+        }
+        if {![dict exists $slowest $end] || [dict get $row ngspice_ps] > [dict get $slowest $end ngspice_ps]} {
+            dict set slowest $end $row
+        }
+    }
+    set result {}
+    foreach output $outputs {
+        if {![dict exists $slowest $output]} {
+            error "no ngspice path ends at output $output"
+        }
+        dict set result $output [dict get $slowest $output]
+    }
+    return $result
+}
+
 # TWINS
 
 # Common physical points of two kits' grids: loads in pF of 0.5 fF, the

@@ -2,6 +2,8 @@ package require tcltest
 namespace import ::tcltest::*
 package require sutau
 
+set cases [file join [file dirname [file normalize [info script]]] cases report]
+
 # HISTOGRAM
 
 test report-1.1 {errors fall in 1% bins from the least to the greatest, empty bins shown} {
@@ -15,6 +17,78 @@ test report-1.1 {errors fall in 1% bins from the least to the greatest, empty bi
 test report-1.2 {no values give one line saying so} {
     sutau::report::histogram {}
 } {{(no values)}}
+
+# PATHS
+
+proc case_rows {name} {
+    set columns [expr {[string match stages* $name] ? [sutau::paths::stage_columns] : [sutau::paths::path_columns]}]
+    return [sutau::paths::read_csv [file join $::cases $name] $columns]
+}
+
+# Path 1: 120.5 + 80.25 + 49.25 = 250.0 ps against 240.0 ps in ngspice,
+# (250 - 240) / 240 = +4.1667%
+test report-3.1 {the dcalc sum of a path and its error, worked by hand} {
+    set stages [dict get [sutau::report::path_stages [case_rows paths.csv] [case_rows stages.csv]] 1]
+    set sum [sutau::report::dcalc_sum $stages]
+    list [lmap stage $stages {dict get $stage instance}] [format %.2f $sum] [format %.4f [sutau::report::error_pct $sum 240.0]]
+} {{u1 u2 u3} 250.00 4.1667}
+
+test report-3.2 {a path with a stage missing from the stage rows fails} -body {
+    sutau::report::path_stages [case_rows paths.csv] [case_rows stages_missing.csv]
+} -returnCodes error -result {path 1 has no stage 2 of its 3}
+
+test report-3.3 {a path with no stage row at all fails} -body {
+    set stages [lmap row [case_rows stages.csv] {expr {[dict get $row path] == 2 ? [continue] : $row}}]
+    sutau::report::path_stages [case_rows paths.csv] $stages
+} -returnCodes error -result {path 2 has no stage 1 of its 2}
+
+test report-3.4 {a garbled report_dcalc delay fails} -body {
+    sutau::report::path_stages [case_rows paths.csv] [case_rows stages_garbled.csv]
+} -returnCodes error -result {path 1 stage 2: report_dcalc delay '80.2x5' is not a number}
+
+test report-3.5 {a stage row cut short fails} -body {
+    case_rows stages_short.csv
+} -returnCodes error -match glob -result {*stages_short.csv: cannot read 'hd,tt_025C_1v80,1,2,u2,*,7.8'}
+
+test report-3.6 {a stage past the path's count fails} -body {
+    set stages [case_rows stages.csv]
+    lappend stages [dict replace [lindex $stages end] stage 3]
+    sutau::report::path_stages [case_rows paths.csv] $stages
+} -returnCodes error -result {path 2 has stages 3 past its 2}
+
+test report-3.7 {a stage of a path that paths.csv does not hold fails} -body {
+    set stages [case_rows stages.csv]
+    lappend stages [dict replace [lindex $stages end] path 9]
+    sutau::report::path_stages [case_rows paths.csv] $stages
+} -returnCodes error -result {stages of paths 9 that have no path row}
+
+test report-3.8 {an error against a reference that is not positive fails} -body {
+    sutau::report::error_pct 250.0 0.0
+} -returnCodes error -result {reference delay 0.0 is not positive}
+
+# OUTPUTS
+
+set predict_columns {kit corner path start end ngspice_ps sta_ps effort_sum_ps effort_graph_ps sta_error_pct sum_error_pct graph_error_pct}
+set predicted [sutau::paths::read_csv [file join $cases predict.csv] $predict_columns]
+
+test report-4.1 {the slowest path to each output, in both orders of the rows} {
+    lmap rows [list $predicted [lreverse $predicted]] {
+        set slowest [sutau::report::slowest_paths {y z} $rows]
+        list [dict get $slowest y path] [dict get $slowest y ngspice_ps] [dict get $slowest z path]
+    }
+} {{1 240 3} {1 240 3}}
+
+test report-4.2 {an output that no ngspice path reaches fails} -body {
+    sutau::report::slowest_paths {w y z} $predicted
+} -returnCodes error -result {no ngspice path ends at output w}
+
+test report-4.3 {a path ending at no output port fails} -body {
+    sutau::report::slowest_paths {y} $predicted
+} -returnCodes error -result {path 3 ends at z, which is no output port}
+
+test report-4.4 {a garbled ngspice delay fails} -body {
+    sutau::report::slowest_paths {y z} [lreplace $predicted 1 1 [dict replace [lindex $predicted 1] ngspice_ps 17x5]]
+} -returnCodes error -result {path 2: ngspice delay '17x5' is not a number}
 
 # TWINS
 
