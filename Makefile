@@ -353,7 +353,7 @@ $(BUILD)/capstudy/%/built: $(PACKAGE) scripts/liberty.tcl
 	touch $@
 
 capstudy: $(foreach definition,$(CAPACITANCE_DEFINITIONS),$(BUILD)/capstudy/$(definition)/built) scripts/capacitance_report.tcl
-	$(TCLSH) scripts/capacitance_report.tcl reports/capacitance.md $(BUILD)/capstudy $(CAPACITANCE_DEFINITIONS)
+	$(TCLSH) scripts/capacitance_report.tcl reports/capacitance.md $(BUILD)/capstudy "$(KITS)" "$(CORNERS_extracted)" "$(CAPACITANCE_DEFINITIONS)"
 
 # CHECKS
 
