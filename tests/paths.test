@@ -349,5 +349,70 @@ test paths-8.1 {the b1 stage against an arc deck of a21oi_1 at the same slew and
     list [expr {abs($rise / $in_path - 1) < 0.10}] [expr {$fall / $in_path < 0.5}]
 } {1 1}
 
+# A PATH OF SOURCES
+
+# tests/cases/paths/sources.sp drives every node of a two-stage path from a
+# source, so ngspice measures 70 ps and 60 ps for the stages and 130 ps for
+# the path. Its plan puts STA at 135.59 ps for the path, 5.59 ps or 4.3% over
+# 130 ps, and report_dcalc at 72.59 ps and 63 ps for the stages, 3.7% and 5%
+# over. A settled output lies within 2% of the supply, above 1.764 V or
+# below 0.036 V.
+set sources_plan [split [string trim [sutau::util::read_file [file join $cases sources.plan]]] \n]
+set sources_values {p1_path 1.3e-10 p1_s1 7e-11 p1_s1_begin 1.8 p1_s1_end 0 p1_s2 6e-11 p1_s2_begin 0 p1_s2_end 1.8}
+
+test paths-9.1 {the path error is STA against ngspice in % of ngspice, worked out by hand, STA slower and faster} {
+    set plan [lindex $sources_plan 0]
+    set slower [lindex [sutau::paths::compare hd tt_025C_1v80 [list $plan] $sources_values 1.8] 0 0]
+    set faster [lindex [sutau::paths::compare hd tt_025C_1v80 [list [dict replace $plan sta_delay 0.12441]] $sources_values 1.8] 0 0]
+    list [format %.3f [dict get $slower sta_ps]] [format %.3f [dict get $slower ngspice_ps]] \
+        [format %.3f [dict get $slower error_pct]] [format %.3f [dict get $faster error_pct]]
+} {135.590 130.000 4.300 -4.300}
+
+test paths-9.2 {the stage errors are report_dcalc against ngspice in ps and in % of ngspice, worked out by hand} {
+    lmap row [lindex [sutau::paths::compare hd tt_025C_1v80 $sources_plan $sources_values 1.8] 1] {
+        list [format %.3f [dict get $row error_ps]] [format %.3f [dict get $row error_pct]] [dict get $row edge]
+    }
+} {{2.590 3.700 ok} {3.000 5.000 ok}}
+
+test paths-9.3 {a stage output just short of either rail at the start or the end misses, with the stage named, and one just within does not} {
+    set result {}
+    foreach {name past within} {p1_s1_begin 1.763 1.765 p1_s1_end 0.037 0.035 p1_s2_begin 0.037 0.035 p1_s2_end 1.763 1.765} {
+        foreach value [list $past $within] {
+            lassign [sutau::paths::compare hd tt_025C_1v80 $sources_plan [dict replace $sources_values $name $value] 1.8] paths stages
+            lappend result [sutau::paths::misses $paths $stages]
+        }
+    }
+    join $result \n
+} [join {
+    {{hd tt_025C_1v80 path 1 stage 1 (u1 A rise to Y fall): ngspice did not give the reported edge}} {}
+    {{hd tt_025C_1v80 path 1 stage 1 (u1 A rise to Y fall): ngspice did not give the reported edge}} {}
+    {{hd tt_025C_1v80 path 1 stage 2 (u2 A fall to Y rise): ngspice did not give the reported edge}} {}
+    {{hd tt_025C_1v80 path 1 stage 2 (u2 A fall to Y rise): ngspice did not give the reported edge}} {}
+} \n]
+
+test paths-9.4 {a missing stage measurement fails} -body {
+    sutau::paths::compare hd tt_025C_1v80 $sources_plan [dict remove $sources_values p1_s2_end] 1.8
+} -returnCodes error -result {no measurement p1_s2_end}
+
+# The path bench on a build folder that holds only the deck and the plan,
+# simulated in ngspice through a cache of its own
+proc sources_bench {deck} {
+    set build [makeDirectory bench_[file rootname [file tail $deck]]]
+    set folder [file join $build paths hd tt_025C_1v80]
+    file mkdir $folder
+    file copy -force $deck [file join $folder paths.sp]
+    file copy -force [file join $::cases sources.plan] [file join $folder paths.plan]
+    return [exec env -u SIGNOFF_TEMP SIGNOFF_CORNER=tt_025C_1v80 [info nameofexecutable] \
+        [file join $::root scripts paths.tcl] bench hd $build]
+}
+
+test paths-9.5 {the path bench prints the path and stage errors worked out by hand} {
+    sources_bench [file join $cases sources.sp]
+} "path_error_pct = 4.300\nstage_error_pct = 3.700\ndriven_stage_error_pct = 5.000"
+
+test paths-9.6 {the path bench fails on a stage whose output stalls short of the supply, with the stage named} -body {
+    sources_bench [file join $cases sources_stalled.sp]
+} -returnCodes error -result {paths.tcl: hd tt_025C_1v80 path 1 stage 2: ngspice did not give the reported edge}
+
 cleanupTests
 file delete -force $scratch
