@@ -8,8 +8,11 @@ namespace eval sutau::place {
 # The run must reach every marker in order and print nothing else after the
 # first, so a warning, an error or a crash fails it. Lines before the first
 # marker belong to the Liberty reading, which is the sign-off command's.
-proc sutau::place::reading {output status} {
-    variable markers
+# Another sta script passes its own markers.
+proc sutau::place::reading {output status {markers {}}} {
+    if {[llength $markers] == 0} {
+        set markers $sutau::place::markers
+    }
     set problems {}
     set expected $markers
     set started 0
@@ -43,17 +46,27 @@ proc sutau::place::read_views {liberty netlist sdc spef sdf} {
         }
     }
     set script [file join $sutau::root scripts views.tcl]
-    set ::env(SUTAU_ARGV) [list read $liberty $netlist $sdc $spef $sdf]
+    if {[catch {run_sta $script [list read $liberty $netlist $sdc $spef $sdf]} run]} {
+        return [list $run]
+    }
+    return [reading {*}$run]
+}
+
+# What sta printed and its exit status
+proc sutau::place::run_sta {script arguments} {
+    set ::env(SUTAU_ARGV) $arguments
     set status [catch {exec sta -no_init -no_splash -exit $script 2>@1} output options]
     unset ::env(SUTAU_ARGV)
     if {$status} {
-        if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
-            return [list "sta did not run: $output"]
+        set code [dict get $options -errorcode]
+        regsub {\n?child (process exited abnormally|killed: [^\n]*)$} $output {} output
+        switch -- [lindex $code 0] {
+            CHILDSTATUS {set status [lindex $code 2]}
+            CHILDKILLED {error "sta ended on [lindex $code 2]: $output"}
+            default {error "sta did not run: $output"}
         }
-        set status [lindex [dict get $options -errorcode] 2]
-        regsub {\n?child process exited abnormally$} $output {} output
     }
-    return [reading $output $status]
+    return [list $output $status]
 }
 
 # WIRES
