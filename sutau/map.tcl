@@ -157,3 +157,98 @@ proc sutau::map::check {build} {
     }
     return $rows
 }
+
+# DEFAULT MAPPING
+
+# Configuration and corner of a merged library, as its pending rows name them
+proc sutau::map::default_key {path} {
+    lassign [library_key $path] flavour kit corner
+    return $kit[expr {$flavour eq "plain" ? "_plain" : ""}]/$corner
+}
+
+# Maps DESIGN onto one library with Yosys's default script and times the
+# netlist in OpenSTA against SDC. Returns pass with the latest data arrival
+# in ns, or fail with the library's name and the tool's message. A missing
+# input is an error, never a failed library.
+proc sutau::map::default_mapping {liberty design top sdc folder} {
+    foreach path [list $liberty $design $sdc] {
+        if {![file readable $path]} {
+            error "cannot read $path"
+        }
+    }
+    set name [file tail $liberty]
+    file mkdir $folder
+    set netlist [file join $folder $top.v]
+    set report [file join $folder report.txt]
+    file delete $netlist $report
+
+    # Yosys
+    # ABC hangs when its temporary path is long, so TMPDIR is /tmp.
+    set script [file join $sutau::root scripts default_map.tcl]
+    set status [catch {exec env TMPDIR=/tmp yosys -q -l [file join $folder yosys.log] -c $script -- $liberty $design $top $netlist 2>@1} output options]
+    regsub {\n?child process exited abnormally$} $output {} output
+    set lines [lmap line [split $output \n] {
+        if {[string trim $line] eq ""} continue
+        string trim $line
+    }]
+    if {$status} {
+        if {[llength $lines] == 0} {
+            set lines [list "no message, [dict get $options -errorcode]"]
+        }
+        return [list fail "$name: yosys: [join $lines {; }]"]
+    }
+    if {[llength $lines] > 0} {
+        return [list fail "$name: yosys printed '[join $lines {; }]'"]
+    }
+    if {![file exists $netlist]} {
+        return [list fail "$name: yosys wrote no $netlist"]
+    }
+
+    # OpenSTA
+    set script [file join $sutau::root scripts default_time.tcl]
+    if {[catch {sutau::place::run_sta $script [list $liberty $netlist $top $sdc $report]} run]} {
+        return [list fail "$name: $run"]
+    }
+    lassign $run output status
+    sutau::util::write_atomic [file join $folder sta.log] $output
+    set problems [sutau::place::reading $output $status {read_verilog read_sdc check_setup report_checks done}]
+    if {[llength $problems] > 0} {
+        return [list fail "$name: [join $problems {; }]"]
+    }
+    set text [expr {[file exists $report] ? [sutau::util::read_file $report] : ""}]
+    if {![regexp -line {^\s*(\S+)\s+data arrival time\s*$} $text -> arrival]
+            || ![regexp -line {^\s*\S+\s+slack \((MET|VIOLATED)\)\s*$} $text]} {
+        return [list fail "$name: sta timed no path"]
+    }
+    return [list pass $arrival]
+}
+
+# Outcomes of the default mapping against the pending list. A failed
+# library is a miss while its row sutau:map:default:CONFIG/CORNER stands and
+# a problem otherwise; a row under which nothing fails is a problem too.
+proc sutau::map::default_outcome {results pending} {
+    set problems {}
+    set misses {}
+    dict for {key result} $results {
+        lassign $result outcome detail
+        if {$outcome ni {pass fail}} {
+            error "$key: no outcome '$outcome' (outcomes: pass fail)"
+        }
+        set row sutau:map:default:$key
+        if {$outcome eq "pass"} {
+            if {[dict exists $pending $row]} {
+                lappend problems "signoff/pending row $row stands, but $key maps and is timed"
+            }
+        } elseif {[dict exists $pending $row]} {
+            lappend misses "$key: $detail"
+        } else {
+            lappend problems "$key: $detail, and signoff/pending has no row $row"
+        }
+    }
+    foreach row [dict keys $pending sutau:map:default:*] {
+        if {![dict exists $results [string range $row [string length sutau:map:default:] end]]} {
+            lappend problems "signoff/pending row $row stands, but no library of that configuration and corner was mapped"
+        }
+    }
+    return [list $problems $misses]
+}

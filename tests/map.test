@@ -248,5 +248,172 @@ test map-8.1 {the design follows its mode table at every control setting} {
     lindex [regexp -inline -line {^errors .*$} $output] 0
 } {errors 0 of 131072}
 
+# DEFAULT MAPPING
+
+set sample [file join $root lib sutau_sky130_fd_sc_hd__tt_025C_1v80.lib]
+set unit [file join $cases alu4.v]
+set unit_sdc [file join $cases alu4.sdc]
+
+# Cells whose function is one of their own pins
+proc buffers {text} {
+    set found {}
+    foreach name [sutau::map::liberty_cells $text library] {
+        set start [string first "cell (\"$name\")" $text]
+        set next [string first "\n  cell (" $text [expr {$start + 1}]]
+        set group [string range $text $start [expr {$next < 0 ? "end" : $next}]]
+        if {[regexp {function\s*:\s*"\(?\s*[A-Za-z_]\w*\s*\)?"} $group]} {
+            lappend found $name
+        }
+    }
+    return $found
+}
+
+proc without_buffers {text} {
+    foreach cell [buffers $text] {
+        set text [without_cell $text $cell]
+    }
+    if {[llength [buffers $text]] > 0} {
+        error "a buffer is left"
+    }
+    return $text
+}
+
+proc default_onto {liberty {sdc {}}} {
+    if {$sdc eq ""} {
+        set sdc $::unit_sdc
+    }
+    set folder [makeDirectory default.[file rootname [file tail $liberty]]]
+    return [sutau::map::default_mapping $liberty $::unit alu4 $sdc $folder]
+}
+
+test map-9.1 {the committed hd sample maps with the default script onto its own cells and is timed} {
+    lassign [default_onto $sample] outcome arrival
+    set counts [sutau::map::instances [sutau::util::read_file [file join [temporaryDirectory] default.[file rootname [file tail $sample]] alu4.v]] alu4.v]
+    set library [sutau::map::liberty_cells [sutau::util::read_file $sample] $sample]
+    list $outcome [sutau::util::is_number $arrival] [expr {[dict size $counts] > 0}] [lmap type [dict keys $counts] {
+        if {$type in $library} continue
+        set type
+    }]
+} {pass 1 1 {}}
+
+test map-9.2 {the sample holds exactly one buffer, buf_1} {
+    buffers [sutau::util::read_file $sample]
+} sky130_fd_sc_hd__buf_1
+
+test map-9.3 {the sample without its buffer fails, named} -body {
+    default_onto [makeFile [without_buffers [sutau::util::read_file $sample]] without_buffer.lib]
+} -result {fail {without_buffer.lib: yosys: ERROR: ABC failed with status B}}
+
+test map-9.4 {a missing library fails} -body {
+    default_onto [file join $cases absent.lib]
+} -returnCodes error -match glob -result {cannot read *absent.lib}
+
+test map-9.5 {a garbled library fails, named} -body {
+    set text [sutau::util::read_file $sample]
+    default_onto [makeFile [string range $text 0 [expr {[string first "cell (" $text] + 20}]] garbled.lib]
+} -match glob -result {fail {garbled.lib: yosys: ERROR: *}}
+
+test map-9.6 {a missing design fails} -body {
+    sutau::map::default_mapping $sample [file join $cases absent.v] alu4 $unit_sdc [makeDirectory absent_design]
+} -returnCodes error -match glob -result {cannot read *absent.v}
+
+test map-9.7 {a warning from OpenSTA after the library is read fails} -body {
+    set sdc [makeFile [string map {{set_output_delay 0.3 -clock virtual [all_outputs]} {}} [sutau::util::read_file $unit_sdc]] no_output_delay.sdc]
+    default_onto $sample $sdc
+} -match glob -result {fail {sutau_sky130_fd_sc_hd__tt_025C_1v80.lib: sta printed 'Warning: There are 6 output ports missing set_output_delay.';*}}
+
+test map-9.8 {a constraint naming a missing port fails} -body {
+    set sdc [makeFile "[sutau::util::read_file $unit_sdc]\nset_load 0.01 \[get_ports carry\]\n" missing_port.sdc]
+    default_onto $sample $sdc
+} -match glob -result {fail {*sta printed '*carry*}}
+
+test map-9.9 {pending keys are named by configuration and corner} {
+    list [sutau::map::default_key build/lib/plain/hdll/sutau_plain_sky130_fd_sc_hdll__tt_025C_1v80.lib] \
+        [sutau::map::default_key build/lib/extracted/hd/sutau_sky130_fd_sc_hd__tt_060C_1v80.lib]
+} {hdll_plain/tt_025C_1v80 hd/tt_060C_1v80}
+
+# A stand-in for one tool, first on PATH while SCRIPT runs
+proc standing_in {tool text script} {
+    set folder [makeDirectory standin]
+    set path [file join $folder $tool]
+    sutau::util::write_atomic $path "#!/bin/sh\n$text\n"
+    file attributes $path -permissions 0755
+    set saved $::env(PATH)
+    set ::env(PATH) $folder:$saved
+    set status [catch {uplevel 1 $script} result]
+    set ::env(PATH) $saved
+    file delete -force $folder
+    return -code $status $result
+}
+
+test map-9.10 {a message from Yosys on a run that ends well fails} {
+    standing_in yosys {echo "Warning: a made-up remark"} {default_onto $sample}
+} {fail {sutau_sky130_fd_sc_hd__tt_025C_1v80.lib: yosys printed 'Warning: a made-up remark'}}
+
+test map-9.11 {a Yosys run that writes no netlist fails} -body {
+    standing_in yosys {exit 0} {default_onto $sample}
+} -match glob -result {fail {sutau_sky130_fd_sc_hd__tt_025C_1v80.lib: yosys wrote no *alu4.v}}
+
+test map-9.12 {an OpenSTA run that reports no path fails} {
+    standing_in sta {printf 'sutau: read_verilog\nsutau: read_sdc\nsutau: check_setup\nsutau: report_checks\nsutau: done\n'} {default_onto $sample}
+} {fail {sutau_sky130_fd_sc_hd__tt_025C_1v80.lib: sta timed no path}}
+
+test map-9.13 {an OpenSTA run that stops fails} {
+    standing_in sta {echo "sutau: read_verilog"; kill -SEGV $$} {default_onto $sample}
+} {fail {sutau_sky130_fd_sc_hd__tt_025C_1v80.lib: sta ended on SIGSEGV: sutau: read_verilog}}
+
+# PENDING DEFAULT MAPPING
+
+set failed {fail {sutau_sky130_fd_sc_hdll__tt_025C_1v80.lib: yosys: ERROR: ABC failed with status B}}
+
+test map-10.1 {a failed library with its row is a listed miss} {
+    sutau::map::default_outcome [list hd/tt_025C_1v80 {pass 1.44} hdll/tt_025C_1v80 $failed] \
+        {sutau:map:default:hdll/tt_025C_1v80 {no buffer}}
+} {{} {{hdll/tt_025C_1v80: sutau_sky130_fd_sc_hdll__tt_025C_1v80.lib: yosys: ERROR: ABC failed with status B}}}
+
+test map-10.2 {a failed library without a row fails} {
+    sutau::map::default_outcome [list hdll/tt_025C_1v80 $failed hd/tt_025C_1v80 {pass 1.44}] {}
+} {{{hdll/tt_025C_1v80: sutau_sky130_fd_sc_hdll__tt_025C_1v80.lib: yosys: ERROR: ABC failed with status B, and signoff/pending has no row sutau:map:default:hdll/tt_025C_1v80}} {}}
+
+test map-10.3 {a row over a library that maps fails} {
+    sutau::map::default_outcome {hd/tt_025C_1v80 {pass 1.44}} {sutau:map:default:hd/tt_025C_1v80 {no buffer}}
+} {{{signoff/pending row sutau:map:default:hd/tt_025C_1v80 stands, but hd/tt_025C_1v80 maps and is timed}} {}}
+
+test map-10.4 {a row over no mapped library fails} {
+    sutau::map::default_outcome {hd/tt_025C_1v80 {pass 1.44}} {sutau:map:default:hd/tt_125C_1v80 {no buffer} sutau:later:tt_125C later}
+} {{{signoff/pending row sutau:map:default:hd/tt_125C_1v80 stands, but no library of that configuration and corner was mapped}} {}}
+
+test map-10.5 {an unknown outcome fails} -body {
+    sutau::map::default_outcome {hd/tt_025C_1v80 {skipped {}}} {}
+} -returnCodes error -result {hd/tt_025C_1v80: no outcome 'skipped' (outcomes: pass fail)}
+
+# Every merged library of a tree goes through the driver script
+proc default_driver {pending libraries} {
+    set folder [makeDirectory driver]
+    file delete -force $folder
+    set paths {}
+    foreach {key text} $libraries {
+        lassign $key flavour kit corner
+        set path [file join $folder lib $flavour $kit sutau_[expr {$flavour eq "plain" ? "plain_" : ""}]sky130_fd_sc_${kit}__$corner.lib]
+        sutau::util::write_atomic $path $text
+        lappend paths $path
+    }
+    set list [makeFile $pending driver.pending]
+    exec [info nameofexecutable] [file join $::root scripts default_mapping.tcl] $::unit alu4 $::unit_sdc $list [file join $folder map default] {*}$paths
+}
+
+test map-11.1 {the driver prints a listed library that fails as a miss and passes} -body {
+    default_driver "sutau:map:default:hd/tt_025C_1v80 no buffer\n" \
+        [list {extracted hd tt_025C_1v80} [without_buffers [sutau::util::read_file $sample]]]
+} -match glob -result {default mapping hd/tt_025C_1v80: fail, *
+listed miss hd/tt_025C_1v80: sutau_sky130_fd_sc_hd__tt_025C_1v80.lib: yosys: ERROR: ABC failed with status B}
+
+test map-11.2 {the driver fails on an unlisted library that fails, named, and writes every result} -body {
+    set status [catch {default_driver "" [list {extracted hd tt_025C_1v80} [without_buffers [sutau::util::read_file $sample]] \
+        {plain hd tt_025C_1v80} [sutau::util::read_file $sample]]} output]
+    list $status [string match {*default mapping: hd/tt_025C_1v80: sutau_sky130_fd_sc_hd__tt_025C_1v80.lib: yosys: ERROR: ABC failed with status B, and signoff/pending has no row sutau:map:default:hd/tt_025C_1v80} $output] \
+        [llength [split [string trim [sutau::util::read_file [file join [temporaryDirectory] driver map default results.csv]]] \n]]
+} -result {1 1 3}
+
 cleanupTests
 file delete -force $scratch
