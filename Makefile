@@ -350,9 +350,20 @@ signoff: all
 	  tail -n 1 $(BUILD)/signoff-$$(basename $$config .toml).txt; \
 	done; exit $$status
 
+# Every merged library takes Yosys's default script on a small unit of our
+# own, and OpenSTA times the result. A library that fails stands on
+# signoff/pending as sutau:map:default:CONFIG/CORNER.
+DEFAULT_UNIT := tests/cases/map/alu4
+.PHONY: defaultmap
+$(BUILD)/map/default/checked: $(libraries) $(DEFAULT_UNIT).v $(DEFAULT_UNIT).sdc scripts/default_map.tcl scripts/default_time.tcl scripts/default_mapping.tcl signoff/pending $(PACKAGE)
+	$(TCLSH) scripts/default_mapping.tcl $(DEFAULT_UNIT).v alu4 $(DEFAULT_UNIT).sdc signoff/pending $(@D) $(libraries)
+	touch $@
+
+defaultmap: $(BUILD)/map/default/checked
+
 # Each step is timed, so the CI budget is measured on every run. The tests
 # and the sign-off runs go on after a failure of the other, so both report.
-FLOW_STEPS := twins headers netlists decks simulate liberty merge effort map place paths predict report
+FLOW_STEPS := twins headers netlists decks simulate liberty merge effort map defaultmap place paths predict report
 
 check:
 	@for step in $(FLOW_STEPS); do \
