@@ -80,7 +80,7 @@ sutau::util::main {
 
     # SUMMARY
     lappend lines "## Summary" "" \
-        "Ratios over every input pin and edge of every cell at 25 C. Path figures over both kits and both corners: the worst path error, the worst first-stage error in % (stages whose 5% is above 2 ps) and in ps (the others), and the same for the stages driven by a cell (10% or 4 ps). A definition serves when every pin lies within the command's factor of its full-swing charge and no path or stage figure is worse than the delay definition's." ""
+        "Ratios over every input pin and edge of every cell at 25 C. Path figures over both kits and both corners: the worst path error, the worst first-stage error in % (stages whose 5% is above 2 ps) and in ps (the others; no stage of these paths is that short), and the same for the stages driven by a cell (10% or 4 ps). A definition serves when every pin lies within the command's factor of its full-swing charge and no path or stage figure is worse than the delay definition's." ""
     set table {}
     foreach definition $definitions {
         set entry [dict get $candidates $definition]
@@ -105,7 +105,11 @@ sutau::util::main {
         }
         lappend row $past
         foreach name $sutau::capstudy::figures {
-            lappend row [format [expr {[string match *_ps $name] ? "%+.2f ps" : "%+.2f%%"}] [dict get $entry $name]]
+            if {[dict get $entry ${name}_row] eq ""} {
+                lappend row "no stage"
+            } else {
+                lappend row [format [expr {[string match *_ps $name] ? "%+.2f ps" : "%+.2f%%"}] [dict get $entry $name]]
+            }
         }
         lappend row [llength [dict get $entry misses]] [expr {$definition in $serving ? "yes" : "no"}]
         lappend table $row
@@ -131,9 +135,14 @@ sutau::util::main {
     }
     lappend lines {*}[sutau::report::table {definition "worst path" "worst first stage, %" "worst first stage, ps" \
         "worst driven stage, %" "worst driven stage, ps"} $table] ""
+    # The first five misses of each definition, in path order
     foreach definition $definitions {
-        foreach miss [dict get [dict get $candidates $definition] misses] {
+        set misses [dict get [dict get $candidates $definition] misses]
+        foreach miss [lrange $misses 0 4] {
             lappend lines "- $definition: $miss"
+        }
+        if {[llength $misses] > 5} {
+            lappend lines "- $definition: [expr {[llength $misses] - 5}] more"
         }
     }
 
