@@ -392,7 +392,12 @@ join it with the parts they concern.
        ``map -a``), which needs no buffer, and the pad enable is built of
        kit-neutral O22AI and A21OI cells. All six mapped netlists hold the
        same 30 cells (``make map`` on the commit that added the boundary
-       logic).
+       logic). An integrator's default script still fails on both extracted
+       hdll libraries: ``make defaultmap`` maps a four-bit adder and logic
+       unit of our own (``tests/cases/map/alu4.v``) onto every merged
+       library with ``synth`` and ``abc -liberty`` alone and times it in
+       OpenSTA; the two hdll libraries stand on ``signoff/pending`` as
+       ``sutau:map:default`` rows while buf_1 is left out (finding B21).
    * - B13
      - The arc decks drove every input with an ideal ramp. A real edge has
        tails at both rails, so a cell behind another cell is slower than its
@@ -419,7 +424,10 @@ join it with the parts they concern.
        the slew that ``report_dcalc`` gives for the path's own arc assigned
        to each cell output (``set_assigned_transition``), so every stage
        delay is taken at the path's own slews; that inv_1 then read 46.4 ps.
-       The path arrival stays the one STA reports without assignments.
+       The path arrival stays the one STA reports without assignments. The
+       correlation report puts the sum of a path's ``report_dcalc`` stage
+       delays beside STA's arrival, so the part of a path's error that the
+       worst slews and the wires give can be read per path.
    * - B15
      - ``write_path_spice`` adds no load for an output port on a net that
        is not the path's end. The decode's nor2_1 drives the port ie and
@@ -485,6 +493,41 @@ join it with the parts they concern.
      - Open. The fit keeps the bias of the wave each edge is measured in;
        the chain stage study (``reports/chainstudy.md``) found no stage
        count with two stages before the measured one within 0.5%.
+   * - B21
+     - The extracted hdll libraries leave buf_1 out: its A fall capacitance,
+       delay-equivalent, is 1.742 fF at 25 C, 1.359 times below the charge
+       over swing that the sign-off command simulates (2.367 fF), past its
+       factor of 1.35. A pin capacitance by another definition would keep
+       the buffer, but the load it gives every driver moves every stage.
+     - Studied, and the delay-equivalent definition kept. ``make
+       capstudy`` builds the extracted flavour again with each of three
+       definitions written to Liberty: the delay-equivalent value, the
+       inv_1's charge while the pin moves between the slew thresholds over
+       that part of the swing, and the full-swing charge, and compares the
+       interface paths with each (``reports/capacitance.md``). The window
+       charge keeps every pin within 1.273 of the full-swing charge but
+       puts the worst first stage at +9.66% and the worst driven stage at
+       +13.98%, with 15 stages past their bounds; the full-swing charge
+       gives +10.44% and +16.64% with 142 past; the delay-equivalent value
+       gives +4.82% and +7.51% with none past. A definition is adopted only
+       when every pin is within the factor and no path or stage figure is
+       worse than today's (``sutau::capstudy::choose``,
+       ``tests/capstudy.test``), so buf_1 stays on ``signoff/pending`` in
+       both extracted hdll libraries with these figures, and the second
+       capacitance method (finding R6) stays as it is.
+   * - B22
+     - Two changes planted in a copy of the package passed every test: the
+       check that each path stage gives the reported edge made to pass
+       always, and the path error in % scaled by a tenth, which would have
+       printed 0.43% for a path 4.3% off and passed every spec row.
+     - Covered. ``tests/paths.test`` works out a path error of 4.300% and
+       -4.300% by hand from its two delays and the stage errors of the same
+       path (cases 9.1 and 9.2), runs the path bench on a deck of sources
+       (case 9.5), and fails a stage whose output stalls short of its rail,
+       with the stage named (cases 9.3 and 9.6). Both changes are
+       ``[[fault]]`` rows of ``signoff/hd.toml``
+       (``tests/faults/paths_edge_always_ok.patch`` and
+       ``tests/faults/paths_error_tenth.patch``).
 
 .. list-table:: Review of the second-release plan, and figures measured at that review
    :header-rows: 1
