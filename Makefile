@@ -264,13 +264,23 @@ cost:
 	$(TCLSH) scripts/cost_report.tcl $(BUILD)/report/cost.md \
 	  $$(find $(BUILD) \( -path $(BUILD)/cache -o -path $(BUILD)/run \) -prune -o -name '*.cost' -print | sort)
 
+# SIGN-OFF REPORT (make reports copies it to reports/signoff.md)
+
+# Reads the runs that make signoff left under build/ and runs none itself
+.PHONY: signoffreport
+signoffreport:
+	$(TCLSH) scripts/signoff_report.tcl $(BUILD)/report/signoff.md $(BUILD) hd hdll hd_plain hdll_plain
+
 # REPORTS (not part of CI; the generated reports committed under reports/)
 
+# The sign-off report needs make signoff to have run first
 reports: $(BUILD)/effort/effort.md $(BUILD)/report/correlation.md
 	cp $(BUILD)/effort/effort.md reports/effort.md
 	cp $(BUILD)/report/correlation.md reports/correlation.md
 	$(MAKE) --no-print-directory cost
 	cp $(BUILD)/report/cost.md reports/cost.md
+	$(MAKE) --no-print-directory signoffreport
+	cp $(BUILD)/report/signoff.md reports/signoff.md
 
 # LIBRARY SAMPLES (not part of CI; the extracted libraries committed under lib/)
 

@@ -1,0 +1,21 @@
+lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
+package require sutau
+
+sutau::util::main {
+    set commit ""
+    if {[lindex $argv 0] eq "-commit"} {
+        set argv [lassign $argv - commit]
+    }
+    if {[llength $argv] < 3 || $commit eq "-commit"} {
+        error "usage: signoff_report.tcl ?-commit ID? OUTPUT BUILD CONFIG..."
+    }
+    set argv [lassign $argv output build]
+    set root [file dirname [file dirname [file normalize [info script]]]]
+
+    # A report written later from an older build names that build's commit
+    set run [sutau::signoff::commit $root]
+    if {$commit ne ""} {
+        set run "commit $commit, as given to the generator, which ran on $run"
+    }
+    sutau::util::write_atomic $output [sutau::signoff::report $root $build $argv $run]
+}

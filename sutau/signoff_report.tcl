@@ -1,0 +1,423 @@
+namespace eval sutau::signoff {}
+
+# RUN FILES
+
+# Corners, cells and netlists of a sign-off configuration. Only the keys
+# the report needs are read, each from a line of its own.
+proc sutau::signoff::configuration {path} {
+    set table {}
+    set corners {}
+    set cells {}
+    set netlist ""
+    foreach line [split [sutau::util::read_file $path] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[regexp {^\[\[?([A-Za-z_.]+)\]\]?$} $line -> table]} {
+            continue
+        }
+        if {![regexp {^([A-Za-z_]+)\s*=\s*(.*)$} $line -> key value]} {
+            continue
+        }
+        switch -- $table,$key {
+            corner,name {
+                if {![regexp {^"([^"]+)"$} $value -> name]} {
+                    error "$path: corner name $value is not a string"
+                }
+                lappend corners $name
+            }
+            library,cells {
+                if {![regexp {^\[.*\]$} $value]} {
+                    error "$path: cells must be listed on one line"
+                }
+                foreach {- cell} [regexp -all -inline {"([^"]+)"} $value] {
+                    lappend cells $cell
+                }
+            }
+            library,netlist {
+                if {![regexp {^"([^"]+)"$} $value -> netlist]} {
+                    error "$path: netlist $value is not a string"
+                }
+            }
+        }
+    }
+    if {[llength $corners] == 0} {
+        error "$path: no \[\[corner\]\] with a name"
+    }
+    if {[llength $cells] == 0} {
+        error "$path: no cells in \[library\]"
+    }
+
+    # Without a netlist key the command simulates the kit's schematic SPICE
+    if {$netlist eq ""} {
+        set kind plain
+    } elseif {[string match build/netlists/extracted/* $netlist]} {
+        set kind extracted
+    } else {
+        error "$path: netlist $netlist is neither the kit's nor our extracted one"
+    }
+    return [dict create corners $corners cells $cells netlists $kind]
+}
+
+# The command's report.json as a dict. The tcllib reader ignores text after
+# the first value, so the whole file must be one object.
+proc sutau::signoff::load_report {path} {
+    package require json
+    set text [string trim [sutau::util::read_file $path]]
+    if {[string index $text 0] ne "\{" || [string index $text end] ne "\}"} {
+        error "$path: not one JSON object"
+    }
+    if {[catch {json::json2dict $text} report]} {
+        error "$path: $report"
+    }
+    foreach key {version name verdict figures checks} {
+        if {![dict exists $report $key]} {
+            error "$path: no $key"
+        }
+    }
+    return $report
+}
+
+# The verdict line that the run printed last, which must be of the same
+# configuration and verdict as its report.json
+proc sutau::signoff::last_line {path name verdict} {
+    set line ""
+    foreach text [split [sutau::util::read_file $path] \n] {
+        if {[string trim $text] ne ""} {
+            set line [string trim $text]
+        }
+    }
+    if {![regexp {^SIGNOFF (\S+) ([^\s:]+)} $line -> printed_verdict printed_name]} {
+        error "$path: the last line is not a verdict: '$line'"
+    }
+    if {$printed_verdict ne $verdict || $printed_name ne $name} {
+        error "$path: the last line is SIGNOFF $printed_verdict of $printed_name, report.json SIGNOFF $verdict of $name"
+    }
+    return $line
+}
+
+# ARCS
+
+# Every delay and slew item of the arcs check, as dicts of cell, corner,
+# kind, arc, edge, between, table and the ngspice values over side states
+proc sutau::signoff::arcs {report source} {
+    if {![dict exists $report checks arcs items]} {
+        error "$source: no arcs check"
+    }
+    set arcs {}
+    foreach item [dict get $report checks arcs items] {
+        set name [dict get $item name]
+        set parts [split $name /]
+        if {[lindex $parts 2] ni {delay slew}} {
+            continue
+        }
+        if {[llength $parts] ni {5 6} || ([llength $parts] == 6 && [lindex $parts 5] ne "between")} {
+            error "$source: arcs item $name is not CELL/CORNER/KIND/ARC/EDGE"
+        }
+        if {![dict exists $item table_ps] || ![dict exists $item ngspice_ps]} {
+            error "$source: arcs item $name has no table_ps and ngspice_ps"
+        }
+        set table [dict get $item table_ps]
+        set ngspice [dict get $item ngspice_ps]
+        if {![sutau::util::is_number $table] || [llength $ngspice] == 0} {
+            error "$source: arcs item $name holds table '$table' and ngspice '$ngspice'"
+        }
+        lassign $parts cell corner kind arc edge
+        # A delay can be negative, from a slow input into a light load
+        foreach value $ngspice {
+            if {![sutau::util::is_number $value] || $value == 0 || ($kind eq "slew" && $value < 0)} {
+                error "$source: arcs item $name holds ngspice '$ngspice'"
+            }
+        }
+        lappend arcs [dict create cell $cell corner $corner kind $kind arc $arc edge $edge \
+            between [expr {[llength $parts] == 6}] table $table ngspice $ngspice]
+    }
+    if {[llength $arcs] == 0} {
+        error "$source: no delay or slew items in the arcs check"
+    }
+    return $arcs
+}
+
+# The ngspice value an arc's table is held to, as the command judges it: a
+# delay against the slowest side state, a slew against the span of the side
+# states, at its nearer end or at the table itself inside it
+proc sutau::signoff::reference {arc} {
+    set least [tcl::mathfunc::min {*}[dict get $arc ngspice]]
+    set greatest [tcl::mathfunc::max {*}[dict get $arc ngspice]]
+    if {[dict get $arc kind] eq "delay"} {
+        return $greatest
+    }
+    return [expr {min(max([dict get $arc table], $least), $greatest)}]
+}
+
+# Over the size of the reference, so that a table above a negative delay
+# is a positive error
+proc sutau::signoff::error_pct {arc} {
+    set reference [reference $arc]
+    if {$reference == 0} {
+        error "[dict get $arc cell] [dict get $arc arc]: ngspice gave 0 ps"
+    }
+    return [expr {([dict get $arc table] - $reference) / abs($reference) * 100.0}]
+}
+
+# The arc of ARCS with the largest error in size; the first of equals
+proc sutau::signoff::worst_arc {arcs} {
+    set worst {}
+    set largest -1
+    foreach arc $arcs {
+        set size [expr {abs([error_pct $arc])}]
+        if {$size > $largest} {
+            set largest $size
+            set worst $arc
+        }
+    }
+    if {$worst eq ""} {
+        error "no arcs to compare"
+    }
+    return $worst
+}
+
+proc sutau::signoff::arc_text {arc} {
+    set cell [dict get $arc cell]
+    regexp {^sky130_fd_sc_[a-z]+__(.+)$} $cell -> cell
+    if {![regexp {^([^-]+)-([^@]+)(?:@(.+))?$} [dict get $arc arc] -> input output condition]} {
+        error "arc [dict get $arc arc] of $cell is not INPUT-OUTPUT"
+    }
+    set text "$cell $input to $output"
+    if {$condition ne ""} {
+        append text " when $condition"
+    }
+    append text " [dict get $arc edge] [expr {[dict get $arc kind] eq "delay" ? "delay" : "transition"}]"
+    return "$text at [corner_text [dict get $arc corner]]"
+}
+
+# FIGURES
+
+proc sutau::signoff::corner_text {corner} {
+    return "[dict get [sutau::kits::corner $corner] temperature] C"
+}
+
+# Cells of the configuration that a failed present item of the liberty
+# check says the library lacks
+proc sutau::signoff::missing_cells {report} {
+    set missing {}
+    if {[dict exists $report checks liberty items]} {
+        foreach item [dict get $report checks liberty items] {
+            if {[dict get $item status] ne "pass" && [regexp {^([^/]+)/[^/]+/present$} [dict get $item name] -> cell]} {
+                dict set missing $cell 1
+            }
+        }
+    }
+    return [dict keys $missing]
+}
+
+# Kit medians by corner, from figures kit_median_error_CORNER_FLAVOUR_pct
+proc sutau::signoff::kit_medians {report} {
+    set medians {}
+    dict for {key value} [dict get $report figures] {
+        if {![regexp {^kit_median_error_(.+)_(extracted|plain)_pct$} $key -> corner]} {
+            continue
+        }
+        if {![sutau::util::is_number $value]} {
+            error "figure $key is '$value'"
+        }
+        dict set medians $corner $value
+    }
+    if {[dict size $medians] == 0} {
+        error "no kit median figure"
+    }
+    return $medians
+}
+
+# Every item that did not pass, with its check and the reason it stands on
+# signoff/pending, empty when it does not
+proc sutau::signoff::open_items {report} {
+    set items {}
+    dict for {check body} [dict get $report checks] {
+        if {![dict exists $body items]} {
+            continue
+        }
+        foreach item [dict get $body items] {
+            if {[dict get $item status] eq "pass"} {
+                continue
+            }
+            set reason [expr {[dict exists $item pending] ? [dict get $item pending] : ""}]
+            lappend items [list $check [dict get $item name] [dict get $item status] [dict get $item text] $reason]
+        }
+    }
+    return $items
+}
+
+# REPORT
+
+proc sutau::signoff::commit {root} {
+    set id [exec git -C $root rev-parse --short HEAD]
+    set changes [exec git -C $root status --porcelain --untracked-files=no]
+    return [expr {$changes eq "" ? "commit $id" : "commit $id with uncommitted changes"}]
+}
+
+proc sutau::signoff::cell_text {text} {
+    return [string map [list | \\| \n " "] $text]
+}
+
+proc sutau::signoff::ps {value} {
+    return [format %.2f $value]
+}
+
+proc sutau::signoff::ngspice_text {arc} {
+    set least [tcl::mathfunc::min {*}[dict get $arc ngspice]]
+    set greatest [tcl::mathfunc::max {*}[dict get $arc ngspice]]
+    if {[ps $least] eq [ps $greatest]} {
+        return [ps $greatest]
+    }
+    return "[ps $least] to [ps $greatest]"
+}
+
+# Figures of one configuration NAME from signoff/NAME.toml under ROOT and
+# its run under BUILD
+proc sutau::signoff::summary {root build name} {
+    set config [configuration [file join $root signoff $name.toml]]
+    set path [file join $build signoff $name report.json]
+    set report [load_report $path]
+    if {[dict get $report name] ne $name} {
+        error "$path is the report of [dict get $report name], not of $name"
+    }
+    set verdict [dict get $report verdict]
+    set line [last_line [file join $build signoff-$name.txt] $name $verdict]
+    set arcs [arcs $report $path]
+    set between {}
+    set grid {}
+    foreach arc $arcs {
+        if {[dict get $arc between]} {
+            lappend between $arc
+        } else {
+            lappend grid $arc
+        }
+    }
+    set spec {}
+    dict for {key value} [dict get $report figures] {
+        if {[regexp {^spec\.(.+)$} $key -> row]} {
+            dict set spec $row $value
+        }
+    }
+    set notes {}
+    if {[dict exists $report not_run] && [llength [dict get $report not_run]]} {
+        lappend notes [list run "checks not run: [join [dict get $report not_run] {, }]"]
+    }
+    dict for {check body} [dict get $report checks] {
+        if {[dict exists $body notes]} {
+            foreach note [dict get $body notes] {
+                lappend notes [list $check $note]
+            }
+        }
+    }
+    return [dict create name $name config $config report $report verdict $verdict line $line \
+        written [clock format [file mtime $path] -format "%Y-%m-%d %H:%M:%S UTC" -gmt 1] \
+        missing [missing_cells $report] medians [kit_medians $report] \
+        between [worst_arc $between] grid [worst_arc $grid] spec $spec open [open_items $report] notes $notes]
+}
+
+proc sutau::signoff::report {root build names run} {
+    set summaries [lmap name $names {summary $root $build $name}]
+    set lines [list "# Sign-off runs" "" \
+        "Generated by scripts/signoff_report.tcl (make signoffreport) from build/signoff/NAME/report.json and the last line of build/signoff-NAME.txt, which `make signoff` writes, and from signoff/NAME.toml. The runs are those of $run. Every figure below is the sign-off command's or is read from its arcs items." ""]
+
+    # RUNS
+    lappend lines "## Runs" "" \
+        "report.json holds no date, so the time given is that of the file." ""
+    set rows {}
+    foreach summary $summaries {
+        lappend rows [list "`signoff/[dict get $summary name].toml`" [dict get $summary report version] [dict get $summary written]]
+    }
+    lappend lines {*}[sutau::report::table {configuration "command version" "report.json written"} $rows] ""
+
+    # VERDICTS
+    lappend lines "## Verdicts" "" \
+        "Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands on `signoff/pending`." ""
+    set rows {}
+    foreach summary $summaries {
+        set config [dict get $summary config]
+        set count [llength [dict get $config cells]]
+        set missing [llength [dict get $summary missing]]
+        lappend rows [list "`signoff/[dict get $summary name].toml`" [dict get $config netlists] \
+            [join [lmap corner [dict get $config corners] {corner_text $corner}] {, }] \
+            [expr {$missing ? "[expr {$count - $missing}] of $count" : $count}] \
+            [dict get $summary verdict] "`[cell_text [dict get $summary line]]`"]
+    }
+    lappend lines {*}[sutau::report::table {configuration netlists corners cells verdict "last line"} $rows] ""
+
+    # KIT MEDIAN
+    lappend lines "## Kit median" "" \
+        "The median error of our delays and slews against the kit's tables at the same points, the command's own figure. The notes below say which corners it did not compare." ""
+    set rows {}
+    foreach summary $summaries {
+        dict for {corner median} [dict get $summary medians] {
+            lappend rows [list "`signoff/[dict get $summary name].toml`" [corner_text $corner] [format %.2f%% $median]]
+        }
+    }
+    lappend lines {*}[sutau::report::table {configuration corner "kit median error"} $rows] ""
+
+    # ARCS
+    lappend lines "## Worst arcs" "" \
+        "Read from the arcs items of report.json as (table - ngspice) / ngspice, with the size of the ngspice value below the line because a delay can be negative. Values are in ps. A delay is held to the slowest side state that ngspice gave. A slew is held to the span of the side states, so its error is zero inside the span and is taken from the nearer end outside it. The ngspice column gives the span." ""
+    set rows {}
+    foreach summary $summaries {
+        foreach {key where} {between "between grid points" grid "on a grid point"} {
+            set arc [dict get $summary $key]
+            lappend rows [list "`signoff/[dict get $summary name].toml`" $where [format %+.2f%% [error_pct $arc]] \
+                [cell_text [arc_text $arc]] [ps [dict get $arc table]] [ngspice_text $arc]]
+        }
+    }
+    lappend lines {*}[sutau::report::table {configuration where error arc table ngspice} $rows] ""
+
+    # SPEC ROWS
+    lappend lines "## Spec rows" "" \
+        "Figures of the `\[\[spec\]\]` rows, which the project's own benches print, as the command read them, with the item it printed." ""
+    set rows {}
+    foreach summary $summaries {
+        set items {}
+        if {[dict exists $summary report checks spec items]} {
+            foreach item [dict get $summary report checks spec items] {
+                dict set items [dict get $item name] $item
+            }
+        }
+        dict for {row value} [dict get $summary spec] {
+            if {![dict exists $items $row]} {
+                error "[dict get $summary name]: figure spec.$row has no spec item"
+            }
+            lappend rows [list "`signoff/[dict get $summary name].toml`" $row $value \
+                [dict get $items $row status] [cell_text [dict get $items $row text]]]
+        }
+    }
+    if {[llength $rows]} {
+        lappend lines {*}[sutau::report::table {configuration row figure status printed} $rows] ""
+    } else {
+        lappend lines "No configuration has a spec row." ""
+    }
+
+    # OPEN ITEMS
+    lappend lines "## Open items" "" "Every item that did not pass, with its reason on `signoff/pending` as the run read it." ""
+    set rows {}
+    foreach summary $summaries {
+        foreach item [dict get $summary open] {
+            lassign $item check name status text reason
+            lappend rows [list "`signoff/[dict get $summary name].toml`" $check [cell_text $name] $status [cell_text $text] \
+                [expr {$reason eq "" ? "not on the list" : [cell_text $reason]}]]
+        }
+    }
+    if {[llength $rows]} {
+        lappend lines {*}[sutau::report::table {configuration check item status printed "reason on the list"} $rows] ""
+    } else {
+        lappend lines "None." ""
+    }
+
+    # NOTES
+    lappend lines "## Notes of the runs" ""
+    foreach summary $summaries {
+        foreach note [dict get $summary notes] {
+            lappend lines "- `signoff/[dict get $summary name].toml`, [lindex $note 0]: [lindex $note 1]"
+        }
+    }
+    return [join $lines \n]\n
+}

@@ -1,0 +1,6 @@
+[[corner]]
+name = "tt_025C_1v80"
+lib = ["build/lib/plain/hd/sutau_plain_sky130_fd_sc_hd__tt_025C_1v80.lib"]
+
+[library]
+cells = ["sky130_fd_sc_hd__inv_1"]

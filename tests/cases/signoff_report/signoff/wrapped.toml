@@ -1,0 +1,6 @@
+[[corner]]
+name = "tt_025C_1v80"
+
+[library]
+cells = ["sky130_fd_sc_hd__inv_1",
+         "sky130_fd_sc_hd__buf_1"]

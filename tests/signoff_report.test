@@ -1,0 +1,143 @@
+package require tcltest
+namespace import ::tcltest::*
+package require sutau
+
+set cases [file join [file dirname [file normalize [info script]]] cases signoff_report]
+set build [file join $cases build]
+
+proc arc {kind table ngspice} {
+    return [dict create cell sky130_fd_sc_hd__inv_1 corner tt_025C_1v80 kind $kind arc A-Y edge fall between 0 \
+        table $table ngspice $ngspice]
+}
+
+proc small_arcs {} {
+    set path [file join $::build signoff small report.json]
+    return [sutau::signoff::arcs [sutau::signoff::load_report $path] $path]
+}
+
+# CONFIGURATION
+
+test signoff_report-1.1 {corners, cells and netlists of an extracted configuration} {
+    sutau::signoff::configuration [file join $cases signoff small.toml]
+} {corners {tt_025C_1v80 tt_060C_1v80} cells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1} netlists extracted}
+
+test signoff_report-1.2 {a configuration without a netlist key runs the kit's own netlists} {
+    dict get [sutau::signoff::configuration [file join $cases signoff plain.toml]] netlists
+} plain
+
+test signoff_report-1.3 {a missing configuration file fails} -body {
+    sutau::signoff::summary $cases $build absent
+} -returnCodes error -match glob -result {cannot read */signoff/absent.toml}
+
+test signoff_report-1.4 {a cell list over two lines fails} -body {
+    sutau::signoff::configuration [file join $cases signoff wrapped.toml]
+} -returnCodes error -match glob -result {*wrapped.toml: cells must be listed on one line}
+
+# REPORT.JSON
+
+test signoff_report-2.1 {a garbled report.json fails} -body {
+    sutau::signoff::load_report [file join $cases garbled.json]
+} -returnCodes error -match glob -result {*garbled.json: unexpected token*}
+
+test signoff_report-2.2 {text after the JSON object fails} -body {
+    sutau::signoff::load_report [file join $cases trailing.json]
+} -returnCodes error -match glob -result {*trailing.json: not one JSON object}
+
+test signoff_report-2.3 {a report.json without delay or slew items in its arcs check fails} -body {
+    set path [file join $cases no_arcs.json]
+    sutau::signoff::arcs [sutau::signoff::load_report $path] $path
+} -returnCodes error -match glob -result {*no_arcs.json: no delay or slew items in the arcs check}
+
+test signoff_report-2.4 {a report.json without an arcs check fails} -body {
+    set report [sutau::signoff::load_report [file join $build signoff small report.json]]
+    dict unset report checks arcs
+    sutau::signoff::arcs $report small
+} -returnCodes error -result {small: no arcs check}
+
+test signoff_report-2.5 {an arc without its ngspice values fails} -body {
+    set report [sutau::signoff::load_report [file join $build signoff small report.json]]
+    set items [dict get $report checks arcs items]
+    lset items 1 [dict remove [lindex $items 1] ngspice_ps]
+    dict set report checks arcs items $items
+    sutau::signoff::arcs $report small
+} -returnCodes error -result {small: arcs item sky130_fd_sc_hd__inv_1/tt_025C_1v80/delay/A-Y/fall has no table_ps and ngspice_ps}
+
+test signoff_report-2.6 {a last line of another verdict fails} -body {
+    sutau::signoff::last_line [file join $build pass.txt] small OPEN
+} -returnCodes error -match glob -result {*pass.txt: the last line is SIGNOFF PASS of small, report.json SIGNOFF OPEN of small}
+
+test signoff_report-2.7 {the last line of the run is kept as printed} {
+    sutau::signoff::last_line [file join $build signoff-small.txt] small OPEN
+} {SIGNOFF OPEN small (not signed off): 2 passed; open: liberty}
+
+# ARC ERRORS
+
+# Delay: table 98 ps against the slowest side state, 100 ps: -2%. Slew:
+# 95 ps lies in the span 90 to 100 ps: 0%; 88 ps below a span of 90 ps:
+# (88 - 90) / 90 = -2.2222%.
+test signoff_report-3.1 {the errors of the case's on-grid arcs, worked out by hand} {
+    set errors {}
+    foreach arc [small_arcs] {
+        if {![dict get $arc between]} {
+            lappend errors [format %.4f [sutau::signoff::error_pct $arc]]
+        }
+    }
+    set errors
+} {-2.0000 0.0000 -2.2222}
+
+# A table of -4.2 ps against -4 ps is 0.2 ps faster: -5%
+test signoff_report-3.2 {a negative delay keeps the sign of table less ngspice} {
+    format %.4f [sutau::signoff::error_pct [arc delay -4.2 {-4.0 -4.0}]]
+} -5.0000
+
+test signoff_report-3.3 {a slew above its span is taken from the upper end} {
+    format %.4f [sutau::signoff::error_pct [arc slew 105.0 {90.0 100.0}]]
+} 5.0000
+
+test signoff_report-3.4 {a zero ngspice delay fails} -body {
+    set path [file join $build signoff small report.json]
+    set report [sutau::signoff::load_report $path]
+    set items [dict get $report checks arcs items]
+    lset items 1 [dict replace [lindex $items 1] ngspice_ps {0.0 0.0}]
+    dict set report checks arcs items $items
+    sutau::signoff::arcs $report small
+} -returnCodes error -match glob -result {small: arcs item *delay/A-Y/fall holds ngspice '0.0 0.0'}
+
+# WORST ARC
+
+test signoff_report-4.1 {the larger error wins when it comes first} {
+    dict get [sutau::signoff::worst_arc [list [arc delay 97.0 {100.0}] [arc delay 102.0 {100.0}]]] table
+} 97.0
+
+test signoff_report-4.2 {the larger error wins when it comes last} {
+    dict get [sutau::signoff::worst_arc [list [arc delay 102.0 {100.0}] [arc delay 97.0 {100.0}]]] table
+} 97.0
+
+test signoff_report-4.3 {the worst arcs of the case on and between grid points} {
+    set summary [sutau::signoff::summary $cases $build small]
+    list [format %.2f [sutau::signoff::error_pct [dict get $summary grid]]] \
+        [sutau::signoff::arc_text [dict get $summary grid]] \
+        [format %.2f [sutau::signoff::error_pct [dict get $summary between]]] \
+        [sutau::signoff::arc_text [dict get $summary between]]
+} {-2.22 {inv_1 A to Y rise transition at 60 C} -5.00 {inv_1 A to Y fall delay at 60 C}}
+
+test signoff_report-4.4 {no arcs to pick from fails} -body {
+    sutau::signoff::worst_arc {}
+} -returnCodes error -result {no arcs to compare}
+
+# REPORT
+
+test signoff_report-5.1 {the report names its generator, the cells left out, the open item and the spec figure} {
+    set text [sutau::signoff::report $cases $build small "commit 0000000"]
+    list [lindex [split $text \n] 2] \
+        [regexp -line {^\| `signoff/small.toml` \| extracted \| 25 C, 60 C \| 1 of 2 \| OPEN \| `SIGNOFF OPEN small} $text] \
+        [regexp -line {^\| `signoff/small.toml` \| liberty \| sky130_fd_sc_hd__buf_1/tt_025C_1v80/present \| fail \| .* \| left out for a test \|$} $text] \
+        [regexp -line {^\| `signoff/small.toml` \| path_error \| 4.25 \| pass \|} $text] \
+        [regexp -line {^\| `signoff/small.toml` \| 25 C \| 7.50% \|$} $text]
+} [list "Generated by scripts/signoff_report.tcl (make signoffreport) from build/signoff/NAME/report.json and the last line of build/signoff-NAME.txt, which `make signoff` writes, and from signoff/NAME.toml. The runs are those of commit 0000000. Every figure below is the sign-off command's or is read from its arcs items." 1 1 1 1]
+
+test signoff_report-5.2 {a configuration whose run is missing fails} -body {
+    sutau::signoff::summary $cases $build plain
+} -returnCodes error -match glob -result {cannot read */build/signoff/plain/report.json}
+
+cleanupTests
