@@ -125,7 +125,11 @@ join it with the parts they concern.
        the middle of the grid, +0.27% (+0.18 ps). Before the 0.8 ns ceiling
        the a21oi_1 fall transition missed by +0.51% (hd) and +0.54% (hdll) at
        the slowest slew and largest load. ``tests/stepcheck.test`` holds the
-       cases just past both limits.
+       cases just past both limits. The step benchmark does not cover chain
+       decks. Halving the step of the hd inv_1, a21oi_1 and mux2i_1 chain
+       decks at 60 C moved no stage delay by more than 0.13% (0.10 ps,
+       a21oi_1 A2 fall at fanout 1), in a one-off run outside make on the
+       decks of commit f99d1a1.
    * - R8
      - high
      - LVS compared extracted netlists with our plain ones, so the planted
@@ -296,7 +300,13 @@ join it with the parts they concern.
        axis (``reports/grids.md`` gives the share before and after for every
        cell, flavour and corner). ``tests/gridstudy.test`` checks the
        interpolation off the grid and in the last interval, and the splitting
-       rule both ways round.
+       rule both ways round. Of the 72 studies, 50 ran with the step cap
+       before its twentieth floor and 22 with the floor in place; on
+       full grids of hd a21oi_1 and hd inv_8 at 60 C and hdll xnor2_1 at
+       25 C the two caps agree within 0.38% or 0.07 ps. The study has not
+       been run again since the decks moved to the driver waveform (finding
+       B13), and the sign-off runs check the tables between grid points
+       with the waveform.
    * - B5
      - Magic writes the same coupling capacitors in another order, and with
        their nodes swapped, from one run to the next. Every re-extraction
@@ -392,7 +402,10 @@ join it with the parts they concern.
        ``map -a``), which needs no buffer, and the pad enable is built of
        kit-neutral O22AI and A21OI cells. All six mapped netlists hold the
        same 30 cells (``make map`` on the commit that added the boundary
-       logic).
+       logic). In both kits these are 2 a21oi_1, 6 inv_1, 2 inv_2, 4 inv_4,
+       2 inv_8, 6 mux2i_1, 1 nand2_1, 1 nand3_1, 2 nor2_1, 2 o22ai_1 and
+       2 xnor2_1, 193.9 um2 in hd and 224.0 um2 in hdll (``make map place``
+       on commit f48a14a).
    * - B13
      - The arc decks drove every input with an ideal ramp. A real edge has
        tails at both rails, so a cell behind another cell is slower than its
@@ -408,7 +421,14 @@ join it with the parts they concern.
        sign-off configurations declare the same waveform. Driven by the
        inv_1 edge itself, the same inv_4 took 98.1 ps (runs outside make).
        ``tests/waveform.test`` checks the file against a new run of its
-       decks and against every configuration.
+       decks and against every configuration. The waveform moves our tables
+       away from the kit's, which declares a linear ramp. The kit medians of
+       the extracted libraries were 5.50% (hd) and 4.90% (hdll) on commit
+       5d426df, when the decks drove an ideal ramp. With the waveform our
+       tables lie above the kit's at 86% (hd) and 82% (hdll) of the points
+       in ``models/reference.tt_025C_1v80.csv``, by a median of +7.47% and
+       +6.49%, read from the sign-off runs of commit bfd9f75
+       (``reports/signoff.md`` holds their kit medians).
    * - B14
      - OpenSTA keeps the worst slew of all arcs at a pin. Behind xnor2_1 A
        the Y rise slew came from the A fall arc of the other sense (0.193
@@ -517,7 +537,18 @@ join it with the parts they concern.
        the second release's parts join CI is not met reliably, and
        ``sutau:ci:budget`` stands on ``signoff/pending``. The CI of commit
        23d96c3 ran beside that of commit 8c281ea on two other cores and
-       took 3862 s (``make simulate`` 2376 s against 1201 s).
+       took 3862 s (``make simulate`` 2376 s against 1201 s). The steps of
+       commit dac9a44 took ``make simulate`` 1190 s, ``liberty`` 22 s,
+       ``effort`` 438 s, ``paths`` 104 s, ``test`` 71 s with 669 tests
+       passed and ``signoff`` 166 s, those of commit 84b0f60 ``make
+       simulate`` 1172 s, ``effort`` 514 s, ``paths`` 146 s, ``test`` 74 s
+       and ``signoff`` 194 s, and those of commit 23d96c3 ``effort`` 950 s,
+       ``paths`` 155 s, ``test`` 77 s and ``signoff`` 259 s. Sharing one
+       circuit across the fanouts of a chain cut the hd mux2i_1 chain deck
+       at 25 C from 80.6 s to 67.1 s of CPU, side by side on idle cores, and
+       moved no chain delay of either kit and corner by more than 0.17%
+       (0.14 ps, hdll a21oi_1 A1 fall at fanout 1 and 60 C), in a one-off
+       comparison outside make.
    * - M3
      - high
      - The written Liberty declared no driver waveform, though its tables
