@@ -63,7 +63,7 @@ Each pin runs in every side state under which the output follows it, and the arc
 
 ### Capacitance
 
-An inv_1 of the same kit drives the pin through a 0 V source at the grid's middle slew and load, in every side state. Liberty gets the delay-equivalent values: the capacitors that give that inv_1 the pin's 50% delay, reproduced within 1% by one more run. The charge drawn between the slew thresholds and over the full swing is measured from an ideal ramp and through the 0 V source, the two full-swing charges must agree within 3%, and all of them go to `CELL.capacitance.csv`. `SUTAU_CAPACITANCE` (delay, window or full) picks the definition Liberty gets, for `make capstudy`.
+An inv_1 of the same kit drives the pin through a 0 V source at the grid's middle slew and load, in every side state. Liberty gets the delay-equivalent values: the capacitors that give that inv_1 the pin's 50% delay, reproduced within 1% by one more run. The charge drawn between the slew thresholds and over the full swing is measured from an ideal ramp and through the 0 V source, the two full-swing charges must agree within 3%, and all of them go to `CELL.capacitance.csv`. `SUTAU_CAPACITANCE` (delay, window or full) picks the definition Liberty gets, for `make capstudy`, which builds the extracted flavour with each and compares the interface paths; the delay-equivalent values stay, since the other two put path stages past their bounds (`reports/capacitance.md`, design review B21).
 
 ### Chains
 
