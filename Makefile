@@ -57,14 +57,14 @@ extracted_netlists = $(foreach kit,$(KITS),$(foreach cell,$(TWINS_$(kit)),$(BUIL
 
 # STEPS
 
-.PHONY: capstudy all twins headers netlists decks simulate liberty merge effort map place paths predict report reports samples grids windows waveforms stepcheck statecheck chainstudy check test signoff clean
-all: merge effort map place paths predict report
+.PHONY: capstudy leakage all twins headers netlists decks simulate liberty merge effort map place paths predict report reports samples grids windows waveforms stepcheck statecheck chainstudy check test signoff clean
+all: merge leakage effort map place paths predict report
 
 twins: $(BUILD)/twins.mk
 headers: $(foreach kit,$(KITS),$(BUILD)/headers/$(kit).tcl)
 netlists: $(sort $(foreach stem,$(stems),$(call netlist_of,$(stem)))) $(extracted_netlists)
-decks: $(foreach stem,$(stems),$(BUILD)/decks/$(stem).probe.sp $(BUILD)/decks/$(stem).capacitance.sp)
-simulate: $(foreach stem,$(stems),$(BUILD)/meas/$(stem).meas $(BUILD)/meas/$(stem).capacitance.meas)
+decks: $(foreach stem,$(stems),$(BUILD)/decks/$(stem).probe.sp $(BUILD)/decks/$(stem).capacitance.sp $(BUILD)/decks/$(stem).leakage.sp)
+simulate: $(foreach stem,$(stems),$(BUILD)/meas/$(stem).meas $(BUILD)/meas/$(stem).capacitance.meas $(BUILD)/meas/$(stem).leakage.meas)
 liberty: $(foreach stem,$(stems),$(BUILD)/lib/$(stem).lib)
 merge: $(libraries)
 
@@ -109,18 +109,37 @@ $(BUILD)/decks/%.sp: $(BUILD)/meas/%.probe.meas $(arc_inputs)
 $(BUILD)/decks/%.capacitance.sp: $$(call netlist_of,$$*) $$(call driver_of,$$*) $$(call header_of,$$*) templates/capacitance.sp templates/grids.tcl scripts/deck.tcl $(PACKAGE)
 	$(TCLSH) scripts/deck.tcl capacitance $(subst /, ,$*) $(call netlist_of,$*) $(call driver_of,$*) $(call header_of,$*) $@
 
+# Standby leakage: every input vector an operating point at two gmins
+$(BUILD)/decks/%.leakage.sp: $$(call netlist_of,$$*) templates/leakage.sp scripts/deck.tcl $(PACKAGE)
+	$(TCLSH) scripts/deck.tcl leakage $(subst /, ,$*) $(call netlist_of,$*) $@
+
 # A deck whose key has a cache entry is not simulated again
 $(BUILD)/meas/%.meas: $(BUILD)/decks/%.sp scripts/simulate.tcl sutau/spice.tcl
 	$(TCLSH) scripts/simulate.tcl $< $(BUILD)/run/$* $(CACHE) $@
 
-$(BUILD)/lib/%.lib: $(BUILD)/meas/%.probe.meas $(BUILD)/meas/%.meas $(BUILD)/meas/%.capacitance.meas $$(call header_of,$$*) templates/grids.tcl templates/waveforms.tcl scripts/liberty.tcl $(PACKAGE)
-	$(TCLSH) scripts/liberty.tcl $(subst /, ,$*) $< $(BUILD)/meas/$*.meas $(BUILD)/meas/$*.capacitance.meas $(call header_of,$*) $@
+$(BUILD)/lib/%.lib: $(BUILD)/meas/%.probe.meas $(BUILD)/meas/%.meas $(BUILD)/meas/%.capacitance.meas $(BUILD)/meas/%.leakage.meas $$(call header_of,$$*) templates/grids.tcl templates/waveforms.tcl scripts/liberty.tcl $(PACKAGE)
+	$(TCLSH) scripts/liberty.tcl $(subst /, ,$*) $< $(BUILD)/meas/$*.meas $(BUILD)/meas/$*.capacitance.meas $(BUILD)/meas/$*.leakage.meas $(call header_of,$*) $@
 
 define merged
 $(call library_of,$(1),$(2),$(3)): $(foreach cell,$(call cells_of,$(2)),$(BUILD)/lib/$(1)/$(2)/$(3)/$(cell).lib) $(BUILD)/headers/$(2).tcl templates/grids.tcl templates/waveforms.tcl scripts/merge.tcl signoff/pending $(PACKAGE)
 	$(TCLSH) scripts/merge.tcl $(1) $(2) $(3) $(BUILD)/headers/$(2).tcl $$@ $(foreach cell,$(call merged_cells,$(1),$(2),$(3)),$(BUILD)/lib/$(1)/$(2)/$(3)/$(cell).lib)
 endef
 $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),$(eval $(call merged,$(flavour),$(kit),$(corner))))))
+
+# STANDBY LEAKAGE MODEL
+
+# Each cell's library is written with its leakage states beside it
+leakage_tables = $(foreach stem,$(stems),$(BUILD)/lib/$(stem).leakage.csv)
+
+$(BUILD)/leakage/params.csv: $(foreach stem,$(stems),$(BUILD)/lib/$(stem).lib) scripts/leakage.tcl $(PACKAGE)
+	mkdir -p $(@D)
+	$(TCLSH) scripts/leakage.tcl params $@ $(leakage_tables)
+
+$(BUILD)/leakage/checked: $(BUILD)/leakage/params.csv signoff/pending scripts/leakage.tcl $(PACKAGE)
+	$(TCLSH) scripts/leakage.tcl check $< signoff/pending extracted $(CORNERS_extracted)
+	touch $@
+
+leakage: $(BUILD)/leakage/checked
 
 # EFFORT MODEL
 
@@ -391,7 +410,7 @@ defaultmap: $(BUILD)/map/default/checked
 
 # Each step is timed, so the CI budget is measured on every run. The tests
 # and the sign-off runs go on after a failure of the other, so both report.
-FLOW_STEPS := twins headers netlists decks simulate liberty merge effort map defaultmap place paths predict report
+FLOW_STEPS := twins headers netlists decks simulate liberty merge leakage effort map defaultmap place paths predict report
 
 check:
 	@for step in $(FLOW_STEPS); do \

@@ -23,8 +23,12 @@ sutau::util::main {
             set grid [sutau::deck::grid $flavour $kit $corner $cell]
             set text [sutau::deck::capacitance_text $cell $kit $corner $flavour $netlist $driver [sutau::header::load $header] $grid]
         }
+        leakage {
+            sutau::util::arguments {flavour kit corner cell netlist output}
+            set text [sutau::deck::leakage_text $cell $kit $corner $flavour $netlist]
+        }
         default {
-            error "usage: deck.tcl probe|arc|capacitance ..."
+            error "usage: deck.tcl probe|arc|capacitance|leakage ..."
         }
     }
     sutau::util::write_atomic $output $text

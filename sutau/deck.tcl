@@ -453,13 +453,16 @@ proc sutau::deck::drive {grid} {
 }
 
 # Nets of a subcircuit instance in the order of its ports. Supplies go to
-# the rails, and each pin to its own net unless NETS names another.
-proc sutau::deck::instance_ports {netlist cell nets} {
+# the rails, the bodies too unless BODIES is own (vpb and vnb), and each
+# pin to its own net unless NETS names another.
+proc sutau::deck::instance_ports {netlist cell nets {bodies tied}} {
     set ports {}
     foreach port [sutau::netlist::ports [sutau::util::read_file $netlist]] {
         switch -- $port {
-            VPWR - VPB { lappend ports vpwr }
-            VGND - VNB { lappend ports vgnd }
+            VPWR { lappend ports vpwr }
+            VGND { lappend ports vgnd }
+            VPB { lappend ports [expr {$bodies eq "own" ? "vpb" : "vpwr"}] }
+            VNB { lappend ports [expr {$bodies eq "own" ? "vnb" : "vgnd"}] }
             default {
                 if {$port ni [concat [sutau::cells::inputs $cell] [sutau::cells::output $cell]]} {
                     error "$netlist: port $port of $cell is neither a supply nor a pin of the cell table"
@@ -616,6 +619,66 @@ proc sutau::deck::window_charge_lines {tag net header vdd} {
         }
     }
     return $lines
+}
+
+# LEAKAGE DECK
+
+namespace eval sutau::deck {
+    # An operating point runs at the first and again at the second; at
+    # ngspice's default of 1e-12 S the junction floor outweighs hd inv_1's
+    # off current, at 1e-15 it still adds 1.3% to plain hd inv_1 with A
+    # low, and extracted hdll nand2_1 with both inputs low draws 11.73,
+    # 10.08, 9.917, 9.806 and 9.805 fA at 1e-15 to 1e-19
+    variable leakage_gmins {1e-18 1e-19}
+}
+
+# Every input vector in turn, each an operating point at both gmins, with
+# the current of each supply pin and the output's level. The options are
+# set after each reset, which restores the deck's own.
+proc sutau::deck::leakage_text {cell kit corner flavour netlist args} {
+    variable leakage_gmins
+    set options [dict merge {load fet} $args]
+    set conditions [sutau::kits::corner $corner]
+    set vdd [dict get $conditions vdd]
+    set inputs [sutau::cells::inputs $cell]
+    set output [node [sutau::cells::output $cell]]
+    set sources {}
+    foreach pin $inputs {
+        set net [node $pin]
+        lappend sources ".param level_$net=0" "v$net $net 0 'level_$net'"
+    }
+    set runs {}
+    foreach index [range [expr {1 << [llength $inputs]}]] {
+        set levels [vector_levels $inputs $index]
+        lappend runs "* vector $index: [sutau::cells::condition $levels]"
+        dict for {pin level} $levels {
+            lappend runs "alterparam level_[node $pin] = [expr {$level * $vdd}]"
+        }
+        foreach gmin $leakage_gmins run {a b} {
+            lappend runs reset "option gmin=$gmin" op \
+                "let lp${index}$run = -i(vpwr)" "let lb${index}$run = -i(vpb)" \
+                "let lg${index}$run = i(vgnd)" "let ln${index}$run = i(vnb)" \
+                "let lo${index}$run = v($output)" \
+                "print lp${index}$run lb${index}$run lg${index}$run ln${index}$run lo${index}$run"
+        }
+    }
+    set template [sutau::util::read_file [file join $sutau::root templates leakage.sp]]
+    return [substitute $template [dict create \
+        cell $cell flavour $flavour kit $kit corner $corner \
+        models [models [dict get $conditions process] [dict get $options load]] \
+        netlist [file normalize $netlist] temperature [dict get $conditions temperature] vdd $vdd \
+        sources [join $sources \n] ports [join [instance_ports $netlist $cell {} own]] \
+        subckt [sutau::kits::cell $kit $cell] runs [join $runs \n]]]
+}
+
+# The levels of vector INDEX, the first input its most significant bit
+proc sutau::deck::vector_levels {inputs index} {
+    set levels {}
+    set count [llength $inputs]
+    foreach pin $inputs position [range $count] {
+        dict set levels $pin [expr {($index >> ($count - 1 - $position)) & 1}]
+    }
+    return $levels
 }
 
 # Charge runs use the middle slew and the middle load of the grid

@@ -298,10 +298,13 @@ proc sutau::liberty::template_text {cell grid} {
         "  \}"] \n]
 }
 
-proc sutau::liberty::cell_text {kit cell area grid arcs capacitances} {
+proc sutau::liberty::cell_text {kit cell area grid arcs capacitances {leakage {}}} {
     variable waveform_name
     set template [template_name $cell]
     set lines [list "  cell (\"[sutau::kits::cell $kit $cell]\") \{" "    area : [number $area];"]
+    if {[llength $leakage]} {
+        lappend lines {*}[sutau::leakage::liberty_lines $leakage]
+    }
     foreach {pin type} {VGND primary_ground VNB pwell VPB nwell VPWR primary_power} {
         lappend lines "    pg_pin (\"$pin\") \{" "      pg_type : $type;" "      voltage_name : \"$pin\";"
         if {$type in {pwell nwell}} {
@@ -380,11 +383,11 @@ proc sutau::liberty::markers {cell} {
     return [list "  /* begin $cell */" "  /* end $cell */"]
 }
 
-proc sutau::liberty::cell_library {name header corner generator kit cell area grid arcs capacitances {waveforms ""}} {
+proc sutau::liberty::cell_library {name header corner generator kit cell area grid arcs capacitances {waveforms ""} {leakage {}}} {
     lassign [markers $cell] begin end
     set slews [dict get $grid slews]
     return [join [list [header_text $name $header $corner $generator $kit $slews $waveforms] $begin [template_text $cell $grid] \
-        [cell_text $kit $cell $area $grid $arcs $capacitances] $end "\}"] \n]\n
+        [cell_text $kit $cell $area $grid $arcs $capacitances $leakage] $end "\}"] \n]\n
 }
 
 proc sutau::liberty::merge {name header corner generator kit slews cells_and_files {waveforms ""}} {
