@@ -247,6 +247,32 @@ $(BUILD)/predict/%.csv $(BUILD)/predict/%.stages.csv: $(BUILD)/paths/%/paths.csv
 
 predict: $(foreach stem,$(path_stems),$(BUILD)/predict/$(stem).csv)
 
+# STANDBY POWER OF THE BOUNDARY LOGIC
+
+# The state-table model takes every input vector of the mapped netlist, and
+# ngspice runs the whole extracted netlist at the least and most leaky
+# vectors and six fixed ones. Stems are the path stems.
+.PHONY: standby
+standby_netlists = $(foreach cell,$(call cells_of,$(1)),$(BUILD)/netlists/extracted/$(1)/$(call netlist_name,extracted,$(1),$(cell)).spice)
+
+$(BUILD)/leakage/%/standby.sp $(BUILD)/leakage/%/standby.plan: $$(call library_of,extracted,$$(call word_of,1,$$*),$$(call word_of,2,$$*)) \
+		$(BUILD)/map/extracted/%/boundary.v $$(call standby_netlists,$$(call word_of,1,$$*)) scripts/standby.tcl $(PACKAGE)
+	$(TCLSH) scripts/standby.tcl deck $(subst /, ,$*) $(BUILD) $(BUILD)/leakage/$*/standby.sp $(BUILD)/leakage/$*/standby.plan
+
+$(BUILD)/leakage/%/standby.meas: $(BUILD)/leakage/%/standby.sp scripts/simulate.tcl sutau/spice.tcl
+	$(TCLSH) scripts/simulate.tcl $< $(BUILD)/run/standby/$* $(CACHE) $@
+
+$(BUILD)/leakage/%/standby.csv: $(BUILD)/leakage/%/standby.meas $(BUILD)/leakage/%/standby.plan scripts/standby.tcl $(PACKAGE)
+	$(TCLSH) scripts/standby.tcl compare $(subst /, ,$*) $< $(BUILD)/leakage/$*/standby.plan $@
+
+$(BUILD)/leakage/standby.checked: $(foreach stem,$(path_stems),$(BUILD)/leakage/$(stem)/standby.csv) scripts/standby.tcl $(PACKAGE)
+	$(TCLSH) scripts/standby.tcl check $(foreach stem,$(path_stems),$(BUILD)/leakage/$(stem)/standby.csv)
+	touch $@
+
+standby: $(BUILD)/leakage/standby.checked
+
+.SECONDARY: $(foreach stem,$(path_stems),$(foreach file,standby.sp standby.plan standby.meas,$(BUILD)/leakage/$(stem)/$(file)))
+
 # CORRELATION REPORT (make reports copies it to reports/correlation.md)
 
 $(BUILD)/report/correlation.md: $(foreach stem,$(path_stems),$(BUILD)/predict/$(stem).csv $(BUILD)/paths/$(stem)/stages.csv) \
