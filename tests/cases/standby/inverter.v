@@ -1,0 +1,8 @@
+module inverter(a, y);
+  input a;
+  output y;
+  sky130_fd_sc_hd__inv_1 only (
+    .A(a),
+    .Y(y)
+  );
+endmodule
