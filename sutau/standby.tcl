@@ -65,7 +65,7 @@ proc sutau::standby::attributes {body} {
     append outer [string range $body $from end]
     set found {}
     foreach {match name value} [regexp -all -inline {(\w+)\s*:\s*("[^"]*"|[^;"]*?)\s*;} $outer] {
-        dict set found $name [string trim $value \"]
+        dict set found $name [string trim [string trim $value] \"]
     }
     return $found
 }
