@@ -1,5 +1,6 @@
 namespace eval sutau::standby {
-    variable gmins {g16 1e-16 g17 1e-17}   ;# S, each operating point runs at both, in this order
+    # S, each operating point runs at both, in this order, as the cells' leakage decks do
+    variable gmins [list ga [lindex $sutau::deck::leakage_gmins 0] gb [lindex $sutau::deck::leakage_gmins 1]]
     variable gmin_limit 1.0                ;# %, between the supply currents of the two gmins
     variable model_limit 5.0               ;# %, state-table model against ngspice
     variable units {pW -3 nW 0 uW 3 mW 6 W 9}

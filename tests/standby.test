@@ -194,14 +194,14 @@ alterparam level_0=0
 alterparam level_1=1.8
 alterparam level_2=0
 reset
-option gmin=1e-16
+option gmin=1e-18
 op
-let most_g16 = -(i(vpwr) + i(vpb))
-print most_g16
-option gmin=1e-17
+let most_ga = -(i(vpwr) + i(vpb))
+print most_ga
+option gmin=1e-19
 op
-let most_g17 = -(i(vpwr) + i(vpb))
-print most_g17
+let most_gb = -(i(vpwr) + i(vpb))
+print most_gb
 destroy all
 * fixed1: vector 0}
 
@@ -212,7 +212,7 @@ test standby-4.2 {supplies and cells of the deck} {
 
 test standby-4.3 {a run's log gives the power of every vector at the lower gmin} {
     set names [sutau::spice::expected_names [three_deck]]
-    set values [sutau::spice::parse [case_text run.log] $names run.log]
+    set values [sutau::spice::parse [case_text run.txt] $names run.log]
     lassign [three_case] model cells
     set powers [sutau::standby::measured $values [sutau::standby::vectors $model] 1.8 run.log]
     list [llength $names] [format %.6g [dict get $powers most nw]]
@@ -220,30 +220,30 @@ test standby-4.3 {a run's log gives the power of every vector at the lower gmin}
 
 test standby-4.4 {a garbled operating-point line fails} {
     set names [sutau::spice::expected_names [three_deck]]
-    error_of {sutau::spice::parse [case_text garbled.log] $names garbled.log}
-} {garbled.log: 1 measurements failed: most_g17 (3.3482l6e-12)}
+    error_of {sutau::spice::parse [case_text garbled.txt] $names garbled.log}
+} {garbled.log: 1 measurements failed: most_gb (3.3482l6e-12)}
 
 test standby-4.5 {a missing operating point fails, naming the vector} {
-    error_of {sutau::standby::measured {least_g16 1e-12} {least 5} 1.8 run.log}
-} {run.log: no supply current of least (vector 5) at gmin 1e-17}
+    error_of {sutau::standby::measured {least_ga 1e-12} {least 5} 1.8 run.log}
+} {run.log: no supply current of least (vector 5) at gmin 1e-19}
 
 test standby-4.6 {a supply current that is not positive fails} {
-    error_of {sutau::standby::measured {least_g16 1e-12 least_g17 -1e-12} {least 5} 1.8 run.log}
-} {run.log: the supply current of least (vector 5) at gmin 1e-17 is '-1e-12', not a positive number}
+    error_of {sutau::standby::measured {least_ga 1e-12 least_gb -1e-12} {least 5} 1.8 run.log}
+} {run.log: the supply current of least (vector 5) at gmin 1e-19 is '-1e-12', not a positive number}
 
 # GMIN AND MODEL LIMITS
 
 test standby-5.1 {two gmins just within 1% pass, from above and below} {
-    list [dict get [sutau::standby::measured {least_g16 1.0099e-12 least_g17 1e-12} {least 5} 1.8 run.log] least nw] \
-        [dict get [sutau::standby::measured {least_g16 0.9901e-12 least_g17 1e-12} {least 5} 1.8 run.log] least nw]
+    list [dict get [sutau::standby::measured {least_ga 1.0099e-12 least_gb 1e-12} {least 5} 1.8 run.log] least nw] \
+        [dict get [sutau::standby::measured {least_ga 0.9901e-12 least_gb 1e-12} {least 5} 1.8 run.log] least nw]
 } {0.0018 0.0018}
 
 test standby-5.2 {two gmins just past 1% fail, naming the vector} {
-    error_of {sutau::standby::measured {least_g16 1.0101e-12 least_g17 1e-12} {least 5} 1.8 run.log}
-} {run.log: least (vector 5) draws 1.0101e-12 A at gmin 1e-16 and 1e-12 A at gmin 1e-17, 1.010% apart, past 1%}
+    error_of {sutau::standby::measured {least_ga 1.0101e-12 least_gb 1e-12} {least 5} 1.8 run.log}
+} {run.log: least (vector 5) draws 1.0101e-12 A at gmin 1e-18 and 1e-12 A at gmin 1e-19, 1.010% apart, past 1%}
 
 test standby-5.3 {two gmins just past 1% the other way fail} {
-    string match {*9.899e-13 A at gmin 1e-16*1.010% apart, past 1%} [error_of {sutau::standby::measured {least_g16 0.9899e-12 least_g17 1e-12} {least 5} 1.8 run.log}]
+    string match {*9.899e-13 A at gmin 1e-18*1.010% apart, past 1%} [error_of {sutau::standby::measured {least_ga 0.9899e-12 least_gb 1e-12} {least 5} 1.8 run.log}]
 } 1
 
 proc model_rows {model ngspice} {
