@@ -58,7 +58,7 @@ extracted_netlists = $(foreach kit,$(KITS),$(foreach cell,$(TWINS_$(kit)),$(BUIL
 # STEPS
 
 .PHONY: capstudy leakage all twins headers netlists decks simulate liberty merge effort map place paths predict report reports samples grids windows waveforms stepcheck statecheck chainstudy check test signoff clean
-all: merge leakage effort map place paths predict report
+all: merge leakage effort map place paths predict standby report
 
 twins: $(BUILD)/twins.mk
 headers: $(foreach kit,$(KITS),$(BUILD)/headers/$(kit).tcl)
@@ -294,11 +294,17 @@ standby: $(BUILD)/leakage/standby.checked
 
 # CORRELATION REPORT (make reports copies it to reports/correlation.md)
 
-$(BUILD)/report/correlation.md: $(foreach stem,$(path_stems),$(BUILD)/predict/$(stem).csv $(BUILD)/paths/$(stem)/stages.csv) \
+$(BUILD)/report/correlation.md: $(foreach stem,$(path_stems),$(BUILD)/predict/$(stem).csv $(BUILD)/paths/$(stem)/stages.csv $(BUILD)/leakage/$(stem)/standby.csv) \
 		$(libraries) $(BUILD)/effort/params.csv scripts/correlation_report.tcl $(PACKAGE)
 	$(TCLSH) scripts/correlation_report.tcl $(BUILD) $@
 
-report: $(BUILD)/report/correlation.md
+# LEAKAGE REPORT (make reports copies it to reports/leakage.md)
+
+$(BUILD)/report/leakage.md: $(BUILD)/leakage/params.csv $(foreach stem,$(path_stems),$(BUILD)/leakage/$(stem)/standby.csv) scripts/leakage_report.tcl $(PACKAGE)
+	mkdir -p $(@D)
+	$(TCLSH) scripts/leakage_report.tcl $< $(BUILD)/leakage "$(KITS)" "$(CORNERS_extracted)" $@
+
+report: $(BUILD)/report/correlation.md $(BUILD)/report/leakage.md
 
 # SIMULATION COST (make reports copies it to reports/cost.md)
 
@@ -319,9 +325,10 @@ signoffreport:
 # REPORTS (not part of CI; the generated reports committed under reports/)
 
 # The sign-off report needs make signoff to have run first
-reports: $(BUILD)/effort/effort.md $(BUILD)/report/correlation.md
+reports: $(BUILD)/effort/effort.md $(BUILD)/report/correlation.md $(BUILD)/report/leakage.md
 	cp $(BUILD)/effort/effort.md reports/effort.md
 	cp $(BUILD)/report/correlation.md reports/correlation.md
+	cp $(BUILD)/report/leakage.md reports/leakage.md
 	$(MAKE) --no-print-directory cost
 	cp $(BUILD)/report/cost.md reports/cost.md
 	$(MAKE) --no-print-directory signoffreport
@@ -436,7 +443,7 @@ defaultmap: $(BUILD)/map/default/checked
 
 # Each step is timed, so the CI budget is measured on every run. The tests
 # and the sign-off runs go on after a failure of the other, so both report.
-FLOW_STEPS := twins headers netlists decks simulate liberty merge leakage effort map defaultmap place paths predict report
+FLOW_STEPS := twins headers netlists decks simulate liberty merge leakage effort map defaultmap place paths predict standby report
 
 check:
 	@for step in $(FLOW_STEPS); do \

@@ -636,3 +636,27 @@ join it with the parts they concern.
        printed digit, and ``make stepcheck`` checks the windows at five
        points of every grid (4680 figures of 72 cells, kits, corners and
        flavours, the closest +0.359% or +0.129 ps, on commit bfd9f75).
+   * - V5
+     - high
+     - At ngspice's default gmin of 1e-12 S, 1.80 of hd inv_1's 1.92 pA
+       with A low is gmin times 1.8 V, so I_leak at 25 C would be 3.2 times
+       too high, the state factors would count junctions, and every planned
+       check would pass.
+     - Leakage decks at gmin 1e-15 with every operating point repeated at
+       1e-16, failing past 1% with the cell and vector named; a test case
+       at the floor.
+     - Covered, at lower gmins than planned. Measured on the first decks,
+       1e-15 still added 1.3% to plain hd inv_1 with A low, and 1e-16 and
+       1e-17 did not settle every state: extracted hdll nand2_1 with both
+       inputs low drew 11.73, 10.08, 9.917, 9.806 and 9.805 fA at 1e-15 to
+       1e-19, so 1e-17 against 1e-18 moved it 1.15%. The decks run every
+       vector at 1e-18 and again at 1e-19, each ``option`` set after the
+       ``reset`` that would drop it, and fail past 1% with the cell and
+       vector named (``sutau::leakage::states``; ``tests/leakage.test``
+       cases 3.2 to 3.4 just within and past 1% both ways). Case 5.1 runs
+       hd inv_1's off nfet alone at the same bias, drawn from the kit
+       netlist's own line, against the vector with A low: 0.1232 pA both,
+       within 0.01% (plain hd, 25 C). The boundary logic's standby model
+       agrees with the operating point of the whole extracted netlist
+       within 0.36% at eight vectors of both kits and corners
+       (``reports/leakage.md``).

@@ -181,6 +181,19 @@ sutau::util::main {
     }
     lappend lines {*}[sutau::report::table {corner start end "hd ngspice" "hdll ngspice" "hdll / hd" "hd STA" "hdll STA"} $rows] ""
 
+    # STANDBY
+    lappend lines "## Standby power" "" "The boundary logic's standby power in nW: the state-table model (each cell's leakage state from the mapped netlist's logic values, summed) against ngspice's operating point of the whole extracted netlist, at the least and most leaky of the 2^17 input vectors and six fixed ones (build/leakage/KIT/CORNER/standby.csv; reports/leakage.md holds the state tables)." ""
+    set rows {}
+    foreach kit $kits {
+        foreach corner $corners {
+            foreach row [sutau::paths::read_csv [file join $build leakage $kit $corner standby.csv] [sutau::standby::columns]] {
+                lappend rows [list $kit $corner [dict get $row kind] [dict get $row vector] [format %.6g [dict get $row model_nw]] \
+                    [format %.6g [dict get $row ngspice_nw]] [pct [dict get $row error_pct]]]
+            }
+        }
+    }
+    lappend lines {*}[sutau::report::table {kit corner vector number model ngspice error} $rows] ""
+
     # COVERAGE
     lappend lines "## Coverage" "" "What no simulated path exercised, by kit and corner. A pin's arc counts once its cell, pin, sense and output edge ran in some path stage." ""
     foreach kit $kits {
