@@ -17,16 +17,17 @@ A library is signed off only when the last line of its `signoff run` is `SIGNOFF
 | `make` (`all`) | the flow: libraries, effort model, boundary logic, paths, prediction, correlation report | yes |
 | `twins`, `headers`, `netlists` | which views each kit has, each kit's header, plain and extracted netlists with LVS | yes |
 | `decks`, `simulate`, `liberty`, `merge` | the ngspice decks, their runs through the cache, one Liberty a cell, the merged libraries | yes |
+| `leakage` | the standby model's I_leak and s factors in `build/leakage/params.csv`, and I_leak's rise with temperature against the pending list | yes |
 | `effort` | chain and ring decks, the fit and its checks against the pending list | yes |
 | `map`, `place` | the boundary logic mapped onto every merged library, proved equivalent and placed | yes |
 | `defaultmap` | Yosys's default script on a small unit of ours with every merged library, timed by OpenSTA | yes |
-| `paths`, `predict`, `report` | path decks against STA, the effort prediction of the same paths, `build/report/correlation.md` | yes |
+| `paths`, `predict`, `standby`, `report` | path decks against STA, the effort prediction of the same paths, the boundary logic's standby model against ngspice, `build/report/correlation.md` and `leakage.md` | yes |
 | `test` | `tclsh tests/all.tcl` | yes |
 | `signoff` | `signoff run` of the four configurations, each log in `build/signoff-NAME.txt` | yes |
 | `check` | what `.ci/run` calls: the flow steps timed one by one, `test`, `signoff`, then `scripts/pending.tcl` | yes |
 | `cost` | sums ngspice's transient figures into `build/report/cost.md` | no |
 | `signoffreport` | `build/report/signoff.md` from the runs that `make signoff` left | no |
-| `reports` | copies the effort, correlation, cost and sign-off reports to `reports/`, after `make signoff` | no |
+| `reports` | copies the effort, correlation, leakage, cost and sign-off reports to `reports/`, after `make signoff` | no |
 | `samples` | copies the four extracted libraries to `lib/` | no |
 | `grids`, `windows`, `waveforms` | write `templates/grids.tcl`, `templates/windows.tcl` and `templates/waveforms.tcl` | no |
 | `stepcheck`, `statecheck`, `chainstudy`, `capstudy` | the studies behind the step cap, the side-state pruning, the chain length and the capacitance definition | no |
@@ -39,9 +40,11 @@ A library is signed off only when the last line of its `signoff run` is `SIGNOFF
 | `build/lib/extracted/KIT/sutau_sky130_fd_sc_KIT__CORNER.lib` | merged library, extracted netlists (CORNER `tt_025C_1v80` or `tt_060C_1v80`) |
 | `build/lib/plain/KIT/sutau_plain_sky130_fd_sc_KIT__tt_025C_1v80.lib` | merged library, plain netlists |
 | `lib/sutau_sky130_fd_sc_KIT__CORNER.lib` | committed copies of the extracted libraries; the sign-off runs check that a rebuild gives the same tables |
-| `build/lib/FLAVOUR/KIT/CORNER/CELL.lib`, `CELL.capacitance.csv` | one cell's library and every pin capacitance we measured |
+| `build/lib/FLAVOUR/KIT/CORNER/CELL.lib`, `CELL.capacitance.csv`, `CELL.leakage.csv` | one cell's library, every pin capacitance we measured, and the supply currents and power of every input vector |
 | `build/netlists/extracted/KIT/sky130_fd_sc_KIT__CELL.spice` | an extracted cell that matches the kit schematic (LVS log in `build/lvs/KIT/CELL.log`) |
-| `build/decks/FLAVOUR/KIT/CORNER/CELL.probe.sp`, `CELL.sp`, `CELL.capacitance.sp` | probe, arc and capacitance decks of one cell |
+| `build/decks/FLAVOUR/KIT/CORNER/CELL.probe.sp`, `CELL.sp`, `CELL.capacitance.sp`, `CELL.leakage.sp` | probe, arc, capacitance and leakage decks of one cell |
+| `build/leakage/params.csv` | the standby model: every cell and vector's power with n, I_leak of its kit and corner, and s |
+| `build/leakage/KIT/CORNER/standby.csv` | the boundary logic's least and most leaky vectors and six fixed ones: the state-table model against ngspice |
 | `build/effort/params.csv`, `ring.csv` | g and alpha of every arc and edge with tau and p_inv, and the ring check |
 | `build/map/FLAVOUR/KIT/CORNER/boundary.v`, `.stat`, `.proof` | the mapped boundary logic, its cell count and area, its equivalence proof |
 | `build/place/FLAVOUR/KIT/CORNER/boundary.spef`, `.sdf`, `.read` | wire parasitics, the SDF, and the net count and wire capacitance once OpenSTA read both cleanly |
@@ -65,6 +68,10 @@ Each pin runs in every side state under which the output follows it, and the arc
 
 An inv_1 of the same kit drives the pin through a 0 V source at the grid's middle slew and load, in every side state. Liberty gets the delay-equivalent values: the capacitors that give that inv_1 the pin's 50% delay, reproduced within 1% by one more run. The charge drawn between the slew thresholds and over the full swing is measured from an ideal ramp and through the 0 V source, the two full-swing charges must agree within 3%, and all of them go to `CELL.capacitance.csv`. `SUTAU_CAPACITANCE` (delay, window or full) picks the definition Liberty gets, for `make capstudy`, which builds the extracted flavour with each and compares the interface paths; the delay-equivalent values stay, since the other two put path stages past their bounds (`reports/capacitance.md`, design review B21).
 
+### Leakage
+
+The leakage deck of a cell sets every input vector in turn with `alterparam`, and after each `reset` sets gmin to 1e-18 S and runs an operating point, then again at 1e-19 S; the reset restores the deck's own options, so gmin follows it. The supply current is that of VPWR and VPB, and a vector whose current moves by more than 1% between the two gmins, draws no positive current, or leaves the output off the level of the cell's function fails with the cell and vector named (design review V5). Each vector becomes a `leakage_power` group with its `when`, `related_pg_pin : "VPWR"` and its power in the header's `leakage_power_unit`, and `cell_leakage_power` is the mean over the vectors. The paper's standby model P = n s I_leak VDD takes I_leak per kit and corner as inv_1's mean supply current over its two vectors. The boundary logic's standby power is summed over the mapped netlist's logic values at every one of its 2^17 input vectors, and ngspice runs the whole extracted netlist at the least and most leaky vectors and six fixed ones, each within 5% of the model.
+
 ### Chains
 
 Each arc is chained with three stages before the measured one and one after, each stage driving one next stage and h - 1 copies of the same pin, at fanouts 1 to 6 and 8. The copies are one copy behind a 0 V source and a current-controlled source drawing h - 2 times its current. Side inputs stand in the state whose own table is slowest at the chain's slew and load, as in the path decks. tau and p_inv come from the inv_1 chains, g and alpha from each arc's own line through fanouts 1, 2, 4 and 8, and fanouts 3, 5 and 6 carry every reported error. A five-stage inv_1 ring at fanout 1 must have a period within 5% of 10 tau (1 + p_inv).
@@ -83,13 +90,14 @@ Each arc is chained with three stages before the measured one and one after, eac
 
 ## Where each figure lives
 
-Figures are in the generated reports under `reports/`, each naming the run it came from. `make reports` copies the first four from `build/`, and the others are written in place. Findings and the one-off runs behind them are in `doc/design_review.rst`.
+Figures are in the generated reports under `reports/`, each naming the run it came from. `make reports` copies the first five from `build/`, and the others are written in place. Findings and the one-off runs behind them are in `doc/design_review.rst`.
 
 | report | holds | written by |
 |---|---|---|
 | `signoff.md` | verdict and last line of every configuration, kit medians, worst arcs on and between grid points, spec figures, open items | `make signoffreport` |
 | `effort.md` | tau, p_inv, the ring check and every class's worst held-out error | `make effort` |
-| `correlation.md` | every path with STA, dcalc sum, effort model and ngspice, error histograms, hd against hdll, coverage | `make report` |
+| `correlation.md` | every path with STA, dcalc sum, effort model and ngspice, the effort graph per output, error histograms, hd against hdll, the standby comparison, coverage | `make report` |
+| `leakage.md` | I_leak per kit and corner, every cell and vector's power and s, hd against hdll, the standby vectors against ngspice | `make report` |
 | `cost.md` | ngspice transient time, timepoints and rejected points of every deck | `make cost` |
 | `statecheck.md` | the pruned tables against tables of all side states | `make statecheck` |
 | `stepcheck.md` | every figure at five grid points against a settled step, with cheaper caps beside | `make stepcheck` |
