@@ -57,13 +57,19 @@ proc sutau::util::arguments {names} {
 }
 
 # Accuracy gates: the kit median, the arcs on and between grid points, and
-# the path and stage bounds, which are spec rows. None may be pending.
+# the path and stage bounds, which are spec rows. None may be pending. The
+# arcs check also compares each leakage state within a factor, which is no
+# timing arc: an item CELL/CORNER/leakage/WHEN may stand on the list.
 proc sutau::util::accuracy_gate {key} {
     set parts [split $key :]
     if {[llength $parts] < 2} {
         return 0
     }
     set check [lindex $parts 1]
+    set item [split [join [lrange $parts 2 end] :] /]
+    if {$check eq "arcs" && [llength $item] == 4 && [lindex $item 2] eq "leakage" && [lindex $item 3] ni {"" "*"}} {
+        return 0
+    }
     if {$check in {arcs reference spec}} {
         return 1
     }

@@ -11,13 +11,13 @@ proc pending_check {path} {
 
 # ACCURACY GATES
 
-test pending-1.1 {arcs, the kit median and spec rows are accuracy gates} {
-    lmap key {hd_plain:arcs hd:reference:tt_025C_1v80 hd:spec:path_error sutau:paths:stage_error_pct} {sutau::util::accuracy_gate $key}
-} {1 1 1 1}
+test pending-1.1 {arcs, the kit median and spec rows are accuracy gates, a cell's whole leakage too} {
+    lmap key {hd_plain:arcs hd:reference:tt_025C_1v80 hd:spec:path_error sutau:paths:stage_error_pct hd:arcs:sky130_fd_sc_hd__nand3_1/tt_025C_1v80/delay/A-Y/fall hd:arcs:sky130_fd_sc_hd__nand3_1/tt_025C_1v80/leakage hd:arcs:sky130_fd_sc_hd__nand3_1/tt_025C_1v80/leakage/*} {sutau::util::accuracy_gate $key}
+} {1 1 1 1 1 1 1}
 
-test pending-1.2 {parts not built yet and leaving a cell out are not} {
-    lmap key {sutau:effort:model hd_plain:liberty:sky130_fd_sc_hd__inv_2/tt_025C_1v80/present sutau:later:tt_125C single} {sutau::util::accuracy_gate $key}
-} {0 0 0 0}
+test pending-1.2 {parts not built yet, leaving a cell out and one leakage state are not} {
+    lmap key {sutau:effort:model hd_plain:liberty:sky130_fd_sc_hd__inv_2/tt_025C_1v80/present sutau:later:tt_125C single hd:arcs:sky130_fd_sc_hd__nand3_1/tt_025C_1v80/leakage/!A&!B&!C} {sutau::util::accuracy_gate $key}
+} {0 0 0 0 0}
 
 # THE LIST
 
