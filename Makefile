@@ -10,7 +10,6 @@ export SIM_PREFIX
 
 KITS := hd hdll
 TWINS := inv_1 inv_2 inv_4 inv_8 buf_1 nand2_1 nor2_1 nand3_1 o22ai_1 a21oi_1 mux2i_1 xnor2_1
-CELLS := $(TWINS)
 CORNERS_plain := tt_025C_1v80
 CORNERS_extracted := tt_025C_1v80 tt_060C_1v80
 FLAVOURS := plain extracted
@@ -20,6 +19,26 @@ BUILD := build
 # Study builds keep their own tree and share the main tree's cache
 CACHE := $(BUILD)/cache
 
+# SCOPES
+
+# make builds the full scope, every twin of every kit, corner and flavour.
+# make check builds the CI scope unless SCOPE=full is given: the extracted
+# flavour whole, and the plain flavour on inv_1, nand2_1, a21oi_1, mux2i_1
+# and xnor2_1, one cell of every arc type and the cells of both plain
+# faults. These lists are the scopes' only definition.
+PLAIN_CI_CELLS := inv_1 nand2_1 a21oi_1 mux2i_1 xnor2_1
+ifeq ($(origin SCOPE),undefined)
+CHECK_SCOPE := ci
+SCOPE := full
+else
+CHECK_SCOPE := $(SCOPE)
+endif
+ifeq ($(filter $(SCOPE),ci full),)
+$(error SCOPE is ci or full, not '$(SCOPE)')
+endif
+CELLS_extracted := $(TWINS)
+CELLS_plain := $(if $(filter ci,$(SCOPE)),$(PLAIN_CI_CELLS),$(TWINS))
+
 # CELLS OF EACH KIT
 
 # The twins step writes which cells each kit has; make reads it back.
@@ -28,14 +47,23 @@ $(BUILD)/twins.mk: scripts/twins.tcl $(PACKAGE) signoff/pending
 
 include $(BUILD)/twins.mk
 
-cells_of = $(filter $(CELLS),$(TWINS_$(1)))
+# Cells of a flavour and kit in the scope
+cells_of = $(filter $(CELLS_$(1)),$(TWINS_$(2)))
 
 # A cell whose model misses a sign-off check is characterised but left out
 # of the merged library, and stands on signoff/pending as
 # CONFIG:liberty:sky130_fd_sc_KIT__CELL/CORNER/present.
 config_of = $(2)$(if $(filter plain,$(1)),_plain)
 left_out = $(shell sed -n 's|^$(call config_of,$(1),$(2)):liberty:sky130_fd_sc_$(2)__\([a-z0-9_]*\)/$(3)/present .*|\1|p' signoff/pending)
-merged_cells = $(filter-out $(call left_out,$(1),$(2),$(3)),$(call cells_of,$(2)))
+merged_cells = $(filter-out $(call left_out,$(1),$(2),$(3)),$(call cells_of,$(1),$(2)))
+
+# Each merged library's cells in this scope, in a file rewritten only when
+# they change, so that a library of the other scope is merged again
+$(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),$(shell \
+  mkdir -p $(BUILD)/lib/$(flavour)/$(kit)/$(corner) && echo "$(call cells_of,$(flavour),$(kit))" | cmp -s - $(BUILD)/lib/$(flavour)/$(kit)/$(corner)/cells \
+  || echo "$(call cells_of,$(flavour),$(kit))" > $(BUILD)/lib/$(flavour)/$(kit)/$(corner)/cells))))
+
+cells_files = $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),$(BUILD)/lib/$(flavour)/$(kit)/$(corner)/cells)))
 
 # NAMES
 
@@ -49,7 +77,7 @@ header_of = $(BUILD)/headers/$(call word_of,2,$(1)).tcl
 driver_of = $(BUILD)/netlists/$(call word_of,1,$(1))/$(call word_of,2,$(1))/$(call netlist_name,$(call word_of,1,$(1)),$(call word_of,2,$(1)),inv_1).spice
 library_of = $(BUILD)/lib/$(1)/$(2)/sutau_$(if $(filter extracted,$(1)),,$(1)_)sky130_fd_sc_$(2)__$(3).lib
 
-stems = $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),$(foreach cell,$(call cells_of,$(kit)),$(flavour)/$(kit)/$(corner)/$(cell)))))
+stems = $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),$(foreach cell,$(call cells_of,$(flavour),$(kit)),$(flavour)/$(kit)/$(corner)/$(cell)))))
 libraries = $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),$(call library_of,$(flavour),$(kit),$(corner)))))
 
 # Every twin is extracted and compared with its schematic, characterised or not
@@ -121,7 +149,7 @@ $(BUILD)/lib/%.lib: $(BUILD)/meas/%.probe.meas $(BUILD)/meas/%.meas $(BUILD)/mea
 	$(TCLSH) scripts/liberty.tcl $(subst /, ,$*) $< $(BUILD)/meas/$*.meas $(BUILD)/meas/$*.capacitance.meas $(BUILD)/meas/$*.leakage.meas $(call header_of,$*) $@
 
 define merged
-$(call library_of,$(1),$(2),$(3)): $(foreach cell,$(call cells_of,$(2)),$(BUILD)/lib/$(1)/$(2)/$(3)/$(cell).lib) $(BUILD)/headers/$(2).tcl templates/grids.tcl templates/waveforms.tcl scripts/merge.tcl signoff/pending $(PACKAGE)
+$(call library_of,$(1),$(2),$(3)): $(foreach cell,$(call cells_of,$(1),$(2)),$(BUILD)/lib/$(1)/$(2)/$(3)/$(cell).lib) $(BUILD)/lib/$(1)/$(2)/$(3)/cells $(BUILD)/headers/$(2).tcl templates/grids.tcl templates/waveforms.tcl scripts/merge.tcl signoff/pending $(PACKAGE)
 	$(TCLSH) scripts/merge.tcl $(1) $(2) $(3) $(BUILD)/headers/$(2).tcl $$@ $(foreach cell,$(call merged_cells,$(1),$(2),$(3)),$(BUILD)/lib/$(1)/$(2)/$(3)/$(cell).lib)
 endef
 $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),$(eval $(call merged,$(flavour),$(kit),$(corner))))))
@@ -149,17 +177,17 @@ leakage: $(BUILD)/leakage/checked
 # and corner.
 EFFORT_CORNERS := $(CORNERS_extracted)
 effort_stems = $(foreach kit,$(KITS),$(foreach corner,$(EFFORT_CORNERS),$(kit)/$(corner)))
-effort_measurements = $(foreach stem,$(effort_stems),$(foreach cell,$(call cells_of,$(firstword $(subst /, ,$(stem)))),$(BUILD)/effort/$(stem)/$(cell).chains.meas) $(BUILD)/effort/$(stem)/ring.meas)
+effort_measurements = $(foreach stem,$(effort_stems),$(foreach cell,$(call cells_of,extracted,$(firstword $(subst /, ,$(stem)))),$(BUILD)/effort/$(stem)/$(cell).chains.meas) $(BUILD)/effort/$(stem)/ring.meas)
 
 $(BUILD)/effort/%/cells: $(BUILD)/twins.mk
 	mkdir -p $(@D)
-	echo "$(call cells_of,$*)" > $@
+	echo "$(call cells_of,extracted,$*)" > $@
 
 define chain_deck
 $(BUILD)/effort/$(1)/$(2)/$(3).chains.sp: $(BUILD)/meas/extracted/$(1)/$(2)/$(3).meas $(BUILD)/meas/extracted/$(1)/$(2)/$(3).capacitance.meas $(BUILD)/netlists/extracted/$(1)/$(call netlist_name,extracted,$(1),$(3)).spice $(BUILD)/headers/$(1).tcl templates/chain.sp templates/grids.tcl scripts/effort_deck.tcl $(PACKAGE)
 	$(TCLSH) scripts/effort_deck.tcl chains $(1) $(2) $(3) $(BUILD)/headers/$(1).tcl $(BUILD) $$@
 endef
-$(foreach kit,$(KITS),$(foreach corner,$(EFFORT_CORNERS),$(foreach cell,$(call cells_of,$(kit)),$(eval $(call chain_deck,$(kit),$(corner),$(cell))))))
+$(foreach kit,$(KITS),$(foreach corner,$(EFFORT_CORNERS),$(foreach cell,$(call cells_of,extracted,$(kit)),$(eval $(call chain_deck,$(kit),$(corner),$(cell))))))
 
 $(BUILD)/effort/%/ring.sp: $$(BUILD)/meas/extracted/$$*/inv_1.meas $$(BUILD)/meas/extracted/$$*/inv_1.capacitance.meas $$(BUILD)/headers/$$(firstword $$(subst /, ,$$*)).tcl templates/ring.sp templates/grids.tcl scripts/effort_deck.tcl $(PACKAGE)
 	$(TCLSH) scripts/effort_deck.tcl ring $(subst /, ,$*) $(BUILD)/headers/$(firstword $(subst /, ,$*)).tcl $(BUILD) $@
@@ -272,7 +300,7 @@ predict: $(foreach stem,$(path_stems),$(BUILD)/predict/$(stem).csv)
 # ngspice runs the whole extracted netlist at the least and most leaky
 # vectors and six fixed ones. Stems are the path stems.
 .PHONY: standby
-standby_netlists = $(foreach cell,$(call cells_of,$(1)),$(BUILD)/netlists/extracted/$(1)/$(call netlist_name,extracted,$(1),$(cell)).spice)
+standby_netlists = $(foreach cell,$(call cells_of,extracted,$(1)),$(BUILD)/netlists/extracted/$(1)/$(call netlist_name,extracted,$(1),$(cell)).spice)
 
 $(BUILD)/leakage/%/standby.sp $(BUILD)/leakage/%/standby.plan: $$(call library_of,extracted,$$(call word_of,1,$$*),$$(call word_of,2,$$*)) \
 		$(BUILD)/map/extracted/%/boundary.v $$(call standby_netlists,$$(call word_of,1,$$*)) scripts/standby.tcl $(PACKAGE)
@@ -320,7 +348,7 @@ cost:
 # Reads the runs that make signoff left under build/ and runs none itself
 .PHONY: signoffreport
 signoffreport:
-	$(TCLSH) scripts/signoff_report.tcl $(BUILD)/report/signoff.md $(BUILD) hd hdll hd_plain hdll_plain
+	$(TCLSH) scripts/signoff_report.tcl -D scope=$(SCOPE) $(BUILD)/report/signoff.md $(BUILD) hd hdll hd_plain hdll_plain
 
 # REPORTS (not part of CI; the generated reports committed under reports/)
 
@@ -399,7 +427,7 @@ $(BUILD)/statecheck/%.csv: $(BUILD)/meas/%.probe.meas $(BUILD)/meas/%.meas $(arc
 # another worktree's build; decks, cache and times stay under our own.
 CHAINSTUDY_BASE ?= $(BUILD)
 chainstudy:
-	$(TCLSH) scripts/chainstudy.tcl $(CHAINSTUDY_BASE) $(BUILD)/chainstudy "$(EFFORT_CORNERS)" $(foreach kit,$(KITS),$(addprefix $(kit)/,$(call cells_of,$(kit))))
+	$(TCLSH) scripts/chainstudy.tcl $(CHAINSTUDY_BASE) $(BUILD)/chainstudy "$(EFFORT_CORNERS)" $(foreach kit,$(KITS),$(addprefix $(kit)/,$(call cells_of,extracted,$(kit))))
 
 # CAPACITANCE DEFINITION STUDY (not part of CI; writes reports/capacitance.md)
 
@@ -424,19 +452,26 @@ SIGNOFF_CONFIGS := $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),signoff/$
 test: all
 	$(TCLSH) tests/all.tcl
 
+# The plain configurations hold the cells of the scope
 signoff: all
 	status=0; for config in $(SIGNOFF_CONFIGS); do \
-	  signoff run $$config > $(BUILD)/signoff-$$(basename $$config .toml).txt 2>&1 || status=1; \
+	  variant=$$(case $$config in *_plain.toml) echo "-D scope=$(SCOPE)";; esac); \
+	  signoff run $$config $$variant > $(BUILD)/signoff-$$(basename $$config .toml).txt 2>&1 || status=1; \
 	  tail -n 1 $(BUILD)/signoff-$$(basename $$config .toml).txt; \
 	done; exit $$status
 
 # Every merged library takes Yosys's default script on a small unit of our
 # own, and OpenSTA times the result. A library that fails stands on
 # signoff/pending as sutau:map:default:CONFIG/CORNER.
+# The test is of the libraries as delivered, so a flavour sampled in this
+# scope (the plain one in CI) takes it in the full scope only.
 DEFAULT_UNIT := tests/cases/map/alu4
+whole_flavours = $(foreach flavour,$(FLAVOURS),$(if $(filter-out $(CELLS_$(flavour)),$(TWINS)),,$(flavour)))
+delivered_libraries = $(foreach flavour,$(whole_flavours),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),$(call library_of,$(flavour),$(kit),$(corner)))))
 .PHONY: defaultmap
-$(BUILD)/map/default/checked: $(libraries) $(DEFAULT_UNIT).v $(DEFAULT_UNIT).sdc scripts/default_map.tcl scripts/default_time.tcl scripts/default_mapping.tcl signoff/pending $(PACKAGE)
-	$(TCLSH) scripts/default_mapping.tcl $(DEFAULT_UNIT).v alu4 $(DEFAULT_UNIT).sdc signoff/pending $(@D) $(libraries)
+$(BUILD)/map/default/checked: $(delivered_libraries) $(DEFAULT_UNIT).v $(DEFAULT_UNIT).sdc scripts/default_map.tcl scripts/default_time.tcl scripts/default_mapping.tcl signoff/pending $(cells_files) $(PACKAGE)
+	@echo "default mapping of the $(strip $(whole_flavours)) libraries, whole in the $(SCOPE) scope"
+	$(TCLSH) scripts/default_mapping.tcl $(DEFAULT_UNIT).v alu4 $(DEFAULT_UNIT).sdc signoff/pending $(@D) $(delivered_libraries)
 	touch $@
 
 defaultmap: $(BUILD)/map/default/checked
@@ -446,16 +481,17 @@ defaultmap: $(BUILD)/map/default/checked
 FLOW_STEPS := twins headers netlists decks simulate liberty merge leakage effort map defaultmap place paths predict standby report
 
 check:
+	@echo "make check, scope $(CHECK_SCOPE)"
 	@for step in $(FLOW_STEPS); do \
 	  started=$$(date +%s); \
-	  $(MAKE) --no-print-directory $$step || { echo "make $$step failed"; exit 1; }; \
+	  $(MAKE) --no-print-directory SCOPE=$(CHECK_SCOPE) $$step || { echo "make $$step failed"; exit 1; }; \
 	  echo "make $$step: $$(( $$(date +%s) - started )) s"; \
 	done
-	@$(MAKE) --no-print-directory --question all || { echo "a second make would run steps again"; exit 1; }
+	@$(MAKE) --no-print-directory --question SCOPE=$(CHECK_SCOPE) all || { echo "a second make would run steps again"; exit 1; }
 	@echo "make all again: nothing to run"
 	@status=0; for step in test signoff; do \
 	  started=$$(date +%s); \
-	  $(MAKE) --no-print-directory $$step || { echo "make $$step failed"; status=1; }; \
+	  $(MAKE) --no-print-directory SCOPE=$(CHECK_SCOPE) $$step || { echo "make $$step failed"; status=1; }; \
 	  echo "make $$step: $$(( $$(date +%s) - started )) s"; \
 	done; \
 	$(TCLSH) scripts/pending.tcl signoff/pending || status=1; \

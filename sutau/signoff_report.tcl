@@ -4,11 +4,53 @@ namespace eval sutau::signoff {}
 
 # Corners, cells and netlists of a sign-off configuration. Only the keys
 # the report needs are read, each from a line of its own.
+namespace eval sutau::signoff {
+    variable variables {}                ;# the -D values of the sign-off run, over each file's [vars]
+}
+
+# The cells of a configuration may come from an included file whose path
+# holds a variable, as the plain configurations' scopes do
 proc sutau::signoff::configuration {path} {
+    variable variables
     set table {}
     set corners {}
     set cells {}
     set netlist ""
+    set includes {}
+    set values {}
+    foreach line [split [sutau::util::read_file $path] \n] {
+        if {[regexp {^\s*include\s*=\s*(.*)$} $line -> value]} {
+            foreach {- included} [regexp -all -inline {"([^"]+)"} $value] {
+                lappend includes $included
+            }
+        }
+        if {[regexp {^\s*\[vars\]\s*$} $line]} {
+            set table vars
+        } elseif {[regexp {^\s*\[} $line]} {
+            set table {}
+        } elseif {$table eq "vars" && [regexp {^\s*(\w+)\s*=\s*"([^"]*)"\s*$} $line -> name value]} {
+            dict set values $name $value
+        }
+    }
+    set values [dict merge $values $variables]
+    set table {}
+    set root [file dirname [file dirname [file normalize $path]]]
+    foreach included $includes {
+        dict for {name value} $values {
+            set included [string map [list \$$name $value] $included]
+        }
+        if {[string first \$ $included] >= 0} {
+            error "$path: include $included names a variable without a value"
+        }
+        set included_path [file join $root $included]
+        foreach line [split [sutau::util::read_file $included_path] \n] {
+            if {[regexp {^\s*cells\s*=\s*(\[.*\])\s*$} $line -> value]} {
+                foreach {- cell} [regexp -all -inline {"([^"]+)"} $value] {
+                    lappend cells $cell
+                }
+            }
+        }
+    }
     foreach line [split [sutau::util::read_file $path] \n] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} {

@@ -33,6 +33,24 @@ test signoff_report-1.4 {a cell list over two lines fails} -body {
     sutau::signoff::configuration [file join $cases signoff wrapped.toml]
 } -returnCodes error -match glob -result {*wrapped.toml: cells must be listed on one line}
 
+test signoff_report-1.5 {the cells of an included file named by a variable, its own value} {
+    dict get [sutau::signoff::configuration [file join $cases signoff scoped.toml]] cells
+} {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1}
+
+test signoff_report-1.6 {the cells of an included file named by a variable, the run's value} -body {
+    set sutau::signoff::variables {scope ci}
+    dict get [sutau::signoff::configuration [file join $cases signoff scoped.toml]] cells
+} -cleanup {
+    set sutau::signoff::variables {}
+} -result {sky130_fd_sc_hd__inv_1}
+
+test signoff_report-1.7 {an included file that is missing fails} -body {
+    set sutau::signoff::variables {scope nightly}
+    sutau::signoff::configuration [file join $cases signoff scoped.toml]
+} -cleanup {
+    set sutau::signoff::variables {}
+} -returnCodes error -match glob -result {cannot read */signoff/scoped.nightly.toml}
+
 # REPORT.JSON
 
 test signoff_report-2.1 {a garbled report.json fails} -body {
