@@ -421,6 +421,35 @@ capstudy: $(foreach definition,$(CAPACITANCE_DEFINITIONS),$(BUILD)/capstudy/$(de
 
 SIGNOFF_CONFIGS := $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),signoff/$(kit)$(if $(filter plain,$(flavour)),_plain).toml))
 
+# FULL-SCOPE MANIFEST
+
+# make manifest records a full-scope run in signoff/full.manifest, and make
+# manifestcheck compares every full-scope deck that needs no simulation with
+# it. Decks of stems outside the scope are written under build/manifest,
+# where no other rule reads them.
+MANIFEST := signoff/full.manifest
+manifest_scope := $(stems)
+manifest_stems = $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),$(foreach cell,$(TWINS_$(kit)),$(flavour)/$(kit)/$(corner)/$(cell)))))
+manifest_deck = $(if $(filter $(1),$(manifest_scope)),$(BUILD)/decks,$(BUILD)/manifest/decks)/$(1).$(2).sp
+manifest_decks := $(foreach stem,$(manifest_stems),$(foreach kind,probe capacitance leakage,$(call manifest_deck,$(stem),$(kind))))
+
+$(BUILD)/manifest/decks/%.probe.sp: $(arc_inputs)
+	$(TCLSH) scripts/deck.tcl probe $(subst /, ,$*) $(call netlist_of,$*) $(call header_of,$*) $@
+
+$(BUILD)/manifest/decks/%.capacitance.sp: $$(call netlist_of,$$*) $$(call driver_of,$$*) $$(call header_of,$$*) templates/capacitance.sp templates/grids.tcl scripts/deck.tcl $(PACKAGE)
+	$(TCLSH) scripts/deck.tcl capacitance $(subst /, ,$*) $(call netlist_of,$*) $(call driver_of,$*) $(call header_of,$*) $@
+
+$(BUILD)/manifest/decks/%.leakage.sp: $$(call netlist_of,$$*) templates/leakage.sp scripts/deck.tcl $(PACKAGE)
+	$(TCLSH) scripts/deck.tcl leakage $(subst /, ,$*) $(call netlist_of,$*) $@
+
+.PHONY: manifest manifestcheck
+manifest: $(manifest_decks)
+	$(MAKE) --no-print-directory --question all || { echo "make all would run steps again, so the build is no full-scope run"; exit 1; }
+	@$(TCLSH) scripts/manifest.tcl write $(MANIFEST) $(BUILD) "$(SIGNOFF_CONFIGS)" "$(stems)" "$(libraries)" $(manifest_decks)
+
+manifestcheck: $(manifest_decks)
+	@$(TCLSH) scripts/manifest.tcl check $(MANIFEST) "$(stems)" $(manifest_decks)
+
 test: all
 	$(TCLSH) tests/all.tcl
 

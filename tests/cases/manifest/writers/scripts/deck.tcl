@@ -1,0 +1,1 @@
+puts "arc deck"

@@ -1,0 +1,1 @@
+* ${cell} ${pin} arc, ${corner}
