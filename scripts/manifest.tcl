@@ -37,9 +37,9 @@ sutau::util::main {
                 set count [llength $failures]
                 error "$manifest: $count [expr {$count == 1 ? "record differs" : "records differ"}], so a full-scope run and make manifest must write it again:\n[join $failures \n]"
             }
-            set summary "$manifest: [dict size $keys] full-scope decks and [dict size $hashes] writer files match commit [string range [dict get $recorded commit] 0 6]"
+            set summary "$manifest: commit [string range [dict get $recorded commit] 0 6] matches [dict size $keys] full-scope decks and [dict size $hashes] writer files"
             if {[llength $notes]} {
-                append summary ", and [llength $notes] more that differ are simulated in this scope"
+                append summary " but for [llength $notes] inside this scope, which it simulates"
             }
             puts $summary
         }

@@ -5,8 +5,8 @@ namespace eval sutau::manifest {
     # Arc, chain, ring and path decks are written from simulated tables, so
     # CI cannot write them to compare keys. Every repository file that the
     # Makefile rules and code read to write them is hashed instead. The
-    # netlists, headers and models they include are keyed already through
-    # the probe decks. sutau/sutau.tcl only sources the parts, and the
+    # netlists and models that they include are keyed through the probe
+    # decks already. sutau/sutau.tcl only sources the parts, and the
     # Makefile's arguments (PATH_LIMIT, EFFORT_CORNERS) are not hashed.
     variable writers {}
 

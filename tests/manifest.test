@@ -304,9 +304,19 @@ test manifest-7.1 {the check prints one line when it passes} -body {
     sutau::util::write_atomic $manifest [sutau::manifest::text case $commit $verdicts $keys \
         [sutau::manifest::hashes $sutau::root $sutau::manifest::writers]]
     exec [info nameofexecutable] [file join $sutau::root scripts manifest.tcl] check $manifest $ci_scope {*}[decks_of $folder]
-} -match glob -result {*full.manifest: 4 full-scope decks and 31 writer files match commit 4fdc414}
+} -match glob -result {*full.manifest: commit 4fdc414 matches 4 full-scope decks and 31 writer files}
 
-test manifest-7.2 {the check fails naming the deck outside the scope that changed} -body {
+test manifest-7.2 {a deck inside the scope that changed is counted in the line} -body {
+    set folder [fresh script_inside]
+    set keys [sutau::manifest::keys [decks_of $folder]]
+    set manifest [file join $folder full.manifest]
+    sutau::util::write_atomic $manifest [sutau::manifest::text case $commit $verdicts $keys \
+        [sutau::manifest::hashes $sutau::root $sutau::manifest::writers]]
+    edit [file join $folder netlists nand2_1.spice] 20k 21k
+    exec [info nameofexecutable] [file join $sutau::root scripts manifest.tcl] check $manifest $ci_scope {*}[decks_of $folder]
+} -match glob -result {*full.manifest: commit 4fdc414 matches 4 full-scope decks and 31 writer files but for 1 inside this scope, which it simulates}
+
+test manifest-7.3 {the check fails naming the deck outside the scope that changed} -body {
     set folder [fresh script_fail]
     set keys [sutau::manifest::keys [decks_of $folder]]
     set manifest [file join $folder full.manifest]
@@ -317,7 +327,7 @@ test manifest-7.2 {the check fails naming the deck outside the scope that change
 } -returnCodes error -match glob -result {manifest.tcl: *full.manifest: 1 record differs, so a full-scope run and make manifest must write it again:
 deck plain/hdll/tt_025C_1v80/o22ai_1.capacitance differs from the manifest}
 
-test manifest-7.3 {writing a manifest outside the full scope fails} -body {
+test manifest-7.4 {writing a manifest outside the full scope fails} -body {
     set folder [fresh script_scope]
     exec [info nameofexecutable] [file join $sutau::root scripts manifest.tcl] write [file join $folder full.manifest] \
         [file join $cases runs] signoff/hd.toml $ci_scope {} {*}[decks_of $folder]
