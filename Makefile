@@ -507,7 +507,7 @@ defaultmap: $(BUILD)/map/default/checked
 
 # Each step is timed, so the CI budget is measured on every run. The tests
 # and the sign-off runs go on after a failure of the other, so both report.
-FLOW_STEPS := twins headers netlists decks simulate liberty merge leakage effort map defaultmap place paths predict standby report
+FLOW_STEPS := twins headers netlists decks manifestcheck simulate liberty merge leakage effort map defaultmap place paths predict standby report
 
 check:
 	@echo "make check, scope $(CHECK_SCOPE)"

@@ -10,6 +10,12 @@ The flow needs `tclsh` 8.6 with tcllib, GNU make, ngspice, Magic, Netgen, Yosys,
 
 A library is signed off only when the last line of its `signoff run` is `SIGNOFF PASS`. The last line names the verdict, the configuration and the checks that passed, stand open or had nothing to judge. `SIGNOFF OPEN ... (not signed off)` means that every item that failed stands on `signoff/pending`, and it is not a sign-off. `SIGNOFF FAIL` and `SIGNOFF ERROR` end with exit status 1 and 2. On the runs of commit bfd9f75, `signoff/hd.toml`, `hd_plain.toml` and `hdll_plain.toml` end in SIGNOFF PASS and `signoff/hdll.toml` in SIGNOFF OPEN, because buf_1 is left out of the extracted hdll libraries.
 
+## Scopes
+
+`make` and `make check SCOPE=full` build the full scope: every twin of both kits in every corner and flavour. `make check`, the test command that `.ci/run` calls, builds the CI scope: the extracted libraries whole, with effort, paths, prediction, standby and every planted fault, and the plain libraries on inv_1, nand2_1, a21oi_1, mux2i_1 and xnor2_1 of each kit (one cell of every arc type, with the cells of both plain faults). The lists are in the Makefile by name. The plain sign-off configurations take their cells from `signoff/KIT_plain.ci.toml` or `signoff/KIT_plain.full.toml` (`signoff run signoff/hd_plain.toml -D scope=ci`), and both variants read the same limits and the same pending rows. A sampled library maps the small design of its own cells (`designs/sample/`), whose interface paths are its timed-path gate. Yosys's default script is tried on the libraries whole in the scope, so on the plain ones in the full scope only.
+
+`signoff/full.manifest` records the last full-scope run: its commit, each configuration's last line, the cache key of every full-scope probe, capacitance and leakage deck, and the SHA-256 of every file that writes arc, chain and path decks, which depend on simulated tables. `make manifestcheck`, a step of `make check`, writes every full-scope deck that needs no simulation and fails, naming the deck or file, when one outside the scope differs from the manifest. A change that moves such a deck or file therefore lands only with a full-scope run: `make check SCOPE=full`, then `make manifest` and `make samples`, and the manifest and `lib/` committed with it.
+
 ## Commands
 
 | target | what it does | CI |
@@ -24,7 +30,9 @@ A library is signed off only when the last line of its `signoff run` is `SIGNOFF
 | `paths`, `predict`, `standby`, `report` | path decks against STA, the effort prediction of the same paths, the boundary logic's standby model against ngspice, `build/report/correlation.md` and `leakage.md` | yes |
 | `test` | `tclsh tests/all.tcl` | yes |
 | `signoff` | `signoff run` of the four configurations, each log in `build/signoff-NAME.txt` | yes |
-| `check` | what `.ci/run` calls: the flow steps timed one by one, `test`, `signoff`, then `scripts/pending.tcl` | yes |
+| `check` | what `.ci/run` calls: the flow steps of the CI scope timed one by one, `test`, `signoff`, then `scripts/pending.tcl`; `SCOPE=full` for the full scope | yes |
+| `manifestcheck` | every full-scope deck that needs no simulation, and every writer of the others, against `signoff/full.manifest` | yes |
+| `manifest` | writes `signoff/full.manifest` after a full-scope `make check` | no |
 | `cost` | sums ngspice's transient figures into `build/report/cost.md` | no |
 | `signoffreport` | `build/report/signoff.md` from the runs that `make signoff` left | no |
 | `reports` | copies the effort, correlation, leakage, cost and sign-off reports to `reports/`, after `make signoff` | no |
