@@ -2,6 +2,7 @@
 (* blackbox *) module SUTAU_INV2 (input A, output Y); endmodule
 (* blackbox *) module SUTAU_INV4 (input A, output Y); endmodule
 (* blackbox *) module SUTAU_INV8 (input A, output Y); endmodule
+(* blackbox *) module SUTAU_NAND2 (input A, input B, output Y); endmodule
 (* blackbox *) module SUTAU_MUX2I (input A0, input A1, input S, output Y); endmodule
 (* blackbox *) module SUTAU_XNOR2 (input A, input B, output Y); endmodule
 (* blackbox *) module SUTAU_O22AI (input A1, input A2, input B1, input B2, output Y); endmodule

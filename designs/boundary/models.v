@@ -4,6 +4,7 @@ module SUTAU_INV1 (input A, output Y); assign Y = ~A; endmodule
 module SUTAU_INV2 (input A, output Y); assign Y = ~A; endmodule
 module SUTAU_INV4 (input A, output Y); assign Y = ~A; endmodule
 module SUTAU_INV8 (input A, output Y); assign Y = ~A; endmodule
+module SUTAU_NAND2 (input A, input B, output Y); assign Y = ~(A & B); endmodule
 module SUTAU_MUX2I (input A0, input A1, input S, output Y); assign Y = ~(S ? A1 : A0); endmodule
 module SUTAU_XNOR2 (input A, input B, output Y); assign Y = ~(A ^ B); endmodule
 module SUTAU_O22AI (input A1, input A2, input B1, input B2, output Y); assign Y = ~((A1 | A2) & (B1 | B2)); endmodule
