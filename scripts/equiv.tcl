@@ -1,29 +1,31 @@
-# Run by yosys -c scripts/equiv.tcl -- LIBERTY NETLIST
+# Run by yosys -c scripts/equiv.tcl -- LIBERTY DESIGN NETLIST, where DESIGN
+# is the folder that scripts/map.tcl mapped
 yosys -import
 
-if {[llength $argv] != 2} {
-    error "usage: yosys -c scripts/equiv.tcl -- LIBERTY NETLIST"
+if {[llength $argv] != 3} {
+    error "usage: yosys -c scripts/equiv.tcl -- LIBERTY DESIGN NETLIST"
 }
-lassign $argv liberty netlist
-set design [file join [file dirname [file dirname [file normalize [info script]]]] designs boundary]
+lassign $argv liberty design netlist
+set top [file tail $design]
+set cells [file join [file dirname [file dirname [file normalize [info script]]]] designs boundary]
 
 # REFERENCE
-read_verilog [file join $design models.v] [file join $design boundary.v]
-hierarchy -check -top boundary
+read_verilog [file join $cells models.v] [file join $design $top.v]
+hierarchy -check -top $top
 yosys proc
 flatten
 opt_clean
-yosys rename boundary reference
+yosys rename $top reference
 design -stash reference
 
 # MAPPED NETLIST
 # The cells take their logic from the function attributes of the library
 read_liberty $liberty
 read_verilog $netlist
-hierarchy -check -top boundary
+hierarchy -check -top $top
 flatten
 opt_clean
-yosys rename boundary mapped
+yosys rename $top mapped
 design -stash mapped
 
 # PROOF

@@ -1,26 +1,29 @@
-# Run by yosys -c scripts/map.tcl -- LIBERTY KIT NETLIST
+# Run by yosys -c scripts/map.tcl -- LIBERTY KIT DESIGN NETLIST, where DESIGN
+# is a folder under designs/ whose top module and Verilog file bear its name
 yosys -import
 
-if {[llength $argv] != 3} {
-    error "usage: yosys -c scripts/map.tcl -- LIBERTY KIT NETLIST"
+if {[llength $argv] != 4} {
+    error "usage: yosys -c scripts/map.tcl -- LIBERTY KIT DESIGN NETLIST"
 }
-lassign $argv liberty kit netlist
-set design [file join [file dirname [file dirname [file normalize [info script]]]] designs boundary]
+lassign $argv liberty kit design netlist
+set top [file tail $design]
+# The kit-neutral cells, their techmap and the ABC script lie beside the boundary logic
+set cells [file join [file dirname [file dirname [file normalize [info script]]]] designs boundary]
 set stem [file rootname $netlist]
 
 # DESIGN
 read_liberty -lib $liberty
-read_verilog [file join $design cells.v] [file join $design boundary.v]
-hierarchy -check -top boundary
+read_verilog [file join $cells cells.v] [file join $design $top.v]
+hierarchy -check -top $top
 flatten -separator _
-synth -top boundary
+synth -top $top
 
 # KIT CELLS
 # The kit-neutral cells become the kit's own, and ABC maps the decode. Its
 # default script ends in &nf, which fails on a library without a buffer
 # (the extracted hdll library), so every library gets the same area mapping.
-techmap -D KIT=sky130_fd_sc_$kit -map [file join $design techmap.v]
-abc -liberty $liberty -script [file join $design decode.abc]
+techmap -D KIT=sky130_fd_sc_$kit -map [file join $cells techmap.v]
+abc -liberty $liberty -script [file join $cells decode.abc]
 opt_clean -purge
 hierarchy -check
 

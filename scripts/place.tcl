@@ -15,7 +15,7 @@ sutau::util::main {
     read_lef [sutau::kits::view $kit lef]
     read_liberty $liberty
     read_verilog $netlist
-    link_design boundary
+    link_design [sutau::place::top $netlist]
 
     # FLOORPLAN AND PLACEMENT
     initialize_floorplan -utilization 40 -aspect_ratio 1 -core_space {2.72 2.72 2.76 2.76} -site unithd

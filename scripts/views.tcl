@@ -19,7 +19,7 @@ sutau::util::main {
     read_liberty $liberty
     mark $kind read_verilog
     read_verilog $netlist
-    link_design boundary
+    link_design [sutau::place::top $netlist]
     mark $kind read_sdc
     read_sdc $sdc
     mark $kind read_spef

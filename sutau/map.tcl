@@ -1,8 +1,12 @@
 namespace eval sutau::map {
-    # Every mapped netlist must hold these, so that the path correlation can
-    # reach them. buf_1 is left out because no path of the boundary logic
-    # needs a buffer, and the extracted hdll library holds none.
-    variable covered {inv_1 inv_2 inv_4 inv_8 nand2_1 nor2_1 nand3_1 o22ai_1 a21oi_1 mux2i_1 xnor2_1}
+    # Every mapped netlist of a design must hold its cells, so that the path
+    # correlation can reach them. buf_1 is left out of the boundary's because
+    # no path of the boundary logic needs a buffer, and the extracted hdll
+    # library holds none.
+    variable covered {
+        boundary {inv_1 inv_2 inv_4 inv_8 nand2_1 nor2_1 nand3_1 o22ai_1 a21oi_1 mux2i_1 xnor2_1}
+        sample {inv_1 nand2_1 a21oi_1 mux2i_1 xnor2_1}
+    }
 }
 
 # LIBRARY CELLS
@@ -22,13 +26,13 @@ proc sutau::map::liberty_cells {text source} {
 # NETLIST INSTANCES
 
 # Reads a flat structural netlist as Yosys writes it with -noattr -noexpr
-# and returns a dict of cell type to instance count. A continuous assignment
-# may only join nets or tie one to a constant, since any operator in it is
-# logic that was not mapped.
-proc sutau::map::instances {text source} {
+# and returns its instances as {type name}. A continuous assignment may only
+# join nets or tie one to a constant, since any operator in it is logic that
+# was not mapped.
+proc sutau::map::cells {text source} {
     regsub -all {/\*.*?\*/} $text {} text
     regsub -all {//[^\n]*} $text {} text
-    set counts {}
+    set cells {}
     set modules 0
     foreach statement [split $text \;] {
         set statement [string trim $statement]
@@ -62,21 +66,34 @@ proc sutau::map::instances {text source} {
                         || ![regexp {^\s*(\.\w+\s*\([^()]*\)\s*,\s*)*\.\w+\s*\([^()]*\)\s*$} $pins]} {
                     error "$source: cannot read statement '$statement'"
                 }
-                dict incr counts [string trimleft $type \\]
+                lappend cells [list [string trimleft $type \\] [string trimleft $name \\]]
             }
         }
     }
     if {$modules != 1} {
         error "$source must hold exactly one module, not $modules"
     }
+    return $cells
+}
+
+# Instance count of every cell type
+proc sutau::map::instances {text source} {
+    set counts {}
+    foreach cell [cells $text $source] {
+        dict incr counts [lindex $cell 0]
+    }
     return $counts
 }
 
 # CHECKS
 
-# Problems of one mapped netlist against its library, each naming the cell
-proc sutau::map::problems {counts library kit} {
+# Problems of one mapped netlist of DESIGN against its library, each naming
+# the cell
+proc sutau::map::problems {counts library kit design} {
     variable covered
+    if {![dict exists $covered $design]} {
+        error "no design $design (designs: [dict keys $covered])"
+    }
     set problems {}
     dict for {type count} $counts {
         if {[string match {$*} $type]} {
@@ -85,7 +102,7 @@ proc sutau::map::problems {counts library kit} {
             lappend problems "$type is not a cell of the library ($count)"
         }
     }
-    foreach cell $covered {
+    foreach cell [dict get $covered $design] {
         set name [sutau::kits::cell $kit $cell]
         if {![dict exists $counts $name]} {
             lappend problems "no $name, which the path correlation needs"
@@ -123,19 +140,33 @@ proc sutau::map::libraries {build} {
     return $paths
 }
 
-proc sutau::map::netlist_of {build key} {
-    return [file join $build map {*}$key boundary.v]
+proc sutau::map::netlist_of {build key design} {
+    return [file join $build map {*}$key $design.v]
 }
 
-# Every merged library must have its own mapped netlist, made only of its
-# cells and holding every covered cell. Returns the cell counts per library.
-proc sutau::map::check {build} {
+# Every merged library must have its own mapped netlist of the design that
+# STEMS (FLAVOUR/KIT/CORNER/DESIGN) name for it, made only of its cells and
+# holding every covered cell. Returns the cell counts per library.
+proc sutau::map::check {build stems} {
+    set designs {}
+    foreach stem $stems {
+        set parts [split $stem /]
+        if {[llength $parts] != 4} {
+            error "$stem is not FLAVOUR/KIT/CORNER/DESIGN"
+        }
+        dict set designs [lrange $parts 0 2] [lindex $parts 3]
+    }
     set problems {}
     set rows {}
     foreach path [libraries $build] {
         set key [library_key $path]
         lassign $key flavour kit corner
-        set netlist [netlist_of $build $key]
+        if {![dict exists $designs $key]} {
+            lappend problems "[file tail $path] has no design named to map onto it"
+            continue
+        }
+        set design [dict get $designs $key]
+        set netlist [netlist_of $build $key $design]
         if {![file exists $netlist]} {
             lappend problems "[file tail $path] has no mapped netlist $netlist"
             continue
@@ -145,11 +176,11 @@ proc sutau::map::check {build} {
             lappend problems $counts
             continue
         }
-        foreach problem [problems $counts $library $kit] {
+        foreach problem [problems $counts $library $kit $design] {
             lappend problems "$netlist: $problem"
         }
         foreach type [lsort [dict keys $counts]] {
-            lappend rows [list $flavour $kit $corner $type [dict get $counts $type]]
+            lappend rows [list $flavour $kit $corner $design $type [dict get $counts $type]]
         }
     }
     if {[llength $problems] > 0} {

@@ -52,6 +52,15 @@ proc sutau::place::read_views {liberty netlist sdc spef sdf} {
     return [reading {*}$run]
 }
 
+# Name of the one module of a mapped netlist
+proc sutau::place::top {netlist} {
+    set modules [regexp -all -inline -line {^\s*module\s+(\w+)} [sutau::util::read_file $netlist]]
+    if {[llength $modules] != 2} {
+        error "$netlist holds [expr {[llength $modules] / 2}] modules, not one"
+    }
+    return [lindex $modules 1]
+}
+
 # What sta printed and its exit status
 proc sutau::place::run_sta {script arguments} {
     set ::env(SUTAU_ARGV) $arguments

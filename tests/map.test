@@ -52,10 +52,11 @@ proc without_cell {text cell} {
     error "cell $cell does not close"
 }
 
-proc map_onto {liberty kit folder} {
-    set netlist [file join $folder boundary.v]
+proc map_onto {liberty kit folder {design boundary}} {
+    set netlist [file join $folder $design.v]
     set ::env(TMPDIR) /tmp
-    exec yosys -q -l [file join $folder boundary.log] -c [file join $::root scripts map.tcl] -- $liberty $kit $netlist
+    exec yosys -q -l [file join $folder $design.log] -c [file join $::root scripts map.tcl] -- $liberty $kit \
+        [file join $::root designs $design] $netlist
     return $netlist
 }
 
@@ -107,25 +108,25 @@ test map-2.7 {a missing netlist fails} -body {
 # PROBLEMS
 
 test map-3.1 {a complete netlist of library cells has no problem} {
-    sutau::map::problems [sutau::map::instances [case complete.v] complete.v] [library] hd
+    sutau::map::problems [sutau::map::instances [case complete.v] complete.v] [library] hd boundary
 } {}
 
 test map-3.2 {a mapped netlist holding $_NOT_ fails} {
-    sutau::map::problems [sutau::map::instances [spoilt internal_cell] internal_cell.v] [library] hd
+    sutau::map::problems [sutau::map::instances [spoilt internal_cell] internal_cell.v] [library] hd boundary
 } {{Yosys internal cell $_NOT_ (1)} {no sky130_fd_sc_hd__inv_2, which the path correlation needs}}
 
 test map-3.3 {a cell the library does not hold is named} {
     set counts [sutau::map::instances [case complete.v] complete.v]
-    sutau::map::problems $counts [lsearch -all -inline -not [library] sky130_fd_sc_hd__o22ai_1] hd
+    sutau::map::problems $counts [lsearch -all -inline -not [library] sky130_fd_sc_hd__o22ai_1] hd boundary
 } {{sky130_fd_sc_hd__o22ai_1 is not a cell of the library (1)}}
 
 test map-3.4 {every covered cell is asked for by the kit's name} {
     set counts [sutau::map::instances [case complete.v] complete.v]
-    sutau::map::problems [dict remove $counts sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__nor2_1] [library] hd
+    sutau::map::problems [dict remove $counts sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__nor2_1] [library] hd boundary
 } {{no sky130_fd_sc_hd__inv_8, which the path correlation needs} {no sky130_fd_sc_hd__nor2_1, which the path correlation needs}}
 
 test map-3.5 {an hd netlist lacks every covered hdll cell} {
-    llength [sutau::map::problems [sutau::map::instances [case complete.v] complete.v] [library] hdll]
+    llength [sutau::map::problems [sutau::map::instances [case complete.v] complete.v] [library] hdll boundary]
 } 11
 
 # LIBRARY NAMES
@@ -149,7 +150,7 @@ test map-4.4 {a file not named as a merged library fails} -body {
 
 # EVERY LIBRARY MAPPED
 
-proc tree {libraries netlists} {
+proc tree {libraries netlists {design boundary}} {
     set folder [makeDirectory tree]
     file delete -force $folder
     foreach key $libraries {
@@ -160,40 +161,64 @@ proc tree {libraries netlists} {
     }
     foreach {key text} $netlists {
         file mkdir [file join $folder map {*}$key]
-        sutau::util::write_atomic [file join $folder map {*}$key boundary.v] $text
+        sutau::util::write_atomic [file join $folder map {*}$key $design.v] $text
     }
     return $folder
 }
 
+# Design stems of library keys
+proc stems {keys design} {
+    return [lmap key $keys {join [list {*}$key $design] /}]
+}
+
+set both {{extracted hd tt_025C_1v80} {plain hd tt_025C_1v80}}
+
 test map-5.1 {every library with its own netlist passes, with the cells counted} {
-    set folder [tree {{extracted hd tt_025C_1v80} {plain hd tt_025C_1v80}} \
-        [list {extracted hd tt_025C_1v80} [case complete.v] {plain hd tt_025C_1v80} [case complete.v]]]
-    llength [sutau::map::check $folder]
+    set folder [tree $both [list {extracted hd tt_025C_1v80} [case complete.v] {plain hd tt_025C_1v80} [case complete.v]]]
+    llength [sutau::map::check $folder [stems $both boundary]]
 } 22
 
 test map-5.2 {a merged library without a mapped netlist fails, named} -body {
-    set folder [tree {{extracted hd tt_025C_1v80} {plain hd tt_025C_1v80}} [list {extracted hd tt_025C_1v80} [case complete.v]]]
-    sutau::map::check $folder
+    set folder [tree $both [list {extracted hd tt_025C_1v80} [case complete.v]]]
+    sutau::map::check $folder [stems $both boundary]
 } -returnCodes error -match glob -result {sutau_plain_sky130_fd_sc_hd__tt_025C_1v80.lib has no mapped netlist *map/plain/hd/tt_025C_1v80/boundary.v}
 
 test map-5.3 {a netlist of another flavour does not stand in for a library's own} -body {
-    set folder [tree {{extracted hd tt_025C_1v80} {plain hd tt_025C_1v80}} [list {extracted hd tt_025C_1v80} [case complete.v] {plain hd tt_060C_1v80} [case complete.v]]]
-    sutau::map::check $folder
+    set folder [tree $both [list {extracted hd tt_025C_1v80} [case complete.v] {plain hd tt_060C_1v80} [case complete.v]]]
+    sutau::map::check $folder [stems $both boundary]
 } -returnCodes error -match glob -result {sutau_plain_sky130_fd_sc_hd__tt_025C_1v80.lib has no mapped netlist *}
 
 test map-5.4 {a netlist with an internal cell fails its library} -body {
     set folder [tree {{extracted hd tt_025C_1v80}} [list {extracted hd tt_025C_1v80} [spoilt internal_cell]]]
-    sutau::map::check $folder
+    sutau::map::check $folder [stems {{extracted hd tt_025C_1v80}} boundary]
 } -returnCodes error -match glob -result {*boundary.v: Yosys internal cell $_NOT_ (1)*}
 
 test map-5.5 {a garbled netlist fails its library} -body {
     set folder [tree {{extracted hd tt_025C_1v80}} [list {extracted hd tt_025C_1v80} [spoilt garbled]]]
-    sutau::map::check $folder
+    sutau::map::check $folder [stems {{extracted hd tt_025C_1v80}} boundary]
 } -returnCodes error -match glob -result {*boundary.v: cannot read statement 'sky130_fd_sc_hd__nor2_1 _3_ (*lost*}
 
 test map-5.6 {no merged library at all fails} -body {
-    sutau::map::check [tree {} {}]
+    sutau::map::check [tree {} {}] {}
 } -returnCodes error -match glob -result {no merged library under *}
+
+test map-5.7 {a merged library with no design named for it fails, named} -body {
+    set folder [tree $both [list {extracted hd tt_025C_1v80} [case complete.v] {plain hd tt_025C_1v80} [case complete.v]]]
+    sutau::map::check $folder [stems {{extracted hd tt_025C_1v80}} boundary]
+} -returnCodes error -result {sutau_plain_sky130_fd_sc_hd__tt_025C_1v80.lib has no design named to map onto it}
+
+test map-5.8 {the netlist of the design named for a library is the one checked} -body {
+    set folder [tree {{plain hd tt_025C_1v80}} [list {plain hd tt_025C_1v80} [case complete.v]]]
+    sutau::map::check $folder [stems {{plain hd tt_025C_1v80}} sample]
+} -returnCodes error -match glob -result {sutau_plain_sky130_fd_sc_hd__tt_025C_1v80.lib has no mapped netlist *map/plain/hd/tt_025C_1v80/sample.v}
+
+test map-5.9 {a garbled design stem fails} -body {
+    sutau::map::check [tree $both {}] {plain/hd/tt_025C_1v80}
+} -returnCodes error -result {plain/hd/tt_025C_1v80 is not FLAVOUR/KIT/CORNER/DESIGN}
+
+test map-5.10 {a design that is not known fails} -body {
+    sutau::map::problems [sutau::map::instances [case complete.v] complete.v] [library] hd adder
+} -returnCodes error -result {no design adder (designs: boundary sample)}
 
 # MAPPING BY YOSYS
 
@@ -201,14 +226,14 @@ set hd_library [file join $build lib extracted hd sutau_sky130_fd_sc_hd__tt_025C
 
 test map-6.1 {the built extracted hd netlist holds every covered cell and only library cells} {
     set counts [sutau::map::instances [sutau::util::read_file [file join $build map extracted hd tt_025C_1v80 boundary.v]] boundary.v]
-    sutau::map::problems $counts [sutau::map::liberty_cells [sutau::util::read_file $hd_library] $hd_library] hd
+    sutau::map::problems $counts [sutau::map::liberty_cells [sutau::util::read_file $hd_library] $hd_library] hd boundary
 } {}
 
 test map-6.2 {a library without nor2_1 maps, and the coverage check names the cell} {
     set liberty [makeFile [without_cell [sutau::util::read_file $hd_library] sky130_fd_sc_hd__nor2_1] without_nor2.lib]
     set netlist [map_onto $liberty hd [makeDirectory without_nor2]]
     set counts [sutau::map::instances [sutau::util::read_file $netlist] $netlist]
-    sutau::map::problems $counts [sutau::map::liberty_cells [sutau::util::read_file $liberty] $liberty] hd
+    sutau::map::problems $counts [sutau::map::liberty_cells [sutau::util::read_file $liberty] $liberty] hd boundary
 } {{no sky130_fd_sc_hd__nor2_1, which the path correlation needs}}
 
 test map-6.3 {a library without mux2i_1 fails to map, with the cell named} -body {
@@ -218,10 +243,10 @@ test map-6.3 {a library without mux2i_1 fails to map, with the cell named} -body
 
 # EQUIVALENCE
 
-proc prove {liberty netlist} {
+proc prove {liberty netlist {design boundary}} {
     set ::env(TMPDIR) /tmp
     set log [makeFile {} equiv.log]
-    exec yosys -q -l $log -c [file join $::root scripts equiv.tcl] -- $liberty $netlist
+    exec yosys -q -l $log -c [file join $::root scripts equiv.tcl] -- $liberty [file join $::root designs $design] $netlist
     return [regexp {SAT proof finished - no model found: SUCCESS!} [sutau::util::read_file $log]]
 }
 
@@ -236,6 +261,62 @@ test map-7.2 {a mapped netlist with the data pins of one mux2i swapped is not} -
     set cell [string map {.A0( .A1( .A1( .A0(} [string range $text $start $end]]
     prove $hd_library [makeFile [string replace $text $start $end $cell] swapped.v]
 } -returnCodes error -match glob -result {*proof did fail*}
+
+# SAMPLED LIBRARIES (design review V1)
+
+# The build's plain library of KIT cut to the sampled cells
+proc sampled_library {kit} {
+    set path [file join $::build lib plain $kit sutau_plain_sky130_fd_sc_${kit}__tt_025C_1v80.lib]
+    set text [sutau::util::read_file $path]
+    foreach name [sutau::map::liberty_cells $text $path] {
+        if {[sutau::kits::short_name $name] ni [dict get $sutau::map::covered sample]} {
+            set text [without_cell $text $name]
+        }
+    }
+    return [makeFile $text sampled_$kit.lib]
+}
+
+proc library_of {liberty} {
+    return [sutau::map::liberty_cells [sutau::util::read_file $liberty] $liberty]
+}
+
+foreach kit {hd hdll} {
+    set sampled($kit) [sampled_library $kit]
+    set sample_netlist($kit) [map_onto $sampled($kit) $kit [makeDirectory sample_$kit] sample]
+}
+
+test map-11.1 {the sample design maps onto each kit's sampled library with only its cells, one of each} {
+    lmap kit {hd hdll} {
+        set counts [sutau::map::instances [sutau::util::read_file $sample_netlist($kit)] sample.v]
+        list [llength [library_of $sampled($kit)]] [lsort -unique [dict values $counts]] \
+            [sutau::map::problems $counts [library_of $sampled($kit)] $kit sample]
+    }
+} {{5 1 {}} {5 1 {}}}
+
+test map-11.2 {a sample netlist holding a cell outside the sampled library fails, with the cell named} {
+    set text [string map {"sky130_fd_sc_hd__nand2_1 gate" "sky130_fd_sc_hd__nor2_1 gate"} [sutau::util::read_file $sample_netlist(hd)]]
+    sutau::map::problems [sutau::map::instances $text nor2.v] [library_of $sampled(hd)] hd sample
+} {{sky130_fd_sc_hd__nor2_1 is not a cell of the library (1)} {no sky130_fd_sc_hd__nand2_1, which the path correlation needs}}
+
+test map-11.3 {the boundary logic does not map onto a sampled library} -body {
+    map_onto $sampled(hd) hd [makeDirectory boundary_sampled]
+} -returnCodes error -match glob -result {*sky130_fd_sc_hd__inv_*is not part of the design*}
+
+test map-11.4 {the sample netlist of each kit is equivalent to the design} {
+    lmap kit {hd hdll} {prove $sampled($kit) $sample_netlist($kit) sample}
+} {1 1}
+
+test map-11.5 {a sample netlist with the data pins of its mux2i swapped is not} -body {
+    set text [sutau::util::read_file $sample_netlist(hd)]
+    set start [string first "pick (" $text]
+    set end [string first ");" $text $start]
+    set cell [string map {.A0( .A1( .A1( .A0(} [string range $text $start $end]]
+    prove $sampled(hd) [makeFile [string replace $text $start $end $cell] sample_swapped.v] sample
+} -returnCodes error -match glob -result {*proof did fail*}
+
+test map-11.6 {a sample netlist names its instances} {
+    lsort [lmap cell [sutau::map::cells [sutau::util::read_file $sample_netlist(hd)] sample.v] {lindex $cell 1}]
+} {drive flipper gate hold pick}
 
 # FUNCTION OF THE DESIGN
 

@@ -155,5 +155,24 @@ foreach kit {hd hdll} {
     } agrees
 }
 
+# TOP MODULE
+
+test place-6.1 {the top of a mapped netlist is its one module} {
+    list [sutau::place::top [file join $root tests cases paths pair.v]] \
+        [sutau::place::top [makeFile "module sample (a, y);\n  input a;\n  output y;\nendmodule\n" sample.v]]
+} {pair sample}
+
+test place-6.2 {a netlist of two modules fails} -body {
+    sutau::place::top [makeFile "module one (a);\n  input a;\nendmodule\nmodule two (a);\n  input a;\nendmodule\n" two.v]
+} -returnCodes error -match glob -result {*two.v holds 2 modules, not one}
+
+test place-6.3 {a netlist without a module fails} -body {
+    sutau::place::top [makeFile "// nothing\n" none.v]
+} -returnCodes error -match glob -result {*none.v holds 0 modules, not one}
+
+test place-6.4 {a missing netlist fails} -body {
+    sutau::place::top [file join $cases absent.v]
+} -returnCodes error -match glob -result {cannot read *absent.v}
+
 cleanupTests
 file delete -force $scratch
