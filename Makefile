@@ -182,81 +182,105 @@ $(BUILD)/effort/checked: $(BUILD)/effort/effort.md signoff/pending scripts/effor
 
 effort: $(BUILD)/effort/checked
 
-# BOUNDARY LOGIC
+# BOUNDARY LOGIC AND SAMPLE DESIGN
 
-DESIGN := designs/boundary
-design_files := $(DESIGN)/boundary.v $(DESIGN)/cells.v $(DESIGN)/techmap.v $(DESIGN)/decode.abc
+# Each merged library maps one design: the boundary logic where it holds
+# every cell that the boundary maps onto, otherwise the sample design, one
+# stage of each cell of the plain sample (design review V1). The lists are
+# the Makefile's own, never read from a library. The kit-neutral cells,
+# their functions and techmap and the ABC script of both designs lie in
+# designs/boundary.
+CELLS_plain ?= inv_1 nand2_1 a21oi_1 mux2i_1 xnor2_1
+BOUNDARY_CELLS := inv_1 inv_2 inv_4 inv_8 nand2_1 nor2_1 nand3_1 o22ai_1 a21oi_1 mux2i_1 xnor2_1
+library_cells = $(filter $(or $(CELLS_$(1)),$(CELLS)),$(call cells_of,$(2)))
+design_of = $(if $(filter-out $(call library_cells,$(1),$(2)),$(BOUNDARY_CELLS)),sample,boundary)
+
+CELL_FILES := designs/boundary/cells.v designs/boundary/techmap.v designs/boundary/decode.abc
 FLOW_HOME ?= /opt/orfs/flow
 export FLOW_HOME
 
-# Design stems are FLAVOUR/KIT/CORNER, one for every merged library
-design_stems = $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),$(flavour)/$(kit)/$(corner))))
+# Design stems are FLAVOUR/KIT/CORNER/DESIGN, one for every merged library
+design_stems = $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),$(flavour)/$(kit)/$(corner)/$(call design_of,$(flavour),$(kit)))))
 library_of_stem = $(call library_of,$(call word_of,1,$(1)),$(call word_of,2,$(1)),$(call word_of,3,$(1)))
+design_folder = designs/$(call word_of,4,$(1))
+design_file = $(call design_folder,$(1))/$(call word_of,4,$(1)).$(2)
 
 # ABC hangs when its temporary path is long
-$(BUILD)/map/%/boundary.v: $$(call library_of_stem,$$*) $(design_files) scripts/map.tcl
+$(BUILD)/map/%.v: $$(call library_of_stem,$$*) $$(call design_file,$$*,v) $(CELL_FILES) scripts/map.tcl
 	mkdir -p $(@D)
-	TMPDIR=/tmp yosys -q -l $(@D)/boundary.log -c scripts/map.tcl -- $< $(call word_of,2,$*) $@
+	TMPDIR=/tmp yosys -q -l $(BUILD)/map/$*.log -c scripts/map.tcl -- $< $(call word_of,2,$*) $(call design_folder,$*) $@
 
-$(BUILD)/map/cells.csv: $(libraries) $(foreach stem,$(design_stems),$(BUILD)/map/$(stem)/boundary.v) scripts/map_check.tcl $(PACKAGE)
-	$(TCLSH) scripts/map_check.tcl $(BUILD) $@
+$(BUILD)/map/cells.csv: $(libraries) $(foreach stem,$(design_stems),$(BUILD)/map/$(stem).v) scripts/map_check.tcl $(PACKAGE)
+	$(TCLSH) scripts/map_check.tcl $(BUILD) $@ $(design_stems)
 
 # Every mapped netlist, with the cell functions of its library, must be
 # equivalent to the design with the kit-neutral cells' own functions
-$(BUILD)/map/%/boundary.proof: $(BUILD)/map/%/boundary.v $$(call library_of_stem,$$*) $(DESIGN)/boundary.v $(DESIGN)/models.v scripts/equiv.tcl
-	TMPDIR=/tmp yosys -q -l $(@D)/equiv.log -c scripts/equiv.tcl -- $(call library_of_stem,$*) $< > /dev/null || { grep -E 'ERROR|FAIL' $(@D)/equiv.log; exit 1; }
+$(BUILD)/map/%.proof: $(BUILD)/map/%.v $$(call library_of_stem,$$*) $$(call design_file,$$*,v) designs/boundary/models.v scripts/equiv.tcl
+	TMPDIR=/tmp yosys -q -l $(@D)/equiv.log -c scripts/equiv.tcl -- $(call library_of_stem,$*) $(call design_folder,$*) $< > /dev/null || { grep -E 'ERROR|FAIL' $(@D)/equiv.log; exit 1; }
 	grep -q 'SAT proof finished - no model found: SUCCESS!' $(@D)/equiv.log
 	echo proved > $@
 
-map: $(BUILD)/map/cells.csv $(foreach stem,$(design_stems),$(BUILD)/map/$(stem)/boundary.proof)
+map: $(BUILD)/map/cells.csv $(foreach stem,$(design_stems),$(BUILD)/map/$(stem).proof)
 
-$(BUILD)/place/%/boundary.spef $(BUILD)/place/%/boundary.def: $(BUILD)/map/%/boundary.v $$(call library_of_stem,$$*) scripts/place.tcl $(PACKAGE)
+$(BUILD)/place/%.spef $(BUILD)/place/%.def: $(BUILD)/map/%.v $$(call library_of_stem,$$*) scripts/place.tcl $(PACKAGE)
 	mkdir -p $(@D)
-	SUTAU_ARGV="$(call library_of_stem,$*) $(call word_of,2,$*) $< $(@D)/boundary" \
+	SUTAU_ARGV="$(call library_of_stem,$*) $(call word_of,2,$*) $< $(BUILD)/place/$*" \
 	  openroad -exit -no_init -no_splash scripts/place.tcl > $(@D)/place.log 2>&1 || { tail -n 20 $(@D)/place.log; exit 1; }
 
-$(BUILD)/place/%/boundary.sdf: $(BUILD)/place/%/boundary.spef $(BUILD)/map/%/boundary.v $$(call library_of_stem,$$*) $(DESIGN)/boundary.sdc scripts/views.tcl $(PACKAGE)
-	SUTAU_ARGV="write $(call library_of_stem,$*) $(BUILD)/map/$*/boundary.v $(DESIGN)/boundary.sdc $< $@" \
+$(BUILD)/place/%.sdf: $(BUILD)/place/%.spef $(BUILD)/map/%.v $$(call library_of_stem,$$*) $$(call design_file,$$*,sdc) scripts/views.tcl $(PACKAGE)
+	SUTAU_ARGV="write $(call library_of_stem,$*) $(BUILD)/map/$*.v $(call design_file,$*,sdc) $< $@" \
 	  sta -no_init -no_splash -exit scripts/views.tcl > $(@D)/sdf.log 2>&1 || { cat $(@D)/sdf.log; exit 1; }
 
-$(BUILD)/place/%/boundary.read: $(BUILD)/place/%/boundary.sdf $(BUILD)/place/%/boundary.spef scripts/read_check.tcl scripts/views.tcl $(PACKAGE)
-	$(TCLSH) scripts/read_check.tcl $(call library_of_stem,$*) $(BUILD)/map/$*/boundary.v $(DESIGN)/boundary.sdc $(BUILD)/place/$*/boundary.spef $< $@
+$(BUILD)/place/%.read: $(BUILD)/place/%.sdf $(BUILD)/place/%.spef scripts/read_check.tcl scripts/views.tcl $(PACKAGE)
+	$(TCLSH) scripts/read_check.tcl $(call library_of_stem,$*) $(BUILD)/map/$*.v $(call design_file,$*,sdc) $(BUILD)/place/$*.spef $< $@
 
-place: $(foreach stem,$(design_stems),$(BUILD)/place/$(stem)/boundary.read)
+place: $(foreach stem,$(design_stems),$(BUILD)/place/$(stem).read)
 
-.SECONDARY: $(foreach stem,$(design_stems),$(BUILD)/map/$(stem)/boundary.v $(foreach view,spef def sdf,$(BUILD)/place/$(stem)/boundary.$(view)))
+.SECONDARY: $(foreach stem,$(design_stems),$(BUILD)/map/$(stem).v $(foreach view,spef def sdf,$(BUILD)/place/$(stem).$(view)))
 
 # PATH CORRELATION
 
-# Path stems are KIT/CORNER, on the extracted libraries
+# Each timed-path gate is a folder with its design stem: the boundary logic
+# on every extracted library that maps it, in build/paths/KIT/CORNER, and
+# the sample design on every library that maps it, in build/paths/STEM.
+# Path stems are the boundary's KIT/CORNER.
 PATH_LIMIT := 20
-path_stems = $(foreach kit,$(KITS),$(foreach corner,$(CORNERS_extracted),$(kit)/$(corner)))
-path_cells = $(foreach cell,$(call merged_cells,extracted,$(call word_of,1,$(1)),$(call word_of,2,$(1))),$(BUILD)/meas/extracted/$(1)/$(cell).meas)
+path_stems = $(foreach kit,$(KITS),$(foreach corner,$(CORNERS_extracted),$(if $(filter boundary,$(call design_of,extracted,$(kit))),$(kit)/$(corner))))
+sample_stems = $(foreach stem,$(design_stems),$(if $(filter sample,$(call word_of,4,$(stem))),$(stem)))
+path_gates = $(foreach stem,$(path_stems),$(BUILD)/paths/$(stem)=extracted/$(stem)/boundary) $(foreach stem,$(sample_stems),$(BUILD)/paths/$(stem)=$(stem))
+gate_folder = $(word 1,$(subst =, ,$(1)))
+gate_stem = $(word 2,$(subst =, ,$(1)))
+path_cells = $(foreach cell,$(call merged_cells,$(call word_of,1,$(1)),$(call word_of,2,$(1)),$(call word_of,3,$(1))),$(BUILD)/meas/$(call word_of,1,$(1))/$(call word_of,2,$(1))/$(call word_of,3,$(1))/$(cell).meas)
 
-$(BUILD)/paths/%/export/paths.txt: $$(call library_of,extracted,$$(call word_of,1,$$*),$$(call word_of,2,$$*)) $(BUILD)/map/extracted/%/boundary.v \
-		$(BUILD)/place/extracted/%/boundary.spef $(DESIGN)/boundary.sdc $$(call path_cells,$$*) $(BUILD)/headers/$$(call word_of,1,$$*).tcl \
-		templates/grids.tcl scripts/paths_export.tcl $(PACKAGE)
-	rm -rf $(@D)
-	mkdir -p $(@D)
-	SUTAU_ARGV="$(subst /, ,$*) $(BUILD) $(BUILD)/map/extracted/$*/boundary.v $(DESIGN)/boundary.sdc $(BUILD)/place/extracted/$*/boundary.spef $(@D) $(PATH_LIMIT)" \
-	  sta -no_init -no_splash -exit scripts/paths_export.tcl > $(BUILD)/paths/$*/export.log 2>&1 || { tail -n 20 $(BUILD)/paths/$*/export.log; exit 1; }
+define path_gate
+$(1)/export/paths.txt: $(call library_of_stem,$(2)) $(BUILD)/map/$(2).v $(BUILD)/place/$(2).spef $(call design_file,$(2),sdc) $(call path_cells,$(2)) \
+		$(BUILD)/headers/$(call word_of,2,$(2)).tcl templates/grids.tcl scripts/paths_export.tcl $(PACKAGE)
+	rm -rf $$(@D)
+	mkdir -p $$(@D)
+	SUTAU_ARGV="$(wordlist 1,3,$(subst /, ,$(2))) $(BUILD) $(BUILD)/map/$(2).v $(call design_file,$(2),sdc) $(BUILD)/place/$(2).spef $$(@D) $(PATH_LIMIT)" \
+	  sta -no_init -no_splash -exit scripts/paths_export.tcl > $(1)/export.log 2>&1 || { tail -n 20 $(1)/export.log; exit 1; }
 
-$(BUILD)/paths/%/paths.sp $(BUILD)/paths/%/paths.plan: $(BUILD)/paths/%/export/paths.txt templates/waveforms.tcl scripts/paths.tcl $(PACKAGE)
-	$(TCLSH) scripts/paths.tcl deck $(subst /, ,$*) $(BUILD) $(<D) $(BUILD)/paths/$*/paths.sp
+$(1)/paths.sp $(1)/paths.plan &: $(1)/export/paths.txt templates/waveforms.tcl scripts/paths.tcl $(PACKAGE)
+	$(TCLSH) scripts/paths.tcl deck $(subst /, ,$(2)) $(BUILD) $(1)/export $(1)/paths.sp
 
-$(BUILD)/paths/%/paths.meas: $(BUILD)/paths/%/paths.sp scripts/simulate.tcl sutau/spice.tcl
-	$(TCLSH) scripts/simulate.tcl $< $(BUILD)/run/paths/$* $(CACHE) $@
+$(1)/paths.meas: $(1)/paths.sp scripts/simulate.tcl sutau/spice.tcl
+	$(TCLSH) scripts/simulate.tcl $$< $(BUILD)/run/$(patsubst $(BUILD)/%,%,$(1)) $(CACHE) $$@
 
-$(BUILD)/paths/%/paths.csv $(BUILD)/paths/%/stages.csv: $(BUILD)/paths/%/paths.meas $(BUILD)/paths/%/paths.plan scripts/paths.tcl $(PACKAGE)
-	$(TCLSH) scripts/paths.tcl compare $(subst /, ,$*) $(BUILD) $< $(BUILD)/paths/$*/paths.csv $(BUILD)/paths/$*/stages.csv
+$(1)/paths.csv $(1)/stages.csv &: $(1)/paths.meas $(1)/paths.plan scripts/paths.tcl $(PACKAGE)
+	$(TCLSH) scripts/paths.tcl compare $(call word_of,2,$(2)) $(call word_of,3,$(2)) $$< $(1)/paths.csv $(1)/stages.csv
+endef
+$(foreach gate,$(path_gates),$(eval $(call path_gate,$(call gate_folder,$(gate)),$(call gate_stem,$(gate)))))
 
-$(BUILD)/paths/checked: $(foreach stem,$(path_stems),$(BUILD)/paths/$(stem)/paths.csv $(BUILD)/paths/$(stem)/stages.csv) scripts/paths.tcl $(PACKAGE)
-	$(TCLSH) scripts/paths.tcl check $(foreach stem,$(path_stems),$(BUILD)/paths/$(stem))
+# A sample design's paths must also run through every one of its cells
+$(BUILD)/paths/checked: $(foreach gate,$(path_gates),$(call gate_folder,$(gate))/paths.csv $(call gate_folder,$(gate))/stages.csv) \
+		$(foreach stem,$(sample_stems),$(BUILD)/map/$(stem).v) scripts/paths.tcl $(PACKAGE)
+	$(TCLSH) scripts/paths.tcl check $(foreach gate,$(path_gates),$(call gate_folder,$(gate)))
+	$(foreach stem,$(sample_stems),$(TCLSH) scripts/paths.tcl cover $(BUILD)/map/$(stem).v $(BUILD)/paths/$(stem);)
 	touch $@
 
 paths: $(BUILD)/paths/checked
 
-.SECONDARY: $(foreach stem,$(path_stems),$(BUILD)/paths/$(stem)/export/paths.txt $(foreach file,paths.sp paths.plan paths.meas,$(BUILD)/paths/$(stem)/$(file)))
+.SECONDARY: $(foreach gate,$(path_gates),$(call gate_folder,$(gate))/export/paths.txt $(foreach file,paths.sp paths.plan paths.meas,$(call gate_folder,$(gate))/$(file)))
 
 # EFFORT PREDICTION OF THE PATHS
 

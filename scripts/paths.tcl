@@ -1,9 +1,9 @@
 lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require sutau
 
-# The repaired deck of every exported path of a kit and corner, and the
-# plan that the comparison reads beside it
-proc write_deck {kit corner build export deck} {
+# The repaired deck of every exported path of a design at a flavour, kit
+# and corner, and the plan that the comparison reads beside it
+proc write_deck {flavour kit corner design build export deck} {
     set header [sutau::header::load [file join $build headers $kit.tcl]]
     set vdd [dict get [sutau::kits::corner $corner] vdd]
     set paths [sutau::paths::read_export $export]
@@ -11,7 +11,7 @@ proc write_deck {kit corner build export deck} {
     set netlists {}
     foreach line [split [sutau::util::read_file [file join $export stubs.sp]] \n] {
         if {[regexp {^\.subckt\s+(\S+)} $line -> name]} {
-            lappend netlists [file normalize [file join $build netlists extracted $kit $name.spice]]
+            lappend netlists [file normalize [sutau::liberty::netlist_path $build $flavour $kit [sutau::kits::short_name $name]]]
         }
     }
 
@@ -24,7 +24,9 @@ proc write_deck {kit corner build export deck} {
         lappend plan [dict merge [dict remove $path parts ports] [dict create overrides [dict get $repaired overrides] \
             loaded [dict get $repaired loaded]]]
     }
-    sutau::util::write_atomic $deck [sutau::paths::deck_text $kit $corner $header $netlists $repaired_paths]
+    # The boundary decks keep their title, and with it their cache keys
+    set what [expr {$design eq "boundary" ? "interface paths of the boundary logic" : "paths of the $design design"}]
+    sutau::util::write_atomic $deck [sutau::paths::deck_text $kit $corner "$what, $flavour netlists" $header $netlists $repaired_paths]
     sutau::util::write_atomic [file rootname $deck].plan [join $plan \n]\n
 }
 
@@ -36,10 +38,9 @@ proc read_plan {path} {
     return $plan
 }
 
-proc compare_corner {kit corner build values} {
+proc compare_corner {kit corner plan values} {
     set vdd [dict get [sutau::kits::corner $corner] vdd]
-    set plan [read_plan [file join $build paths $kit $corner paths.plan]]
-    return [sutau::paths::compare $kit $corner $plan $values $vdd]
+    return [sutau::paths::compare $kit $corner [read_plan $plan] $values $vdd]
 }
 
 sutau::util::main {
@@ -47,31 +48,56 @@ sutau::util::main {
     set argv [lrange $argv 1 end]
     switch -- $kind {
         deck {
-            sutau::util::arguments {kit corner build export deck}
-            write_deck $kit $corner $build $export $deck
+            sutau::util::arguments {flavour kit corner design build export deck}
+            write_deck $flavour $kit $corner $design $build $export $deck
         }
         compare {
-            sutau::util::arguments {kit corner build measurements paths stages}
-            lassign [compare_corner $kit $corner $build [sutau::spice::read_cache $measurements {}]] path_rows stage_rows
+            # The plan lies beside the measurements
+            sutau::util::arguments {kit corner measurements paths stages}
+            lassign [compare_corner $kit $corner [file rootname $measurements].plan [sutau::spice::read_cache $measurements {}]] path_rows stage_rows
             sutau::util::write_atomic $paths [sutau::paths::csv [sutau::paths::path_columns] $path_rows]
             sutau::util::write_atomic $stages [sutau::paths::csv [sutau::paths::stage_columns] $stage_rows]
         }
         check {
-            set path_rows {}
-            set stage_rows {}
-            foreach folder $argv {
-                lappend path_rows {*}[sutau::paths::read_csv [file join $folder paths.csv] [sutau::paths::path_columns]]
-                lappend stage_rows {*}[sutau::paths::read_csv [file join $folder stages.csv] [sutau::paths::stage_columns]]
+            # Each folder is a kit and corner of one design, named in its misses and figures
+            if {[llength $argv] == 0} {
+                error "usage: paths.tcl check FOLDER..."
             }
-            set misses [sutau::paths::misses $path_rows $stage_rows]
+            set misses {}
+            set figures {}
+            set path_count 0
+            set stage_count 0
+            foreach folder $argv {
+                set path_rows [sutau::paths::read_csv [file join $folder paths.csv] [sutau::paths::path_columns]]
+                set stage_rows [sutau::paths::read_csv [file join $folder stages.csv] [sutau::paths::stage_columns]]
+                foreach miss [sutau::paths::misses $path_rows $stage_rows] {
+                    lappend misses "$folder: $miss"
+                }
+                lappend figures $folder [sutau::paths::worst $path_rows $stage_rows]
+                incr path_count [llength $path_rows]
+                incr stage_count [llength $stage_rows]
+            }
             if {[llength $misses] > 0} {
                 error "[llength $misses] paths or stages miss:\n[join $misses \n]"
             }
-            dict for {figure entry} [sutau::paths::worst $path_rows $stage_rows] {
-                lassign $entry value row
-                puts [expr {$row eq "" ? "$figure: no stage" : [format "%s = %.3f" $figure $value]}]
+            foreach {folder worst} $figures {
+                dict for {figure entry} $worst {
+                    lassign $entry value row
+                    puts [expr {$row eq "" ? "$folder: $figure: no stage" : [format "%s: %s = %.3f" $folder $figure $value]}]
+                }
             }
-            puts "paths: [llength $path_rows] paths and [llength $stage_rows] stages within their bounds"
+            puts "paths: $path_count paths and $stage_count stages within their bounds"
+        }
+        cover {
+            # Every cell of a mapped netlist must be a stage of some path
+            sutau::util::arguments {netlist folder}
+            set instances [lmap cell [sutau::map::cells [sutau::util::read_file $netlist] $netlist] {lindex $cell 1}]
+            set stages [file join $folder stages.csv]
+            set missing [sutau::paths::uncovered $instances [sutau::paths::read_csv $stages [sutau::paths::stage_columns]]]
+            if {[llength $missing] > 0} {
+                error "$stages: no path runs through [join $missing {, }] of $netlist"
+            }
+            puts "paths: every one of the [llength $instances] cells of $netlist is a stage of a path in $folder"
         }
         bench {
             # The path deck of the sign-off corner through the cache, and its
@@ -80,7 +106,7 @@ sutau::util::main {
             set corner [sutau::util::signoff_corner]
             set deck [file join $build paths $kit $corner paths.sp]
             lassign [sutau::spice::simulate $deck [file join $build run paths-bench $kit $corner] [file join $build cache]] values
-            lassign [compare_corner $kit $corner $build $values] path_rows stage_rows
+            lassign [compare_corner $kit $corner [file rootname $deck].plan $values] path_rows stage_rows
             # A wrong edge, or a short stage past its floor in ps, has no
             # figure of its own, so it fails the bench
             foreach row $stage_rows {
@@ -102,7 +128,7 @@ sutau::util::main {
             }
         }
         default {
-            error "usage: paths.tcl deck|compare|check|bench ..."
+            error "usage: paths.tcl deck|compare|check|cover|bench ..."
         }
     }
 }

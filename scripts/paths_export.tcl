@@ -30,15 +30,12 @@ proc edge_arguments {points} {
 
 sutau::util::tool_arguments [info script]
 sutau::util::main {
-    sutau::util::arguments {kit corner build netlist sdc spef folder limit}
-    set liberty [file join $build lib extracted $kit sutau_sky130_fd_sc_${kit}__$corner.lib]
+    sutau::util::arguments {flavour kit corner build netlist sdc spef folder limit}
+    set liberty [file join $build lib $flavour $kit [sutau::liberty::library_name $flavour $kit $corner].lib]
     set header [sutau::header::load [file join $build headers $kit.tcl]]
     read_liberty $liberty
     read_verilog $netlist
-    if {![regexp -line {^\s*module\s+(\w+)} [sutau::util::read_file $netlist] -> top]} {
-        error "$netlist holds no module"
-    }
-    link_design $top
+    link_design [sutau::place::top $netlist]
     read_sdc $sdc
     if {$spef ne "none"} {
         read_spef $spef
@@ -71,7 +68,7 @@ sutau::util::main {
     set stubs [file join $folder stubs.sp]
     set lines {}
     foreach cell [sutau::map::liberty_cells [sutau::util::read_file $liberty] $liberty] {
-        set cell_netlist [file join $build netlists extracted $kit $cell.spice]
+        set cell_netlist [sutau::liberty::netlist_path $build $flavour $kit [sutau::kits::short_name $cell]]
         if {![regexp -line {^\.subckt\s+.*$} [sutau::util::read_file $cell_netlist] line]} {
             error "$cell_netlist holds no subcircuit"
         }
@@ -111,7 +108,7 @@ sutau::util::main {
         foreach stage $stages {
             set cell [sutau::kits::short_name [dict get $stage cell]]
             if {![dict exists $sources $cell]} {
-                dict set sources $cell [sutau::liberty::cell_source $build $kit $corner $cell $header]
+                dict set sources $cell [sutau::liberty::cell_source $build $kit $corner $cell $header $flavour]
             }
             set source [dict get $sources $cell]
             # The state whose own table is slowest at the stage's slew and load

@@ -406,13 +406,24 @@ proc sutau::liberty::merge {name header corner generator kit slews cells_and_fil
     return [join $parts \n]\n
 }
 
+# Netlist of one cell under BUILD. Extracted netlists carry the cell's full
+# name, plain ones its short name.
+proc sutau::liberty::netlist_path {build flavour kit cell} {
+    if {$flavour ni {plain extracted}} {
+        error "no flavour $flavour (plain or extracted)"
+    }
+    sutau::kits::check $kit
+    set name [expr {$flavour eq "extracted" ? [sutau::kits::cell $kit $cell] : $cell}]
+    return [file join $build netlists $flavour $kit $name.spice]
+}
+
 # Tables of every side state, worst-state arcs and pin capacitance of one
-# extracted cell, from its characterised runs under BUILD. A state holds the
-# tables of the output edges it ran on over the whole grid.
-proc sutau::liberty::cell_source {build kit corner cell header} {
+# cell, from its characterised runs under BUILD. A state holds the tables of
+# the output edges it ran on over the whole grid.
+proc sutau::liberty::cell_source {build kit corner cell header {flavour extracted}} {
     set vdd [dict get [sutau::kits::corner $corner] vdd]
-    set grid [sutau::deck::grid extracted $kit $corner $cell]
-    set folder [file join $build meas extracted $kit $corner]
+    set grid [sutau::deck::grid $flavour $kit $corner $cell]
+    set folder [file join $build meas $flavour $kit $corner]
     set measurements [file join $folder $cell.meas]
     set capacitance [file join $folder $cell.capacitance.meas]
     lassign [pruned_values $cell $grid [file join $folder $cell.probe.meas] $measurements] values kept
@@ -425,7 +436,7 @@ proc sutau::liberty::cell_source {build kit corner cell header} {
         incr index
     }
     return [dict create \
-        netlist [file join $build netlists extracted $kit [sutau::kits::cell $kit $cell].spice] \
+        netlist [netlist_path $build $flavour $kit $cell] \
         grid $grid states $states \
         arcs [sutau::liberty::arcs $cell $values $grid $header $vdd $measurements $kept] \
         capacitances [sutau::liberty::capacitances $cell [sutau::spice::read_cache $capacitance {}] $vdd $header $capacitance]]

@@ -345,9 +345,9 @@ targ v([dict get $repaired end]) val=$targ [dict get $last output_edge]=1"
     return $lines
 }
 
-# The deck of every path of a kit and corner. PATHS holds for each path
-# its repaired part and its stages.
-proc sutau::paths::deck_text {kit corner header netlists paths} {
+# The deck of every path of a kit and corner, titled with WHAT. PATHS holds
+# for each path its repaired part and its stages.
+proc sutau::paths::deck_text {kit corner what header netlists paths} {
     set settings [sutau::kits::corner $corner]
     set vdd [dict get $settings vdd]
     set longest 0.0
@@ -371,7 +371,7 @@ proc sutau::paths::deck_text {kit corner header netlists paths} {
     set stop [expr {(0.3 + 2.0 * $longest) * 1e-9}]
     set step [expr {min($fastest * 1e-9 / 40.0, $sutau::deck::edge_ceiling / 40.0)}]
 
-    set lines [list "* $kit $corner interface paths of the boundary logic, extracted netlists" \
+    set lines [list "* $kit $corner $what" \
         ".param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1" \
         [sutau::deck::models [dict get $settings process]]]
     foreach netlist $netlists {
@@ -587,6 +587,22 @@ proc sutau::paths::misses {path_rows stage_rows} {
         }
     }
     return $misses
+}
+
+# Instances of a mapped netlist (INSTANCES) that are a stage of no path in
+# STAGE_ROWS
+proc sutau::paths::uncovered {instances stage_rows} {
+    set staged {}
+    foreach row $stage_rows {
+        dict set staged [dict get $row instance] 1
+    }
+    set missing {}
+    foreach instance $instances {
+        if {![dict exists $staged $instance]} {
+            lappend missing $instance
+        }
+    }
+    return $missing
 }
 
 # CSV

@@ -523,5 +523,19 @@ foreach kit {hd hdll} {
     } {17 {}}
 }
 
+# CELL NETLISTS
+
+test liberty-8.1 {extracted netlists carry the full cell name, plain ones the short name} {
+    list [sutau::liberty::netlist_path build extracted hdll nand2_1] [sutau::liberty::netlist_path build plain hd nand2_1]
+} {build/netlists/extracted/hdll/sky130_fd_sc_hdll__nand2_1.spice build/netlists/plain/hd/nand2_1.spice}
+
+test liberty-8.2 {an unknown flavour fails} -body {
+    sutau::liberty::netlist_path build layout hd nand2_1
+} -returnCodes error -result {no flavour layout (plain or extracted)}
+
+test liberty-8.3 {a kit not on this machine fails} -body {
+    sutau::liberty::netlist_path build plain nokit nand2_1
+} -returnCodes error -match glob -result {no kit nokit on this machine*}
+
 file delete -force $scratch
 cleanupTests

@@ -239,11 +239,11 @@ test paths-6.2 {a missing paths.csv fails} -body {
 proc pair_flow {} {
     set folder [makeDirectory pair]
     set export [file join $folder export]
-    set ::env(SUTAU_ARGV) [list hd tt_025C_1v80 $::build [file join $::cases pair.v] [file join $::cases pair.sdc] none $export 20]
+    set ::env(SUTAU_ARGV) [list extracted hd tt_025C_1v80 $::build [file join $::cases pair.v] [file join $::cases pair.sdc] none $export 20]
     exec sta -no_init -no_splash -exit [file join $::root scripts paths_export.tcl] > [file join $folder export.log] 2>@1
     unset ::env(SUTAU_ARGV)
     set deck [file join $folder paths.sp]
-    exec [info nameofexecutable] [file join $::root scripts paths.tcl] deck hd tt_025C_1v80 $::build $export $deck
+    exec [info nameofexecutable] [file join $::root scripts paths.tcl] deck extracted hd tt_025C_1v80 pair $::build $export $deck
     set plan [split [string trim [sutau::util::read_file [file rootname $deck].plan]] \n]
     lassign [sutau::spice::simulate $deck [file join $folder run] [file join $::build cache]] values
     lassign [sutau::paths::compare hd tt_025C_1v80 $plan $values 1.8] paths stages
@@ -413,6 +413,119 @@ test paths-9.5 {the path bench prints the path and stage errors worked out by ha
 test paths-9.6 {the path bench fails on a stage whose output stalls short of the supply, with the stage named} -body {
     sources_bench [file join $cases sources_stalled.sp]
 } -returnCodes error -result {paths.tcl: hd tt_025C_1v80 path 1 stage 2: ngspice did not give the reported edge}
+
+# GATE CHECK OVER FOLDERS
+
+# A folder of one kit and corner whose single stage is off by ERROR ps on 100 ps
+proc gate_folder {name error} {
+    set folder [makeDirectory $name]
+    set path [dict merge [path_row 1.0] {why {to y} stages 1 overrides 0 load_pf 0.01}]
+    set stage [dict merge [stage_row 100.0 $error] {cell inv_1 slew_ns 0.1 load_pf 0.01}]
+    sutau::util::write_atomic [file join $folder paths.csv] [sutau::paths::csv [sutau::paths::path_columns] [list $path]]
+    sutau::util::write_atomic [file join $folder stages.csv] [sutau::paths::csv [sutau::paths::stage_columns] [list $stage]]
+    return $folder
+}
+
+proc check_gates {args} {
+    return [exec [info nameofexecutable] [file join $::root scripts paths.tcl] check {*}$args]
+}
+
+test paths-10.1 {a stage just past its bound in the second folder fails, with that folder named} -body {
+    check_gates [gate_folder within 4.999] [gate_folder past 5.001]
+} -returnCodes error -match glob -result {paths.tcl: 1 paths or stages miss:
+*past: hd tt_025C_1v80 path 1 stage 1 (u A rise to Y fall): report_dcalc 105.00 ps against 100.00 ps, +5.00 ps, past 5.00 ps}
+
+test paths-10.2 {folders within their bounds pass, each with its own figures} {
+    set output [check_gates [gate_folder low 1.0] [gate_folder high -4.0]]
+    list [regexp -all -line {low: stage_error_pct = 1\.000$} $output] [regexp -all -line {high: stage_error_pct = -4\.000$} $output] \
+        [lindex [split $output \n] end]
+} {1 1 {paths: 2 paths and 2 stages within their bounds}}
+
+test paths-10.3 {a check of no folder fails} -body {
+    check_gates
+} -returnCodes error -result {paths.tcl: usage: paths.tcl check FOLDER...}
+
+test paths-10.4 {a folder without its stages fails} -body {
+    set folder [gate_folder lost 1.0]
+    file delete [file join $folder stages.csv]
+    check_gates $folder
+} -returnCodes error -match glob -result {paths.tcl: cannot read *lost/stages.csv}
+
+# THE SAMPLE DESIGN'S PATHS
+
+test paths-11.1 {instances on no path are named, in the netlist's order} {
+    list [sutau::paths::uncovered {pick gate drive} [list [dict create instance drive] [dict create instance pick] [dict create instance gate]]] \
+        [sutau::paths::uncovered {pick gate hold drive} [list [dict create instance drive] [dict create instance pick]]]
+} {{} {gate hold}}
+
+# The sample design mapped onto the build's plain hd library cut to the
+# sampled cells, and its paths exported without wires
+proc sample_export {} {
+    set folder [makeDirectory sample]
+    set library [file join $::build lib plain hd sutau_plain_sky130_fd_sc_hd__tt_025C_1v80.lib]
+    set text [sutau::util::read_file $library]
+    foreach name [sutau::map::liberty_cells $text $library] {
+        set cell [sutau::kits::short_name $name]
+        if {$cell ni [dict get $sutau::map::covered sample]} {
+            lassign [sutau::liberty::markers $cell] begin end
+            set start [string first $begin $text]
+            set stop [string first $end $text]
+            if {$start < 0 || $stop < $start} {
+                error "$library: no markers around $cell"
+            }
+            set text [string replace $text $start [expr {$stop + [string length $end]}]]
+        }
+    }
+    set netlist [file join $folder sample.v]
+    set ::env(TMPDIR) /tmp
+    exec yosys -q -l [file join $folder sample.log] -c [file join $::root scripts map.tcl] -- \
+        [makeFile $text cut.lib] hd [file join $::root designs sample] $netlist
+    set export [file join $folder export]
+    set ::env(SUTAU_ARGV) [list plain hd tt_025C_1v80 $::build $netlist [file join $::root designs sample sample.sdc] none $export 20]
+    exec sta -no_init -no_splash -exit [file join $::root scripts paths_export.tcl] > [file join $folder export.log] 2>@1
+    unset ::env(SUTAU_ARGV)
+    return [list $netlist [sutau::paths::read_export $export]]
+}
+lassign [sample_export] sample_netlist sample_paths
+
+test paths-11.2 {the sample design's paths run through every one of its cells, and one through all five} {
+    set rows {}
+    set longest 0
+    foreach path $sample_paths {
+        lappend rows {*}[dict get $path stages]
+        set longest [expr {max($longest, [llength [dict get $path stages]])}]
+    }
+    set instances [lmap cell [sutau::map::cells [sutau::util::read_file $sample_netlist] sample.v] {lindex $cell 1}]
+    list [llength $instances] [sutau::paths::uncovered $instances $rows] $longest
+} {5 {} 5}
+
+test paths-11.3 {paths without the nand2_1 stage fail the cover check, with the instance named} -body {
+    set rows {}
+    foreach path $sample_paths {
+        foreach stage [dict get $path stages] {
+            if {[dict get $stage instance] ne "gate"} {
+                lappend rows [dict merge [stage_row 100.0 1.0] [dict create instance [dict get $stage instance] cell inv_1 slew_ns 0.1 load_pf 0.01]]
+            }
+        }
+    }
+    set folder [makeDirectory uncovered]
+    sutau::util::write_atomic [file join $folder stages.csv] [sutau::paths::csv [sutau::paths::stage_columns] $rows]
+    exec [info nameofexecutable] [file join $::root scripts paths.tcl] cover $sample_netlist $folder
+} -returnCodes error -match glob -result {paths.tcl: *uncovered/stages.csv: no path runs through gate of *sample.v}
+
+test paths-11.4 {a cover check without stages fails} -body {
+    exec [info nameofexecutable] [file join $::root scripts paths.tcl] cover $sample_netlist [makeDirectory empty]
+} -returnCodes error -match glob -result {paths.tcl: cannot read *empty/stages.csv}
+
+test paths-11.5 {the sample deck includes the plain netlists and is titled by its design} {
+    set deck [file join [file dirname $sample_netlist] paths.sp]
+    exec [info nameofexecutable] [file join $::root scripts paths.tcl] deck plain hd tt_025C_1v80 sample $build \
+        [file join [file dirname $sample_netlist] export] $deck
+    set text [sutau::util::read_file $deck]
+    set plain [lmap {line name} [regexp -all -inline -line {^\.include \S+/netlists/plain/hd/(\w+)\.spice$} $text] {set name}]
+    list [lindex [split $text \n] 0] [expr {[llength [regexp -all -inline -line {^\.include \S+/netlists/} $text]] == [llength $plain]}] \
+        [lmap cell {a21oi_1 inv_1 mux2i_1 nand2_1 xnor2_1} {expr {$cell in $plain}}]
+} {{* hd tt_025C_1v80 paths of the sample design, plain netlists} 1 {1 1 1 1 1}}
 
 cleanupTests
 file delete -force $scratch
