@@ -218,9 +218,8 @@ effort: $(BUILD)/effort/checked
 # the Makefile's own, never read from a library. The kit-neutral cells,
 # their functions and techmap and the ABC script of both designs lie in
 # designs/boundary.
-CELLS_plain ?= inv_1 nand2_1 a21oi_1 mux2i_1 xnor2_1
 BOUNDARY_CELLS := inv_1 inv_2 inv_4 inv_8 nand2_1 nor2_1 nand3_1 o22ai_1 a21oi_1 mux2i_1 xnor2_1
-library_cells = $(filter $(or $(CELLS_$(1)),$(CELLS)),$(call cells_of,$(2)))
+library_cells = $(call cells_of,$(1),$(2))
 design_of = $(if $(filter-out $(call library_cells,$(1),$(2)),$(BOUNDARY_CELLS)),sample,boundary)
 
 CELL_FILES := designs/boundary/cells.v designs/boundary/techmap.v designs/boundary/decode.abc
