@@ -39,6 +39,11 @@ endif
 CELLS_extracted := $(TWINS)
 CELLS_plain := $(if $(filter ci,$(SCOPE)),$(PLAIN_CI_CELLS),$(TWINS))
 
+# The cells of every flavour and kit in the scope, a line each, for the tests
+.PHONY: scopecells
+scopecells:
+	@$(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),echo "$(flavour) $(kit) $(call cells_of,$(flavour),$(kit))";))
+
 # CELLS OF EACH KIT
 
 # The twins step writes which cells each kit has; make reads it back.
