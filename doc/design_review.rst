@@ -636,6 +636,47 @@ join it with the parts they concern.
        printed digit, and ``make stepcheck`` checks the windows at five
        points of every grid (4680 figures of 72 cells, kits, corners and
        flavours, the closest +0.359% or +0.129 ps, on commit bfd9f75).
+   * - V1
+     - high
+     - The boundary design names inv_2, inv_4, inv_8 and o22ai_1 through its
+       techmap, so Yosys cannot map it onto a sampled library: a copy of the
+       hd 25 C library cut to inv_1, nand2_1, a21oi_1, mux2i_1 and xnor2_1
+       stopped with "Module `\sky130_fd_sc_hd__inv_4' ... is not part of
+       the design".
+     - A sampled library maps a small design made only of its own cells,
+       and its timed-path gate runs on a small path design of its cells.
+     - Covered. ``designs/sample/sample.v`` chains one stage of each cell
+       of the plain CI sample (mux2i_1, xnor2_1, nand2_1, a21oi_1, inv_1)
+       as kit-neutral cells, with every side input from a port. Each merged
+       library maps the boundary where the Makefile's list of its cells
+       holds every boundary cell, else the sample; each mapped netlist has
+       its equivalence proof, its placement and, for the sample, its own
+       path gate under ``build/paths/plain/KIT/CORNER/sample``, which fails
+       ``make paths`` on a path or stage past its bound and on a cell that
+       no path runs through. ``tests/map.test`` maps the sample onto both
+       kits' libraries cut to the five cells, using only those cells, and
+       fails a netlist with nor2_1 swapped in; the boundary does not map
+       onto a cut library.
+   * - M5
+     - high
+     - M2's rule that CI samples nothing cannot hold: the first release
+       alone took 3647 s of clean-clone CI on 2 cores at review, and the
+       second release triples the work.
+     - Two scopes with a full-scope manifest: CI simulates a fixed scope
+       and fails when any full-scope deck's key differs from the manifest
+       of the last full-scope sign-off.
+     - Covered. ``make check`` builds the CI scope (the plain flavour on
+       inv_1, nand2_1, a21oi_1, mux2i_1 and xnor2_1) and ``make check
+       SCOPE=full`` every cell; the lists are in the Makefile by name, and
+       ``tests/scopes.test`` checks that each sign-off configuration lists
+       exactly the cells its scope builds. ``make manifestcheck``, a step
+       of ``make check``, writes every full-scope probe, capacitance and
+       leakage deck and fails, naming it, on one outside the scope whose
+       key differs from ``signoff/full.manifest``, and on a changed file
+       that writes arc, chain or path decks. ``tests/manifest.test`` changes
+       a deck outside the CI scope (it fails with its name) and one inside
+       it (it passes), and fails a garbled manifest and one naming a deck
+       that no longer exists.
    * - V5
      - high
      - At ngspice's default gmin of 1e-12 S, 1.80 of hd inv_1's 1.92 pA
