@@ -8,14 +8,17 @@ set kinds {
     arc {title "Arc decks" columns {flavour kit corner cell}}
     capacitance {title "Capacitance decks" columns {flavour kit corner cell}}
     probe {title "Probe decks" columns {flavour kit corner cell}}
+    leakage {title "Leakage decks" columns {flavour kit corner cell}}
     chains {title "Chain decks" columns {kit corner cell}}
     ring {title "Ring-oscillator decks" columns {kit corner}}
     paths {title "Path decks" columns {kit corner}}
+    sample {title "Path decks of the sample design" columns {flavour kit corner}}
+    standby {title "Standby decks of the boundary logic" columns {kit corner}}
 }
 
 # Kind and row names of a cost file, from its place under build/
 proc deck_of {path} {
-    set meas {(?:^|/)meas/([^/]+)/([^/]+)/([^/]+)/([^/.]+)(?:\.(capacitance|probe))?\.cost$}
+    set meas {(?:^|/)meas/([^/]+)/([^/]+)/([^/]+)/([^/.]+)(?:\.(capacitance|probe|leakage))?\.cost$}
     if {[regexp $meas $path -> flavour kit corner cell kind]} {
         return [list [expr {$kind eq "" ? "arc" : $kind}] [list $flavour $kit $corner $cell]]
     }
@@ -27,6 +30,12 @@ proc deck_of {path} {
     }
     if {[regexp {(?:^|/)paths/([^/]+)/([^/]+)/paths\.cost$} $path -> kit corner]} {
         return [list paths [list $kit $corner]]
+    }
+    if {[regexp {(?:^|/)paths/([^/]+)/([^/]+)/([^/]+)/sample/paths\.cost$} $path -> flavour kit corner]} {
+        return [list sample [list $flavour $kit $corner]]
+    }
+    if {[regexp {(?:^|/)leakage/([^/]+)/([^/]+)/standby\.cost$} $path -> kit corner]} {
+        return [list standby [list $kit $corner]]
     }
     error "$path: not the cost file of a deck"
 }

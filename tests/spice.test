@@ -460,6 +460,27 @@ test spice-9.3 {each deck kind has its own table, in the order of the report} {
         [lsearch -inline -glob $lines {| all decks *}]
 } {{{## Capacitance decks} {## Probe decks} {## Chain decks} {## Ring-oscillator decks} {## Path decks} {## Totals}} {{| hd | tt_025C_1v80 | inv_1 | 4 | 12000 | 3000.0 | 3500 | 3 | 0.125 |} {| hd | tt_025C_1v80 | 4 | 12000 | 3000.0 | 3500 | 3 | 0.125 |} {| hd | tt_025C_1v80 | 4 | 12000 | 3000.0 | 3500 | 3 | 0.125 |}} {| all decks | 5 | 20 | 60000 | 3000.0 | 3500 | 15 | 0.625 |}}
 
+test spice-9.3.1 {leakage, sample path and standby decks have tables of their own} {
+    set folder [file join $scratch kinds2]
+    set files {}
+    foreach path {meas/plain/hd/tt_025C_1v80/inv_1.leakage.cost paths/plain/hd/tt_025C_1v80/sample/paths.cost
+            leakage/hdll/tt_060C_1v80/standby.cost} {
+        file mkdir [file dirname [file join $folder $path]]
+        file copy -force [file join $made_up inv_1.cost] [file join $folder $path]
+        lappend files [file join $folder $path]
+    }
+    set lines [cost_report [file join $scratch report kinds2.md] {*}$files]
+    list [lsearch -inline -all -glob $lines {## *}] [llength [lsearch -all -glob $lines {| plain | hd | tt_025C_1v80 |*}]] \
+        [llength [lsearch -all -glob $lines {| hdll | tt_060C_1v80 |*}]]
+} {{{## Leakage decks} {## Path decks of the sample design} {## Standby decks of the boundary logic} {## Totals}} 2 1}
+
+test spice-9.3.2 {a cost file of no known deck fails the report} -body {
+    set path [file join $scratch kinds3 leakage hd tt_025C_1v80 other.cost]
+    file mkdir [file dirname $path]
+    file copy -force [file join $made_up inv_1.cost] $path
+    cost_report [file join $scratch report kinds3.md] $path
+} -returnCodes error -match glob -result {*other.cost: not the cost file of a deck}
+
 test spice-9.4 {a missing cost file fails the report} -body {
     cost_report [file join $scratch report missing.md] [file join $made_up inv_1.cost] [file join $made_up absent.cost]
 } -returnCodes error -match glob -result {*cannot read *absent.cost*}
