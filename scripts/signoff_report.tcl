@@ -21,7 +21,7 @@ sutau::util::main {
     set root [file dirname [file dirname [file normalize [info script]]]]
 
     # A report written later from an older build names that build's commit
-    set run [sutau::signoff::commit $root]
+    set run [sutau::report::commit $root]
     if {$commit ne ""} {
         set run "commit $commit, as given to the generator, which ran on $run"
     }

@@ -198,3 +198,21 @@ proc sutau::report::table {columns rows} {
     }
     return $lines
 }
+
+# The commit of the tree under ROOT that a report names, and whether
+# tracked files differed from it
+proc sutau::report::commit {root} {
+    set id [exec git -C $root rev-parse --short HEAD]
+    set changes [exec git -C $root status --porcelain --untracked-files=no]
+    return [expr {$changes eq "" ? "commit $id" : "commit $id with uncommitted changes"}]
+}
+
+proc sutau::report::median {values} {
+    set sorted [lsort -real $values]
+    set count [llength $sorted]
+    if {$count == 0} {
+        error "no value to take the median of"
+    }
+    set middle [expr {$count / 2}]
+    return [expr {$count % 2 ? [lindex $sorted $middle] : ([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
+}

@@ -293,12 +293,6 @@ proc sutau::signoff::open_items {report} {
 
 # REPORT
 
-proc sutau::signoff::commit {root} {
-    set id [exec git -C $root rev-parse --short HEAD]
-    set changes [exec git -C $root status --porcelain --untracked-files=no]
-    return [expr {$changes eq "" ? "commit $id" : "commit $id with uncommitted changes"}]
-}
-
 proc sutau::signoff::cell_text {text} {
     return [string map [list | \\| \n " "] $text]
 }

@@ -160,4 +160,14 @@ test report-2.9 {no ratio fails} -body {
     sutau::report::verdict {}
 } -returnCodes error -result {no ratio to judge}
 
+# MEDIAN
+
+test report-9.1 {the median of an even count is the mean of the middle two, in any order} {
+    list [sutau::report::median {3 1 2 10}] [sutau::report::median {10 2 1 3}] [sutau::report::median {5 1 9}]
+} {2.5 2.5 5}
+
+test report-9.2 {the median of nothing fails} -body {
+    sutau::report::median {}
+} -returnCodes error -result {no value to take the median of}
+
 cleanupTests
