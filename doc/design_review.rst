@@ -567,32 +567,48 @@ join it with the parts they concern.
      - The decks get cheaper first, each change proved by ``make
        stepcheck`` or ``make statecheck``, and each issue that adds a part
        measures it and trims its sample.
-     - Open. Each transient ends once its output
-       has settled (finding M4), a state that cannot be the slowest of its arc is left
-       out past the probe points (``make statecheck``), the source computes
-       the rising half of the edge alone (finding B18), and the chains have
-       three stages before the measured one and one after
-       (``reports/chainstudy.md``) and share one circuit across fanouts. The
-       arc and probe decks take 17.34 million timepoints where those of
-       commit 23d96c3 took 48.35 million, and a chain deck's cache key takes
-       3 s where it took 9.3 s. Three clean clones of the same code took
-       2019 s (commit dac9a44), 2125 s (commit 8c281ea) and 2146 s (commit
-       84b0f60) on two cores, so the 2100 s set for the cheaper decks before
-       the second release's parts join CI is not met reliably, and
-       ``sutau:ci:budget`` stands on ``signoff/pending``. The CI of commit
-       23d96c3 ran beside that of commit 8c281ea on two other cores and
-       took 3862 s (``make simulate`` 2376 s against 1201 s). The steps of
+     - Covered for the CI scope, open for the whole first release. Each
+       transient ends once its output has settled (finding M4), a state
+       that cannot be the slowest of its arc is left out past the probe
+       points (``make statecheck``), the source computes the rising half of
+       the edge alone (finding B18), and the chains have three stages
+       before the measured one and one after (``reports/chainstudy.md``)
+       and share one circuit across fanouts. The arc and probe decks take
+       17.34 million timepoints where those of commit 23d96c3 took 48.35
+       million. The whole first release still took 2019 s (commit
+       dac9a44), 2125 s (commit 8c281ea), 2146 s (commit 84b0f60) and
+       2204 s (commit dfac7ab, with the capacitance window measures, the
+       default-script mapping and the tests of its issue) of clean-clone CI
+       on two cores, against the 2100 s set for it, so ``sutau:ci:budget``
+       stands on ``signoff/pending``. With two scopes (finding M5) the CI
+       scope of commit 5e74aec took 1673 s: ``make`` ``twins`` 0 s,
+       ``headers`` 1 s, ``netlists`` 9 s, ``decks`` 6 s,
+       ``manifestcheck`` 21 s, ``simulate`` 825 s, ``liberty`` 12 s,
+       ``merge`` 1 s, ``leakage`` 0 s, ``effort`` 432 s, ``map`` 1 s,
+       ``defaultmap`` 2 s, ``place`` 3 s, ``paths`` 122 s, ``predict``
+       0 s, ``standby`` 9 s, ``report`` 1 s, ``test`` 76 s (891 tests)
+       and ``signoff`` 147 s; the CI of commit dfac7ab, with every plain
+       cell, took ``simulate`` 1224 s, ``effort`` 514 s, ``paths`` 124 s,
+       ``test`` 87 s and ``signoff`` 198 s. ``make check SCOPE=full`` on
+       commit 81cff5e took 782 s on eight cores from an empty cache:
+       ``simulate`` 333 s, ``liberty`` 4 s, ``effort`` 161 s, ``paths``
+       61 s, ``standby`` 4 s, ``test`` 68 s (889 tests) and ``signoff``
+       131 s, the other steps 1 to 6 s each, without the manifest check,
+       since no manifest existed before that run. The CI of commit 23d96c3
+       ran beside that of commit 8c281ea on two other cores and took
+       3862 s (``make simulate`` 2376 s against 1201 s). The steps of
        commit dac9a44 took ``make simulate`` 1190 s, ``liberty`` 22 s,
        ``effort`` 438 s, ``paths`` 104 s, ``test`` 71 s with 669 tests
        passed and ``signoff`` 166 s, those of commit 84b0f60 ``make
        simulate`` 1172 s, ``effort`` 514 s, ``paths`` 146 s, ``test`` 74 s
        and ``signoff`` 194 s, and those of commit 23d96c3 ``effort`` 950 s,
-       ``paths`` 155 s, ``test`` 77 s and ``signoff`` 259 s. Sharing one
-       circuit across the fanouts of a chain cut the hd mux2i_1 chain deck
-       at 25 C from 80.6 s to 67.1 s of CPU, side by side on idle cores, and
-       moved no chain delay of either kit and corner by more than 0.17%
-       (0.14 ps, hdll a21oi_1 A1 fall at fanout 1 and 60 C), in a one-off
-       comparison outside make.
+       ``paths`` 155 s, ``test`` 77 s and ``signoff`` 259 s. A chain deck's
+       cache key takes 3 s where it took 9.3 s. Sharing one circuit across
+       the fanouts of a chain cut the hd mux2i_1 chain deck at 25 C from
+       80.6 s to 67.1 s of CPU, side by side on idle cores, and moved no
+       chain delay of either kit and corner by more than 0.17% (0.14 ps,
+       hdll a21oi_1 A1 fall at fanout 1 and 60 C), in a one-off comparison
+       outside make.
    * - M3
      - high
      - The written Liberty declared no driver waveform, though its tables
