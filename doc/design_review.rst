@@ -716,4 +716,9 @@ join it with the parts they concern.
        within 0.01% (plain hd, 25 C). The boundary logic's standby model
        agrees with the operating point of the whole extracted netlist
        within 0.36% at eight vectors of both kits and corners
-       (``reports/leakage.md``).
+       (``reports/leakage.md``). The sign-off command compares each state
+       with its own run at gmin 1e-15, and the floor puts extracted
+       nand3_1 with all inputs low past its factor of 1.35 in both kits
+       (hd 0.01372 pW against our 0.0101 pW; our deck gives 0.01361 pW at
+       1e-15): the two states stand on ``signoff/pending`` as 'tool:' rows,
+       and the leakage rows of every other state pass.
