@@ -18,21 +18,13 @@ sutau::util::main {
             # I_leak must rise with temperature in every kit, or stand on the list
             sutau::util::arguments {params pending flavour first second}
             set rows [sutau::paths::read_csv $params [sutau::leakage::model_columns]]
-            set listed [sutau::kits::pending $pending]
-            set wrong {}
+            lassign [sutau::leakage::temperature_problems $rows [sutau::kits::pending $pending] $flavour $first $second] wrong listed
             foreach entry [sutau::leakage::temperature_rise $rows $flavour $first $second] {
-                lassign $entry kit low high rises
-                set key sutau:leakage:temperature:$kit:i_leak
-                set text [format "%s I_leak %.4g A at %s, %.4g A at %s" $kit $low $first $high $second]
-                if {$rises && [dict exists $listed $key]} {
-                    lappend wrong "$text rises, but $key stands on signoff/pending"
-                } elseif {!$rises && ![dict exists $listed $key]} {
-                    lappend wrong "$text does not rise"
-                } elseif {!$rises} {
-                    puts "listed miss: $text does not rise"
-                } else {
-                    puts "$text"
-                }
+                lassign $entry kit low high
+                puts [format "%s I_leak %.4g A at %s, %.4g A at %s" $kit $low $first $high $second]
+            }
+            foreach text $listed {
+                puts "listed miss: $text"
             }
             if {[llength $wrong]} {
                 error [join $wrong \n]

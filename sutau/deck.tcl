@@ -674,9 +674,8 @@ proc sutau::deck::leakage_text {cell kit corner flavour netlist args} {
 # The levels of vector INDEX, the first input its most significant bit
 proc sutau::deck::vector_levels {inputs index} {
     set levels {}
-    set count [llength $inputs]
-    foreach pin $inputs position [range $count] {
-        dict set levels $pin [expr {($index >> ($count - 1 - $position)) & 1}]
+    foreach pin $inputs level [sutau::util::bits $index [llength $inputs]] {
+        dict set levels $pin $level
     }
     return $levels
 }

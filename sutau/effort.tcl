@@ -759,15 +759,6 @@ proc sutau::effort::problems {rows rings pending kits corners} {
             }
         }
     }
-    dict for {key text} $expected {
-        if {![dict exists $pending $key]} {
-            lappend problems "$text, and signoff/pending has no row $key"
-        }
-    }
-    dict for {key reason} $pending {
-        if {[regexp {^sutau:effort:(class|temperature):} $key] && ![dict exists $expected $key]} {
-            lappend problems "signoff/pending row $key stands, but nothing under it fails"
-        }
-    }
+    lappend problems {*}[lindex [sutau::kits::judge $expected $pending {^sutau:effort:(class|temperature):}] 0]
     return $problems
 }

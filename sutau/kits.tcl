@@ -220,6 +220,27 @@ proc sutau::kits::pending {path} {
     return $rows
 }
 
+# Misses (key to text) judged against the pending rows: a miss without its
+# row, and a row matching PATTERN under which nothing misses, are problems;
+# the texts of the misses that stand on the list are listed misses
+proc sutau::kits::judge {misses pending pattern} {
+    set problems {}
+    set listed {}
+    dict for {key text} $misses {
+        if {[dict exists $pending $key]} {
+            lappend listed $text
+        } else {
+            lappend problems "$text, and signoff/pending has no row $key"
+        }
+    }
+    dict for {key reason} $pending {
+        if {[regexp $pattern $key] && ![dict exists $misses $key]} {
+            lappend problems "signoff/pending row $key stands, but nothing under it fails"
+        }
+    }
+    return [list $problems $listed]
+}
+
 proc sutau::kits::twins {cells kits pending_path out_path} {
     variable twin_views
     if {[llength $cells] == 0 || [llength $kits] == 0} {

@@ -198,3 +198,17 @@ proc sutau::leakage::temperature_rise {rows flavour first second} {
     }
     return $result
 }
+
+# I_leak of every kit that does not rise from FIRST to SECOND judged
+# against the pending list: problems, and the listed misses
+proc sutau::leakage::temperature_problems {rows pending flavour first second} {
+    set misses {}
+    foreach entry [temperature_rise $rows $flavour $first $second] {
+        lassign $entry kit low high rises
+        if {!$rises} {
+            dict set misses sutau:leakage:temperature:$kit:i_leak \
+                [format "%s I_leak does not rise: %.4g A at %s, %.4g A at %s" $kit $low $first $high $second]
+        }
+    }
+    return [sutau::kits::judge $misses $pending {^sutau:leakage:temperature:}]
+}

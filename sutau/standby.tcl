@@ -109,7 +109,11 @@ proc sutau::standby::when_levels {when inputs} {
 }
 
 proc sutau::standby::condition {inputs levels} {
-    return [join [lmap pin $inputs level $levels {expr {$level ? $pin : "!$pin"}}] &]
+    set pins {}
+    foreach pin $inputs level $levels {
+        dict set pins $pin $level
+    }
+    return [sutau::cells::condition $pins]
 }
 
 # Every cell of a Liberty text with its inputs, its output and function,
@@ -183,7 +187,7 @@ proc sutau::standby::liberty_states {text source} {
                 exact [list $mantissa [expr {$exponent + $shift}]]]
         }
         for {set code 0} {$code < (1 << [llength $inputs])} {incr code} {
-            set levels [levels $code [llength $inputs]]
+            set levels [sutau::util::bits $code [llength $inputs]]
             if {![dict exists $powers $levels]} {
                 error "$source: $name has no leakage group for [condition $inputs $levels]"
             }
@@ -194,16 +198,6 @@ proc sutau::standby::liberty_states {text source} {
         error "$source holds no cell"
     }
     return $cells
-}
-
-# Levels of COUNT inputs in a vector number, the first input its most
-# significant bit
-proc sutau::standby::levels {vector count} {
-    set levels {}
-    for {set index [expr {$count - 1}]} {$index >= 0} {incr index -1} {
-        lappend levels [expr {($vector >> $index) & 1}]
-    }
-    return $levels
 }
 
 # FUNCTIONS
@@ -461,7 +455,7 @@ proc sutau::standby::model {netlist cells} {
         set addend {}
         set code 0
         foreach indicator $indicators {
-            lassign [dict get $cell powers [levels $code [llength $nets]] exact] mantissa exponent
+            lassign [dict get $cell powers [sutau::util::bits $code [llength $nets]] exact] mantissa exponent
             set amount [expr {$mantissa * 10 ** ($exponent - $scale)}]
             incr code
             for {set bit 0} {$amount >> $bit != 0} {incr bit} {
@@ -554,7 +548,7 @@ proc sutau::standby::vectors {model} {
 
 # Levels of a vector as PORT=LEVEL in port order
 proc sutau::standby::inputs_text {ports vector} {
-    return [join [lmap port $ports level [levels $vector [llength $ports]] {string cat [lindex $port 0] = $level}]]
+    return [join [lmap port $ports level [sutau::util::bits $vector [llength $ports]] {string cat [lindex $port 0] = $level}]]
 }
 
 # DECK
@@ -647,7 +641,7 @@ proc sutau::standby::deck_text {kit corner netlist netlists vectors} {
     foreach {kind vector} $vectors {
         lappend lines "* $kind: vector $vector"
         set index 0
-        foreach level [levels $vector [llength $ports]] {
+        foreach level [sutau::util::bits $vector [llength $ports]] {
             lappend lines "alterparam level_$index=[expr {$level ? $vdd : 0}]"
             incr index
         }

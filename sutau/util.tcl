@@ -56,6 +56,16 @@ proc sutau::util::arguments {names} {
     uplevel 1 [list lassign $::argv {*}$names]
 }
 
+# The COUNT bits of VALUE, the most significant first: the levels of input
+# vector VALUE, its first input the most significant bit
+proc sutau::util::bits {value count} {
+    set bits {}
+    for {set index [expr {$count - 1}]} {$index >= 0} {incr index -1} {
+        lappend bits [expr {($value >> $index) & 1}]
+    }
+    return $bits
+}
+
 # Accuracy gates: the kit median, the arcs on and between grid points, and
 # the path and stage bounds, which are spec rows. None may be pending. The
 # arcs check also compares each leakage state within a factor, which is no

@@ -135,6 +135,18 @@ test leakage-6.5 {a corner without I_leak fails} -body {
     sutau::leakage::temperature_rise [rise_rows 1.0e-12 1.5e-12] extracted tt_025C_1v80 tt_100C_1v80
 } -returnCodes error -result {no I_leak of extracted hd at tt_100C_1v80}
 
+test leakage-6.7 {I_leak that falls without its row is a problem} -body {
+    sutau::leakage::temperature_problems [rise_rows 1.5e-12 1.0e-12] {} extracted tt_025C_1v80 tt_060C_1v80
+} -result {{{hd I_leak does not rise: 1.5e-12 A at tt_025C_1v80, 1e-12 A at tt_060C_1v80, and signoff/pending has no row sutau:leakage:temperature:hd:i_leak}} {}}
+
+test leakage-6.8 {I_leak that falls with its row is a listed miss} -body {
+    sutau::leakage::temperature_problems [rise_rows 1.5e-12 1.0e-12] {sutau:leakage:temperature:hd:i_leak {falls}} extracted tt_025C_1v80 tt_060C_1v80
+} -result {{} {{hd I_leak does not rise: 1.5e-12 A at tt_025C_1v80, 1e-12 A at tt_060C_1v80}}}
+
+test leakage-6.9 {a row over I_leak that rises is a problem} -body {
+    lindex [sutau::leakage::temperature_problems [rise_rows 1.0e-12 1.5e-12] {sutau:leakage:temperature:hd:i_leak {falls}} extracted tt_025C_1v80 tt_060C_1v80] 0
+} -result {{signoff/pending row sutau:leakage:temperature:hd:i_leak stands, but nothing under it fails}}
+
 test leakage-6.6 {a garbled state file fails} -body {
     set path [file join $scratch garbled.leakage.csv]
     sutau::util::write_atomic $path "[join [sutau::leakage::columns] ,]\nextracted,hd,tt_025C_1v80,inv_1,0,!A,1e-13,1e-13,1e-13,x\n"

@@ -84,7 +84,7 @@ test standby-1.6 {the net values of every vector follow the gates' functions} {
     lassign [three_case] model cells
     set wrong {}
     for {set vector 0} {$vector < 8} {incr vector} {
-        lassign [sutau::standby::levels $vector 3] a b c
+        lassign [sutau::util::bits $vector 3] a b c
         set an [expr {!$a}]
         set n2 [expr {!($an && $b)}]
         set y [expr {!($n2 || $c)}]
@@ -158,7 +158,7 @@ test standby-3.6 {every function of the cell table, read from Liberty, matches t
         set result [sutau::standby::evaluate $expression $values $mask]
         for {set vector 0} {$vector < $size} {incr vector} {
             set levels {}
-            foreach pin $inputs level [sutau::standby::levels $vector $count] {
+            foreach pin $inputs level [sutau::util::bits $vector $count] {
                 lappend levels $pin $level
             }
             if {(($result >> $vector) & 1) != [sutau::cells::evaluate [sutau::cells::function $cell] $levels]} {
