@@ -276,7 +276,8 @@ proc sutau::deck::state_text {levels} {
 # divisor, length (of the input edge in ramps), tail (s), window (s, or
 # empty for the one timing gives), edges and study (1 adds the time at
 # which the output settles, for the settle study).
-proc sutau::deck::point_lines {header vdd cell pin sense levels tag slew load drive options} {
+proc sutau::deck::point_lines {header vdd cell pin sense levels tag slew load drive options loaded_name} {
+    upvar 1 $loaded_name loaded
     variable settle_band
     set timing [timing $header $slew $load $drive [dict get $options divisor] [dict get $options length] [dict get $options tail]]
     set ramp [dict get $timing ramp]
@@ -287,15 +288,25 @@ proc sutau::deck::point_lines {header vdd cell pin sense levels tag slew load dr
     set output [node [sutau::cells::output $cell]]
     set input [node $pin]
 
+    # The ramp and t1 are parameters of the behavioural source and take a
+    # reset, which re-reads the circuit and cost 9 to 17 ms a transient on
+    # hd nand2_1 and hdll o22ai_1 (design review V2); levels and the load are
+    # set with alter, which needs none, so a reset comes only where the ramp
+    # changes. Every alter is written before every transient, since a reset
+    # drops them.
     set lines {}
+    if {$loaded ne [list $ramp $t1]} {
+        lappend lines "alterparam ramp = $ramp" "alterparam t1 = $t1" reset
+        set loaded [list $ramp $t1]
+    }
+    set sides {}
     foreach other [sutau::cells::inputs $cell] {
         if {$other ne $pin} {
             set net [node $other]
             set level [expr {[dict get $levels $other] * $vdd}]
-            lappend lines "alterparam base_$net = $level" "alterparam top_$net = $level"
+            lappend sides "alter v${net}_base dc = $level" "alter e$net gain = 0"
         }
     }
-    lappend lines "alterparam ramp = $ramp" "alterparam t1 = $t1" "alterparam cload = [expr {$load * 1e-12}]"
 
     # A negative unate output falls as the input rises
     foreach input_edge {rise fall} base [list 0 $vdd] top [list $vdd 0] settle {sa sb} {
@@ -308,7 +319,8 @@ proc sutau::deck::point_lines {header vdd cell pin sense levels tag slew load dr
         set lower [expr {[dict get $header slew_lower_threshold_pct_$edge] / 100.0 * $vdd}]
         set upper [expr {[dict get $header slew_upper_threshold_pct_$edge] / 100.0 * $vdd}]
         set code [string index $edge 0]
-        lappend lines "alterparam base_$input = $base" "alterparam top_$input = $top" reset \
+        lappend lines {*}$sides "alter v${input}_base dc = $base" "alter e$input gain = [expr {$top - $base}]" \
+            "alter cload = [expr {$load * 1e-12}]" \
             [format "tran %.4g %.6g 0 %.4g" [dict get $timing step] $stop [dict get $timing step]] [sutau::spice::rusage_line] \
             "meas tran c${code}_$tag trig v($input) val=$input_level $input_edge=1 targ v($output) val=$output_level $edge=1"
         if {$edge eq "rise"} {
@@ -379,8 +391,11 @@ proc sutau::deck::text {cell kit corner flavour netlist header grid args} {
     }
     set point_options [dict create divisor [dict get $options divisor] length $length tail $tail study [dict get $options study]]
 
+    # The slew is the outer loop, so that one reset serves every run and load
+    # of a slew
     set runs {}
     set index 0
+    set run_edges {}
     foreach run [sutau::cells::runs $cell] {
         lassign $run pin sense levels
         set edges {rise fall}
@@ -388,8 +403,14 @@ proc sutau::deck::text {cell kit corner flavour netlist header grid args} {
             set edges [expr {[dict exists [dict get $options edges] $index] ? [dict get $options edges $index] : {}}]
         }
         lappend runs "* run $index: $pin $sense, [state_text $levels], [expr {[llength $edges] ? "output [join $edges { and }]" : "pruned"}]"
-        dict set point_options edges $edges
-        foreach slew $slews slew_index [range [llength $slews]] {
+        lappend run_edges $edges
+        incr index
+    }
+    set loaded {}
+    foreach slew $slews slew_index [range [llength $slews]] {
+        foreach run [sutau::cells::runs $cell] edges $run_edges index [range [llength $run_edges]] {
+            lassign $run pin sense levels
+            dict set point_options edges $edges
             foreach load $loads load_index [range [llength $loads]] {
                 set point [list $slew_index $load_index]
                 if {([dict get $options points] ne "all" && ![dict exists $chosen $point]) || [dict exists $omitted $point]
@@ -398,10 +419,9 @@ proc sutau::deck::text {cell kit corner flavour netlist header grid args} {
                 }
                 dict set point_options window [expr {[llength $windows] ? [lindex $windows $slew_index $load_index] : ""}]
                 lappend runs {*}[point_lines $header $vdd $cell $pin $sense $levels ${index}_${slew_index}_$load_index \
-                    $slew $load $drive $point_options]
+                    $slew $load $drive $point_options loaded]
             }
         }
-        incr index
     }
 
     set template [sutau::util::read_file [file join $sutau::root templates arc.sp]]

@@ -179,11 +179,17 @@ proc sutau::spice::rusage_line {} {
     return "rusage trantime tranpoints rejected"
 }
 
-# Number of rusage lines of a deck. Every tran line must have one as its
-# next line, blank lines and comments aside.
-proc sutau::spice::rusage_count {deck_text source} {
+# The rusage lines of a deck, one element each: 1 where ngspice's figures
+# start again from zero, 0 where they go on from the transient before.
+# ngspice adds up its transient figures over every analysis of one circuit
+# until a reset or a newly read circuit (source), so a transient that
+# follows another with neither between prints the sum of both. Every tran
+# line must have a rusage line as its next line, blank lines and comments
+# aside.
+proc sutau::spice::rusage_restarts {deck_text source} {
     set wanted [rusage_line]
-    set count 0
+    set restarts {}
+    set restart 1
     set pending ""
     foreach line [split $deck_text \n] {
         regsub -all {\s+} [string tolower [string trim $line]] " " words
@@ -195,22 +201,33 @@ proc sutau::spice::rusage_count {deck_text source} {
         }
         set pending ""
         if {$words eq $wanted} {
-            incr count
+            lappend restarts $restart
+            set restart 0
         } elseif {[regexp {^\.?tran } $words]} {
             set pending $line
+        } elseif {$words eq "reset" || [regexp {^source } $words]} {
+            set restart 1
         }
     }
     if {$pending ne ""} {
         error "$source: '[string trim $pending]' has no '$wanted' after it"
     }
-    return $count
+    return $restarts
+}
+
+# Number of rusage lines of a deck
+proc sutau::spice::rusage_count {deck_text source} {
+    return [llength [rusage_restarts $deck_text $source]]
 }
 
 # Transient figures of a log, summed over its rusage blocks. A block is the
 # three lines that one rusage line prints, in order, with only blank lines
-# between them.
+# between them. A block that goes on from the one before (rusage_restarts)
+# counts the difference, which may not be negative.
 proc sutau::spice::cost {log deck_text source} {
-    set expected [rusage_count $deck_text $source]
+    set restarts [rusage_restarts $deck_text $source]
+    set expected [llength $restarts]
+    set before {0 0 0}
     set labels {{Transient analysis time} {Transient timepoints} {Rejected timepoints}}
     set pattern {^\s*(Transient analysis time|Transient timepoints|Rejected timepoints)\s*=\s*(.*?)\s*$}
     set cost {transients 0 seconds 0 timepoints 0 rejected 0 most 0}
@@ -240,7 +257,18 @@ proc sutau::spice::cost {log deck_text source} {
         }
 
         # One transient's figures
-        lassign $block seconds timepoints rejected
+        set total $block
+        if {[dict get $cost transients] < $expected && ![lindex $restarts [dict get $cost transients]]} {
+            lassign [lmap value $total earlier $before {expr {$value - $earlier}}] seconds timepoints rejected
+            if {$timepoints < 1 || $rejected < 0} {
+                error "$source: rusage block [expr {[dict get $cost transients] + 1}] goes on from the one before it with no reset between, but adds [expr {$timepoints < 1 ? "$timepoints timepoints" : "$rejected rejected timepoints"}]"
+            }
+            # The seconds are rounded when printed
+            set seconds [expr {max($seconds, 0.0)}]
+        } else {
+            lassign $total seconds timepoints rejected
+        }
+        set before $total
         dict incr cost transients
         dict set cost seconds [expr {[dict get $cost seconds] + $seconds}]
         dict set cost timepoints [expr {[dict get $cost timepoints] + $timepoints}]

@@ -33,8 +33,14 @@ foreach kit {hd hdll} {
 proc points {text} {
     set found {}
     foreach line [split $text \n] {
-        if {[regexp {^alterparam (ramp|t1|cload|base_a|top_a) = (\S+)$} $line -> name value]} {
+        if {[regexp {^alterparam (ramp|t1) = (\S+)$} $line -> name value]} {
             dict set point $name $value
+        } elseif {[regexp {^alter cload = (\S+)$} $line -> value]} {
+            dict set point cload $value
+        } elseif {[regexp {^alter va_base dc = (\S+)$} $line -> value]} {
+            dict set point base_a $value
+        } elseif {[regexp {^alter ea gain = (\S+)$} $line -> value]} {
+            dict set point top_a [expr {[dict get $point base_a] + $value}]
         } elseif {[regexp {^tran (\S+) (\S+) 0 (\S+)$} $line -> step stop cap]} {
             if {$step ne $cap} {
                 error "step $step and cap $cap differ"
@@ -94,7 +100,7 @@ test deck-2.4 {loads in farads, load index fastest} -body {
 
 test deck-2.5 {the input rises in the first transient of a point and falls in the second} {
     lmap point [lrange [points $decks(hd)] 0 1] {lrange $point 5 6}
-} {{0 1.8} {1.8 0}}
+} {{0 1.8} {1.8 0.0}}
 
 test deck-2.6 {buf_1: a rising input measures the rising output and settles high} {
     set netlist [file join $scratch hd buf_1.spice]
@@ -102,7 +108,7 @@ test deck-2.6 {buf_1: a rising input measures the rising output and settles high
     set text [sutau::deck::text buf_1 hd tt_025C_1v80 plain $netlist $headers(hd) $grid tail 0.05e-9]
     set lines [split $text \n]
     set start [lsearch $lines "tran *"]
-    set end [lsearch -start $start $lines reset]
+    set end [lsearch -start $start $lines "destroy all"]
     list [lmap line [lsearch -all -inline [lrange $lines $start $end] "meas *"] {lindex $line 2}] \
         [regexp -line {^meas tran cr_0_0_0 trig v\(a\) val=0.9 rise=1 targ v\(x\) val=0.9 rise=1$} $text]
 } {{cr_0_0_0 rt_0_0_0 sa_0_0_0} 1}

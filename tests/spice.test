@@ -352,6 +352,58 @@ test spice-6.16 {a block in the log of a deck without rusage line fails} -body {
     sutau::spice::cost [block 0.01 100 0] "* operating point\n.control\nop\n.endc\n.end\n" case.sp
 } -returnCodes error -result {case.sp: 1 rusage blocks in the log for 0 rusage lines in the deck}
 
+# Figures that go on from the transient before: ngspice adds up over the
+# analyses of one circuit until a reset or a newly read circuit
+set going_on "* deck\n.control\ntran 1p 5n 0 1p\nrusage trantime tranpoints rejected\nalter cload = 2e-15\ntran 1p 5n 0 1p\nrusage trantime tranpoints rejected\nreset\ntran 1p 5n 0 1p\nrusage trantime tranpoints rejected\nsource other.sp\ntran 1p 5n 0 1p\nrusage trantime tranpoints rejected\n.endc\n"
+
+test spice-6.17 {a transient after a reset or a sourced circuit starts again; one after another goes on} {
+    sutau::spice::rusage_restarts $going_on case
+} {1 0 1 1}
+
+test spice-6.18 {a block that goes on counts its difference, the smaller one first} {
+    sutau::spice::cost "[block 0.01 100 0][block 0.035 250 2][block 0.02 120 1][block 0.01 90 0]" $going_on case
+} {transients 4 seconds 0.065 timepoints 460 rejected 3 most 150}
+
+test spice-6.19 {a block that goes on counts its difference, the larger one first} {
+    sutau::spice::cost "[block 0.03 150 1][block 0.035 250 2][block 0.02 120 1][block 0.01 90 0]" $going_on case
+} {transients 4 seconds 0.065 timepoints 460 rejected 3 most 150}
+
+test spice-6.20 {a block that goes on but adds no timepoint fails, and so does one that loses rejected points} -body {
+    list [catch {sutau::spice::cost "[block 0.01 100 0][block 0.02 100 0][block 0.02 120 1][block 0.01 90 0]" $going_on case} message] $message \
+        [catch {sutau::spice::cost "[block 0.01 100 3][block 0.02 101 2][block 0.02 120 1][block 0.01 90 0]" $going_on case} message] $message
+} -result {1 {case: rusage block 2 goes on from the one before it with no reset between, but adds 0 timepoints} 1 {case: rusage block 2 goes on from the one before it with no reset between, but adds -1 rejected timepoints}}
+
+test spice-6.21 {one past the least: a block that goes on and adds one timepoint is read} {
+    dict get [sutau::spice::cost "[block 0.01 100 0][block 0.02 101 0][block 0.02 120 1][block 0.01 90 0]" $going_on case] timepoints
+} 311
+
+# Second simulation: the inverter deck, which sets levels and loads with
+# alter and resets only where the ramp changes, run again with a reset
+# before every transient. Every measurement and the summed timepoints must
+# be equal.
+test spice-6.22 {an arc deck with resets only at new ramps measures and counts as one with a reset at every transient} {
+    set text [sutau::util::read_file $deck]
+    set resets [regexp -all -line {^reset$} $text]
+    set every [string map [list "destroy all\n" "destroy all\nreset\n"] $text]
+    set again [file join $scratch deck inv_1_reset.sp]
+    sutau::util::write_atomic $again $every
+    set first [sutau::spice::run $deck [file join $scratch run_alter]]
+    set second [sutau::spice::run $again [file join $scratch run_reset]]
+    set differ {}
+    set first_values [sutau::spice::parse $first [sutau::spice::expected_names $text] $deck]
+    set second_values [sutau::spice::parse $second [sutau::spice::expected_names $text] $again]
+    dict for {name value} $first_values {
+        if {$value != [dict get $second_values $name]} {
+            lappend differ "$name $value [dict get $second_values $name]"
+        }
+    }
+    set first_cost [sutau::spice::cost $first $text $deck]
+    set second_cost [sutau::spice::cost $second $every $again]
+    list $resets [regexp -all -line {^reset$} $every] [dict size $first_values] $differ \
+        [expr {[dict get $first_cost timepoints] == [dict get $second_cost timepoints]}] \
+        [expr {[dict get $first_cost most] == [dict get $second_cost most]}] [dict get $first_cost transients]
+} {2 10 24 {} 1 1 8}
+
 # COST ENTRIES
 
 test spice-7.1 {a cost entry written and read back} {
