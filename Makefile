@@ -9,7 +9,11 @@ SIM_PREFIX ?=
 export SIM_PREFIX
 
 KITS := hd hdll
-TWINS := inv_1 inv_2 inv_4 inv_8 buf_1 nand2_1 nor2_1 nand3_1 o22ai_1 a21oi_1 mux2i_1 xnor2_1
+# The first release's twelve cells, and the drive variants of seven of them
+# (plan, "Drive variants and integer drive selection")
+BASE := inv_1 inv_2 inv_4 inv_8 buf_1 nand2_1 nor2_1 nand3_1 o22ai_1 a21oi_1 mux2i_1 xnor2_1
+DRIVES := nand2_2 nand2_4 nor2_2 nor2_4 nand3_2 nand3_4 o22ai_2 o22ai_4 a21oi_2 a21oi_4 mux2i_2 mux2i_4 xnor2_2 xnor2_4
+TWINS := $(BASE) $(DRIVES)
 CORNERS_plain := tt_025C_1v80
 CORNERS_extracted := tt_025C_1v80 tt_060C_1v80
 FLAVOURS := plain extracted
@@ -23,10 +27,13 @@ CACHE := $(BUILD)/cache
 
 # make builds the full scope, every twin of every kit, corner and flavour.
 # make check builds the CI scope unless SCOPE=full is given: the extracted
-# flavour whole, and the plain flavour on inv_1, nand2_1, a21oi_1, mux2i_1
-# and xnor2_1, one cell of every arc type and the cells of both plain
-# faults. These lists are the scopes' only definition.
+# flavour's first-release cells whole, the plain flavour on inv_1, nand2_1,
+# a21oi_1, mux2i_1 and xnor2_1, one cell of every arc type and the cells of
+# both plain faults, and of the drive variants nand2_2, a21oi_4 and mux2i_2
+# of extracted hd at 25 C. These lists are the scopes' only definition.
 PLAIN_CI_CELLS := inv_1 nand2_1 a21oi_1 mux2i_1 xnor2_1
+DRIVES_CI := nand2_2 a21oi_4 mux2i_2
+DRIVES_CI_LIBRARY := extracted/hd/tt_025C_1v80
 ifeq ($(origin SCOPE),undefined)
 CHECK_SCOPE := ci
 SCOPE := full
@@ -36,13 +43,14 @@ endif
 ifeq ($(filter $(SCOPE),ci full),)
 $(error SCOPE is ci or full, not '$(SCOPE)')
 endif
-CELLS_extracted := $(TWINS)
-CELLS_plain := $(if $(filter ci,$(SCOPE)),$(PLAIN_CI_CELLS),$(TWINS))
+CELLS_extracted := $(BASE)
+CELLS_plain := $(if $(filter ci,$(SCOPE)),$(PLAIN_CI_CELLS),$(BASE))
 
 # The cells of every flavour and kit in the scope, a line each, for the tests
 .PHONY: scopecells
 scopecells:
 	@$(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),echo "$(flavour) $(kit) $(call cells_of,$(flavour),$(kit))";))
+	@$(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),echo "drives $(flavour) $(kit) $(corner) $(call drives_of,$(flavour),$(kit),$(corner))";)))
 
 # CELLS OF EACH KIT
 
@@ -52,8 +60,15 @@ $(BUILD)/twins.mk: scripts/twins.tcl $(PACKAGE) signoff/pending
 
 include $(BUILD)/twins.mk
 
-# Cells of a flavour and kit in the scope
-cells_of = $(filter $(CELLS_$(1)),$(TWINS_$(2)))
+# A twin whose layout does not match the kit schematic has no extracted
+# flow and stands on signoff/pending as sutau:lvs:KIT/CELL
+lvs_left_out = $(shell sed -n 's|^sutau:lvs:$(1)/\([a-z0-9_]*\) .*|\1|p' signoff/pending)
+flavour_twins = $(if $(filter extracted,$(1)),$(filter-out $(call lvs_left_out,$(2)),$(TWINS_$(2))),$(TWINS_$(2)))
+
+# First-release cells of a flavour and kit in the scope
+cells_of = $(filter $(CELLS_$(1)),$(call flavour_twins,$(1),$(2)))
+# Drive variants of a flavour, kit and corner in the scope
+drives_of = $(filter $(call flavour_twins,$(1),$(2)),$(if $(filter ci,$(SCOPE)),$(if $(filter $(DRIVES_CI_LIBRARY),$(1)/$(2)/$(3)),$(DRIVES_CI)),$(DRIVES)))
 
 # A cell whose model misses a sign-off check is characterised but left out
 # of the merged library, and stands on signoff/pending as
@@ -61,12 +76,19 @@ cells_of = $(filter $(CELLS_$(1)),$(TWINS_$(2)))
 config_of = $(2)$(if $(filter plain,$(1)),_plain)
 left_out = $(shell sed -n 's|^$(call config_of,$(1),$(2)):liberty:sky130_fd_sc_$(2)__\([a-z0-9_]*\)/$(3)/present .*|\1|p' signoff/pending)
 merged_cells = $(filter-out $(call left_out,$(1),$(2),$(3)),$(call cells_of,$(1),$(2)))
+# The drive variants have libraries and configurations of their own
+# (KIT_drives, KIT_plain_drives), so that the first release's stay whole
+drives_left_out = $(shell sed -n 's|^$(call config_of,$(1),$(2))_drives:liberty:sky130_fd_sc_$(2)__\([a-z0-9_]*\)/$(3)/present .*|\1|p' signoff/pending)
+merged_drives = $(filter-out $(call drives_left_out,$(1),$(2),$(3)),$(call drives_of,$(1),$(2),$(3)))
 
 # Each merged library's cells in this scope, in a file rewritten only when
 # they change, so that a library of the other scope is merged again
 $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),$(shell \
   mkdir -p $(BUILD)/lib/$(flavour)/$(kit)/$(corner) && echo "$(call cells_of,$(flavour),$(kit))" | cmp -s - $(BUILD)/lib/$(flavour)/$(kit)/$(corner)/cells \
   || echo "$(call cells_of,$(flavour),$(kit))" > $(BUILD)/lib/$(flavour)/$(kit)/$(corner)/cells))))
+$(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),$(shell \
+  echo "$(call drives_of,$(flavour),$(kit),$(corner))" | cmp -s - $(BUILD)/lib/$(flavour)/$(kit)/$(corner)/drives \
+  || echo "$(call drives_of,$(flavour),$(kit),$(corner))" > $(BUILD)/lib/$(flavour)/$(kit)/$(corner)/drives))))
 
 cells_files = $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),$(BUILD)/lib/$(flavour)/$(kit)/$(corner)/cells)))
 
@@ -81,12 +103,16 @@ netlist_of = $(BUILD)/netlists/$(call word_of,1,$(1))/$(call word_of,2,$(1))/$(c
 header_of = $(BUILD)/headers/$(call word_of,2,$(1)).tcl
 driver_of = $(BUILD)/netlists/$(call word_of,1,$(1))/$(call word_of,2,$(1))/$(call netlist_name,$(call word_of,1,$(1)),$(call word_of,2,$(1)),inv_1).spice
 library_of = $(BUILD)/lib/$(1)/$(2)/sutau_$(if $(filter extracted,$(1)),,$(1)_)sky130_fd_sc_$(2)__$(3).lib
+drives_library_of = $(BUILD)/lib/$(1)/$(2)/sutau_$(if $(filter extracted,$(1)),,$(1)_)drives_sky130_fd_sc_$(2)__$(3).lib
 
-stems = $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),$(foreach cell,$(call cells_of,$(flavour),$(kit)),$(flavour)/$(kit)/$(corner)/$(cell)))))
+stems = $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),$(foreach cell,$(call cells_of,$(flavour),$(kit)) $(call drives_of,$(flavour),$(kit),$(corner)),$(flavour)/$(kit)/$(corner)/$(cell)))))
 libraries = $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),$(call library_of,$(flavour),$(kit),$(corner)))))
+drives_libraries = $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),$(if $(call drives_of,$(flavour),$(kit),$(corner)),$(call drives_library_of,$(flavour),$(kit),$(corner))))))
 
-# Every twin is extracted and compared with its schematic, characterised or not
-extracted_netlists = $(foreach kit,$(KITS),$(foreach cell,$(TWINS_$(kit)),$(BUILD)/netlists/extracted/$(kit)/$(call netlist_name,extracted,$(kit),$(cell)).spice))
+# Every twin is extracted and compared with its schematic, characterised or
+# not, and a listed mismatch must still mismatch
+extracted_netlists = $(foreach kit,$(KITS),$(foreach cell,$(call flavour_twins,extracted,$(kit)),$(BUILD)/netlists/extracted/$(kit)/$(call netlist_name,extracted,$(kit),$(cell)).spice))
+listed_mismatches = $(foreach kit,$(KITS),$(foreach cell,$(call lvs_left_out,$(kit)),$(BUILD)/lvs/$(kit)/$(cell).listed))
 
 # STEPS
 
@@ -95,11 +121,11 @@ all: merge leakage effort map place paths predict standby report
 
 twins: $(BUILD)/twins.mk
 headers: $(foreach kit,$(KITS),$(BUILD)/headers/$(kit).tcl)
-netlists: $(sort $(foreach stem,$(stems),$(call netlist_of,$(stem)))) $(extracted_netlists)
+netlists: $(sort $(foreach stem,$(stems),$(call netlist_of,$(stem)))) $(extracted_netlists) $(listed_mismatches)
 decks: $(foreach stem,$(stems),$(BUILD)/decks/$(stem).probe.sp $(BUILD)/decks/$(stem).capacitance.sp $(BUILD)/decks/$(stem).leakage.sp)
 simulate: $(foreach stem,$(stems),$(BUILD)/meas/$(stem).meas $(BUILD)/meas/$(stem).capacitance.meas $(BUILD)/meas/$(stem).leakage.meas)
 liberty: $(foreach stem,$(stems),$(BUILD)/lib/$(stem).lib)
-merge: $(libraries)
+merge: $(libraries) $(drives_libraries)
 
 $(BUILD)/headers/%.tcl: scripts/header.tcl $(PACKAGE)
 	$(TCLSH) scripts/header.tcl $* $@
@@ -125,6 +151,9 @@ $(BUILD)/netlists/extracted/$(1)/$(call netlist_name,extracted,$(1),$(2)).spice:
 	$(TCLSH) scripts/lvs.tcl $(1) $(2) $$< $(BUILD)/lvs/$(1) $$@
 endef
 $(foreach kit,$(KITS),$(foreach cell,$(TWINS_$(kit)),$(eval $(call comparison,$(kit),$(cell)))))
+
+$(BUILD)/lvs/%.listed: $$(BUILD)/extract/$$*.spice signoff/pending scripts/lvs.tcl scripts/lvs_setup.tcl $(PACKAGE)
+	$(TCLSH) scripts/lvs.tcl listed $(subst /, ,$*) $< $(@D) $@
 
 # Every side state runs first at the corners and middle of the grid; the
 # arc deck runs the rest of the grid for the states that can be slowest
@@ -159,6 +188,13 @@ $(call library_of,$(1),$(2),$(3)): $(foreach cell,$(call cells_of,$(1),$(2)),$(B
 endef
 $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),$(eval $(call merged,$(flavour),$(kit),$(corner))))))
 
+define drives_merge
+$(call drives_library_of,$(1),$(2),$(3)): $(foreach cell,$(call drives_of,$(1),$(2),$(3)),$(BUILD)/lib/$(1)/$(2)/$(3)/$(cell).lib) $(BUILD)/lib/$(1)/$(2)/$(3)/drives $(BUILD)/headers/$(2).tcl templates/grids.tcl templates/waveforms.tcl scripts/merge.tcl signoff/pending $(PACKAGE)
+	$(TCLSH) scripts/merge.tcl $(1) $(2) $(3) $(BUILD)/headers/$(2).tcl $$@ $(foreach cell,$(call merged_drives,$(1),$(2),$(3)),$(BUILD)/lib/$(1)/$(2)/$(3)/$(cell).lib)
+endef
+drives_triples := $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),$(if $(call drives_of,$(flavour),$(kit),$(corner)),$(flavour)/$(kit)/$(corner)))))
+$(foreach triple,$(drives_triples),$(eval $(call drives_merge,$(call word_of,1,$(triple)),$(call word_of,2,$(triple)),$(call word_of,3,$(triple)))))
+
 # STANDBY LEAKAGE MODEL
 
 # Each cell's library is written with its leakage states beside it
@@ -182,17 +218,18 @@ leakage: $(BUILD)/leakage/checked
 # and corner.
 EFFORT_CORNERS := $(CORNERS_extracted)
 effort_stems = $(foreach kit,$(KITS),$(foreach corner,$(EFFORT_CORNERS),$(kit)/$(corner)))
-effort_measurements = $(foreach stem,$(effort_stems),$(foreach cell,$(call cells_of,extracted,$(firstword $(subst /, ,$(stem)))),$(BUILD)/effort/$(stem)/$(cell).chains.meas) $(BUILD)/effort/$(stem)/ring.meas)
+chained_of = $(call cells_of,extracted,$(1)) $(call drives_of,extracted,$(1),$(2))
+effort_measurements = $(foreach stem,$(effort_stems),$(foreach cell,$(call chained_of,$(call word_of,1,$(stem)),$(call word_of,2,$(stem))),$(BUILD)/effort/$(stem)/$(cell).chains.meas) $(BUILD)/effort/$(stem)/ring.meas)
 
-$(BUILD)/effort/%/cells: $(BUILD)/twins.mk
-	mkdir -p $(@D)
-	echo "$(call cells_of,extracted,$*)" > $@
+# The chained cells of each kit and corner, rewritten only when they change
+$(foreach stem,$(effort_stems),$(shell mkdir -p $(BUILD)/effort/$(stem) && echo "$(strip $(call chained_of,$(call word_of,1,$(stem)),$(call word_of,2,$(stem))))" | cmp -s - $(BUILD)/effort/$(stem)/cells \
+  || echo "$(strip $(call chained_of,$(call word_of,1,$(stem)),$(call word_of,2,$(stem))))" > $(BUILD)/effort/$(stem)/cells))
 
 define chain_deck
 $(BUILD)/effort/$(1)/$(2)/$(3).chains.sp: $(BUILD)/meas/extracted/$(1)/$(2)/$(3).meas $(BUILD)/meas/extracted/$(1)/$(2)/$(3).capacitance.meas $(BUILD)/netlists/extracted/$(1)/$(call netlist_name,extracted,$(1),$(3)).spice $(BUILD)/headers/$(1).tcl templates/chain.sp templates/grids.tcl scripts/effort_deck.tcl $(PACKAGE)
 	$(TCLSH) scripts/effort_deck.tcl chains $(1) $(2) $(3) $(BUILD)/headers/$(1).tcl $(BUILD) $$@
 endef
-$(foreach kit,$(KITS),$(foreach corner,$(EFFORT_CORNERS),$(foreach cell,$(call cells_of,extracted,$(kit)),$(eval $(call chain_deck,$(kit),$(corner),$(cell))))))
+$(foreach kit,$(KITS),$(foreach corner,$(EFFORT_CORNERS),$(foreach cell,$(call chained_of,$(kit),$(corner)),$(eval $(call chain_deck,$(kit),$(corner),$(cell))))))
 
 $(BUILD)/effort/%/ring.sp: $$(BUILD)/meas/extracted/$$*/inv_1.meas $$(BUILD)/meas/extracted/$$*/inv_1.capacitance.meas $$(BUILD)/headers/$$(firstword $$(subst /, ,$$*)).tcl templates/ring.sp templates/grids.tcl scripts/effort_deck.tcl $(PACKAGE)
 	$(TCLSH) scripts/effort_deck.tcl ring $(subst /, ,$*) $(BUILD)/headers/$(firstword $(subst /, ,$*)).tcl $(BUILD) $@
@@ -202,7 +239,7 @@ $(BUILD)/effort/%/ring.sp: $$(BUILD)/meas/extracted/$$*/inv_1.meas $$(BUILD)/mea
 $(BUILD)/effort/%.meas: $(BUILD)/effort/%.sp scripts/simulate.tcl sutau/spice.tcl
 	$(TCLSH) scripts/simulate.tcl $< $(BUILD)/run/effort/$* $(CACHE) $@
 
-$(BUILD)/effort/params.csv $(BUILD)/effort/ring.csv &: $(effort_measurements) $(foreach kit,$(KITS),$(BUILD)/effort/$(kit)/cells) scripts/effort.tcl $(PACKAGE)
+$(BUILD)/effort/params.csv $(BUILD)/effort/ring.csv &: $(effort_measurements) $(foreach stem,$(effort_stems),$(BUILD)/effort/$(stem)/cells) scripts/effort.tcl $(PACKAGE)
 	$(TCLSH) scripts/effort.tcl fit $(BUILD) $(BUILD)/effort/params.csv $(BUILD)/effort/ring.csv $(effort_stems)
 
 # The report is written before the checks, so a failed check still has one
@@ -392,19 +429,23 @@ reports: $(BUILD)/effort/effort.md $(BUILD)/report/correlation.md $(BUILD)/repor
 
 # LIBRARY SAMPLES (not part of CI; the extracted libraries committed under lib/)
 
-samples: $(foreach kit,$(KITS),$(foreach corner,$(CORNERS_extracted),$(call library_of,extracted,$(kit),$(corner))))
+samples: $(foreach kit,$(KITS),$(foreach corner,$(CORNERS_extracted),$(call library_of,extracted,$(kit),$(corner)) $(if $(call drives_of,extracted,$(kit),$(corner)),$(call drives_library_of,extracted,$(kit),$(corner)))))
 	mkdir -p lib
 	cp $^ lib/
 
 # GRID STUDY (not part of CI; writes committed files)
 
-# Grids are searched for every twin, characterised or not
-grid_stems = $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),$(foreach cell,$(TWINS_$(kit)),$(flavour)/$(kit)/$(corner)/$(cell)))))
+# Grids are searched for every twin, characterised or not. STUDY_CELLS
+# narrows this study and the settle study to some cells, whose rows then
+# replace theirs in the committed files while every other row stays.
+STUDY_CELLS ?= $(TWINS)
+study_keep = $(if $(filter-out $(STUDY_CELLS),$(TWINS)),-keep)
+grid_stems = $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),$(foreach cell,$(filter $(STUDY_CELLS),$(call flavour_twins,$(flavour),$(kit))),$(flavour)/$(kit)/$(corner)/$(cell)))))
 grid_rows = $(foreach stem,$(grid_stems),$(BUILD)/grids/$(stem).row)
 # and every grid is refined by the midpoint study
 study_rows = $(foreach stem,$(grid_stems),$(BUILD)/grids/$(stem).study)
 grids: $(grid_rows) $(study_rows)
-	$(TCLSH) scripts/grids.tcl $^
+	$(TCLSH) scripts/grids.tcl $(study_keep) $^
 
 $(BUILD)/grids/%.study: $(BUILD)/grids/%.row $$(call netlist_of,$$*) $$(call header_of,$$*) templates/arc.sp templates/waveforms.tcl scripts/gridstudy.tcl $(PACKAGE)
 	$(TCLSH) scripts/gridstudy.tcl $(subst /, ,$*) $(call netlist_of,$*) $(call header_of,$*) $< $@
@@ -418,7 +459,7 @@ $(BUILD)/grids/%.row: $$(call netlist_of,$$*) $$(call header_of,$$*) templates/a
 # gets the window its slowest settling output needs
 window_rows = $(foreach stem,$(grid_stems),$(BUILD)/windows/$(stem).row)
 windows: $(window_rows)
-	$(TCLSH) scripts/windows.tcl write templates/windows.tcl $^
+	$(TCLSH) scripts/windows.tcl write $(study_keep) templates/windows.tcl $^
 
 $(BUILD)/windows/%.row: $$(call netlist_of,$$*) $$(call header_of,$$*) templates/arc.sp templates/grids.tcl templates/waveforms.tcl scripts/windows.tcl $(PACKAGE)
 	$(TCLSH) scripts/windows.tcl study $(subst /, ,$*) $(call netlist_of,$*) $(call header_of,$*) $@
@@ -475,7 +516,8 @@ capstudy: $(foreach definition,$(CAPACITANCE_DEFINITIONS),$(BUILD)/capstudy/$(de
 
 # CHECKS
 
-SIGNOFF_CONFIGS := $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),signoff/$(kit)$(if $(filter plain,$(flavour)),_plain).toml))
+SIGNOFF_CONFIGS := $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),signoff/$(kit)$(if $(filter plain,$(flavour)),_plain).toml)) \
+  $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(if $(strip $(foreach corner,$(CORNERS_$(flavour)),$(call drives_of,$(flavour),$(kit),$(corner)))),signoff/$(kit)$(if $(filter plain,$(flavour)),_plain)_drives.toml)))
 
 # FULL-SCOPE MANIFEST
 
@@ -501,7 +543,7 @@ $(BUILD)/manifest/decks/%.leakage.sp: $$(call netlist_of,$$*) templates/leakage.
 .PHONY: manifest manifestcheck
 manifest: $(manifest_decks)
 	$(MAKE) --no-print-directory --question all || { echo "make all would run steps again, so the build is no full-scope run"; exit 1; }
-	@$(TCLSH) scripts/manifest.tcl write $(MANIFEST) $(BUILD) "$(SIGNOFF_CONFIGS)" "$(stems)" "$(libraries)" $(manifest_decks)
+	@$(TCLSH) scripts/manifest.tcl write $(MANIFEST) $(BUILD) "$(SIGNOFF_CONFIGS)" "$(stems)" "$(libraries) $(drives_libraries)" $(manifest_decks)
 
 manifestcheck: $(manifest_decks)
 	@$(TCLSH) scripts/manifest.tcl check $(MANIFEST) "$(stems)" $(manifest_decks)
@@ -509,10 +551,10 @@ manifestcheck: $(manifest_decks)
 test: all
 	$(TCLSH) tests/all.tcl
 
-# The plain configurations hold the cells of the scope
+# The plain and drive configurations hold the cells of the scope
 signoff: all
 	status=0; for config in $(SIGNOFF_CONFIGS); do \
-	  variant=$$(case $$config in *_plain.toml) echo "-D scope=$(SCOPE)";; esac); \
+	  variant=$$(case $$config in *_plain.toml|*_drives.toml) echo "-D scope=$(SCOPE)";; esac); \
 	  signoff run $$config $$variant > $(BUILD)/signoff-$$(basename $$config .toml).txt 2>&1 || status=1; \
 	  tail -n 1 $(BUILD)/signoff-$$(basename $$config .toml).txt; \
 	done; exit $$status
@@ -523,7 +565,7 @@ signoff: all
 # The test is of the libraries as delivered, so a flavour sampled in this
 # scope (the plain one in CI) takes it in the full scope only.
 DEFAULT_UNIT := tests/cases/map/alu4
-whole_flavours = $(foreach flavour,$(FLAVOURS),$(if $(filter-out $(CELLS_$(flavour)),$(TWINS)),,$(flavour)))
+whole_flavours = $(foreach flavour,$(FLAVOURS),$(if $(filter-out $(CELLS_$(flavour)),$(BASE)),,$(flavour)))
 delivered_libraries = $(foreach flavour,$(whole_flavours),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),$(call library_of,$(flavour),$(kit),$(corner)))))
 .PHONY: defaultmap
 $(BUILD)/map/default/checked: $(delivered_libraries) $(DEFAULT_UNIT).v $(DEFAULT_UNIT).sdc scripts/default_map.tcl scripts/default_time.tcl scripts/default_mapping.tcl signoff/pending $(cells_files) $(PACKAGE)

@@ -1,8 +1,8 @@
 lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require sutau
 
-proc chained_cells {build kit} {
-    set path [file join $build effort $kit cells]
+proc chained_cells {build kit corner} {
+    set path [file join $build effort $kit $corner cells]
     set cells [string trim [sutau::util::read_file $path]]
     if {[llength $cells] == 0 || [llength [split $cells \n]] != 1} {
         error "$path must hold one line of cells"
@@ -39,7 +39,7 @@ sutau::util::main {
     set argv [lrange $argv 1 end]
     switch -- $kind {
         fit {
-            # fit BUILD PARAMS RING_CSV KIT/CORNER... over the cells in BUILD/effort/KIT/cells
+            # fit BUILD PARAMS RING_CSV KIT/CORNER... over the cells in BUILD/effort/KIT/CORNER/cells
             set build [lindex $argv 0]
             set params [lindex $argv 1]
             set ring_csv [lindex $argv 2]
@@ -51,7 +51,7 @@ sutau::util::main {
             set rings [list [join [sutau::effort::ring_columns] ,]]
             foreach group $groups {
                 lassign [split $group /] kit corner
-                set fitted [fit_group $build $kit $corner [chained_cells $build $kit]]
+                set fitted [fit_group $build $kit $corner [chained_cells $build $kit $corner]]
                 set missed [sutau::effort::missed_classes $fitted]
                 foreach row $fitted {
                     if {![dict exists $missed [dict get $row class]]} {
@@ -77,7 +77,7 @@ sutau::util::main {
             # Class worst held-out errors at the sign-off corner, as name = number
             sutau::util::arguments {kit build}
             set corner [sutau::util::signoff_corner]
-            set fitted [fit_group $build $kit $corner [chained_cells $build $kit] 1]
+            set fitted [fit_group $build $kit $corner [chained_cells $build $kit $corner] 1]
             set worst [sutau::effort::class_worst $fitted]
             dict for {class cells} $sutau::effort::classes {
                 if {![dict exists $worst $class]} {

@@ -3,7 +3,14 @@ package require sutau
 
 # Writes the committed grids and their report from the largest-load rows
 # (.row) and the midpoint studies (.study) that refine some of them
+# With -keep first, the rows of the committed grids and report of every
+# cell that the given rows do not study again stay as they are.
 sutau::util::main {
+    set keep 0
+    if {[lindex $argv 0] eq "-keep"} {
+        set keep 1
+        set argv [lrange $argv 1 end]
+    }
     set rows {}
     set studies {}
     foreach path $argv {
@@ -59,6 +66,28 @@ sutau::util::main {
         if {$key ni $keys} {
             error "the study of [join $key] has no largest-load row"
         }
+    }
+    if {$keep} {
+        set grids_path [file join $sutau::root templates grids.tcl]
+        set kept [sutau::util::kept_rows [sutau::util::read_file $grids_path] grid $keys $grids_path]
+        set header [lrange $grid_lines 0 1]
+        set grid_lines [concat $header [lsort [concat [lrange $grid_lines 2 end] $kept]]]
+        # Report rows are | flavour | kit | corner | cell | ...
+        set report_path [file join $sutau::root reports grids.md]
+        set table {}
+        foreach line [split [sutau::util::read_file $report_path] \n] {
+            if {[regexp {^\| (plain|extracted) \| } $line]} {
+                lappend table [list [lmap cell [lrange [split $line |] 1 4] {string trim $cell}] $line]
+            }
+        }
+        set first [lsearch -regexp $report {^\| (plain|extracted) \| }]
+        set fresh [lmap line [lrange $report $first end] {list [lmap cell [lrange [split $line |] 1 4] {string trim $cell}] $line}]
+        foreach row $table {
+            if {[lindex $row 0] ni $keys} {
+                lappend fresh $row
+            }
+        }
+        set report [concat [lrange $report 0 [expr {$first - 1}]] [lmap row [lsort -index 0 $fresh] {lindex $row 1}]]
     }
     sutau::util::write_atomic [file join $sutau::root templates grids.tcl] [join $grid_lines \n]\n
     sutau::util::write_atomic [file join $sutau::root reports grids.md] [join $report \n]\n

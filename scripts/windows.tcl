@@ -45,7 +45,14 @@ sutau::util::main {
             study $flavour $kit $corner $cell $netlist $header $output
         }
         write {
-            sutau::util::write_atomic [lindex $argv 0] [sutau::deck::windows_text [lrange $argv 1 end]]
+            # write [-keep] OUTPUT ROW...: with -keep, OUTPUT's rows of cells
+            # not studied again stay
+            set keep ""
+            if {[lindex $argv 0] eq "-keep"} {
+                set argv [lrange $argv 1 end]
+                set keep [sutau::util::read_file [lindex $argv 0]]
+            }
+            sutau::util::write_atomic [lindex $argv 0] [sutau::deck::windows_text [lrange $argv 1 end] $keep]
         }
         default {
             error "usage: windows.tcl study|write ..."

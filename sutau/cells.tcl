@@ -13,6 +13,20 @@ namespace eval sutau::cells {
         a21oi_1 {A1 A2 B1}    Y {!((A1&A2)|B1)}
         mux2i_1 {A0 A1 S}     Y {!((A0&!S)|(A1&S))}
         xnor2_1 {A B}         Y {!(A^B)}
+        nand2_2 {A B}         Y {!(A&B)}
+        nand2_4 {A B}         Y {!(A&B)}
+        nor2_2  {A B}         Y {!(A|B)}
+        nor2_4  {A B}         Y {!(A|B)}
+        nand3_2 {A B C}       Y {!(A&B&C)}
+        nand3_4 {A B C}       Y {!(A&B&C)}
+        o22ai_2 {A1 A2 B1 B2} Y {!((A1|A2)&(B1|B2))}
+        o22ai_4 {A1 A2 B1 B2} Y {!((A1|A2)&(B1|B2))}
+        a21oi_2 {A1 A2 B1}    Y {!((A1&A2)|B1)}
+        a21oi_4 {A1 A2 B1}    Y {!((A1&A2)|B1)}
+        mux2i_2 {A0 A1 S}     Y {!((A0&!S)|(A1&S))}
+        mux2i_4 {A0 A1 S}     Y {!((A0&!S)|(A1&S))}
+        xnor2_2 {A B}         Y {!(A^B)}
+        xnor2_4 {A B}         Y {!(A^B)}
     }
 }
 

@@ -173,7 +173,9 @@ proc sutau::deck::unsettled {message} {
 
 # The text of templates/windows.tcl from the study rows, one a file:
 # flavour kit corner cell study_tail_ns reruns {windows in ns}
-proc sutau::deck::windows_text {paths} {
+# With KEEP, the text of the committed windows, every row of a cell that
+# PATHS do not study again stays as it is.
+proc sutau::deck::windows_text {paths {keep ""}} {
     set lines {}
     foreach path $paths {
         set row [string trim [sutau::util::read_file $path]]
@@ -191,6 +193,9 @@ proc sutau::deck::windows_text {paths} {
     }
     if {[llength $lines] == 0} {
         error "no study rows"
+    }
+    if {$keep ne ""} {
+        lappend lines {*}[sutau::util::kept_rows $keep window [lmap line $lines {lrange $line 1 4}] "committed windows"]
     }
     set header [list "# Written by scripts/windows.tcl (make windows) from settle studies in ngspice; do not edit." \
         "# window flavour kit corner cell {windows in ns, a row a slew and a column a load}"]

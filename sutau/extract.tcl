@@ -257,3 +257,25 @@ proc sutau::extract::lvs {kit cell layout folder} {
         error "$kit $cell: LVS mismatch against the kit schematic: $reason; see $log"
     }
 }
+
+# A twin listed on the pending list as sutau:lvs:KIT/CELL has no extracted
+# flow, and its comparison must still end in "Netlists do not match.": a
+# match means the row must go, and any other end (Netgen failing, no log,
+# property errors) is not the listed mismatch.
+proc sutau::extract::listed_verdict {kit cell reason} {
+    if {$reason eq ""} {
+        error "$kit $cell now matches the kit schematic; remove its sutau:lvs:$kit/$cell row from signoff/pending"
+    }
+    if {$reason ne "Netlists do not match."} {
+        error "$kit $cell: the listed LVS mismatch ends otherwise: $reason"
+    }
+    return "$kit $cell: still the listed mismatch ($reason)"
+}
+
+proc sutau::extract::listed_lvs {kit cell layout folder} {
+    file mkdir $folder
+    set schematic [file join $folder $cell.schematic.spice]
+    sutau::util::write_atomic $schematic [schematic $kit $cell]
+    set log [file join $folder $cell.log]
+    return [listed_verdict $kit $cell [compare $layout $schematic [sutau::kits::cell $kit $cell] $log]]
+}

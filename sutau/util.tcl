@@ -142,3 +142,23 @@ proc sutau::util::worst_row {rows percent_index picoseconds_index percent picose
     }
     return $worst
 }
+
+# Rows of a committed file that a partial study keeps: every line whose
+# first word is WORD and whose next four words (flavour kit corner cell)
+# are not among KEYS, the rows the study writes anew. Other lines are
+# dropped, and a WORD line of fewer than six words fails.
+proc sutau::util::kept_rows {text word keys source} {
+    set kept {}
+    foreach line [split $text \n] {
+        if {[lindex [split [string trim $line]] 0] ne $word} {
+            continue
+        }
+        if {[catch {llength $line} count] || $count < 6} {
+            error "$source: garbled $word row '$line'"
+        }
+        if {[lrange $line 1 4] ni $keys} {
+            lappend kept $line
+        }
+    }
+    return $kept
+}
