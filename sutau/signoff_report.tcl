@@ -12,12 +12,9 @@ namespace eval sutau::signoff {
 # holds a variable, as the plain configurations' scopes do
 proc sutau::signoff::configuration {path} {
     variable variables
-    set table {}
-    set corners {}
-    set cells {}
-    set netlist ""
     set includes {}
     set values {}
+    set table {}
     foreach line [split [sutau::util::read_file $path] \n] {
         if {[regexp {^\s*include\s*=\s*(.*)$} $line -> value]} {
             foreach {- included} [regexp -all -inline {"([^"]+)"} $value] {
@@ -33,8 +30,8 @@ proc sutau::signoff::configuration {path} {
         }
     }
     set values [dict merge $values $variables]
-    set table {}
     set root [file dirname [file dirname [file normalize $path]]]
+    set files [list $path]
     foreach included $includes {
         dict for {name value} $values {
             set included [string map [list \$$name $value] $included]
@@ -42,50 +39,59 @@ proc sutau::signoff::configuration {path} {
         if {[string first \$ $included] >= 0} {
             error "$path: include $included names a variable without a value"
         }
-        set included_path [file join $root $included]
-        foreach line [split [sutau::util::read_file $included_path] \n] {
-            if {[regexp {^\s*cells\s*=\s*(\[.*\])\s*$} $line -> value]} {
-                foreach {- cell} [regexp -all -inline {"([^"]+)"} $value] {
-                    lappend cells $cell
-                }
-            }
-        }
+        lappend files [file join $root $included]
     }
-    foreach line [split [sutau::util::read_file $path] \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {[regexp {^\[\[?([A-Za-z_.]+)\]\]?$} $line -> table]} {
-            continue
-        }
-        if {![regexp {^([A-Za-z_]+)\s*=\s*(.*)$} $line -> key value]} {
-            continue
-        }
-        switch -- $table,$key {
-            corner,name {
-                if {![regexp {^"([^"]+)"$} $value -> name]} {
-                    error "$path: corner name $value is not a string"
-                }
-                lappend corners $name
+
+    # A corner counts where it names a library; the limits files name
+    # corners without one
+    set corners {}
+    set cells {}
+    set netlist ""
+    foreach file $files {
+        set table {}
+        set corner ""
+        foreach line [split [sutau::util::read_file $file] \n] {
+            set line [string trim $line]
+            if {$line eq "" || [string index $line 0] eq "#"} {
+                continue
             }
-            library,cells {
-                if {![regexp {^\[.*\]$} $value]} {
-                    error "$path: cells must be listed on one line"
-                }
-                foreach {- cell} [regexp -all -inline {"([^"]+)"} $value] {
-                    lappend cells $cell
-                }
+            if {[regexp {^\[\[?([A-Za-z_.]+)\]\]?$} $line -> table]} {
+                set corner ""
+                continue
             }
-            library,netlist {
-                if {![regexp {^"([^"]+)"$} $value -> netlist]} {
-                    error "$path: netlist $value is not a string"
+            if {![regexp {^([A-Za-z_]+)\s*=\s*(.*)$} $line -> key value]} {
+                continue
+            }
+            switch -- $table,$key {
+                corner,name {
+                    if {![regexp {^"([^"]+)"$} $value -> corner]} {
+                        error "$file: corner name $value is not a string"
+                    }
+                }
+                corner,lib {
+                    if {$corner eq ""} {
+                        error "$file: a corner's lib comes before its name"
+                    }
+                    lappend corners $corner
+                }
+                library,cells {
+                    if {![regexp {^\[.*\]$} $value]} {
+                        error "$file: cells must be listed on one line"
+                    }
+                    foreach {- cell} [regexp -all -inline {"([^"]+)"} $value] {
+                        lappend cells $cell
+                    }
+                }
+                library,netlist {
+                    if {![regexp {^"([^"]+)"$} $value -> netlist]} {
+                        error "$file: netlist $value is not a string"
+                    }
                 }
             }
         }
     }
     if {[llength $corners] == 0} {
-        error "$path: no \[\[corner\]\] with a name"
+        error "$path: no \[\[corner\]\] with a name and a lib"
     }
     if {[llength $cells] == 0} {
         error "$path: no cells in \[library\]"

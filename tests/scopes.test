@@ -12,21 +12,51 @@ proc scope_cells {scope} {
     set text [exec make -s --no-print-directory -C $::root BUILD=[file join $::scratch $scope] SCOPE=$scope scopecells 2>@1]
     set result {}
     foreach line [split [string trim $text] \n] {
-        if {![regexp {^(plain|extracted) (\w+) (.*)$} $line -> flavour kit cells]} {
+        if {[regexp {^drives (plain|extracted) (\w+) (\w+) ?(.*)$} $line -> flavour kit corner cells]} {
+            dict set result drives $flavour $kit $corner $cells
+        } elseif {[regexp {^(plain|extracted) (\w+) (.*)$} $line -> flavour kit cells]} {
+            dict set result $flavour $kit $cells
+        } else {
             error "cannot read '$line'"
         }
-        dict set result $flavour $kit $cells
     }
     return $result
 }
 
+# The drive variants that make builds in SCOPE for a flavour and kit, as
+# {corners cells}: the corners where any is built, and the cells, which
+# must be the same at each of them
+proc scope_drives {scope flavour kit} {
+    set corners {}
+    set cells {}
+    dict for {corner built} [dict get [scope_cells $scope] drives $flavour $kit] {
+        if {[llength $built] == 0} {
+            continue
+        }
+        if {[llength $corners] && $built ne $cells} {
+            error "$flavour $kit builds $cells at [lindex $corners 0] but $built at $corner"
+        }
+        lappend corners $corner
+        set cells $built
+    }
+    return [list $corners $cells]
+}
+
 # The cells that a configuration lists in SCOPE, without the kit prefix
-proc config_cells {flavour kit scope} {
-    set name $kit[expr {$flavour eq "plain" ? "_plain" : ""}]
+proc config_cells {flavour kit scope {suffix ""}} {
+    set name $kit[expr {$flavour eq "plain" ? "_plain" : ""}]$suffix
     set sutau::signoff::variables [dict create scope $scope]
     set cells [dict get [sutau::signoff::configuration [file join $::root signoff $name.toml]] cells]
     set sutau::signoff::variables {}
     return [lmap cell $cells {sutau::kits::short_name $cell}]
+}
+
+proc config_corners {flavour kit scope suffix} {
+    set name $kit[expr {$flavour eq "plain" ? "_plain" : ""}]$suffix
+    set sutau::signoff::variables [dict create scope $scope]
+    set corners [dict get [sutau::signoff::configuration [file join $::root signoff $name.toml]] corners]
+    set sutau::signoff::variables {}
+    return $corners
 }
 
 foreach scope {ci full} {
@@ -40,6 +70,36 @@ foreach scope {ci full} {
         }
     }
 }
+
+# The drive configurations hold the variants and corners that the scope
+# builds; a flavour and kit with none has no run in that scope
+foreach scope {ci full} {
+    foreach flavour {extracted plain} {
+        foreach kit {hd hdll} {
+            test scopes-drives-$scope-$flavour-$kit "the $flavour $kit drive configuration lists the variants and corners that the $scope scope builds" -body {
+                lassign [scope_drives $scope $flavour $kit] corners cells
+                set name $kit[expr {$flavour eq "plain" ? "_plain" : ""}]_drives
+                if {[llength $cells] == 0} {
+                    expr {[file exists [file join $::root signoff $name.$scope.toml]] ? "$name.$scope.toml exists for no variant" : "none built"}
+                } else {
+                    set listed [config_cells $flavour $kit $scope _drives]
+                    set listed_corners [config_corners $flavour $kit $scope _drives]
+                    expr {[lsort $cells] eq [lsort $listed] && $corners eq $listed_corners ? "equal"
+                        : "built $cells at $corners, listed $listed at $listed_corners"}
+                }
+            } -result [expr {$scope eq "ci" && !($flavour eq "extracted" && $kit eq "hd") ? "none built" : "equal"}]
+        }
+    }
+}
+
+test scopes-2.3 {the CI scope builds three variants of extracted hd at 25 C alone} -body {
+    list [scope_drives ci extracted hd] [scope_drives ci extracted hdll] [scope_drives ci plain hd]
+} -result {{tt_025C_1v80 {nand2_2 a21oi_4 mux2i_2}} {{} {}} {{} {}}}
+
+test scopes-2.4 {the full scope builds every variant at both corners, but the one listed for LVS} -body {
+    list [llength [lindex [scope_drives full extracted hd] 1]] [lindex [scope_drives full extracted hdll] 0] \
+        [expr {"a21oi_2" in [lindex [scope_drives full extracted hdll] 1]}] [llength [lindex [scope_drives full plain hdll] 1]]
+} -result {14 {tt_025C_1v80 tt_060C_1v80} 0 14}
 
 test scopes-2.1 {the CI scope's plain cells are the five named, in both kits} -body {
     set cells [scope_cells ci]
