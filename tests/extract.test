@@ -127,4 +127,17 @@ test extract-5.1 {every built extracted netlist has the kit schematic's ports, i
 } -match glob -result {[1-9]* {}}
 
 file delete -force $scratch
+# A twin listed for its LVS mismatch must still mismatch
+test extract-9.1 {the listed mismatch still ends in "Netlists do not match."} {
+    sutau::extract::listed_verdict hdll a21oi_2 "Netlists do not match."
+} {hdll a21oi_2: still the listed mismatch (Netlists do not match.)}
+
+test extract-9.2 {a listed twin that now matches fails, naming its row} -body {
+    sutau::extract::listed_verdict hdll a21oi_2 ""
+} -returnCodes error -result {hdll a21oi_2 now matches the kit schematic; remove its sutau:lvs:hdll/a21oi_2 row from signoff/pending}
+
+test extract-9.3 {a listed twin whose comparison ends otherwise fails} -body {
+    sutau::extract::listed_verdict hdll a21oi_2 "Netgen wrote no comparison log"
+} -returnCodes error -result {hdll a21oi_2: the listed LVS mismatch ends otherwise: Netgen wrote no comparison log}
+
 cleanupTests
