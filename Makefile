@@ -242,9 +242,13 @@ $(BUILD)/effort/%.meas: $(BUILD)/effort/%.sp scripts/simulate.tcl sutau/spice.tc
 $(BUILD)/effort/params.csv $(BUILD)/effort/ring.csv &: $(effort_measurements) $(foreach stem,$(effort_stems),$(BUILD)/effort/$(stem)/cells) scripts/effort.tcl $(PACKAGE)
 	$(TCLSH) scripts/effort.tcl fit $(BUILD) $(BUILD)/effort/params.csv $(BUILD)/effort/ring.csv $(effort_stems)
 
-# The report is written before the checks, so a failed check still has one
-$(BUILD)/effort/effort.md: $(BUILD)/effort/params.csv $(BUILD)/effort/ring.csv scripts/effort_report.tcl $(PACKAGE)
-	$(TCLSH) scripts/effort_report.tcl $(BUILD)/effort/params.csv $(BUILD)/effort/ring.csv $@
+# The report is written before the checks, so a failed check still has one.
+# It reads the capacitance and leakage CSVs of every variant and its _1
+# cell. The CSVs have no rule of their own (make -j stops on them in a clean
+# tree), so the Liberty written with them stands in as the prerequisite.
+$(BUILD)/effort/effort.md: $(BUILD)/effort/params.csv $(BUILD)/effort/ring.csv scripts/effort_report.tcl $(PACKAGE) \
+  $(foreach kit,$(KITS),$(foreach corner,$(EFFORT_CORNERS),$(foreach cell,$(call drives_of,extracted,$(kit),$(corner)),$(foreach name,$(cell) $(firstword $(subst _, ,$(cell)))_1,$(BUILD)/lib/extracted/$(kit)/$(corner)/$(name).lib))))
+	$(TCLSH) scripts/effort_report.tcl $(BUILD)/effort/params.csv $(BUILD)/effort/ring.csv $@ $(BUILD)
 
 $(BUILD)/effort/checked: $(BUILD)/effort/effort.md signoff/pending scripts/effort.tcl $(PACKAGE)
 	$(TCLSH) scripts/effort.tcl check $(BUILD)/effort/params.csv $(BUILD)/effort/ring.csv signoff/pending $(KITS)

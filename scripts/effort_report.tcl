@@ -30,8 +30,88 @@ proc histogram {errors} {
     return $lines
 }
 
+# Median, then least and greatest with the arc, pin or vector of each
+proc ratio_text {summaries key} {
+    if {![dict exists $summaries $key]} {
+        return none
+    }
+    set summary [dict get $summaries $key]
+    return [format "%.3f (%.3f %s, %.3f %s)" [dict get $summary median] [dict get $summary least] \
+        [dict get $summary least_where] [dict get $summary greatest] [dict get $summary greatest_where]]
+}
+
+proc drives_section {rows build} {
+    set text [list "## Drive variants against the paper's assumption" ""]
+    set variants [sutau::drives::variants $rows]
+    if {[llength $variants] == 0} {
+        lappend text "No drive variant was fitted, so there is nothing to compare."
+        return $text
+    }
+    lappend text "The paper keeps a gate's g and alpha at every size n and scales its input capacitance and leakage with n,\
+        so every ratio below is 1.0 under its assumption. Each fitted variant is compared with the _1 cell of the same kit\
+        and corner: g, alpha and the model delay g h + alpha p_inv at h = [join $sutau::drives::fanouts { and }] arc by arc,\
+        and the Liberty pin capacitance and the leakage power of each input vector over n times the _1 cell's, read from the\
+        CSVs beside each Liberty under $build/lib/extracted. An entry gives the median over the cell's arcs, pins or vectors,\
+        then the least and the greatest with where each occurs. Arcs are named by pin and output edge, and + marks a\
+        positive-unate arc." ""
+
+    set effort [sutau::drives::effort $rows]
+    set measured {capacitance {} leakage {}}
+    foreach variant $variants {
+        lassign $variant kit corner cell
+        set folder [file join $build lib extracted $kit $corner]
+        dict for {what found} [sutau::drives::measured $folder extracted $kit $corner $cell] {
+            dict lappend measured $what {*}$found
+        }
+    }
+
+    set columns [concat g_ratio alpha_ratio [lmap h $sutau::drives::fanouts {string cat delay_ratio_$h}]]
+    set summaries {}
+    foreach column $columns {
+        dict set summaries $column [sutau::drives::summary $effort $column]
+    }
+    set counts {}
+    foreach variant $variants {
+        dict set counts $variant 0
+    }
+    set missing {}
+    foreach row $effort {
+        if {![dict get $row missing]} {
+            dict incr counts [list [dict get $row kit] [dict get $row corner] [dict get $row cell]]
+        } else {
+            lappend missing "- [dict get $row kit] [dict get $row corner] [dict get $row cell] [dict get $row where]:\
+                [sutau::drives::unit [dict get $row cell]] has no such arc in the parameter table, so it is not compared."
+        }
+    }
+    lappend text "### Effort" "" \
+        "| kit | corner | cell | arcs and edges compared | g | alpha | [join [lmap h $sutau::drives::fanouts {string cat "delay at h = $h"}] { | }] |" \
+        "|---|---|---|---|---|---|[string repeat ---| [llength $sutau::drives::fanouts]]"
+    foreach variant $variants {
+        lappend text "| [join $variant { | }] | [dict get $counts $variant] |\
+            [join [lmap column $columns {ratio_text [dict get $summaries $column] $variant}] { | }] |"
+    }
+    lappend text ""
+    if {[llength $missing]} {
+        lappend text {*}$missing ""
+    }
+
+    foreach what {capacitance leakage} title {"Input capacitance" "Leakage"} heading {"pins and edges" "vectors"} \
+            ratio {"C / (n C_1)" "P / (n P_1)"} {
+        set summary [sutau::drives::summary [dict get $measured $what] ratio]
+        lappend text "### $title" "" "| kit | corner | cell | $heading | $ratio |" "|---|---|---|---|---|"
+        foreach variant $variants {
+            lappend text "| [join $variant { | }] | [dict get $summary $variant count] | [ratio_text $summary $variant] |"
+        }
+        lappend text ""
+    }
+    return [lrange $text 0 end-1]
+}
+
 sutau::util::main {
-    sutau::util::arguments {params rings output}
+    if {[llength $::argv] ni {3 4}} {
+        error "usage: [file tail $::argv0] params rings output ?build?"
+    }
+    lassign $::argv params rings output build
     set rows [sutau::effort::read_csv $params]
     set ring_rows [sutau::effort::read_rings $rings]
     set limit $sutau::effort::class_limit
@@ -132,6 +212,9 @@ sutau::util::main {
         lappend text "| [dict get $row kit] | [dict get $row corner] | [dict get $row cell] | [dict get $row related_pin] |\
             [dict get $row sense] | [dict get $row edge] | [dict get $row g] | [dict get $row alpha] |\
             [format %+.2f%% [dict get $row heldout_worst_pct]] | [dict get $row side_states] |"
+    }
+    if {$build ne ""} {
+        lappend text "" {*}[drives_section $rows $build]
     }
     sutau::util::write_atomic $output [join $text \n]\n
 }
