@@ -44,6 +44,16 @@ set hand_states {
     }
 }
 
+# A drive variant has its _1 cell's function, so its side states are the
+# ones written out for the _1 cell
+foreach {variant unit} {
+    nand2_2 nand2_1 nand2_4 nand2_1 nor2_2 nor2_1 nor2_4 nor2_1 nand3_2 nand3_1 nand3_4 nand3_1
+    o22ai_2 o22ai_1 o22ai_4 o22ai_1 a21oi_2 a21oi_1 a21oi_4 a21oi_1 mux2i_2 mux2i_1 mux2i_4 mux2i_1
+    xnor2_2 xnor2_1 xnor2_4 xnor2_1
+} {
+    dict set hand_states $variant [dict get $hand_states $unit]
+}
+
 # SIDE STATES
 
 test cells-1.1 {the hand list covers every cell in the table order} {
@@ -113,15 +123,15 @@ test cells-2.4 {a21oi_1 B1 is one arc covering three states, no when} {
 
 test cells-3.1 {runs per cell} {
     lmap cell [sutau::cells::names] {llength [sutau::cells::runs $cell]}
-} {1 1 1 1 1 2 2 3 12 5 6 4}
+} {1 1 1 1 1 2 2 3 12 5 6 4 2 2 2 2 3 3 12 12 5 5 6 6 4 4}
 
-test cells-3.2 {39 runs in all} {
+test cells-3.2 {39 runs of the first release and 68 of the variants} {
     set total 0
     foreach cell [sutau::cells::names] {
         incr total [llength [sutau::cells::runs $cell]]
     }
     set total
-} 39
+} 107
 
 test cells-3.3 {a21oi_1 runs point at their arcs} {
     lmap run [sutau::cells::runs a21oi_1] {list [lindex $run 0] [lindex $run 3]}
@@ -166,7 +176,7 @@ test cells-5.1 {a21oi_1 description} {
 
 test cells-5.2 {an unknown cell fails} -body {
     sutau::cells::describe nocell_1
-} -returnCodes error -result {no cell nocell_1 in the cell table (cells: inv_1 inv_2 inv_4 inv_8 buf_1 nand2_1 nor2_1 nand3_1 o22ai_1 a21oi_1 mux2i_1 xnor2_1)}
+} -returnCodes error -result {no cell nocell_1 in the cell table (cells: inv_1 inv_2 inv_4 inv_8 buf_1 nand2_1 nor2_1 nand3_1 o22ai_1 a21oi_1 mux2i_1 xnor2_1 nand2_2 nand2_4 nor2_2 nor2_4 nand3_2 nand3_4 o22ai_2 o22ai_4 a21oi_2 a21oi_4 mux2i_2 mux2i_4 xnor2_2 xnor2_4)}
 
 test cells-5.3 {runs of an unknown cell fail} -body {
     sutau::cells::runs nocell_1
