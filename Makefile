@@ -531,7 +531,7 @@ SIGNOFF_CONFIGS := $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),signoff/$
 # where no other rule reads them.
 MANIFEST := signoff/full.manifest
 manifest_scope := $(stems)
-manifest_stems = $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),$(foreach cell,$(TWINS_$(kit)),$(flavour)/$(kit)/$(corner)/$(cell)))))
+manifest_stems = $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),$(foreach cell,$(call flavour_twins,$(flavour),$(kit)),$(flavour)/$(kit)/$(corner)/$(cell)))))
 manifest_deck = $(if $(filter $(1),$(manifest_scope)),$(BUILD)/decks,$(BUILD)/manifest/decks)/$(1).$(2).sp
 manifest_decks := $(foreach stem,$(manifest_stems),$(foreach kind,probe capacitance leakage,$(call manifest_deck,$(stem),$(kind))))
 
