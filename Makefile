@@ -30,10 +30,12 @@ CACHE := $(BUILD)/cache
 # flavour's first-release cells whole, the plain flavour on inv_1, nand2_1,
 # a21oi_1, mux2i_1 and xnor2_1, one cell of every arc type and the cells of
 # both plain faults, and of the drive variants nand2_2, a21oi_4 and mux2i_2
-# of extracted hd at 25 C. These lists are the scopes' only definition.
+# of extracted hd at both corners, since the sign-off command judges every
+# listed cell at each corner of the hd limits file. These lists are the
+# scopes' only definition.
 PLAIN_CI_CELLS := inv_1 nand2_1 a21oi_1 mux2i_1 xnor2_1
 DRIVES_CI := nand2_2 a21oi_4 mux2i_2
-DRIVES_CI_LIBRARY := extracted/hd/tt_025C_1v80
+DRIVES_CI_LIBRARIES := extracted/hd/tt_025C_1v80 extracted/hd/tt_060C_1v80
 ifeq ($(origin SCOPE),undefined)
 CHECK_SCOPE := ci
 SCOPE := full
@@ -68,7 +70,7 @@ flavour_twins = $(if $(filter extracted,$(1)),$(filter-out $(call lvs_left_out,$
 # First-release cells of a flavour and kit in the scope
 cells_of = $(filter $(CELLS_$(1)),$(call flavour_twins,$(1),$(2)))
 # Drive variants of a flavour, kit and corner in the scope
-drives_of = $(filter $(call flavour_twins,$(1),$(2)),$(if $(filter ci,$(SCOPE)),$(if $(filter $(DRIVES_CI_LIBRARY),$(1)/$(2)/$(3)),$(DRIVES_CI)),$(DRIVES)))
+drives_of = $(filter $(call flavour_twins,$(1),$(2)),$(if $(filter ci,$(SCOPE)),$(if $(filter $(DRIVES_CI_LIBRARIES),$(1)/$(2)/$(3)),$(DRIVES_CI)),$(DRIVES)))
 
 # A cell whose model misses a sign-off check is characterised but left out
 # of the merged library, and stands on signoff/pending as

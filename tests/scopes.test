@@ -92,9 +92,9 @@ foreach scope {ci full} {
     }
 }
 
-test scopes-2.3 {the CI scope builds three variants of extracted hd at 25 C alone} -body {
+test scopes-2.3 {the CI scope builds three variants of extracted hd alone, at both corners} -body {
     list [scope_drives ci extracted hd] [scope_drives ci extracted hdll] [scope_drives ci plain hd]
-} -result {{tt_025C_1v80 {nand2_2 a21oi_4 mux2i_2}} {{} {}} {{} {}}}
+} -result {{{tt_025C_1v80 tt_060C_1v80} {nand2_2 a21oi_4 mux2i_2}} {{} {}} {{} {}}}
 
 test scopes-2.4 {the full scope builds every variant at both corners, but the one listed for LVS} -body {
     list [llength [lindex [scope_drives full extracted hd] 1]] [lindex [scope_drives full extracted hdll] 0] \
