@@ -69,8 +69,10 @@ flavour_twins = $(if $(filter extracted,$(1)),$(filter-out $(call lvs_left_out,$
 
 # First-release cells of a flavour and kit in the scope
 cells_of = $(filter $(CELLS_$(1)),$(call flavour_twins,$(1),$(2)))
-# Drive variants of a flavour, kit and corner in the scope
-drives_of = $(filter $(call flavour_twins,$(1),$(2)),$(if $(filter ci,$(SCOPE)),$(if $(filter $(DRIVES_CI_LIBRARIES),$(1)/$(2)/$(3)),$(DRIVES_CI)),$(DRIVES)))
+# Drive variants of a flavour, kit and corner in the scope. The plain
+# flavour's are not built yet (signoff/pending, sutau:drives:plain).
+DRIVE_FLAVOURS := extracted
+drives_of = $(if $(filter $(DRIVE_FLAVOURS),$(1)),$(filter $(call flavour_twins,$(1),$(2)),$(if $(filter ci,$(SCOPE)),$(if $(filter $(DRIVES_CI_LIBRARIES),$(1)/$(2)/$(3)),$(DRIVES_CI)),$(DRIVES))))
 
 # A cell whose model misses a sign-off check is characterised but left out
 # of the merged library, and stands on signoff/pending as
@@ -533,7 +535,8 @@ SIGNOFF_CONFIGS := $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),signoff/$
 # where no other rule reads them.
 MANIFEST := signoff/full.manifest
 manifest_scope := $(stems)
-manifest_stems = $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),$(foreach cell,$(call flavour_twins,$(flavour),$(kit)),$(flavour)/$(kit)/$(corner)/$(cell)))))
+full_cells = $(filter-out $(DRIVES),$(call flavour_twins,$(1),$(2))) $(if $(filter $(DRIVE_FLAVOURS),$(1)),$(filter $(DRIVES),$(call flavour_twins,$(1),$(2))))
+manifest_stems = $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),$(foreach cell,$(call full_cells,$(flavour),$(kit)),$(flavour)/$(kit)/$(corner)/$(cell)))))
 manifest_deck = $(if $(filter $(1),$(manifest_scope)),$(BUILD)/decks,$(BUILD)/manifest/decks)/$(1).$(2).sp
 manifest_decks := $(foreach stem,$(manifest_stems),$(foreach kind,probe capacitance leakage,$(call manifest_deck,$(stem),$(kind))))
 

@@ -87,7 +87,7 @@ foreach scope {ci full} {
                     expr {[lsort $cells] eq [lsort $listed] && $corners eq $listed_corners ? "equal"
                         : "built $cells at $corners, listed $listed at $listed_corners"}
                 }
-            } -result [expr {$scope eq "ci" && !($flavour eq "extracted" && $kit eq "hd") ? "none built" : "equal"}]
+            } -result [expr {$flavour eq "plain" || ($scope eq "ci" && $kit ne "hd") ? "none built" : "equal"}]
         }
     }
 }
@@ -96,10 +96,10 @@ test scopes-2.3 {the CI scope builds three variants of extracted hd alone, at bo
     list [scope_drives ci extracted hd] [scope_drives ci extracted hdll] [scope_drives ci plain hd]
 } -result {{{tt_025C_1v80 tt_060C_1v80} {nand2_2 a21oi_4 mux2i_2}} {{} {}} {{} {}}}
 
-test scopes-2.4 {the full scope builds every variant at both corners, but the one listed for LVS} -body {
+test scopes-2.4 {the full scope builds every extracted variant at both corners, but the one listed for LVS, and no plain one} -body {
     list [llength [lindex [scope_drives full extracted hd] 1]] [lindex [scope_drives full extracted hdll] 0] \
         [expr {"a21oi_2" in [lindex [scope_drives full extracted hdll] 1]}] [llength [lindex [scope_drives full plain hdll] 1]]
-} -result {14 {tt_025C_1v80 tt_060C_1v80} 0 14}
+} -result {14 {tt_025C_1v80 tt_060C_1v80} 0 0}
 
 test scopes-2.1 {the CI scope's plain cells are the five named, in both kits} -body {
     set cells [scope_cells ci]

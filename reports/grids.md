@@ -22,6 +22,7 @@ The last two columns give the largest share of the bound at any midpoint, over e
 | extracted | hd | tt_025C_1v80 | inv_8 | 1135.00 | 1.4995 | 3 | 12 x 13 | 3 | 3.219 | 0.695 |
 | extracted | hd | tt_025C_1v80 | mux2i_1 | 67.63 | 1.5001 | 3 | 9 x 7 | 2 | 1.016 | 0.633 |
 | extracted | hd | tt_025C_1v80 | nand2_1 | 140.40 | 1.4994 | 3 | 10 x 9 | 3 | 1.625 | 0.724 |
+| extracted | hd | tt_025C_1v80 | nand2_2 | 280.70 | 1.4982 | 3 | 10 x 10 | 3 | 1.541 | 0.660 |
 | extracted | hd | tt_025C_1v80 | nand3_1 | 138.70 | 1.4994 | 3 | 9 x 8 | 2 | 1.015 | 0.649 |
 | extracted | hd | tt_025C_1v80 | nor2_1 | 70.23 | 1.5000 | 3 | 11 x 8 | 3 | 1.944 | 0.738 |
 | extracted | hd | tt_025C_1v80 | o22ai_1 | 66.81 | 1.4998 | 3 | 9 x 7 | 2 | 0.976 | 0.619 |
@@ -34,6 +35,7 @@ The last two columns give the largest share of the bound at any midpoint, over e
 | extracted | hd | tt_060C_1v80 | inv_8 | 1178.00 | 1.4995 | 3 | 12 x 12 | 3 | 2.898 | 0.739 |
 | extracted | hd | tt_060C_1v80 | mux2i_1 | 70.30 | 1.5004 | 3 | 9 x 7 | 2 | 0.907 | 0.635 |
 | extracted | hd | tt_060C_1v80 | nand2_1 | 145.70 | 1.4994 | 3 | 10 x 8 | 2 | 1.239 | 0.739 |
+| extracted | hd | tt_060C_1v80 | nand2_2 | 291.30 | 1.4983 | 3 | 10 x 9 | 2 | 1.364 | 0.726 |
 | extracted | hd | tt_060C_1v80 | nand3_1 | 133.10 | 1.5008 | 3 | 9 x 8 | 2 | 0.960 | 0.620 |
 | extracted | hd | tt_060C_1v80 | nor2_1 | 73.08 | 1.5000 | 3 | 10 x 8 | 3 | 1.849 | 0.721 |
 | extracted | hd | tt_060C_1v80 | o22ai_1 | 69.50 | 1.4998 | 3 | 9 x 7 | 2 | 0.900 | 0.623 |
