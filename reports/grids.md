@@ -21,6 +21,7 @@ The last two columns give the largest share of the bound at any midpoint, over e
 | extracted | hd | tt_025C_1v80 | inv_4 | 567.80 | 1.4998 | 3 | 11 x 13 | 3 | 2.660 | 0.721 |
 | extracted | hd | tt_025C_1v80 | inv_8 | 1135.00 | 1.4995 | 3 | 12 x 13 | 3 | 3.219 | 0.695 |
 | extracted | hd | tt_025C_1v80 | mux2i_1 | 67.63 | 1.5001 | 3 | 9 x 7 | 2 | 1.016 | 0.633 |
+| extracted | hd | tt_025C_1v80 | mux2i_2 | 136.90 | 1.4983 | 3 | 9 x 7 | 2 | 0.991 | 0.626 |
 | extracted | hd | tt_025C_1v80 | nand2_1 | 140.40 | 1.4994 | 3 | 10 x 9 | 3 | 1.625 | 0.724 |
 | extracted | hd | tt_025C_1v80 | nand2_2 | 280.70 | 1.4982 | 3 | 10 x 10 | 3 | 1.541 | 0.660 |
 | extracted | hd | tt_025C_1v80 | nand3_1 | 138.70 | 1.4994 | 3 | 9 x 8 | 2 | 1.015 | 0.649 |
@@ -34,6 +35,7 @@ The last two columns give the largest share of the bound at any midpoint, over e
 | extracted | hd | tt_060C_1v80 | inv_4 | 589.30 | 1.4998 | 3 | 11 x 12 | 3 | 2.372 | 0.702 |
 | extracted | hd | tt_060C_1v80 | inv_8 | 1178.00 | 1.4995 | 3 | 12 x 12 | 3 | 2.898 | 0.739 |
 | extracted | hd | tt_060C_1v80 | mux2i_1 | 70.30 | 1.5004 | 3 | 9 x 7 | 2 | 0.907 | 0.635 |
+| extracted | hd | tt_060C_1v80 | mux2i_2 | 142.50 | 1.4982 | 3 | 9 x 7 | 2 | 0.974 | 0.632 |
 | extracted | hd | tt_060C_1v80 | nand2_1 | 145.70 | 1.4994 | 3 | 10 x 8 | 2 | 1.239 | 0.739 |
 | extracted | hd | tt_060C_1v80 | nand2_2 | 291.30 | 1.4983 | 3 | 10 x 9 | 2 | 1.364 | 0.726 |
 | extracted | hd | tt_060C_1v80 | nand3_1 | 133.10 | 1.5008 | 3 | 9 x 8 | 2 | 0.960 | 0.620 |
