@@ -573,7 +573,26 @@ join it with the parts they concern.
        points (``make statecheck``), the source computes the rising half of
        the edge alone (finding B18), and the chains have three stages
        before the measured one and one after (``reports/chainstudy.md``)
-       and share one circuit across fanouts. The arc and probe decks take
+       and share one circuit across fanouts. The arc and probe decks set
+       side levels, input levels and the load with ``alter`` and take a
+       ``reset`` only where the ramp changes, the slew being their outer
+       loop: a reset re-reads the circuit and took 9 ms a transient on hd
+       nand2_1 and 17 ms on hdll o22ai_1 (extracted, 25 C), and the hd
+       nand2_1 deck ran in 7.5 and 7.9 s instead of 10.0 and 10.4 s, every
+       measurement identical to the last digit printed (one-off runs outside
+       make; ``tests/spice.test`` case 6.22 repeats the comparison on an
+       inverter deck). ngspice then prints transient figures summed since
+       the last reset, and the cost reader takes their differences (cases
+       6.17 to 6.21). The full-scope run of commit 0a0a34c wrote every
+       library as before (``make samples`` left ``lib/`` unchanged) and
+       every count of ``reports/cost.md`` as before. The whole first
+       release then took 1971 s and 2135 s of clean-clone CI on two cores
+       (commit e48dd92, ``SCOPE=full taskset -c 0,1
+       ../shared/tools/ci-clean-clone``, the other six cores running grid
+       studies): ``make simulate`` 965 and 1004 s, ``effort`` 517 and
+       547 s, ``paths`` 114 and 140 s, ``test`` 102 and 103 s and
+       ``signoff`` 188 and 257 s, so the 2100 s still does not hold on
+       every run. The arc and probe decks take
        17.34 million timepoints where those of commit 23d96c3 took 48.35
        million. The whole first release still took 2019 s (commit
        dac9a44), 2125 s (commit 8c281ea), 2146 s (commit 84b0f60) and
