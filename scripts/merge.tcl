@@ -11,7 +11,12 @@ sutau::util::main {
     foreach path $files {
         lappend pairs [file rootname [file tail $path]] $path
     }
-    set name [sutau::liberty::library_name $flavour $kit $corner]
+    # The library takes the name of its file, the first release's or the
+    # drive variants' of this flavour, kit and corner
+    set name [file rootname [file tail $output]]
+    if {$name ni [list [sutau::liberty::library_name $flavour $kit $corner] [sutau::liberty::library_name $flavour $kit $corner drives]]} {
+        error "$output is no library name of $flavour $kit $corner"
+    }
     set slews [sutau::liberty::library_slews $flavour $kit $corner [dict keys $pairs]]
     set generator "Written by scripts/merge.tcl (make merge) from Sutau's per-cell Liberty; do not edit."
     sutau::util::write_atomic $output [sutau::liberty::merge $name [sutau::header::load $header] $corner $generator $kit $slews $pairs]

@@ -8,12 +8,17 @@ namespace eval sutau::liberty {
     variable waveform_name inv_1_fo4     ;# the edge of the kit's inv_1 at fanout 4
 }
 
-proc sutau::liberty::library_name {flavour kit corner} {
+# SET is empty for the first release's library and drives for the drive
+# variants' library of the same flavour, kit and corner
+proc sutau::liberty::library_name {flavour kit corner {set ""}} {
     if {$flavour ni {plain extracted}} {
         error "no flavour $flavour (plain or extracted)"
     }
+    if {$set ni {"" drives}} {
+        error "no library set $set (none or drives)"
+    }
     set prefix [expr {$flavour eq "extracted" ? "sutau" : "sutau_$flavour"}]
-    return ${prefix}_[sutau::kits::library $kit]__$corner
+    return ${prefix}[expr {$set eq "" ? "" : "_$set"}]_[sutau::kits::library $kit]__$corner
 }
 
 proc sutau::liberty::number {value} {

@@ -329,6 +329,14 @@ test liberty-4.3 {nokit fails} -body {
     sutau::liberty::library_name plain nokit tt_025C_1v80
 } -returnCodes error -result {no kit nokit on this machine (kits: hd hdll)}
 
+test liberty-4.5 {the drive variants' library names its set} {
+    list [sutau::liberty::library_name extracted hd tt_025C_1v80 drives] [sutau::liberty::library_name plain hdll tt_025C_1v80 drives]
+} {sutau_drives_sky130_fd_sc_hd__tt_025C_1v80 sutau_plain_drives_sky130_fd_sc_hdll__tt_025C_1v80}
+
+test liberty-4.6 {a set of another name fails} -body {
+    sutau::liberty::library_name extracted hd tt_025C_1v80 sizes
+} -returnCodes error -result {no library set sizes (none or drives)}
+
 test liberty-4.4 {an unknown flavour fails} -body {
     sutau::liberty::library_name layout hd tt_025C_1v80
 } -returnCodes error -result {no flavour layout (plain or extracted)}
