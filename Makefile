@@ -421,7 +421,7 @@ cost:
 # Reads the runs that make signoff left under build/ and runs none itself
 .PHONY: signoffreport
 signoffreport:
-	$(TCLSH) scripts/signoff_report.tcl -D scope=$(SCOPE) $(BUILD)/report/signoff.md $(BUILD) hd hdll hd_plain hdll_plain
+	$(TCLSH) scripts/signoff_report.tcl -D scope=$(SCOPE) $(BUILD)/report/signoff.md $(BUILD) $(foreach config,$(SIGNOFF_CONFIGS),$(basename $(notdir $(config))))
 
 # REPORTS (not part of CI; the generated reports committed under reports/)
 

@@ -15,6 +15,7 @@ The last two columns give the largest share of the bound at any midpoint, over e
 | flavour | kit | corner | cell | largest load (fF) | transition there (ns) | runs | slews x loads | study rounds | largest midpoint share, 7 x 7 | largest midpoint share, written |
 |---|---|---|---|---|---|---|---|---|---|---|
 | extracted | hd | tt_025C_1v80 | a21oi_1 | 69.33 | 1.4997 | 3 | 10 x 8 | 3 | 1.866 | 0.717 |
+| extracted | hd | tt_025C_1v80 | a21oi_4 | 278.40 | 1.5000 | 4 | 10 x 11 | 2 | 2.083 | 0.688 |
 | extracted | hd | tt_025C_1v80 | buf_1 | 112.40 | 1.5000 | 3 | 8 x 7 | 2 | 0.756 | 0.520 |
 | extracted | hd | tt_025C_1v80 | inv_1 | 141.60 | 1.5000 | 3 | 11 x 12 | 3 | 2.050 | 0.632 |
 | extracted | hd | tt_025C_1v80 | inv_2 | 284.00 | 1.4999 | 3 | 12 x 13 | 3 | 2.341 | 0.563 |
@@ -35,9 +36,7 @@ The last two columns give the largest share of the bound at any midpoint, over e
 | extracted | hd | tt_060C_1v80 | inv_4 | 589.30 | 1.4998 | 3 | 11 x 12 | 3 | 2.372 | 0.702 |
 | extracted | hd | tt_060C_1v80 | inv_8 | 1178.00 | 1.4995 | 3 | 12 x 12 | 3 | 2.898 | 0.739 |
 | extracted | hd | tt_060C_1v80 | mux2i_1 | 70.30 | 1.5004 | 3 | 9 x 7 | 2 | 0.907 | 0.635 |
-| extracted | hd | tt_060C_1v80 | mux2i_2 | 142.50 | 1.4982 | 3 | 9 x 7 | 2 | 0.974 | 0.632 |
 | extracted | hd | tt_060C_1v80 | nand2_1 | 145.70 | 1.4994 | 3 | 10 x 8 | 2 | 1.239 | 0.739 |
-| extracted | hd | tt_060C_1v80 | nand2_2 | 291.30 | 1.4983 | 3 | 10 x 9 | 2 | 1.364 | 0.726 |
 | extracted | hd | tt_060C_1v80 | nand3_1 | 133.10 | 1.5008 | 3 | 9 x 8 | 2 | 0.960 | 0.620 |
 | extracted | hd | tt_060C_1v80 | nor2_1 | 73.08 | 1.5000 | 3 | 10 x 8 | 3 | 1.849 | 0.721 |
 | extracted | hd | tt_060C_1v80 | o22ai_1 | 69.50 | 1.4998 | 3 | 9 x 7 | 2 | 0.900 | 0.623 |
