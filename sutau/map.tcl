@@ -132,8 +132,15 @@ proc sutau::map::library_key {path} {
     return [list $flavour $kit $corner]
 }
 
+# The first release's merged libraries. The drive variants' libraries map
+# no design of their own yet (signoff/pending, sutau:map:drives).
 proc sutau::map::libraries {build} {
-    set paths [lsort [glob -nocomplain -directory [file join $build lib] -type f */*/*.lib]]
+    set paths {}
+    foreach path [lsort [glob -nocomplain -directory [file join $build lib] -type f */*/*.lib]] {
+        if {![regexp {^sutau_(plain_)?drives_sky130_fd_sc_} [file tail $path]]} {
+            lappend paths $path
+        }
+    }
     if {[llength $paths] == 0} {
         error "no merged library under [file join $build lib]"
     }

@@ -188,6 +188,14 @@ test map-5.3 {a netlist of another flavour does not stand in for a library's own
     sutau::map::check $folder [stems $both boundary]
 } -returnCodes error -match glob -result {sutau_plain_sky130_fd_sc_hd__tt_025C_1v80.lib has no mapped netlist *}
 
+test map-5.3a {a drive variants' library beside the first release's is not mapped, and a library of no such name still fails} -body {
+    set folder [tree {{extracted hd tt_025C_1v80}} [list {extracted hd tt_025C_1v80} [case complete.v]]]
+    file copy [file join $::cases cells.lib] [file join $folder lib extracted hd sutau_drives_sky130_fd_sc_hd__tt_025C_1v80.lib]
+    set rows [llength [sutau::map::check $folder [stems {{extracted hd tt_025C_1v80}} boundary]]]
+    file copy [file join $::cases cells.lib] [file join $folder lib extracted hd sutau_sizes_sky130_fd_sc_hd__tt_025C_1v80.lib]
+    list $rows [catch {sutau::map::check $folder [stems {{extracted hd tt_025C_1v80}} boundary]} message] $message
+} -match glob -result {11 1 {*sutau_sizes_sky130_fd_sc_hd__tt_025C_1v80.lib is not named as a merged library}}
+
 test map-5.4 {a netlist with an internal cell fails its library} -body {
     set folder [tree {{extracted hd tt_025C_1v80}} [list {extracted hd tt_025C_1v80} [spoilt internal_cell]]]
     sutau::map::check $folder [stems {{extracted hd tt_025C_1v80}} boundary]
