@@ -712,6 +712,32 @@ join it with the parts they concern.
        a deck outside the CI scope (it fails with its name) and one inside
        it (it passes), and fails a garbled manifest and one naming a deck
        that no longer exists.
+   * - V3
+     - high
+     - The variants do not keep their _1 cell's effort parameters: at
+       equal h in the kits' tables mux2i_2 A0 rise is 1.27 times mux2i_1
+       (hd) and a21oi_4 A1 rise 1.19 times, and mux2i S capacitance is
+       0.69 x 2 and 0.60 x 4 of the _1 value.
+     - Every variant gets its own g and alpha from its own chains; the
+       paper's assumption is reported as a comparison.
+     - Covered at 25 C. The fourteen variants of nand2, nor2, nand3,
+       o22ai, a21oi, mux2i and xnor2 are extracted in both kits and
+       compared with the kit schematic (hdll a21oi_2 mismatches and stands
+       on ``signoff/pending``), get grids from the largest-load search and
+       the midpoint study and windows from the settle study, and are
+       characterised at 25 C into libraries of their own
+       (``sutau_drives_sky130_fd_sc_KIT__tt_025C_1v80.lib``) with their own
+       sign-off configurations (``signoff/KIT_drives.toml``). Their chains
+       join the effort fit, each arc with its own g and alpha in its
+       class, and ``reports/effort.md`` compares each variant with the
+       paper's assumption: g, alpha and the model delay at h = 1 and 4
+       over its _1 cell's, its pin capacitance over n times the _1 cell's
+       and each input vector's leakage over n times the _1 cell's
+       (``sutau::drives``; ``tests/drives.test`` on made-up rows with
+       known ratios). RESULTS. The 60 C corner, the plain flavour and a
+       design mapped onto the variants are not built yet and stand on the
+       pending list; the sizer's loads against the library's pin
+       capacitance belong to integer drive selection.
    * - V5
      - high
      - At ngspice's default gmin of 1e-12 S, 1.80 of hd inv_1's 1.92 pA

@@ -12,11 +12,15 @@ A library is signed off only when the last line of its `signoff run` is `SIGNOFF
 
 ## Scopes
 
-`make` and `make check SCOPE=full` build the full scope: every twin of both kits in every corner and flavour. `make check`, the test command that `.ci/run` calls, builds the CI scope: the extracted libraries whole, with effort, paths, prediction, standby and every planted fault, and the plain libraries on inv_1, nand2_1, a21oi_1, mux2i_1 and xnor2_1 of each kit (one cell of every arc type, with the cells of both plain faults). The lists are in the Makefile by name. The plain sign-off configurations take their cells from `signoff/KIT_plain.ci.toml` or `signoff/KIT_plain.full.toml` (`signoff run signoff/hd_plain.toml -D scope=ci`), and both variants read the same limits and the same pending rows. A sampled library maps the small design of its own cells (`designs/sample/`), whose interface paths are its timed-path gate. Yosys's default script is tried on the libraries whole in the scope, so on the plain ones in the full scope only.
+`make` and `make check SCOPE=full` build the full scope: every first-release twin of both kits in every corner and flavour, and the drive variants at 25 C. `make check`, the test command that `.ci/run` calls, builds the CI scope: the extracted libraries whole, with effort, paths, prediction, standby and every planted fault, and the plain libraries on inv_1, nand2_1, a21oi_1, mux2i_1 and xnor2_1 of each kit (one cell of every arc type, with the cells of both plain faults). The lists are in the Makefile by name. The plain sign-off configurations take their cells from `signoff/KIT_plain.ci.toml` or `signoff/KIT_plain.full.toml` (`signoff run signoff/hd_plain.toml -D scope=ci`), and both variants read the same limits and the same pending rows. The CI scope also builds the drive variants nand2_2, a21oi_4 and mux2i_2 of extracted hd at 25 C. A sampled library maps the small design of its own cells (`designs/sample/`), whose interface paths are its timed-path gate. Yosys's default script is tried on the libraries whole in the scope, so on the plain ones in the full scope only.
 
 `signoff/full.manifest` records the last full-scope run: its commit, each configuration's last line, the cache key of every full-scope probe, capacitance and leakage deck, and the SHA-256 of every file that writes arc, chain and path decks, which depend on simulated tables. `make manifestcheck`, a step of `make check`, writes every full-scope deck that needs no simulation and fails, naming the deck or file, when one outside the scope differs from the manifest. A change that moves such a deck or file therefore lands only with a full-scope run: `make check SCOPE=full`, then `make manifest` and `make samples`, and the manifest and `lib/` committed with it.
 
 The clean-clone CI of commit 8896568 (`taskset -c 0,1 ../shared/tools/ci-clean-clone`) ran the CI scope in 1874 s on two cores. With `SCOPE=full` in its environment the same command runs the full scope as CI does: on commit e48dd92 the whole first release took 1971 s and 2135 s on two cores, with the other six cores busy. `make check SCOPE=full` on commit 81cff5e ran in 782 s on eight cores from an empty cache, `make simulate` 333 s of it; that first full-scope run left out the manifest check, since no manifest existed before it. Both runs' times per target are in design review V2.
+
+## Drive variants
+
+_2 and _4 of nand2, nor2, nand3, o22ai, a21oi, mux2i and xnor2 exist in both kits (plan, "Drive variants and integer drive selection"). They are extracted and compared with the kit schematic like the twins, take their grids from the same largest-load search and midpoint study and their windows from the same settle study (`make grids STUDY_CELLS=...` and `make windows STUDY_CELLS=...` study some cells and keep every other committed row), and are characterised at 25 C into libraries of their own, `sutau_drives_sky130_fd_sc_KIT__tt_025C_1v80.lib`, so that the first release's libraries and configurations stay as they were. `signoff/KIT_drives.toml` signs them off, with the cells of each scope in `signoff/KIT_drives.ci.toml` or `.full.toml`. Their chains join the effort fit, every arc with its own g and alpha, held to the bound of its class, and `reports/effort.md` compares each variant with the paper's assumption that g and alpha stay and capacitance and leakage scale with n. Not built yet, each with its row on `signoff/pending`: the 60 C corner, the plain flavour, the extracted flow of hdll a21oi_2, whose layout does not match the kit schematic, and a design mapped onto the variants' libraries.
 
 ## Commands
 
@@ -31,14 +35,14 @@ The clean-clone CI of commit 8896568 (`taskset -c 0,1 ../shared/tools/ci-clean-c
 | `defaultmap` | Yosys's default script on a small unit of ours with every merged library, timed by OpenSTA | yes |
 | `paths`, `predict`, `standby`, `report` | path decks against STA, the effort prediction of the same paths, the boundary logic's standby model against ngspice, `build/report/correlation.md` and `leakage.md` | yes |
 | `test` | `tclsh tests/all.tcl` | yes |
-| `signoff` | `signoff run` of the four configurations, each log in `build/signoff-NAME.txt` | yes |
+| `signoff` | `signoff run` of every configuration of the scope, each log in `build/signoff-NAME.txt` | yes |
 | `check` | what `.ci/run` calls: the flow steps of the CI scope timed one by one, `test`, `signoff`, then `scripts/pending.tcl`; `SCOPE=full` for the full scope | yes |
 | `manifestcheck` | every full-scope deck that needs no simulation, and every writer of the others, against `signoff/full.manifest` | yes |
 | `manifest` | writes `signoff/full.manifest` after a full-scope `make check` | no |
 | `cost` | sums ngspice's transient figures into `build/report/cost.md` | no |
 | `signoffreport` | `build/report/signoff.md` from the runs that `make signoff` left | no |
 | `reports` | copies the effort, correlation, leakage, cost and sign-off reports to `reports/`, after `make signoff` | no |
-| `samples` | copies the four extracted libraries to `lib/` | no |
+| `samples` | copies the extracted libraries, the drive variants' too, to `lib/` | no |
 | `grids`, `windows`, `waveforms` | write `templates/grids.tcl`, `templates/windows.tcl` and `templates/waveforms.tcl` | no |
 | `stepcheck`, `statecheck`, `chainstudy`, `capstudy` | the studies behind the step cap, the side-state pruning, the chain length and the capacitance definition | no |
 | `clean` | removes `build/` | no |
@@ -49,7 +53,8 @@ The clean-clone CI of commit 8896568 (`taskset -c 0,1 ../shared/tools/ci-clean-c
 |---|---|
 | `build/lib/extracted/KIT/sutau_sky130_fd_sc_KIT__CORNER.lib` | merged library, extracted netlists (CORNER `tt_025C_1v80` or `tt_060C_1v80`) |
 | `build/lib/plain/KIT/sutau_plain_sky130_fd_sc_KIT__tt_025C_1v80.lib` | merged library, plain netlists |
-| `lib/sutau_sky130_fd_sc_KIT__CORNER.lib` | committed copies of the extracted libraries; the sign-off runs check that a rebuild gives the same tables |
+| `build/lib/extracted/KIT/sutau_drives_sky130_fd_sc_KIT__tt_025C_1v80.lib` | the drive variants' merged library, extracted netlists |
+| `lib/sutau_sky130_fd_sc_KIT__CORNER.lib`, `lib/sutau_drives_sky130_fd_sc_KIT__tt_025C_1v80.lib` | committed copies of the extracted libraries; the full-scope sign-off runs check that a rebuild gives the same tables |
 | `build/lib/FLAVOUR/KIT/CORNER/CELL.lib`, `CELL.capacitance.csv`, `CELL.leakage.csv` | one cell's library, every pin capacitance we measured, and the supply currents and power of every input vector |
 | `build/netlists/extracted/KIT/sky130_fd_sc_KIT__CELL.spice` | an extracted cell that matches the kit schematic (LVS log in `build/lvs/KIT/CELL.log`) |
 | `build/decks/FLAVOUR/KIT/CORNER/CELL.probe.sp`, `CELL.sp`, `CELL.capacitance.sp`, `CELL.leakage.sp` | probe, arc, capacitance and leakage decks of one cell |
