@@ -54,7 +54,7 @@ _2 and _4 of nand2, nor2, nand3, o22ai, a21oi, mux2i and xnor2 exist in both kit
 | `build/lib/extracted/KIT/sutau_sky130_fd_sc_KIT__CORNER.lib` | merged library, extracted netlists (CORNER `tt_025C_1v80` or `tt_060C_1v80`) |
 | `build/lib/plain/KIT/sutau_plain_sky130_fd_sc_KIT__tt_025C_1v80.lib` | merged library, plain netlists |
 | `build/lib/extracted/KIT/sutau_drives_sky130_fd_sc_KIT__tt_025C_1v80.lib` | the drive variants' merged library, extracted netlists |
-| `lib/sutau_sky130_fd_sc_KIT__CORNER.lib`, `lib/sutau_drives_sky130_fd_sc_KIT__tt_025C_1v80.lib` | committed copies of the extracted libraries; the full-scope sign-off runs check that a rebuild gives the same tables |
+| `lib/sutau_sky130_fd_sc_KIT__CORNER.lib`, `lib/sutau_drives_sky130_fd_sc_KIT__tt_025C_1v80.lib` | committed copies of the extracted libraries; the sign-off runs (of the variants, only those of the full scope) check that a rebuild gives the same tables |
 | `build/lib/FLAVOUR/KIT/CORNER/CELL.lib`, `CELL.capacitance.csv`, `CELL.leakage.csv` | one cell's library, every pin capacitance we measured, and the supply currents and power of every input vector |
 | `build/netlists/extracted/KIT/sky130_fd_sc_KIT__CELL.spice` | an extracted cell that matches the kit schematic (LVS log in `build/lvs/KIT/CELL.log`) |
 | `build/decks/FLAVOUR/KIT/CORNER/CELL.probe.sp`, `CELL.sp`, `CELL.capacitance.sp`, `CELL.leakage.sp` | probe, arc, capacitance and leakage decks of one cell |

@@ -15,6 +15,7 @@ The last two columns give the largest share of the bound at any midpoint, over e
 | flavour | kit | corner | cell | largest load (fF) | transition there (ns) | runs | slews x loads | study rounds | largest midpoint share, 7 x 7 | largest midpoint share, written |
 |---|---|---|---|---|---|---|---|---|---|---|
 | extracted | hd | tt_025C_1v80 | a21oi_1 | 69.33 | 1.4997 | 3 | 10 x 8 | 3 | 1.866 | 0.717 |
+| extracted | hd | tt_025C_1v80 | a21oi_2 | 139.10 | 1.4983 | 3 | 11 x 11 | 3 | 1.931 | 0.647 |
 | extracted | hd | tt_025C_1v80 | a21oi_4 | 278.40 | 1.5000 | 4 | 10 x 11 | 2 | 2.083 | 0.688 |
 | extracted | hd | tt_025C_1v80 | buf_1 | 112.40 | 1.5000 | 3 | 8 x 7 | 2 | 0.756 | 0.520 |
 | extracted | hd | tt_025C_1v80 | inv_1 | 141.60 | 1.5000 | 3 | 11 x 12 | 3 | 2.050 | 0.632 |
@@ -23,12 +24,16 @@ The last two columns give the largest share of the bound at any midpoint, over e
 | extracted | hd | tt_025C_1v80 | inv_8 | 1135.00 | 1.4995 | 3 | 12 x 13 | 3 | 3.219 | 0.695 |
 | extracted | hd | tt_025C_1v80 | mux2i_1 | 67.63 | 1.5001 | 3 | 9 x 7 | 2 | 1.016 | 0.633 |
 | extracted | hd | tt_025C_1v80 | mux2i_2 | 136.90 | 1.4983 | 3 | 9 x 7 | 2 | 0.991 | 0.626 |
+| extracted | hd | tt_025C_1v80 | mux2i_4 | 275.80 | 1.5000 | 4 | 9 x 8 | 2 | 1.116 | 0.745 |
 | extracted | hd | tt_025C_1v80 | nand2_1 | 140.40 | 1.4994 | 3 | 10 x 9 | 3 | 1.625 | 0.724 |
 | extracted | hd | tt_025C_1v80 | nand2_2 | 280.70 | 1.4982 | 3 | 10 x 10 | 3 | 1.541 | 0.660 |
 | extracted | hd | tt_025C_1v80 | nand3_1 | 138.70 | 1.4994 | 3 | 9 x 8 | 2 | 1.015 | 0.649 |
+| extracted | hd | tt_025C_1v80 | nand3_2 | 278.20 | 1.4989 | 3 | 9 x 9 | 2 | 1.152 | 0.657 |
 | extracted | hd | tt_025C_1v80 | nor2_1 | 70.23 | 1.5000 | 3 | 11 x 8 | 3 | 1.944 | 0.738 |
+| extracted | hd | tt_025C_1v80 | nor2_2 | 140.90 | 1.4995 | 3 | 11 x 11 | 3 | 1.979 | 0.685 |
 | extracted | hd | tt_025C_1v80 | o22ai_1 | 66.81 | 1.4998 | 3 | 9 x 7 | 2 | 0.976 | 0.619 |
 | extracted | hd | tt_025C_1v80 | xnor2_1 | 68.94 | 1.4997 | 3 | 9 x 7 | 2 | 1.371 | 0.573 |
+| extracted | hd | tt_025C_1v80 | xnor2_2 | 138.10 | 1.4986 | 3 | 9 x 7 | 2 | 1.416 | 0.680 |
 | extracted | hd | tt_060C_1v80 | a21oi_1 | 72.15 | 1.4997 | 3 | 10 x 7 | 2 | 1.696 | 0.727 |
 | extracted | hd | tt_060C_1v80 | buf_1 | 116.20 | 1.5000 | 3 | 7 x 7 | 1 | 0.709 | 0.709 |
 | extracted | hd | tt_060C_1v80 | inv_1 | 146.90 | 1.5000 | 3 | 10 x 12 | 2 | 1.826 | 0.682 |
@@ -42,17 +47,24 @@ The last two columns give the largest share of the bound at any midpoint, over e
 | extracted | hd | tt_060C_1v80 | o22ai_1 | 69.50 | 1.4998 | 3 | 9 x 7 | 2 | 0.900 | 0.623 |
 | extracted | hd | tt_060C_1v80 | xnor2_1 | 71.76 | 1.4996 | 3 | 9 x 7 | 2 | 1.269 | 0.575 |
 | extracted | hdll | tt_025C_1v80 | a21oi_1 | 45.78 | 1.5001 | 3 | 9 x 7 | 2 | 1.715 | 0.729 |
+| extracted | hdll | tt_025C_1v80 | a21oi_4 | 184.00 | 1.5000 | 4 | 10 x 11 | 3 | 1.679 | 0.593 |
 | extracted | hdll | tt_025C_1v80 | buf_1 | 76.27 | 1.5000 | 3 | 7 x 7 | 1 | 0.665 | 0.665 |
 | extracted | hdll | tt_025C_1v80 | inv_1 | 99.09 | 1.5000 | 3 | 10 x 10 | 3 | 1.690 | 0.746 |
 | extracted | hdll | tt_025C_1v80 | inv_2 | 199.00 | 1.4999 | 3 | 11 x 12 | 3 | 2.044 | 0.661 |
 | extracted | hdll | tt_025C_1v80 | inv_4 | 397.90 | 1.4998 | 3 | 11 x 12 | 3 | 2.194 | 0.661 |
 | extracted | hdll | tt_025C_1v80 | inv_8 | 795.40 | 1.4995 | 3 | 12 x 12 | 3 | 2.620 | 0.641 |
 | extracted | hdll | tt_025C_1v80 | mux2i_1 | 44.04 | 1.5002 | 3 | 8 x 7 | 2 | 0.890 | 0.693 |
+| extracted | hdll | tt_025C_1v80 | mux2i_4 | 181.30 | 1.5000 | 4 | 8 x 7 | 2 | 0.977 | 0.731 |
 | extracted | hdll | tt_025C_1v80 | nand2_1 | 97.88 | 1.4996 | 3 | 9 x 7 | 2 | 1.294 | 0.708 |
+| extracted | hdll | tt_025C_1v80 | nand2_2 | 195.80 | 1.4984 | 3 | 9 x 9 | 3 | 1.443 | 0.693 |
+| extracted | hdll | tt_025C_1v80 | nand2_4 | 392.30 | 1.5000 | 4 | 10 x 9 | 2 | 1.421 | 0.726 |
 | extracted | hdll | tt_025C_1v80 | nand3_1 | 96.12 | 1.4995 | 3 | 8 x 7 | 2 | 0.914 | 0.721 |
+| extracted | hdll | tt_025C_1v80 | nand3_2 | 193.10 | 1.4987 | 3 | 9 x 8 | 2 | 1.064 | 0.691 |
 | extracted | hdll | tt_025C_1v80 | nor2_1 | 46.70 | 1.5000 | 3 | 9 x 7 | 2 | 1.719 | 0.737 |
+| extracted | hdll | tt_025C_1v80 | nor2_2 | 93.73 | 1.4996 | 3 | 10 x 7 | 2 | 1.767 | 0.732 |
 | extracted | hdll | tt_025C_1v80 | o22ai_1 | 42.81 | 1.5001 | 3 | 8 x 7 | 2 | 0.849 | 0.715 |
 | extracted | hdll | tt_025C_1v80 | xnor2_1 | 45.37 | 1.5001 | 3 | 8 x 7 | 2 | 1.102 | 0.665 |
+| extracted | hdll | tt_025C_1v80 | xnor2_2 | 90.93 | 1.4990 | 3 | 8 x 7 | 2 | 1.140 | 0.715 |
 | extracted | hdll | tt_060C_1v80 | a21oi_1 | 45.97 | 1.5001 | 3 | 9 x 7 | 2 | 1.591 | 0.736 |
 | extracted | hdll | tt_060C_1v80 | buf_1 | 77.60 | 1.5000 | 3 | 7 x 7 | 1 | 0.652 | 0.652 |
 | extracted | hdll | tt_060C_1v80 | inv_1 | 99.32 | 1.5000 | 3 | 10 x 10 | 3 | 1.615 | 0.748 |
