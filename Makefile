@@ -70,9 +70,11 @@ cells_of = $(filter $(CELLS_$(1)),$(call flavour_twins,$(1),$(2)))
 # Drive variants of a flavour, kit and corner in the scope. The plain
 # flavour's and the 60 C corner's are not built yet (signoff/pending,
 # sutau:drives:plain and KIT_drives:liberty:tt_060C_1v80/present).
+# o22ai_4 waits for its grid study (sutau:drives:o22ai_4).
 DRIVE_FLAVOURS := extracted
 DRIVE_CORNERS := tt_025C_1v80
-drives_of = $(if $(filter $(DRIVE_FLAVOURS),$(1)),$(if $(filter $(DRIVE_CORNERS),$(3)),$(filter $(call flavour_twins,$(1),$(2)),$(if $(filter ci,$(SCOPE)),$(if $(filter $(DRIVES_CI_LIBRARIES),$(1)/$(2)/$(3)),$(DRIVES_CI)),$(DRIVES)))))
+DRIVES_UNSTUDIED := o22ai_4
+drives_of = $(if $(filter $(DRIVE_FLAVOURS),$(1)),$(if $(filter $(DRIVE_CORNERS),$(3)),$(filter-out $(DRIVES_UNSTUDIED),$(filter $(call flavour_twins,$(1),$(2)),$(if $(filter ci,$(SCOPE)),$(if $(filter $(DRIVES_CI_LIBRARIES),$(1)/$(2)/$(3)),$(DRIVES_CI)),$(DRIVES))))))
 
 # A cell whose model misses a sign-off check is characterised but left out
 # of the merged library, and stands on signoff/pending as
@@ -535,7 +537,7 @@ SIGNOFF_CONFIGS := $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),signoff/$
 # where no other rule reads them.
 MANIFEST := signoff/full.manifest
 manifest_scope := $(stems)
-full_cells = $(filter-out $(DRIVES),$(call flavour_twins,$(1),$(2))) $(if $(filter $(DRIVE_FLAVOURS),$(1)),$(if $(filter $(DRIVE_CORNERS),$(3)),$(filter $(DRIVES),$(call flavour_twins,$(1),$(2)))))
+full_cells = $(filter-out $(DRIVES),$(call flavour_twins,$(1),$(2))) $(if $(filter $(DRIVE_FLAVOURS),$(1)),$(if $(filter $(DRIVE_CORNERS),$(3)),$(filter-out $(DRIVES_UNSTUDIED),$(filter $(DRIVES),$(call flavour_twins,$(1),$(2))))))
 manifest_stems = $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),$(foreach cell,$(call full_cells,$(flavour),$(kit),$(corner)),$(flavour)/$(kit)/$(corner)/$(cell)))))
 manifest_deck = $(if $(filter $(1),$(manifest_scope)),$(BUILD)/decks,$(BUILD)/manifest/decks)/$(1).$(2).sp
 manifest_decks := $(foreach stem,$(manifest_stems),$(foreach kind,probe capacitance leakage,$(call manifest_deck,$(stem),$(kind))))

@@ -96,10 +96,10 @@ test scopes-2.3 {the CI scope builds three variants of extracted hd at 25 C alon
     list [scope_drives ci extracted hd] [scope_drives ci extracted hdll] [scope_drives ci plain hd]
 } -result {{tt_025C_1v80 {nand2_2 a21oi_4 mux2i_2}} {{} {}} {{} {}}}
 
-test scopes-2.4 {the full scope builds every extracted variant at 25 C, but the one listed for LVS, and no plain one} -body {
+test scopes-2.4 {the full scope builds every extracted variant at 25 C, but o22ai_4 and the one listed for LVS, and no plain one} -body {
     list [llength [lindex [scope_drives full extracted hd] 1]] [lindex [scope_drives full extracted hdll] 0] \
         [expr {"a21oi_2" in [lindex [scope_drives full extracted hdll] 1]}] [llength [lindex [scope_drives full plain hdll] 1]]
-} -result {14 tt_025C_1v80 0 0}
+} -result {13 tt_025C_1v80 0 0}
 
 test scopes-2.1 {the CI scope's plain cells are the five named, in both kits} -body {
     set cells [scope_cells ci]
