@@ -723,9 +723,10 @@ join it with the parts they concern.
      - Covered at 25 C. The fourteen variants of nand2, nor2, nand3,
        o22ai, a21oi, mux2i and xnor2 are extracted in both kits and
        compared with the kit schematic (hdll a21oi_2 mismatches and stands
-       on ``signoff/pending``), get grids from the largest-load search and
-       the midpoint study and windows from the settle study, and are
-       characterised at 25 C into libraries of their own
+       on ``signoff/pending``). All but o22ai_4, whose grid study has not
+       ended, get grids from the largest-load search and the midpoint
+       study and windows from the settle study, and are characterised at
+       25 C into libraries of their own
        (``sutau_drives_sky130_fd_sc_KIT__tt_025C_1v80.lib``) with their own
        sign-off configurations (``signoff/KIT_drives.toml``). Their chains
        join the effort fit, each arc with its own g and alpha in its
