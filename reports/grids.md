@@ -35,6 +35,7 @@ The last two columns give the largest share of the bound at any midpoint, over e
 | extracted | hd | tt_025C_1v80 | nor2_2 | 140.90 | 1.4995 | 3 | 11 x 11 | 3 | 1.979 | 0.685 |
 | extracted | hd | tt_025C_1v80 | nor2_4 | 281.70 | 1.4984 | 3 | 10 x 11 | 2 | 2.148 | 0.708 |
 | extracted | hd | tt_025C_1v80 | o22ai_1 | 66.81 | 1.4998 | 3 | 9 x 7 | 2 | 0.976 | 0.619 |
+| extracted | hd | tt_025C_1v80 | o22ai_2 | 136.10 | 1.5000 | 4 | 9 x 7 | 2 | 1.012 | 0.645 |
 | extracted | hd | tt_025C_1v80 | xnor2_1 | 68.94 | 1.4997 | 3 | 9 x 7 | 2 | 1.371 | 0.573 |
 | extracted | hd | tt_025C_1v80 | xnor2_2 | 138.10 | 1.4986 | 3 | 9 x 7 | 2 | 1.416 | 0.680 |
 | extracted | hd | tt_025C_1v80 | xnor2_4 | 276.60 | 1.5000 | 4 | 9 x 9 | 2 | 1.511 | 0.709 |
@@ -70,6 +71,7 @@ The last two columns give the largest share of the bound at any midpoint, over e
 | extracted | hdll | tt_025C_1v80 | nor2_2 | 93.73 | 1.4996 | 3 | 10 x 7 | 2 | 1.767 | 0.732 |
 | extracted | hdll | tt_025C_1v80 | nor2_4 | 187.40 | 1.4983 | 3 | 11 x 11 | 3 | 1.714 | 0.477 |
 | extracted | hdll | tt_025C_1v80 | o22ai_1 | 42.81 | 1.5001 | 3 | 8 x 7 | 2 | 0.849 | 0.715 |
+| extracted | hdll | tt_025C_1v80 | o22ai_2 | 88.69 | 1.4981 | 3 | 8 x 7 | 2 | 0.895 | 0.690 |
 | extracted | hdll | tt_025C_1v80 | xnor2_1 | 45.37 | 1.5001 | 3 | 8 x 7 | 2 | 1.102 | 0.665 |
 | extracted | hdll | tt_025C_1v80 | xnor2_2 | 90.93 | 1.4990 | 3 | 8 x 7 | 2 | 1.140 | 0.715 |
 | extracted | hdll | tt_025C_1v80 | xnor2_4 | 181.70 | 1.4970 | 3 | 9 x 8 | 2 | 1.187 | 0.665 |
