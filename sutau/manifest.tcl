@@ -233,7 +233,9 @@ proc sutau::manifest::parse {text source} {
 # Differences between a MANIFEST and the KEYS and HASHES of now, as
 # {failures notes}. A deck of a stem in SCOPE is simulated in this run, so
 # its changed key is only a note. With every stem in SCOPE, a changed writer
-# is a note too. A deck or writer that one side lacks always fails.
+# and a deck that one side lacks are notes too, since that run is the
+# full-scope run a new manifest is written from. Otherwise a deck or writer
+# that one side lacks fails.
 proc sutau::manifest::compare {manifest keys hashes scope} {
     set failures {}
     set notes {}
@@ -242,7 +244,11 @@ proc sutau::manifest::compare {manifest keys hashes scope} {
     # Decks
     dict for {name key} $keys {
         if {![dict exists $manifest decks $name]} {
-            lappend failures "deck $name is not in the manifest"
+            if {$full} {
+                lappend notes "deck $name is not in the manifest and every deck is simulated in this scope"
+            } else {
+                lappend failures "deck $name is not in the manifest"
+            }
         } elseif {[dict get $manifest decks $name] ne $key} {
             if {[stem $name] in $scope} {
                 lappend notes "deck $name differs and is simulated in this scope"
@@ -253,7 +259,11 @@ proc sutau::manifest::compare {manifest keys hashes scope} {
     }
     dict for {name key} [dict get $manifest decks] {
         if {![dict exists $keys $name]} {
-            lappend failures "deck $name is no longer in the full scope"
+            if {$full} {
+                lappend notes "deck $name is no longer in the full scope, which this run builds whole"
+            } else {
+                lappend failures "deck $name is no longer in the full scope"
+            }
         }
     }
 

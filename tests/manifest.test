@@ -205,6 +205,15 @@ test manifest-4.5 {a full-scope deck that the manifest lacks fails, inside the s
     compared $text $folder $ci_scope
 } -result {{{deck plain/hd/tt_025C_1v80/inv_1.probe is not in the manifest}} {}}
 
+test manifest-4.5a {with every stem in scope, a deck that the manifest lacks and one it names that is gone are notes} -body {
+    set folder [fresh lacks_full]
+    set text [manifest_of $folder]
+    file copy [file join $folder decks plain hd tt_025C_1v80 nand2_1.probe.sp] [file join $folder decks plain hd tt_025C_1v80 inv_1.probe.sp]
+    file delete [file join $folder decks plain hdll tt_025C_1v80 o22ai_1.capacitance.sp]
+    set full [concat $ci_scope {plain/hd/tt_025C_1v80/nor2_1 plain/hdll/tt_025C_1v80/o22ai_1}]
+    compared $text $folder $full
+} -result {{} {{deck plain/hd/tt_025C_1v80/inv_1.probe is not in the manifest and every deck is simulated in this scope} {deck plain/hdll/tt_025C_1v80/o22ai_1.capacitance is no longer in the full scope, which this run builds whole}}}
+
 test manifest-4.6 {a changed writer file fails with its name} -body {
     set folder [fresh writer]
     set root [file join $scratch writer_root]
