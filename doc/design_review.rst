@@ -738,12 +738,12 @@ join it with the parts they concern.
        known ratios). In the full-scope run of commit 32be683 every class
        bound held with the variants (worst hd nor2_4 B fall -2.91%, hdll
        nor2_4 B fall -3.99%, bound 10%), and against their _1 cells the
-       variants' g ran 0.77 to 0.98 times (median per cell) and their
-       model delay at h = 4 0.89 to 0.97 times, the lowest on mux2i_4 S
-       (0.59 on the rise); their capacitance per unit of n was 0.90 to
-       0.97 of the _1 cell's, mux2i_4 S 0.62 on the fall, and their
-       leakage per unit of n 0.99 to 1.00, but mux2i_2 0.79 and mux2i_4
-       0.68, whose select inverter does not scale. The kit medians were
+       variants' g ran 0.77 to 0.98 times (median per cell; the least
+       arc, hd mux2i_4 S rise, 0.59) and their model delay at h = 4 0.89
+       to 0.97 times; their capacitance per unit of n was 0.90 to 0.97 of
+       the _1 cell's (hd mux2i_4 S fall 0.62), and their leakage per unit
+       of n 0.99 to 1.00, but 0.79 for mux2i_2 and 0.68 for mux2i_4 in
+       both kits (``reports/effort.md``). The kit medians were
        6.20% (hd) and 6.53% (hdll), the worst arcs -3.25% and -3.27%
        between grid points. The 60 C corner, the plain flavour and a
        design mapped onto the variants are not built yet and stand on the
