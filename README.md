@@ -16,7 +16,7 @@ A library is signed off only when the last line of its `signoff run` is `SIGNOFF
 
 `signoff/full.manifest` records the last full-scope run: its commit, each configuration's last line, the cache key of every full-scope probe, capacitance and leakage deck, and the SHA-256 of every file that writes arc, chain and path decks, which depend on simulated tables. `make manifestcheck`, a step of `make check`, writes every full-scope deck that needs no simulation and fails, naming the deck or file, when one outside the scope differs from the manifest. A change that moves such a deck or file therefore lands only with a full-scope run: `make check SCOPE=full`, then `make manifest` and `make samples`, and the manifest and `lib/` committed with it.
 
-The clean-clone CI of commit 8896568 (`taskset -c 0,1 ../shared/tools/ci-clean-clone`) ran the CI scope in 1874 s on two cores. With `SCOPE=full` in its environment the same command runs the full scope as CI does: on commit e48dd92 the whole first release took 1971 s and 2135 s on two cores, with the other six cores busy. `make check SCOPE=full` on commit 81cff5e ran in 782 s on eight cores from an empty cache, `make simulate` 333 s of it; that first full-scope run left out the manifest check, since no manifest existed before it. Both runs' times per target are in design review V2.
+The clean-clone CI of commit 8896568 (`taskset -c 0,1 ../shared/tools/ci-clean-clone`) ran the CI scope in 1874 s on two cores. With `SCOPE=full` in its environment the same command runs the full scope as CI does: on commit e48dd92 the whole first release took 1971 s and 2135 s on two cores, with the other six cores busy. `make check SCOPE=full` on commit 81cff5e ran in 782 s on eight cores from an empty cache, `make simulate` 333 s of it; that first full-scope run left out the manifest check, since no manifest existed before it. Both runs' times per target are in design review V2. With the drive variants, `make check SCOPE=full` on commit 32be683 took `make simulate` 303 s and `effort` 374 s on eight cores, the first release's decks answered from the cache of the full-scope run of commit 0a0a34c.
 
 ## Drive variants
 
