@@ -51,8 +51,9 @@ proc sutau::capstudy::liberty_pins {text source cells} {
 # PIN ROWS
 
 # The figures of a capacitance CSV (sutau::liberty::capacitance_csv) as
-# pin to name to value in pF
-proc sutau::capstudy::read_capacitance_csv {path} {
+# pin to name to value in pF. With KIT and CELL, a row of another kit or
+# cell fails.
+proc sutau::capstudy::read_capacitance_csv {path {kit ""} {cell ""}} {
     set lines [split [string trim [sutau::util::read_file $path]] \n]
     set columns [split [lindex $lines 0] ,]
     if {[lrange $columns 0 2] ne {kit cell pin} || [llength $columns] < 4} {
@@ -63,6 +64,12 @@ proc sutau::capstudy::read_capacitance_csv {path} {
         set fields [split $line ,]
         if {[llength $fields] != [llength $columns]} {
             error "$path: cannot read '$line'"
+        }
+        if {$kit ne "" && [lrange $fields 0 1] ne [list $kit $cell]} {
+            error "$path: a row of [join [lrange $fields 0 1]], not $kit $cell"
+        }
+        if {[dict exists $result [lindex $fields 2]]} {
+            error "$path: two rows of pin [lindex $fields 2]"
         }
         foreach column [lrange $columns 3 end] field [lrange $fields 3 end] {
             if {![string match *_pf $column] || ![string is double -strict $field] || $field <= 0} {

@@ -125,38 +125,14 @@ proc sutau::drives::effort {rows} {
 # Liberty rise and fall capacitance of a capacitance CSV (sutau::liberty::capacitance_csv)
 # as pin -> {rise pF fall pF}
 proc sutau::drives::read_capacitance {path kit cell} {
-    set lines [split [string trim [sutau::util::read_file $path]] \n]
-    set columns [split [lindex $lines 0] ,]
-    if {[lrange $columns 0 2] ne {kit cell pin} || "rise_pf" ni $columns || "fall_pf" ni $columns} {
-        error "$path: the header is not kit,cell,pin with rise_pf and fall_pf"
-    }
     set result {}
-    foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
-        if {[llength $fields] != [llength $columns]} {
-            error "$path: cannot read '$line'"
-        }
-        set row {}
-        foreach column $columns field $fields {
-            dict set row $column $field
-        }
-        if {[dict get $row kit] ne $kit || [dict get $row cell] ne $cell} {
-            error "$path: a row of [dict get $row kit] [dict get $row cell], not $kit $cell"
-        }
-        set pin [dict get $row pin]
-        if {[dict exists $result $pin]} {
-            error "$path: two rows of pin $pin"
-        }
+    dict for {pin figures} [sutau::capstudy::read_capacitance_csv $path $kit $cell] {
         foreach edge {rise fall} {
-            set value [dict get $row ${edge}_pf]
-            if {![sutau::util::is_number $value] || $value <= 0} {
-                error "$path: cannot read ${edge}_pf '$value' of pin $pin"
+            if {![dict exists $figures $edge]} {
+                error "$path: no ${edge}_pf of pin $pin"
             }
-            dict set result $pin $edge $value
+            dict set result $pin $edge [dict get $figures $edge]
         }
-    }
-    if {[dict size $result] == 0} {
-        error "$path holds no pin"
     }
     return $result
 }
