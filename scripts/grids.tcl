@@ -5,6 +5,12 @@ package require sutau
 # (.row) and the midpoint studies (.study) that refine some of them
 # With -keep first, the rows of the committed grids and report of every
 # cell that the given rows do not study again stay as they are.
+
+# A report row, | flavour | kit | corner | cell | ..., with its key
+proc report_row {line} {
+    return [list [lmap cell [lrange [split $line |] 1 4] {string trim $cell}] $line]
+}
+
 sutau::util::main {
     set keep 0
     if {[lindex $argv 0] eq "-keep"} {
@@ -72,16 +78,15 @@ sutau::util::main {
         set kept [sutau::util::kept_rows [sutau::util::read_file $grids_path] grid $keys $grids_path]
         set header [lrange $grid_lines 0 1]
         set grid_lines [concat $header [lsort [concat [lrange $grid_lines 2 end] $kept]]]
-        # Report rows are | flavour | kit | corner | cell | ...
         set report_path [file join $sutau::root reports grids.md]
         set table {}
         foreach line [split [sutau::util::read_file $report_path] \n] {
             if {[regexp {^\| (plain|extracted) \| } $line]} {
-                lappend table [list [lmap cell [lrange [split $line |] 1 4] {string trim $cell}] $line]
+                lappend table [report_row $line]
             }
         }
         set first [lsearch -regexp $report {^\| (plain|extracted) \| }]
-        set fresh [lmap line [lrange $report $first end] {list [lmap cell [lrange [split $line |] 1 4] {string trim $cell}] $line}]
+        set fresh [lmap line [lrange $report $first end] {report_row $line}]
         foreach row $table {
             if {[lindex $row 0] ni $keys} {
                 lappend fresh $row
