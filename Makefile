@@ -79,22 +79,23 @@ drives_of = $(if $(filter $(DRIVE_FLAVOURS),$(1)),$(if $(filter $(DRIVE_CORNERS)
 # A cell whose model misses a sign-off check is characterised but left out
 # of the merged library, and stands on signoff/pending as
 # CONFIG:liberty:sky130_fd_sc_KIT__CELL/CORNER/present.
-config_of = $(2)$(if $(filter plain,$(1)),_plain)
-left_out = $(shell sed -n 's|^$(call config_of,$(1),$(2)):liberty:sky130_fd_sc_$(2)__\([a-z0-9_]*\)/$(3)/present .*|\1|p' signoff/pending)
-merged_cells = $(filter-out $(call left_out,$(1),$(2),$(3)),$(call cells_of,$(1),$(2)))
 # The drive variants have libraries and configurations of their own
-# (KIT_drives, KIT_plain_drives), so that the first release's stay whole
-drives_left_out = $(shell sed -n 's|^$(call config_of,$(1),$(2))_drives:liberty:sky130_fd_sc_$(2)__\([a-z0-9_]*\)/$(3)/present .*|\1|p' signoff/pending)
-merged_drives = $(filter-out $(call drives_left_out,$(1),$(2),$(3)),$(call drives_of,$(1),$(2),$(3)))
+# (KIT_drives, KIT_plain_drives), so that the first release's stay whole;
+# SET is empty or _drives.
+config_of = $(2)$(if $(filter plain,$(1)),_plain)
+left_out = $(shell sed -n 's|^$(call config_of,$(1),$(2))$(4):liberty:sky130_fd_sc_$(2)__\([a-z0-9_]*\)/$(3)/present .*|\1|p' signoff/pending)
+merged_cells = $(filter-out $(call left_out,$(1),$(2),$(3)),$(call cells_of,$(1),$(2)))
+merged_drives = $(filter-out $(call left_out,$(1),$(2),$(3),_drives),$(call drives_of,$(1),$(2),$(3)))
+
+# Writes the line TEXT to FILE when it is not there already, so that a
+# target that depends on FILE is made again only when TEXT changes
+kept_line = $(shell mkdir -p $(dir $(1)) && echo "$(2)" | cmp -s - $(1) || echo "$(2)" > $(1))
 
 # Each merged library's cells in this scope, in a file rewritten only when
 # they change, so that a library of the other scope is merged again
-$(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),$(shell \
-  mkdir -p $(BUILD)/lib/$(flavour)/$(kit)/$(corner) && echo "$(call cells_of,$(flavour),$(kit))" | cmp -s - $(BUILD)/lib/$(flavour)/$(kit)/$(corner)/cells \
-  || echo "$(call cells_of,$(flavour),$(kit))" > $(BUILD)/lib/$(flavour)/$(kit)/$(corner)/cells))))
-$(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),$(shell \
-  echo "$(call drives_of,$(flavour),$(kit),$(corner))" | cmp -s - $(BUILD)/lib/$(flavour)/$(kit)/$(corner)/drives \
-  || echo "$(call drives_of,$(flavour),$(kit),$(corner))" > $(BUILD)/lib/$(flavour)/$(kit)/$(corner)/drives))))
+$(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),\
+  $(call kept_line,$(BUILD)/lib/$(flavour)/$(kit)/$(corner)/cells,$(call cells_of,$(flavour),$(kit)))\
+  $(call kept_line,$(BUILD)/lib/$(flavour)/$(kit)/$(corner)/drives,$(call drives_of,$(flavour),$(kit),$(corner))))))
 
 cells_files = $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),$(BUILD)/lib/$(flavour)/$(kit)/$(corner)/cells)))
 
@@ -228,8 +229,7 @@ chained_of = $(call cells_of,extracted,$(1)) $(call drives_of,extracted,$(1),$(2
 effort_measurements = $(foreach stem,$(effort_stems),$(foreach cell,$(call chained_of,$(call word_of,1,$(stem)),$(call word_of,2,$(stem))),$(BUILD)/effort/$(stem)/$(cell).chains.meas) $(BUILD)/effort/$(stem)/ring.meas)
 
 # The chained cells of each kit and corner, rewritten only when they change
-$(foreach stem,$(effort_stems),$(shell mkdir -p $(BUILD)/effort/$(stem) && echo "$(strip $(call chained_of,$(call word_of,1,$(stem)),$(call word_of,2,$(stem))))" | cmp -s - $(BUILD)/effort/$(stem)/cells \
-  || echo "$(strip $(call chained_of,$(call word_of,1,$(stem)),$(call word_of,2,$(stem))))" > $(BUILD)/effort/$(stem)/cells))
+$(foreach stem,$(effort_stems),$(call kept_line,$(BUILD)/effort/$(stem)/cells,$(strip $(call chained_of,$(call word_of,1,$(stem)),$(call word_of,2,$(stem))))))
 
 define chain_deck
 $(BUILD)/effort/$(1)/$(2)/$(3).chains.sp: $(BUILD)/meas/extracted/$(1)/$(2)/$(3).meas $(BUILD)/meas/extracted/$(1)/$(2)/$(3).capacitance.meas $(BUILD)/netlists/extracted/$(1)/$(call netlist_name,extracted,$(1),$(3)).spice $(BUILD)/headers/$(1).tcl templates/chain.sp templates/grids.tcl scripts/effort_deck.tcl $(PACKAGE)
