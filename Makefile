@@ -9,9 +9,9 @@ SIM_PREFIX ?=
 export SIM_PREFIX
 
 KITS := hd hdll
-# The first release's twelve cells, and the drive variants of seven of them
+# The first release's thirteen cells, and the drive variants of seven of them
 # (plan, "Drive variants and integer drive selection")
-BASE := inv_1 inv_2 inv_4 inv_8 buf_1 nand2_1 nor2_1 nand3_1 o22ai_1 a21oi_1 mux2i_1 xnor2_1
+BASE := inv_1 inv_2 inv_4 inv_8 buf_1 buf_2 nand2_1 nor2_1 nand3_1 o22ai_1 a21oi_1 mux2i_1 xnor2_1
 DRIVES := nand2_2 nand2_4 nor2_2 nor2_4 nand3_2 nand3_4 o22ai_2 o22ai_4 a21oi_2 a21oi_4 mux2i_2 mux2i_4 xnor2_2 xnor2_4
 TWINS := $(BASE) $(DRIVES)
 CORNERS_plain := tt_025C_1v80

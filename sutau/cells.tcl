@@ -6,6 +6,7 @@ namespace eval sutau::cells {
         inv_4   {A}           Y {!A}
         inv_8   {A}           Y {!A}
         buf_1   {A}           X {A}
+        buf_2   {A}           X {A}
         nand2_1 {A B}         Y {!(A&B)}
         nor2_1  {A B}         Y {!(A|B)}
         nand3_1 {A B C}       Y {!(A&B&C)}

@@ -10,7 +10,7 @@ namespace eval sutau::effort {
     variable settle_fraction 0.02
     variable margin 1.3         ;# on the table estimates that set each window
     variable classes {
-        inverters_buffers {inv_1 inv_2 inv_4 inv_8 buf_1}
+        inverters_buffers {inv_1 inv_2 inv_4 inv_8 buf_1 buf_2}
         nand_nor {nand2_1 nor2_1 nand3_1 nand2_2 nand2_4 nor2_2 nor2_4 nand3_2 nand3_4}
         aoi_oai {a21oi_1 o22ai_1 a21oi_2 a21oi_4 o22ai_2 o22ai_4}
         mux {mux2i_1 mux2i_2 mux2i_4}

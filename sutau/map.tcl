@@ -1,8 +1,7 @@
 namespace eval sutau::map {
     # Every mapped netlist of a design must hold its cells, so that the path
-    # correlation can reach them. buf_1 is left out of the boundary's because
-    # no path of the boundary logic needs a buffer, and the extracted hdll
-    # library holds none.
+    # correlation can reach them. The buffers are left out of the boundary's
+    # because no path of the boundary logic needs one.
     variable covered {
         boundary {inv_1 inv_2 inv_4 inv_8 nand2_1 nor2_1 nand3_1 o22ai_1 a21oi_1 mux2i_1 xnor2_1}
         sample {inv_1 nand2_1 a21oi_1 mux2i_1 xnor2_1}

@@ -9,6 +9,7 @@ set hand_states {
     inv_4   {A {{negative_unate {}}}}
     inv_8   {A {{negative_unate {}}}}
     buf_1   {A {{positive_unate {}}}}
+    buf_2   {A {{positive_unate {}}}}
     nand2_1 {
         A {{negative_unate {B 1}}}
         B {{negative_unate {A 1}}}
@@ -176,7 +177,7 @@ test cells-5.1 {a21oi_1 description} {
 
 test cells-5.2 {an unknown cell fails} -body {
     sutau::cells::describe nocell_1
-} -returnCodes error -result {no cell nocell_1 in the cell table (cells: inv_1 inv_2 inv_4 inv_8 buf_1 nand2_1 nor2_1 nand3_1 o22ai_1 a21oi_1 mux2i_1 xnor2_1 nand2_2 nand2_4 nor2_2 nor2_4 nand3_2 nand3_4 o22ai_2 o22ai_4 a21oi_2 a21oi_4 mux2i_2 mux2i_4 xnor2_2 xnor2_4)}
+} -returnCodes error -result {no cell nocell_1 in the cell table (cells: inv_1 inv_2 inv_4 inv_8 buf_1 buf_2 nand2_1 nor2_1 nand3_1 o22ai_1 a21oi_1 mux2i_1 xnor2_1 nand2_2 nand2_4 nor2_2 nor2_4 nand3_2 nand3_4 o22ai_2 o22ai_4 a21oi_2 a21oi_4 mux2i_2 mux2i_4 xnor2_2 xnor2_4)}
 
 test cells-5.3 {runs of an unknown cell fail} -body {
     sutau::cells::runs nocell_1

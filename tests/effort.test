@@ -134,7 +134,7 @@ test effort-4.4 {the worst of a class, larger error second} {
 
 test effort-4.5 {every twin has a class} {
     lmap cell [sutau::cells::names] {sutau::effort::class_of $cell}
-} {inverters_buffers inverters_buffers inverters_buffers inverters_buffers inverters_buffers nand_nor nand_nor nand_nor aoi_oai aoi_oai mux xnor nand_nor nand_nor nand_nor nand_nor nand_nor nand_nor aoi_oai aoi_oai aoi_oai aoi_oai mux mux xnor xnor}
+} {inverters_buffers inverters_buffers inverters_buffers inverters_buffers inverters_buffers inverters_buffers nand_nor nand_nor nand_nor aoi_oai aoi_oai mux xnor nand_nor nand_nor nand_nor nand_nor nand_nor nand_nor aoi_oai aoi_oai aoi_oai aoi_oai mux mux xnor xnor}
 
 test effort-4.6 {a cell of no class fails} -body {
     sutau::effort::class_of nokit_cell

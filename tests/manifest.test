@@ -8,7 +8,7 @@ file mkdir $scratch
 
 # CI scope of the Makefile: the extracted flavour whole, the plain flavour
 # on five cells
-set twins {inv_1 inv_2 inv_4 inv_8 buf_1 nand2_1 nor2_1 nand3_1 o22ai_1 a21oi_1 mux2i_1 xnor2_1}
+set twins {inv_1 inv_2 inv_4 inv_8 buf_1 buf_2 nand2_1 nor2_1 nand3_1 o22ai_1 a21oi_1 mux2i_1 xnor2_1}
 set ci_scope {}
 foreach kit {hd hdll} {
     foreach cell {inv_1 nand2_1 a21oi_1 mux2i_1 xnor2_1} {

@@ -104,7 +104,21 @@ test scopes-2.4 {the full scope builds every extracted variant at 25 C, but o22a
 test scopes-2.1 {the CI scope's plain cells are the five named, in both kits} -body {
     set cells [scope_cells ci]
     list [dict get $cells plain hd] [dict get $cells plain hdll] [llength [dict get $cells extracted hd]]
-} -result {{inv_1 nand2_1 a21oi_1 mux2i_1 xnor2_1} {inv_1 nand2_1 a21oi_1 mux2i_1 xnor2_1} 12}
+} -result {{inv_1 nand2_1 a21oi_1 mux2i_1 xnor2_1} {inv_1 nand2_1 a21oi_1 mux2i_1 xnor2_1} 13}
+
+# buf_2 gives the extracted hdll library its buffer, since buf_1 is left out there
+test scopes-2.3 {buf_2 is a first-release cell of both kits, extracted in both scopes and plain in the full one} -body {
+    set found {}
+    foreach scope {ci full} {
+        set cells [scope_cells $scope]
+        foreach flavour {extracted plain} {
+            foreach kit {hd hdll} {
+                lappend found $scope/$flavour/$kit/[expr {"buf_2" in [dict get $cells $flavour $kit]}]
+            }
+        }
+    }
+    set found
+} -result {ci/extracted/hd/1 ci/extracted/hdll/1 ci/plain/hd/0 ci/plain/hdll/0 full/extracted/hd/1 full/extracted/hdll/1 full/plain/hd/1 full/plain/hdll/1}
 
 test scopes-2.2 {a scope of another name fails} -body {
     scope_cells nightly
