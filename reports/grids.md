@@ -18,6 +18,7 @@ The last two columns give the largest share of the bound at any midpoint, over e
 | extracted | hd | tt_025C_1v80 | a21oi_2 | 139.10 | 1.4983 | 3 | 11 x 11 | 3 | 1.931 | 0.647 |
 | extracted | hd | tt_025C_1v80 | a21oi_4 | 278.40 | 1.5000 | 4 | 10 x 11 | 2 | 2.083 | 0.688 |
 | extracted | hd | tt_025C_1v80 | buf_1 | 112.40 | 1.5000 | 3 | 8 x 7 | 2 | 0.756 | 0.520 |
+| extracted | hd | tt_025C_1v80 | buf_2 | 283.60 | 1.5000 | 4 | 7 x 7 | 1 | 0.622 | 0.622 |
 | extracted | hd | tt_025C_1v80 | inv_1 | 141.60 | 1.5000 | 3 | 11 x 12 | 3 | 2.050 | 0.632 |
 | extracted | hd | tt_025C_1v80 | inv_2 | 284.00 | 1.4999 | 3 | 12 x 13 | 3 | 2.341 | 0.563 |
 | extracted | hd | tt_025C_1v80 | inv_4 | 567.80 | 1.4998 | 3 | 11 x 13 | 3 | 2.660 | 0.721 |
@@ -41,6 +42,7 @@ The last two columns give the largest share of the bound at any midpoint, over e
 | extracted | hd | tt_025C_1v80 | xnor2_4 | 276.60 | 1.5000 | 4 | 9 x 9 | 2 | 1.511 | 0.709 |
 | extracted | hd | tt_060C_1v80 | a21oi_1 | 72.15 | 1.4997 | 3 | 10 x 7 | 2 | 1.696 | 0.727 |
 | extracted | hd | tt_060C_1v80 | buf_1 | 116.20 | 1.5000 | 3 | 7 x 7 | 1 | 0.709 | 0.709 |
+| extracted | hd | tt_060C_1v80 | buf_2 | 294.30 | 1.5000 | 4 | 7 x 7 | 1 | 0.635 | 0.635 |
 | extracted | hd | tt_060C_1v80 | inv_1 | 146.90 | 1.5000 | 3 | 10 x 12 | 2 | 1.826 | 0.682 |
 | extracted | hd | tt_060C_1v80 | inv_2 | 294.70 | 1.4999 | 3 | 11 x 12 | 2 | 2.076 | 0.749 |
 | extracted | hd | tt_060C_1v80 | inv_4 | 589.30 | 1.4998 | 3 | 11 x 12 | 3 | 2.372 | 0.702 |
@@ -54,6 +56,7 @@ The last two columns give the largest share of the bound at any midpoint, over e
 | extracted | hdll | tt_025C_1v80 | a21oi_1 | 45.78 | 1.5001 | 3 | 9 x 7 | 2 | 1.715 | 0.729 |
 | extracted | hdll | tt_025C_1v80 | a21oi_4 | 184.00 | 1.5000 | 4 | 10 x 11 | 3 | 1.679 | 0.593 |
 | extracted | hdll | tt_025C_1v80 | buf_1 | 76.27 | 1.5000 | 3 | 7 x 7 | 1 | 0.665 | 0.665 |
+| extracted | hdll | tt_025C_1v80 | buf_2 | 198.40 | 1.5000 | 4 | 7 x 7 | 1 | 0.577 | 0.577 |
 | extracted | hdll | tt_025C_1v80 | inv_1 | 99.09 | 1.5000 | 3 | 10 x 10 | 3 | 1.690 | 0.746 |
 | extracted | hdll | tt_025C_1v80 | inv_2 | 199.00 | 1.4999 | 3 | 11 x 12 | 3 | 2.044 | 0.661 |
 | extracted | hdll | tt_025C_1v80 | inv_4 | 397.90 | 1.4998 | 3 | 11 x 12 | 3 | 2.194 | 0.661 |
@@ -77,6 +80,7 @@ The last two columns give the largest share of the bound at any midpoint, over e
 | extracted | hdll | tt_025C_1v80 | xnor2_4 | 181.70 | 1.4970 | 3 | 9 x 8 | 2 | 1.187 | 0.665 |
 | extracted | hdll | tt_060C_1v80 | a21oi_1 | 45.97 | 1.5001 | 3 | 9 x 7 | 2 | 1.591 | 0.736 |
 | extracted | hdll | tt_060C_1v80 | buf_1 | 77.60 | 1.5000 | 3 | 7 x 7 | 1 | 0.652 | 0.652 |
+| extracted | hdll | tt_060C_1v80 | buf_2 | 198.80 | 1.5000 | 4 | 7 x 7 | 1 | 0.578 | 0.578 |
 | extracted | hdll | tt_060C_1v80 | inv_1 | 99.32 | 1.5000 | 3 | 10 x 10 | 3 | 1.615 | 0.748 |
 | extracted | hdll | tt_060C_1v80 | inv_2 | 199.50 | 1.4999 | 3 | 11 x 12 | 3 | 1.849 | 0.642 |
 | extracted | hdll | tt_060C_1v80 | inv_4 | 398.80 | 1.4998 | 3 | 12 x 11 | 3 | 2.133 | 0.705 |
@@ -89,6 +93,7 @@ The last two columns give the largest share of the bound at any midpoint, over e
 | extracted | hdll | tt_060C_1v80 | xnor2_1 | 45.56 | 1.5001 | 3 | 8 x 7 | 2 | 1.113 | 0.674 |
 | plain | hd | tt_025C_1v80 | a21oi_1 | 70.40 | 1.4998 | 3 | 12 x 10 | 3 | 2.504 | 0.669 |
 | plain | hd | tt_025C_1v80 | buf_1 | 113.10 | 1.5000 | 3 | 8 x 7 | 2 | 1.069 | 0.666 |
+| plain | hd | tt_025C_1v80 | buf_2 | 284.60 | 1.5000 | 4 | 7 x 7 | 1 | 0.725 | 0.725 |
 | plain | hd | tt_025C_1v80 | inv_1 | 142.40 | 1.5000 | 3 | 12 x 14 | 3 | 3.052 | 0.692 |
 | plain | hd | tt_025C_1v80 | inv_2 | 284.90 | 1.4999 | 3 | 10 x 13 | 3 | 2.500 | 0.749 |
 | plain | hd | tt_025C_1v80 | inv_4 | 569.70 | 1.4998 | 3 | 10 x 14 | 3 | 3.616 | 0.737 |
@@ -101,6 +106,7 @@ The last two columns give the largest share of the bound at any midpoint, over e
 | plain | hd | tt_025C_1v80 | xnor2_1 | 70.26 | 1.4998 | 3 | 10 x 8 | 3 | 2.091 | 0.728 |
 | plain | hdll | tt_025C_1v80 | a21oi_1 | 54.39 | 1.4999 | 3 | 10 x 7 | 2 | 1.433 | 0.633 |
 | plain | hdll | tt_025C_1v80 | buf_1 | 87.80 | 1.5000 | 3 | 7 x 7 | 1 | 0.710 | 0.710 |
+| plain | hdll | tt_025C_1v80 | buf_2 | 230.10 | 1.5000 | 4 | 7 x 7 | 1 | 0.604 | 0.604 |
 | plain | hdll | tt_025C_1v80 | inv_1 | 115.30 | 1.5000 | 3 | 10 x 12 | 3 | 1.506 | 0.599 |
 | plain | hdll | tt_025C_1v80 | inv_2 | 230.50 | 1.4999 | 3 | 11 x 12 | 2 | 1.716 | 0.602 |
 | plain | hdll | tt_025C_1v80 | inv_4 | 460.90 | 1.4997 | 3 | 10 x 12 | 3 | 1.681 | 0.641 |
