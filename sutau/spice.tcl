@@ -297,24 +297,32 @@ proc sutau::spice::prefix {} {
     return {}
 }
 
+# ngspice prints values on stdout and its notes and errors on stderr. The
+# two go to separate files (NAME.out, NAME.err), because a note such as
+# "Note: Starting dynamic gmin stepping" lands inside a printed value when
+# both share one file. Returns stdout.
 proc sutau::spice::run {deck folder} {
     variable init_lines
     file mkdir $folder
     sutau::util::write_atomic [file join $folder .spiceinit] [join $init_lines \n]\n
-    set log [file join $folder [file rootname [file tail $deck]].log]
+    set stem [file join [file normalize $folder] [file rootname [file tail $deck]]]
     set command [concat [prefix] [list ngspice -b [file normalize $deck]]]
     set status [catch {
-        exec -ignorestderr {*}[list sh -c {cd "$1" && shift && exec "$@" > "$0" 2>&1} [file normalize $log] $folder {*}$command]
+        exec -ignorestderr {*}[list sh -c {cd "$2" && error=$1 && shift 2 && exec "$@" > "$0" 2> "$error"} $stem.out $stem.err $folder {*}$command]
     } message]
-    set text [expr {[file exists $log] ? [sutau::util::read_file $log] : ""}]
     if {$status} {
-        error "$deck: ngspice failed ($message); see $log"
+        error "$deck: ngspice failed ($message); see $stem.out and $stem.err"
     }
-    set found [errors $text [stops [sutau::util::read_file $deck]]]
+    return [checked $deck [sutau::util::read_file $stem.out] [sutau::util::read_file $stem.err] "$stem.out and $stem.err"]
+}
+
+# Stdout of a run once neither stream holds an error
+proc sutau::spice::checked {deck output notes logs} {
+    set found [errors $output\n$notes [stops [sutau::util::read_file $deck]]]
     if {[llength $found]} {
-        error "$deck: ngspice reported [join [lrange $found 0 2] {; }]; see $log"
+        error "$deck: ngspice reported [join [lrange $found 0 2] {; }]; see $logs"
     }
-    return $text
+    return $output
 }
 
 # A cache entry holds "name value" lines and a closing count, so a
@@ -387,9 +395,9 @@ proc sutau::spice::simulate {deck folder cache} {
         puts stderr "$cached; simulating again"
         file delete $entry $cost_entry
     }
-    set log [run $deck $folder]
-    set values [parse $log $names $deck]
-    set cost [cost $log $text $deck]
+    set output [run $deck $folder]
+    set values [parse $output $names $deck]
+    set cost [cost $output $text $deck]
     write_cache $cost_entry $cost
     write_cache $entry $values
     return [list $values ngspice $cost]

@@ -45,14 +45,15 @@ test spice-1.3 {an absent name fails and is named} -body {
 test spice-1.4 {a measure ngspice could not meet fails, in ngspice's own words} -body {
     set folder [file join $scratch unmet]
     catch {sutau::spice::run [file join $cases unmet.sp] $folder}
-    set text [sutau::util::read_file [file join $folder unmet.log]]
-    list [regexp -line {^Error: measure\s+cf_0_0_0\M} $text] [regexp -line {cf_0_0_0 .*failed!$} $text] \
+    set text [sutau::util::read_file [file join $folder unmet.out]]
+    set notes [sutau::util::read_file [file join $folder unmet.err]]
+    list [regexp -line {^Error: measure\s+cf_0_0_0\M} $notes] [regexp -line {cf_0_0_0 .*failed!$} $text] \
         [catch {sutau::spice::parse $text {cf_0_0_0 sa_0_0_0} unmet.sp} message] $message
 } -match glob -result {1 1 1 {unmet.sp: 1 measurements failed: cf_0_0_0 (failed)}}
 
 test spice-1.5 {run stops on the unmet measure} -body {
     sutau::spice::run [file join $cases unmet.sp] [file join $scratch unmet_run]
-} -returnCodes error -match glob -result {*unmet.sp: ngspice reported Error: measure  cf_0_0_0  *; see *unmet.log}
+} -returnCodes error -match glob -result {*unmet.sp: ngspice reported Error: measure  cf_0_0_0  *; see *unmet_run/unmet.out and *unmet_run/unmet.err}
 
 test spice-1.6 {a value printed as failed fails} -body {
     sutau::spice::parse [edited $log "cf_0_0_0            =  2.968890e-11" "cf_0_0_0 = failed"] $logged case
@@ -137,7 +138,7 @@ test spice-3.1 {the first run simulates and leaves a cache entry} {
 } {ngspice 24 1 1 1}
 
 test spice-3.2 {the second run comes from the cache and starts no ngspice} {
-    set run_log [file join $run inv_1.log]
+    set run_log [file join $run inv_1.out]
     file delete $run_log
     lassign [sutau::spice::simulate $deck $run $cache] values source
     list $source [expr {$values eq $first}] [file exists $run_log]
@@ -148,7 +149,7 @@ test spice-3.3 {a garbled entry is deleted and the deck simulated again} -body {
     sutau::util::write_atomic $entry [edited [sutau::util::read_file $entry] "sa_0_0_0 " "sa_0_0_0 x"]
     lassign [sutau::spice::simulate $deck $run $cache] values source
     list $source [expr {$values eq $first}] [expr {[sutau::spice::read_cache $entry [dict keys $first]] eq $first}] \
-        [file exists [file join $run inv_1.log]]
+        [file exists [file join $run inv_1.out]]
 } -match glob -errorOutput {*garbled cache line 'sa_0_0_0 x*; simulating again*} -result {ngspice 1 1 1}
 
 test spice-3.4 {a truncated entry is simulated again} -body {
@@ -434,7 +435,7 @@ test spice-8.1 {a simulated deck keeps its cost beside its measurements and retu
     set key [sutau::spice::key $deck]
     file delete [file join $cache $key.meas] [file join $cache $key.cost]
     lassign [sutau::spice::simulate $deck $run $cache] values source cost
-    set log [sutau::util::read_file [file join $run inv_1.log]]
+    set log [sutau::util::read_file [file join $run inv_1.out]]
     list $source [expr {[dict get $cost transients] == $transients}] \
         [expr {[dict get $cost timepoints] > [dict get $cost most] && [dict get $cost most] > 0}] \
         [expr {[dict get $cost transients] == [regexp -all {Transient timepoints =} $log]}] \
@@ -556,6 +557,64 @@ test spice-9.7 {the same deck twice fails the report} -body {
 test spice-9.8 {no cost file fails the report} -body {
     cost_report [file join $scratch report none.md]
 } -returnCodes error -match glob -result {*usage: cost_report.tcl OUTPUT COST...}
+
+# SEPARATE STREAMS
+
+# The cases' stand-in for ngspice writes a stdout and a stderr case, the
+# second cut into the first where the review saw a gmin note land
+set streams [file join $cases streams]
+set leakage_names {lp6a lb6a lg6a ln6a lo6a}
+
+proc stand_in_run {deck folder} {
+    set saved $::env(PATH)
+    set ::env(PATH) [file join $::streams bin]:$saved
+    try {
+        return [sutau::spice::run $deck $folder]
+    } finally {
+        set ::env(PATH) $saved
+    }
+}
+
+test spice-10.1 {a value that a stderr note cut in two is read whole from stdout} -body {
+    set deck [file join $streams leakage.sp]
+    set folder [file join $scratch streams leakage]
+    set output [stand_in_run $deck $folder]
+    list [dict get [sutau::spice::parse $output $leakage_names $deck] lp6a] \
+        [expr {[sutau::util::read_file [file join $folder leakage.out]] eq [sutau::util::read_file [file join $streams leakage.out]]}] \
+        [expr {[sutau::util::read_file [file join $folder leakage.err]] eq [sutau::util::read_file [file join $streams leakage.err]]}]
+} -result {7.632783e-17 1 1}
+
+test spice-10.2 {the stand-in writes the combined log case when both streams share one file} -body {
+    set combined [file join $scratch streams leakage.combined]
+    exec sh -c {"$0" -b "$1" > "$2" 2>&1} [file join $streams bin ngspice] [file join $streams leakage.sp] $combined
+    expr {[sutau::util::read_file $combined] eq [sutau::util::read_file [file join $streams leakage.combined]]}
+} -result 1
+
+test spice-10.3 {one log of both streams fails with the deck named} -body {
+    sutau::spice::parse [sutau::util::read_file [file join $streams leakage.combined]] $leakage_names [file join $streams leakage.sp]
+} -returnCodes error -match glob -result {*/streams/leakage.sp: 1 measurements failed: lp6a (7.6Note:)}
+
+test spice-10.4 {an error on stderr alone fails the run, with both files named} -body {
+    stand_in_run [file join $streams aborted.sp] [file join $scratch streams aborted]
+} -returnCodes error -match glob -result {*/streams/aborted.sp: ngspice reported op simulation(s) aborted; see */streams/aborted/aborted.out and */streams/aborted/aborted.err}
+
+test spice-10.5 {the same stdout with stderr left out reads whole} -body {
+    set deck [file join $streams aborted.sp]
+    dict get [sutau::spice::parse [sutau::spice::checked $deck [sutau::util::read_file [file join $streams aborted.out]] "" case] $leakage_names $deck] lp6a
+} -result 7.632783e-17
+
+test spice-10.6 {an error on stdout alone fails too} -body {
+    sutau::spice::checked [file join $streams leakage.sp] "Error: no such vector lp6a\n" "" case
+} -returnCodes error -match glob -result {*leakage.sp: ngspice reported Error: no such vector lp6a; see case}
+
+test spice-10.7 {a real run keeps its values on stdout and the measure's error on stderr} -body {
+    set folder [file join $scratch streams unmet]
+    catch {sutau::spice::run [file join $cases unmet.sp] $folder}
+    set output [sutau::util::read_file [file join $folder unmet.out]]
+    set notes [sutau::util::read_file [file join $folder unmet.err]]
+    list [regexp -line {^sa_0_0_0\s+=\s+1\.000000e\+00$} $output] [regexp {Error} $output] \
+        [regexp -line {^Error: measure\s+cf_0_0_0\M} $notes] [regexp {sa_0_0_0} $notes] [file exists [file join $folder unmet.log]]
+} -result {1 0 1 0 0}
 
 file delete -force $scratch
 cleanupTests
