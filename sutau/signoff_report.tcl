@@ -8,9 +8,9 @@ namespace eval sutau::signoff {
     variable variables {}                ;# the -D values of the sign-off run, over each file's [vars]
 }
 
-# The cells of a configuration may come from an included file whose path
-# holds a variable, as the plain configurations' scopes do
-proc sutau::signoff::configuration {path} {
+# A configuration and every file it includes. An included path may hold a
+# variable, as the plain configurations' scopes do.
+proc sutau::signoff::files {path} {
     variable variables
     set includes {}
     set values {}
@@ -41,6 +41,12 @@ proc sutau::signoff::configuration {path} {
         }
         lappend files [file join $root $included]
     }
+    return $files
+}
+
+# Corners, cells and netlists from the configuration and its includes
+proc sutau::signoff::configuration {path} {
+    set files [files $path]
 
     # A corner counts where it names a library; the limits files name
     # corners without one
@@ -106,6 +112,113 @@ proc sutau::signoff::configuration {path} {
         error "$path: netlist $netlist is neither the kit's nor our extracted one"
     }
     return [dict create corners $corners cells $cells netlists $kind]
+}
+
+# The configurations under ROOT that make signoff runs: every signoff/*.toml
+# but the locked limits files and the scopes' files (NAME.ci.toml,
+# NAME.full.toml), which configurations include
+proc sutau::signoff::configurations {root} {
+    set names {}
+    foreach path [lsort [glob -nocomplain -directory [file join $root signoff] *.toml]] {
+        set name [file rootname [file tail $path]]
+        if {![regexp {\.(limits|ci|full)$} $name]} {
+            lappend names $name
+        }
+    }
+    if {[llength $names] == 0} {
+        error "no configuration in [file join $root signoff]"
+    }
+    return $names
+}
+
+# Every KEY = VALUE line of a configuration and its included files, as
+# {file table key value}, the table of an array of tables without its
+# brackets. Only one-line values are read.
+proc sutau::signoff::lines {path} {
+    set lines {}
+    foreach file [files $path] {
+        set table {}
+        foreach line [split [sutau::util::read_file $file] \n] {
+            set line [string trim $line]
+            if {$line eq "" || [string index $line 0] eq "#"} {
+                continue
+            }
+            if {[regexp {^\[\[?([A-Za-z_.]+)\]\]?$} $line -> table]} {
+                continue
+            }
+            if {[regexp {^([A-Za-z_]+)\s*=\s*(.*)$} $line -> key value]} {
+                lappend lines [list $file $table $key $value]
+            }
+        }
+    }
+    return $lines
+}
+
+# The value of a one-line TOML string, or an error naming FILE
+proc sutau::signoff::string_value {value file key} {
+    if {![regexp {^"([^"\\]*)"\s*(#.*)?$} $value -> text] && ![regexp {^'([^']*)'\s*(#.*)?$} $value -> text]} {
+        error "$file: $key $value is not a string on one line"
+    }
+    return $text
+}
+
+# Names of the [[spec]] rows of a configuration and its included files
+proc sutau::signoff::spec_rows {path} {
+    set names {}
+    set rows 0
+    foreach line [lines $path] {
+        lassign $line file table key value
+        if {$table eq "spec" && $key eq "name"} {
+            lappend names [string_value $value $file name]
+        }
+    }
+    foreach file [files $path] {
+        incr rows [regexp -all -line {^\s*\[\[spec\]\]\s*$} [sutau::util::read_file $file]]
+    }
+    if {$rows != [llength $names]} {
+        error "$path: [llength $names] names for $rows \[\[spec\]\] rows"
+    }
+    return $names
+}
+
+# GMIN
+
+# Problems of the gmin that a configuration's [spice] options give the
+# command's simulations, against EXPECTED, the gmin of our leakage decks:
+# none given, given more than once, not a number, or another value. The
+# command's own gmin floor lifts the leakage of extracted nand3_1 with all
+# inputs low by 1.36 times.
+proc sutau::signoff::gmin_problems {path expected} {
+    set found {}
+    set problems {}
+    foreach line [lines $path] {
+        lassign $line file table key value
+        if {$table ne "spice" || $key ne "options"} {
+            continue
+        }
+        if {[catch {string_value $value $file {[spice] options}} options]} {
+            lappend problems $options
+            continue
+        }
+        foreach {- gmin} [regexp -all -inline -nocase {(?:^|\s)gmin\s*=\s*(\S*)} $options] {
+            lappend found [list $file $gmin]
+        }
+    }
+    if {[llength $found] == 0 && [llength $problems] == 0} {
+        lappend problems "$path: no gmin in the \[spice\] options of the configuration or its includes"
+    }
+    if {[llength $found] > 1} {
+        lappend problems "$path: gmin is given [llength $found] times: [join [lmap entry $found {join $entry { gmin=}}] {, }]"
+    }
+    foreach entry $found {
+        lassign $entry file gmin
+        if {![sutau::util::is_number $gmin]} {
+            lappend problems "$file: gmin '$gmin' in \[spice\] options is not a number"
+        } elseif {$gmin != $expected} {
+            lappend problems "$file: gmin $gmin in \[spice\] options, but the leakage decks run at $expected"
+        }
+    }
+    return $problems
 }
 
 # The command's report.json as a dict. The tcllib reader ignores text after

@@ -1,0 +1,2 @@
+[spice]
+options = "reltol=1e-4 gmin=1e-18"
