@@ -281,6 +281,28 @@ test effort-9.6 {a class left out of the table needs its pending row} {
     sutau::effort::problems [lrange $every_class 1 end] [rings 1 20 21] {} hd $corners
 } {{hd tt_025C_1v80 has no inverters_buffers row in the parameter table, and signoff/pending has no row sutau:effort:class:hd:tt_025C_1v80:inverters_buffers}}
 
+# tau and p_inv of hd each given at both corners, every ring within its
+# bound
+proc rings_of {tau_cold tau_hot p_cold p_hot} {
+    set rings {}
+    foreach corner {tt_025C_1v80 tt_060C_1v80} tau [list $tau_cold $tau_hot] p_inv [list $p_cold $p_hot] {
+        dict set rings [list hd $corner] [dict create kit hd corner $corner tau_ps $tau p_inv $p_inv error_pct 1]
+    }
+    return $rings
+}
+
+test effort-9.7 {tau equal at both corners does not rise} {
+    sutau::effort::problems $every_class [rings_of 20 20 0.70 0.71] {} hd $corners
+} {{hd tau_ps does not rise from 25 C (20) to 60 C (20), and signoff/pending has no row sutau:effort:temperature:hd:tau_ps}}
+
+test effort-9.8 {p_inv equal at both corners does not rise} {
+    sutau::effort::problems $every_class [rings_of 20 21 0.70 0.70] {} hd $corners
+} {{hd p_inv does not rise from 25 C (0.70) to 60 C (0.70), and signoff/pending has no row sutau:effort:temperature:hd:p_inv}}
+
+test effort-9.9 {tau and p_inv just above their 25 C values pass} {
+    sutau::effort::problems $every_class [rings_of 20 20.001 0.70 0.701] {} hd $corners
+} {}
+
 # TABLE FILES
 
 test effort-10.1 {a parameter row goes out and comes back} {

@@ -147,6 +147,11 @@ test leakage-6.9 {a row over I_leak that rises is a problem} -body {
     lindex [sutau::leakage::temperature_problems [rise_rows 1.0e-12 1.5e-12] {sutau:leakage:temperature:hd:i_leak {falls}} extracted tt_025C_1v80 tt_060C_1v80] 0
 } -result {{signoff/pending row sutau:leakage:temperature:hd:i_leak stands, but nothing under it fails}}
 
+test leakage-6.10 {I_leak equal at both corners does not rise} -body {
+    list [lindex [sutau::leakage::temperature_rise [rise_rows 1.0e-12 1.0e-12] extracted tt_025C_1v80 tt_060C_1v80] 0 3] \
+        [sutau::leakage::temperature_problems [rise_rows 1.0e-12 1.0e-12] {} extracted tt_025C_1v80 tt_060C_1v80]
+} -result {0 {{{hd I_leak does not rise: 1e-12 A at tt_025C_1v80, 1e-12 A at tt_060C_1v80, and signoff/pending has no row sutau:leakage:temperature:hd:i_leak}} {}}}
+
 test leakage-6.6 {a garbled state file fails} -body {
     set path [file join $scratch garbled.leakage.csv]
     sutau::util::write_atomic $path "[join [sutau::leakage::columns] ,]\nextracted,hd,tt_025C_1v80,inv_1,0,!A,1e-13,1e-13,1e-13,x\n"
