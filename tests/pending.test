@@ -19,6 +19,43 @@ test pending-1.2 {parts not built yet, leaving a cell out and one leakage state 
     lmap key {sutau:effort:model hd_plain:liberty:sky130_fd_sc_hd__inv_2/tt_025C_1v80/present sutau:later:tt_125C single hd:arcs:sky130_fd_sc_hd__nand3_1/tt_025C_1v80/leakage/!A&!B&!C} {sutau::util::accuracy_gate $key}
 } {0 0 0 0 0}
 
+test pending-1.3 {every spec row of every configuration is an accuracy gate} -body {
+    set keys {}
+    foreach name [sutau::signoff::configurations $root] {
+        set variants [list {}]
+        if {[file exists [file join $root signoff $name.ci.toml]]} {
+            lappend variants {scope ci}
+        }
+        foreach variables $variants {
+            set sutau::signoff::variables $variables
+            try {
+                foreach row [sutau::signoff::spec_rows [file join $root signoff $name.toml]] {
+                    lappend keys $name:spec:$row
+                }
+            } finally {
+                set sutau::signoff::variables {}
+            }
+        }
+    }
+    set keys [lsort -unique $keys]
+    set missed {}
+    foreach key $keys {
+        if {![sutau::util::accuracy_gate $key]} {
+            lappend missed $key
+        }
+    }
+    list [expr {[llength $keys] > 0}] $missed
+} -result {1 {}}
+
+test pending-1.4 {the spec rows read include every effort class of both kits} -body {
+    set effort [lsearch -all -inline -glob $keys *:spec:effort_*]
+    list [llength $effort] [lsearch -inline $effort hd:spec:effort_mux] [lsearch -inline $effort hdll:spec:effort_xnor]
+} -result {10 hd:spec:effort_mux hdll:spec:effort_xnor}
+
+test pending-1.5 {a made-up key of the same row under a check that is no gate is not a gate} {
+    sutau::util::accuracy_gate hd:bench:effort_mux
+} 0
+
 # THE LIST
 
 test pending-2.1 {the project's list holds no accuracy gate} -body {
