@@ -3,6 +3,8 @@ SHELL := bash
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 MAKEFLAGS += --no-builtin-rules -j$(shell nproc)
+# The flow, ahead of the first rule in the file (scopecells)
+.DEFAULT_GOAL := all
 
 TCLSH ?= tclsh
 SIM_PREFIX ?=

@@ -110,5 +110,31 @@ test scopes-2.2 {a scope of another name fails} -body {
     scope_cells nightly
 } -returnCodes error -match glob -result {*SCOPE is ci or full, not 'nightly'*}
 
+# DEFAULT GOAL
+
+# What make -n plans in the project root with BUILD in a folder of the
+# test's own, as if typed alone: any make above the tests is kept out of
+# the environment. make remakes the included twins.mk even under -n, so
+# the first call runs the twins step.
+proc plan {build args} {
+    exec env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -n -j2 --no-print-directory -C $::root BUILD=$build {*}$args 2>@1
+}
+
+test scopes-3.1 {make -n with no target plans the flow from the twins step on, and no scope listing} -body {
+    set build [file join $scratch plan build]
+    set lines [split [plan $build] \n]
+    list [lindex [lindex $lines 0] 1] \
+        [llength [lsearch -all -glob $lines "tclsh scripts/header.tcl * $build/headers/*.tcl"]] \
+        [expr {[lsearch -glob $lines "tclsh scripts/correlation_report.tcl *"] > 0}] \
+        [lsearch -all -inline -glob $lines {echo "drives *}]
+} -result {scripts/twins.tcl 2 1 {}}
+
+test scopes-3.2 {with twins.mk in place, make -n plans the same as make -n all, the header step in it} -body {
+    set default [plan $build]
+    set all [plan $build all]
+    list [expr {$default eq $all}] [expr {[string first "scripts/twins.tcl" $default] >= 0}] \
+        [llength [regexp -all -inline -line {^tclsh scripts/header\.tcl \S+ \S+$} $default]]
+} -result {1 0 2}
+
 file delete -force $scratch
 cleanupTests
