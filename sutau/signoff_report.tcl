@@ -131,6 +131,33 @@ proc sutau::signoff::configurations {root} {
     return $names
 }
 
+# Every configuration under ROOT as make signoff runs it: with its own
+# [vars], and with scope ci where it has a file for that scope. Returns
+# {label path variables} each.
+proc sutau::signoff::variants {root} {
+    set variants {}
+    foreach name [configurations $root] {
+        set path [file join $root signoff $name.toml]
+        lappend variants [list $name $path {}]
+        if {[file exists [file join $root signoff $name.ci.toml]]} {
+            lappend variants [list "$name -D scope=ci" $path {scope ci}]
+        }
+    }
+    return $variants
+}
+
+# SCRIPT run at the level of the caller with the run's -D VALUES
+proc sutau::signoff::with_variables {values script} {
+    variable variables
+    set saved $variables
+    set variables $values
+    try {
+        return [uplevel 1 $script]
+    } finally {
+        set variables $saved
+    }
+}
+
 # Every KEY = VALUE line of a configuration and its included files, as
 # {file table key value}, the table of an array of tables without its
 # brackets. Only one-line values are read.

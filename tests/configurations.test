@@ -6,30 +6,6 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases configurations signoff]
 set gmin [lindex $sutau::deck::leakage_gmins 0]
 
-# Every configuration as make signoff runs it: with its own [vars], and
-# with scope ci where it has a file for that scope. Returns {label path
-# variables} each.
-proc variants {} {
-    set variants {}
-    foreach name [sutau::signoff::configurations $::root] {
-        set path [file join $::root signoff $name.toml]
-        lappend variants [list $name $path {}]
-        if {[file exists [file join $::root signoff $name.ci.toml]]} {
-            lappend variants [list "$name -D scope=ci" $path {scope ci}]
-        }
-    }
-    return $variants
-}
-
-proc with_variables {variables script} {
-    set sutau::signoff::variables $variables
-    try {
-        return [uplevel 1 $script]
-    } finally {
-        set sutau::signoff::variables {}
-    }
-}
-
 proc case_problems {name} {
     sutau::signoff::gmin_problems [file join $::cases $name.toml] $::gmin
 }
@@ -44,15 +20,21 @@ test configurations-1.2 {a folder without configurations fails} -body {
     sutau::signoff::configurations [file join $root tests cases absent]
 } -returnCodes error -match glob -result {no configuration in */absent/signoff}
 
+test configurations-1.3 {the run's values hold inside the script alone, after an error too} -body {
+    set inside [sutau::signoff::with_variables {scope ci} {set sutau::signoff::variables}]
+    catch {sutau::signoff::with_variables {scope ci} {error stop}} message
+    list $inside $message $sutau::signoff::variables
+} -result {{scope ci} stop {}}
+
 # GMIN
 
 test configurations-2.1 {every configuration gives the command the gmin of the leakage decks} -body {
     set problems {}
     set read {}
-    foreach variant [variants] {
+    foreach variant [sutau::signoff::variants $root] {
         lassign $variant label path variables
         lappend read $label
-        lappend problems {*}[with_variables $variables {sutau::signoff::gmin_problems $path $gmin}]
+        lappend problems {*}[sutau::signoff::with_variables $variables {sutau::signoff::gmin_problems $path $gmin}]
     }
     list $read $problems
 } -result {{hd hd_drives {hd_drives -D scope=ci} hd_plain {hd_plain -D scope=ci} hdll hdll_drives hdll_plain {hdll_plain -D scope=ci}} {}}

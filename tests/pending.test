@@ -21,20 +21,11 @@ test pending-1.2 {parts not built yet, leaving a cell out and one leakage state 
 
 test pending-1.3 {every spec row of every configuration is an accuracy gate} -body {
     set keys {}
-    foreach name [sutau::signoff::configurations $root] {
-        set variants [list {}]
-        if {[file exists [file join $root signoff $name.ci.toml]]} {
-            lappend variants {scope ci}
-        }
-        foreach variables $variants {
-            set sutau::signoff::variables $variables
-            try {
-                foreach row [sutau::signoff::spec_rows [file join $root signoff $name.toml]] {
-                    lappend keys $name:spec:$row
-                }
-            } finally {
-                set sutau::signoff::variables {}
-            }
+    foreach variant [sutau::signoff::variants $root] {
+        lassign $variant label path variables
+        set name [file rootname [file tail $path]]
+        foreach row [sutau::signoff::with_variables $variables {sutau::signoff::spec_rows $path}] {
+            lappend keys $name:spec:$row
         }
     }
     set keys [lsort -unique $keys]
