@@ -248,8 +248,9 @@ measured at that review.
 |      |          |                                                                |                                                      | that run nand3_1 !A&!B&!C at 25 C read "Liberty    |
 |      |          |                                                                |                                                      | gives 0.0101 pW; all sources in ngspice give       |
 |      |          |                                                                |                                                      | 0.01017 pW at the configured gmin and 0.01371 pW   |
-|      |          |                                                                |                                                      | at 1e-15". The gmin agreement test in              |
-|      |          |                                                                |                                                      | ``tests/signoff_config.test``.                     |
+|      |          |                                                                |                                                      | at 1e-15". ``configurations-2.1`` to               |
+|      |          |                                                                |                                                      | ``configurations-2.11`` (each configuration's gmin |
+|      |          |                                                                |                                                      | against the package's).                            |
 +------+----------+----------------------------------------------------------------+------------------------------------------------------+----------------------------------------------------+
 | M3   | high     | The written Liberty declared no driver waveform, though its    | Every library declares                               | ``liberty-6.1``, ``liberty-6.2``, ``liberty-7.hd`` |
 |      |          | tables were measured behind the kit's driver waveform and the  | ``normalized_driver_waveform`` ``inv_1_fo4`` at its  | and ``liberty-7.hdll``. The liberty check of every |
