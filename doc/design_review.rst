@@ -152,7 +152,7 @@ We found these faults while building the flow.
 |      |          | The hd o22ai_1 deck at 60 C took 271 s and 641 MB.             | The same deck then took 107 s and 29 MB, with the    | 54 CPU minutes against 77.                         |
 |      |          |                                                                | same libraries byte for byte.                        |                                                    |
 +------+----------+----------------------------------------------------------------+------------------------------------------------------+----------------------------------------------------+
-| B10  | high     | A chain deck that held every chain of a kit and corner in      | Each chain is a circuit file that the deck sources,  | ``spice-4.7``, ``spice-4.8`` and ``effort-11.1``   |
+| B10  | high     | A chain deck that held every chain of a kit and corner in      | Each chain is a circuit file that the deck sources,  | ``spice-4.7``, ``spice-4.9`` and ``effort-11.1``   |
 |      |          | ``.if`` blocks was expanded whole at every reset. The 42 hd    | and the cache key takes in every sourced file. The   | (within 0.03% of separate copies).                 |
 |      |          | mux2i_1 chains alone took 3.85 GB to parse.                    | h - 1 dummies are one copy and a controlled source.  |                                                    |
 +------+----------+----------------------------------------------------------------+------------------------------------------------------+----------------------------------------------------+

@@ -499,7 +499,7 @@ file delete -force $scratch
 # A partial study keeps the committed rows of every cell it does not study
 set committed "# committed\nwindow plain hd tt_025C_1v80 inv_1 {{9 9} {9 9}}\nwindow plain hd tt_025C_1v80 nand2_2 {{0.3 0.8} {1.0 2.0}}\n"
 
-test deck-10.20 {a row studied again replaces its committed one, and the other stays} {
+test deck-10.22 {a row studied again replaces its committed one, and the other stays} {
     lrange [split [sutau::deck::windows_text [list [file join $cases windows inv_1.row]] $committed] \n] 2 3
 } {{window plain hd tt_025C_1v80 inv_1 {{0.2 0.9} {1.1 2.5}}} {window plain hd tt_025C_1v80 nand2_2 {{0.3 0.8} {1.0 2.0}}}}
 

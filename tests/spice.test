@@ -219,7 +219,7 @@ test spice-4.8 {a text that includes nothing expands to itself, blank lines and 
     set text "* leaf\nr1 a 0 1k\n\n+ tc1=0\n.end\n"
     expr {[sutau::spice::expand $text $scratch] eq $text}
 } 1
-test spice-4.8 {a sourced circuit that is missing fails the key} -body {
+test spice-4.9 {a sourced circuit that is missing fails the key} -body {
     set folder [file join $scratch sourced_missing]
     sutau::util::write_atomic [file join $folder top.sp] "* top\n.control\nsource [file join $folder absent.sp]\n.endc\n.end\n"
     sutau::spice::key [file join $folder top.sp]
@@ -234,7 +234,7 @@ test spice-4.5 {an include relative to the deck folder is read} -body {
     expr {[sutau::spice::key [file join $folder top.sp]] ne $before}
 } -result 1
 
-test spice-4.6 {a missing include fails} -body {
+test spice-4.10 {a missing include fails} -body {
     set folder [file join $scratch dangling]
     sutau::util::write_atomic [file join $folder top.sp] "* top\n.include absent.spice\n.end\n"
     sutau::spice::key [file join $folder top.sp]
