@@ -124,15 +124,15 @@ test cells-2.4 {a21oi_1 B1 is one arc covering three states, no when} {
 
 test cells-3.1 {runs per cell} {
     lmap cell [sutau::cells::names] {llength [sutau::cells::runs $cell]}
-} {1 1 1 1 1 2 2 3 12 5 6 4 2 2 2 2 3 3 12 12 5 5 6 6 4 4}
+} {1 1 1 1 1 1 2 2 3 12 5 6 4 2 2 2 2 3 3 12 12 5 5 6 6 4 4}
 
-test cells-3.2 {39 runs of the first release and 68 of the variants} {
+test cells-3.2 {40 runs of the first release and 68 of the variants} {
     set total 0
     foreach cell [sutau::cells::names] {
         incr total [llength [sutau::cells::runs $cell]]
     }
     set total
-} 107
+} 108
 
 test cells-3.3 {a21oi_1 runs point at their arcs} {
     lmap run [sutau::cells::runs a21oi_1] {list [lindex $run 0] [lindex $run 3]}

@@ -107,7 +107,7 @@ test scopes-2.1 {the CI scope's plain cells are the five named, in both kits} -b
 } -result {{inv_1 nand2_1 a21oi_1 mux2i_1 xnor2_1} {inv_1 nand2_1 a21oi_1 mux2i_1 xnor2_1} 13}
 
 # buf_2 gives the extracted hdll library its buffer, since buf_1 is left out there
-test scopes-2.3 {buf_2 is a first-release cell of both kits, extracted in both scopes and plain in the full one} -body {
+test scopes-2.5 {buf_2 is a first-release cell of both kits, extracted in both scopes and plain in the full one} -body {
     set found {}
     foreach scope {ci full} {
         set cells [scope_cells $scope]
