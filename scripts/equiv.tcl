@@ -1,11 +1,11 @@
 # Run by yosys -c scripts/equiv.tcl -- LIBERTY DESIGN NETLIST, where DESIGN
-# is the folder that scripts/map.tcl mapped
+# is the folder and LIBERTY the list of libraries that scripts/map.tcl mapped
 yosys -import
 
 if {[llength $argv] != 3} {
     error "usage: yosys -c scripts/equiv.tcl -- LIBERTY DESIGN NETLIST"
 }
-lassign $argv liberty design netlist
+lassign $argv libraries design netlist
 set top [file tail $design]
 set cells [file join [file dirname [file dirname [file normalize [info script]]]] designs boundary]
 
@@ -20,7 +20,9 @@ design -stash reference
 
 # MAPPED NETLIST
 # The cells take their logic from the function attributes of the library
-read_liberty $liberty
+foreach library $libraries {
+    read_liberty $library
+}
 read_verilog $netlist
 hierarchy -check -top $top
 flatten

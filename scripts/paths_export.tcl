@@ -7,6 +7,8 @@ package require sutau
 # of every cell (the slowest by the cell's own tables at the stage's slew and
 # load), the deck of write_path_spice, the report_dcalc of every cell arc on
 # it at the path's own slews, and its timing report at those slews.
+# LIBRARIES holds the variants' library with the first release's where the
+# design is the variants'.
 proc pin_names {end} {
     return [lreverse [lmap pin [[$end path] pins] {get_full_name $pin}]]
 }
@@ -30,10 +32,14 @@ proc edge_arguments {points} {
 
 sutau::util::tool_arguments [info script]
 sutau::util::main {
-    sutau::util::arguments {flavour kit corner build netlist sdc spef folder limit}
-    set liberty [file join $build lib $flavour $kit [sutau::liberty::library_name $flavour $kit $corner].lib]
+    sutau::util::arguments {flavour kit corner build libraries netlist sdc spef folder limit}
+    if {[llength $libraries] == 0} {
+        error "no library to read"
+    }
     set header [sutau::header::load [file join $build headers $kit.tcl]]
-    read_liberty $liberty
+    foreach liberty $libraries {
+        read_liberty $liberty
+    }
     read_verilog $netlist
     link_design [sutau::place::top $netlist]
     read_sdc $sdc
@@ -67,7 +73,11 @@ sutau::util::main {
     file mkdir $folder
     set stubs [file join $folder stubs.sp]
     set lines {}
-    foreach cell [sutau::map::liberty_cells [sutau::util::read_file $liberty] $liberty] {
+    set cells {}
+    foreach liberty $libraries {
+        lappend cells {*}[sutau::map::liberty_cells [sutau::util::read_file $liberty] $liberty]
+    }
+    foreach cell $cells {
         set cell_netlist [sutau::liberty::netlist_path $build $flavour $kit [sutau::kits::short_name $cell]]
         if {![regexp -line {^\.subckt\s+.*$} [sutau::util::read_file $cell_netlist] line]} {
             error "$cell_netlist holds no subcircuit"

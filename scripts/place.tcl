@@ -3,7 +3,7 @@ package require sutau
 
 sutau::util::tool_arguments [info script]
 sutau::util::main {
-    sutau::util::arguments {liberty kit netlist stem}
+    sutau::util::arguments {libraries kit netlist stem}
     if {![info exists ::env(FLOW_HOME)]} {
         error "FLOW_HOME is not set"
     }
@@ -13,7 +13,9 @@ sutau::util::main {
     # Both kits sit on the hd technology and its unithd site
     read_lef [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd techlef sky130_fd_sc_hd__nom.tlef]
     read_lef [sutau::kits::view $kit lef]
-    read_liberty $liberty
+    foreach library $libraries {
+        read_liberty $library
+    }
     read_verilog $netlist
     link_design [sutau::place::top $netlist]
 

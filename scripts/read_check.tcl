@@ -2,8 +2,8 @@ lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require sutau
 
 sutau::util::main {
-    sutau::util::arguments {liberty netlist sdc spef sdf summary}
-    set problems [sutau::place::read_views $liberty $netlist $sdc $spef $sdf]
+    sutau::util::arguments {libraries netlist sdc spef sdf summary}
+    set problems [sutau::place::read_views $libraries $netlist $sdc $spef $sdf]
     if {[llength $problems] > 0} {
         error "OpenSTA does not read $spef and $sdf cleanly:\n[join $problems \n]"
     }

@@ -2,7 +2,8 @@ lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require sutau
 
 # Run by sta. write: the SDF from the SPEF. read: every view read once more,
-# with markers in the output, which sutau::place::reading checks.
+# with markers in the output, which sutau::place::reading checks. LIBERTY is
+# a list of libraries.
 proc mark {kind step} {
     if {$kind eq "read"} {
         puts "sutau: $step"
@@ -11,12 +12,14 @@ proc mark {kind step} {
 
 sutau::util::tool_arguments [info script]
 sutau::util::main {
-    sutau::util::arguments {kind liberty netlist sdc spef sdf}
+    sutau::util::arguments {kind libraries netlist sdc spef sdf}
     if {$kind ni {write read}} {
         error "no kind $kind (kinds: write read)"
     }
 
-    read_liberty $liberty
+    foreach library $libraries {
+        read_liberty $library
+    }
     mark $kind read_verilog
     read_verilog $netlist
     link_design [sutau::place::top $netlist]

@@ -39,14 +39,18 @@ proc sutau::place::reading {output status {markers {}}} {
     return $problems
 }
 
-proc sutau::place::read_views {liberty netlist sdc spef sdf} {
-    foreach path [list $liberty $netlist $sdc $spef $sdf] {
+# LIBRARIES is a list, read in its order
+proc sutau::place::read_views {libraries netlist sdc spef sdf} {
+    if {[llength $libraries] == 0} {
+        return [list "no library to read"]
+    }
+    foreach path [list {*}$libraries $netlist $sdc $spef $sdf] {
         if {![file readable $path]} {
             return [list "cannot read $path"]
         }
     }
     set script [file join $sutau::root scripts views.tcl]
-    if {[catch {run_sta $script [list read $liberty $netlist $sdc $spef $sdf]} run]} {
+    if {[catch {run_sta $script [list read $libraries $netlist $sdc $spef $sdf]} run]} {
         return [list $run]
     }
     return [reading {*}$run]

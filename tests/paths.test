@@ -239,7 +239,7 @@ test paths-6.2 {a missing paths.csv fails} -body {
 proc pair_flow {} {
     set folder [makeDirectory pair]
     set export [file join $folder export]
-    set ::env(SUTAU_ARGV) [list extracted hd tt_025C_1v80 $::build [file join $::cases pair.v] [file join $::cases pair.sdc] none $export 20]
+    set ::env(SUTAU_ARGV) [list extracted hd tt_025C_1v80 $::build [list [file join $::build lib extracted hd sutau_sky130_fd_sc_hd__tt_025C_1v80.lib]] [file join $::cases pair.v] [file join $::cases pair.sdc] none $export 20]
     exec sta -no_init -no_splash -exit [file join $::root scripts paths_export.tcl] > [file join $folder export.log] 2>@1
     unset ::env(SUTAU_ARGV)
     set deck [file join $folder paths.sp]
@@ -481,7 +481,7 @@ proc sample_export {} {
     exec yosys -q -l [file join $folder sample.log] -c [file join $::root scripts map.tcl] -- \
         [makeFile $text cut.lib] hd [file join $::root designs sample] $netlist
     set export [file join $folder export]
-    set ::env(SUTAU_ARGV) [list plain hd tt_025C_1v80 $::build $netlist [file join $::root designs sample sample.sdc] none $export 20]
+    set ::env(SUTAU_ARGV) [list plain hd tt_025C_1v80 $::build [list $library] $netlist [file join $::root designs sample sample.sdc] none $export 20]
     exec sta -no_init -no_splash -exit [file join $::root scripts paths_export.tcl] > [file join $folder export.log] 2>@1
     unset ::env(SUTAU_ARGV)
     return [list $netlist [sutau::paths::read_export $export]]
