@@ -586,9 +586,16 @@ $(BUILD)/map/default/checked: $(delivered_libraries) $(DEFAULT_UNIT).v $(DEFAULT
 
 defaultmap: $(BUILD)/map/default/checked
 
+# A [[spec]] row runs at every locked corner of its configuration, so each
+# configuration that make signoff runs with such rows must have every
+# locked corner built in the scope (design review W2)
+.PHONY: speccorners
+speccorners:
+	$(TCLSH) scripts/spec_corners.tcl $(SCOPE) "$(strip $(libraries) $(drives_libraries))" $(SIGNOFF_CONFIGS)
+
 # Each step is timed, so the CI budget is measured on every run. The tests
 # and the sign-off runs go on after a failure of the other, so both report.
-FLOW_STEPS := twins headers netlists decks manifestcheck simulate liberty merge leakage effort map defaultmap place paths predict standby report
+FLOW_STEPS := twins speccorners headers netlists decks manifestcheck simulate liberty merge leakage effort map defaultmap place paths predict standby report
 
 check:
 	@echo "make check, scope $(CHECK_SCOPE)"

@@ -8,9 +8,10 @@ namespace eval sutau::signoff {
     variable variables {}                ;# the -D values of the sign-off run, over each file's [vars]
 }
 
-# The cells of a configuration may come from an included file whose path
-# holds a variable, as the plain configurations' scopes do
-proc sutau::signoff::configuration {path} {
+# The configuration file and every file it includes. An included path may
+# hold a variable, as the plain configurations' scopes do, whose value comes
+# from the run or else from the file's [vars].
+proc sutau::signoff::files {path} {
     variable variables
     set includes {}
     set values {}
@@ -41,6 +42,12 @@ proc sutau::signoff::configuration {path} {
         }
         lappend files [file join $root $included]
     }
+    return $files
+}
+
+# Corners, cells and netlists of a configuration, its included files too
+proc sutau::signoff::configuration {path} {
+    set files [files $path]
 
     # A corner counts where it names a library; the limits files name
     # corners without one
@@ -106,6 +113,99 @@ proc sutau::signoff::configuration {path} {
         error "$path: netlist $netlist is neither the kit's nor our extracted one"
     }
     return [dict create corners $corners cells $cells netlists $kind]
+}
+
+# LOCKED CORNERS
+
+# What a configuration runs at its corners: the number of its [[spec]]
+# rows, the corners of its included limits files (those holding a kind key
+# outside any table), and the libraries it names at each corner, relative to
+# the project's root
+proc sutau::signoff::corners {path} {
+    set files [files $path]
+    set specs 0
+    set locked {}
+    set libraries {}
+    foreach file $files {
+        set table {}
+        set corner ""
+        set limits 0
+        set named {}
+        foreach line [split [sutau::util::read_file $file] \n] {
+            set line [string trim $line]
+            if {$line eq "" || [string index $line 0] eq "#"} {
+                continue
+            }
+            if {[regexp {^\[(\[?)([A-Za-z_.]+)\]?\]$} $line -> array table]} {
+                set corner ""
+                if {$array ne "" && $table eq "spec"} {
+                    incr specs
+                }
+                continue
+            }
+            if {![regexp {^([A-Za-z_]+)\s*=\s*(.*)$} $line -> key value]} {
+                continue
+            }
+            switch -- $table,$key {
+                ,kind {
+                    set limits 1
+                }
+                corner,name {
+                    if {![regexp {^"([^"]+)"$} $value -> corner]} {
+                        error "$file: corner name $value is not a string"
+                    }
+                    lappend named $corner
+                }
+                corner,lib {
+                    if {$corner eq ""} {
+                        error "$file: a corner's lib comes before its name"
+                    }
+                    set paths [lmap {- library} [regexp -all -inline {"([^"]+)"} $value] {set library}]
+                    if {[llength $paths] == 0} {
+                        error "$file: the lib of corner $corner names no library"
+                    }
+                    dict lappend libraries $corner {*}$paths
+                }
+            }
+        }
+        if {$limits && $file ne $path} {
+            lappend locked {*}$named
+        }
+    }
+    return [dict create specs $specs locked [lsort -unique $locked] libraries $libraries]
+}
+
+# Locked corners of a configuration with [[spec]] rows that have no library
+# built. A [[spec]] row runs at every locked corner, so each of them must
+# name libraries, every one of them in BUILT (paths relative to the working
+# folder). A configuration without [[spec]] rows may leave a corner out.
+proc sutau::signoff::unbuilt_corners {path built} {
+    set corners [corners $path]
+    if {[dict get $corners specs] == 0} {
+        return {}
+    }
+    if {[llength [dict get $corners locked]] == 0} {
+        error "$path has \[\[spec\]\] rows but includes no limits file with a corner"
+    }
+    set root [file dirname [file dirname [file normalize $path]]]
+    set built [lmap library $built {file normalize $library}]
+    set missing {}
+    foreach corner [dict get $corners locked] {
+        set libraries {}
+        if {[dict exists $corners libraries $corner]} {
+            set libraries [dict get $corners libraries $corner]
+        }
+        set unbuilt [expr {[llength $libraries] == 0}]
+        foreach library $libraries {
+            if {[file normalize [file join $root $library]] ni $built} {
+                set unbuilt 1
+            }
+        }
+        if {$unbuilt} {
+            lappend missing $corner
+        }
+    }
+    return $missing
 }
 
 # The command's report.json as a dict. The tcllib reader ignores text after

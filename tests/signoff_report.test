@@ -51,6 +51,87 @@ test signoff_report-1.7 {an included file that is missing fails} -body {
     set sutau::signoff::variables {}
 } -returnCodes error -match glob -result {cannot read */signoff/scoped.nightly.toml}
 
+# LOCKED CORNERS OF SPEC ROWS (design review W2)
+
+set spec_cases [file join [file dirname $cases] spec_corners]
+
+proc spec_config {name} {
+    return [file join $::spec_cases signoff $name.toml]
+}
+
+# Libraries built in a made-up scope, by path below the case root
+proc built {args} {
+    return [lmap library $args {file join $::spec_cases build lib extracted hd $library.lib}]
+}
+
+set both_hd [built sutau_sky130_fd_sc_hd__tt_025C_1v80 sutau_sky130_fd_sc_hd__tt_060C_1v80 sutau_drives_sky130_fd_sc_hd__tt_025C_1v80]
+
+proc spec_check {scope libraries args} {
+    return [exec [info nameofexecutable] [file join $::sutau::root scripts spec_corners.tcl] $scope $libraries \
+        {*}[lmap name $args {spec_config $name}]]
+}
+
+test signoff_report-6.1 {spec rows, locked corners from the limits file alone, and the libraries of each corner} {
+    list [sutau::signoff::corners [spec_config open]] [dict get [sutau::signoff::corners [spec_config whole]] locked]
+} {{specs 1 locked {tt_025C_1v80 tt_060C_1v80} libraries {tt_025C_1v80 build/lib/extracted/hd/sutau_drives_sky130_fd_sc_hd__tt_025C_1v80.lib}} {tt_025C_1v80 tt_060C_1v80}}
+
+test signoff_report-6.2 {spec rows with a locked corner that names no library: that corner} {
+    sutau::signoff::unbuilt_corners [spec_config open] $both_hd
+} tt_060C_1v80
+
+test signoff_report-6.3 {no spec rows with the same corner left out: nothing} {
+    sutau::signoff::unbuilt_corners [spec_config bare] $both_hd
+} {}
+
+test signoff_report-6.4 {spec rows with every locked corner built: nothing} {
+    sutau::signoff::unbuilt_corners [spec_config whole] $both_hd
+} {}
+
+test signoff_report-6.5 {spec rows with every corner named but one library not built in the scope: that corner} {
+    sutau::signoff::unbuilt_corners [spec_config whole] [built sutau_sky130_fd_sc_hd__tt_025C_1v80 sutau_drives_sky130_fd_sc_hd__tt_025C_1v80]
+} tt_060C_1v80
+
+test signoff_report-6.6 {spec rows in the scope's included file count} -body {
+    set sutau::signoff::variables {scope ci}
+    list [dict get [sutau::signoff::corners [spec_config bare]] specs] [sutau::signoff::unbuilt_corners [spec_config bare] $both_hd]
+} -cleanup {
+    set sutau::signoff::variables {}
+} -result {1 tt_060C_1v80}
+
+test signoff_report-6.7 {spec rows without a limits file fail} -body {
+    sutau::signoff::unbuilt_corners [spec_config unlocked] $both_hd
+} -returnCodes error -match glob -result {*unlocked.toml has \[\[spec\]\] rows but includes no limits file with a corner}
+
+test signoff_report-6.8 {a corner's library before its name fails} -body {
+    sutau::signoff::unbuilt_corners [spec_config garbled] $both_hd
+} -returnCodes error -match glob -result {*garbled.toml: a corner's lib comes before its name}
+
+test signoff_report-6.9 {a missing configuration fails} -body {
+    sutau::signoff::unbuilt_corners [spec_config absent] $both_hd
+} -returnCodes error -match glob -result {cannot read *absent.toml}
+
+test signoff_report-6.10 {the check fails naming the configuration and corner, and passes the others} -body {
+    spec_check full $both_hd whole bare open
+} -returnCodes error -match glob -result {spec_corners.tcl: *signoff/open.toml: locked corner tt_060C_1v80 has no library built in the full scope, and its \[\[spec\]\] rows run there}
+
+test signoff_report-6.11 {the check passes configurations with spec rows and every corner built, and one without spec rows} {
+    spec_check full $both_hd whole bare
+} {spec corners: every locked corner of the 1 configurations with [[spec]] rows has its libraries built in the full scope}
+
+test signoff_report-6.12 {the check reads the scope's included file} -body {
+    spec_check ci $both_hd bare
+} -returnCodes error -match glob -result {*bare.toml: locked corner tt_060C_1v80 has no library built in the ci scope*}
+
+test signoff_report-6.13 {the check without configurations, or without libraries, fails} -body {
+    list [catch {spec_check full $both_hd} message] $message [catch {spec_check full {} whole} message] $message
+} -result {1 {spec_corners.tcl: usage: spec_corners.tcl SCOPE LIBRARIES CONFIG...} 1 {spec_corners.tcl: no library is built in the full scope}}
+
+test signoff_report-6.14 {every configuration that make check signs off has its locked corners built, in both scopes} {
+    lmap scope {ci full} {
+        exec make -s --no-print-directory -C $::sutau::root BUILD=build SCOPE=$scope speccorners 2>@1
+    }
+} {{spec corners: every locked corner of the 2 configurations with [[spec]] rows has its libraries built in the ci scope} {spec corners: every locked corner of the 2 configurations with [[spec]] rows has its libraries built in the full scope}}
+
 # REPORT.JSON
 
 test signoff_report-2.1 {a garbled report.json fails} -body {
