@@ -88,11 +88,17 @@ proc sutau::map::instances {text source} {
 # CHECKS
 
 # Problems of one mapped netlist of DESIGN against its library, each naming
-# the cell
-proc sutau::map::problems {counts library kit design} {
+# the cell. The variants' design covers the cells of its own library,
+# VARIANTS, and may use those of the first release beside them (LIBRARY
+# holds both).
+proc sutau::map::problems {counts library kit design {variants {}}} {
     variable covered
-    if {![dict exists $covered $design]} {
-        error "no design $design (designs: [dict keys $covered])"
+    if {$design eq "drives"} {
+        set cells $variants
+    } elseif {[dict exists $covered $design]} {
+        set cells [dict get $covered $design]
+    } else {
+        error "no design $design (designs: [dict keys $covered] drives)"
     }
     set problems {}
     dict for {type count} $counts {
@@ -102,11 +108,14 @@ proc sutau::map::problems {counts library kit design} {
             lappend problems "$type is not a cell of the library ($count)"
         }
     }
-    foreach cell [dict get $covered $design] {
+    foreach cell $cells {
         set name [sutau::kits::cell $kit $cell]
         if {![dict exists $counts $name]} {
             lappend problems "no $name, which the path correlation needs"
         }
+    }
+    if {$design eq "drives" && [llength $cells] == 0} {
+        lappend problems "no variant in the variants' library"
     }
     if {[dict size $counts] == 0} {
         lappend problems "no cell at all"
@@ -116,14 +125,19 @@ proc sutau::map::problems {counts library kit design} {
 
 # FLAVOUR, KIT AND CORNER OF A MERGED LIBRARY
 
-proc sutau::map::library_key {path} {
+# The first release's libraries and the variants' (set drives)
+proc sutau::map::library_parts {path} {
     set name [file tail $path]
-    if {![regexp {^sutau_(plain_)?sky130_fd_sc_([a-z]+)__([A-Za-z0-9_]+)\.lib$} $name -> plain kit corner]} {
+    if {![regexp {^sutau_(plain_)?(drives_)?sky130_fd_sc_([a-z]+)__([A-Za-z0-9_]+)\.lib$} $name -> plain set kit corner]} {
         error "$path is not named as a merged library"
     }
+    return [list [expr {$plain eq "" ? "extracted" : "plain"}] $kit $corner [string trimright $set _]]
+}
+
+proc sutau::map::library_key {path} {
+    lassign [library_parts $path] flavour kit corner
     sutau::kits::check $kit
     sutau::kits::corner $corner
-    set flavour [expr {$plain eq "" ? "extracted" : "plain"}]
     set expected [file join $flavour $kit]
     set folder [file join [file tail [file dirname [file dirname $path]]] [file tail [file dirname $path]]]
     if {$folder ne $expected} {
@@ -132,15 +146,14 @@ proc sutau::map::library_key {path} {
     return [list $flavour $kit $corner]
 }
 
-# The first release's merged libraries. The drive variants' libraries map
-# no design of their own yet (signoff/pending, sutau:map:drives).
+# Library set of a merged library, empty for the first release's
+proc sutau::map::library_set {path} {
+    return [lindex [library_parts $path] 3]
+}
+
+# Every merged library, the variants' included
 proc sutau::map::libraries {build} {
-    set paths {}
-    foreach path [lsort [glob -nocomplain -directory [file join $build lib] -type f */*/*.lib]] {
-        if {![regexp {^sutau_(plain_)?drives_sky130_fd_sc_} [file tail $path]]} {
-            lappend paths $path
-        }
-    }
+    set paths [lsort [glob -nocomplain -directory [file join $build lib] -type f */*/*.lib]]
     if {[llength $paths] == 0} {
         error "no merged library under [file join $build lib]"
     }
@@ -153,7 +166,9 @@ proc sutau::map::netlist_of {build key design} {
 
 # Every merged library must have its own mapped netlist of the design that
 # STEMS (FLAVOUR/KIT/CORNER/DESIGN) name for it, made only of its cells and
-# holding every covered cell. Returns the cell counts per library.
+# holding every covered cell. The variants' library maps the design drives,
+# with the first release's library of its flavour, kit and corner. Returns
+# the cell counts per library.
 proc sutau::map::check {build stems} {
     set designs {}
     foreach stem $stems {
@@ -161,29 +176,41 @@ proc sutau::map::check {build stems} {
         if {[llength $parts] != 4} {
             error "$stem is not FLAVOUR/KIT/CORNER/DESIGN"
         }
-        dict set designs [lrange $parts 0 2] [lindex $parts 3]
+        set design [lindex $parts 3]
+        dict set designs [list {*}[lrange $parts 0 2] [expr {$design eq "drives" ? "drives" : ""}]] $design
     }
     set problems {}
     set rows {}
     foreach path [libraries $build] {
         set key [library_key $path]
+        set set [library_set $path]
         lassign $key flavour kit corner
-        if {![dict exists $designs $key]} {
+        if {![dict exists $designs [list {*}$key $set]]} {
             lappend problems "[file tail $path] has no design named to map onto it"
             continue
         }
-        set design [dict get $designs $key]
+        set design [dict get $designs [list {*}$key $set]]
         set netlist [netlist_of $build $key $design]
         if {![file exists $netlist]} {
             lappend problems "[file tail $path] has no mapped netlist $netlist"
             continue
         }
         set library [liberty_cells [sutau::util::read_file $path] $path]
+        set variants {}
+        if {$set eq "drives"} {
+            set variants [lmap cell $library {sutau::kits::short_name $cell}]
+            set first [file join [file dirname $path] [sutau::liberty::library_name $flavour $kit $corner].lib]
+            if {![file exists $first]} {
+                lappend problems "[file tail $path] is mapped with [file tail $first], which is missing"
+                continue
+            }
+            lappend library {*}[liberty_cells [sutau::util::read_file $first] $first]
+        }
         if {[catch {instances [sutau::util::read_file $netlist] $netlist} counts]} {
             lappend problems $counts
             continue
         }
-        foreach problem [problems $counts $library $kit $design] {
+        foreach problem [problems $counts $library $kit $design $variants] {
             lappend problems "$netlist: $problem"
         }
         foreach type [lsort [dict keys $counts]] {

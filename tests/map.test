@@ -148,6 +148,16 @@ test map-4.4 {a file not named as a merged library fails} -body {
     sutau::map::library_key build/lib/extracted/hd/inv_1.lib
 } -returnCodes error -result {build/lib/extracted/hd/inv_1.lib is not named as a merged library}
 
+test map-4.5 {a variants' library has the key of its flavour, kit and corner and the set drives} {
+    set path build/lib/extracted/hdll/sutau_drives_sky130_fd_sc_hdll__tt_025C_1v80.lib
+    set first build/lib/extracted/hdll/sutau_sky130_fd_sc_hdll__tt_025C_1v80.lib
+    list [sutau::map::library_key $path] [sutau::map::library_set $path] [sutau::map::library_set $first]
+} {{extracted hdll tt_025C_1v80} drives {}}
+
+test map-4.6 {a variants' library in another flavour's folder fails} -body {
+    sutau::map::library_key build/lib/extracted/hd/sutau_plain_drives_sky130_fd_sc_hd__tt_025C_1v80.lib
+} -returnCodes error -result {build/lib/extracted/hd/sutau_plain_drives_sky130_fd_sc_hd__tt_025C_1v80.lib lies in extracted/hd, not plain/hd}
+
 # EVERY LIBRARY MAPPED
 
 proc tree {libraries netlists {design boundary}} {
@@ -188,13 +198,43 @@ test map-5.3 {a netlist of another flavour does not stand in for a library's own
     sutau::map::check $folder [stems $both boundary]
 } -returnCodes error -match glob -result {sutau_plain_sky130_fd_sc_hd__tt_025C_1v80.lib has no mapped netlist *}
 
-test map-5.3a {a drive variants' library beside the first release's is not mapped, and a library of no such name still fails} -body {
-    set folder [tree {{extracted hd tt_025C_1v80}} [list {extracted hd tt_025C_1v80} [case complete.v]]]
-    file copy [file join $::cases cells.lib] [file join $folder lib extracted hd sutau_drives_sky130_fd_sc_hd__tt_025C_1v80.lib]
-    set rows [llength [sutau::map::check $folder [stems {{extracted hd tt_025C_1v80}} boundary]]]
+# A tree with the variants' library of extracted hd at 25 C beside the
+# first release's, and the variants' netlist TEXT unless it is empty
+proc drives_tree {text {first 1}} {
+    set key {extracted hd tt_025C_1v80}
+    set folder [tree [expr {$first ? [list $key] : {}}] [expr {$first ? [list $key [case complete.v]] : {}}]]
+    file mkdir [file join $folder lib extracted hd] [file join $folder map {*}$key]
+    file copy [file join $::cases drives.lib] [file join $folder lib extracted hd sutau_drives_sky130_fd_sc_hd__tt_025C_1v80.lib]
+    if {$text ne ""} {
+        sutau::util::write_atomic [file join $folder map {*}$key drives.v] $text
+    }
+    return $folder
+}
+
+set hd_stems {extracted/hd/tt_025C_1v80/boundary extracted/hd/tt_025C_1v80/drives}
+
+test map-5.3a {a variants' library is checked against its own design beside the first release's, and a library of no such name fails} -body {
+    set folder [drives_tree [case drives.v]]
+    set rows [sutau::map::check $folder $hd_stems]
     file copy [file join $::cases cells.lib] [file join $folder lib extracted hd sutau_sizes_sky130_fd_sc_hd__tt_025C_1v80.lib]
-    list $rows [catch {sutau::map::check $folder [stems {{extracted hd tt_025C_1v80}} boundary]} message] $message
-} -match glob -result {11 1 {*sutau_sizes_sky130_fd_sc_hd__tt_025C_1v80.lib is not named as a merged library}}
+    list [llength $rows] [lsearch -all -inline -index 3 $rows drives] [catch {sutau::map::check $folder $hd_stems} message] $message
+} -match glob -result {13 {{extracted hd tt_025C_1v80 drives sky130_fd_sc_hd__a21oi_4 1} {extracted hd tt_025C_1v80 drives sky130_fd_sc_hd__nand2_2 1}} 1 {*sutau_sizes_sky130_fd_sc_hd__tt_025C_1v80.lib is not named as a merged library}}
+
+test map-5.3b {a variants' library with no design named for it fails, named} -body {
+    sutau::map::check [drives_tree [case drives.v]] extracted/hd/tt_025C_1v80/boundary
+} -returnCodes error -result {sutau_drives_sky130_fd_sc_hd__tt_025C_1v80.lib has no design named to map onto it}
+
+test map-5.3c {a variants' library without its mapped netlist fails, named} -body {
+    sutau::map::check [drives_tree ""] $hd_stems
+} -returnCodes error -match glob -result {sutau_drives_sky130_fd_sc_hd__tt_025C_1v80.lib has no mapped netlist *map/extracted/hd/tt_025C_1v80/drives.v}
+
+test map-5.3d {a variants' netlist without one of its variants fails, with the variant named} -body {
+    sutau::map::check [drives_tree [string map {sky130_fd_sc_hd__nand2_2 sky130_fd_sc_hd__nand2_1} [case drives.v]]] $hd_stems
+} -returnCodes error -match glob -result {*drives.v: no sky130_fd_sc_hd__nand2_2, which the path correlation needs}
+
+test map-5.3e {a variants' library without the first release's library beside it fails, named} -body {
+    sutau::map::check [drives_tree [case drives.v] 0] extracted/hd/tt_025C_1v80/drives
+} -returnCodes error -result {sutau_drives_sky130_fd_sc_hd__tt_025C_1v80.lib is mapped with sutau_sky130_fd_sc_hd__tt_025C_1v80.lib, which is missing}
 
 test map-5.4 {a netlist with an internal cell fails its library} -body {
     set folder [tree {{extracted hd tt_025C_1v80}} [list {extracted hd tt_025C_1v80} [spoilt internal_cell]]]
@@ -226,7 +266,7 @@ test map-5.9 {a garbled design stem fails} -body {
 
 test map-5.10 {a design that is not known fails} -body {
     sutau::map::problems [sutau::map::instances [case complete.v] complete.v] [library] hd adder
-} -returnCodes error -result {no design adder (designs: boundary sample)}
+} -returnCodes error -result {no design adder (designs: boundary sample drives)}
 
 # MAPPING BY YOSYS
 
@@ -325,6 +365,66 @@ test map-11.5 {a sample netlist with the data pins of its mux2i swapped is not} 
 test map-11.6 {a sample netlist names its instances} {
     lsort [lmap cell [sutau::map::cells [sutau::util::read_file $sample_netlist(hd)] sample.v] {lindex $cell 1}]
 } {drive flipper gate hold pick}
+
+# THE VARIANTS' DESIGN
+
+# The built variants' library of extracted hd at 25 C, whose cells the
+# design is written of, mapped with the first release's library
+set drives_library [file join $build lib extracted hd sutau_drives_sky130_fd_sc_hd__tt_025C_1v80.lib]
+set variants [lmap name [library_of $drives_library] {sutau::kits::short_name $name}]
+set drives_design [file join [makeDirectory drives_design] drives]
+file mkdir $drives_design
+sutau::util::write_atomic [file join $drives_design drives.v] [sutau::design::drives $variants]
+
+proc map_design {libraries kit design netlist} {
+    set ::env(TMPDIR) /tmp
+    exec yosys -q -l [file rootname $netlist].log -c [file join $::root scripts map.tcl] -- $libraries $kit $design $netlist
+    return $netlist
+}
+
+proc prove_design {libraries design netlist} {
+    set ::env(TMPDIR) /tmp
+    set log [makeFile {} equiv_design.log]
+    exec yosys -q -l $log -c [file join $::root scripts equiv.tcl] -- $libraries $design $netlist
+    return [regexp {SAT proof finished - no model found: SUCCESS!} [sutau::util::read_file $log]]
+}
+
+set drives_netlist [map_design [list $drives_library $hd_library] hd $drives_design [file join [makeDirectory drives_mapped] drives.v]]
+set both_libraries [concat [library_of $drives_library] [library_of $hd_library]]
+
+test map-12.1 {the variants' design maps onto the variants' library with the first release's, one instance of each variant and no other cell} {
+    set counts [sutau::map::instances [sutau::util::read_file $drives_netlist] drives.v]
+    list [expr {[lsort [dict keys $counts]] eq [lsort [library_of $drives_library]]}] [lsort -unique [dict values $counts]] \
+        [sutau::map::problems $counts $both_libraries hd drives $variants]
+} {1 1 {}}
+
+test map-12.2 {the variants' netlist is equivalent to its design} {
+    prove_design [list $drives_library $hd_library] $drives_design $drives_netlist
+} 1
+
+test map-12.3 {a variants' netlist with the data pins of its mux2i_2 swapped is not} -body {
+    set text [sutau::util::read_file $drives_netlist]
+    set start [string first "mux2i_2 (" $text]
+    set end [string first ");" $text $start]
+    set cell [string map {.A0( .A1( .A1( .A0(} [string range $text $start $end]]
+    prove_design [list $drives_library $hd_library] $drives_design [makeFile [string replace $text $start $end $cell] drives_swapped.v]
+} -returnCodes error -match glob -result {*proof did fail*}
+
+test map-12.4 {a variant replaced by its _1 cell, or by a cell of neither library, is named} {
+    set text [sutau::util::read_file $drives_netlist]
+    list [sutau::map::problems [sutau::map::instances [string map {"sky130_fd_sc_hd__mux2i_2 " "sky130_fd_sc_hd__mux2i_1 "} $text] unit.v] \
+            $both_libraries hd drives $variants] \
+        [sutau::map::problems [sutau::map::instances [string map {"sky130_fd_sc_hd__mux2i_2 " "sky130_fd_sc_hd__mux2i_8 "} $text] eight.v] \
+            $both_libraries hd drives $variants]
+} {{{no sky130_fd_sc_hd__mux2i_2, which the path correlation needs}} {{sky130_fd_sc_hd__mux2i_8 is not a cell of the library (1)} {no sky130_fd_sc_hd__mux2i_2, which the path correlation needs}}}
+
+test map-12.5 {the variants' design does not map onto the first release's library alone} -body {
+    map_design [list $hd_library] hd $drives_design [file join [makeDirectory drives_first] drives.v]
+} -returnCodes error -match glob -result {*sky130_fd_sc_hd__*_[24]*is not part of the design*}
+
+test map-12.6 {a variants' library without a variant is a problem} {
+    sutau::map::problems [sutau::map::instances [sutau::util::read_file $drives_netlist] drives.v] $both_libraries hd drives {}
+} {{no variant in the variants' library}}
 
 # FUNCTION OF THE DESIGN
 
