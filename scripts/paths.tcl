@@ -88,6 +88,18 @@ sutau::util::main {
             }
             puts "paths: $path_count paths and $stage_count stages within their bounds"
         }
+        gates {
+            # Every merged library of the scope must have timed paths
+            if {[llength $argv] < 1} {
+                error "usage: paths.tcl gates LIBRARIES FOLDER=LIBRARY..."
+            }
+            set libraries [lindex $argv 0]
+            set missing [sutau::paths::ungated $libraries [lrange $argv 1 end]]
+            if {[llength $missing] > 0} {
+                error "[llength $missing] merged [expr {[llength $missing] == 1 ? "library has" : "libraries have"}] no timed paths: [join $missing {, }]"
+            }
+            puts "paths: every one of the [llength $libraries] merged libraries has a timed-path gate"
+        }
         cover {
             # Every cell of a mapped netlist must be a stage of some path
             sutau::util::arguments {netlist folder}
@@ -128,7 +140,7 @@ sutau::util::main {
             }
         }
         default {
-            error "usage: paths.tcl deck|compare|check|cover|bench ..."
+            error "usage: paths.tcl deck|compare|check|gates|cover|bench ..."
         }
     }
 }

@@ -37,11 +37,21 @@ sutau::util::main {
         error "no library to read"
     }
     set header [sutau::header::load [file join $build headers $kit.tcl]]
+    set cells {}
     foreach liberty $libraries {
         read_liberty $liberty
+        lappend cells {*}[sutau::map::liberty_cells [sutau::util::read_file $liberty] $liberty]
     }
     read_verilog $netlist
     link_design [sutau::place::top $netlist]
+    # OpenSTA links a cell of no library read as a black box without arcs,
+    # and only warns
+    foreach instance [get_cells *] {
+        set type [get_property $instance ref_name]
+        if {$type ni $cells} {
+            error "$netlist: [get_full_name $instance] is a $type, which no library read holds"
+        }
+    }
     read_sdc $sdc
     if {$spef ne "none"} {
         read_spef $spef
@@ -63,6 +73,9 @@ sutau::util::main {
             }
         }
     }
+    if {[dict size $chosen] == 0} {
+        error "no path from an input port to an output port"
+    }
     if {[dict size $chosen] > $limit} {
         error "[dict size $chosen] distinct paths, more than $limit"
     }
@@ -73,10 +86,6 @@ sutau::util::main {
     file mkdir $folder
     set stubs [file join $folder stubs.sp]
     set lines {}
-    set cells {}
-    foreach liberty $libraries {
-        lappend cells {*}[sutau::map::liberty_cells [sutau::util::read_file $liberty] $liberty]
-    }
     foreach cell $cells {
         set cell_netlist [sutau::liberty::netlist_path $build $flavour $kit [sutau::kits::short_name $cell]]
         if {![regexp -line {^\.subckt\s+.*$} [sutau::util::read_file $cell_netlist] line]} {

@@ -605,6 +605,37 @@ proc sutau::paths::uncovered {instances stage_rows} {
     return $missing
 }
 
+# GATES
+
+# Merged libraries of LIBRARIES that no timed-path gate is of, in their
+# order. Each gate is FOLDER=LIBRARY. A garbled gate, a gate of a library
+# that is not listed, a library listed twice and an empty list fail.
+proc sutau::paths::ungated {libraries gates} {
+    if {[llength $libraries] == 0} {
+        error "no merged library to gate"
+    }
+    if {[llength [lsort -unique $libraries]] != [llength $libraries]} {
+        error "a library is listed twice in '$libraries'"
+    }
+    set gated {}
+    foreach gate $gates {
+        if {![regexp {^([^=\s]+)=([^=\s]+)$} $gate -> folder library]} {
+            error "cannot read gate '$gate', which is not FOLDER=LIBRARY"
+        }
+        if {$library ni $libraries} {
+            error "gate $folder is of $library, which is not a merged library of the scope"
+        }
+        dict set gated $library $folder
+    }
+    set missing {}
+    foreach library $libraries {
+        if {![dict exists $gated $library]} {
+            lappend missing $library
+        }
+    }
+    return $missing
+}
+
 # CSV
 
 proc sutau::paths::path_columns {} {

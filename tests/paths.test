@@ -451,6 +451,46 @@ test paths-10.4 {a folder without its stages fails} -body {
     check_gates $folder
 } -returnCodes error -match glob -result {paths.tcl: cannot read *lost/stages.csv}
 
+# EVERY LIBRARY GATED
+
+set made_up_libraries {lib/extracted/hd/a.lib lib/plain/hd/b.lib lib/extracted/hd/c.lib}
+
+proc gates_of {args} {
+    return [exec [info nameofexecutable] [file join $::root scripts paths.tcl] gates {*}$args]
+}
+
+test paths-12.1 {libraries that every gate names have no library left over, whichever gate comes first} {
+    list [sutau::paths::ungated $made_up_libraries {paths/a=lib/extracted/hd/a.lib paths/b=lib/plain/hd/b.lib paths/c=lib/extracted/hd/c.lib}] \
+        [sutau::paths::ungated $made_up_libraries {paths/c=lib/extracted/hd/c.lib paths/a2=lib/extracted/hd/a.lib paths/b=lib/plain/hd/b.lib paths/a=lib/extracted/hd/a.lib}]
+} {{} {}}
+
+test paths-12.2 {one library without a gate is named, in either place} {
+    list [sutau::paths::ungated $made_up_libraries {paths/a=lib/extracted/hd/a.lib paths/c=lib/extracted/hd/c.lib}] \
+        [sutau::paths::ungated $made_up_libraries {paths/b=lib/plain/hd/b.lib paths/c=lib/extracted/hd/c.lib}]
+} {lib/plain/hd/b.lib lib/extracted/hd/a.lib}
+
+test paths-12.3 {the gate check fails on one library without a gate, with the library named} -body {
+    gates_of $made_up_libraries paths/a=lib/extracted/hd/a.lib paths/b=lib/plain/hd/b.lib
+} -returnCodes error -result {paths.tcl: 1 merged library has no timed paths: lib/extracted/hd/c.lib}
+
+test paths-12.4 {the gate check passes when every library has its gate} {
+    gates_of $made_up_libraries paths/a=lib/extracted/hd/a.lib paths/b=lib/plain/hd/b.lib paths/c=lib/extracted/hd/c.lib
+} {paths: every one of the 3 merged libraries has a timed-path gate}
+
+test paths-12.5 {a garbled gate fails} -body {
+    gates_of $made_up_libraries paths/a=lib/extracted/hd/a.lib paths/b:lib/plain/hd/b.lib paths/c=lib/extracted/hd/c.lib
+} -returnCodes error -result {paths.tcl: cannot read gate 'paths/b:lib/plain/hd/b.lib', which is not FOLDER=LIBRARY}
+
+test paths-12.6 {a gate of a library outside the list fails} -body {
+    gates_of $made_up_libraries paths/a=lib/extracted/hd/a.lib paths/b=lib/plain/hd/b.lib paths/c=lib/extracted/hd/c.lib paths/d=lib/extracted/hd/d.lib
+} -returnCodes error -result {paths.tcl: gate paths/d is of lib/extracted/hd/d.lib, which is not a merged library of the scope}
+
+test paths-12.7 {no library, a library listed twice and no argument fail} -body {
+    list [catch {gates_of {} paths/a=lib/extracted/hd/a.lib} message] $message \
+        [catch {gates_of {lib/plain/hd/b.lib lib/plain/hd/b.lib} paths/b=lib/plain/hd/b.lib} message] $message \
+        [catch {gates_of} message] $message
+} -result {1 {paths.tcl: no merged library to gate} 1 {paths.tcl: a library is listed twice in 'lib/plain/hd/b.lib lib/plain/hd/b.lib'} 1 {paths.tcl: usage: paths.tcl gates LIBRARIES FOLDER=LIBRARY...}}
+
 # THE SAMPLE DESIGN'S PATHS
 
 test paths-11.1 {instances on no path are named, in the netlist's order} {
@@ -526,6 +566,68 @@ test paths-11.5 {the sample deck includes the plain netlists and is titled by it
     list [lindex [split $text \n] 0] [expr {[llength [regexp -all -inline -line {^\.include \S+/netlists/} $text]] == [llength $plain]}] \
         [lmap cell {a21oi_1 inv_1 mux2i_1 nand2_1 xnor2_1} {expr {$cell in $plain}}]
 } {{* hd tt_025C_1v80 paths of the sample design, plain netlists} 1 {1 1 1 1 1}}
+
+# THE VARIANTS' DESIGN'S PATHS
+
+# The variants' design of the build's variants' library of extracted hd at
+# 25 C, mapped with the first release's library and exported without wires
+# from the libraries given
+proc drives_export {name libraries} {
+    set folder [makeDirectory $name]
+    set first [file join $::build lib extracted hd sutau_sky130_fd_sc_hd__tt_025C_1v80.lib]
+    set variants [file join $::build lib extracted hd sutau_drives_sky130_fd_sc_hd__tt_025C_1v80.lib]
+    set cells [lmap name [sutau::map::liberty_cells [sutau::util::read_file $variants] $variants] {sutau::kits::short_name $name}]
+    set design [file join $folder design drives]
+    file mkdir $design
+    sutau::util::write_atomic [file join $design drives.v] [sutau::design::drives $cells]
+    set netlist [file join $folder drives.v]
+    set ::env(TMPDIR) /tmp
+    exec yosys -q -l [file join $folder drives.log] -c [file join $::root scripts map.tcl] -- [list $variants $first] hd $design $netlist
+    set export [file join $folder export]
+    set ::env(SUTAU_ARGV) [list extracted hd tt_025C_1v80 $::build [lmap library $libraries {set $library}] $netlist \
+        [file join $::root designs drives drives.sdc] none $export 40]
+    set status [catch {exec sta -no_init -no_splash -exit [file join $::root scripts paths_export.tcl] > [file join $folder export.log] 2>@1}]
+    unset ::env(SUTAU_ARGV)
+    if {$status} {
+        error [sutau::util::read_file [file join $folder export.log]]
+    }
+    return [list $netlist $export $cells]
+}
+lassign [drives_export drives {variants first}] drives_netlist drives_folder drives_cells
+set drives_paths [sutau::paths::read_export $drives_folder]
+
+test paths-13.1 {the variants' design has paths through every one of its variants, and one through its whole first chain} {
+    set rows {}
+    set longest 0
+    foreach path $drives_paths {
+        lappend rows {*}[dict get $path stages]
+        set longest [expr {max($longest, [llength [dict get $path stages]])}]
+    }
+    set instances [lmap cell [sutau::map::cells [sutau::util::read_file $drives_netlist] drives.v] {lindex $cell 1}]
+    list [expr {[lsort $instances] eq [lsort $drives_cells]}] [sutau::paths::uncovered $instances $rows] \
+        [expr {$longest == [llength [lindex [sutau::design::chains $drives_cells] 0]]}]
+} {1 {} 1}
+
+test paths-13.2 {the variants' deck includes the extracted netlist of every variant and is titled by its design} {
+    set deck [file join [file dirname $drives_netlist] paths.sp]
+    exec [info nameofexecutable] [file join $::root scripts paths.tcl] deck extracted hd tt_025C_1v80 drives $build $drives_folder $deck
+    set text [sutau::util::read_file $deck]
+    set included [lmap {line name} [regexp -all -inline -line {^\.include \S+/netlists/extracted/hd/sky130_fd_sc_hd__(\w+)\.spice$} $text] {set name}]
+    list [lindex [split $text \n] 0] [lmap cell $drives_cells {expr {$cell in $included}}]
+} [list {* hd tt_025C_1v80 paths of the drives design, extracted netlists} [lrepeat [llength $drives_cells] 1]]
+
+test paths-13.3 {the variants' design cannot be exported from the first release's library alone} -body {
+    drives_export drives_first first
+} -returnCodes error -match glob -result {*sky130_fd_sc_hd__*_[24]*}
+
+test paths-13.4 {a netlist without a path from an input to an output fails the export} -body {
+    set folder [makeDirectory no_path]
+    set ::env(SUTAU_ARGV) [list extracted hd tt_025C_1v80 $::build [list [file join $::build lib extracted hd sutau_sky130_fd_sc_hd__tt_025C_1v80.lib]] \
+        [file join $::cases no_path.v] [file join $::cases pair.sdc] none [file join $folder export] 20]
+    exec sta -no_init -no_splash -exit [file join $::root scripts paths_export.tcl] 2>@1
+} -cleanup {
+    unset ::env(SUTAU_ARGV)
+} -returnCodes error -match glob -result {*paths_export.tcl: no path from an input port to an output port*}
 
 cleanupTests
 file delete -force $scratch
