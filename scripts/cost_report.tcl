@@ -13,6 +13,8 @@ set kinds {
     ring {title "Ring-oscillator decks" columns {kit corner}}
     paths {title "Path decks" columns {kit corner}}
     sample {title "Path decks of the sample design" columns {flavour kit corner}}
+    drives {title "Path decks of the variants' design" columns {flavour kit corner}}
+    boundary {title "Path decks of the boundary logic on other flavours" columns {flavour kit corner}}
     standby {title "Standby decks of the boundary logic" columns {kit corner}}
 }
 
@@ -31,8 +33,8 @@ proc deck_of {path} {
     if {[regexp {(?:^|/)paths/([^/]+)/([^/]+)/paths\.cost$} $path -> kit corner]} {
         return [list paths [list $kit $corner]]
     }
-    if {[regexp {(?:^|/)paths/([^/]+)/([^/]+)/([^/]+)/sample/paths\.cost$} $path -> flavour kit corner]} {
-        return [list sample [list $flavour $kit $corner]]
+    if {[regexp {(?:^|/)paths/([^/]+)/([^/]+)/([^/]+)/(sample|drives|boundary)/paths\.cost$} $path -> flavour kit corner design]} {
+        return [list $design [list $flavour $kit $corner]]
     }
     if {[regexp {(?:^|/)leakage/([^/]+)/([^/]+)/standby\.cost$} $path -> kit corner]} {
         return [list standby [list $kit $corner]]

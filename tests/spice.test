@@ -526,6 +526,26 @@ test spice-9.3.1 {leakage, sample path and standby decks have tables of their ow
         [llength [lsearch -all -glob $lines {| hdll | tt_060C_1v80 |*}]]
 } {{{## Leakage decks} {## Path decks of the sample design} {## Standby decks of the boundary logic} {## Totals}} 2 1}
 
+test spice-9.3.3 {path decks of the variants' design and of the boundary on the plain libraries have tables of their own} {
+    set folder [file join $scratch kinds4]
+    set files {}
+    foreach path {paths/extracted/hd/tt_025C_1v80/drives/paths.cost paths/plain/hdll/tt_025C_1v80/boundary/paths.cost} {
+        file mkdir [file dirname [file join $folder $path]]
+        file copy -force [file join $made_up inv_1.cost] [file join $folder $path]
+        lappend files [file join $folder $path]
+    }
+    set lines [cost_report [file join $scratch report kinds4.md] {*}[lreverse $files]]
+    list [lsearch -inline -all -glob $lines {## *}] [lsearch -inline -all -glob $lines {| extracted | hd *}] \
+        [lsearch -inline -all -glob $lines {| plain | hdll *}]
+} {{{## Path decks of the variants' design} {## Path decks of the boundary logic on other flavours} {## Totals}} {{| extracted | hd | tt_025C_1v80 | 4 | 12000 | 3000.0 | 3500 | 3 | 0.125 |}} {{| plain | hdll | tt_025C_1v80 | 4 | 12000 | 3000.0 | 3500 | 3 | 0.125 |}}}
+
+test spice-9.3.4 {a path cost file of a design that is not known fails the report} -body {
+    set path [file join $scratch kinds5 paths extracted hd tt_025C_1v80 adder paths.cost]
+    file mkdir [file dirname $path]
+    file copy -force [file join $made_up inv_1.cost] $path
+    cost_report [file join $scratch report kinds5.md] $path
+} -returnCodes error -match glob -result {*adder/paths.cost: not the cost file of a deck}
+
 test spice-9.3.2 {a cost file of no known deck fails the report} -body {
     set path [file join $scratch kinds3 leakage hd tt_025C_1v80 other.cost]
     file mkdir [file dirname $path]
