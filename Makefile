@@ -266,9 +266,12 @@ effort: $(BUILD)/effort/checked
 
 # Each merged library maps one design: the boundary logic where it holds
 # every cell that the boundary maps onto, otherwise the sample design, one
-# stage of each cell of the plain sample (design review V1). The lists are
-# the Makefile's own, never read from a library. The kit-neutral cells,
-# their functions and techmap and the ABC script of both designs lie in
+# stage of each cell of the plain sample (design review V1). A variants'
+# library maps the variants' design, one stage of each of its variants,
+# written from the Makefile's list, with the first release's library of its
+# flavour, kit and corner, since it holds no inverter or buffer. The lists
+# are the Makefile's own, never read from a library. The kit-neutral cells,
+# their functions and techmap and the ABC script of every design lie in
 # designs/boundary.
 BOUNDARY_CELLS := inv_1 inv_2 inv_4 inv_8 nand2_1 nor2_1 nand3_1 o22ai_1 a21oi_1 mux2i_1 xnor2_1
 library_cells = $(call cells_of,$(1),$(2))
@@ -279,64 +282,85 @@ FLOW_HOME ?= /opt/orfs/flow
 export FLOW_HOME
 
 # Design stems are FLAVOUR/KIT/CORNER/DESIGN, one for every merged library
-design_stems = $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),$(flavour)/$(kit)/$(corner)/$(call design_of,$(flavour),$(kit)))))
-library_of_stem = $(call library_of,$(call word_of,1,$(1)),$(call word_of,2,$(1)),$(call word_of,3,$(1)))
-design_folder = designs/$(call word_of,4,$(1))
-design_file = $(call design_folder,$(1))/$(call word_of,4,$(1)).$(2)
+design_stems = $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),$(flavour)/$(kit)/$(corner)/$(call design_of,$(flavour),$(kit))))) \
+  $(foreach triple,$(drives_triples),$(triple)/drives)
+drives_stem = $(filter drives,$(call word_of,4,$(1)))
+# The library a design stem is of, and every library it is mapped with
+library_of_stem = $(call $(if $(call drives_stem,$(1)),drives_library_of,library_of),$(call word_of,1,$(1)),$(call word_of,2,$(1)),$(call word_of,3,$(1)))
+stem_libraries = $(call library_of_stem,$(1))$(if $(call drives_stem,$(1)), $(call library_of,$(call word_of,1,$(1)),$(call word_of,2,$(1)),$(call word_of,3,$(1))))
+# The variants' design is written for its library under build/designs
+design_folder = $(if $(call drives_stem,$(1)),$(BUILD)/designs/$(1),designs/$(call word_of,4,$(1)))
+design_file = $(call design_folder,$(1))/$(call word_of,4,$(1)).v
+design_sdc = designs/$(call word_of,4,$(1))/$(call word_of,4,$(1)).sdc
+
+$(BUILD)/designs/%/drives/drives.v: $(BUILD)/lib/%/drives signoff/pending scripts/drives_design.tcl $(PACKAGE)
+	$(TCLSH) scripts/drives_design.tcl $@ $(call merged_drives,$(call word_of,1,$*),$(call word_of,2,$*),$(call word_of,3,$*))
 
 # ABC hangs when its temporary path is long
-$(BUILD)/map/%.v: $$(call library_of_stem,$$*) $$(call design_file,$$*,v) $(CELL_FILES) scripts/map.tcl
+$(BUILD)/map/%.v: $$(call stem_libraries,$$*) $$(call design_file,$$*) $(CELL_FILES) scripts/map.tcl
 	mkdir -p $(@D)
-	TMPDIR=/tmp yosys -q -l $(BUILD)/map/$*.log -c scripts/map.tcl -- $< $(call word_of,2,$*) $(call design_folder,$*) $@
+	TMPDIR=/tmp yosys -q -l $(BUILD)/map/$*.log -c scripts/map.tcl -- "$(call stem_libraries,$*)" $(call word_of,2,$*) $(call design_folder,$*) $@
 
-$(BUILD)/map/cells.csv: $(libraries) $(foreach stem,$(design_stems),$(BUILD)/map/$(stem).v) scripts/map_check.tcl $(PACKAGE)
+$(BUILD)/map/cells.csv: $(libraries) $(drives_libraries) $(foreach stem,$(design_stems),$(BUILD)/map/$(stem).v) scripts/map_check.tcl $(PACKAGE)
 	$(TCLSH) scripts/map_check.tcl $(BUILD) $@ $(design_stems)
 
-# Every mapped netlist, with the cell functions of its library, must be
+# Every mapped netlist, with the cell functions of its libraries, must be
 # equivalent to the design with the kit-neutral cells' own functions
-$(BUILD)/map/%.proof: $(BUILD)/map/%.v $$(call library_of_stem,$$*) $$(call design_file,$$*,v) designs/boundary/models.v scripts/equiv.tcl
-	TMPDIR=/tmp yosys -q -l $(@D)/equiv.log -c scripts/equiv.tcl -- $(call library_of_stem,$*) $(call design_folder,$*) $< > /dev/null || { grep -E 'ERROR|FAIL' $(@D)/equiv.log; exit 1; }
-	grep -q 'SAT proof finished - no model found: SUCCESS!' $(@D)/equiv.log
+$(BUILD)/map/%.proof: $(BUILD)/map/%.v $$(call stem_libraries,$$*) $$(call design_file,$$*) designs/boundary/models.v scripts/equiv.tcl
+	TMPDIR=/tmp yosys -q -l $(BUILD)/map/$*.equiv.log -c scripts/equiv.tcl -- "$(call stem_libraries,$*)" $(call design_folder,$*) $< > /dev/null || { grep -E 'ERROR|FAIL' $(BUILD)/map/$*.equiv.log; exit 1; }
+	grep -q 'SAT proof finished - no model found: SUCCESS!' $(BUILD)/map/$*.equiv.log
 	echo proved > $@
 
 map: $(BUILD)/map/cells.csv $(foreach stem,$(design_stems),$(BUILD)/map/$(stem).proof)
 
-$(BUILD)/place/%.spef $(BUILD)/place/%.def: $(BUILD)/map/%.v $$(call library_of_stem,$$*) scripts/place.tcl $(PACKAGE)
+# sta and openroad take their arguments as one Tcl list, in which a stem's
+# libraries are one element
+$(BUILD)/place/%.spef $(BUILD)/place/%.def: $(BUILD)/map/%.v $$(call stem_libraries,$$*) scripts/place.tcl $(PACKAGE)
 	mkdir -p $(@D)
-	SUTAU_ARGV="$(call library_of_stem,$*) $(call word_of,2,$*) $< $(BUILD)/place/$*" \
-	  openroad -exit -no_init -no_splash scripts/place.tcl > $(@D)/place.log 2>&1 || { tail -n 20 $(@D)/place.log; exit 1; }
+	SUTAU_ARGV="{$(call stem_libraries,$*)} $(call word_of,2,$*) $< $(BUILD)/place/$*" \
+	  openroad -exit -no_init -no_splash scripts/place.tcl > $(BUILD)/place/$*.place.log 2>&1 || { tail -n 20 $(BUILD)/place/$*.place.log; exit 1; }
 
-$(BUILD)/place/%.sdf: $(BUILD)/place/%.spef $(BUILD)/map/%.v $$(call library_of_stem,$$*) $$(call design_file,$$*,sdc) scripts/views.tcl $(PACKAGE)
-	SUTAU_ARGV="write $(call library_of_stem,$*) $(BUILD)/map/$*.v $(call design_file,$*,sdc) $< $@" \
-	  sta -no_init -no_splash -exit scripts/views.tcl > $(@D)/sdf.log 2>&1 || { cat $(@D)/sdf.log; exit 1; }
+$(BUILD)/place/%.sdf: $(BUILD)/place/%.spef $(BUILD)/map/%.v $$(call stem_libraries,$$*) $$(call design_sdc,$$*) scripts/views.tcl $(PACKAGE)
+	SUTAU_ARGV="write {$(call stem_libraries,$*)} $(BUILD)/map/$*.v $(call design_sdc,$*) $< $@" \
+	  sta -no_init -no_splash -exit scripts/views.tcl > $(BUILD)/place/$*.sdf.log 2>&1 || { cat $(BUILD)/place/$*.sdf.log; exit 1; }
 
 $(BUILD)/place/%.read: $(BUILD)/place/%.sdf $(BUILD)/place/%.spef scripts/read_check.tcl scripts/views.tcl $(PACKAGE)
-	$(TCLSH) scripts/read_check.tcl $(call library_of_stem,$*) $(BUILD)/map/$*.v $(call design_file,$*,sdc) $(BUILD)/place/$*.spef $< $@
+	$(TCLSH) scripts/read_check.tcl "$(call stem_libraries,$*)" $(BUILD)/map/$*.v $(call design_sdc,$*) $(BUILD)/place/$*.spef $< $@
 
 place: $(foreach stem,$(design_stems),$(BUILD)/place/$(stem).read)
 
-.SECONDARY: $(foreach stem,$(design_stems),$(BUILD)/map/$(stem).v $(foreach view,spef def sdf,$(BUILD)/place/$(stem).$(view)))
+.SECONDARY: $(foreach stem,$(design_stems),$(BUILD)/map/$(stem).v $(foreach view,spef def sdf,$(BUILD)/place/$(stem).$(view))) \
+  $(foreach stem,$(design_stems),$(if $(call drives_stem,$(stem)),$(call design_file,$(stem))))
 
 # PATH CORRELATION
 
 # Each timed-path gate is a folder with its design stem: the boundary logic
 # on every extracted library that maps it, in build/paths/KIT/CORNER, and
-# the sample design on every library that maps it, in build/paths/STEM.
-# Path stems are the boundary's KIT/CORNER.
+# every other design on the library it is of, in build/paths/STEM. Path
+# stems are the boundary's KIT/CORNER. Every merged library of the scope
+# must be the library of some gate.
 PATH_LIMIT := 20
+# The variants' design of the full scope has 25 input ports in hd and four
+# outputs, and a path is exported from every input and to every output
+DRIVES_PATH_LIMIT := 40
 path_stems = $(foreach kit,$(KITS),$(foreach corner,$(CORNERS_extracted),$(if $(filter boundary,$(call design_of,extracted,$(kit))),$(kit)/$(corner))))
-sample_stems = $(foreach stem,$(design_stems),$(if $(filter sample,$(call word_of,4,$(stem))),$(stem)))
-path_gates = $(foreach stem,$(path_stems),$(BUILD)/paths/$(stem)=extracted/$(stem)/boundary) $(foreach stem,$(sample_stems),$(BUILD)/paths/$(stem)=$(stem))
+gated_stems = $(filter-out $(foreach stem,$(path_stems),extracted/$(stem)/boundary),$(design_stems))
+# The small designs hold no decode, and each of their cells must be a stage of some path
+covered_stems = $(foreach stem,$(gated_stems),$(if $(filter sample drives,$(call word_of,4,$(stem))),$(stem)))
+path_gates = $(foreach stem,$(path_stems),$(BUILD)/paths/$(stem)=extracted/$(stem)/boundary) $(foreach stem,$(gated_stems),$(BUILD)/paths/$(stem)=$(stem))
 gate_folder = $(word 1,$(subst =, ,$(1)))
 gate_stem = $(word 2,$(subst =, ,$(1)))
-path_cells = $(foreach cell,$(call merged_cells,$(call word_of,1,$(1)),$(call word_of,2,$(1)),$(call word_of,3,$(1))),$(BUILD)/meas/$(call word_of,1,$(1))/$(call word_of,2,$(1))/$(call word_of,3,$(1))/$(cell).meas)
+path_limit = $(if $(call drives_stem,$(1)),$(DRIVES_PATH_LIMIT),$(PATH_LIMIT))
+stem_cells = $(call merged_cells,$(call word_of,1,$(1)),$(call word_of,2,$(1)),$(call word_of,3,$(1))) \
+  $(if $(call drives_stem,$(1)),$(call merged_drives,$(call word_of,1,$(1)),$(call word_of,2,$(1)),$(call word_of,3,$(1))))
+path_cells = $(foreach cell,$(call stem_cells,$(1)),$(BUILD)/meas/$(call word_of,1,$(1))/$(call word_of,2,$(1))/$(call word_of,3,$(1))/$(cell).meas)
 
 define path_gate
-$(1)/export/paths.txt: $(call library_of_stem,$(2)) $(BUILD)/map/$(2).v $(BUILD)/place/$(2).spef $(call design_file,$(2),sdc) $(call path_cells,$(2)) \
+$(1)/export/paths.txt: $(call stem_libraries,$(2)) $(BUILD)/map/$(2).v $(BUILD)/place/$(2).spef $(call design_sdc,$(2)) $(call path_cells,$(2)) \
 		$(BUILD)/headers/$(call word_of,2,$(2)).tcl templates/grids.tcl scripts/paths_export.tcl $(PACKAGE)
 	rm -rf $$(@D)
 	mkdir -p $$(@D)
-	SUTAU_ARGV="$(wordlist 1,3,$(subst /, ,$(2))) $(BUILD) $(BUILD)/map/$(2).v $(call design_file,$(2),sdc) $(BUILD)/place/$(2).spef $$(@D) $(PATH_LIMIT)" \
+	SUTAU_ARGV="$(wordlist 1,3,$(subst /, ,$(2))) $(BUILD) {$(call stem_libraries,$(2))} $(BUILD)/map/$(2).v $(call design_sdc,$(2)) $(BUILD)/place/$(2).spef $$(@D) $(call path_limit,$(2))" \
 	  sta -no_init -no_splash -exit scripts/paths_export.tcl > $(1)/export.log 2>&1 || { tail -n 20 $(1)/export.log; exit 1; }
 
 $(1)/paths.sp $(1)/paths.plan &: $(1)/export/paths.txt templates/waveforms.tcl scripts/paths.tcl $(PACKAGE)
@@ -350,14 +374,23 @@ $(1)/paths.csv $(1)/stages.csv &: $(1)/paths.meas $(1)/paths.plan scripts/paths.
 endef
 $(foreach gate,$(path_gates),$(eval $(call path_gate,$(call gate_folder,$(gate)),$(call gate_stem,$(gate)))))
 
-# A sample design's paths must also run through every one of its cells
+# Every merged library must have a gate, named by the library each gate is of
 $(BUILD)/paths/checked: $(foreach gate,$(path_gates),$(call gate_folder,$(gate))/paths.csv $(call gate_folder,$(gate))/stages.csv) \
-		$(foreach stem,$(sample_stems),$(BUILD)/map/$(stem).v) scripts/paths.tcl $(PACKAGE)
+		$(foreach stem,$(covered_stems),$(BUILD)/map/$(stem).v) $(foreach file,$(cells_files),$(file) $(dir $(file))drives) scripts/paths.tcl $(PACKAGE)
+	$(TCLSH) scripts/paths.tcl gates "$(strip $(libraries) $(drives_libraries))" $(foreach gate,$(path_gates),$(call gate_folder,$(gate))=$(call library_of_stem,$(call gate_stem,$(gate))))
 	$(TCLSH) scripts/paths.tcl check $(foreach gate,$(path_gates),$(call gate_folder,$(gate)))
-	$(foreach stem,$(sample_stems),$(TCLSH) scripts/paths.tcl cover $(BUILD)/map/$(stem).v $(BUILD)/paths/$(stem);)
+	$(foreach stem,$(covered_stems),$(TCLSH) scripts/paths.tcl cover $(BUILD)/map/$(stem).v $(BUILD)/paths/$(stem);)
 	touch $@
 
 paths: $(BUILD)/paths/checked
+
+# The merged libraries, timed-path gates and variants' designs of the scope,
+# a line each, for the tests
+.PHONY: scopegates
+scopegates:
+	@$(foreach library,$(libraries) $(drives_libraries),echo "library $(library)";)
+	@$(foreach gate,$(path_gates),echo "gate $(call gate_folder,$(gate))=$(call library_of_stem,$(call gate_stem,$(gate)))";)
+	@$(foreach stem,$(design_stems),$(if $(call drives_stem,$(stem)),echo "drives $(stem) $(strip $(call merged_drives,$(call word_of,1,$(stem)),$(call word_of,2,$(stem)),$(call word_of,3,$(stem))))";))
 
 .SECONDARY: $(foreach gate,$(path_gates),$(call gate_folder,$(gate))/export/paths.txt $(foreach file,paths.sp paths.plan paths.meas,$(call gate_folder,$(gate))/$(file)))
 

@@ -46,6 +46,10 @@ namespace eval sutau::manifest {
     lappend writers designs/boundary/techmap.v
     lappend writers designs/boundary/decode.abc
     lappend writers designs/boundary/boundary.sdc ;# input slews and output loads
+    lappend writers scripts/drives_design.tcl   ;# the variants' design from the scope's list
+    lappend writers sutau/design.tcl
+    lappend writers sutau/drives.tcl            ;# variant names for the design
+    lappend writers designs/drives/drives.sdc
 }
 
 # NAMES

@@ -110,5 +110,45 @@ test scopes-2.2 {a scope of another name fails} -body {
     scope_cells nightly
 } -returnCodes error -match glob -result {*SCOPE is ci or full, not 'nightly'*}
 
+# The libraries, gates and variants' designs that make has in SCOPE, as a
+# dict of lists, with the test's build folder left out of every path
+proc scope_gates {scope} {
+    set build [file join $::scratch $scope]
+    set text [exec make -s --no-print-directory -C $::root BUILD=$build SCOPE=$scope scopegates 2>@1]
+    set result [dict create library {} gate {} drives {}]
+    foreach line [split [string trim [string map [list $build/ {}] $text]] \n] {
+        if {[regexp {^(library|gate) (\S+)$} $line -> kind value]} {
+            dict lappend result $kind $value
+        } elseif {[regexp {^drives (\S+) (.*)$} $line -> stem cells]} {
+            dict lappend result drives [list $stem $cells]
+        } else {
+            error "cannot read '$line'"
+        }
+    }
+    return $result
+}
+
+foreach scope {ci full} {
+    test scopes-3.1-$scope "every merged library of the $scope scope has a timed-path gate" -body {
+        set gates [scope_gates $scope]
+        list [llength [dict get $gates library]] [sutau::paths::ungated [dict get $gates library] [dict get $gates gate]]
+    } -result [list [expr {$scope eq "ci" ? 7 : 8}] {}]
+}
+
+test scopes-3.2 {the CI scope's variants' design holds the three variants and has a gate of its own} -body {
+    set gates [scope_gates ci]
+    list [dict get $gates drives] [lsearch -inline -all [dict get $gates gate] paths/extracted/hd/*/drives=*]
+} -result {{{extracted/hd/tt_025C_1v80/drives {nand2_2 a21oi_4 mux2i_2}}} paths/extracted/hd/tt_025C_1v80/drives=lib/extracted/hd/sutau_drives_sky130_fd_sc_hd__tt_025C_1v80.lib}
+
+test scopes-3.3 {the full scope's variants' designs hold the variants that the scope builds, and its plain libraries time the boundary logic} -body {
+    set gates [scope_gates full]
+    set designs [lmap entry [dict get $gates drives] {
+        lassign $entry stem cells
+        lassign [split $stem /] flavour kit corner
+        expr {$cells eq [lindex [scope_drives full $flavour $kit] 1] ? "$stem equal" : "$stem holds $cells"}
+    }]
+    list $designs [lsearch -inline -all [dict get $gates gate] paths/plain/*]
+} -result {{{extracted/hd/tt_025C_1v80/drives equal} {extracted/hdll/tt_025C_1v80/drives equal}} {paths/plain/hd/tt_025C_1v80/boundary=lib/plain/hd/sutau_plain_sky130_fd_sc_hd__tt_025C_1v80.lib paths/plain/hdll/tt_025C_1v80/boundary=lib/plain/hdll/sutau_plain_sky130_fd_sc_hdll__tt_025C_1v80.lib}}
+
 file delete -force $scratch
 cleanupTests
