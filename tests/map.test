@@ -591,13 +591,13 @@ proc default_driver {pending libraries} {
     exec [info nameofexecutable] [file join $::root scripts default_mapping.tcl] $::unit alu4 $::unit_sdc $list [file join $folder map default] {*}$paths
 }
 
-test map-11.1 {the driver prints a listed library that fails as a miss and passes} -body {
+test map-10.6 {the driver prints a listed library that fails as a miss and passes} -body {
     default_driver "sutau:map:default:hd/tt_025C_1v80 no buffer\n" \
         [list {extracted hd tt_025C_1v80} [without_buffers [sutau::util::read_file $sample]]]
 } -match glob -result {default mapping hd/tt_025C_1v80: fail, *
 listed miss hd/tt_025C_1v80: sutau_sky130_fd_sc_hd__tt_025C_1v80.lib: yosys: ERROR: ABC failed with status B}
 
-test map-11.2 {the driver fails on an unlisted library that fails, named, and writes every result} -body {
+test map-10.7 {the driver fails on an unlisted library that fails, named, and writes every result} -body {
     set status [catch {default_driver "" [list {extracted hd tt_025C_1v80} [without_buffers [sutau::util::read_file $sample]] \
         {plain hd tt_025C_1v80} [sutau::util::read_file $sample]]} output]
     list $status [string match {*default mapping: hd/tt_025C_1v80: sutau_sky130_fd_sc_hd__tt_025C_1v80.lib: yosys: ERROR: ABC failed with status B, and signoff/pending has no row sutau:map:default:hd/tt_025C_1v80} $output] \
