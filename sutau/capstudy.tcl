@@ -50,16 +50,18 @@ proc sutau::capstudy::liberty_pins {text source cells} {
 
 # PIN ROWS
 
-# The figures of a capacitance CSV (sutau::liberty::capacitance_csv) as
-# pin to name to value in pF. With KIT and CELL, a row of another kit or
-# cell fails.
-proc sutau::capstudy::read_capacitance_csv {path {kit ""} {cell ""}} {
+# Rows of a capacitance CSV (sutau::liberty::capacitance_csv), each as
+# {pin state figures} with figures name to value in pF. With KIT and CELL,
+# a row of another kit or cell fails. Every pin has one max row, the
+# figures Liberty gets, and a row of each side state.
+proc sutau::capstudy::capacitance_rows {path {kit ""} {cell ""}} {
     set lines [split [string trim [sutau::util::read_file $path]] \n]
     set columns [split [lindex $lines 0] ,]
-    if {[lrange $columns 0 2] ne {kit cell pin} || [llength $columns] < 4} {
-        error "$path: the header is not kit,cell,pin and figures"
+    if {[lrange $columns 0 3] ne {kit cell pin state} || [llength $columns] < 5} {
+        error "$path: the header is not kit,cell,pin,state and figures"
     }
-    set result {}
+    set rows {}
+    set seen {}
     foreach line [lrange $lines 1 end] {
         set fields [split $line ,]
         if {[llength $fields] != [llength $columns]} {
@@ -68,18 +70,60 @@ proc sutau::capstudy::read_capacitance_csv {path {kit ""} {cell ""}} {
         if {$kit ne "" && [lrange $fields 0 1] ne [list $kit $cell]} {
             error "$path: a row of [join [lrange $fields 0 1]], not $kit $cell"
         }
-        if {[dict exists $result [lindex $fields 2]]} {
-            error "$path: two rows of pin [lindex $fields 2]"
-        }
-        foreach column [lrange $columns 3 end] field [lrange $fields 3 end] {
-            if {![string match *_pf $column] || ![string is double -strict $field] || $field <= 0} {
-                error "$path: cannot read $column '$field' of pin [lindex $fields 2]"
+        lassign $fields - - pin state
+        if {$state ne "max"} {
+            if {[catch {sutau::liberty::state_levels $state} message]} {
+                error "$path: $message of pin $pin"
             }
-            dict set result [lindex $fields 2] [string range $column 0 end-3] $field
+        }
+        if {[dict exists $seen $pin $state]} {
+            error "$path: two rows of pin $pin in state $state"
+        }
+        dict set seen $pin $state 1
+        set figures {}
+        foreach column [lrange $columns 4 end] field [lrange $fields 4 end] {
+            if {![string match *_pf $column] || ![string is double -strict $field] || $field <= 0} {
+                error "$path: cannot read $column '$field' of pin $pin"
+            }
+            dict set figures [string range $column 0 end-3] $field
+        }
+        lappend rows [list $pin $state $figures]
+    }
+    if {[llength $rows] == 0} {
+        error "$path holds no pin"
+    }
+    dict for {pin states} $seen {
+        if {![dict exists $states max]} {
+            error "$path: pin $pin has no max row"
+        }
+        if {[dict size $states] < 2} {
+            error "$path: pin $pin has no side-state row"
         }
     }
-    if {[dict size $result] == 0} {
-        error "$path holds no pin"
+    return $rows
+}
+
+# The max rows of a capacitance CSV as pin to name to value in pF
+proc sutau::capstudy::read_capacitance_csv {path {kit ""} {cell ""}} {
+    set result {}
+    foreach row [capacitance_rows $path $kit $cell] {
+        lassign $row pin state figures
+        if {$state eq "max"} {
+            dict set result $pin $figures
+        }
+    }
+    return $result
+}
+
+# The side-state rows of a capacitance CSV as pin to a list of {levels
+# figures}, in the file's order
+proc sutau::capstudy::read_state_capacitances {path {kit ""} {cell ""}} {
+    set result {}
+    foreach row [capacitance_rows $path $kit $cell] {
+        lassign $row pin state figures
+        if {$state ne "max"} {
+            dict lappend result $pin [list [sutau::liberty::state_levels $state] $figures]
+        }
     }
     return $result
 }

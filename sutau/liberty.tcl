@@ -137,7 +137,8 @@ proc sutau::liberty::pruned_values {cell grid probe_path arc_path} {
 # over the whole swing. driven_rise and driven_fall are the inv_1's charge
 # over the whole swing, and ramp_window_rise and ramp_window_fall the ramp's
 # over the thresholds. rise and fall are the values of DEFINITION, which
-# Liberty gets.
+# Liberty gets. Each pin also holds states, every side state's levels and
+# figures.
 proc sutau::liberty::capacitances {cell values vdd header source {definition ""}} {
     variable second_method_limit
     variable replacement_limit
@@ -195,6 +196,8 @@ proc sutau::liberty::capacitances {cell values vdd header source {definition ""}
                 dict set found $pin $name $value
             }
         }
+        set states [expr {[dict exists $found $pin states] ? [dict get $found $pin states] : {}}]
+        dict set found $pin states [linsert $states end [list [lindex $run 2] $figures]]
         incr index
     }
     return $found
@@ -213,15 +216,44 @@ proc sutau::liberty::window_swing {values name edge vdd header source} {
     return [expr {($upper - $lower) / 100.0 * $vdd}]
 }
 
+# Side state of a capacitance CSV row: the condition of its levels, "none"
+# for a pin without side inputs, and "max" for the row of the larger figures
+# over states, which Liberty gets
+proc sutau::liberty::state_name {levels} {
+    return [expr {[dict size $levels] ? [sutau::cells::condition $levels] : "none"}]
+}
+
+# The levels of a state name, as state_name writes it
+proc sutau::liberty::state_levels {name} {
+    if {$name eq "none"} {
+        return {}
+    }
+    set levels {}
+    foreach term [split $name &] {
+        if {![regexp {^(!?)([A-Za-z_][A-Za-z0-9_]*)$} $term -> negated pin] || [dict exists $levels $pin]} {
+            error "cannot read side state '$name'"
+        }
+        dict set levels $pin [expr {$negated eq "" ? 1 : 0}]
+    }
+    return $levels
+}
+
 proc sutau::liberty::capacitance_csv {kit cell capacitances} {
     set names {rise fall delay_rise delay_fall window_rise window_fall full_rise full_fall driven_rise driven_fall ramp_window_rise ramp_window_fall}
-    set lines [list [join [concat kit cell pin [lmap name $names {string cat $name _pf}]] ,]]
+    set lines [list [join [concat kit cell pin state [lmap name $names {string cat $name _pf}]] ,]]
     dict for {pin figures} $capacitances {
-        set row [list $kit $cell $pin]
-        foreach name $names {
-            lappend row [number [dict get $figures $name]]
+        set rows [list max $figures]
+        foreach state [dict get $figures states] {
+            lassign $state levels state_figures
+            lappend rows [state_name $levels] $state_figures
         }
-        lappend lines [join $row ,]
+        foreach {state row_figures} $rows {
+            set row [list $kit $cell $pin $state]
+            foreach name $names {
+                lappend row [number [dict get $row_figures $name]]
+            }
+            lappend lines [join $row ,]
+        }
     }
     return [join $lines \n]\n
 }

@@ -3,6 +3,8 @@ namespace import ::tcltest::*
 package require sutau
 
 set cases [file join [file dirname [file normalize [info script]]] cases capstudy]
+set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] sutau.capstudy.[pid]]
+configure -tmpdir $scratch
 
 # KIT VALUES
 
@@ -34,6 +36,21 @@ test capstudy-2.2 {a missing figure fails} -body {
 test capstudy-2.3 {a missing file fails} -body {
     sutau::capstudy::read_capacitance_csv [file join $cases nothing.capacitance.csv]
 } -returnCodes error -match glob -result {*nothing.capacitance.csv*}
+
+test capstudy-2.4 {a garbled side state fails, with the pin named} -body {
+    set text [string map {,none, ,A&&B,} [sutau::util::read_file [file join $cases inv_1.capacitance.csv]]]
+    sutau::capstudy::read_capacitance_csv [makeFile $text state.capacitance.csv]
+} -returnCodes error -match glob -result {*state.capacitance.csv: cannot read side state 'A&&B' of pin A}
+
+test capstudy-2.5 {a pin without its max row fails} -body {
+    set lines [split [string trim [sutau::util::read_file [file join $cases inv_1.capacitance.csv]]] \n]
+    sutau::capstudy::read_capacitance_csv [makeFile [join [lreplace $lines 1 1] \n] nomax.capacitance.csv]
+} -returnCodes error -match glob -result {*nomax.capacitance.csv: pin A has no max row}
+
+test capstudy-2.6 {a file without the state column fails} -body {
+    set text [string map {,state, , ,max, , ,none, ,} [sutau::util::read_file [file join $cases inv_1.capacitance.csv]]]
+    sutau::capstudy::read_capacitance_csv [makeFile $text old.capacitance.csv]
+} -returnCodes error -match glob -result {*old.capacitance.csv: the header is not kit,cell,pin,state and figures}
 
 # By hand: the fall row of inv_1 A, kit 2.2 fF; delay 2.0 fF is 0.9091 of the
 # kit's and 0.7407 of the full swing's 2.7 fF; window 2.3 fF is 1.0455 and
@@ -132,3 +149,4 @@ test capstudy-4.10 {no figures for today's definition fails} -body {
 } -returnCodes error -result {no figures for today's definition, delay}
 
 cleanupTests
+file delete -force $scratch

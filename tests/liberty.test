@@ -315,6 +315,32 @@ test liberty-3.12 {a bad charge in one B1 state fails even when another is large
     sutau::liberty::capacitances a21oi_1 [a21oi_charges $larger {qr_4 1.8e-15}] $vdd $headers(hd) case
 } -returnCodes error -result {case: full_rise capacitance of -0.001 pF is not positive, B1 in charge run 4}
 
+# B1 rises with 1.9 fF at A1A2 = 00 and 10 and with 2.8 fF at 01 (run 3)
+test liberty-3.13 {the capacitance file holds the max row and a row of every side state, named} -body {
+    set csv [sutau::liberty::capacitance_csv hd a21oi_1 [sutau::liberty::capacitances a21oi_1 [a21oi_charges $larger {}] $vdd $headers(hd) case]]
+    lmap line [lrange [split [string trim $csv] \n] 1 end] {lrange [split $line ,] 2 4}
+} -result {{A1 max 0.0019} {A1 A2&!B1 0.0019} {A2 max 0.0019} {A2 A1&!B1 0.0019} {B1 max 0.0028} {B1 !A1&!A2 0.0019} {B1 !A1&A2 0.0028} {B1 A1&!A2 0.0019}}
+
+test liberty-3.14 {the side states read back from the file as levels, in its order} -body {
+    set csv [sutau::liberty::capacitance_csv hd a21oi_1 [sutau::liberty::capacitances a21oi_1 [a21oi_charges $larger {}] $vdd $headers(hd) case]]
+    set states [sutau::capstudy::read_state_capacitances [makeFile $csv a21oi_1.capacitance.csv] hd a21oi_1]
+    lmap state [dict get $states B1] {list [lindex $state 0] [dict get [lindex $state 1] rise]}
+} -result {{{A1 0 A2 0} 0.0019} {{A1 0 A2 1} 0.0028} {{A1 1 A2 0} 0.0019}}
+
+test liberty-3.15 {a pin without side inputs is in state none} -body {
+    lmap line [lrange [split [string trim [sutau::liberty::capacitance_csv hd inv_1 $inv_charges]] \n] 1 end] {lindex [split $line ,] 3}
+} -setup {
+    set inv_charges [sutau::liberty::capacitances inv_1 [charge_run 0] $vdd $headers(hd) case]
+} -result {max none}
+
+test liberty-3.16 {a garbled side state fails} -body {
+    sutau::liberty::state_levels A1&&A2
+} -returnCodes error -result {cannot read side state 'A1&&A2'}
+
+test liberty-3.17 {a pin named twice in a side state fails} -body {
+    sutau::liberty::state_levels A1&!A1
+} -returnCodes error -result {cannot read side state 'A1&!A1'}
+
 # NAMES
 
 test liberty-4.1 {plain hd at 25 C} {
