@@ -322,7 +322,8 @@ place: $(foreach stem,$(design_stems),$(BUILD)/place/$(stem).read)
 # Each timed-path gate is a folder with its design stem: the boundary logic
 # on every extracted library that maps it, in build/paths/KIT/CORNER, and
 # the sample design on every library that maps it, in build/paths/STEM.
-# Path stems are the boundary's KIT/CORNER.
+# Path stems are the boundary's KIT/CORNER. A design's DESIGN.paths lists
+# the paths it exports beside its worst ones.
 PATH_LIMIT := 20
 path_stems = $(foreach kit,$(KITS),$(foreach corner,$(CORNERS_extracted),$(if $(filter boundary,$(call design_of,extracted,$(kit))),$(kit)/$(corner))))
 sample_stems = $(foreach stem,$(design_stems),$(if $(filter sample,$(call word_of,4,$(stem))),$(stem)))
@@ -333,10 +334,10 @@ path_cells = $(foreach cell,$(call merged_cells,$(call word_of,1,$(1)),$(call wo
 
 define path_gate
 $(1)/export/paths.txt: $(call library_of_stem,$(2)) $(BUILD)/map/$(2).v $(BUILD)/place/$(2).spef $(call design_file,$(2),sdc) $(call path_cells,$(2)) \
-		$(BUILD)/headers/$(call word_of,2,$(2)).tcl templates/grids.tcl scripts/paths_export.tcl $(PACKAGE)
+		$(wildcard $(call design_file,$(2),paths)) $(BUILD)/headers/$(call word_of,2,$(2)).tcl templates/grids.tcl scripts/paths_export.tcl $(PACKAGE)
 	rm -rf $$(@D)
 	mkdir -p $$(@D)
-	SUTAU_ARGV="$(wordlist 1,3,$(subst /, ,$(2))) $(BUILD) $(BUILD)/map/$(2).v $(call design_file,$(2),sdc) $(BUILD)/place/$(2).spef $$(@D) $(PATH_LIMIT)" \
+	SUTAU_ARGV="$(wordlist 1,3,$(subst /, ,$(2))) $(BUILD) $(BUILD)/map/$(2).v $(call design_file,$(2),sdc) $(BUILD)/place/$(2).spef $$(@D) $(PATH_LIMIT) $(or $(wildcard $(call design_file,$(2),paths)),none)" \
 	  sta -no_init -no_splash -exit scripts/paths_export.tcl > $(1)/export.log 2>&1 || { tail -n 20 $(1)/export.log; exit 1; }
 
 $(1)/paths.sp $(1)/paths.plan &: $(1)/export/paths.txt templates/waveforms.tcl scripts/paths.tcl $(PACKAGE)

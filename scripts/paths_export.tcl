@@ -2,8 +2,9 @@ lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require sutau
 
 # Run by sta. Exports the worst path to every output port and from every
-# input port into FOLDER, with an index paths.txt and the SDC load of every
-# output port in ports.txt. For each path: its timing report, the side state
+# input port into FOLDER, and the paths of the design's FIXED list (none
+# for no list), with an index paths.txt and the SDC load of every output
+# port in ports.txt. For each path: its timing report, the side state
 # of every cell (the slowest by the cell's own tables at the stage's slew and
 # load), the deck of write_path_spice, the report_dcalc of every cell arc on
 # it at the path's own slews, and its timing report at those slews.
@@ -28,9 +29,27 @@ proc edge_arguments {points} {
     return $arguments
 }
 
+# The one pin of a kit cell CELL that port START enters. OpenSTA finds no
+# net of a port object, so the port's net is taken by the port's name,
+# which is how the mapped netlists name it.
+proc entered_pin {start cell} {
+    set found {}
+    foreach pin [get_pins -of_objects [get_nets $start]] {
+        set instance [get_cells -of_objects $pin]
+        if {[get_property $pin direction] eq "input"
+                && [sutau::kits::short_name [get_property $instance ref_name]] eq $cell} {
+            lappend found [get_full_name $pin]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "fixed path: $start enters [llength $found] pins of $cell ([join $found {, }]), not one"
+    }
+    return [lindex $found 0]
+}
+
 sutau::util::tool_arguments [info script]
 sutau::util::main {
-    sutau::util::arguments {flavour kit corner build netlist sdc spef folder limit}
+    sutau::util::arguments {flavour kit corner build netlist sdc spef folder limit fixed}
     set liberty [file join $build lib $flavour $kit [sutau::liberty::library_name $flavour $kit $corner].lib]
     set header [sutau::header::load [file join $build headers $kit.tcl]]
     read_liberty $liberty
@@ -59,6 +78,21 @@ sutau::util::main {
     }
     if {[dict size $chosen] > $limit} {
         error "[dict size $chosen] distinct paths, more than $limit"
+    }
+
+    # FIXED PATHS
+    # A fixed path that is also a worst one is exported once, as fixed
+    if {$fixed ne "none"} {
+        foreach case [sutau::paths::read_fixed $fixed] {
+            lassign $case start cell end
+            set through [entered_pin $start $cell]
+            set ends [find_timing_paths -from [get_ports $start] -through [get_pins $through] -to [get_ports $end] \
+                -path_delay max -group_path_count 1 -endpoint_path_count 1]
+            if {[llength $ends] != 1} {
+                error "fixed path: [llength $ends] paths from $start through $through to $end, not one"
+            }
+            dict set chosen [pin_names [lindex $ends 0]] [list fixed $through]
+        }
     }
 
     # STUB SUBCIRCUITS

@@ -389,6 +389,27 @@ proc sutau::paths::deck_text {kit corner what header netlists paths} {
 
 # PLAN
 
+# Fixed paths of a design, run beside the worst ones: each line a start
+# port, the cell that the port enters and an end port, as {start cell end}.
+# Lines starting with # are comments.
+proc sutau::paths::read_fixed {path} {
+    set cases {}
+    foreach line [split [sutau::util::read_file $path] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[catch {llength $line} count] || $count != 3} {
+            error "$path: cannot read '$line'"
+        }
+        lappend cases $line
+    }
+    if {[llength $cases] == 0} {
+        error "$path holds no path"
+    }
+    return $cases
+}
+
 proc sutau::paths::read_lines {path fields} {
     set rows {}
     foreach line [split [string trim [sutau::util::read_file $path]] \n] {

@@ -239,7 +239,7 @@ test paths-6.2 {a missing paths.csv fails} -body {
 proc pair_flow {} {
     set folder [makeDirectory pair]
     set export [file join $folder export]
-    set ::env(SUTAU_ARGV) [list extracted hd tt_025C_1v80 $::build [file join $::cases pair.v] [file join $::cases pair.sdc] none $export 20]
+    set ::env(SUTAU_ARGV) [list extracted hd tt_025C_1v80 $::build [file join $::cases pair.v] [file join $::cases pair.sdc] none $export 20 none]
     exec sta -no_init -no_splash -exit [file join $::root scripts paths_export.tcl] > [file join $folder export.log] 2>@1
     unset ::env(SUTAU_ARGV)
     set deck [file join $folder paths.sp]
@@ -481,7 +481,7 @@ proc sample_export {} {
     exec yosys -q -l [file join $folder sample.log] -c [file join $::root scripts map.tcl] -- \
         [makeFile $text cut.lib] hd [file join $::root designs sample] $netlist
     set export [file join $folder export]
-    set ::env(SUTAU_ARGV) [list plain hd tt_025C_1v80 $::build $netlist [file join $::root designs sample sample.sdc] none $export 20]
+    set ::env(SUTAU_ARGV) [list plain hd tt_025C_1v80 $::build $netlist [file join $::root designs sample sample.sdc] none $export 20 none]
     exec sta -no_init -no_splash -exit [file join $::root scripts paths_export.tcl] > [file join $folder export.log] 2>@1
     unset ::env(SUTAU_ARGV)
     return [list $netlist [sutau::paths::read_export $export]]
@@ -526,6 +526,64 @@ test paths-11.5 {the sample deck includes the plain netlists and is titled by it
     list [lindex [split $text \n] 0] [expr {[llength [regexp -all -inline -line {^\.include \S+/netlists/} $text]] == [llength $plain]}] \
         [lmap cell {a21oi_1 inv_1 mux2i_1 nand2_1 xnor2_1} {expr {$cell in $plain}}]
 } {{* hd tt_025C_1v80 paths of the sample design, plain netlists} 1 {1 1 1 1 1}}
+
+# FIXED PATHS
+
+test paths-13.1 {the boundary logic's fixed list holds mode[0] through the nand3_1 it enters to both pads} {
+    sutau::paths::read_fixed [file join $root designs boundary boundary.paths]
+} {{mode[0] nand3_1 pad_out[0]} {mode[0] nand3_1 pad_out[1]}}
+
+test paths-13.2 {a garbled fixed list fails} -body {
+    sutau::paths::read_fixed [makeFile "# start cell end\nmode\[0\] nand3_1\n" garbled.paths]
+} -returnCodes error -match glob -result {*garbled.paths: cannot read 'mode\[0\] nand3_1'}
+
+test paths-13.3 {a fixed list without a path fails} -body {
+    sutau::paths::read_fixed [makeFile "# start cell end\n" empty.paths]
+} -returnCodes error -match glob -result {*empty.paths holds no path}
+
+proc fixed_export {list} {
+    set folder [makeDirectory fixed]
+    set export [file join $folder export]
+    file delete -force $export
+    set ::env(SUTAU_ARGV) [list extracted hd tt_025C_1v80 $::build [file join $::cases pair.v] [file join $::cases pair.sdc] none $export 20 \
+        [makeFile $list fixed.paths]]
+    set status [catch {exec sta -no_init -no_splash -exit [file join $::root scripts paths_export.tcl] 2>@1} output]
+    unset ::env(SUTAU_ARGV)
+    if {$status} {
+        error $output
+    }
+    return [sutau::paths::read_lines [file join $export paths.txt] 5]
+}
+
+test paths-13.4 {a fixed path is exported beside the worst ones, marked with the pin it enters} {
+    lmap row [fixed_export "a2 a21oi_1 y\n"] {expr {[lindex $row 3] eq "fixed" ? [lrange $row 1 end] : [continue]}}
+} {{a2 y fixed gate/A2}}
+
+test paths-13.5 {a fixed path through a cell its port does not enter fails, with both named} -body {
+    fixed_export "p nand3_1 z\n"
+} -returnCodes error -match glob -result {*fixed path: p enters 0 pins of nand3_1 (), not one*}
+
+# Every built boundary path folder holds both fixed paths with their nand3_1 first
+test paths-13.6 {the path flow's paths of the boundary logic hold the fixed pair at every kit and corner built} {
+    set folders [glob -nocomplain -directory [file join $build paths] -type d {hd/*} {hdll/*}]
+    set found {}
+    foreach folder [lsort $folders] {
+        set rows [sutau::paths::read_csv [file join $folder paths.csv] [sutau::paths::path_columns]]
+        set stages [sutau::paths::read_csv [file join $folder stages.csv] [sutau::paths::stage_columns]]
+        set fixed {}
+        foreach row $rows {
+            if {[lindex [dict get $row why] 0] eq "fixed"} {
+                foreach stage $stages {
+                    if {[dict get $stage path] == [dict get $row path] && [dict get $stage stage] == 1} {
+                        lappend fixed "[dict get $row start] [dict get $row end] [dict get $stage cell]"
+                    }
+                }
+            }
+        }
+        lappend found [expr {[lsort $fixed] eq {{mode[0] pad_out[0] nand3_1} {mode[0] pad_out[1] nand3_1}}}]
+    }
+    list [expr {[llength $folders] > 0}] [lsort -unique $found]
+} {1 1}
 
 cleanupTests
 file delete -force $scratch
