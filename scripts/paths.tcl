@@ -9,9 +9,16 @@ proc write_deck {flavour kit corner design build export deck} {
     set paths [sutau::paths::read_export $export]
     set waveform [sutau::waveform::shape $kit]
     set netlists {}
+    set load_states {}
     foreach line [split [sutau::util::read_file [file join $export stubs.sp]] \n] {
         if {[regexp {^\.subckt\s+(\S+)} $line -> name]} {
-            lappend netlists [file normalize [sutau::liberty::netlist_path $build $flavour $kit [sutau::kits::short_name $name]]]
+            set cell [sutau::kits::short_name $name]
+            lappend netlists [file normalize [sutau::liberty::netlist_path $build $flavour $kit $cell]]
+            # A cell without its file fails the deck only where it loads a path net
+            set capacitance [file join $build lib $flavour $kit $corner $cell.capacitance.csv]
+            if {[file exists $capacitance]} {
+                dict set load_states $cell [sutau::capstudy::read_state_capacitances $capacitance $kit $cell]
+            }
         }
     }
 
@@ -19,9 +26,10 @@ proc write_deck {flavour kit corner design build export deck} {
     set repaired_paths {}
     foreach path $paths {
         set repaired [sutau::paths::repair [dict get $path index] [dict get $path parts] [dict get $path stages] \
-            $header $vdd $waveform [dict get $path input_slew] [dict get $path ports]]
+            $header $vdd $waveform [dict get $path input_slew] [dict get $path ports] $load_states]
         lappend repaired_paths [dict create index [dict get $path index] repaired $repaired stages [dict get $path stages]]
         lappend plan [dict merge [dict remove $path parts ports] [dict create overrides [dict get $repaired overrides] \
+            load_overrides [dict get $repaired load_overrides] load_levels [dict get $repaired load_levels] \
             loaded [dict get $repaired loaded]]]
     }
     # The boundary decks keep their title, and with it their cache keys

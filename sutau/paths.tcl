@@ -219,6 +219,63 @@ proc sutau::paths::side_sources {body instance} {
     return $sources
 }
 
+# LOAD PINS
+
+# Cells on a stage's output net that are not the stage's own cell, as
+# write_path_spice writes them into the stage subcircuit, each as
+# {instance cell pin tied}: the instance, its short cell name, the one pin
+# on the net and its side-input sources (side_sources)
+proc sutau::paths::load_pins {body instance} {
+    set net {}
+    foreach line $body {
+        if {[regexp {^[RrCc]} $line]} {
+            foreach node [lrange $line 1 2] {
+                dict set net $node 1
+            }
+        }
+    }
+    set loads {}
+    foreach line $body {
+        if {![regexp {^[Xx]} $line]} {
+            continue
+        }
+        set ports [lrange $line 1 end-1]
+        set owner [file dirname [lindex $ports 0]]
+        if {$owner eq $instance} {
+            continue
+        }
+        set cell [sutau::kits::short_name [lindex $line end]]
+        set pins [lmap port $ports {expr {[dict exists $net $port] ? [file tail $port] : [continue]}}]
+        if {[llength $pins] != 1} {
+            error "load $owner ($cell) has [llength $pins] pins on the net ([join $pins {, }]), not one"
+        }
+        lappend loads [list $owner $cell [lindex $pins 0] [side_sources $body $owner]]
+    }
+    return $loads
+}
+
+# Side levels of a load pin for an EDGE of its net: the side state whose
+# capacitance of that edge is the larger, which Liberty holds for the pin.
+# STATES maps cell to pin to a list of {levels figures}, as
+# sutau::capstudy::read_state_capacitances gives them.
+proc sutau::paths::load_state {states cell pin edge} {
+    if {![dict exists $states $cell $pin] || [llength [dict get $states $cell $pin]] == 0} {
+        error "load pin $pin of $cell has no side-state capacitance"
+    }
+    set largest -Inf
+    foreach state [dict get $states $cell $pin] {
+        lassign $state levels figures
+        if {![dict exists $figures $edge]} {
+            error "load pin $pin of $cell has a side state without $edge capacitance"
+        }
+        if {[dict get $figures $edge] > $largest} {
+            set largest [dict get $figures $edge]
+            set chosen $levels
+        }
+    }
+    return $chosen
+}
+
 # REPAIR
 
 # Nodes of a stage subcircuit body: every token of its R and C lines but
@@ -240,9 +297,12 @@ proc sutau::paths::body_nodes {body} {
 # inputs are set to the state chosen for its stage, the input edge is the
 # kit's driver waveform with the derate, and every output port on a net of
 # the path gets its SDC load
-# (PORTS maps each output port to it in pF). Returns the text, the number
-# of side inputs changed, and the nodes of every stage and of the whole path.
-proc sutau::paths::repair {index parts stages header vdd waveform input_slew ports} {
+# (PORTS maps each output port to it in pF). Every load pin on a stage's
+# output net takes the side state of its larger capacitance for the net's
+# edge (LOAD_STATES, as load_state reads it). Returns the text, the number
+# of side inputs changed on stages and on load pins, the load pins' states,
+# and the nodes of every stage and of the whole path.
+proc sutau::paths::repair {index parts stages header vdd waveform input_slew ports load_states} {
     set prefix p$index
     set nodes {}
     set node_of [dict create 0 0]
@@ -269,6 +329,8 @@ proc sutau::paths::repair {index parts stages header vdd waveform input_slew por
 
     # STAGE SUBCIRCUITS
     set overrides 0
+    set load_overrides 0
+    set load_levels {}
     set loaded {}
     set position 0
     foreach instance $instances {
@@ -294,6 +356,26 @@ proc sutau::paths::repair {index parts stages header vdd waveform input_slew por
                 }
                 lset body $line [lreplace [lindex $body $line] 3 3 [format %.3f $wanted]]
             }
+
+            # LOAD PINS
+            foreach load [load_pins $body [dict get $stage instance]] {
+                lassign $load owner cell pin tied
+                if {[catch {load_state $load_states $cell $pin [dict get $stage output_edge]} levels]} {
+                    error "path $index: $owner: $levels"
+                }
+                if {[lsort [dict keys $tied]] ne [lsort [dict keys $levels]]} {
+                    error "path $index: load $owner ties [lsort [dict keys $tied]], the states of its pin $pin set [lsort [dict keys $levels]]"
+                }
+                dict for {side level} $levels {
+                    lassign [dict get $tied $side] line value
+                    set wanted [expr {$level ? $vdd : 0.0}]
+                    if {abs($value - $wanted) > 1e-6} {
+                        incr load_overrides
+                    }
+                    lset body $line [lreplace [lindex $body $line] 3 3 [format %.3f $wanted]]
+                }
+                lappend load_levels $owner/$pin $levels
+            }
             lappend nodes [list [dict get $node_of [lindex $instance 0]] [dict get $node_of [lindex $instance 1]]]
         }
         foreach node [body_nodes $body] {
@@ -308,7 +390,8 @@ proc sutau::paths::repair {index parts stages header vdd waveform input_slew por
     if {[dict get $parts end] ni $loaded} {
         error "path $index: the end port [dict get $parts end] is on no net of the deck"
     }
-    return [dict create text [join $lines \n] overrides $overrides stages $nodes loaded $loaded edge $edge \
+    return [dict create text [join $lines \n] overrides $overrides load_overrides $load_overrides load_levels $load_levels \
+        stages $nodes loaded $loaded edge $edge \
         start [dict get $node_of [dict get $parts source_node]] end [dict get $node_of [lindex $instances end 2]]]
 }
 
@@ -521,7 +604,8 @@ proc sutau::paths::compare {kit corner plan values vdd} {
         set sta [expr {[dict get $path sta_delay] * 1e3}]
         lappend path_rows [dict create kit $kit corner $corner path $index start [dict get $path start] \
             end [dict get $path end] why [dict get $path why] stages [llength [dict get $path stages]] \
-            overrides [dict get $path overrides] load_pf [dict get $path load] sta_ps $sta ngspice_ps $ngspice \
+            overrides [dict get $path overrides] load_overrides [dict get $path load_overrides] \
+            load_pf [dict get $path load] sta_ps $sta ngspice_ps $ngspice \
             error_pct [expr {($sta - $ngspice) / $ngspice * 100.0}]]
         set number 0
         foreach stage [dict get $path stages] {
@@ -629,7 +713,7 @@ proc sutau::paths::uncovered {instances stage_rows} {
 # CSV
 
 proc sutau::paths::path_columns {} {
-    return {kit corner path start end why stages overrides load_pf sta_ps ngspice_ps error_pct}
+    return {kit corner path start end why stages overrides load_overrides load_pf sta_ps ngspice_ps error_pct}
 }
 
 proc sutau::paths::stage_columns {} {

@@ -419,7 +419,7 @@ test paths-9.6 {the path bench fails on a stage whose output stalls short of the
 # A folder of one kit and corner whose single stage is off by ERROR ps on 100 ps
 proc gate_folder {name error} {
     set folder [makeDirectory $name]
-    set path [dict merge [path_row 1.0] {why {to y} stages 1 overrides 0 load_pf 0.01}]
+    set path [dict merge [path_row 1.0] {why {to y} stages 1 overrides 0 load_overrides 0 load_pf 0.01}]
     set stage [dict merge [stage_row 100.0 $error] {cell inv_1 slew_ns 0.1 load_pf 0.01}]
     sutau::util::write_atomic [file join $folder paths.csv] [sutau::paths::csv [sutau::paths::path_columns] [list $path]]
     sutau::util::write_atomic [file join $folder stages.csv] [sutau::paths::csv [sutau::paths::stage_columns] [list $stage]]
@@ -526,6 +526,85 @@ test paths-11.5 {the sample deck includes the plain netlists and is titled by it
     list [lindex [split $text \n] 0] [expr {[llength [regexp -all -inline -line {^\.include \S+/netlists/} $text]] == [llength $plain]}] \
         [lmap cell {a21oi_1 inv_1 mux2i_1 nand2_1 xnor2_1} {expr {$cell in $plain}}]
 } {{* hd tt_025C_1v80 paths of the sample design, plain netlists} 1 {1 1 1 1 1}}
+
+# LOAD PINS
+
+# tests/cases/paths/loads.sp: a nand3_1 stage whose net drives the next
+# stage and a load f1 of a made-up cell twostate_1, whose pin B has the
+# side states !A and A and whose A write_path_spice ties low. In
+# low_larger.capacitance.csv B's fall capacitance is 4.2 fF at !A and
+# 3.6 fF at A, and its rise 3.0 and 3.4 fF; high_larger swaps the states.
+set loads_parts [sutau::paths::deck_parts [sutau::util::read_file [file join $cases loads.sp]] loads.sp]
+
+proc loads_stages {edge} {
+    return [list \
+        [dict create instance g input C output Y input_edge [expr {$edge eq "fall" ? "rise" : "fall"}] output_edge $edge levels {A 1 B 1}] \
+        [dict create instance f0 input B output Y input_edge $edge output_edge $edge levels {A 1}]]
+}
+
+proc loads_repair {file edge} {
+    set states [dict create twostate_1 [sutau::capstudy::read_state_capacitances [file join $::cases loads $file.capacitance.csv] hd twostate_1]]
+    return [sutau::paths::repair 1 $::loads_parts [loads_stages $edge] $::headers(hd) 1.8 [sutau::waveform::shape hd] 0.1 {y 0.01} $states]
+}
+
+proc load_tie {repaired} {
+    regexp -line {^v7 f1/A 0 (\S+)$} [dict get $repaired text] -> value
+    return $value
+}
+
+test paths-12.1 {a two-state load pin takes the state of its larger fall capacitance on a falling net, in both orders} {
+    lmap file {low_larger high_larger} {
+        set repaired [loads_repair $file fall]
+        list [load_tie $repaired] [dict get $repaired load_levels]
+    }
+} {{0.000 {f1/B {A 0}}} {1.800 {f1/B {A 1}}}}
+
+test paths-12.2 {on a rising net the same pin takes the state of its larger rise capacitance, in both orders} {
+    lmap file {low_larger high_larger} {load_tie [loads_repair $file rise]}
+} {1.800 0.000}
+
+test paths-12.3 {load-pin overrides are counted apart from the stages' own side inputs} {
+    lmap file {low_larger high_larger} {
+        set repaired [loads_repair $file fall]
+        list [dict get $repaired overrides] [dict get $repaired load_overrides]
+    }
+} {{1 0} {1 1}}
+
+test paths-12.4 {the load pins of a stage are the cells on its net but its own, none on the last net} {
+    lmap stage {stage2 stage3} owner {g f0} {
+        lmap load [sutau::paths::load_pins [lrange [dict get $loads_parts subckts $stage] 1 end] $owner] {lrange $load 0 2}
+    }
+} {{{f1 twostate_1 B}} {}}
+
+test paths-12.5 {paths.csv carries the load-pin override count in a column of its own} {
+    set plan [list [dict create index 1 start c end y why {fixed g/C} load 0.01 sta_delay 0.2 overrides 1 load_overrides 2 \
+        stages [list [dict create instance g cell sky130_fd_sc_hd__nand3_1 input C output Y input_edge rise output_edge fall \
+            slew 0.1 load 0.01 dcalc_delay 0.1]]]]
+    set values {p1_path 2e-10 p1_s1 1e-10 p1_s1_begin 1.8 p1_s1_end 0}
+    lassign [sutau::paths::compare hd tt_025C_1v80 $plan $values 1.8] path_rows
+    set csv [sutau::paths::csv [sutau::paths::path_columns] $path_rows]
+    set row [lindex [sutau::paths::read_csv [makeFile $csv overrides.csv] [sutau::paths::path_columns]] 0]
+    list [dict get $row overrides] [dict get $row load_overrides] [dict get $row why]
+} {1 2 {fixed g/C}}
+
+test paths-12.6 {a load cell with no side-state capacitance fails, with the cell and pin named} -body {
+    sutau::paths::repair 1 $loads_parts [loads_stages fall] $headers(hd) 1.8 [sutau::waveform::shape hd] 0.1 {y 0.01} {}
+} -returnCodes error -result {path 1: f1: load pin B of twostate_1 has no side-state capacitance}
+
+test paths-12.7 {a capacitance file with no side-state row of a pin fails} -body {
+    sutau::capstudy::read_state_capacitances [file join $cases loads no_states.capacitance.csv] hd twostate_1
+} -returnCodes error -match glob -result {*no_states.capacitance.csv: pin B has no side-state row}
+
+test paths-12.8 {a load whose states set pins other than those tied fails} -body {
+    set states [dict create twostate_1 [dict create B [list [list {C 1} {rise 0.003 fall 0.004}]]]]
+    sutau::paths::repair 1 $loads_parts [loads_stages fall] $headers(hd) 1.8 [sutau::waveform::shape hd] 0.1 {y 0.01} $states
+} -returnCodes error -result {path 1: load f1 ties A, the states of its pin B set C}
+
+test paths-12.9 {a load with two pins on the net fails} -body {
+    set parts $loads_parts
+    dict set parts subckts stage2 [lmap line [dict get $parts subckts stage2] {string map {"R2 g/Y f1/B" "R2 f1/A f1/B"} $line}]
+    sutau::paths::load_pins [lrange [dict get $parts subckts stage2] 1 end] g
+} -returnCodes error -result {load f1 (twostate_1) has 2 pins on the net (A, B), not one}
 
 # FIXED PATHS
 
