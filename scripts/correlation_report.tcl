@@ -22,7 +22,7 @@ sutau::util::main {
 
     # PATHS
     lappend lines "## Paths" "" \
-        "Delays in ps from the input port's 50% crossing to the output port's, with each model's error against ngspice. Every deck had our netlists, the corner's .temp and the driver waveform at its input. The repairs column gives the SDC loads added and the side inputs changed." "" \
+        "Delays in ps from the input port's 50% crossing to the output port's, with each model's error against ngspice. Every deck had our netlists, the corner's .temp and the driver waveform at its input. The repairs column gives the SDC loads added, the side inputs changed on the path's cells, and those changed on load pins, the cells that a path net drives beside the next stage, each set to the side state of its pin's larger capacitance for the net's edge. A path marked fixed is on the design's fixed list, exported beside the worst paths." "" \
         "STA is OpenSTA's arrival at the end port, which carries at every pin the worst slew over all arcs into it. The dcalc sum adds the report_dcalc delays of the path's own cell arcs, each at the slew this path brings to the arc's input pin and at the load of its output net (the dcalc_ps column of stages.csv). It holds the library tables and OpenSTA's delay calculation, and leaves out the wire delays from the input port to the first cell, between cells and from the last cell to the output port. The gap between STA and the dcalc sum comes from those wires and from the slews that STA carries at each pin in place of the path's own, and the dcalc sum error is the part of the path error that the library and the delay calculation give. The effort delay is the sum of the effort model's stage delays." ""
     set sta_stage_errors {}
     set effort_stage_errors {}
@@ -48,8 +48,9 @@ sutau::util::main {
                     error "$kit $corner path $index is not in [file join $folder paths.csv]"
                 }
                 set dcalc [sutau::report::dcalc_sum [dict get $stages_by_path $index]]
-                set repairs "loads [join [dict get $path loaded] {, }]; [dict get $path overrides] side inputs"
-                lappend rows [list $kit $corner $index [dict get $row start] [dict get $row end] \
+                set repairs "loads [join [dict get $path loaded] {, }]; [dict get $path overrides] side inputs; [dict get $path load_overrides] load pin inputs"
+                set number [expr {[lindex [dict get $path why] 0] eq "fixed" ? "$index (fixed)" : $index}]
+                lappend rows [list $kit $corner $number [dict get $row start] [dict get $row end] \
                     [ps [dict get $row sta_ps]] [ps $dcalc] [ps [dict get $row effort_sum_ps]] [ps [dict get $row ngspice_ps]] \
                     [pct [dict get $row sta_error_pct]] [pct [sutau::report::error_pct $dcalc [dict get $row ngspice_ps]]] \
                     [pct [dict get $row sum_error_pct]] $repairs]
@@ -83,6 +84,65 @@ sutau::util::main {
             lappend output_tables {*}[sutau::report::table {kit corner output edge "effort graph" path start ngspice "graph error"} $rows] ""
         }
     }
+    # SIDE-STATE CAPACITANCE
+    lappend lines "## Pin capacitance over side states" "" \
+        "Liberty holds each pin's larger capacitance over its side states, and a load pin of a path deck is set to that state. For every pin with more than one side state, the largest over the least state capacitance of the written definition (build/lib/extracted/KIT/CORNER/CELL.capacitance.csv), on the edge where the ratio is the larger, with that edge and the state of the largest. Pins of one state have a ratio of 1 and are left out." ""
+    set spreads {}
+    set widest {}
+    foreach kit $kits {
+        foreach corner $corners {
+            set path [file join $build lib extracted $kit [sutau::liberty::library_name extracted $kit $corner].lib]
+            set library [sutau::predict::liberty_cells [sutau::util::read_file $path] $path]
+            foreach cell [sutau::cells::names] {
+                if {![dict exists $library [sutau::kits::cell $kit $cell]]} {
+                    continue
+                }
+                set csv [file join $build lib extracted $kit $corner $cell.capacitance.csv]
+                dict for {pin states} [sutau::capstudy::read_state_capacitances $csv $kit $cell] {
+                    if {[llength $states] < 2} {
+                        continue
+                    }
+                    set spread [sutau::report::capacitance_spread $states]
+                    dict set spreads [list $cell $pin] [list $kit $corner] $spread
+                    if {![dict exists $widest [list $kit $corner]] || [dict get $spread ratio] > [lindex [dict get $widest [list $kit $corner]] 0]} {
+                        dict set widest [list $kit $corner] [list [dict get $spread ratio] "$cell $pin [dict get $spread edge]"]
+                    }
+                }
+            }
+        }
+    }
+    if {[dict size $spreads] == 0} {
+        error "no pin of any library has more than one side state"
+    }
+    set columns {cell pin}
+    foreach kit $kits {
+        foreach corner $corners {
+            lappend columns "$kit $corner"
+        }
+    }
+    set rows {}
+    dict for {key by_library} $spreads {
+        set row $key
+        foreach kit $kits {
+            foreach corner $corners {
+                if {[dict exists $by_library [list $kit $corner]]} {
+                    set spread [dict get $by_library [list $kit $corner]]
+                    lappend row [format "%.3f (%s, %s)" [dict get $spread ratio] [dict get $spread edge] \
+                        [sutau::liberty::state_name [dict get $spread largest]]]
+                } else {
+                    lappend row "not in the library"
+                }
+            }
+        }
+        lappend rows $row
+    }
+    set largest {}
+    dict for {key entry} $widest {
+        lassign $entry ratio where
+        lappend largest [format "%s %s %.3f on %s" {*}$key $ratio $where]
+    }
+    lappend lines {*}[sutau::report::table $columns $rows] "" "The largest per kit and corner: [join $largest {; }]." ""
+
     lappend lines "## Outputs" "" \
         "The effort model's graph arrival at each output port, the latest over every input of the netlist, against the slowest ngspice path to that output, in ps. The graph arrival is taken on the output edge of that path." "" \
         {*}$output_tables

@@ -189,6 +189,41 @@ proc sutau::report::verdict {ratios} {
     return different
 }
 
+# CAPACITANCE OVER SIDE STATES
+
+# Largest over least side-state capacitance of one pin, on the edge where
+# that ratio is the larger, from STATES (a list of {levels figures}, as
+# sutau::capstudy::read_state_capacitances gives them). Returns ratio, edge
+# and the levels of the largest and the least state.
+proc sutau::report::capacitance_spread {states} {
+    if {[llength $states] == 0} {
+        error "no side state to compare"
+    }
+    set spread {}
+    foreach edge {rise fall} {
+        set largest {}
+        set least {}
+        foreach state $states {
+            lassign $state levels figures
+            if {![dict exists $figures $edge] || ![sutau::util::is_number [dict get $figures $edge]] || [dict get $figures $edge] <= 0} {
+                error "side state [sutau::liberty::state_name $levels] has no positive $edge capacitance"
+            }
+            set value [dict get $figures $edge]
+            if {$largest eq "" || $value > [lindex $largest 0]} {
+                set largest [list $value $levels]
+            }
+            if {$least eq "" || $value < [lindex $least 0]} {
+                set least [list $value $levels]
+            }
+        }
+        set ratio [expr {[lindex $largest 0] / [lindex $least 0]}]
+        if {$spread eq "" || $ratio > [dict get $spread ratio]} {
+            set spread [dict create ratio $ratio edge $edge largest [lindex $largest 1] least [lindex $least 1]]
+        }
+    }
+    return $spread
+}
+
 # MARKDOWN
 
 proc sutau::report::table {columns rows} {

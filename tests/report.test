@@ -170,4 +170,38 @@ test report-9.2 {the median of nothing fails} -body {
     sutau::report::median {}
 } -returnCodes error -result {no value to take the median of}
 
+# CAPACITANCE OVER SIDE STATES
+
+# By hand from tests/cases/report/xnor2_1.capacitance.csv: B falls with
+# 4.18 fF at A and 3.80 fF at !A, 4.18 / 3.80 = 1.1000; it rises with 3.90
+# and 3.70 fF, 1.0541. A rises with 4.4 and 4.2 fF, 1.0476, and falls with
+# 4.6 and 4.5 fF, 1.0222.
+set xnor_states [sutau::capstudy::read_state_capacitances [file join $cases xnor2_1.capacitance.csv] hd xnor2_1]
+
+proc spread_text {states} {
+    set spread [sutau::report::capacitance_spread $states]
+    return [list [format %.4f [dict get $spread ratio]] [dict get $spread edge] \
+        [sutau::liberty::state_name [dict get $spread largest]] [sutau::liberty::state_name [dict get $spread least]]]
+}
+
+test report-5.1 {the spread of a pin is its largest over its least state capacitance, on the wider edge, worked by hand} {
+    list [spread_text [dict get $xnor_states B]] [spread_text [dict get $xnor_states A]]
+} {{1.1000 fall A !A} {1.0476 rise !B B}}
+
+test report-5.2 {the same spreads with the states in the other order} {
+    list [spread_text [lreverse [dict get $xnor_states B]]] [spread_text [lreverse [dict get $xnor_states A]]]
+} {{1.1000 fall A !A} {1.0476 rise !B B}}
+
+test report-5.3 {a pin of one state has a spread of 1} {
+    spread_text [lrange [dict get $xnor_states B] 0 0]
+} {1.0000 rise !A !A}
+
+test report-5.4 {no state fails} -body {
+    sutau::report::capacitance_spread {}
+} -returnCodes error -result {no side state to compare}
+
+test report-5.5 {a state without a fall capacitance fails} -body {
+    sutau::report::capacitance_spread [list [list {A 1} {rise 0.0039}]]
+} -returnCodes error -result {side state A has no positive fall capacitance}
+
 cleanupTests
