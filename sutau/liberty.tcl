@@ -352,11 +352,20 @@ proc sutau::liberty::cell_text {kit cell area grid arcs capacitances {leakage {}
     foreach pin [sutau::cells::inputs $cell] {
         set rise [dict get $capacitances $pin rise]
         set fall [dict get $capacitances $pin fall]
+        # Ranges run from the least side state's value to the largest's
+        set least [dict create rise Inf fall Inf]
+        foreach state [dict get $capacitances $pin states] {
+            foreach edge {rise fall} {
+                dict set least $edge [expr {min([dict get $least $edge], [dict get [lindex $state 1] $edge])}]
+            }
+        }
         lappend lines "    pin (\"$pin\") \{" \
             "      direction : input;" \
             "      capacitance : [number [expr {max($rise, $fall)}]];" \
             "      rise_capacitance : [number $rise];" \
             "      fall_capacitance : [number $fall];" \
+            "      rise_capacitance_range ([number [dict get $least rise]], [number $rise]);" \
+            "      fall_capacitance_range ([number [dict get $least fall]], [number $fall]);" \
             "      related_power_pin : \"VPWR\";" \
             "      related_ground_pin : \"VGND\";" \
             "      driver_waveform_rise : \"$waveform_name\";" \

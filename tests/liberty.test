@@ -383,6 +383,21 @@ test liberty-5.1 {the cell file carries the tables and capacitances} {
         [regexp {max_capacitance : 0.01;} $text] [regexp {library \("sutau_plain_sky130_fd_sc_hd__tt_025C_1v80"\)} $text]
 } {1 1 1 1}
 
+# B1 rises with 2.8 fF at A1A2 = 01 and falls with 1.5 fF at 10, then the
+# other way round; every other state rises with 1.9 fF and falls with 2.5 fF
+test liberty-5.6 {a pin's ranges run from its least side state to its largest, in both orders} {
+    lmap values [list [a21oi_charges $larger [string map {_3 _4} $smaller]] [a21oi_charges [string map {_4 _3} $smaller] [string map {_3 _4} $larger]]] {
+        set text [sutau::liberty::cell_text hd a21oi_1 4.38 $grid {} [sutau::liberty::capacitances a21oi_1 $values $vdd $headers(hd) case]]
+        regexp {pin \("B1"\) \{[^\}]*rise_capacitance_range \(([^)]*)\);\s+fall_capacitance_range \(([^)]*)\);} $text -> rise fall
+        list $rise $fall
+    }
+} {{{0.0019, 0.0028} {0.0015, 0.0025}} {{0.0019, 0.0028} {0.0015, 0.0025}}}
+
+test liberty-5.7 {a pin of one state has a range of its own value} {
+    regexp {rise_capacitance_range \(([^)]*)\);\s+fall_capacitance_range \(([^)]*)\);} [sutau::util::read_file $inv_file] -> rise fall
+    list $rise $fall
+} {{0.0019, 0.0019} {0.003, 0.003}}
+
 test liberty-5.2 {merge takes the cell group between its markers} {
     set merged [sutau::liberty::merge $name $headers(hd) tt_025C_1v80 test hd {0.3 1.5} [list inv_1 $inv_file]]
     list [regexp -all {cell \("sky130_fd_sc_hd__inv_1"\)} $merged] [regexp -all {library \(} $merged] \
