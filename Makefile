@@ -294,6 +294,7 @@ stem_libraries = $(call library_of_stem,$(1))$(if $(call drives_stem,$(1)), $(ca
 design_folder = $(if $(call drives_stem,$(1)),$(BUILD)/designs/$(1),designs/$(call word_of,4,$(1)))
 design_file = $(call design_folder,$(1))/$(call word_of,4,$(1)).v
 design_sdc = designs/$(call word_of,4,$(1))/$(call word_of,4,$(1)).sdc
+design_paths = designs/$(call word_of,4,$(1))/$(call word_of,4,$(1)).paths
 
 $(BUILD)/designs/%/drives/drives.v: $(BUILD)/lib/%/drives signoff/pending scripts/drives_design.tcl $(PACKAGE)
 	$(TCLSH) scripts/drives_design.tcl $@ $(call merged_drives,$(call word_of,1,$*),$(call word_of,2,$*),$(call word_of,3,$*))
@@ -341,6 +342,7 @@ place: $(foreach stem,$(design_stems),$(BUILD)/place/$(stem).read)
 # every other design on the library it is of, in build/paths/STEM. Path
 # stems are the boundary's KIT/CORNER. Every merged library of the scope
 # must be the library of some gate.
+# A design's DESIGN.paths lists the paths it exports beside its worst ones.
 PATH_LIMIT := 20
 # The variants' design of the full scope has 25 input ports in hd and four
 # outputs, and a path is exported from every input and to every output
@@ -359,10 +361,10 @@ path_cells = $(foreach cell,$(call stem_cells,$(1)),$(BUILD)/meas/$(call word_of
 
 define path_gate
 $(1)/export/paths.txt: $(call stem_libraries,$(2)) $(BUILD)/map/$(2).v $(BUILD)/place/$(2).spef $(call design_sdc,$(2)) $(call path_cells,$(2)) \
-		$(BUILD)/headers/$(call word_of,2,$(2)).tcl templates/grids.tcl scripts/paths_export.tcl $(PACKAGE)
+		$(wildcard $(call design_paths,$(2))) $(BUILD)/headers/$(call word_of,2,$(2)).tcl templates/grids.tcl scripts/paths_export.tcl $(PACKAGE)
 	rm -rf $$(@D)
 	mkdir -p $$(@D)
-	SUTAU_ARGV="$(wordlist 1,3,$(subst /, ,$(2))) $(BUILD) {$(call stem_libraries,$(2))} $(BUILD)/map/$(2).v $(call design_sdc,$(2)) $(BUILD)/place/$(2).spef $$(@D) $(call path_limit,$(2))" \
+	SUTAU_ARGV="$(wordlist 1,3,$(subst /, ,$(2))) $(BUILD) {$(call stem_libraries,$(2))} $(BUILD)/map/$(2).v $(call design_sdc,$(2)) $(BUILD)/place/$(2).spef $$(@D) $(call path_limit,$(2)) $(or $(wildcard $(call design_paths,$(2))),none)" \
 	  sta -no_init -no_splash -exit scripts/paths_export.tcl > $(1)/export.log 2>&1 || { tail -n 20 $(1)/export.log; exit 1; }
 
 $(1)/paths.sp $(1)/paths.plan &: $(1)/export/paths.txt templates/waveforms.tcl scripts/paths.tcl $(PACKAGE)

@@ -239,7 +239,7 @@ test paths-6.2 {a missing paths.csv fails} -body {
 proc pair_flow {} {
     set folder [makeDirectory pair]
     set export [file join $folder export]
-    set ::env(SUTAU_ARGV) [list extracted hd tt_025C_1v80 $::build [list [file join $::build lib extracted hd sutau_sky130_fd_sc_hd__tt_025C_1v80.lib]] [file join $::cases pair.v] [file join $::cases pair.sdc] none $export 20]
+    set ::env(SUTAU_ARGV) [list extracted hd tt_025C_1v80 $::build [list [file join $::build lib extracted hd sutau_sky130_fd_sc_hd__tt_025C_1v80.lib]] [file join $::cases pair.v] [file join $::cases pair.sdc] none $export 20 none]
     exec sta -no_init -no_splash -exit [file join $::root scripts paths_export.tcl] > [file join $folder export.log] 2>@1
     unset ::env(SUTAU_ARGV)
     set deck [file join $folder paths.sp]
@@ -419,7 +419,7 @@ test paths-9.6 {the path bench fails on a stage whose output stalls short of the
 # A folder of one kit and corner whose single stage is off by ERROR ps on 100 ps
 proc gate_folder {name error} {
     set folder [makeDirectory $name]
-    set path [dict merge [path_row 1.0] {why {to y} stages 1 overrides 0 load_pf 0.01}]
+    set path [dict merge [path_row 1.0] {why {to y} stages 1 overrides 0 load_overrides 0 load_pf 0.01}]
     set stage [dict merge [stage_row 100.0 $error] {cell inv_1 slew_ns 0.1 load_pf 0.01}]
     sutau::util::write_atomic [file join $folder paths.csv] [sutau::paths::csv [sutau::paths::path_columns] [list $path]]
     sutau::util::write_atomic [file join $folder stages.csv] [sutau::paths::csv [sutau::paths::stage_columns] [list $stage]]
@@ -521,7 +521,7 @@ proc sample_export {} {
     exec yosys -q -l [file join $folder sample.log] -c [file join $::root scripts map.tcl] -- \
         [makeFile $text cut.lib] hd [file join $::root designs sample] $netlist
     set export [file join $folder export]
-    set ::env(SUTAU_ARGV) [list plain hd tt_025C_1v80 $::build [list $library] $netlist [file join $::root designs sample sample.sdc] none $export 20]
+    set ::env(SUTAU_ARGV) [list plain hd tt_025C_1v80 $::build [list $library] $netlist [file join $::root designs sample sample.sdc] none $export 20 none]
     exec sta -no_init -no_splash -exit [file join $::root scripts paths_export.tcl] > [file join $folder export.log] 2>@1
     unset ::env(SUTAU_ARGV)
     return [list $netlist [sutau::paths::read_export $export]]
@@ -585,7 +585,7 @@ proc drives_export {name libraries} {
     exec yosys -q -l [file join $folder drives.log] -c [file join $::root scripts map.tcl] -- [list $variants $first] hd $design $netlist
     set export [file join $folder export]
     set ::env(SUTAU_ARGV) [list extracted hd tt_025C_1v80 $::build [lmap library $libraries {set $library}] $netlist \
-        [file join $::root designs drives drives.sdc] none $export 40]
+        [file join $::root designs drives drives.sdc] none $export 40 none]
     set status [catch {exec sta -no_init -no_splash -exit [file join $::root scripts paths_export.tcl] > [file join $folder export.log] 2>@1}]
     unset ::env(SUTAU_ARGV)
     if {$status} {
@@ -623,11 +623,148 @@ test paths-13.3 {the variants' design cannot be exported from the first release'
 test paths-13.4 {a netlist without a path from an input to an output fails the export} -body {
     set folder [makeDirectory no_path]
     set ::env(SUTAU_ARGV) [list extracted hd tt_025C_1v80 $::build [list [file join $::build lib extracted hd sutau_sky130_fd_sc_hd__tt_025C_1v80.lib]] \
-        [file join $::cases no_path.v] [file join $::cases pair.sdc] none [file join $folder export] 20]
+        [file join $::cases no_path.v] [file join $::cases pair.sdc] none [file join $folder export] 20 none]
     exec sta -no_init -no_splash -exit [file join $::root scripts paths_export.tcl] 2>@1
 } -cleanup {
     unset ::env(SUTAU_ARGV)
 } -returnCodes error -match glob -result {*paths_export.tcl: no path from an input port to an output port*}
+
+# LOAD PINS
+
+# tests/cases/paths/loads.sp: a nand3_1 stage whose net drives the next
+# stage and a load f1 of a made-up cell twostate_1, whose pin B has the
+# side states !A and A and whose A write_path_spice ties low. In
+# low_larger.capacitance.csv B's fall capacitance is 4.2 fF at !A and
+# 3.6 fF at A, and its rise 3.0 and 3.4 fF; high_larger swaps the states.
+set loads_parts [sutau::paths::deck_parts [sutau::util::read_file [file join $cases loads.sp]] loads.sp]
+
+proc loads_stages {edge} {
+    return [list \
+        [dict create instance g input C output Y input_edge [expr {$edge eq "fall" ? "rise" : "fall"}] output_edge $edge levels {A 1 B 1}] \
+        [dict create instance f0 input B output Y input_edge $edge output_edge $edge levels {A 1}]]
+}
+
+proc loads_repair {file edge} {
+    set states [dict create twostate_1 [sutau::capstudy::read_state_capacitances [file join $::cases loads $file.capacitance.csv] hd twostate_1]]
+    return [sutau::paths::repair 1 $::loads_parts [loads_stages $edge] $::headers(hd) 1.8 [sutau::waveform::shape hd] 0.1 {y 0.01} $states]
+}
+
+proc load_tie {repaired} {
+    regexp -line {^v7 f1/A 0 (\S+)$} [dict get $repaired text] -> value
+    return $value
+}
+
+test paths-14.1 {a two-state load pin takes the state of its larger fall capacitance on a falling net, in both orders} {
+    lmap file {low_larger high_larger} {
+        set repaired [loads_repair $file fall]
+        list [load_tie $repaired] [dict get $repaired load_levels]
+    }
+} {{0.000 {f1/B {A 0}}} {1.800 {f1/B {A 1}}}}
+
+test paths-14.2 {on a rising net the same pin takes the state of its larger rise capacitance, in both orders} {
+    lmap file {low_larger high_larger} {load_tie [loads_repair $file rise]}
+} {1.800 0.000}
+
+test paths-14.3 {load-pin overrides are counted apart from the stages' own side inputs} {
+    lmap file {low_larger high_larger} {
+        set repaired [loads_repair $file fall]
+        list [dict get $repaired overrides] [dict get $repaired load_overrides]
+    }
+} {{1 0} {1 1}}
+
+test paths-14.4 {the load pins of a stage are the cells on its net but its own, none on the last net} {
+    lmap stage {stage2 stage3} owner {g f0} {
+        lmap load [sutau::paths::load_pins [lrange [dict get $loads_parts subckts $stage] 1 end] $owner] {lrange $load 0 2}
+    }
+} {{{f1 twostate_1 B}} {}}
+
+test paths-14.5 {paths.csv carries the load-pin override count in a column of its own} {
+    set plan [list [dict create index 1 start c end y why {fixed g/C} load 0.01 sta_delay 0.2 overrides 1 load_overrides 2 \
+        stages [list [dict create instance g cell sky130_fd_sc_hd__nand3_1 input C output Y input_edge rise output_edge fall \
+            slew 0.1 load 0.01 dcalc_delay 0.1]]]]
+    set values {p1_path 2e-10 p1_s1 1e-10 p1_s1_begin 1.8 p1_s1_end 0}
+    lassign [sutau::paths::compare hd tt_025C_1v80 $plan $values 1.8] path_rows
+    set csv [sutau::paths::csv [sutau::paths::path_columns] $path_rows]
+    set row [lindex [sutau::paths::read_csv [makeFile $csv overrides.csv] [sutau::paths::path_columns]] 0]
+    list [dict get $row overrides] [dict get $row load_overrides] [dict get $row why]
+} {1 2 {fixed g/C}}
+
+test paths-14.6 {a load cell with no side-state capacitance fails, with the cell and pin named} -body {
+    sutau::paths::repair 1 $loads_parts [loads_stages fall] $headers(hd) 1.8 [sutau::waveform::shape hd] 0.1 {y 0.01} {}
+} -returnCodes error -result {path 1: f1: load pin B of twostate_1 has no side-state capacitance}
+
+test paths-14.7 {a capacitance file with no side-state row of a pin fails} -body {
+    sutau::capstudy::read_state_capacitances [file join $cases loads no_states.capacitance.csv] hd twostate_1
+} -returnCodes error -match glob -result {*no_states.capacitance.csv: pin B has no side-state row}
+
+test paths-14.8 {a load whose states set pins other than those tied fails} -body {
+    set states [dict create twostate_1 [dict create B [list [list {C 1} {rise 0.003 fall 0.004}]]]]
+    sutau::paths::repair 1 $loads_parts [loads_stages fall] $headers(hd) 1.8 [sutau::waveform::shape hd] 0.1 {y 0.01} $states
+} -returnCodes error -result {path 1: load f1 ties A, the states of its pin B set C}
+
+test paths-14.9 {a load with two pins on the net fails} -body {
+    set parts $loads_parts
+    dict set parts subckts stage2 [lmap line [dict get $parts subckts stage2] {string map {"R2 g/Y f1/B" "R2 f1/A f1/B"} $line}]
+    sutau::paths::load_pins [lrange [dict get $parts subckts stage2] 1 end] g
+} -returnCodes error -result {load f1 (twostate_1) has 2 pins on the net (A, B), not one}
+
+# FIXED PATHS
+
+test paths-15.1 {the boundary logic's fixed list holds mode[0] through the nand3_1 it enters to both pads} {
+    sutau::paths::read_fixed [file join $root designs boundary boundary.paths]
+} {{mode[0] nand3_1 pad_out[0]} {mode[0] nand3_1 pad_out[1]}}
+
+test paths-15.2 {a garbled fixed list fails} -body {
+    sutau::paths::read_fixed [makeFile "# start cell end\nmode\[0\] nand3_1\n" garbled.paths]
+} -returnCodes error -match glob -result {*garbled.paths: cannot read 'mode\[0\] nand3_1'}
+
+test paths-15.3 {a fixed list without a path fails} -body {
+    sutau::paths::read_fixed [makeFile "# start cell end\n" empty.paths]
+} -returnCodes error -match glob -result {*empty.paths holds no path}
+
+proc fixed_export {list} {
+    set folder [makeDirectory fixed]
+    set export [file join $folder export]
+    file delete -force $export
+    set ::env(SUTAU_ARGV) [list extracted hd tt_025C_1v80 $::build [list [file join $::build lib extracted hd sutau_sky130_fd_sc_hd__tt_025C_1v80.lib]] \
+        [file join $::cases pair.v] [file join $::cases pair.sdc] none $export 20 [makeFile $list fixed.paths]]
+    set status [catch {exec sta -no_init -no_splash -exit [file join $::root scripts paths_export.tcl] 2>@1} output]
+    unset ::env(SUTAU_ARGV)
+    if {$status} {
+        error $output
+    }
+    return [sutau::paths::read_lines [file join $export paths.txt] 5]
+}
+
+test paths-15.4 {a fixed path is exported beside the worst ones, marked with the pin it enters} {
+    lmap row [fixed_export "a2 a21oi_1 y\n"] {expr {[lindex $row 3] eq "fixed" ? [lrange $row 1 end] : [continue]}}
+} {{a2 y fixed gate/A2}}
+
+test paths-15.5 {a fixed path through a cell its port does not enter fails, with both named} -body {
+    fixed_export "p nand3_1 z\n"
+} -returnCodes error -match glob -result {*fixed path: p enters 0 pins of nand3_1 (), not one*}
+
+# Every built boundary path folder holds both fixed paths with their nand3_1 first
+test paths-15.6 {the path flow's paths of the boundary logic hold the fixed pair at every kit and corner built} {
+    set folders [glob -nocomplain -directory [file join $build paths] -type d {hd/*} {hdll/*}]
+    set found {}
+    foreach folder [lsort $folders] {
+        set rows [sutau::paths::read_csv [file join $folder paths.csv] [sutau::paths::path_columns]]
+        set stages [sutau::paths::read_csv [file join $folder stages.csv] [sutau::paths::stage_columns]]
+        set fixed {}
+        foreach row $rows {
+            if {[lindex [dict get $row why] 0] eq "fixed"} {
+                foreach stage $stages {
+                    if {[dict get $stage path] == [dict get $row path] && [dict get $stage stage] == 1} {
+                        lappend fixed "[dict get $row start] [dict get $row end] [dict get $stage cell]"
+                    }
+                }
+            }
+        }
+        lappend found [expr {[lsort $fixed] eq {{mode[0] pad_out[0] nand3_1} {mode[0] pad_out[1] nand3_1}}}]
+    }
+    list [expr {[llength $folders] > 0}] [lsort -unique $found]
+} {1 1}
 
 cleanupTests
 file delete -force $scratch
