@@ -2,7 +2,7 @@
 
 Sutau characterises standard cells of the SkyWater sky130 kits `sky130_fd_sc_hd` and `sky130_fd_sc_hdll` in ngspice and writes Liberty that OpenSTA and Yosys read. Every table comes from our own ngspice runs. From the kits we take netlists, LEF areas and the Liberty header's units, thresholds and slew derate.
 
-The first release covers twelve cells in both kits: inv_1, inv_2, inv_4, inv_8, buf_1, nand2_1, nor2_1, nand3_1, o22ai_1, a21oi_1, mux2i_1 and xnor2_1. The delivered libraries are built on netlists that Magic extracts from the kit GDS with parasitic capacitance, at tt and 1.80 V, at 25 C and 60 C. The plain libraries are built on the kits' schematic netlists at 25 C and serve as a cross-check. On the extracted netlists we fit the logical-effort model d = tau (g h + alpha p_inv) for both kits and corners. Our model of an I/O macro's boundary logic is mapped onto every merged library and placed, and its worst interface paths are run in ngspice against STA and against the effort model. `signoff/pending` lists everything that is not met yet.
+The first release covers thirteen cells in both kits: inv_1, inv_2, inv_4, inv_8, buf_1, buf_2, nand2_1, nor2_1, nand3_1, o22ai_1, a21oi_1, mux2i_1 and xnor2_1. The delivered libraries are built on netlists that Magic extracts from the kit GDS with parasitic capacitance, at tt and 1.80 V, at 25 C and 60 C. The plain libraries are built on the kits' schematic netlists at 25 C and serve as a cross-check. On the extracted netlists we fit the logical-effort model d = tau (g h + alpha p_inv) for both kits and corners. Our model of an I/O macro's boundary logic is mapped onto every merged library and placed, and its worst interface paths are run in ngspice against STA and against the effort model. `signoff/pending` lists everything that is not met yet.
 
 ## Set-up
 
@@ -18,9 +18,18 @@ A library is signed off only when the last line of its `signoff run` is `SIGNOFF
 
 The clean-clone CI of commit 8896568 (`taskset -c 0,1 ../shared/tools/ci-clean-clone`) ran the CI scope in 1874 s on two cores. With `SCOPE=full` in its environment the same command runs the full scope as CI does: on commit e48dd92 the whole first release took 1971 s and 2135 s on two cores, with the other six cores busy. `make check SCOPE=full` on commit 81cff5e ran in 782 s on eight cores from an empty cache, `make simulate` 333 s of it; that first full-scope run left out the manifest check, since no manifest existed before it. Both runs' times per target are in design review V2. With the drive variants, `make check SCOPE=full` on commit 32be683 took `make simulate` 303 s and `effort` 374 s on eight cores, the first release's decks answered from the cache of the full-scope run of commit 0a0a34c.
 
+## Budgets
+
+| run | budget |
+|---|---|
+| `make check` (CI scope), clean clone, `taskset -c 0,1 ../shared/tools/ci-clean-clone` | 2700 s on two cores |
+| `make check SCOPE=full` | 45 minutes on eight cores |
+
+`.ci/run` and `make check` print each step's time, so every run measures both.
+
 ## Drive variants
 
-_2 and _4 of nand2, nor2, nand3, o22ai, a21oi, mux2i and xnor2 exist in both kits (plan, "Drive variants and integer drive selection"). They are extracted and compared with the kit schematic like the twins, take their grids from the same largest-load search and midpoint study and their windows from the same settle study (`make grids STUDY_CELLS=...` and `make windows STUDY_CELLS=...` study some cells and keep every other committed row), and are characterised at 25 C into libraries of their own, `sutau_drives_sky130_fd_sc_KIT__tt_025C_1v80.lib`, so that the first release's libraries and configurations stay as they were. `signoff/KIT_drives.toml` signs them off, with the cells of each scope in `signoff/KIT_drives.ci.toml` or `.full.toml`. Their chains join the effort fit, every arc with its own g and alpha, held to the bound of its class, and `reports/effort.md` compares each variant with the paper's assumption that g and alpha stay and capacitance and leakage scale with n. Not built yet, each with its row on `signoff/pending`: the 60 C corner, the plain flavour, the extracted flow of hdll a21oi_2, whose layout does not match the kit schematic, and a design mapped onto the variants' libraries.
+_2 and _4 of nand2, nor2, nand3, o22ai, a21oi, mux2i and xnor2 exist in both kits (plan, "Drive variants and integer drive selection"). They are extracted and compared with the kit schematic like the twins, take their grids from the same largest-load search and midpoint study and their windows from the same settle study (`make grids STUDY_CELLS=...` and `make windows STUDY_CELLS=...` study some cells and keep every other committed row), and are characterised at 25 C into libraries of their own, `sutau_drives_sky130_fd_sc_KIT__tt_025C_1v80.lib`, so that the first release's libraries and configurations stay as they were. `signoff/KIT_drives.toml` signs them off, with the cells of each scope in `signoff/KIT_drives.ci.toml` or `.full.toml`. Their chains join the effort fit, every arc with its own g and alpha, held to the bound of its class, and `reports/effort.md` compares each variant with the paper's assumption that g and alpha stay and capacitance and leakage scale with n. Each variants' library maps a small design of its own, one stage of each variant it holds, which `scripts/drives_design.tcl` writes from the Makefile's list of the scope; it is mapped, proved, placed and path-timed with the first-release library of the same kit and corner, since the variants' library holds no inverter or buffer. Its paths are held to the path and stage bounds by the path flow's own check in `make check`, and become `[[spec]]` rows of the variants' configurations once their 60 C corner is built. Not built yet, each with its row on `signoff/pending`: the 60 C corner, the plain flavour, o22ai_4, and the extracted flow of hdll a21oi_2, whose layout does not match the kit schematic.
 
 ## Commands
 
@@ -36,6 +45,8 @@ _2 and _4 of nand2, nor2, nand3, o22ai, a21oi, mux2i and xnor2 exist in both kit
 | `paths`, `predict`, `standby`, `report` | path decks against STA, the effort prediction of the same paths, the boundary logic's standby model against ngspice, `build/report/correlation.md` and `leakage.md` | yes |
 | `test` | `tclsh tests/all.tcl` | yes |
 | `signoff` | `signoff run` of every configuration of the scope, each log in `build/signoff-NAME.txt` | yes |
+| `speccorners` | fails, naming the configuration and corner, when a configuration with `[[spec]]` rows names a locked corner with no library built in the scope | yes |
+| `scopegates` | prints the scope's merged libraries, their timed-path gates and the variants' designs, for the tests | no |
 | `check` | what `.ci/run` calls: the flow steps of the CI scope timed one by one, `test`, `signoff`, then `scripts/pending.tcl`; `SCOPE=full` for the full scope | yes |
 | `manifestcheck` | every full-scope deck that needs no simulation, and every writer of the others, against `signoff/full.manifest` | yes |
 | `manifest` | writes `signoff/full.manifest` after a full-scope `make check` | no |
@@ -55,7 +66,7 @@ _2 and _4 of nand2, nor2, nand3, o22ai, a21oi, mux2i and xnor2 exist in both kit
 | `build/lib/plain/KIT/sutau_plain_sky130_fd_sc_KIT__tt_025C_1v80.lib` | merged library, plain netlists |
 | `build/lib/extracted/KIT/sutau_drives_sky130_fd_sc_KIT__tt_025C_1v80.lib` | the drive variants' merged library, extracted netlists |
 | `lib/sutau_sky130_fd_sc_KIT__CORNER.lib`, `lib/sutau_drives_sky130_fd_sc_KIT__tt_025C_1v80.lib` | committed copies of the extracted libraries; the sign-off runs (of the variants, only those of the full scope) check that a rebuild gives the same tables |
-| `build/lib/FLAVOUR/KIT/CORNER/CELL.lib`, `CELL.capacitance.csv`, `CELL.leakage.csv` | one cell's library, every pin capacitance we measured, and the supply currents and power of every input vector |
+| `build/lib/FLAVOUR/KIT/CORNER/CELL.lib`, `CELL.capacitance.csv`, `CELL.leakage.csv` | one cell's library, every pin capacitance we measured (a `max` row, which Liberty gets, and a row for each side state), and the supply currents and power of every input vector |
 | `build/netlists/extracted/KIT/sky130_fd_sc_KIT__CELL.spice` | an extracted cell that matches the kit schematic (LVS log in `build/lvs/KIT/CELL.log`) |
 | `build/decks/FLAVOUR/KIT/CORNER/CELL.probe.sp`, `CELL.sp`, `CELL.capacitance.sp`, `CELL.leakage.sp` | probe, arc, capacitance and leakage decks of one cell |
 | `build/leakage/params.csv` | the standby model: every cell and vector's power with n, I_leak of its kit and corner, and s |
@@ -63,7 +74,8 @@ _2 and _4 of nand2, nor2, nand3, o22ai, a21oi, mux2i and xnor2 exist in both kit
 | `build/effort/params.csv`, `ring.csv` | g and alpha of every arc and edge with tau and p_inv, and the ring check |
 | `build/map/FLAVOUR/KIT/CORNER/boundary.v`, `.stat`, `.proof` | the mapped boundary logic, its cell count and area, its equivalence proof |
 | `build/place/FLAVOUR/KIT/CORNER/boundary.spef`, `.sdf`, `.read` | wire parasitics, the SDF, and the net count and wire capacitance once OpenSTA read both cleanly |
-| `build/paths/KIT/CORNER/paths.csv`, `stages.csv` | every path's and stage's STA, `report_dcalc` and ngspice delays with error and bound |
+| `build/paths/KIT/CORNER/paths.csv`, `stages.csv` | every path's and stage's STA, `report_dcalc` and ngspice delays with error and bound, and the side inputs of stages and load pins that the repair changed |
+| `build/paths/FLAVOUR/KIT/CORNER/DESIGN/` | the same for every other timed-path gate: the boundary logic on the plain libraries, and the sample and variants' designs |
 | `build/predict/KIT/CORNER.csv`, `CORNER.stages.csv` | the effort model's paths and stages against ngspice |
 | `build/signoff/NAME/report.json` | the verdict, figures and items of each sign-off configuration |
 
@@ -81,7 +93,7 @@ Each pin runs in every side state under which the output follows it, and the arc
 
 ### Capacitance
 
-An inv_1 of the same kit drives the pin through a 0 V source at the grid's middle slew and load, in every side state. Liberty gets the delay-equivalent values: the capacitors that give that inv_1 the pin's 50% delay, reproduced within 1% by one more run. The charge drawn between the slew thresholds and over the full swing is measured from an ideal ramp and through the 0 V source, the two full-swing charges must agree within 3%, and all of them go to `CELL.capacitance.csv`. `SUTAU_CAPACITANCE` (delay, window or full) picks the definition Liberty gets, for `make capstudy`, which builds the extracted flavour with each and compares the interface paths; the delay-equivalent values stay, since the other two put path stages past their bounds (`reports/capacitance.md`, design review B21).
+An inv_1 of the same kit drives the pin through a 0 V source at the grid's middle slew and load, in every side state. Liberty gets the delay-equivalent values: the capacitors that give that inv_1 the pin's 50% delay, reproduced within 1% by one more run. A pin's `rise_capacitance` and `fall_capacitance` are the largest over its side states, and `rise_capacitance_range` and `fall_capacitance_range` give the least and the largest, so that a min analysis gets the lighter load; OpenSTA and Yosys read the ranges with no message, and the sign-off command's liberty check passes with them. The charge drawn between the slew thresholds and over the full swing is measured from an ideal ramp and through the 0 V source, the two full-swing charges must agree within 3%, and all of them go to `CELL.capacitance.csv`. `SUTAU_CAPACITANCE` (delay, window or full) picks the definition Liberty gets, for `make capstudy`, which builds the extracted flavour with each and compares the interface paths; the delay-equivalent values stay, since the other two put path stages past their bounds (`reports/capacitance.md`, design review B21).
 
 ### Leakage
 
@@ -97,7 +109,7 @@ Each arc is chained with three stages before the measured one and one after, eac
 
 ### Paths
 
-`make paths` exports the worst path to every output and from every input of the boundary logic, at most 20 a kit and corner, with `write_path_spice`, and repairs the decks: our netlists, the SDC load of every output port on the path's nets, the corner's temperature, the driver waveform with the kit's derate, and the slowest allowed side states. A path is bound at 10%, its first stage at 5% or 2 ps and every later stage at 10% or 4 ps, as `[[spec]]` rows of `signoff/hd.toml` and `signoff/hdll.toml`.
+`make paths` exports the worst path to every output and from every input of the boundary logic, at most 20 a kit and corner, with `write_path_spice`, and repairs the decks: our netlists, the SDC load of every output port on the path's nets, the corner's temperature, the driver waveform with the kit's derate, and the slowest allowed side states. Every other cell on a path net, a load pin, gets the side state whose capacitance the Liberty holds for the net's edge, the larger over its states, and each changed side input is counted in `paths.csv`. `designs/boundary/boundary.paths` lists fixed paths that are exported beside the worst ones at every kit and corner: mode[0] through the nand3_1 it enters to both pads. A path is bound at 10%, its first stage at 5% or 2 ps and every later stage at 10% or 4 ps, as `[[spec]]` rows of `signoff/hd.toml` and `signoff/hdll.toml`. The boundary logic on the plain libraries, the sample design and the variants' designs are held to the same bounds by `scripts/paths.tcl check`, and `make paths` fails, naming the library, when a merged library of the scope has no timed-path gate.
 
 ## Tests
 
@@ -117,5 +129,5 @@ Figures are in the generated reports under `reports/`, each naming the run it ca
 | `statecheck.md` | the pruned tables against tables of all side states | `make statecheck` |
 | `stepcheck.md` | every figure at five grid points against a settled step, with cheaper caps beside | `make stepcheck` |
 | `chainstudy.md` | chain lengths against the longer reference chains, and their CPU time | `make chainstudy` |
-| `grids.md` | largest loads, grid sizes and interpolation shares before and after the midpoint study (run before the driver waveform) | `make grids` |
+| `grids.md` | largest loads, grid sizes and interpolation shares before and after the midpoint study (run before the driver waveform, but for buf_2's rows) | `make grids` |
 | `capacitance.md` | the pin capacitance definitions against the kit and the charge over swing, with the path figures of each | `make capstudy` |
