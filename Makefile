@@ -305,7 +305,7 @@ $(BUILD)/map/%.v: $$(call stem_libraries,$$*) $$(call design_file,$$*) $(CELL_FI
 	TMPDIR=/tmp yosys -q -l $(BUILD)/map/$*.log -c scripts/map.tcl -- "$(call stem_libraries,$*)" $(call word_of,2,$*) $(call design_folder,$*) $@
 
 $(BUILD)/map/cells.csv: $(libraries) $(drives_libraries) $(foreach stem,$(design_stems),$(BUILD)/map/$(stem).v) scripts/map_check.tcl $(PACKAGE)
-	$(TCLSH) scripts/map_check.tcl $(BUILD) $@ $(design_stems)
+	$(TCLSH) scripts/map_check.tcl $(BUILD) $@ "$(libraries) $(drives_libraries)" $(design_stems)
 
 # Every mapped netlist, with the cell functions of its libraries, must be
 # equivalent to the design with the kit-neutral cells' own functions

@@ -2,10 +2,14 @@ lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require sutau
 
 sutau::util::main {
-    if {[llength $argv] < 3} {
-        error "usage: map_check.tcl build table FLAVOUR/KIT/CORNER/DESIGN..."
+    if {[llength $argv] < 4} {
+        error "usage: map_check.tcl build table {library...} FLAVOUR/KIT/CORNER/DESIGN..."
     }
-    set rows [sutau::map::check [lindex $argv 0] [lrange $argv 2 end]]
+    set libraries [lindex $argv 2]
+    if {[llength $libraries] == 0} {
+        error "map_check.tcl: no library of the scope given"
+    }
+    set rows [sutau::map::check [lindex $argv 0] [lrange $argv 3 end] $libraries]
     set table [lindex $argv 1]
     set lines [list [join {flavour kit corner design cell instances} ,]]
     foreach row $rows {

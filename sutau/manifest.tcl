@@ -237,9 +237,9 @@ proc sutau::manifest::parse {text source} {
 # Differences between a MANIFEST and the KEYS and HASHES of now, as
 # {failures notes}. A deck of a stem in SCOPE is simulated in this run, so
 # its changed key is only a note. With every stem in SCOPE, a changed writer
-# and a deck that one side lacks are notes too, since that run is the
-# full-scope run a new manifest is written from. Otherwise a deck or writer
-# that one side lacks fails.
+# and a deck or writer that one side lacks are notes too, since that run is
+# the full-scope run a new manifest is written from. Otherwise a deck or
+# writer that one side lacks fails.
 proc sutau::manifest::compare {manifest keys hashes scope} {
     set failures {}
     set notes {}
@@ -274,7 +274,11 @@ proc sutau::manifest::compare {manifest keys hashes scope} {
     # Writers
     dict for {path hash} $hashes {
         if {![dict exists $manifest writers $path]} {
-            lappend failures "writer $path is not in the manifest"
+            if {$full} {
+                lappend notes "writer $path is not in the manifest and every deck is simulated in this scope"
+            } else {
+                lappend failures "writer $path is not in the manifest"
+            }
         } elseif {[dict get $manifest writers $path] ne $hash} {
             if {$full} {
                 lappend notes "writer $path differs and every deck is simulated in this scope"
@@ -285,7 +289,11 @@ proc sutau::manifest::compare {manifest keys hashes scope} {
     }
     dict for {path hash} [dict get $manifest writers] {
         if {![dict exists $hashes $path]} {
-            lappend failures "writer $path is no longer a writer"
+            if {$full} {
+                lappend notes "writer $path is no longer a writer, and every deck is simulated in this scope"
+            } else {
+                lappend failures "writer $path is no longer a writer"
+            }
         }
     }
     return [list $failures $notes]

@@ -166,9 +166,10 @@ proc sutau::map::netlist_of {build key design} {
 # Every merged library must have its own mapped netlist of the design that
 # STEMS (FLAVOUR/KIT/CORNER/DESIGN) name for it, made only of its cells and
 # holding every covered cell. The variants' library maps the design drives,
-# with the first release's library of its flavour, kit and corner. Returns
-# the cell counts per library.
-proc sutau::map::check {build stems} {
+# with the first release's library of its flavour, kit and corner. PATHS
+# names the libraries of the scope, each of which must exist; without it,
+# every library under BUILD is judged. Returns the cell counts per library.
+proc sutau::map::check {build stems {paths {}}} {
     set designs {}
     foreach stem $stems {
         set parts [split $stem /]
@@ -178,9 +179,17 @@ proc sutau::map::check {build stems} {
         set design [lindex $parts 3]
         dict set designs [list {*}[lrange $parts 0 2] [expr {$design eq "drives" ? "drives" : ""}]] $design
     }
+    if {[llength $paths] == 0} {
+        set paths [libraries $build]
+    }
+    foreach path $paths {
+        if {![file isfile $path]} {
+            error "no merged library $path"
+        }
+    }
     set problems {}
     set rows {}
-    foreach path [libraries $build] {
+    foreach path $paths {
         set key [library_key $path]
         set set [library_set $path]
         lassign $key flavour kit corner

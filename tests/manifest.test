@@ -240,6 +240,14 @@ test manifest-4.8 {a writer that the manifest lacks, and one no longer listed, f
     compared [manifest_of $folder] $folder $ci_scope $hashes
 } -result {{{writer templates/chain.sp is not in the manifest} {writer templates/arc.sp is no longer a writer}} {}}
 
+test manifest-4.9 {with every stem in scope, a writer that the manifest lacks and one no longer listed are notes} -body {
+    set folder [fresh listed_writers_full]
+    set hashes [dict create scripts/deck.tcl [dict get $writer_hashes scripts/deck.tcl] \
+        templates/chain.sp [dict get $writer_hashes templates/arc.sp]]
+    set full [concat $ci_scope {plain/hd/tt_025C_1v80/nor2_1 plain/hdll/tt_025C_1v80/o22ai_1}]
+    compared [manifest_of $folder] $folder $full $hashes
+} -result {{} {{writer templates/chain.sp is not in the manifest and every deck is simulated in this scope} {writer templates/arc.sp is no longer a writer, and every deck is simulated in this scope}}}
+
 # VERDICTS
 
 test manifest-5.1 {the last line of each sign-off output} -body {

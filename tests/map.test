@@ -236,6 +236,20 @@ test map-5.3e {a variants' library without the first release's library beside it
     sutau::map::check [drives_tree [case drives.v] 0] extracted/hd/tt_025C_1v80/drives
 } -returnCodes error -result {sutau_drives_sky130_fd_sc_hd__tt_025C_1v80.lib is mapped with sutau_sky130_fd_sc_hd__tt_025C_1v80.lib, which is missing}
 
+# A tree built in the full scope and then checked in the CI scope keeps the
+# full scope's variants' library, which the CI scope does not name
+test map-5.3f {libraries given by the scope are judged and a library left over outside them is not} -body {
+    set folder [drives_tree [case drives.v]]
+    set first [file join $folder lib extracted hd sutau_sky130_fd_sc_hd__tt_025C_1v80.lib]
+    list [llength [sutau::map::check $folder extracted/hd/tt_025C_1v80/boundary [list $first]]] \
+        [catch {sutau::map::check $folder extracted/hd/tt_025C_1v80/boundary} message] $message
+} -result {11 1 {sutau_drives_sky130_fd_sc_hd__tt_025C_1v80.lib has no design named to map onto it}}
+
+test map-5.3g {a library given by the scope that was never written fails, named} -body {
+    set folder [drives_tree [case drives.v]]
+    sutau::map::check $folder extracted/hd/tt_025C_1v80/boundary [list [file join $folder lib extracted hd nokit.lib]]
+} -returnCodes error -match glob -result {no merged library */lib/extracted/hd/nokit.lib}
+
 test map-5.4 {a netlist with an internal cell fails its library} -body {
     set folder [tree {{extracted hd tt_025C_1v80}} [list {extracted hd tt_025C_1v80} [spoilt internal_cell]]]
     sutau::map::check $folder [stems {{extracted hd tt_025C_1v80}} boundary]
@@ -485,9 +499,9 @@ test map-9.1 {the committed hd sample maps with the default script onto its own 
     }]
 } {pass 1 1 {}}
 
-test map-9.2 {the sample holds exactly one buffer, buf_1} {
+test map-9.2 {the sample holds exactly two buffers, buf_1 and buf_2} {
     buffers [sutau::util::read_file $sample]
-} sky130_fd_sc_hd__buf_1
+} {sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__buf_2}
 
 test map-9.3 {the sample without its buffer fails, named} -body {
     default_onto [makeFile [without_buffers [sutau::util::read_file $sample]] without_buffer.lib]
