@@ -215,9 +215,10 @@ measured at that review.
 +------+----------+----------------------------------------------------------------+------------------------------------------------------+----------------------------------------------------+
 | No.  | Severity | Failing case                                                   | Fix, or why none                                     | Test or run                                        |
 +======+==========+================================================================+======================================================+====================================================+
-| V1   | high     | The boundary design names inv_2 to inv_8 and o22ai_1 through   | Every written library maps a design of its own       | ``map-11.1`` to ``map-11.3``, ``paths-11.2`` and   |
-|      |          | its techmap, so Yosys could not map it onto the hd 25 C        | cells, a sampled one ``designs/sample/sample.v``,    | ``paths-11.3``. The drive variants' libraries have |
-|      |          | library cut to the five cells of the CI sample.                | with its own timed-path gate.                        | no design yet (``signoff/pending``).               |
+| V1   | high     | The boundary design names inv_2 to inv_8 and o22ai_1 through   | Every written library maps a design of its own       | ``map-11.1`` to ``map-11.3``, ``map-12.1`` to      |
+|      |          | its techmap, so Yosys could not map it onto the hd 25 C        | cells, a sampled one designs/sample/sample.v and a   | ``map-12.6``, ``paths-11.2``, ``paths-11.3`` and   |
+|      |          | library cut to the five cells of the CI sample.                | variants' library the variants' design, each with    | ``paths-13.1`` to ``paths-13.4``; M9.              |
+|      |          |                                                                | its own timed-path gate.                             |                                                    |
 +------+----------+----------------------------------------------------------------+------------------------------------------------------+----------------------------------------------------+
 | V2   | high     | The CI scope missed its budget before the second release's     | The decks get cheaper first: settled windows, pruned | ``make stepcheck``, ``make statecheck`` and        |
 |      |          | parts joined it. The first release took 2943 s of clean-clone  | states, a one-edge source, shorter chains, and       | ``spice-6.17`` to ``spice-6.22``. ``SCOPE=full``   |
@@ -263,4 +264,51 @@ measured at that review.
 | M5   | high     | M2's rule that CI samples nothing cannot hold. The first       | CI builds a fixed scope and fails when a full-scope  | ``make manifestcheck``, ``manifest-4.2`` to        |
 |      |          | release alone took 3647 s of clean-clone CI on two cores at    | deck outside it differs from the manifest of the     | ``manifest-4.4`` and ``tests/scopes.test``.        |
 |      |          | review.                                                        | last full-scope sign-off.                            |                                                    |
++------+----------+----------------------------------------------------------------+------------------------------------------------------+----------------------------------------------------+
+
+Review of the leakage, scopes and capacitance landings
+------------------------------------------------------
+
+A review of commit b57fe38 ran a clean-clone ``.ci/run`` on two cores in
+1764 s and gave M6 to M12.
+
++------+----------+----------------------------------------------------------------+------------------------------------------------------+----------------------------------------------------+
+| No.  | Severity | Failing case                                                   | Fix, or why none                                     | Test or run                                        |
++======+==========+================================================================+======================================================+====================================================+
+| M6   | high     | The six 'tool:' rows of nand3_1, nand3_2 and nand3_4 leakage   | Every configuration declares the leakage decks'      | ``configurations-2.1`` to ``configurations-2.11``. |
+|      |          | with all inputs low blamed the command's gmin floor, though    | gmin, 1e-18, and the rows go (V5).                   | ``signoff run --only arcs`` of all six             |
+|      |          | ``[spice] options`` reaches every simulation of the command.   |                                                      | configurations passed every item, hd nand3_1       |
+|      |          |                                                                |                                                      | !A&!B&!C 0.0101 pW against 0.01017 pW in ngspice.  |
++------+----------+----------------------------------------------------------------+------------------------------------------------------+----------------------------------------------------+
+| M7   | medium   | ngspice's notes on stderr split a printed value in a shared    | Each run keeps stdout and stderr apart, values come  | ``spice-10.1`` to ``spice-10.7`` (a stand-in       |
+|      |          | log ("lp6a = 7.6Note: Starting dynamic gmin stepping" ...      | from stdout alone and both are scanned for errors.   | ngspice that interleaves the two streams).         |
+|      |          | "32783e-17"), which stopped a leakage deck.                    |                                                      |                                                    |
++------+----------+----------------------------------------------------------------+------------------------------------------------------+----------------------------------------------------+
+| M8   | high     | In a random draw of 64 paths an hd nand3_1 first stage read    | Every load pin on a path net takes the side state    | ``paths-14.1`` to ``paths-14.9``, ``paths-15.1``   |
+|      |          | +5.007% against its 5% bound, because ``write_path_spice``     | whose capacitance the Liberty holds, each change     | to ``paths-15.6``, ``report-5.1`` to               |
+|      |          | tied its load xnor2_1 B pins in their lighter side state.      | counted; the capacitance CSV gives every state, the  | ``report-5.5``, ``liberty-3.13`` to                |
+|      |          |                                                                | correlation report the spread, and the Liberty the   | ``liberty-3.17``, ``liberty-5.6`` and              |
+|      |          |                                                                | capacitance ranges. mode[0] through the nand3_1 C    | ``liberty-5.7``. FULL1 below gives the stage's     |
+|      |          |                                                                | input is a fixed path.                               | figures.                                           |
++------+----------+----------------------------------------------------------------+------------------------------------------------------+----------------------------------------------------+
+| M9   | high     | The drive variants' libraries mapped no design and had no      | The variants' design, one stage of each variant, is  | ``design-1.1`` to ``design-3.2``, ``map-12.1`` to  |
+|      |          | timed-path gate, an accuracy gate standing on the pending      | mapped with the first release's library, proved,     | ``map-12.6``, ``paths-12.1`` to ``paths-12.7``,    |
+|      |          | list; a spec row at a locked corner with no library gives no   | placed and path-timed in both scopes. ``make paths`` | ``paths-13.1`` to ``paths-13.4``,                  |
+|      |          | value.                                                         | fails on a merged library without a gate, and ``make | ``signoff_report-6.1`` to ``signoff_report-6.14``, |
+|      |          |                                                                | speccorners`` on a locked corner without a library   | ``scopes-4.1-ci`` to ``scopes-4.3``.               |
+|      |          |                                                                | in a configuration with spec rows.                   |                                                    |
++------+----------+----------------------------------------------------------------+------------------------------------------------------+----------------------------------------------------+
+| M10  | high     | With hdll buf_1 left out (B21), the extracted hdll libraries   | buf_2 is a first-release cell of both kits in every  | ``scopes-2.5``, ``cells-3.1``, ``cells-3.2``,      |
+|      |          | held no buffer, so Yosys's default script stopped with "ABC    | flavour and corner. Its hdll A fall capacitance is   | ``map-9.2`` and ``make defaultmap`` (hdll 25 C and |
+|      |          | failed with status B".                                         | 1.551 fF against 2.055 fF of charge over swing, a    | 60 C map and are timed); the capacitance items of  |
+|      |          |                                                                | factor of 1.325 (1.320 at 60 C), inside the          | ``signoff run signoff/hdll.toml``.                 |
+|      |          |                                                                | command's 1.35.                                      |                                                    |
++------+----------+----------------------------------------------------------------+------------------------------------------------------+----------------------------------------------------+
+| M11  | medium   | Two planted changes passed every test: the I_leak rise check   | Each rise check (I_leak, tau, p_inv) is tested with  | ``leakage-6.10``, ``effort-9.7`` to                |
+|      |          | taken as ``>=``, and ``spec`` dropped from the accuracy-gate   | equal values at both corners, and every spec row of  | ``effort-9.9``, ``pending-1.3`` to                 |
+|      |          | keys.                                                          | every configuration must be a gate.                  | ``pending-1.5``; each planted change makes its     |
+|      |          |                                                                |                                                      | tests fail.                                        |
++------+----------+----------------------------------------------------------------+------------------------------------------------------+----------------------------------------------------+
+| M12  | low      | ``make`` alone printed the scopes' cell lists and built        | ``all`` is the default goal.                         | ``scopes-3.1`` and ``scopes-3.2``.                 |
+|      |          | nothing, since ``scopecells`` was the first target.            |                                                      |                                                    |
 +------+----------+----------------------------------------------------------------+------------------------------------------------------+----------------------------------------------------+
