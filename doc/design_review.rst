@@ -286,10 +286,11 @@ A review of commit b57fe38 ran a clean-clone ``.ci/run`` on two cores in
 +------+----------+----------------------------------------------------------------+------------------------------------------------------+----------------------------------------------------+
 | M8   | high     | In a random draw of 64 paths an hd nand3_1 first stage read    | Every load pin on a path net takes the side state    | ``paths-14.1`` to ``paths-14.9``, ``paths-15.1``   |
 |      |          | +5.007% against its 5% bound, because ``write_path_spice``     | whose capacitance the Liberty holds, each change     | to ``paths-15.6``, ``report-5.1`` to               |
-|      |          | tied its load xnor2_1 B pins in their lighter side state.      | counted; the capacitance CSV gives every state, the  | ``report-5.5``, ``liberty-3.13`` to                |
+|      |          | tied its load xnor2_1 B pins in their lighter side state.      | counted. The capacitance CSV gives every state, the  | ``report-5.5``, ``liberty-3.13`` to                |
 |      |          |                                                                | correlation report the spread, and the Liberty the   | ``liberty-3.17``, ``liberty-5.6`` and              |
-|      |          |                                                                | capacitance ranges. mode[0] through the nand3_1 C    | ``liberty-5.7``. FULL1 below gives the stage's     |
-|      |          |                                                                | input is a fixed path.                               | figures.                                           |
+|      |          |                                                                | capacitance ranges. mode[0] through the nand3_1 C    | ``liberty-5.7``. The fixed stage at hd 25 C reads  |
+|      |          |                                                                | input is a fixed path.                               | 148.09 ps in STA against 144.78 ps in ngspice,     |
+|      |          |                                                                |                                                      | +2.29% (make paths, commit 74e2d3e).               |
 +------+----------+----------------------------------------------------------------+------------------------------------------------------+----------------------------------------------------+
 | M9   | high     | The drive variants' libraries mapped no design and had no      | The variants' design, one stage of each variant, is  | ``design-1.1`` to ``design-3.2``, ``map-12.1`` to  |
 |      |          | timed-path gate, an accuracy gate standing on the pending      | mapped with the first release's library, proved,     | ``map-12.6``, ``paths-12.1`` to ``paths-12.7``,    |

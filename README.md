@@ -8,7 +8,7 @@ The first release covers thirteen cells in both kits: inv_1, inv_2, inv_4, inv_8
 
 The flow needs `tclsh` 8.6 with tcllib, GNU make, ngspice, Magic, Netgen, Yosys, OpenROAD, OpenSTA (`sta`), Icarus Verilog, `gzip`, `sha256sum`, the kits under `$PDK_ROOT` (default `/opt/pdk`), the OpenROAD flow's sky130hd platform under `$FLOW_HOME` (default `/opt/orfs/flow`) and the sign-off command `signoff`, which judges the libraries. `SIM_PREFIX` goes in front of every ngspice command, for a scheduler such as `srun -n1`.
 
-A library is signed off only when the last line of its `signoff run` is `SIGNOFF PASS`. The last line names the verdict, the configuration and the checks that passed, stand open or had nothing to judge. `SIGNOFF OPEN ... (not signed off)` means that every item that failed stands on `signoff/pending`, and it is not a sign-off. `SIGNOFF FAIL` and `SIGNOFF ERROR` end with exit status 1 and 2. On the runs of commit 81cff5e (full scope) and 5e74aec (CI scope), `signoff/hd_plain.toml` and `hdll_plain.toml` end in SIGNOFF PASS, and `signoff/hd.toml` and `hdll.toml` in SIGNOFF OPEN: the command's leakage of nand3_1 with all inputs low, simulated at gmin 1e-15, lies 1.358 and 1.354 times above ours (a 'tool:' row, design review V5), and buf_1 is left out of the extracted hdll libraries (design review B21).
+A library is signed off only when the last line of its `signoff run` is `SIGNOFF PASS`. The last line names the verdict, the configuration and the checks that passed, stand open or had nothing to judge. `SIGNOFF OPEN ... (not signed off)` means that every item that failed stands on `signoff/pending`, and it is not a sign-off. `SIGNOFF FAIL` and `SIGNOFF ERROR` end with exit status 1 and 2. On the full-scope run of commit 74e2d3e, `signoff/hd.toml`, `hd_plain.toml` and `hdll_plain.toml` end in SIGNOFF PASS. `signoff/hdll.toml` ends in SIGNOFF OPEN on buf_1 alone, which is left out of the extracted hdll libraries (design review B21), and buf_2 gives those libraries their buffer. `hd_drives.toml` and `hdll_drives.toml` end in SIGNOFF OPEN on their 60 C corner, which is not built yet. Every configuration gives the command the leakage decks' gmin in `[spice] options` (design review V5).
 
 ## Scopes
 
