@@ -278,6 +278,22 @@ proc sutau::paths::load_state {states cell pin edge} {
 
 # REPAIR
 
+# The sources of a subcircuit BODY that TIED names ({pin {line value}}) set
+# to LEVELS (pin to 0 or 1) at the supply VDD. Returns the body and the
+# number of sources whose value changed.
+proc sutau::paths::tie {body tied levels vdd} {
+    set changed 0
+    dict for {pin level} $levels {
+        lassign [dict get $tied $pin] line value
+        set wanted [expr {$level ? $vdd : 0.0}]
+        if {abs($value - $wanted) > 1e-6} {
+            incr changed
+        }
+        lset body $line [lreplace [lindex $body $line] 3 3 [format %.3f $wanted]]
+    }
+    return [list $body $changed]
+}
+
 # Nodes of a stage subcircuit body: every token of its R and C lines but
 # the name and value, and every connection of its cell lines
 proc sutau::paths::body_nodes {body} {
@@ -348,14 +364,8 @@ proc sutau::paths::repair {index parts stages header vdd waveform input_slew por
             if {[lsort [dict keys $tied]] ne [lsort [dict keys $levels]]} {
                 error "path $index: [dict get $stage instance] ties [lsort [dict keys $tied]], its arc's states set [lsort [dict keys $levels]]"
             }
-            dict for {pin level} $levels {
-                lassign [dict get $tied $pin] line value
-                set wanted [expr {$level ? $vdd : 0.0}]
-                if {abs($value - $wanted) > 1e-6} {
-                    incr overrides
-                }
-                lset body $line [lreplace [lindex $body $line] 3 3 [format %.3f $wanted]]
-            }
+            lassign [tie $body $tied $levels $vdd] body changed
+            incr overrides $changed
 
             # LOAD PINS
             foreach load [load_pins $body [dict get $stage instance]] {
@@ -366,14 +376,8 @@ proc sutau::paths::repair {index parts stages header vdd waveform input_slew por
                 if {[lsort [dict keys $tied]] ne [lsort [dict keys $levels]]} {
                     error "path $index: load $owner ties [lsort [dict keys $tied]], the states of its pin $pin set [lsort [dict keys $levels]]"
                 }
-                dict for {side level} $levels {
-                    lassign [dict get $tied $side] line value
-                    set wanted [expr {$level ? $vdd : 0.0}]
-                    if {abs($value - $wanted) > 1e-6} {
-                        incr load_overrides
-                    }
-                    lset body $line [lreplace [lindex $body $line] 3 3 [format %.3f $wanted]]
-                }
+                lassign [tie $body $tied $levels $vdd] body changed
+                incr load_overrides $changed
                 lappend load_levels $owner/$pin $levels
             }
             lappend nodes [list [dict get $node_of [lindex $instance 0]] [dict get $node_of [lindex $instance 1]]]
