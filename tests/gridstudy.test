@@ -255,4 +255,5 @@ test gridstudy-4.1 {the base grid runs from 10 ps to 1.5 ns and from 0.5 fF to t
         [lindex [dict get $base loads] 0] [lindex [dict get $base loads] end]
 } {7 0.01 1.5 0.0005 0.0704}
 
+file delete -force [file dirname $netlist]
 cleanupTests
