@@ -126,10 +126,20 @@ test signoff_report-6.13 {the check without configurations, or without libraries
     list [catch {spec_check full $both_hd} message] $message [catch {spec_check full {} whole} message] $message
 } -result {1 {spec_corners.tcl: usage: spec_corners.tcl SCOPE LIBRARIES CONFIG...} 1 {spec_corners.tcl: no library is built in the full scope}}
 
+# make -n gives the step's command in each scope with BUILD in a folder of
+# the test's own, so that the project's build is left as it is; the
+# configurations name the libraries under build/, so the command runs with
+# that folder named so.
 test signoff_report-6.14 {every configuration that make check signs off has its locked corners built, in both scopes} {
-    lmap scope {ci full} {
-        exec make -s --no-print-directory -C $::sutau::root BUILD=build SCOPE=$scope speccorners 2>@1
-    }
+    set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] sutau.speccorners.[pid]]
+    set found [lmap scope {ci full} {
+        set scope_build [file join $folder $scope]
+        set command [exec env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -n -s --no-print-directory -C $::sutau::root BUILD=$scope_build SCOPE=$scope speccorners 2>@1]
+        set command [string map [list $scope_build/ build/] [lindex [split [string trim $command] \n] end]]
+        exec sh -c "cd [list $::sutau::root] && $command" 2>@1
+    }]
+    file delete -force $folder
+    set found
 } {{spec corners: every locked corner of the 2 configurations with [[spec]] rows has its libraries built in the ci scope} {spec corners: every locked corner of the 2 configurations with [[spec]] rows has its libraries built in the full scope}}
 
 # REPORT.JSON
