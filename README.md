@@ -20,10 +20,10 @@ The clean-clone CI of commit 8896568 (`taskset -c 0,1 ../shared/tools/ci-clean-c
 
 ## Budgets
 
-| run | budget |
-|---|---|
-| `make check` (CI scope), clean clone, `taskset -c 0,1 ../shared/tools/ci-clean-clone` | 2700 s on two cores |
-| `make check SCOPE=full` | 45 minutes on eight cores |
+| run | budget | measured |
+|---|---|---|
+| `make check` (CI scope), clean clone, `taskset -c 0,1 ../shared/tools/ci-clean-clone` | 2700 s on two cores | 1588 s on commit 6624368 (simulate 703 s, effort 409 s, paths 95 s, test 137 s, signoff 164 s) |
+| `make check SCOPE=full` | 45 minutes on eight cores | 22 minutes (1318 s by its steps: simulate 542 s, effort 422 s, test 109 s, signoff 144 s) on commit 19cf615 from an empty cache, before buf_2 and the variants' design; 381 s on commit 74e2d3e with the cache of that run |
 
 `.ci/run` and `make check` print each step's time, so every run measures both.
 
