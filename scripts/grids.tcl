@@ -22,7 +22,7 @@ sutau::util::main {
     foreach path $argv {
         foreach line [split [string trim [sutau::util::read_file $path]] \n] {
             if {[string match *.study $path]} {
-                if {[llength $line] != 9} {
+                if {[llength $line] != 13} {
                     error "$path: garbled study row '$line'"
                 }
                 dict set studies [lrange $line 0 3] [lrange $line 4 end]
@@ -51,18 +51,27 @@ sutau::util::main {
         "Each round simulates the grid together with the midpoint of every interval of both axes and every cell centre, and compares bilinear interpolation of the tables with ngspice there." \
         "A point measured in an earlier round is not simulated again, because a refined grid point is written exactly as the midpoint it was." \
         "An interval whose midpoint or centre uses more than [format %g $sutau::gridstudy::accept] of the 5% or 2 ps bound of the arcs check is split, the worst first, up to $sutau::gridstudy::most_rounds rounds and $sutau::gridstudy::most_points points an axis." \
-        "The last two columns give the largest share of the bound at any midpoint, over every arc, side state and table, on the seven by seven grid and on the grid written." "" \
-        "| flavour | kit | corner | cell | largest load (fF) | transition there (ns) | runs | slews x loads | study rounds | largest midpoint share, 7 x 7 | largest midpoint share, written |" \
-        "|---|---|---|---|---|---|---|---|---|---|---|"]
+        "The shares give the largest share of the bound at any midpoint, over every arc, side state and table, on the seven by seven grid and on the grid written." "" \
+        "A corner or flavour other than ${sutau::gridstudy::source_flavour} $sutau::gridstudy::source_corner starts from the cell's grid there, when it has one: every midpoint of that grid is simulated at the new corner or flavour, and the grid is kept when its largest share is within [format %g $sutau::gridstudy::accept] (plan, \"The 125 C corner\"), with no study round; otherwise the study runs from seven by seven." \
+        "A kept grid ends at its start's largest load, not at the largest load of its own row." \
+        "Transients and CPU seconds count every deck of the cell's study, the start's included, and read - for a study run before they were recorded." "" \
+        "| flavour | kit | corner | cell | largest load (fF) | transition there (ns) | runs | slews x loads | started from | share there | study rounds | largest midpoint share, 7 x 7 | largest midpoint share, written | transients | CPU (s) |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     foreach row $rows {
         lassign $row flavour kit corner cell largest transition runs
         set grid [sutau::gridstudy::base $largest]
-        set study [list "not studied" - -]
+        set study [list "7 x 7" - "not studied" - - - -]
         set key [list $flavour $kit $corner $cell]
         if {[dict exists $studies $key]} {
-            lassign [dict get $studies $key] slews loads rounds greatest first
+            lassign [dict get $studies $key] slews loads rounds greatest first from start transients seconds
             set grid [dict create slews $slews loads $loads]
-            set study [list $rounds $first $greatest]
+            if {$from eq "-"} {
+                set study [list "7 x 7" - $rounds $first $greatest $transients $seconds]
+            } elseif {$rounds == 0} {
+                set study [list [string map {/ " "} $from] $start 0 - $start $transients $seconds]
+            } else {
+                set study [list "[string map {/ " "} $from], missed; then 7 x 7" $start $rounds $first $greatest $transients $seconds]
+            }
         }
         lappend grid_lines "grid $flavour $kit $corner $cell {[dict get $grid slews]} {[dict get $grid loads]}"
         lappend report "| $flavour | $kit | $corner | $cell | [format %.2f [expr {$largest * 1000}]] | [format %.4f $transition] | $runs | [llength [dict get $grid slews]] x [llength [dict get $grid loads]] | [join $study { | }] |"
@@ -82,6 +91,15 @@ sutau::util::main {
         set table {}
         foreach line [split [sutau::util::read_file $report_path] \n] {
             if {[regexp {^\| (plain|extracted) \| } $line]} {
+                set cells [lrange [split $line |] 1 end-1]
+                # A row of the report before the reuse rule: studied from
+                # seven by seven, its transients not recorded
+                if {[llength $cells] == 11} {
+                    set cells [concat [lrange $cells 0 7] {" 7 x 7 " " - "} [lrange $cells 8 end] {" - " " - "}]
+                    set line |[join $cells |]|
+                } elseif {[llength $cells] != 15} {
+                    error "$report_path: garbled row '$line'"
+                }
                 lappend table [report_row $line]
             }
         }

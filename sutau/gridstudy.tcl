@@ -7,6 +7,10 @@ namespace eval sutau::gridstudy {
     # command's own runs, within 0.61% of 5% on grid points so far.
     variable accept 0.75
     variable most_rounds 4
+    # Where a cell's grid is studied from seven by seven; its other corners
+    # and flavours start from that grid
+    variable source_flavour extracted
+    variable source_corner tt_025C_1v80
     variable most_points 15
 }
 
@@ -267,9 +271,12 @@ proc sutau::gridstudy::unmeasured {wide measured} {
 # Shares of one cell's grid with all its midpoints, simulated at the base
 # grid's drive. Each round's deck holds only the points that earlier rounds
 # of the study did not measure; KNOWN names the caller's variable that keeps
-# every measured point, {slew load} -> dict of values by run and name.
-proc sutau::gridstudy::measure {flavour kit corner cell netlist header drive folder cache known grid round} {
+# every measured point, {slew load} -> dict of values by run and name, and
+# SPENT the caller's variable that adds up the transients and CPU seconds of
+# the decks run, from the cache where a deck ran before.
+proc sutau::gridstudy::measure {flavour kit corner cell netlist header drive folder cache known spent grid round} {
     upvar 1 $known measured
+    upvar 1 $spent cost
     set vdd [dict get [sutau::kits::corner $corner] vdd]
     set wide [dict create slews [union [dict get $grid slews]] loads [union [dict get $grid loads]]]
     set slews [dict get $wide slews]
@@ -284,7 +291,13 @@ proc sutau::gridstudy::measure {flavour kit corner cell netlist header drive fol
         file mkdir $folder
         sutau::util::write_atomic $deck [sutau::deck::text $cell $kit $corner $flavour $netlist $header $wide \
             drive $drive points $points tail $sutau::deck::settle_tail]
-        lassign [sutau::spice::simulate $deck [file join $folder run_$round] $cache] values
+        lassign [sutau::spice::simulate $deck [file join $folder run_$round] $cache] values source run_cost
+        foreach name {transients seconds} {
+            if {![dict exists $run_cost $name] || ![string is double -strict [dict get $run_cost $name]]} {
+                error "$deck: the run's cost has no $name"
+            }
+            dict set cost $name [expr {[dict get $cost $name] + [dict get $run_cost $name]}]
+        }
         foreach point $points {
             lassign $point slew_index load_index
             set found {}
@@ -323,9 +336,42 @@ proc sutau::gridstudy::measure {flavour kit corner cell netlist header drive fol
     return [combine $all]
 }
 
-proc sutau::gridstudy::study {flavour kit corner cell netlist header base folder cache} {
+# REUSE OF A GRID
+
+# A new corner or flavour starts from the grid of the cell's extracted
+# 25 C study: every midpoint of every table is simulated at the new one, and
+# the grid is kept where each lies within the accepted share of the bound,
+# as the study itself requires (plan, "The 125 C corner"). Returns {kept
+# greatest}, KEPT being 1 or 0.
+proc sutau::gridstudy::reused {measure grid} {
+    variable accept
+    set greatest [greatest [uplevel 1 [list {*}$measure $grid 0]]]
+    return [list [expr {$greatest <= $accept}] $greatest]
+}
+
+# The study of one cell. START is empty, or a grid to try first under the
+# reuse rule, simulated at its own drive as the arc decks will be; a START
+# that misses is followed by the study from BASE at the base grid's drive.
+# Returns a dict: grid, rounds (0 for a kept START), greatest and first (the
+# largest share at any midpoint of the last and of the first study round,
+# or - without a study), start (the share of START, or - without one), and
+# transients and seconds of every deck run, the try's included.
+proc sutau::gridstudy::study {flavour kit corner cell netlist header base folder cache {start {}}} {
+    set spent {transients 0 seconds 0}
+    set result [dict create start -]
+    if {[llength $start]} {
+        set tried {}
+        set measure [list sutau::gridstudy::measure $flavour $kit $corner $cell $netlist $header \
+            [sutau::deck::drive $start] $folder $cache tried spent]
+        lassign [reused $measure $start] kept share
+        dict set result start $share
+        if {$kept} {
+            return [dict merge $result [dict create grid $start rounds 0 greatest - first - {*}$spent]]
+        }
+    }
     set known {}
     set measure [list sutau::gridstudy::measure $flavour $kit $corner $cell $netlist $header \
-        [sutau::deck::drive $base] $folder $cache known]
-    return [refined $measure $base]
+        [sutau::deck::drive $base] $folder $cache known spent]
+    lassign [refined $measure $base] grid rounds greatest first
+    return [dict merge $result [dict create grid $grid rounds $rounds greatest $greatest first $first {*}$spent]]
 }

@@ -204,14 +204,19 @@ proc made_up {deck folder cache} {
         dict set values sa_$tag 0.0
         dict set values sb_$tag 1.8
     }
-    return [list $values ngspice]
+    # A made-up cost: one transient and half a second a point
+    set count [lindex $::decks end]
+    return [list $values ngspice [dict create transients $count seconds [expr {0.5 * $count}]]]
 }
 proc measured_round {known grid round} {
     upvar 1 $known store
+    if {![info exists ::spent]} {
+        set ::spent {transients 0 seconds 0}
+    }
     set ::wide_slews [sutau::gridstudy::union [dict get $grid slews]]
     set ::wide_loads [sutau::gridstudy::union [dict get $grid loads]]
     sutau::gridstudy::measure plain hd tt_025C_1v80 inv_1 $::netlist $::header 2.0 \
-        [file dirname $::netlist] none store $grid $round
+        [file dirname $::netlist] none store ::spent $grid $round
 }
 
 test gridstudy-6.1 {a second round simulates only its new points and gives the shares of a fresh round} -setup {
@@ -219,6 +224,7 @@ test gridstudy-6.1 {a second round simulates only its new points and gives the s
     rename made_up sutau::spice::simulate
 } -body {
     set ::decks {}
+    set ::spent {transients 0 seconds 0}
     set first {slews {0.01 0.1 1.5} loads {0.001 0.01 0.1}}
     set second {slews {0.01 0.055 0.1 1.5} loads {0.001 0.01 0.1}}
     set known {}
@@ -226,18 +232,122 @@ test gridstudy-6.1 {a second round simulates only its new points and gives the s
     set reused [measured_round known $second 2]
     set fresh {}
     set again [measured_round fresh $second 3]
-    # 5 x 5 points, then the 7 x 5 union less the 25 known, then all 35
-    list [lmap {deck count} $::decks {set count}] [expr {$reused eq $again}]
+    # 5 x 5 points, then the 7 x 5 union less the 25 known, then all 35;
+    # by hand, 25 + 10 + 35 = 70 transients at half a second each
+    list [lmap {deck count} $::decks {set count}] [expr {$reused eq $again}] $::spent
 } -cleanup {
     rename sutau::spice::simulate made_up
     rename real_simulate sutau::spice::simulate
-} -result {{25 10 35} 1}
+} -result {{25 10 35} 1 {transients 70 seconds 35.0}}
+
+test gridstudy-6.3 {a run whose cost has no transients fails with the deck named} -setup {
+    rename sutau::spice::simulate real_simulate
+    proc sutau::spice::simulate {deck folder cache} {
+        lassign [made_up $deck $folder $cache] values source cost
+        return [list $values ngspice [dict remove $cost transients]]
+    }
+} -body {
+    set known {}
+    measured_round known {slews {0.01 0.1 1.5} loads {0.001 0.01 0.1}} 1
+} -cleanup {
+    rename sutau::spice::simulate {}
+    rename real_simulate sutau::spice::simulate
+} -returnCodes error -match glob -result {*round_1.sp: the run's cost has no transients}
+
+# REUSE OF A GRID
+
+test gridstudy-7.1 {a start at three quarters of the bound is kept, just past it is not, either way round} {
+    list [sutau::gridstudy::reused {flat 0.75 1} $small] [sutau::gridstudy::reused {flat 0.751 1} $small] \
+        [sutau::gridstudy::reused {flat 0.749 1} $small]
+} {{1 0.75} {0 0.751} {1 0.749}}
+
+test gridstudy-7.2 {one midpoint just past three quarters, among shares below, misses} {
+    proc one_past {grid round} {
+        dict create centre {{0.2 0.751} {0.1 0.3}} slew {{0.1 0.2 0.1} {0.3 0.2 0.1}} load {{0.1 0.2} {0.3 0.4} {0.5 0.6}}
+    }
+    proc one_past_first {grid round} {
+        dict create centre {{0.751 0.2} {0.1 0.3}} slew {{0.1 0.2 0.1} {0.3 0.2 0.1}} load {{0.1 0.2} {0.3 0.4} {0.5 0.6}}
+    }
+    list [sutau::gridstudy::reused one_past $small] [sutau::gridstudy::reused one_past_first $small]
+} {{0 0.751} {0 0.751}}
+
+# The study with a start: a stand-in for measure that keeps each call's drive
+# and round, takes SHARE for the start grid and for round 1 of the study and
+# half of it after, and spends ten transients a call
+proc stand_in_measure {flavour kit corner cell netlist header drive folder cache known spent grid round} {
+    upvar 1 $spent cost
+    upvar 1 $known measured
+    lappend ::calls [list $drive $round [llength [dict get $grid slews]] [info exists measured]]
+    dict incr cost transients 10
+    dict set cost seconds [expr {[dict get $cost seconds] + 2.5}]
+    set share [expr {$grid eq $::start ? $::start_share : ($round <= 1 ? 0.9 : 0.3)}]
+    return [flat $share 1 $grid $round]
+}
+set start {slews {0.01 0.05 0.1 1.5} loads {0.001 0.01 0.1}}
+set base7 [sutau::gridstudy::base 0.2]
+
+test gridstudy-7.3 {a kept start is the grid, with no study round, tried at its own drive} -setup {
+    rename sutau::gridstudy::measure real_measure
+    rename stand_in_measure sutau::gridstudy::measure
+} -body {
+    set ::calls {}
+    set ::start_share 0.7
+    set study [sutau::gridstudy::study extracted hd tt_060C_1v80 inv_1 n h $base7 f c $start]
+    list [dict get $study grid] [dict get $study rounds] [dict get $study start] [dict get $study greatest] \
+        [dict get $study transients] [dict get $study seconds] $::calls
+} -cleanup {
+    rename sutau::gridstudy::measure stand_in_measure
+    rename real_measure sutau::gridstudy::measure
+} -result [list $start 0 0.7 - 10 2.5 [list [list [sutau::deck::drive $start] 0 4 1]]]
+
+test gridstudy-7.4 {a start just past three quarters is followed by the study from seven by seven at the base grid's drive} -setup {
+    rename sutau::gridstudy::measure real_measure
+    rename stand_in_measure sutau::gridstudy::measure
+} -body {
+    set ::calls {}
+    set ::start_share 0.751
+    set study [sutau::gridstudy::study extracted hd tt_060C_1v80 inv_1 n h $base7 f c $start]
+    list [dict get $study rounds] [dict get $study start] [dict get $study first] [dict get $study greatest] \
+        [dict get $study transients] [lmap call $::calls {lrange $call 0 1}]
+} -cleanup {
+    rename sutau::gridstudy::measure stand_in_measure
+    rename real_measure sutau::gridstudy::measure
+} -result [list 2 0.751 0.9 0.3 30 [list [list [sutau::deck::drive $start] 0] [list [sutau::deck::drive $base7] 1] [list [sutau::deck::drive $base7] 2]]]
+
+test gridstudy-7.5 {without a start the study runs from seven by seven and says so} -setup {
+    rename sutau::gridstudy::measure real_measure
+    rename stand_in_measure sutau::gridstudy::measure
+} -body {
+    set ::calls {}
+    set study [sutau::gridstudy::study extracted hd tt_025C_1v80 inv_1 n h $base7 f c]
+    list [dict get $study start] [dict get $study rounds] [llength $::calls]
+} -cleanup {
+    rename sutau::gridstudy::measure stand_in_measure
+    rename real_measure sutau::gridstudy::measure
+} -result {- 2 2}
+
+test gridstudy-7.6 {a garbled start row fails before any simulation} -body {
+    set row [file join [file dirname $netlist] start.study]
+    set out [file join [file dirname $netlist] out.study]
+    sutau::util::write_atomic $row "extracted hd tt_025C_1v80 inv_1 {0.01 1.5}\n"
+    sutau::util::write_atomic [file join [file dirname $netlist] inv_1.row] "extracted hd tt_060C_1v80 inv_1 0.14 1.5 3\n"
+    exec [info nameofexecutable] [file join $sutau::root scripts gridstudy.tcl] extracted hd tt_060C_1v80 inv_1 \
+        $netlist nohead [file join [file dirname $netlist] inv_1.row] $out $row extracted tt_025C_1v80
+} -returnCodes error -match glob -result {*start.study: garbled study row, not of extracted hd tt_025C_1v80 inv_1}
+
+test gridstudy-7.7 {a start missing from the grid file fails with the cell named} -body {
+    set grids [file join [file dirname $netlist] grids.tcl]
+    sutau::util::write_atomic $grids "grid extracted hd tt_025C_1v80 inv_2 {0.01 1.5} {0.001 0.1}\n"
+    exec [info nameofexecutable] [file join $sutau::root scripts gridstudy.tcl] extracted hd tt_060C_1v80 inv_1 \
+        $netlist nohead [file join [file dirname $netlist] inv_1.row] [file join [file dirname $netlist] out.study] \
+        $grids extracted tt_025C_1v80
+} -returnCodes error -match glob -result {*inv_1*}
 
 test gridstudy-6.2 {a point missing from the simulated values fails with its name} -setup {
     rename sutau::spice::simulate real_simulate
     proc sutau::spice::simulate {deck folder cache} {
-        lassign [made_up $deck $folder $cache] values
-        return [list [dict remove $values ft_0_1_2] ngspice]
+        lassign [made_up $deck $folder $cache] values source cost
+        return [list [dict remove $values ft_0_1_2] ngspice $cost]
     }
 } -body {
     set known {}
