@@ -32,10 +32,12 @@ CACHE := $(BUILD)/cache
 # flavour's first-release cells whole, the plain flavour on inv_1, nand2_1,
 # a21oi_1, mux2i_1 and xnor2_1, one cell of every arc type and the cells of
 # both plain faults, and of the drive variants nand2_2, a21oi_4 and mux2i_2
-# of extracted hd at 25 C. These lists are the scopes' only definition.
+# of extracted hd. These lists are the scopes' only definition.
 PLAIN_CI_CELLS := inv_1 nand2_1 a21oi_1 mux2i_1 xnor2_1
 DRIVES_CI := nand2_2 a21oi_4 mux2i_2
-DRIVES_CI_LIBRARIES := extracted/hd/tt_025C_1v80
+# at both corners, since the variants' path bounds are [[spec]] rows of
+# their configuration, which must have every locked corner built
+DRIVES_CI_LIBRARIES := extracted/hd/tt_025C_1v80 extracted/hd/tt_060C_1v80
 ifeq ($(origin SCOPE),undefined)
 CHECK_SCOPE := ci
 SCOPE := full
@@ -69,14 +71,8 @@ flavour_twins = $(if $(filter extracted,$(1)),$(filter-out $(call lvs_left_out,$
 
 # First-release cells of a flavour and kit in the scope
 cells_of = $(filter $(CELLS_$(1)),$(call flavour_twins,$(1),$(2)))
-# Drive variants of a flavour, kit and corner in the scope. The plain
-# flavour's and the 60 C corner's are not built yet (signoff/pending,
-# sutau:drives:plain and KIT_drives:liberty:tt_060C_1v80/present).
-# o22ai_4 waits for its grid study (sutau:drives:o22ai_4).
-DRIVE_FLAVOURS := extracted
-DRIVE_CORNERS := tt_025C_1v80
-DRIVES_UNSTUDIED := o22ai_4
-drives_of = $(if $(filter $(DRIVE_FLAVOURS),$(1)),$(if $(filter $(DRIVE_CORNERS),$(3)),$(filter-out $(DRIVES_UNSTUDIED),$(filter $(call flavour_twins,$(1),$(2)),$(if $(filter ci,$(SCOPE)),$(if $(filter $(DRIVES_CI_LIBRARIES),$(1)/$(2)/$(3)),$(DRIVES_CI)),$(DRIVES))))))
+# Drive variants of a flavour, kit and corner in the scope
+drives_of = $(filter $(call flavour_twins,$(1),$(2)),$(if $(filter ci,$(SCOPE)),$(if $(filter $(DRIVES_CI_LIBRARIES),$(1)/$(2)/$(3)),$(DRIVES_CI)),$(DRIVES)))
 
 # A cell whose model misses a sign-off check is characterised but left out
 # of the merged library, and stands on signoff/pending as
@@ -588,7 +584,7 @@ SIGNOFF_CONFIGS := $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),signoff/$
 # where no other rule reads them.
 MANIFEST := signoff/full.manifest
 manifest_scope := $(stems)
-full_cells = $(filter-out $(DRIVES),$(call flavour_twins,$(1),$(2))) $(if $(filter $(DRIVE_FLAVOURS),$(1)),$(if $(filter $(DRIVE_CORNERS),$(3)),$(filter-out $(DRIVES_UNSTUDIED),$(filter $(DRIVES),$(call flavour_twins,$(1),$(2))))))
+full_cells = $(call flavour_twins,$(1),$(2))
 manifest_stems = $(foreach flavour,$(FLAVOURS),$(foreach kit,$(KITS),$(foreach corner,$(CORNERS_$(flavour)),$(foreach cell,$(call full_cells,$(flavour),$(kit),$(corner)),$(flavour)/$(kit)/$(corner)/$(cell)))))
 manifest_deck = $(if $(filter $(1),$(manifest_scope)),$(BUILD)/decks,$(BUILD)/manifest/decks)/$(1).$(2).sp
 manifest_decks := $(foreach stem,$(manifest_stems),$(foreach kind,probe capacitance leakage,$(call manifest_deck,$(stem),$(kind))))

@@ -120,12 +120,23 @@ sutau::util::main {
             puts "paths: every one of the [llength $instances] cells of $netlist is a stage of a path in $folder"
         }
         bench {
-            # The path deck of the sign-off corner through the cache, and its
-            # worst figures as name = number
-            sutau::util::arguments {kit build}
+            # bench KIT BUILD [DESIGN]: the path deck of the sign-off corner
+            # through the cache, and its worst figures as name = number; of
+            # the boundary logic on the extracted library, or of DESIGN on
+            # the extracted library it is written for (drives: the
+            # variants' design)
+            if {[llength $argv] == 2} {
+                lappend argv boundary
+            }
+            sutau::util::arguments {kit build design}
             set corner [sutau::util::signoff_corner]
-            set deck [file join $build paths $kit $corner paths.sp]
-            lassign [sutau::spice::simulate $deck [file join $build run paths-bench $kit $corner] [file join $build cache]] values
+            switch -- $design {
+                boundary { set stem [list $kit $corner] }
+                drives { set stem [list extracted $kit $corner drives] }
+                default { error "paths bench: no design '$design' (boundary or drives)" }
+            }
+            set deck [file join $build paths {*}$stem paths.sp]
+            lassign [sutau::spice::simulate $deck [file join $build run paths-bench {*}$stem] [file join $build cache]] values
             lassign [compare_corner $kit $corner [file rootname $deck].plan $values] path_rows stage_rows
             # A wrong edge, or a short stage past its floor in ps, has no
             # figure of its own, so it fails the bench

@@ -396,19 +396,35 @@ test paths-9.4 {a missing stage measurement fails} -body {
 
 # The path bench on a build folder that holds only the deck and the plan,
 # simulated in ngspice through a cache of its own
-proc sources_bench {deck} {
-    set build [makeDirectory bench_[file rootname [file tail $deck]]]
-    set folder [file join $build paths hd tt_025C_1v80]
+proc sources_bench {deck {design {}}} {
+    set build [makeDirectory bench_[file rootname [file tail $deck]]$design]
+    set folder [file join $build paths {*}[expr {$design eq "drives" ? "extracted hd tt_025C_1v80 drives" : "hd tt_025C_1v80"}]]
     file mkdir $folder
     file copy -force $deck [file join $folder paths.sp]
     file copy -force [file join $::cases sources.plan] [file join $folder paths.plan]
     return [exec env -u SIGNOFF_TEMP SIGNOFF_CORNER=tt_025C_1v80 [info nameofexecutable] \
-        [file join $::root scripts paths.tcl] bench hd $build]
+        [file join $::root scripts paths.tcl] bench hd $build {*}$design]
 }
 
 test paths-9.5 {the path bench prints the path and stage errors worked out by hand} {
     sources_bench [file join $cases sources.sp]
 } "path_error_pct = 4.300\nstage_error_pct = 3.700\ndriven_stage_error_pct = 5.000"
+
+test paths-9.5a {the path bench of the variants' design reads its own folder, worked out by hand as for the boundary} {
+    sources_bench [file join $cases sources.sp] drives
+} "path_error_pct = 4.300\nstage_error_pct = 3.700\ndriven_stage_error_pct = 5.000"
+
+test paths-9.5b {the path bench of the variants' design fails with the folder named when it has no deck} -body {
+    set nodrives [makeDirectory bench_nodrives]
+    file mkdir [file join $nodrives paths hd tt_025C_1v80]
+    file copy -force [file join $cases sources.sp] [file join $nodrives paths hd tt_025C_1v80 paths.sp]
+    exec env -u SIGNOFF_TEMP SIGNOFF_CORNER=tt_025C_1v80 [info nameofexecutable] \
+        [file join $::root scripts paths.tcl] bench hd $nodrives drives
+} -returnCodes error -match glob -result {*extracted/hd/tt_025C_1v80/drives/paths.sp*}
+
+test paths-9.5c {an unknown design fails} -body {
+    sources_bench [file join $cases sources.sp] nodesign
+} -returnCodes error -match glob -result {*no design 'nodesign'*}
 
 test paths-9.6 {the path bench fails on a stage whose output stalls short of the supply, with the stage named} -body {
     sources_bench [file join $cases sources_stalled.sp]

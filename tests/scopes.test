@@ -87,19 +87,20 @@ foreach scope {ci full} {
                     expr {[lsort $cells] eq [lsort $listed] && $corners eq $listed_corners ? "equal"
                         : "built $cells at $corners, listed $listed at $listed_corners"}
                 }
-            } -result [expr {$flavour eq "plain" || ($scope eq "ci" && $kit ne "hd") ? "none built" : "equal"}]
+            } -result [expr {$scope eq "ci" && ($flavour eq "plain" || $kit ne "hd") ? "none built" : "equal"}]
         }
     }
 }
 
-test scopes-2.3 {the CI scope builds three variants of extracted hd at 25 C alone} -body {
-    list [scope_drives ci extracted hd] [scope_drives ci extracted hdll] [scope_drives ci plain hd]
-} -result {{tt_025C_1v80 {nand2_2 a21oi_4 mux2i_2}} {{} {}} {{} {}}}
+test scopes-2.3 {the CI scope builds three variants of extracted hd at both corners, and no other variant} -body {
+    list [scope_drives ci extracted hd] [scope_drives ci extracted hdll] [scope_drives ci plain hd] [scope_drives ci plain hdll]
+} -result {{{tt_025C_1v80 tt_060C_1v80} {nand2_2 a21oi_4 mux2i_2}} {{} {}} {{} {}} {{} {}}}
 
-test scopes-2.4 {the full scope builds every extracted variant at 25 C, but o22ai_4 and the one listed for LVS, and no plain one} -body {
+test scopes-2.4 {the full scope builds every variant, extracted at both corners but the one listed for LVS, and plain at 25 C} -body {
     list [llength [lindex [scope_drives full extracted hd] 1]] [lindex [scope_drives full extracted hdll] 0] \
-        [expr {"a21oi_2" in [lindex [scope_drives full extracted hdll] 1]}] [llength [lindex [scope_drives full plain hdll] 1]]
-} -result {13 tt_025C_1v80 0 0}
+        [expr {"a21oi_2" in [lindex [scope_drives full extracted hdll] 1]}] [llength [lindex [scope_drives full extracted hdll] 1]] \
+        [scope_drives full plain hd] [llength [lindex [scope_drives full plain hdll] 1]]
+} -result {14 {tt_025C_1v80 tt_060C_1v80} 0 13 {tt_025C_1v80 {nand2_2 nand2_4 nor2_2 nor2_4 nand3_2 nand3_4 o22ai_2 o22ai_4 a21oi_2 a21oi_4 mux2i_2 mux2i_4 xnor2_2 xnor2_4}} 14}
 
 test scopes-2.1 {the CI scope's plain cells are the five named, in both kits} -body {
     set cells [scope_cells ci]
@@ -172,13 +173,13 @@ foreach scope {ci full} {
     test scopes-4.1-$scope "every merged library of the $scope scope has a timed-path gate" -body {
         set gates [scope_gates $scope]
         list [llength [dict get $gates library]] [sutau::paths::ungated [dict get $gates library] [dict get $gates gate]]
-    } -result [list [expr {$scope eq "ci" ? 7 : 8}] {}]
+    } -result [list [expr {$scope eq "ci" ? 8 : 12}] {}]
 }
 
-test scopes-4.2 {the CI scope's variants' design holds the three variants and has a gate of its own} -body {
+test scopes-4.2 {the CI scope's variants' design holds the three variants and has a gate of its own at each corner} -body {
     set gates [scope_gates ci]
     list [dict get $gates drives] [lsearch -inline -all [dict get $gates gate] paths/extracted/hd/*/drives=*]
-} -result {{{extracted/hd/tt_025C_1v80/drives {nand2_2 a21oi_4 mux2i_2}}} paths/extracted/hd/tt_025C_1v80/drives=lib/extracted/hd/sutau_drives_sky130_fd_sc_hd__tt_025C_1v80.lib}
+} -result {{{extracted/hd/tt_025C_1v80/drives {nand2_2 a21oi_4 mux2i_2}} {extracted/hd/tt_060C_1v80/drives {nand2_2 a21oi_4 mux2i_2}}} {paths/extracted/hd/tt_025C_1v80/drives=lib/extracted/hd/sutau_drives_sky130_fd_sc_hd__tt_025C_1v80.lib paths/extracted/hd/tt_060C_1v80/drives=lib/extracted/hd/sutau_drives_sky130_fd_sc_hd__tt_060C_1v80.lib}}
 
 test scopes-4.3 {the full scope's variants' designs hold the variants that the scope builds, and its plain libraries time the boundary logic} -body {
     set gates [scope_gates full]
@@ -188,7 +189,7 @@ test scopes-4.3 {the full scope's variants' designs hold the variants that the s
         expr {$cells eq [lindex [scope_drives full $flavour $kit] 1] ? "$stem equal" : "$stem holds $cells"}
     }]
     list $designs [lsearch -inline -all [dict get $gates gate] paths/plain/*]
-} -result {{{extracted/hd/tt_025C_1v80/drives equal} {extracted/hdll/tt_025C_1v80/drives equal}} {paths/plain/hd/tt_025C_1v80/boundary=lib/plain/hd/sutau_plain_sky130_fd_sc_hd__tt_025C_1v80.lib paths/plain/hdll/tt_025C_1v80/boundary=lib/plain/hdll/sutau_plain_sky130_fd_sc_hdll__tt_025C_1v80.lib}}
+} -result {{{plain/hd/tt_025C_1v80/drives equal} {plain/hdll/tt_025C_1v80/drives equal} {extracted/hd/tt_025C_1v80/drives equal} {extracted/hd/tt_060C_1v80/drives equal} {extracted/hdll/tt_025C_1v80/drives equal} {extracted/hdll/tt_060C_1v80/drives equal}} {paths/plain/hd/tt_025C_1v80/boundary=lib/plain/hd/sutau_plain_sky130_fd_sc_hd__tt_025C_1v80.lib paths/plain/hdll/tt_025C_1v80/boundary=lib/plain/hdll/sutau_plain_sky130_fd_sc_hdll__tt_025C_1v80.lib paths/plain/hd/tt_025C_1v80/drives=lib/plain/hd/sutau_plain_drives_sky130_fd_sc_hd__tt_025C_1v80.lib paths/plain/hdll/tt_025C_1v80/drives=lib/plain/hdll/sutau_plain_drives_sky130_fd_sc_hdll__tt_025C_1v80.lib}}
 
 file delete -force $scratch
 cleanupTests
