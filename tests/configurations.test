@@ -14,7 +14,7 @@ proc case_problems {name} {
 
 test configurations-1.1 {the configurations that make signoff runs are found, the scopes' files and limits files left out} {
     sutau::signoff::configurations $root
-} {hd hd_drives hd_plain hdll hdll_drives hdll_plain}
+} {hd hd_drives hd_plain hd_plain_drives hdll hdll_drives hdll_plain hdll_plain_drives}
 
 test configurations-1.2 {a folder without configurations fails} -body {
     sutau::signoff::configurations [file join $root tests cases absent]
@@ -37,7 +37,7 @@ test configurations-2.1 {every configuration gives the command the gmin of the l
         lappend problems {*}[sutau::signoff::with_variables $variables {sutau::signoff::gmin_problems $path $gmin}]
     }
     list $read $problems
-} -result {{hd hd_drives {hd_drives -D scope=ci} hd_plain {hd_plain -D scope=ci} hdll hdll_drives hdll_plain {hdll_plain -D scope=ci}} {}}
+} -result {{hd hd_drives {hd_drives -D scope=ci} hd_plain {hd_plain -D scope=ci} hd_plain_drives hdll hdll_drives hdll_plain {hdll_plain -D scope=ci} hdll_plain_drives} {}}
 
 test configurations-2.2 {the leakage decks' first gmin is the one the configurations give} {
     set gmin

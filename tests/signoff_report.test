@@ -140,7 +140,7 @@ test signoff_report-6.14 {every configuration that make check signs off has its 
     }]
     file delete -force $folder
     set found
-} {{spec corners: every locked corner of the 2 configurations with [[spec]] rows has its libraries built in the ci scope} {spec corners: every locked corner of the 2 configurations with [[spec]] rows has its libraries built in the full scope}}
+} {{spec corners: every locked corner of the 3 configurations with [[spec]] rows has its libraries built in the ci scope} {spec corners: every locked corner of the 4 configurations with [[spec]] rows has its libraries built in the full scope}}
 
 # REPORT.JSON
 
