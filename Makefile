@@ -488,14 +488,16 @@ STUDY_CORNERS ?= $(sort $(foreach flavour,$(FLAVOURS),$(CORNERS_$(flavour))))
 study_keep = $(if $(filter-out $(STUDY_CELLS),$(TWINS))$(filter-out $(STUDY_FLAVOURS),$(FLAVOURS))$(filter-out $(STUDY_CORNERS),$(CORNERS_extracted) $(CORNERS_plain)),-keep)
 grid_stems = $(foreach flavour,$(filter $(STUDY_FLAVOURS),$(FLAVOURS)),$(foreach kit,$(KITS),$(foreach corner,$(filter $(STUDY_CORNERS),$(CORNERS_$(flavour))),$(foreach cell,$(filter $(STUDY_CELLS),$(call flavour_twins,$(flavour),$(kit))),$(flavour)/$(kit)/$(corner)/$(cell)))))
 # The extracted flavour's first corner is studied from the seven by seven
-# grid; every other corner and flavour of a cell that has that grid starts
-# from it, and is studied afresh only where a midpoint misses (the reuse
-# rule of the plan, "The 125 C corner"). The start is the study of this run
-# when it makes one, else the committed grid.
+# grid; every other corner of that flavour starts from it, and is studied
+# afresh only where a midpoint misses (the reuse rule of the plan, "The 125 C
+# corner"). The start is the study of this run when it makes one, else the
+# committed grid. The plain flavour is studied from seven by seven: the
+# extracted grid ends at the extracted cell's largest load, which lies 16% to
+# 21% below the plain cell's in hdll (reports/grids.md).
 GRID_SOURCE_FLAVOUR := extracted
 GRID_SOURCE_CORNER := tt_025C_1v80
 grid_source_stem = $(GRID_SOURCE_FLAVOUR)/$(call word_of,2,$(1))/$(GRID_SOURCE_CORNER)/$(call word_of,4,$(1))
-grid_has_source = $(if $(filter $(call grid_source_stem,$(1)),$(1)),,$(filter $(call word_of,4,$(1)),$(call flavour_twins,$(GRID_SOURCE_FLAVOUR),$(call word_of,2,$(1)))))
+grid_has_source = $(if $(filter $(call grid_source_stem,$(1)),$(1)),,$(if $(filter $(GRID_SOURCE_FLAVOUR),$(call word_of,1,$(1))),$(filter $(call word_of,4,$(1)),$(call flavour_twins,$(GRID_SOURCE_FLAVOUR),$(call word_of,2,$(1))))))
 grid_start_file = $(if $(call grid_has_source,$(1)),$(if $(filter $(call grid_source_stem,$(1)),$(grid_stems)),$(BUILD)/grids/$(call grid_source_stem,$(1)).study,templates/grids.tcl))
 grid_start = $(if $(call grid_has_source,$(1)),$(call grid_start_file,$(1)) $(GRID_SOURCE_FLAVOUR) $(GRID_SOURCE_CORNER))
 grid_rows = $(foreach stem,$(grid_stems),$(BUILD)/grids/$(stem).row)
