@@ -12,7 +12,7 @@ A library is signed off only when the last line of its `signoff run` is `SIGNOFF
 
 ## Scopes
 
-`make` and `make check SCOPE=full` build the full scope: every first-release twin of both kits in every corner and flavour, and the drive variants at 25 C. `make check`, the test command that `.ci/run` calls, builds the CI scope: the extracted libraries whole, with effort, paths, prediction, standby and every planted fault, and the plain libraries on inv_1, nand2_1, a21oi_1, mux2i_1 and xnor2_1 of each kit (one cell of every arc type, with the cells of both plain faults). The lists are in the Makefile by name. The plain sign-off configurations take their cells from `signoff/KIT_plain.ci.toml` or `signoff/KIT_plain.full.toml` (`signoff run signoff/hd_plain.toml -D scope=ci`), and both variants read the same limits and the same pending rows. The CI scope also builds the drive variants nand2_2, a21oi_4 and mux2i_2 of extracted hd at 25 C. A sampled library maps the small design of its own cells (`designs/sample/`), whose interface paths are its timed-path gate. Yosys's default script is tried on the libraries whole in the scope, so on the plain ones in the full scope only.
+`make` and `make check SCOPE=full` build the full scope: every first-release twin and drive variant of both kits in every corner and flavour. `make check`, the test command that `.ci/run` calls, builds the CI scope: the extracted libraries whole, with effort, paths, prediction, standby and every planted fault, and the plain libraries on inv_1, nand2_1, a21oi_1, mux2i_1 and xnor2_1 of each kit (one cell of every arc type, with the cells of both plain faults). The lists are in the Makefile by name. The plain sign-off configurations take their cells from `signoff/KIT_plain.ci.toml` or `signoff/KIT_plain.full.toml` (`signoff run signoff/hd_plain.toml -D scope=ci`), and both variants read the same limits and the same pending rows. The CI scope also builds the drive variants nand2_2, a21oi_4 and mux2i_2 of extracted hd at 25 C and 60 C: both corners, since the variants' path bounds are `[[spec]]` rows of their configuration, which must have every locked corner built wherever it runs. A sampled library maps the small design of its own cells (`designs/sample/`), whose interface paths are its timed-path gate. Yosys's default script is tried on the libraries whole in the scope, so on the plain ones in the full scope only.
 
 `signoff/full.manifest` records the last full-scope run: its commit, each configuration's last line, the cache key of every full-scope probe, capacitance and leakage deck, and the SHA-256 of every file that writes arc, chain and path decks, which depend on simulated tables. `make manifestcheck`, a step of `make check`, writes every full-scope deck that needs no simulation and fails, naming the deck or file, when one outside the scope differs from the manifest. A change that moves such a deck or file therefore lands only with a full-scope run: `make check SCOPE=full`, then `make manifest` and `make samples`, and the manifest and `lib/` committed with it.
 
@@ -29,7 +29,9 @@ The clean-clone CI of commit 8896568 (`taskset -c 0,1 ../shared/tools/ci-clean-c
 
 ## Drive variants
 
-_2 and _4 of nand2, nor2, nand3, o22ai, a21oi, mux2i and xnor2 exist in both kits (plan, "Drive variants and integer drive selection"). They are extracted and compared with the kit schematic like the twins, take their grids from the same largest-load search and midpoint study and their windows from the same settle study (`make grids STUDY_CELLS=...` and `make windows STUDY_CELLS=...` study some cells and keep every other committed row), and are characterised at 25 C into libraries of their own, `sutau_drives_sky130_fd_sc_KIT__tt_025C_1v80.lib`, so that the first release's libraries and configurations stay as they were. `signoff/KIT_drives.toml` signs them off, with the cells of each scope in `signoff/KIT_drives.ci.toml` or `.full.toml`. Their chains join the effort fit, every arc with its own g and alpha, held to the bound of its class, and `reports/effort.md` compares each variant with the paper's assumption that g and alpha stay and capacitance and leakage scale with n. Each variants' library maps a small design of its own, one stage of each variant it holds, which `scripts/drives_design.tcl` writes from the Makefile's list of the scope; it is mapped, proved, placed and path-timed with the first-release library of the same kit and corner, since the variants' library holds no inverter or buffer. Its paths are held to the path and stage bounds by the path flow's own check in `make check`, and become `[[spec]]` rows of the variants' configurations once their 60 C corner is built. Not built yet, each with its row on `signoff/pending`: the 60 C corner, the plain flavour, o22ai_4, and the extracted flow of hdll a21oi_2, whose layout does not match the kit schematic.
+_2 and _4 of nand2, nor2, nand3, o22ai, a21oi, mux2i and xnor2 exist in both kits (plan, "Drive variants and integer drive selection"). They are extracted and compared with the kit schematic like the twins, and characterised in both flavours, extracted at 25 C and 60 C and plain at 25 C, into libraries of their own, `sutau_drives_sky130_fd_sc_KIT__CORNER.lib` and `sutau_plain_drives_sky130_fd_sc_KIT__tt_025C_1v80.lib`, so that the first release's libraries and configurations stay as they were. `signoff/KIT_drives.toml` and `signoff/KIT_plain_drives.toml` sign them off, with the cells of each scope in the scope's file (`.ci.toml` or `.full.toml`). Their chains join the effort fit at both corners, every arc with its own g and alpha, held to the bound of its class, and `reports/effort.md` compares each variant with the paper's assumption that g and alpha stay and capacitance and leakage scale with n. Each variants' library maps a small design of its own, one stage of each variant it holds, which `scripts/drives_design.tcl` writes from the Makefile's list of the scope; it is mapped, proved, placed and path-timed with the first-release library of the same flavour, kit and corner, since the variants' library holds no inverter or buffer. The extracted variants' path and stage bounds are `[[spec]]` rows of their configurations (`scripts/paths.tcl bench KIT build drives`); the plain ones are held to them by the path flow's own check, as the plain first-release libraries are. The extracted flow of hdll a21oi_2 is not built, since its layout does not match the kit schematic (`signoff/pending`); its plain flavour is.
+
+Grids. A cell's grid is studied from seven by seven at the extracted flavour's 25 C corner. Every other corner and flavour starts from that grid: `make grids` simulates each of its midpoints at the new corner or flavour and keeps the grid where every one lies within three quarters of the 5% or 2 ps bound, as the study itself requires (plan, "The 125 C corner"); a cell that misses is studied afresh from seven by seven. `reports/grids.md` names the start of each grid, its share there, and the transients and CPU seconds of its study. `make grids STUDY_CELLS=... STUDY_FLAVOURS=... STUDY_CORNERS=...` and `make windows` with the same variables study some cells and keep every other committed row.
 
 ## Commands
 
@@ -64,8 +66,8 @@ _2 and _4 of nand2, nor2, nand3, o22ai, a21oi, mux2i and xnor2 exist in both kit
 |---|---|
 | `build/lib/extracted/KIT/sutau_sky130_fd_sc_KIT__CORNER.lib` | merged library, extracted netlists (CORNER `tt_025C_1v80` or `tt_060C_1v80`) |
 | `build/lib/plain/KIT/sutau_plain_sky130_fd_sc_KIT__tt_025C_1v80.lib` | merged library, plain netlists |
-| `build/lib/extracted/KIT/sutau_drives_sky130_fd_sc_KIT__tt_025C_1v80.lib` | the drive variants' merged library, extracted netlists |
-| `lib/sutau_sky130_fd_sc_KIT__CORNER.lib`, `lib/sutau_drives_sky130_fd_sc_KIT__tt_025C_1v80.lib` | committed copies of the extracted libraries; the sign-off runs (of the variants, only those of the full scope) check that a rebuild gives the same tables |
+| `build/lib/extracted/KIT/sutau_drives_sky130_fd_sc_KIT__CORNER.lib`, `build/lib/plain/KIT/sutau_plain_drives_sky130_fd_sc_KIT__tt_025C_1v80.lib` | the drive variants' merged libraries |
+| `lib/sutau_sky130_fd_sc_KIT__CORNER.lib`, `lib/sutau_drives_sky130_fd_sc_KIT__CORNER.lib` | committed copies of the extracted libraries; the sign-off runs (of the variants, only those of the full scope) check that a rebuild gives the same tables |
 | `build/lib/FLAVOUR/KIT/CORNER/CELL.lib`, `CELL.capacitance.csv`, `CELL.leakage.csv` | one cell's library, every pin capacitance we measured (a `max` row, which Liberty gets, and a row for each side state), and the supply currents and power of every input vector |
 | `build/netlists/extracted/KIT/sky130_fd_sc_KIT__CELL.spice` | an extracted cell that matches the kit schematic (LVS log in `build/lvs/KIT/CELL.log`) |
 | `build/decks/FLAVOUR/KIT/CORNER/CELL.probe.sp`, `CELL.sp`, `CELL.capacitance.sp`, `CELL.leakage.sp` | probe, arc, capacitance and leakage decks of one cell |
