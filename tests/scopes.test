@@ -191,5 +191,33 @@ test scopes-4.3 {the full scope's variants' designs hold the variants that the s
     list $designs [lsearch -inline -all [dict get $gates gate] paths/plain/*]
 } -result {{{plain/hd/tt_025C_1v80/drives equal} {plain/hdll/tt_025C_1v80/drives equal} {extracted/hd/tt_025C_1v80/drives equal} {extracted/hd/tt_060C_1v80/drives equal} {extracted/hdll/tt_025C_1v80/drives equal} {extracted/hdll/tt_060C_1v80/drives equal}} {paths/plain/hd/tt_025C_1v80/boundary=lib/plain/hd/sutau_plain_sky130_fd_sc_hd__tt_025C_1v80.lib paths/plain/hdll/tt_025C_1v80/boundary=lib/plain/hdll/sutau_plain_sky130_fd_sc_hdll__tt_025C_1v80.lib paths/plain/hd/tt_025C_1v80/drives=lib/plain/hd/sutau_plain_drives_sky130_fd_sc_hd__tt_025C_1v80.lib paths/plain/hdll/tt_025C_1v80/drives=lib/plain/hdll/sutau_plain_drives_sky130_fd_sc_hdll__tt_025C_1v80.lib}}
 
+# GRID STUDY STARTS
+
+# The study command that make -n grids plans for each stem of hd nand2_2,
+# as {stem start}: the start file, flavour and corner, or none
+proc study_starts {build args} {
+    set starts {}
+    foreach line [split [plan $build grids STUDY_CELLS=nand2_2 {*}$args] \n] {
+        if {![string match "*scripts/gridstudy.tcl *" $line]} {
+            continue
+        }
+        set words [lrange $line [lsearch $line scripts/gridstudy.tcl] end]
+        if {[lindex $words 2] ne "hd"} {
+            continue
+        }
+        set start [lrange $words 9 end]
+        lappend starts [list [join [lrange $words 1 3] /] [expr {[llength $start] ? [string map [list $build/ build/] $start] : "none"}]]
+    }
+    return [lsort $starts]
+}
+
+test scopes-6.1 {the extracted 60 C grid starts from the 25 C study of the same run, and the plain and 25 C grids from seven by seven} -body {
+    study_starts [file join $scratch starts build]
+} -result {{extracted/hd/tt_025C_1v80 none} {extracted/hd/tt_060C_1v80 {build/grids/extracted/hd/tt_025C_1v80/nand2_2.study extracted tt_025C_1v80}} {plain/hd/tt_025C_1v80 none}}
+
+test scopes-6.2 {with the 25 C corner left out of the study, the 60 C grid starts from the committed grid} -body {
+    study_starts [file join $scratch starts build] STUDY_CORNERS=tt_060C_1v80
+} -result {{extracted/hd/tt_060C_1v80 {templates/grids.tcl extracted tt_025C_1v80}}}
+
 file delete -force $scratch
 cleanupTests
