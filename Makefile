@@ -492,8 +492,8 @@ grid_stems = $(foreach flavour,$(filter $(STUDY_FLAVOURS),$(FLAVOURS)),$(foreach
 # afresh only where a midpoint misses (the reuse rule of the plan, "The 125 C
 # corner"). The start is the study of this run when it makes one, else the
 # committed grid. The plain flavour is studied from seven by seven: the
-# extracted grid ends at the extracted cell's largest load, which lies 16% to
-# 21% below the plain cell's in hdll (reports/grids.md).
+# extracted grid ends at the extracted cell's largest load, which lies up to
+# 21% below the plain cell's (hdll mux2i_2; reports/grids.md).
 GRID_SOURCE_FLAVOUR := extracted
 GRID_SOURCE_CORNER := tt_025C_1v80
 grid_source_stem = $(GRID_SOURCE_FLAVOUR)/$(call word_of,2,$(1))/$(GRID_SOURCE_CORNER)/$(call word_of,4,$(1))

@@ -314,3 +314,43 @@ A review of commit b57fe38 ran a clean-clone ``.ci/run`` on two cores in
 | M12  | low      | ``make`` alone printed the scopes' cell lists and built        | ``all`` is the default goal.                         | ``scopes-3.1`` and ``scopes-3.2``.                 |
 |      |          | nothing, since ``scopecells`` was the first target.            |                                                      |                                                    |
 +------+----------+----------------------------------------------------------------+------------------------------------------------------+----------------------------------------------------+
+
+
+Building the drive variants' second corner and flavour
+-------------------------------------------------------
+
+These were found while the variants were built at 60 C and in the plain
+flavour.
+
++------+----------+----------------------------------------------------------------+------------------------------------------------------+----------------------------------------------------+
+| No.  | Severity | Failing case                                                   | Fix, or why none                                     | Test or run                                        |
++======+==========+================================================================+======================================================+====================================================+
+| M13  | medium   | A grid study for every variant at 60 C and in the plain        | Every corner of the extracted flavour but 25 C       | ``gridstudy-6.1``, ``gridstudy-6.3``,              |
+|      |          | flavour would cost as much again as the 25 C studies, and the  | starts from the 25 C grid and keeps it where every   | ``gridstudy-7.1`` to ``gridstudy-7.7``,            |
+|      |          | first o22ai_4 study failed after 4056 transients, when two     | midpoint at the new corner lies within three         | ``scopes-6.1`` and ``scopes-6.2``; the runs are    |
+|      |          | make runs of it wrote one run folder at once.                  | quarters of the bound, the rule of the 125 C plan; a | below the table and in ``reports/grids.md``.       |
+|      |          |                                                                | miss is studied from seven by seven. Studies count   |                                                    |
+|      |          |                                                                | their transients and CPU, and STUDY_FLAVOURS and     |                                                    |
+|      |          |                                                                | STUDY_CORNERS narrow make grids, so one study runs   |                                                    |
+|      |          |                                                                | once.                                                |                                                    |
++------+----------+----------------------------------------------------------------+------------------------------------------------------+----------------------------------------------------+
+| M14  | medium   | The same start tried on the plain flavour missed in 14 of 27   | The plain flavour takes no start and is studied from | ``scopes-6.1``; the runs are below the table.      |
+|      |          | variants (shares 0.761 to 1.211), and where it held, the grid  | seven by seven, like the first release's plain       |                                                    |
+|      |          | ended at the extracted cell's largest load, up to 21% below    | cells.                                               |                                                    |
+|      |          | the plain cell's (hdll mux2i_2, 89.71 against 108.2 fF).       |                                                      |                                                    |
++------+----------+----------------------------------------------------------------+------------------------------------------------------+----------------------------------------------------+
+| M15  | medium   | Once the variants' path bounds are [[spec]] rows, the CI       | CI builds its three hd variants at 25 C and 60 C, so | ``scopes-2.3``, ``scopes-4.2``,                    |
+|      |          | scope's variants configuration names 60 C, which CI did not    | the configuration runs whole in both scopes (design  | ``signoff_report-6.14`` and ``make speccorners``.  |
+|      |          | build.                                                         | review W2).                                          |                                                    |
++------+----------+----------------------------------------------------------------+------------------------------------------------------+----------------------------------------------------+
+
+The runs behind M13 and M14 were make grids and make windows with
+STUDY_CELLS, STUDY_FLAVOURS and STUDY_CORNERS, on commits 1633dd0 to
+8622b01. o22ai_4 was studied at 25 C in both kits: hd in 3 rounds to 9 x
+9 (6936 transients, 2296 CPU seconds), hdll in 2 rounds to 8 x 7 (4680
+transients, 1746 s). At 60 C all 27 extracted variants kept their 25 C
+grid, with largest shares of 0.445 to 0.738 and no study round, in 70038
+transients and 18042 s. The 28 plain variants were studied from seven by
+seven in 2 or 3 rounds, in 113018 transients and 22592 s, the 14 starts
+that missed included. The kept 60 C grids end within 4% of each cell's
+own largest load at 60 C.

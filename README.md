@@ -31,7 +31,7 @@ The clean-clone CI of commit 8896568 (`taskset -c 0,1 ../shared/tools/ci-clean-c
 
 _2 and _4 of nand2, nor2, nand3, o22ai, a21oi, mux2i and xnor2 exist in both kits (plan, "Drive variants and integer drive selection"). They are extracted and compared with the kit schematic like the twins, and characterised in both flavours, extracted at 25 C and 60 C and plain at 25 C, into libraries of their own, `sutau_drives_sky130_fd_sc_KIT__CORNER.lib` and `sutau_plain_drives_sky130_fd_sc_KIT__tt_025C_1v80.lib`, so that the first release's libraries and configurations stay as they were. `signoff/KIT_drives.toml` and `signoff/KIT_plain_drives.toml` sign them off, with the cells of each scope in the scope's file (`.ci.toml` or `.full.toml`). Their chains join the effort fit at both corners, every arc with its own g and alpha, held to the bound of its class, and `reports/effort.md` compares each variant with the paper's assumption that g and alpha stay and capacitance and leakage scale with n. Each variants' library maps a small design of its own, one stage of each variant it holds, which `scripts/drives_design.tcl` writes from the Makefile's list of the scope; it is mapped, proved, placed and path-timed with the first-release library of the same flavour, kit and corner, since the variants' library holds no inverter or buffer. The extracted variants' path and stage bounds are `[[spec]]` rows of their configurations (`scripts/paths.tcl bench KIT build drives`); the plain ones are held to them by the path flow's own check, as the plain first-release libraries are. The extracted flow of hdll a21oi_2 is not built, since its layout does not match the kit schematic (`signoff/pending`); its plain flavour is.
 
-Grids. A cell's grid is studied from seven by seven at the extracted flavour's 25 C corner and in the plain flavour. Every other corner of the extracted flavour starts from the 25 C grid: `make grids` simulates each of its midpoints at the new corner and keeps the grid where every one lies within three quarters of the 5% or 2 ps bound, as the study itself requires (plan, "The 125 C corner"); a cell that misses is studied afresh from seven by seven. The plain flavour takes no start, since the extracted grid ends at the extracted cell's largest load, 16% to 21% below the plain cell's in hdll. `reports/grids.md` names the start of each grid, its share there, and the transients and CPU seconds of its study. `make grids STUDY_CELLS=... STUDY_FLAVOURS=... STUDY_CORNERS=...` and `make windows` with the same variables study some cells and keep every other committed row.
+Grids. A cell's grid is studied from seven by seven at the extracted flavour's 25 C corner and in the plain flavour. Every other corner of the extracted flavour starts from the 25 C grid: `make grids` simulates each of its midpoints at the new corner and keeps the grid where every one lies within three quarters of the 5% or 2 ps bound, as the study itself requires (plan, "The 125 C corner"); a cell that misses is studied afresh from seven by seven. The plain flavour takes no start, since the extracted grid ends at the extracted cell's largest load, up to 21% below the plain cell's (hdll mux2i_2, 89.71 against 108.2 fF). `reports/grids.md` names the start of each grid, its share there, and the transients and CPU seconds of its study. `make grids STUDY_CELLS=... STUDY_FLAVOURS=... STUDY_CORNERS=...` and `make windows` with the same variables study some cells and keep every other committed row.
 
 ## Commands
 
