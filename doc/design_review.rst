@@ -233,10 +233,10 @@ measured at that review.
 |      |          |                                                                |                                                      | 61 s, ``test`` 68 s, ``signoff`` 131 s).           |
 +------+----------+----------------------------------------------------------------+------------------------------------------------------+----------------------------------------------------+
 | V3   | high     | The variants do not keep their _1 cell's effort parameters. At | Every variant gets its own g and alpha from its own  | ``tests/drives.test``. Every class bound held at   |
-|      |          | equal h hd mux2i_2 A0 rise is 1.27 times mux2i_1, and mux2i_4  | chains, and the effort report compares it with the   | both corners in the full-scope run FULLRUN (worst  |
-|      |          | S capacitance is 0.60 x 4 of the _1 value.                     | paper's assumption.                                  | -3.99%, hdll nor2_4 B fall at 25 C; -3.87% at 60   |
-|      |          |                                                                |                                                      | C), and ``reports/effort.md`` gives the comparison |
-|      |          |                                                                |                                                      | at both corners.                                   |
+|      |          | equal h hd mux2i_2 A0 rise is 1.27 times mux2i_1, and mux2i_4  | chains, and the effort report compares it with the   | both corners in the full-scope run of commit       |
+|      |          | S capacitance is 0.60 x 4 of the _1 value.                     | paper's assumption.                                  | cc229fe (worst -3.99%, hdll nor2_4 B fall at 25 C; |
+|      |          |                                                                |                                                      | -3.87% at 60 C), and ``reports/effort.md`` gives   |
+|      |          |                                                                |                                                      | the comparison at both corners.                    |
 +------+----------+----------------------------------------------------------------+------------------------------------------------------+----------------------------------------------------+
 | V4   | high     | The effort model is optimistic by up to 2.5% on some outputs   | Targets less each output's model error, at most      | Not built yet. Integer drive selection stands on   |
 |      |          | (hd ie, 237.0 against 243.2 ps at 25 C), so an output sized to | three rounds tightened by the ngspice miss. CI       | ``signoff/pending``.                               |
