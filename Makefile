@@ -504,7 +504,7 @@ grid_rows = $(foreach stem,$(grid_stems),$(BUILD)/grids/$(stem).row)
 # and every grid is refined by the midpoint study
 study_rows = $(foreach stem,$(grid_stems),$(BUILD)/grids/$(stem).study)
 grids: $(grid_rows) $(study_rows)
-	$(TCLSH) scripts/grids.tcl $(study_keep) $^
+	$(TCLSH) scripts/grids.tcl $(study_keep) -source $(GRID_SOURCE_FLAVOUR)/$(GRID_SOURCE_CORNER) $^
 
 $(BUILD)/grids/%.study: $(BUILD)/grids/%.row $$(call netlist_of,$$*) $$(call header_of,$$*) $$(call grid_start_file,$$*) templates/arc.sp templates/waveforms.tcl scripts/gridstudy.tcl $(PACKAGE)
 	$(TCLSH) scripts/gridstudy.tcl $(subst /, ,$*) $(call netlist_of,$*) $(call header_of,$*) $< $@ $(call grid_start,$*)

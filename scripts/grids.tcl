@@ -17,6 +17,13 @@ sutau::util::main {
         set keep 1
         set argv [lrange $argv 1 end]
     }
+    # -source FLAVOUR/CORNER: where a cell's grid is studied from seven by
+    # seven and its other corners start from, as the Makefile names it
+    if {[lindex $argv 0] ne "-source" || [llength [split [lindex $argv 1] /]] != 2} {
+        error "usage: grids.tcl ?-keep? -source FLAVOUR/CORNER ROW_FILE..."
+    }
+    lassign [split [lindex $argv 1] /] source_flavour source_corner
+    set argv [lrange $argv 2 end]
     set rows {}
     set studies {}
     foreach path $argv {
@@ -52,7 +59,7 @@ sutau::util::main {
         "A point measured in an earlier round is not simulated again, because a refined grid point is written exactly as the midpoint it was." \
         "An interval whose midpoint or centre uses more than [format %g $sutau::gridstudy::accept] of the 5% or 2 ps bound of the arcs check is split, the worst first, up to $sutau::gridstudy::most_rounds rounds and $sutau::gridstudy::most_points points an axis." \
         "The shares give the largest share of the bound at any midpoint, over every arc, side state and table, on the seven by seven grid and on the grid written." "" \
-        "Every other corner of the $sutau::gridstudy::source_flavour flavour starts from the cell's $sutau::gridstudy::source_corner grid: every midpoint of that grid is simulated at the new corner, and the grid is kept when its largest share is within [format %g $sutau::gridstudy::accept] (plan, \"The 125 C corner\"), with no study round; otherwise the study runs from seven by seven." \
+        "Every other corner of the $source_flavour flavour starts from the cell's $source_corner grid: every midpoint of that grid is simulated at the new corner, and the grid is kept when its largest share is within [format %g $sutau::gridstudy::accept] (plan, \"The 125 C corner\"), with no study round; otherwise the study runs from seven by seven." \
         "A kept grid ends at its start's largest load, not at the largest load of its own row." \
         "The plain flavour is studied from seven by seven; a plain row that names a start tried the extracted grid first, before this rule, and missed." \
         "Transients and CPU seconds count every deck of the cell's study, the start's included, and read - for a study run before they were recorded." "" \

@@ -7,10 +7,6 @@ namespace eval sutau::gridstudy {
     # command's own runs, within 0.61% of 5% on grid points so far.
     variable accept 0.75
     variable most_rounds 4
-    # Where a cell's grid is studied from seven by seven; its other corners
-    # and flavours start from that grid
-    variable source_flavour extracted
-    variable source_corner tt_025C_1v80
     variable most_points 15
 }
 
@@ -338,11 +334,11 @@ proc sutau::gridstudy::measure {flavour kit corner cell netlist header drive fol
 
 # REUSE OF A GRID
 
-# A new corner or flavour starts from the grid of the cell's extracted
-# 25 C study: every midpoint of every table is simulated at the new one, and
-# the grid is kept where each lies within the accepted share of the bound,
-# as the study itself requires (plan, "The 125 C corner"). Returns {kept
-# greatest}, KEPT being 1 or 0.
+# A new corner starts from the grid of the cell's study at another corner
+# (the Makefile names which): every midpoint of every table is simulated at
+# the new corner, and the grid is kept where each lies within the accepted
+# share of the bound, as the study itself requires (plan, "The 125 C
+# corner"). Returns {kept greatest}, KEPT being 1 or 0.
 proc sutau::gridstudy::reused {measure grid} {
     variable accept
     set greatest [greatest [uplevel 1 [list {*}$measure $grid 0]]]

@@ -357,6 +357,14 @@ test gridstudy-6.2 {a point missing from the simulated values fails with its nam
     rename real_simulate sutau::spice::simulate
 } -returnCodes error -match glob -result {*measurement ft_0_1_2 is missing}
 
+test gridstudy-7.8 {the grid writer fails before writing anything when it is not told the source corner} -body {
+    exec [info nameofexecutable] [file join $sutau::root scripts grids.tcl] -keep [file join [file dirname $netlist] inv_1.row]
+} -returnCodes error -match glob -result {*usage: grids.tcl ?-keep? -source FLAVOUR/CORNER ROW_FILE...}
+
+test gridstudy-7.9 {the grid writer fails on a garbled source} -body {
+    exec [info nameofexecutable] [file join $sutau::root scripts grids.tcl] -source extracted [file join [file dirname $netlist] inv_1.row]
+} -returnCodes error -match glob -result {*usage: grids.tcl*}
+
 # BASE GRID
 
 test gridstudy-4.1 {the base grid runs from 10 ps to 1.5 ns and from 0.5 fF to the largest load} {
