@@ -22,8 +22,8 @@ The clean-clone CI of commit 8896568 (`taskset -c 0,1 ../shared/tools/ci-clean-c
 
 | run | budget | measured |
 |---|---|---|
-| `make check` (CI scope), clean clone, `taskset -c 0,1 ../shared/tools/ci-clean-clone` | 2700 s on two cores | 1588 s on commit 6624368 (simulate 703 s, effort 409 s, paths 95 s, test 137 s, signoff 164 s) |
-| `make check SCOPE=full` | 45 minutes on eight cores | 22 minutes (1318 s by its steps: simulate 542 s, effort 422 s, test 109 s, signoff 144 s) on commit 19cf615 from an empty cache, before buf_2 and the variants' design; 381 s on commit 74e2d3e with the cache of that run |
+| `make check` (CI scope), clean clone, `taskset -c 0,1 ../shared/tools/ci-clean-clone` | 2700 s on two cores | 1681 s on commit 6e02ccb, with the hd variants' sample at 25 C and 60 C (simulate 701 s, effort 512 s, paths 90 s, test 145 s, signoff 146 s) |
+| `make check SCOPE=full` | 45 minutes on eight cores | 2418 s (40 minutes) on commit 6e02ccb from an empty cache on six cores (`taskset -c 2-7`, beside the CI run above): simulate 1191 s, effort 708 s, paths 105 s, test 150 s, signoff 191 s; 325 s on commit 9ab626c on eight cores with the cache of earlier runs |
 
 `.ci/run` and `make check` print each step's time, so every run measures both.
 
