@@ -352,9 +352,10 @@ proc sutau::deck::point_lines {header vdd cell pin sense levels tag slew load dr
 #           time in s past three expected output edges
 #   windows the window of every grid point in s, in place of the file's
 #   study   1 to measure when each output settles
+#   header  a sign-off header to include in place of the kit's models
 proc sutau::deck::text {cell kit corner flavour netlist header grid args} {
     sutau::kits::check $kit
-    set options [dict merge {drive auto load fet divisor 40 points all omit {} edges all tail {} windows {} study 0} $args]
+    set options [dict merge {drive auto load fet divisor 40 points all omit {} edges all tail {} windows {} study 0 header {}} $args]
     set conditions [sutau::kits::corner $corner]
     set vdd [dict get $conditions vdd]
     set slews [dict get $grid slews]
@@ -429,10 +430,13 @@ proc sutau::deck::text {cell kit corner flavour netlist header grid args} {
         }
     }
 
+    set models [models [dict get $conditions process] [dict get $options load]]
+    if {[dict get $options header] ne ""} {
+        set models ".include \"[file normalize [dict get $options header]]\""
+    }
     set template [sutau::util::read_file [file join $sutau::root templates arc.sp]]
     return [substitute $template [dict create \
-        cell $cell flavour $flavour kit $kit corner $corner \
-        models [models [dict get $conditions process] [dict get $options load]] \
+        cell $cell flavour $flavour kit $kit corner $corner models $models \
         netlist [file normalize $netlist] temperature [dict get $conditions temperature] vdd $vdd \
         sources [join $sources \n] ports [join $ports] subckt [sutau::kits::cell $kit $cell] \
         output [node [sutau::cells::output $cell]] runs [join $runs \n]]]

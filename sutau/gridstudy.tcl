@@ -110,6 +110,64 @@ proc sutau::gridstudy::shares {grid rows} {
     return $result
 }
 
+# BENCH POINT
+
+# The midpoint of the last slew interval and of the first load interval,
+# where a slow input edge's delay rests most on the charge of the inner
+# nodes before it
+proc sutau::gridstudy::bench_point {slews loads} {
+    if {[llength $slews] < 2 || [llength $loads] < 2} {
+        error "a grid of [llength $slews] slews and [llength $loads] loads has no interval"
+    }
+    return [list [midpoint [lindex $slews end-1] [lindex $slews end]] [midpoint [lindex $loads 0] [lindex $loads 1]]]
+}
+
+# Every table of every arc of a cell's library group (LIBRARY, as
+# sutau::liberty::read_timing gives it) at POINT, against the same arc
+# measured there (MEASURED, as sutau::liberty::arcs gives it on a grid of
+# that one point). Returns rows of cell, pin, sense, when, table, the
+# library's and ngspice's value in ns, and the share of the bound.
+proc sutau::gridstudy::bench_rows {cell library measured point} {
+    lassign $point slew load
+    set found {}
+    foreach arc $measured {
+        dict set found [list [dict get $arc pin] [dict get $arc sense] [dict get $arc when]] $arc
+    }
+    if {[dict size $found] != [llength $library]} {
+        error "$cell: [llength $library] arcs in the library, [dict size $found] measured"
+    }
+    set rows {}
+    foreach arc $library {
+        set key [list [dict get $arc pin] [dict get $arc sense] [dict get $arc when]]
+        if {![dict exists $found $key]} {
+            error "$cell: no measured arc of [join $key {, }]"
+        }
+        foreach table {cell_rise cell_fall rise_transition fall_transition} {
+            lassign [dict get $arc $table] slews loads values
+            set expected [sutau::table::lookup $slews $loads $values $slew $load]
+            set spice [lindex [dict get $found $key $table] 0 0]
+            lappend rows [list $cell {*}$key $table $expected $spice [share $expected $spice]]
+        }
+    }
+    return $rows
+}
+
+# The row of greatest share among delays (cell_rise, cell_fall) or among
+# transitions
+proc sutau::gridstudy::bench_worst {rows kind} {
+    set tables [dict get {delay {cell_rise cell_fall} transition {rise_transition fall_transition}} $kind]
+    set worst {}
+    foreach row $rows {
+        if {[lindex $row 4] in $tables && ([llength $worst] == 0 || [lindex $row end] > [lindex $worst end])} {
+            set worst $row
+        }
+    }
+    if {[llength $worst] == 0} {
+        error "no $kind table to judge"
+    }
+    return $worst
+}
+
 # Greatest share of several share dicts, element by element
 proc sutau::gridstudy::combine {list} {
     set result [lindex $list 0]

@@ -452,6 +452,142 @@ proc sutau::liberty::merge {name header corner generator kit slews cells_and_fil
     return [join $parts \n]\n
 }
 
+# READING
+
+# Timing of every cell of a library that we wrote: a dict from each cell's
+# short name, by its markers, to its arcs, each a dict of pin, sense, when
+# and the four tables, each {slews loads rows} in ns and pF
+proc sutau::liberty::read_timing {text source} {
+    set cells {}
+    set cell ""
+    set arc {}
+    set table ""
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        set where "$source:$number"
+        if {[regexp {^/\* begin (\S+) \*/$} $line -> name]} {
+            if {$cell ne ""} {
+                error "$where: $name begins inside $cell"
+            }
+            set cell $name
+            set arcs {}
+            continue
+        }
+        if {[regexp {^/\* end (\S+) \*/$} $line -> name]} {
+            if {$name ne $cell || [llength $arc] || $table ne ""} {
+                error "$where: $name ends inside [expr {$cell eq "" ? "no cell" : $cell}] or one of its groups"
+            }
+            if {[llength $arcs] == 0} {
+                error "$where: $cell has no timing group"
+            }
+            if {[dict exists $cells $cell]} {
+                error "$where: $cell is written twice"
+            }
+            dict set cells $cell $arcs
+            set cell ""
+            continue
+        }
+        if {$cell eq ""} {
+            continue
+        }
+
+        # TABLE
+        if {$table ne ""} {
+            if {$line ne "\}"} {
+                append body " $line"
+                continue
+            }
+            dict set arc $table [table_of $body "$source: $cell $table of [dict get $arc pin] ending at line $number"]
+            set table ""
+            continue
+        }
+
+        # TIMING GROUP
+        if {$line eq "timing () \{"} {
+            if {[llength $arc]} {
+                error "$where: a timing group inside another"
+            }
+            set arc [dict create when ""]
+            continue
+        }
+        if {![llength $arc]} {
+            continue
+        }
+        if {[regexp {^(cell_rise|cell_fall|rise_transition|fall_transition) \("[^"]*"\) \{$} $line -> table]} {
+            if {[dict exists $arc $table]} {
+                error "$where: $table twice in one timing group"
+            }
+            set body ""
+        } elseif {[regexp {^related_pin : "([^"]+)";$} $line -> pin]} {
+            dict set arc pin $pin
+        } elseif {[regexp {^timing_sense : (positive_unate|negative_unate);$} $line -> sense]} {
+            dict set arc sense $sense
+        } elseif {[regexp {^when : "([^"]+)";$} $line -> when]} {
+            dict set arc when $when
+        } elseif {$line eq "timing_type : combinational;"} {
+        } elseif {$line eq "\}"} {
+            foreach key {pin sense cell_rise cell_fall rise_transition fall_transition} {
+                if {![dict exists $arc $key]} {
+                    error "$where: a timing group of $cell without $key"
+                }
+            }
+            lappend arcs $arc
+            set arc {}
+        } else {
+            error "$where: unread line '$line' in a timing group of $cell"
+        }
+    }
+    if {$cell ne ""} {
+        error "$source: $cell has no end marker"
+    }
+    if {[dict size $cells] == 0} {
+        error "$source: no cell between markers"
+    }
+    return $cells
+}
+
+# One table's index_1, index_2 and values, as written by table_text
+proc sutau::liberty::table_of {body where} {
+    set axes {}
+    foreach index {index_1 index_2} {
+        if {[regexp -all "$index \\(" $body] != 1 || ![regexp "$index \\(\"(\[^\"\]*)\"\\);" $body -> axis]} {
+            error "$where: no single $index"
+        }
+        set values [split [string map {" " ""} $axis] ,]
+        foreach value $values {
+            if {![sutau::util::is_number $value]} {
+                error "$where: $index holds '$value'"
+            }
+        }
+        lappend axes $values
+    }
+    if {![regexp {values \((.*)\);$} $body -> quoted]} {
+        error "$where: no values"
+    }
+    set rows {}
+    foreach {- row} [regexp -all -inline {"([^"]*)"} $quoted] {
+        set values [split [string map {" " ""} $row] ,]
+        foreach value $values {
+            if {![sutau::util::is_number $value]} {
+                error "$where: values hold '$value'"
+            }
+        }
+        lappend rows $values
+    }
+    lassign $axes slews loads
+    foreach row $rows {
+        if {[llength $row] != [llength $loads]} {
+            error "$where: a row of [llength $row] values against [llength $loads] loads"
+        }
+    }
+    if {[llength $rows] != [llength $slews]} {
+        error "$where: [llength $rows] rows against [llength $slews] slews"
+    }
+    return [list $slews $loads $rows]
+}
+
 # Netlist of one cell under BUILD. Extracted netlists carry the cell's full
 # name, plain ones its short name.
 proc sutau::liberty::netlist_path {build flavour kit cell} {

@@ -373,5 +373,77 @@ test gridstudy-4.1 {the base grid runs from 10 ps to 1.5 ns and from 0.5 fF to t
         [lindex [dict get $base loads] 0] [lindex [dict get $base loads] end]
 } {7 0.01 1.5 0.0005 0.0704}
 
+# BENCH POINT
+
+test gridstudy-8.1 {the bench point of hd xnor2_4's axes is 1.288 ns and 0.967 fF} {
+    sutau::gridstudy::bench_point {0.01 0.02305 0.05313 0.1225 0.2823 0.4665 0.6507 1.07535 1.5} \
+        {0.0005 0.001433 0.004105 0.01176 0.03369 0.065115 0.09654 0.18657 0.2766}
+} {1.28768 0.0009665}
+
+test gridstudy-8.2 {axes of one point have no bench point} -body {
+    sutau::gridstudy::bench_point {1.5} {0.0005 0.001}
+} -returnCodes error -result {a grid of 1 slews and 2 loads has no interval}
+
+# One arc whose four tables all differ: delays 1 + 2 s + 3 l + 5 s l in ns
+# on the grid above, the fall 0.5 ns slower, and the transitions twice the
+# delays; at the bench point (2, 1) the delays are 18 and 18.5 ns
+set bench_delays $rows
+proc bench_library {} {
+    set delay $::bench_delays
+    set fall [lmap row $delay {lmap value $row {expr {$value + 0.5}}}]
+    set arc [dict create pin A sense negative_unate when "!B"]
+    foreach table {cell_rise cell_fall rise_transition fall_transition} values [list $delay $fall \
+            [lmap row $delay {lmap value $row {expr {2 * $value}}}] [lmap row $fall {lmap value $row {expr {2 * $value}}}]] {
+        dict set arc $table [list {0 1 3} {0 2 4} $values]
+    }
+    return [list $arc]
+}
+
+proc bench_measured {rise fall rise_transition fall_transition} {
+    return [list [dict create pin A sense negative_unate when "!B" cell_rise [list [list $rise]] cell_fall [list [list $fall]] \
+        rise_transition [list [list $rise_transition]] fall_transition [list [list $fall_transition]]]]
+}
+
+test gridstudy-8.3 {by hand: 18 ns against 18.9 is 0.9 over 0.945, 0.952 of the bound, on the rise alone} -match close -body {
+    lmap row [sutau::gridstudy::bench_rows inv_1 [bench_library] [bench_measured 18.9 18.5 36 37] {2 1}] {lindex $row end}
+} -result {0.952380952381 0 0 0}
+
+test gridstudy-8.4 {rows carry the library's and ngspice's values of each table, in order} {
+    lmap row [sutau::gridstudy::bench_rows inv_1 [bench_library] [bench_measured 18 18.5 36 37] {2 1}] {lrange $row 0 6}
+} {{inv_1 A negative_unate !B cell_rise 18.0 18} {inv_1 A negative_unate !B cell_fall 18.5 18.5} {inv_1 A negative_unate !B rise_transition 36.0 36} {inv_1 A negative_unate !B fall_transition 37.0 37}}
+
+test gridstudy-8.5 {a 2 ps floor: 10 ps against 12.1 ps is just past it, 1.05 of the bound} -match close -body {
+    set arc [dict create pin A sense negative_unate when ""]
+    foreach table {cell_rise cell_fall rise_transition fall_transition} {
+        dict set arc $table {{1 2} {0.001 0.003} {{0.008 0.01} {0.01 0.012}}}
+    }
+    set measured [list [dict create pin A sense negative_unate when "" cell_rise {{0.0121}} cell_fall {{0.0119}} \
+        rise_transition {{0.01}} fall_transition {{0.01}}]]
+    lmap row [sutau::gridstudy::bench_rows inv_1 [list $arc] $measured {1.5 0.002}] {lindex $row end}
+} -result {1.05 0.95 0 0}
+
+test gridstudy-8.6 {the worst delay row, either way round, and never a transition} {
+    set rows [list {a A negative_unate {} cell_rise 1 1 0.4} {a A negative_unate {} cell_fall 1 1 0.9} \
+        {a A negative_unate {} rise_transition 1 1 1.5}]
+    set swapped [list {a A negative_unate {} cell_rise 1 1 0.9} {a A negative_unate {} cell_fall 1 1 0.4} \
+        {a A negative_unate {} fall_transition 1 1 1.5}]
+    list [lindex [sutau::gridstudy::bench_worst $rows delay] 4] [lindex [sutau::gridstudy::bench_worst $swapped delay] 4] \
+        [lindex [sutau::gridstudy::bench_worst $rows transition] 4] [lindex [sutau::gridstudy::bench_worst $swapped transition] 4]
+} {cell_fall cell_rise rise_transition fall_transition}
+
+test gridstudy-8.7 {no delay row to judge fails} -body {
+    sutau::gridstudy::bench_worst {{a A negative_unate {} rise_transition 1 1 0.5}} delay
+} -returnCodes error -result {no delay table to judge}
+
+test gridstudy-8.8 {an arc of the library that was not measured fails} -body {
+    set measured [bench_measured 18 18.5 36 37]
+    lset measured 0 [dict replace [lindex $measured 0] when "B"]
+    sutau::gridstudy::bench_rows inv_1 [bench_library] $measured {2 1}
+} -returnCodes error -result {inv_1: no measured arc of A, negative_unate, !B}
+
+test gridstudy-8.9 {a measured arc that the library lacks fails} -body {
+    sutau::gridstudy::bench_rows inv_1 [bench_library] [concat [bench_measured 18 18.5 36 37] [lreplace [bench_measured 1 1 1 1] 0 0 [dict replace [lindex [bench_measured 1 1 1 1] 0] pin B]]] {2 1}
+} -returnCodes error -result {inv_1: 1 arcs in the library, 2 measured}
+
 file delete -force [file dirname $netlist]
 cleanupTests

@@ -586,5 +586,49 @@ test liberty-8.3 {a kit not on this machine fails} -body {
     sutau::liberty::netlist_path build plain nokit nand2_1
 } -returnCodes error -match glob -result {no kit nokit on this machine*}
 
+# READING TIMING BACK
+
+test liberty-5.8 {the timing of a written cell reads back whole} {
+    set read [sutau::liberty::read_timing [sutau::util::read_file $inv_file] inv.lib]
+    set arc [lindex [dict get $read inv_1] 0]
+    list [dict keys $read] [dict get $arc pin] [dict get $arc sense] [dict get $arc when] \
+        [dict get $arc rise_transition] [expr {[dict get $arc cell_rise] eq [list {0.3 1.5} {0.001 0.01} [dict get [lindex $inv_arcs 0] cell_rise]]}]
+} {inv_1 A negative_unate {} {{0.3 1.5} {0.001 0.01} {{0.06 0.09} {0.075 0.13}}} 1}
+
+test liberty-5.9 {a when condition reads back with its arc} {
+    set text [string map [list "timing_type : combinational;" "timing_type : combinational;\n        when : \"!B&C\";"] \
+        [sutau::util::read_file $inv_file]]
+    dict get [lindex [dict get [sutau::liberty::read_timing $text inv.lib] inv_1] 0] when
+} {!B&C}
+
+test liberty-5.10 {a table row short of the loads fails} -body {
+    sutau::liberty::read_timing [string map {{"0.06, 0.09"} {"0.06"}} [sutau::util::read_file $inv_file]] inv.lib
+} -returnCodes error -match glob -result {inv.lib: inv_1 rise_transition of A ending at line *: a row of 1 values against 2 loads}
+
+test liberty-5.11 {a timing group without a table fails} -body {
+    set text [sutau::util::read_file $inv_file]
+    set first [string first "        cell_fall (" $text]
+    set last [string first "        \}" $text $first]
+    sutau::liberty::read_timing [string replace $text $first [expr {$last + 9}] ""] inv.lib
+} -returnCodes error -match glob -result {inv.lib:*: a timing group of inv_1 without cell_fall}
+
+test liberty-5.12 {an unread line in a timing group fails} -body {
+    sutau::liberty::read_timing [string map {"timing_type : combinational;" "timing_type : rising_edge;"} \
+        [sutau::util::read_file $inv_file]] inv.lib
+} -returnCodes error -match glob -result {inv.lib:*: unread line 'timing_type : rising_edge;' in a timing group of inv_1}
+
+test liberty-5.13 {a value that is no number fails} -body {
+    sutau::liberty::read_timing [string map {{"0.06, 0.09"} {"0.06, x"}} [sutau::util::read_file $inv_file]] inv.lib
+} -returnCodes error -match glob -result {*: values hold 'x'}
+
+test liberty-5.14 {a cell without its end marker fails} -body {
+    sutau::liberty::read_timing [string map {"/* end inv_1 */" ""} [sutau::util::read_file $inv_file]] inv.lib
+} -returnCodes error -result {inv.lib: inv_1 has no end marker}
+
+test liberty-5.15 {a library without cell markers fails} -body {
+    sutau::liberty::read_timing "library (x) \{\n\}\n" empty.lib
+} -returnCodes error -result {empty.lib: no cell between markers}
+
+
 file delete -force $scratch
 cleanupTests
