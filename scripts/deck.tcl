@@ -40,6 +40,10 @@ sutau::util::main {
                     error "$name is not set"
                 }
             }
+            set given [sutau::spice::gmin [sutau::util::read_file $::env(SIGNOFF_HEADER)] $::env(SIGNOFF_HEADER)]
+            if {$given != $sutau::deck::gmin} {
+                error "the sign-off header sets gmin $given, and our decks set $sutau::deck::gmin after it"
+            }
             set library [file join $build lib $flavour $kit \
                 [sutau::liberty::library_name $flavour $kit $corner [expr {$set eq "first" ? "" : $set}]].lib]
             set cells [sutau::liberty::read_timing [sutau::util::read_file $library] $library]

@@ -5,6 +5,19 @@ namespace eval sutau::deck {
     variable settle_tail 0.6e-9     ;# s, the tail of the settle study's windows
     variable settle_band 0.02       ;# of the supply, an output counted as settled
     variable settle_reruns 3        ;# doublings of the study tail before a cell fails
+
+    # Every deck runs at the gmin of the leakage decks and the sign-off
+    # configurations. At ngspice's default of 1e-12 S the conductance, not
+    # the devices' leakage, sets the charge of an off series stack's inner
+    # nodes before an edge, and hd xnor2_4's B fall at 1.5 ns came out
+    # 2.6 ps short.
+    variable gmin 1e-18
+}
+
+# The options of every deck
+proc sutau::deck::options {} {
+    variable gmin
+    return "itl1=100 itl4=10 gmin=$gmin"
 }
 
 # MODELS
@@ -247,6 +260,9 @@ proc sutau::deck::timing {header slew load drive {divisor 40} {length 1.0} {tail
 # DECK TEXT
 
 proc sutau::deck::substitute {template values} {
+    if {![dict exists $values options]} {
+        dict set values options [options]
+    }
     set mapping {}
     dict for {name value} $values {
         lappend mapping "\${$name}" $value
@@ -653,12 +669,12 @@ proc sutau::deck::window_charge_lines {tag net header vdd} {
 # LEAKAGE DECK
 
 namespace eval sutau::deck {
-    # An operating point runs at the first and again at the second; at
-    # ngspice's default of 1e-12 S the junction floor outweighs hd inv_1's
-    # off current, at 1e-15 it still adds 1.3% to plain hd inv_1 with A
-    # low, and extracted hdll nand2_1 with both inputs low draws 11.73,
-    # 10.08, 9.917, 9.806 and 9.805 fA at 1e-15 to 1e-19
-    variable leakage_gmins {1e-18 1e-19}
+    # An operating point runs at the decks' gmin and again at a tenth of
+    # it; at ngspice's default of 1e-12 S the junction floor outweighs hd
+    # inv_1's off current, at 1e-15 it still adds 1.3% to plain hd inv_1
+    # with A low, and extracted hdll nand2_1 with both inputs low draws
+    # 11.73, 10.08, 9.917, 9.806 and 9.805 fA at 1e-15 to 1e-19
+    variable leakage_gmins [list $gmin 1e-19]
 }
 
 # Every input vector in turn, each an operating point at both gmins, with

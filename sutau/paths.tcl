@@ -464,7 +464,7 @@ proc sutau::paths::deck_text {kit corner what header netlists paths} {
     foreach netlist $netlists {
         lappend lines ".include $netlist"
     }
-    lappend lines ".temp [dict get $settings temperature]" ".option itl1=100 itl4=10" ""
+    lappend lines ".temp [dict get $settings temperature]" ".option [sutau::deck::options]" ""
     set measures {}
     foreach path $paths {
         lappend lines [dict get $path repaired text] ""

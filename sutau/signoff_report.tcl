@@ -211,7 +211,7 @@ proc sutau::signoff::spec_rows {path} {
 # GMIN
 
 # Problems of the gmin that a configuration's [spice] options give the
-# command's simulations, against EXPECTED, the gmin of our leakage decks:
+# command's simulations, against EXPECTED, the gmin of our decks:
 # none given, given more than once, not a number, or another value. The
 # command's own gmin floor lifts the leakage of extracted nand3_1 with all
 # inputs low by 1.36 times.
@@ -242,7 +242,7 @@ proc sutau::signoff::gmin_problems {path expected} {
         if {![sutau::util::is_number $gmin]} {
             lappend problems "$file: gmin '$gmin' in \[spice\] options is not a number"
         } elseif {$gmin != $expected} {
-            lappend problems "$file: gmin $gmin in \[spice\] options, but the leakage decks run at $expected"
+            lappend problems "$file: gmin $gmin in \[spice\] options, but our decks run at $expected"
         }
     }
     return $problems

@@ -297,6 +297,29 @@ proc sutau::spice::prefix {} {
     return {}
 }
 
+# The gmin that a deck's .option lines set, before any control section
+proc sutau::spice::gmin {text source} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.control\M} $line]} {
+            break
+        }
+        if {[regexp -nocase {^\s*\.options?\s} $line]} {
+            foreach {- value} [regexp -all -inline -nocase {(?:^|\s)gmin\s*=\s*(\S+)} $line] {
+                lappend found $value
+            }
+        }
+    }
+    if {[llength $found] != 1} {
+        error "$source: gmin is set [llength $found] times[expr {[llength $found] ? " ([join $found {, }])" : ""}], not once"
+    }
+    set value [lindex $found 0]
+    if {![sutau::util::is_number $value]} {
+        error "$source: gmin '$value' is not a number"
+    }
+    return $value
+}
+
 # ngspice prints values on stdout and its notes and errors on stderr. The
 # two go to separate files (NAME.out, NAME.err), because a note such as
 # "Note: Starting dynamic gmin stepping" lands inside a printed value when

@@ -132,7 +132,7 @@ proc sutau::waveform::deck_text {kit corner netlist} {
         [sutau::deck::models [dict get $conditions process]] \
         ".include [file normalize $netlist]" \
         ".temp [dict get $conditions temperature]" \
-        ".option itl1=100 itl4=10" "" \
+        ".option [sutau::deck::options]" "" \
         "vdd vpwr 0 $vdd" "vss vgnd 0 0" \
         "vin in 0 pwl(0 0 2e-11 0 [expr {2e-11 + $ramp}] $vdd $t2 $vdd [expr {$t2 + $ramp}] 0)" \
         {*}$lines "" \

@@ -3,7 +3,7 @@
 ${models}
 .include ${netlist}
 .temp ${temperature}
-.option itl1=100 itl4=10
+.option ${options}
 
 * SUPPLIES
 vdd vpwr 0 ${vdd}

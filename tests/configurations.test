@@ -4,7 +4,7 @@ package require sutau
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases configurations signoff]
-set gmin [lindex $sutau::deck::leakage_gmins 0]
+set gmin $sutau::deck::gmin
 
 proc case_problems {name} {
     sutau::signoff::gmin_problems [file join $::cases $name.toml] $::gmin
@@ -28,7 +28,7 @@ test configurations-1.3 {the run's values hold inside the script alone, after an
 
 # GMIN
 
-test configurations-2.1 {every configuration gives the command the gmin of the leakage decks} -body {
+test configurations-2.1 {every configuration gives the command the gmin of our decks} -body {
     set problems {}
     set read {}
     foreach variant [sutau::signoff::variants $root] {
@@ -39,17 +39,17 @@ test configurations-2.1 {every configuration gives the command the gmin of the l
     list $read $problems
 } -result {{hd hd_drives {hd_drives -D scope=ci} hd_plain {hd_plain -D scope=ci} hd_plain_drives hdll hdll_drives hdll_plain {hdll_plain -D scope=ci} hdll_plain_drives} {}}
 
-test configurations-2.2 {the leakage decks' first gmin is the one the configurations give} {
+test configurations-2.2 {our decks' gmin, which the leakage decks run first, is the one the configurations give} {
     set gmin
 } 1e-18
 
 test configurations-2.3 {the command's own gmin fails} {
     case_problems wrong
-} [list "[file join $cases wrong.toml]: gmin 1e-15 in \[spice\] options, but the leakage decks run at 1e-18"]
+} [list "[file join $cases wrong.toml]: gmin 1e-15 in \[spice\] options, but our decks run at 1e-18"]
 
 test configurations-2.4 {a gmin just off the decks' fails} {
     case_problems near
-} [list "[file join $cases near.toml]: gmin 1.000001e-18 in \[spice\] options, but the leakage decks run at 1e-18"]
+} [list "[file join $cases near.toml]: gmin 1.000001e-18 in \[spice\] options, but our decks run at 1e-18"]
 
 test configurations-2.5 {a configuration without [spice] fails} {
     case_problems none

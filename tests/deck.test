@@ -495,6 +495,53 @@ test deck-11.4 {every transient is followed by ngspice's count of its time and s
     list [llength [lsearch -all $lines "tran *"]] $missing
 } {8 0}
 
+# GMIN
+
+# Every kind of deck that writes a library, the effort fit or a figure runs
+# at our decks' gmin, which the sign-off configurations give the command
+test deck-12.1 {the decks' gmin is 1e-18, the first of the leakage decks'} {
+    list $sutau::deck::gmin [lindex $sutau::deck::leakage_gmins 0]
+} {1e-18 1e-18}
+
+test deck-12.2 {arc, probe and capacitance decks set our gmin once} {
+    set probe [sutau::deck::text inv_1 hd tt_025C_1v80 plain $netlists(hd) $headers(hd) $grid tail 0.05e-9 points {{0 0}}]
+    set capacitance [sutau::deck::capacitance_text inv_1 hd tt_025C_1v80 plain $netlists(hd) $netlists(hd) $headers(hd) $grid]
+    lmap text [list $decks(hd) $decks(hdll) $probe $capacitance] {sutau::spice::gmin $text deck}
+} {1e-18 1e-18 1e-18 1e-18}
+
+test deck-12.3 {chain, ring, driver waveform and path decks set our gmin once} {
+    set chain [sutau::deck::substitute [sutau::util::read_file [file join $sutau::root templates chain.sp]] [dict create \
+        kit hd corner tt_025C_1v80 chain test models {} netlist $netlists(hd) temperature 25 vdd 1.8 \
+        ramp 6e-11 t1 2e-11 t2 1e-9 gain 2 instances {}]]
+    set ring [sutau::effort::ring_text hd tt_025C_1v80 $netlists(hd) {delay 1e-11 fast_edge 2e-11}]
+    set waveform [sutau::waveform::deck_text hd tt_025C_1v80 $netlists(hd)]
+    set stage [dict create sta_delay 0.05 slew 0.1 input_edge rise output_edge fall]
+    set path [sutau::paths::deck_text hd tt_025C_1v80 test $headers(hd) {} [list [dict create index 0 \
+        stages [list $stage] repaired [dict create text {} stages {{a y}} start a end y]]]]
+    lmap text [list $chain $ring $waveform $path] {sutau::spice::gmin $text deck}
+} {1e-18 1e-18 1e-18 1e-18}
+
+test deck-12.4 {the header of a sign-off run gives gmin with its seed} {
+    sutau::spice::gmin ".lib x tt\n.option seed=1 gmin=1e-18\n.temp 25\n" header
+} 1e-18
+
+test deck-12.5 {a deck at another gmin shows it, in either case} {
+    sutau::spice::gmin "* t\n.OPTIONS itl1=100 GMIN=1e-12\n.end\n" deck
+} 1e-12
+
+test deck-12.6 {a deck that leaves gmin to ngspice fails} -body {
+    sutau::spice::gmin "* t\n.option itl1=100 itl4=10\n.control\noption gmin=1e-18\n.endc\n" deck
+} -returnCodes error -result {deck: gmin is set 0 times, not once}
+
+test deck-12.7 {a deck that sets gmin twice fails} -body {
+    sutau::spice::gmin "* t\n.option gmin=1e-18\n.option gmin=1e-12\n" deck
+} -returnCodes error -result {deck: gmin is set 2 times (1e-18, 1e-12), not once}
+
+test deck-12.8 {a garbled gmin fails} -body {
+    sutau::spice::gmin "* t\n.option gmin=small\n" deck
+} -returnCodes error -result {deck: gmin 'small' is not a number}
+
+
 file delete -force $scratch
 # A partial study keeps the committed rows of every cell it does not study
 set committed "# committed\nwindow plain hd tt_025C_1v80 inv_1 {{9 9} {9 9}}\nwindow plain hd tt_025C_1v80 nand2_2 {{0.3 0.8} {1.0 2.0}}\n"
