@@ -241,10 +241,11 @@ measured at that review.
 | V4   | high     | The effort model is optimistic by up to 2.5% on some outputs   | Targets less each output's model error where the     | ``sizing-3.1.1`` to ``sizing-3.6``,                |
 |      |          | (hd ie, 237.0 against 243.2 ps at 25 C), so an output sized to | model is optimistic, at most three rounds tightened  | ``sizing-4.4``, ``sizing-7.1`` to ``sizing-7.6``   |
 |      |          | meet its target in the model misses it in ngspice.             | by the miss in STA or ngspice. CI sizes hd and       | and ``scopes-7.1`` to ``scopes-7.3``. In the       |
-|      |          |                                                                | checks 25 C, and a pick outside the CI list fails    | full-scope run of commit 950db1d every target was  |
-|      |          |                                                                | with the cell named. M16 to M19 below.               | met within its three rounds but hd target 3 of     |
-|      |          |                                                                |                                                      | pad_oe[1] (STA 533.65 against 528.0 ps), which     |
-|      |          |                                                                |                                                      | stands on ``signoff/pending``.                     |
+|      |          |                                                                | checks 25 C, and a pick outside the CI list fails    | full-scope run of commit d04f008 every hd target   |
+|      |          |                                                                | with the cell named. M16 to M19 below.               | was met within its three rounds; hdll target 2 of  |
+|      |          |                                                                |                                                      | ie (STA 210.08 against 206.2 ps at 25 C) and       |
+|      |          |                                                                |                                                      | target 3 of pad_oe[0] were missed at both corners  |
+|      |          |                                                                |                                                      | and stand on ``signoff/pending``.                  |
 +------+----------+----------------------------------------------------------------+------------------------------------------------------+----------------------------------------------------+
 | V5   | high     | At ngspice's default gmin of 1e-12 S, 1.80 of hd inv_1's       | Leakage decks run each vector at gmin 1e-18 and at   | ``leakage-3.2`` to ``leakage-3.4`` and             |
 |      |          | 1.92 pA with A low is gmin times 1.8 V, so the junction floor  | 1e-19 and fail past 1%. Every sign-off configuration | ``leakage-5.1``. A copy of ``signoff/hd.toml``     |
@@ -387,11 +388,11 @@ These were found while the drive selection was built and run.
 |      |          | against 577.2 ps each time.                                    | tightened round that no sizing meets keeps the round |                                                    |
 |      |          |                                                                | before.                                              |                                                    |
 +------+----------+----------------------------------------------------------------+------------------------------------------------------+----------------------------------------------------+
-| M19  | high     | The sized netlists put stages into a region where report_dcalc | Not fixed. The path flow's bounds stay gates of the  | ``sizing-7.1`` to ``sizing-7.5``; rows             |
-|      |          | is slow against ngspice past the stage bound. Where the sizer  | boundary logic as mapped and of the sample and       | ``sutau:sizing:bounds:...`` of hd target 3 round 2 |
-|      |          | gives pad0_gate a21oi_2 (hd) or a21oi_4 (hdll) with a 200 to   | variants' designs. Every netlist of the drive        | and hdll target 3 rounds 2 and 3 at both corners.  |
-|      |          | 283 ps input on a 5 fF load, the inv_2 after it (A fall to Y   | selection with a path or stage past them stands on   |                                                    |
-|      |          | rise) is 8.47 ps slow against ngspice's 79.83 ps in hd, past   | ``signoff/pending`` with its figures, and a wrong    |                                                    |
+| M19  | high     | The sized netlists put stages into a region where report_dcalc | Not fixed. The path flow's bounds stay gates of the  | ``sizing-7.1`` to ``sizing-7.5``. In the           |
+|      |          | is slow against ngspice past the stage bound. Where the sizer  | boundary logic as mapped and of the sample and       | full-scope run of commit d04f008 the rows          |
+|      |          | gives pad0_gate a21oi_2 (hd) or a21oi_4 (hdll) with a 200 to   | variants' designs. Every netlist of the drive        | ``sutau:sizing:bounds:...`` are those of hdll      |
+|      |          | 283 ps input on a 5 fF load, the inv_2 after it (A fall to Y   | selection with a path or stage past them stands on   | target 3 round 3 at both corners (pad0_drive_x1    |
+|      |          | rise) is 8.47 ps slow against ngspice's 79.83 ps in hd, past   | ``signoff/pending`` with its figures, and a wrong    | 9.92 ps slow, past 8.72 ps, at 25 C).              |
 |      |          | 7.98 ps (10.6%), and 6.99 ps in hdll, past 6.93 ps. No path    | edge fails.                                          |                                                    |
 |      |          | misses its 10% bound.                                          |                                                      |                                                    |
 +------+----------+----------------------------------------------------------------+------------------------------------------------------+----------------------------------------------------+
@@ -402,6 +403,10 @@ These were found while the drive selection was built and run.
 | M21  | low      | With the drive selection's rules the Makefile took 8 to 9 s to | signoff/pending is read once and each kit's built    | The scope listings (``make scopecells``,           |
 |      |          | parse, since every merged cell list ran sed on                 | cells worked out once; a make call parses in 0.2 s.  | ``scopegates``, ``scopesizing``) were the same     |
 |      |          | signoff/pending; make check calls make twenty times.           |                                                      | before and after in both scopes.                   |
++------+----------+----------------------------------------------------------------+------------------------------------------------------+----------------------------------------------------+
+| M22  | high     | At ngspice's default gmin of 1e-12 S, the tables put hd        | Every deck sets 1e-18 S.                             | deck-12.1 to deck-12.8, slow_edge spec rows.       |
+|      |          | xnor2_4 B fall at 1.288 ns and 0.967 fF 6.5% under a run at    |                                                      |                                                    |
+|      |          | 1e-18 S.                                                       |                                                      |                                                    |
 +------+----------+----------------------------------------------------------------+------------------------------------------------------+----------------------------------------------------+
 
 The runs behind M16 to M18 were make sizing in clones of commits 9be1c62

@@ -8,7 +8,7 @@ The first release covers thirteen cells in both kits: inv_1, inv_2, inv_4, inv_8
 
 The flow needs `tclsh` 8.6 with tcllib, GNU make, ngspice, Magic, Netgen, Yosys, OpenROAD, OpenSTA (`sta`), Icarus Verilog, `gzip`, `sha256sum`, the kits under `$PDK_ROOT` (default `/opt/pdk`), the OpenROAD flow's sky130hd platform under `$FLOW_HOME` (default `/opt/orfs/flow`) and the sign-off command `signoff`, which judges the libraries. `SIM_PREFIX` goes in front of every ngspice command, for a scheduler such as `srun -n1`.
 
-A library is signed off only when the last line of its `signoff run` is `SIGNOFF PASS`. The last line names the verdict, the configuration and the checks that passed, stand open or had nothing to judge. `SIGNOFF OPEN ... (not signed off)` means that every item that failed stands on `signoff/pending`, and it is not a sign-off. `SIGNOFF FAIL` and `SIGNOFF ERROR` end with exit status 1 and 2. On the full-scope run of commit 74e2d3e, `signoff/hd.toml`, `hd_plain.toml` and `hdll_plain.toml` end in SIGNOFF PASS. `signoff/hdll.toml` ends in SIGNOFF OPEN on buf_1 alone, which is left out of the extracted hdll libraries (design review B21), and buf_2 gives those libraries their buffer. `hd_drives.toml` and `hdll_drives.toml` end in SIGNOFF OPEN on their 60 C corner, which is not built yet. Every configuration gives the command the leakage decks' gmin in `[spice] options` (design review V5).
+A library is signed off only when the last line of its `signoff run` is `SIGNOFF PASS`. The last line names the verdict, the configuration and the checks that passed, stand open or had nothing to judge. `SIGNOFF OPEN ... (not signed off)` means that every item that failed stands on `signoff/pending`, and it is not a sign-off. `SIGNOFF FAIL` and `SIGNOFF ERROR` end with exit status 1 and 2. On the full-scope run of commit 74e2d3e, `signoff/hd.toml`, `hd_plain.toml` and `hdll_plain.toml` end in SIGNOFF PASS. `signoff/hdll.toml` ends in SIGNOFF OPEN on buf_1 alone, which is left out of the extracted hdll libraries (design review B21), and buf_2 gives those libraries their buffer. `hd_drives.toml` and `hdll_drives.toml` end in SIGNOFF OPEN on their 60 C corner, which is not built yet. Our decks run at gmin 1e-18 S, the leakage decks at 1e-19 S as well, and every configuration gives the command 1e-18 S in `[spice] options` (design review V5 and M22).
 
 ## Scopes
 
@@ -23,7 +23,7 @@ The clean-clone CI of commit 8896568 (`taskset -c 0,1 ../shared/tools/ci-clean-c
 | run | budget | measured |
 |---|---|---|
 | `make check` (CI scope), clean clone, `taskset -c 0,1 ../shared/tools/ci-clean-clone` | 2700 s on two cores | 2511 s on commit 6a5a91f, with the drive selection of hd at 25 C and seven hd variants at both corners (simulate 932 s, effort 646 s, paths 126 s, sizing 468 s, test 99 s, signoff 160 s); 1681 s on commit 6e02ccb before the drive selection |
-| `make check SCOPE=full` | 45 minutes on eight cores | 2974 s (49.6 minutes) on commit 6a5a91f from an empty cache on six cores (`taskset -c 2-7`, beside the CI run above): simulate 1225 s, effort 771 s, paths 122 s, sizing 465 s, test 104 s, signoff 228 s. Not measured from an empty cache on eight cores. 327 s on commit 950db1d on six cores with the cache of earlier runs |
+| `make check SCOPE=full` | 45 minutes on eight cores | 1981 s (33.0 minutes) on commit 968a2d9 from an empty cache on eight cores: simulate 987 s, effort 473 s, paths 61 s, sizing 205 s, test 73 s, signoff 131 s. On commit f1bd619 from an empty cache on eight cores it took 3637 s to the end of its sizing step, past the budget (`signoff/pending`): simulate 1444 s, effort 1326 s and paths 165 s, with the same ngspice timepoints in every arc, probe and capacitance deck as before and 0.4 to 3.8 times the transient seconds. With that run's sizing model and pending rows, commit d04f008 took 568 s more (sizing 124 s, test 112 s, signoff 290 s) |
 
 `.ci/run` and `make check` print each step's time, so every run measures both.
 
@@ -104,7 +104,9 @@ Magic reads the kit GDS once a kit and extracts every planned cell flat, with de
 
 We run one deck per cell, kit, corner and flavour. The `.control` section sets levels, ramp and load with `alterparam` and `reset`, so the models are read once, and destroys each plot once it is measured. Every output edge has a transient of its own that starts from the DC state before it. Every input edge is the kit's driver waveform, the edge of an inv_1 at fanout 4, scaled to cross the slew thresholds where an ideal ramp of the table slew would, and every library declares it as `normalized_driver_waveform` `inv_1_fo4`. The step is capped at one fortieth of the faster of the input ramp and the expected output edge, not below a twentieth of the slower and never above 0.8 ns. Each grid point has its own window from `templates/windows.tcl`, and an output more than 2% of the supply off its rail at 99% of the window fails the deck.
 
-Each pin runs in every side state under which the output follows it, and the arc holds the slowest state at every grid point with that state's own transition. A probe deck runs every state at the corners and middle of the grid, and a state and output edge runs the rest of the grid only where it is within 0.5% of the slowest at one of those points. A pin whose sense depends on the side state gets a positive_unate and a negative_unate arc, each with its `when`. Grids start at seven slews from 10 ps to 1.5 ns and seven loads from 0.5 fF to the cell's largest load, and are refined where interpolation uses more than three quarters of the 5% or 2 ps bound. Decks are cached by the SHA-256 of their text, included files and the ngspice version.
+Each pin runs in every side state under which the output follows it, and the arc holds the slowest state at every grid point with that state's own transition. A probe deck runs every state at the corners and middle of the grid, and a state and output edge runs the rest of the grid only where it is within 0.5% of the slowest at one of those points. A pin whose sense depends on the side state gets a positive_unate and a negative_unate arc, each with its `when`. Grids start at seven slews from 10 ps to 1.5 ns and seven loads from 0.5 fF to the cell's largest load, and are refined where interpolation uses more than three quarters of the 5% or 2 ps bound. Every arc, probe, capacitance, chain, ring, driver waveform and path deck sets gmin to 1e-18 S (`sutau::deck::gmin`), since at ngspice's default of 1e-12 S the conductance, not the devices' leakage, sets the charge of an off series stack's inner nodes before an edge. Decks are cached by the SHA-256 of their text, included files and the ngspice version.
+
+The variants' configurations hold every table of every arc at one point off the grid, the midpoint of the last slew interval and the first load interval, where a slow edge's delay rests most on that charge. `scripts/deck.tcl bench` runs each cell there on the sign-off command's header, and the worst share of the 5% or 2 ps bound among delays and among transitions are the `[[spec]]` rows `slow_edge_delay` and `slow_edge_transition`. In the full-scope run of commit d04f008 the worst delay took 0.37 of the bound (hd nand2_2 A fall at 25 C, 23.42 ps against 24.16 ps) and the worst transition 0.11.
 
 ### Capacitance
 
