@@ -8,7 +8,7 @@ The first release covers thirteen cells in both kits: inv_1, inv_2, inv_4, inv_8
 
 The flow needs `tclsh` 8.6 with tcllib, GNU make, ngspice, Magic, Netgen, Yosys, OpenROAD, OpenSTA (`sta`), Icarus Verilog, `gzip`, `sha256sum`, the kits under `$PDK_ROOT` (default `/opt/pdk`), the OpenROAD flow's sky130hd platform under `$FLOW_HOME` (default `/opt/orfs/flow`) and the sign-off command `signoff`, which judges the libraries. `SIM_PREFIX` goes in front of every ngspice command, for a scheduler such as `srun -n1`.
 
-A library is signed off only when the last line of its `signoff run` is `SIGNOFF PASS`. The last line names the verdict, the configuration and the checks that passed, stand open or had nothing to judge. `SIGNOFF OPEN ... (not signed off)` means that every item that failed stands on `signoff/pending`, and it is not a sign-off. `SIGNOFF FAIL` and `SIGNOFF ERROR` end with exit status 1 and 2. On the full-scope run of commit 74e2d3e, `signoff/hd.toml`, `hd_plain.toml` and `hdll_plain.toml` end in SIGNOFF PASS. `signoff/hdll.toml` ends in SIGNOFF OPEN on buf_1 alone, which is left out of the extracted hdll libraries (design review B21), and buf_2 gives those libraries their buffer. `hd_drives.toml` and `hdll_drives.toml` end in SIGNOFF OPEN on their 60 C corner, which is not built yet. Our decks run at gmin 1e-18 S, the leakage decks at 1e-19 S as well, and every configuration gives the command 1e-18 S in `[spice] options` (design review V5 and M22).
+A library is signed off only when the last line of its `signoff run` is `SIGNOFF PASS`. The last line names the verdict, the configuration and the checks that passed, stand open or had nothing to judge. `SIGNOFF OPEN ... (not signed off)` means that every item that failed stands on `signoff/pending`, and it is not a sign-off. `SIGNOFF FAIL` and `SIGNOFF ERROR` end with exit status 1 and 2. On the last full-scope run, of commit d04f008 (`reports/signoff.md`), `signoff/hd.toml`, `hd_plain.toml` and `hdll_plain.toml` end in SIGNOFF PASS, and so do the variants' `hd_drives.toml` and `hdll_drives.toml` at 25 C and 60 C and `hd_plain_drives.toml` and `hdll_plain_drives.toml`. `signoff/hdll.toml` ends in SIGNOFF OPEN on buf_1 alone, which is left out of the extracted hdll libraries (design review B21), and buf_2 gives those libraries their buffer. Our decks run at gmin 1e-18 S, the leakage decks at 1e-19 S as well, and every configuration gives the command 1e-18 S in `[spice] options` (design review V5 and M22).
 
 ## Scopes
 
@@ -110,7 +110,7 @@ The variants' configurations hold every table of every arc at one point off the 
 
 ### Capacitance
 
-An inv_1 of the same kit drives the pin through a 0 V source at the grid's middle slew and load, in every side state. Liberty gets the delay-equivalent values: the capacitors that give that inv_1 the pin's 50% delay, reproduced within 1% by one more run. A pin's `rise_capacitance` and `fall_capacitance` are the largest over its side states, and `rise_capacitance_range` and `fall_capacitance_range` give the least and the largest, so that a min analysis gets the lighter load; OpenSTA and Yosys read the ranges with no message, and the sign-off command's liberty check passes with them. The charge drawn between the slew thresholds and over the full swing is measured from an ideal ramp and through the 0 V source, the two full-swing charges must agree within 3%, and all of them go to `CELL.capacitance.csv`. `SUTAU_CAPACITANCE` (delay, window or full) picks the definition Liberty gets, for `make capstudy`, which builds the extracted flavour with each and compares the interface paths; the delay-equivalent values stay, since the other two put path stages past their bounds (`reports/capacitance.md`, design review B21).
+An inv_1 of the same kit drives the pin through a 0 V source at the grid's middle slew and load, in every side state under which the output follows the pin. Liberty gets the delay-equivalent values: the capacitors that give that inv_1 the pin's 50% delay, reproduced within 1% by one more run. A pin's `rise_capacitance` and `fall_capacitance` are the largest over its side states, and `rise_capacitance_range` and `fall_capacitance_range` give the least and the largest over those states. A pin that switches while the output holds (an unselected mux2i input, or a nor2 input whose partner is high) loads its driver less than the range's least value, so the ranges are no lower bound for a min analysis. OpenSTA and Yosys read the ranges with no message, and the sign-off command's liberty check passes with them. The charge drawn between the slew thresholds and over the full swing is measured from an ideal ramp and through the 0 V source, the two full-swing charges must agree within 3%, and all of them go to `CELL.capacitance.csv`. `SUTAU_CAPACITANCE` (delay, window or full) picks the definition Liberty gets, for `make capstudy`, which builds the extracted flavour with each and compares the interface paths; the delay-equivalent values stay, since the other two put path stages past their bounds (`reports/capacitance.md`, design review B21).
 
 ### Leakage
 
