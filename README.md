@@ -22,7 +22,7 @@ The clean-clone CI of commit 8896568 (`taskset -c 0,1 ../shared/tools/ci-clean-c
 
 | run | budget | measured |
 |---|---|---|
-| `make check` (CI scope), clean clone, `taskset -c 0,1 ../shared/tools/ci-clean-clone` | 2700 s on two cores | 2511 s on commit 6a5a91f, with the drive selection of hd at 25 C and seven hd variants at both corners (simulate 932 s, effort 646 s, paths 126 s, sizing 468 s, test 99 s, signoff 160 s); 1681 s on commit 6e02ccb before the drive selection |
+| `make check` (CI scope), clean clone, `taskset -c 0,1 ../shared/tools/ci-clean-clone` | 2700 s on two cores | 3276 s on commit 5a20636, past the budget (`signoff/pending`): simulate 1196 s, effort 884 s, paths 145 s, sizing 552 s, test 172 s, signoff 225 s. Commit 968a2d9 took 3321 s beside it on the same host and 2496 s on an earlier one (simulate 1001 s, effort 677 s, paths 94 s, sizing 415 s, test 93 s, signoff 131 s) |
 | `make check SCOPE=full` | 45 minutes on eight cores | 1981 s (33.0 minutes) on commit 968a2d9 from an empty cache on eight cores: simulate 987 s, effort 473 s, paths 61 s, sizing 205 s, test 73 s, signoff 131 s. On commit f1bd619 from an empty cache on eight cores it took 3637 s to the end of its sizing step, past the budget (`signoff/pending`): simulate 1444 s, effort 1326 s and paths 165 s, with the same ngspice timepoints in every arc, probe and capacitance deck as before and 0.4 to 3.8 times the transient seconds. With that run's sizing model and pending rows, commit d04f008 took 568 s more (sizing 124 s, test 112 s, signoff 290 s) |
 
 `.ci/run` and `make check` print each step's time, so every run measures both.
